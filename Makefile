@@ -1,0 +1,53 @@
+# mikfibertx: 16 Gb/s NRZ transmitter slice on ASAP7
+
+SHELL := bash
+PYTHON := .venv/bin/python
+CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/tx16.toml
+
+.PHONY: all setup netlists lane check test signoff clean
+
+all: setup netlists
+
+setup: .venv/done
+
+.venv/done: requirements.txt
+	/usr/bin/python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# xschem writes a top-level .subckt without its parameters, so each cell is
+# netlisted through a one-instance wrapper, which gives the .subckt line with them.
+# The wrapper leaves the cell's pins open, so xschem exits non-zero by design and
+# the result is checked by its content instead.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/cells/%.sch xschem/cells/%.sym $(wildcard xschem/devices/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem/wrap $(HOME)/.xschem
+	printf 'v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > build/xschem/wrap/top_$*.sch
+	rm -f build/xschem/wrap/top_$*.spice
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem/wrap build/xschem/wrap/top_$*.sch || true
+	sed '1,/^\.ends/d' build/xschem/wrap/top_$*.spice > $@
+	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
+
+# Typical lane with its figures and eye plot
+lane: setup netlists
+	signoff sim $(CONFIG) lane --corner tt
+	mkdir -p build/lane
+	cp build/signoff/tx16.sim.lane/spec/lane/tt/lane_eye.png build/lane/eye_tt.png
+
+test: setup netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup netlists
+	signoff run $(CONFIG)
+
+# The project's own tests, the list of open items, then signoff whole
+check: test
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
