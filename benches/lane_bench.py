@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txmodel import channel, driver, measure, model, prbs, stimulus  # noqa: E402
+from txmodel import channel, driver, measure, model, prbs, stimulus, timing  # noqa: E402
 
 UI = 62.5e-12
 STEP = 0.5e-12
@@ -183,59 +183,6 @@ def run_ngspice(folder, text):
     return int(points.group(1)), cpu
 
 
-def switch_delays(t, clocks, gates, vdd):
-    """Median delay from the latest CK4G rising edge to each crossing of a leg's gate."""
-    edges = np.sort(np.concatenate([measure_crossings(t, clock, vdd / 2, rising=True) for clock in clocks]))
-    found = {}
-    for name, wave in gates.items():
-        crossings = np.concatenate([measure_crossings(t, wave, vdd / 2, rising=True),
-                                    measure_crossings(t, wave, vdd / 2, rising=False)])
-        delays = []
-        for time in crossings:
-            earlier = edges[edges < time]
-            if earlier.size:
-                delays.append(time - earlier[-1])
-        if not delays:
-            raise BenchError(f"the {name} leg's gate never switched")
-        found[name] = float(np.median(delays))
-    return found
-
-
-def measure_crossings(t, v, level, rising):
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
-
-def glitches(t, v, vdd, ui):
-    """Gate excursions that cross 30% or 70% of the supply and turn back, or pulses under half a UI."""
-    low, high = 0.3 * vdd, 0.7 * vdd
-    state, count, changed = None, 0, None
-    for time, value in zip(t, v):
-        if value <= low:
-            level = 0
-        elif value >= high:
-            level = 1
-        else:
-            continue
-        if state is None:
-            state, changed = level, time
-        elif level != state:
-            if changed is not None and time - changed < ui / 2 and changed > t[0]:
-                count += 1
-            state, changed = level, time
-    runts = 0
-    middle = (v > low) & (v < high)
-    # A runt enters the middle band and leaves it on the side it came from.
-    edges = np.nonzero(np.diff(middle.astype(np.int8)))[0]
-    for enter, leave in zip(edges[::2], edges[1::2]):
-        if (v[enter] <= low) == (v[leave + 1] <= low):
-            runts += 1
-    return count + runts
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pattern", default="prbs7", choices=["prbs7", "single"])
@@ -324,13 +271,15 @@ def main():
         error = abs(model_eye["eye_height"] - aligned["eye_height"]) / abs(aligned["eye_height"]) * 100
         print(f"model_eye_error_pct = {error:.2f}")
     if args.pattern == "prbs7":
-        delays = switch_delays(t, clocks, gates, vdd)
-        for name, delay in delays.items():
-            print(f"{name}_switch_delay_ps = {delay * 1e12:.2f}")
-        if len(delays) > 1:
-            print(f"switch_skew_ps = {(max(delays.values()) - min(delays.values())) * 1e12:.2f}")
+        # Clock-to-switch delays are told modulo one UI, since every UI has a CK4G edge.
+        phases = timing.switch_phases(t, clocks, gates, vdd / 2, UI)
+        for name, phase in phases.items():
+            print(f"{name}_switch_phase_ps = {phase * 1e12:.2f}")
+        if len(phases) > 1:
+            print(f"switch_skew_ps = {timing.circular_spread(phases.values(), UI) * 1e12:.2f}")
         if "post" in gates:
-            print(f"post_gate_glitches = {glitches(t, gates['post'], vdd, UI)}")
+            steady = timing.glitches(t, gates["post"], 0.3 * vdd, 0.7 * vdd, UI / 2, t_first, t[-1] - UI)
+            print(f"post_gate_glitches = {steady}")
         plot_eye(folder / "lane_eye.png", grid, far_uniform, t_first, count, aligned, env["corner"])
 
 
@@ -348,7 +297,7 @@ def plot_eye(path, t, v, t_first, count, found, corner):
         axes.plot((t[keep] - low) / UI, v[keep] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.set_xlabel("UI")
     axes.set_ylabel("far-end differential (mV)")
-    axes.set_title(f"lane at {corner}: {count} PRBS7 bits, transistors", fontsize=9)
+    axes.set_title(f"benches/lane_bench.py at {corner}: {count} PRBS7 bits, transistors", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -91,9 +91,10 @@ Plan review
        mux, so the main cursor arrived 10 to 20 ps late.
      - The three muxes of a polarity are identical and see equal loads,
        with dummy loads on the pre and post outputs.
-     - The lane bench prints the clock-to-switch delay of a main, a post and
-       a pre leg and their spread (row switch_skew). The doubled-wire-load
-       lane is not built yet.
+     - The lane bench prints the clock-to-switch delay (modulo one UI) of a
+       main, a post and a pre leg and their spread (row switch_skew). The
+       spread is 2.8 to 13 ps over the corners, above the 2 ps target, and
+       stays open. The doubled-wire-load lane is not built yet.
    * - R9
      - low
      - The post mux's lane changed as its window closed, which left a few ps

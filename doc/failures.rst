@@ -147,3 +147,36 @@ Eye centre
   The first flat top of the inner opening was taken as the best phase, so
   a notch put the sampling point in the narrower opening. The centre of the
   longest flat top is used, with tests in both orders.
+
+Lane
+----
+
+Cost of the lane
+  A whole-lane transient costs far more than the plan's estimate of a CPU
+  second a bit. The lane holds about 3,100 BSIM-CMG devices, and ngspice
+  spends about 13 us a device a Newton iteration in the OSDI model, so the
+  first 300 ps at tt took 1,856 iterations and 92 CPU s at a largest step of
+  0.5 ps (18.5 CPU s a bit over a short trial run). The lane now runs at a
+  largest step of 1 ps (51 CPU s for the same 300 ps), which gives 10 to 12
+  CPU s a bit over the 197 bits of a full run. Fewer devices in the pre-drivers (their static inverters could move
+  into leg_dec) is the next saving.
+
+Cursor skew at the switches
+  The lane puts the switch gates of the selected pre and post legs up to
+  13 ps away from the main leg's (tt 13.2 ps, ss_105 10.1 ps, ff_m40 2.8 ps,
+  lane runs of commit b522baa), against the plan's 2 ps. At tt both the pre
+  and the post leg are about 12 ps late. The dummy loads on the pre and post
+  mux outputs were estimated from fin counts and are too heavy, and the legs
+  of other weights have predrivers of other fan-out. The dummies need
+  retuning against the measured delays, and the skew stays open until then.
+
+Wrapped clock-to-switch delays
+  The first lane runs took each gate's delay from the latest CK4G edge, so a
+  delay longer than a UI wrapped and gave a false skew of 55 ps at ss_105.
+  A CK4G phase rises every UI, so the delay is told only modulo the UI, and
+  the spread is now taken on that circle.
+
+Start-up counted as a glitch
+  The glitch count at ss_105 found one runt on a post leg's gate at 45 ps,
+  while the supply was still ramping. Glitches are now counted over the
+  compared bits only.

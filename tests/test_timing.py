@@ -105,3 +105,79 @@ def test_read_table_rejects_bad_input(tmp_path, text):
 def test_read_table_missing_file(tmp_path):
     with pytest.raises(ValueError):
         timing.read_table(tmp_path / "absent.txt", ["v(a)"])
+
+
+UI = 62.5e-12
+
+
+def clock_set(span=800e-12, step=0.25e-12, edge=10e-12):
+    time = np.arange(0.0, span, step)
+    clocks = []
+    for phase in range(4):
+        rises = np.arange(phase * UI + 20e-12, span, 4 * UI)
+        wave = np.zeros_like(time)
+        for rise in rises:
+            wave += np.clip((time - rise + edge / 2) / edge, 0, 1) - np.clip((time - rise - 2 * UI + edge / 2) / edge, 0, 1)
+        clocks.append(wave)
+    return time, clocks
+
+
+def gate_at(time, delay, edge=10e-12):
+    """A gate that toggles every other UI, delay after the clock edges at 20 ps + k UI."""
+    wave = np.zeros_like(time)
+    level = 0
+    for index, edge_time in enumerate(np.arange(20e-12 + delay, time[-1] - UI, 2 * UI)):
+        step = np.clip((time - edge_time + edge / 2) / edge, 0, 1)
+        wave = wave + (step if index % 2 == 0 else -step)
+    return wave
+
+
+def test_switch_phase_known_delay():
+    time, clocks = clock_set()
+    phases = timing.switch_phases(time, clocks, {"main": gate_at(time, 20e-12)}, 0.5, UI)
+    assert phases["main"] == pytest.approx(20e-12, rel=0.02, abs=0)
+
+
+def test_switch_phase_wraps_past_one_ui():
+    time, clocks = clock_set()
+    phases = timing.switch_phases(time, clocks, {"slow": gate_at(time, 70e-12)}, 0.5, UI)
+    assert phases["slow"] == pytest.approx(7.5e-12, rel=0.05, abs=0)
+
+
+def test_circular_spread_across_the_wrap_in_both_orders():
+    assert timing.circular_spread([60e-12, 2e-12], UI) == pytest.approx(4.5e-12, rel=1e-9, abs=0)
+    assert timing.circular_spread([2e-12, 60e-12], UI) == pytest.approx(4.5e-12, rel=1e-9, abs=0)
+    assert timing.circular_spread([10e-12, 30e-12, 20e-12], UI) == pytest.approx(20e-12, rel=1e-9, abs=0)
+
+
+def test_switch_phase_needs_clocks_and_switching():
+    time, clocks = clock_set()
+    with pytest.raises(ValueError):
+        timing.switch_phases(time, clocks, {"flat": np.zeros_like(time)}, 0.5, UI)
+    with pytest.raises(ValueError):
+        timing.switch_phases(time, [np.zeros_like(time)] * 4, {"main": gate_at(time, 20e-12)}, 0.5, UI)
+    with pytest.raises(ValueError):
+        timing.circular_spread([1e-12], UI)
+
+
+def test_glitches_clean_runt_and_narrow_pulse():
+    time = np.arange(0.0, 1e-9, 0.25e-12)
+    clean = gate_at(time, 0.0)
+    assert timing.glitches(time, clean, 0.3, 0.7, UI / 2, 0.0, time[-1]) == 0
+
+    runt = clean.copy()
+    runt += 0.5 * np.exp(-((time - 457e-12) / 5e-12) ** 2) * (clean < 0.1)
+    assert timing.glitches(time, runt, 0.3, 0.7, UI / 2, 0.0, time[-1]) == 1
+    assert timing.glitches(time, runt, 0.3, 0.7, UI / 2, 500e-12, time[-1]) == 0
+
+    narrow = clean + np.clip(1 - np.abs(time - 457e-12) / 12e-12, 0, 1) * (clean < 0.1) * 1.0
+    assert timing.glitches(time, narrow, 0.3, 0.7, UI / 2, 0.0, time[-1]) == 1
+
+
+def test_glitches_reject_bad_input():
+    with pytest.raises(ValueError):
+        timing.glitches(np.arange(3.0), np.zeros(4), 0.3, 0.7, 1.0, 0.0, 2.0)
+    with pytest.raises(ValueError):
+        timing.glitches(np.arange(3.0), np.array([0, np.nan, 0]), 0.3, 0.7, 1.0, 0.0, 2.0)
+    with pytest.raises(ValueError):
+        timing.glitches(np.arange(3.0), np.zeros(3), 0.7, 0.3, 1.0, 0.0, 2.0)

@@ -101,3 +101,83 @@ def worst(values):
 def logic_at(time, wave, instants, level):
     """Logic level of wave at each instant, 1 above level and 0 below."""
     return (np.interp(instants, time, wave) > level).astype(int)
+
+
+def _checked_wave(time, wave):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise ValueError("time and wave must be flat arrays of the same length, at least 2")
+    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(wave)):
+        raise ValueError("time must not go backwards and the wave must be finite")
+    return time, wave
+
+
+def switch_phases(time, clocks, gates, level, ui):
+    """Delay, modulo one UI, from the latest clock rising edge to each switching of each gate.
+
+    Every UI has a rising edge of one of the four phases, so a delay longer than a
+    UI can only be told modulo the UI. The median of each gate is taken on the
+    circle of one UI. Returns {name: phase in [0, ui)}.
+    """
+    edges = np.sort(np.concatenate([crossings(*_checked_wave(time, clock), level, "rise") for clock in clocks]))
+    if edges.size < 2:
+        raise ValueError("the clocks hold fewer than two rising edges")
+    found = {}
+    for name, wave in gates.items():
+        switched = crossings(*_checked_wave(time, wave), level, "both")
+        switched = switched[switched > edges[0]]
+        if switched.size == 0:
+            raise ValueError(f"the gate {name} never switched after the first clock edge")
+        latest = edges[np.searchsorted(edges, switched, side="right") - 1]
+        angle = 2 * np.pi * ((switched - latest) % ui) / ui
+        mean = np.angle(np.mean(np.exp(1j * angle)))
+        found[name] = float((mean % (2 * np.pi)) / (2 * np.pi) * ui)
+    return found
+
+
+def circular_spread(phases, ui):
+    """Largest difference between two phases on the circle of one UI."""
+    values = list(phases)
+    if len(values) < 2:
+        raise ValueError("need two phases or more for a spread")
+    spread = 0.0
+    for first in values:
+        for second in values:
+            difference = (first - second) % ui
+            spread = max(spread, min(difference, ui - difference))
+    return spread
+
+
+def glitches(time, wave, low, high, min_width, start, stop):
+    """Glitches of a logic wave within [start, stop].
+
+    A glitch is a runt, which leaves one band (below low or above high) and
+    comes back to it without reaching the other, or a full pulse narrower than
+    min_width.
+    """
+    time, wave = _checked_wave(time, wave)
+    if not low < high or not stop > start:
+        raise ValueError("need low below high and stop after start")
+    inside = (time >= start) & (time <= stop)
+    time, wave = time[inside], wave[inside]
+    state, since, count = None, None, 0
+    for instant, value in zip(time, wave):
+        if value <= low:
+            level = 0
+        elif value >= high:
+            level = 1
+        else:
+            continue
+        if state is not None and level != state:
+            if since is not None and instant - since < min_width:
+                count += 1
+            since = instant
+        state = level
+
+    middle = (wave > low) & (wave < high)
+    changes = np.nonzero(np.diff(middle.astype(np.int8)))[0]
+    for enter, leave in zip(changes[::2] if not middle[0] else changes[1::2], changes[1::2] if not middle[0] else changes[2::2]):
+        if (wave[enter] <= low) == (wave[leave + 1] <= low):
+            count += 1
+    return count

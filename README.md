@@ -14,9 +14,33 @@ The three cursors come from one set of quarter-rate lanes. Window j of a mux4 is
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/tx16.toml` on a clean clone (commit b522baa, 2026-12-20). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (197 bits simulated in each run, including lead-in, pipeline latency and channel delay).
 
-The bits of the lane runs are 127 PRBS7 bits compared at the far-end pad after the lead-in and the pipeline latency. ngspice's devices are silent in a transient, so a short run proves no low error rate. Rates from the model are estimates with the noise and jitter that `txmodel/model.py` states.
+| figure | limit | tt | ss_m40 | ss_105 | ff_m40 | ff_105 | from |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors (127 bits) | 0 | 0 | 0 | 0 | 0 | 0 | transistors, whole lane |
+| far-end eye height (mV) | 60 min, slow | 116.9 | 105.8 | 110.9 | 121.0 | 123.7 | transistors, whole lane |
+| far-end eye width (UI) | 0.5 min, slow | 0.863 | 0.865 | 0.784 | 0.856 | 0.796 | transistors, whole lane |
+| energy (pJ/bit) | 0.75 max, tt | 0.350 | 0.307 | 0.319 | 0.391 | 0.413 | transistors, whole lane |
+| FFE codes pre / post | | 5 / 27 | 6 / 32 | 6 / 34 | 4 / 22 | 4 / 23 | LMS on the model's pulse response |
+| zq codes pu / pd | 10 from each end | 56 / 59 | 84 / 88 | 103 / 98 | 20 / 27 | 28 / 33 | driver bench's own sweep |
+| untrimmed impedance high / low (ohm) | | 72.2 / 73.4 | 83.6 / 84.6 | 91.4 / 88.9 | 57.9 / 60.5 | 61.2 / 62.9 | transistors, driver bench |
+| swing, FFE off (Vppd) | 0.40 min, slow | 0.702 | 0.668 | 0.669 | 0.737 | 0.737 | transistors, driver bench |
+| largest de-emphasis (dB) | 9 min, tt and slow | 9.54 | 9.16 | 9.41 | 9.35 | 9.23 | transistors, driver bench |
+| largest de-emphasis step (dB) | 1 max | 0.55 | 0.46 | 0.44 | 0.65 | 0.61 | transistors, driver bench |
+| model eye height (mV) | | 116.7 | 111.7 | 109.8 | 124.8 | 123.7 | model |
+| model eye against the lane (%) | 20 max, slow | 0.2 | 5.6 | 1.0 | 3.1 | 0.0 | model and transistors |
+| model eye width at 1e-12 (UI) | | 0.745 | 0.753 | 0.745 | 0.752 | 0.747 | model estimate |
+| eye lost to +-3 ps phase skew (mV) | | 26.0 | 25.0 | 26.6 | 26.6 | 27.3 | model |
+| rank-1 worst setup or hold margin (ps) | 0 min | 112.4 | 103.7 | 99.6 | 111.3 | 112.6 | transistors, retime bench |
+| skew of main, pre and post switch gates (ps) | | 13.2 | 6.0 | 10.1 | 2.8 | 9.3 | transistors, whole lane |
+| CPU seconds a simulated bit | | 11.0 | 11.0 | 10.3 | 11.6 | 10.7 | ngspice, whole lane |
+
+![Far-end eye at tt](doc/img/eye_tt.png)
+
+The eye above is the tt lane of the same run (transistors, 127 PRBS7 bits, LMS codes pre 5 and post 27). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.45% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The FFE-off eye is closed in the model at every corner (about -27 mV), and no lane has run with the FFE off yet. The plan asks for the three cursors to reach the switches within 2 ps. The lane shows up to 13 ps, which stays open in `signoff/pending`.
+
+ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1 ps, and the zq codes come from the driver bench's own sweep at each corner until the calibration loops exist.
 
 ## Running
 
