@@ -40,7 +40,7 @@ The post code is binary from 0 to 47 over legs of 1, 2, 4, 8, 16 and 16
 units. Bit 4 turns on the first 16-unit leg and bit 5 the second one, so 32
 applies both. A code of 48 or more (post5 and post4 both set) is clamped to
 47, with every leg on. The applied units never fall as the code rises, which
-keeps the de-emphasis monotonic over the whole code range.
+keeps the post-cursor weight monotonic over the whole code range.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ counts as wrong.
 Results
 -------
 
-The testbench was run by hand at all five corners with the schematic
-netlist. Every corner gives no wrong output over the 64 codes (1856 output
+The testbench was run outside CI, with signoff's corner settings copied into
+scratch headers, at all five corners on the schematic netlist. Every corner gives no wrong output over the 64 codes (1856 output
 checks), and every output sits within 0.1 mV of its rail.
 
 .. list-table::

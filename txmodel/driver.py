@@ -590,7 +590,7 @@ def swing_transient(header, netlist, folder, zq_pu, zq_pd):
 def _prepare(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    # signoff brings its own start-up file; a run by hand gets the OSDI load here
+    # signoff brings its own start-up file, and a run outside it gets the OSDI load here
     init = folder / ".spiceinit"
     if not init.exists() and not os.environ.get("SPICE_USERINIT_DIR"):
         osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
