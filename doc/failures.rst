@@ -158,17 +158,19 @@ Cost of the lane
   first 300 ps at tt took 1,856 iterations and 92 CPU s at a largest step of
   0.5 ps (18.5 CPU s a bit over a short trial run). The lane now runs at a
   largest step of 1 ps (51 CPU s for the same 300 ps), which gives 10 to 12
-  CPU s a bit over the 197 bits of a full run. Fewer devices in the pre-drivers (their static inverters could move
-  into leg_dec) is the next saving.
+  CPU s a bit over the 197 bits of a full run. Fewer devices in the
+  pre-drivers (their static inverters could move into leg_dec) is the next
+  saving.
 
 Cursor skew at the switches
   The lane puts the switch gates of the selected pre and post legs up to
   13 ps away from the main leg's (tt 13.2 ps, ss_105 10.1 ps, ff_m40 2.8 ps,
   lane runs of commit b522baa), against the plan's 2 ps. At tt both the pre
-  and the post leg are about 12 ps late. The dummy loads on the pre and post
-  mux outputs were estimated from fin counts and are too heavy, and the legs
-  of other weights have predrivers of other fan-out. The dummies need
-  retuning against the measured delays, and the skew stays open until then.
+  and the post leg are about 12 ps late, although by the fin counts in
+  tx_driver the pre and post mux outputs carry less load than main. So the
+  dummy loads alone do not explain it. The pre-drivers of other leg weights,
+  the N-polarity path that feeds the inverted cursors, and rise against fall
+  are still to be separated. No fix yet, and the skew stays open.
 
 Wrapped clock-to-switch delays
   The first lane runs took each gate's delay from the latest CK4G edge, so a

@@ -126,8 +126,9 @@ Results
 -------
 
 The testbench was run outside CI, with signoff's corner settings copied into
-scratch headers, at all five corners on the schematic netlist. Every corner gives no wrong output over the 64 codes (1856 output
-checks), and every output sits within 0.1 mV of its rail.
+scratch headers, at all five corners on the schematic netlist. Every corner
+gives no wrong output over the 64 codes (1856 output checks), and every
+output sits within 0.1 mV of its rail.
 
 .. list-table::
    :header-rows: 1

@@ -272,7 +272,7 @@ cn_lvl4_n gn_lvl4_n vss {wdrv*cfactor}
 * main_p and main_n each see about 490 fins of predrv input at pre 2, post 16 and
 * mid-range zq codes, against 8 on a pre and 64 on a post output. These dummy
 * inputs bring the pre and post loads toward main's. The lane still shows up
-* to 13 ps between the cursors at the switches, so they need retuning.
+* to 13 ps between the cursors at the switches, whose cause is not found yet.
 xdm_pre_p pre_p vss vss vdd vdd vss vss dgp_pre_p dgn_pre_p vdd vss predrv wire={wdrv} fs=121 fau=121 f1u=1 f2u=1 fad=121 f1d=1 f2d=1
 xdm_pre_n pre_n vss vss vdd vdd vss vss dgp_pre_n dgn_pre_n vdd vss predrv wire={wdrv} fs=121 fau=121 f1u=1 f2u=1 fad=121 f1d=1 f2d=1
 xdm_post_p post_p vss vss vdd vdd vss vss dgp_post_p dgn_post_p vdd vss predrv wire={wdrv} fs=107 fau=107 f1u=1 f2u=1 fad=107 f1d=1 f2d=1
