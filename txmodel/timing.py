@@ -117,8 +117,8 @@ def switch_phases(time, clocks, gates, level, ui):
     """Delay, modulo one UI, from the latest clock rising edge to each switching of each gate.
 
     Every UI has a rising edge of one of the four phases, so a delay longer than a
-    UI can only be told modulo the UI. The median of each gate is taken on the
-    circle of one UI. Returns {name: phase in [0, ui)}.
+    UI can only be told modulo the UI. Each gate's delays are averaged on the
+    circle of one UI (a circular mean). Returns {name: phase in [0, ui)}.
     """
     edges = np.sort(np.concatenate([crossings(*_checked_wave(time, clock), level, "rise") for clock in clocks]))
     if edges.size < 2:
@@ -175,9 +175,12 @@ def glitches(time, wave, low, high, min_width, start, stop):
             since = instant
         state = level
 
+    # runts: a stay in the middle band that leaves on the side it entered from
     middle = (wave > low) & (wave < high)
-    changes = np.nonzero(np.diff(middle.astype(np.int8)))[0]
-    for enter, leave in zip(changes[::2] if not middle[0] else changes[1::2], changes[1::2] if not middle[0] else changes[2::2]):
-        if (wave[enter] <= low) == (wave[leave + 1] <= low):
+    changes = np.nonzero(middle[1:] != middle[:-1])[0]
+    enters, leaves = changes[~middle[changes]], changes[middle[changes]]
+    for enter in enters:
+        later = leaves[leaves > enter]
+        if later.size and (wave[enter] <= low) == (wave[later[0] + 1] <= low):
             count += 1
     return count
