@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists lane check test signoff clean
+.PHONY: all setup netlists lane training-plot check test signoff clean
 
 all: setup netlists
 
@@ -36,6 +36,12 @@ lane: setup netlists
 	signoff sim $(CONFIG) lane --corner tt
 	mkdir -p build/lane
 	cp build/signoff/tx16.sim.lane/spec/lane/tt/lane_eye.png build/lane/eye_tt.png
+
+# LMS training plot (doc/img/training.png) from a driver characterisation, for example
+# DRIVER=build/signoff/tx16.sim.model/spec/model/tt/driver.json after the model bench at tt
+training-plot: setup
+	@test -n "$(DRIVER)" || { echo "give DRIVER=path/to/driver.json"; exit 1; }
+	$(PYTHON) benches/model_bench.py --driver $(DRIVER) --plot
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests

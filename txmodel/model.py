@@ -17,7 +17,8 @@ POST_MAX = 47
 PHASES = 4
 
 DRIVER_KEYS = ("z_high", "z_low", "v_high", "v_low", "rise_ps", "g_pre", "g_post",
-               "g_total", "zq_pu", "zq_pd", "corner")
+               "g_total", "zq_pu", "zq_pd", "corner", "cursor_delay_ps")
+CURSORS = ("pre", "main", "post")
 
 # A Gaussian edge has no spectrum to speak of above the frequency where it
 # falls below this, so the channel is evaluated only up to there.
@@ -52,6 +53,25 @@ def check_driver(driver):
     legs = float(np.sum(driver["g_pre"]) + np.sum(driver["g_post"]))
     if driver["g_total"] <= legs:
         raise ValueError(f"driver g_total {driver['g_total']} must exceed the FFE legs' {legs}")
+
+    # A group a whole UI late would be another cursor, so that is taken as a garbled figure.
+    delays = driver["cursor_delay_ps"]
+    if not isinstance(delays, dict) or set(delays) != set(CURSORS):
+        raise ValueError(f"driver cursor_delay_ps must map pre, main and post to ps, got {delays!r}")
+    for name in CURSORS:
+        value = delays[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise ValueError(f"driver cursor_delay_ps {name} must be a number, got {value!r}")
+        if not math.isfinite(value) or abs(value) >= round(UI * 1e12, 9):
+            raise ValueError(f"driver cursor_delay_ps {name} must be finite and under a UI, got {value}")
+    if delays["main"] != 0:
+        raise ValueError(f"driver cursor_delay_ps main must be 0, the reference, got {delays['main']}")
+
+
+def cursor_delays(driver):
+    """Switching delay (s) of the pre, main and post groups, relative to main."""
+    check_driver(driver)
+    return tuple(driver["cursor_delay_ps"][name] * 1e-12 for name in CURSORS)
 
 
 def thevenin(driver):
@@ -232,58 +252,127 @@ def cursors(p, ui=UI, dt=STEP):
     return h, (peak - first) // steps, peak
 
 
-def lms_codes(p, driver, ui=UI, seed=1, iterations=20000, mu=5e-4, dt=STEP):
-    """Choose the FFE codes by sign-data LMS on the pulse's cursor samples.
+def _check_delays(delays, ui):
+    if delays is None:
+        return (0.0, 0.0, 0.0)
+    delays = tuple(float(value) for value in delays)
+    if len(delays) != 3 or not all(math.isfinite(value) and abs(value) < ui for value in delays):
+        raise ValueError(f"delays must be three finite values (pre, main, post) under a UI, got {delays}")
+    return delays
 
-    Each iteration sends one PRBS7 symbol a_k (+1 or -1) and takes the
-    equalised sample at the cursor, y_k. The error e_k = y_k - level * a_k
-    against an adapted target level moves the taps as
-    w_pre -= mu * e_k / level * a_(k+1) and w_post -= mu * e_k / level * a_(k-1),
-    which drives the first pre- and post-cursor of the equalised pulse to
-    zero. The main tap is whatever the two leave, 1 + w_pre + w_post. Both
-    taps stay between zero and their group's full weight. The weights
-    averaged over the last quarter of the run go to the nearest codes.
+
+def _sample(p, positions):
+    return np.interp(positions, np.arange(p.size), p, left=0.0, right=0.0)
+
+
+def cursor_regressors(p, symbols, delays=None, ui=UI, dt=STEP, phase=0.0):
+    """Far-end samples of each cursor's own symbol stream, shape (3, len(symbols)).
+
+    Row 0 is the pre tap's stream (symbol k + 1 in UI k), row 1 main and
+    row 2 post (symbol k - 1), each through the pulse at its group's delay
+    and sampled phase (s) after the unequalised pulse's peak. The equalised
+    sample of UI k is then taps @ rows[:, k]. The symbols are taken as
+    periodic, so the ends hold wrapped samples.
+    """
+    p = _check_pulse(p, dt, ui)
+    delays = _check_delays(delays, ui)
+    if not math.isfinite(phase) or abs(phase) > ui / 2:
+        raise ValueError(f"phase must be finite and within half a UI, got {phase}")
+    steps = samples_per_ui(ui, dt)
+    symbols = np.asarray(symbols, dtype=float)
+    peak = int(np.argmax(p))
+    before = peak // steps + 2
+    offsets = np.arange(-before, (p.size - peak) // steps + 3)
+
+    streams = (np.roll(symbols, -1), symbols, np.roll(symbols, 1))
+    rows = np.empty((3, symbols.size))
+    for row, (stream, delay) in enumerate(zip(streams, delays)):
+        cursor_samples = _sample(p, peak + offsets * steps + round((phase - delay) / dt, 9))
+        rows[row] = np.convolve(stream, cursor_samples)[before:before + symbols.size]
+    return rows
+
+
+def lms_phases(ui=UI, dt=STEP):
+    """Sampling phases (s from the unequalised peak) at which LMS runs: 1 ps apart within a quarter UI."""
+    count = int(math.floor(ui / 4 / 1e-12))
+    return np.arange(-count, count + 1) * 1e-12
+
+
+def lms_codes(p, driver, ui=UI, seed=1, iterations=20000, mu=2e-3, dt=STEP, phases=None):
+    """Choose the FFE codes by LMS on the mean-square error of the equalised samples.
+
+    Each iteration sends one PRBS7 symbol a_k (+1 or -1). The equalised
+    sample y_k = w_pre r_pre + w_main r_main + w_post r_post sums the
+    channel's output for each cursor's own symbols (cursor_regressors), with
+    w_main = 1 + w_pre + w_post. The cost is E[(g y_k - a_k)^2], where g is
+    a receiver gain adapted alongside, so the cost is the ratio of the
+    residual ISI to the cursor and a smaller swing earns nothing. The
+    gradient for w_pre is e_k g (r_pre + r_main) and likewise for w_post,
+    which takes in every cursor of the pulse. w_pre stays within the weight
+    of pre code 6 and w_post within that of post code 47.
+
+    The least error depends on where the far end samples, so one LMS runs
+    at each of phases (lms_phases by default), all on the same symbols, and
+    the run with the least mean-square error over its last quarter is kept.
+    Its weights averaged over that quarter go to the nearest codes.
 
     Returns pre, post, w_pre and w_post (the adapted weights), taps (the
-    weights of the codes) and trace (iterations x 3 of w_pre, w_main, w_post).
+    weights of the codes), phase (s), mse, gain and trace (iterations x 3
+    of w_pre, w_main, w_post of the kept run).
     """
     check_driver(driver)
-    h, cursor, _ = cursors(p, ui, dt)
+    p = _check_pulse(p, dt, ui)
     iterations = int(iterations)
     if iterations < 100:
         raise ValueError(f"need at least 100 iterations, got {iterations}")
     if not 0 < mu < 0.1:
         raise ValueError(f"mu must lie between 0 and 0.1, got {mu}")
+    phases = lms_phases(ui, dt) if phases is None else np.atleast_1d(np.asarray(phases, dtype=float))
+    if phases.ndim != 1 or phases.size == 0:
+        raise ValueError("need at least one sampling phase")
 
-    # Unequalised cursor samples s_k, so y_k = w_pre s_(k+1) + w_main s_k + w_post s_(k-1).
-    pad = h.size + 2
+    pad = p.size // samples_per_ui(ui, dt) + 4
     symbols = 2.0 * prbs.prbs7(iterations + 2 * pad, seed).astype(float) - 1.0
-    sampled = np.convolve(symbols, h)[cursor:cursor + symbols.size]
+    delays = cursor_delays(driver)
+    rows = np.stack([cursor_regressors(p, symbols, delays, ui, dt, phase) for phase in phases], axis=2)
+    r_pre, r_main, r_post = rows[:, pad:pad + iterations]
 
-    pre_limit = -float(np.sum(driver["g_pre"])) / driver["g_total"]
-    post_limit = -float(np.sum(driver["g_post"])) / driver["g_total"]
-    w_pre = w_post = 0.0
-    level = float(h[cursor])
-    trace = np.empty((iterations, 3))
-    for index in range(iterations):
-        k = pad + index
-        w_main = 1.0 + w_pre + w_post
-        error = w_pre * sampled[k + 1] + w_main * sampled[k] + w_post * sampled[k - 1] - level * symbols[k]
-        step = mu * error / level
-        w_pre = min(0.0, max(pre_limit, w_pre - step * symbols[k + 1]))
-        w_post = min(0.0, max(post_limit, w_post - step * symbols[k - 1]))
-        level += mu * error * symbols[k]
-        trace[index] = (w_pre, 1.0 + w_pre + w_post, w_post)
+    # Every phase adapts at once, one element of each array a phase.
+    pre_limit = tap_weights(PRE_MAX, 0, driver)[0]
+    post_limit = tap_weights(0, POST_MAX, driver)[2]
+    w_pre = np.zeros(phases.size)
+    w_post = np.zeros(phases.size)
+    gain = np.full(phases.size, 1.0 / float(p.max()))
+    weights = np.empty((iterations, 2, phases.size))
+    squared = np.zeros(phases.size)
+    settle = iterations - iterations // 4
+    for k in range(iterations):
+        a = symbols[pad + k]
+        equalised = w_pre * r_pre[k] + (1.0 + w_pre + w_post) * r_main[k] + w_post * r_post[k]
+        error = gain * equalised - a
+        step = mu * error * gain
+        w_pre = np.clip(w_pre - step * (r_pre[k] + r_main[k]), pre_limit, 0.0)
+        w_post = np.clip(w_post - step * (r_post[k] + r_main[k]), post_limit, 0.0)
+        gain -= mu * error * equalised * gain**2
+        weights[k] = (w_pre, w_post)
+        if k >= settle:
+            squared += error**2
 
-    settled = trace[-(iterations // 4):].mean(axis=0)
-    pre = nearest_code(settled[0], [tap_weights(code, 0, driver)[0] for code in range(PRE_MAX + 1)])
-    post = nearest_code(settled[2], [tap_weights(0, code, driver)[2] for code in range(POST_MAX + 1)])
+    mse = squared / (iterations - settle)
+    kept = int(np.argmin(mse))
+    w_pre, w_post = weights[settle:, :, kept].mean(axis=0)
+    trace = np.column_stack((weights[:, 0, kept], 1.0 + weights[:, :, kept].sum(axis=1), weights[:, 1, kept]))
+    pre = nearest_code(w_pre, [tap_weights(code, 0, driver)[0] for code in range(PRE_MAX + 1)])
+    post = nearest_code(w_post, [tap_weights(0, code, driver)[2] for code in range(POST_MAX + 1)])
     return {
         "pre": pre,
         "post": post,
-        "w_pre": float(settled[0]),
-        "w_post": float(settled[2]),
+        "w_pre": float(w_pre),
+        "w_post": float(w_post),
         "taps": tap_weights(pre, post, driver),
+        "phase": float(phases[kept]),
+        "mse": float(mse[kept]),
+        "gain": float(gain[kept]),
         "trace": trace,
     }
 
@@ -304,79 +393,137 @@ def _step_response(p, steps, length):
     return s
 
 
-def waveform(p, taps, bits, ui=UI, dt=STEP, phase_error=None):
-    """Far-end differential waveform for bits (0 or 1), as a sum of FFE-weighted pulses.
+def mux_windows(phase_error, ui=UI):
+    """Drive of each UI slot of the 4:1 muxes as (weight, start, end) pieces, from the slot's nominal start.
 
-    Sample i of the result lies at the time of p[i] for a pulse launched at
-    the start of bit 0, and bit k starts k UI later. The bits are taken as
-    periodic, so the pre-cursor of the last bit is the first bit. With
-    phase_error (four values, s), UI slot k runs from its own quarter-rate
-    edge k UI + e[k mod 4] to the next one, e[(k + 1) mod 4], so one phase's
-    error lengthens one UI and shortens its neighbour.
+    Window j is CK4G[j] AND CK4G[j-1], open from CK4G[j] rising (j UI +
+    e[j]) to CK4G[j-1] falling ((j + 1) UI + e[j-1]). Where the next window
+    opens late there is a gap with no window open, both polarities' outputs
+    are low and the differential drive is 0. Where two windows overlap each
+    polarity is the OR of two lanes, so the drive is the mean of the two
+    symbols and each slot's piece there carries half weight.
     """
-    p = _check_pulse(p, dt, ui)
-    w_pre, w_main, w_post = _check_taps(taps)
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or bits.size < 2 or not np.isin(bits, (0, 1)).all():
-        raise ValueError("bits must be a flat array of at least two 0s and 1s")
     errors = np.zeros(PHASES) if phase_error is None else np.asarray(phase_error, dtype=float)
     if errors.shape != (PHASES,) or not np.all(np.isfinite(errors)) or np.any(np.abs(errors) >= ui / 4):
         raise ValueError(f"phase_error must be {PHASES} finite values under UI/4, got {phase_error!r}")
+
+    windows = []
+    for j in range(PHASES):
+        start = errors[j]
+        end = ui + errors[(j - 1) % PHASES]
+        alone_from = max(start, errors[(j - 2) % PHASES])
+        alone_to = min(end, ui + errors[(j + 1) % PHASES])
+        pieces = [(1.0, alone_from, alone_to)]
+        if alone_from > start:
+            pieces.append((0.5, start, alone_from))
+        if alone_to < end:
+            pieces.append((0.5, alone_to, end))
+        windows.append(pieces)
+    return windows
+
+
+def cursor_waveforms(p, bits, ui=UI, dt=STEP, phase_error=None, delays=None):
+    """Far-end waveform of each cursor's symbols at full weight, shape (3, samples).
+
+    Sample i lies at the time of p[i] for a pulse launched at the start of
+    bit 0, and bit k starts k UI later. The bits are taken as periodic, so
+    the pre-cursor of the last bit is the first bit. Every slot is driven
+    through its mux window (mux_windows), and each cursor group is delayed
+    by its own delay. The waveform of taps is taps @ cursor_waveforms(...).
+    """
+    p = _check_pulse(p, dt, ui)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be a flat array of at least two 0s and 1s")
+    windows = mux_windows(phase_error, ui)
+    delays = _check_delays(delays, ui)
     steps = samples_per_ui(ui, dt)
 
     symbols = 2.0 * bits - 1.0
-    levels = w_pre * np.roll(symbols, -1) + w_main * symbols + w_post * np.roll(symbols, 1)
-
+    streams = (np.roll(symbols, -1), symbols, np.roll(symbols, 1))
     length = bits.size * steps + p.size + steps
-    result = np.zeros(length)
-    if not np.any(errors):
-        train = np.zeros(bits.size * steps)
-        train[::steps] = levels
-        result[:train.size + p.size - 1] = signal.fftconvolve(train, p)
-        return result
 
-    # One pulse shape for each of the four slot widths, placed at its own
-    # shifted starts. Linear interpolation splits a start between two samples.
-    s = _step_response(p, steps, p.size + 2 * steps)
-    grid = np.arange(p.size + steps)
-    for phase in range(PHASES):
-        width = (ui + errors[(phase + 1) % PHASES] - errors[phase]) / dt
-        shaped = s[grid] - np.interp(grid - width, np.arange(s.size), s, left=0.0)
-        train = np.zeros((bits.size + 1) * steps + 2)
-        for k in range(phase, bits.size, PHASES):
-            position = (k + 1) * steps + errors[phase] / dt
-            low = int(math.floor(position))
-            fraction = position - low
-            train[low] += levels[k] * (1 - fraction)
-            train[low + 1] += levels[k] * fraction
-        # The train starts a UI early so that a negative error fits.
-        full = signal.fftconvolve(train, shaped)[steps:]
-        result += full[:length] if full.size >= length else np.pad(full, (0, length - full.size))
+    # Each slot's shape is made from the step response, so a window edge or
+    # a delay can fall between samples. The shape starts two UI early so
+    # that an early edge fits. Edge positions are rounded to 1e-9 of a step
+    # because 62.5 ps / 0.5 ps is not exactly 125 in floating point.
+    lead = 2 * steps
+    step = _step_response(p, steps, p.size + 4 * steps)
+    grid = np.arange(p.size + lead + 2 * steps) - lead
+
+    def step_at(time):
+        return np.interp(grid - round(time / dt, 9), np.arange(step.size), step, left=0.0)
+
+    result = np.zeros((3, length))
+    for row, (stream, delay) in enumerate(zip(streams, delays)):
+        for phase, pieces in enumerate(windows):
+            shape = np.zeros(grid.size)
+            for weight, start, end in pieces:
+                shape += weight * (step_at(start + delay) - step_at(end + delay))
+            train = np.zeros(bits.size * steps)
+            train[phase * steps::PHASES * steps] = stream[phase::PHASES]
+            full = signal.fftconvolve(train, shape)[lead:lead + length]
+            result[row, :full.size] += full
     return result
 
 
-def model_eye(p, taps, ui=UI, dt=STEP, periods=4, seed=0x7F, phase_error=None):
-    """Far-end eye of PRBS7 with the taps, by measure.eye over periods x 127 bits.
+def waveform(p, taps, bits, ui=UI, dt=STEP, phase_error=None, delays=None):
+    """Far-end differential waveform for bits (0 or 1) with the FFE taps, as cursor_waveforms."""
+    taps = np.array(_check_taps(taps))
+    return taps @ cursor_waveforms(p, bits, ui, dt, phase_error, delays)
 
-    One period of lead-in and one of run-out keep the window in steady
-    state, and periods = 4 puts every bit in every quarter-rate slot.
-    Returns measure.eye's dict with bits, the count of bits in the window.
-    """
+
+def _eye_setup(p, ui, dt, periods, seed):
+    """PRBS7 bits for periods x 127 bits in steady state, and the eye window's start and length."""
     p = _check_pulse(p, dt, ui)
     periods = int(periods)
     if periods < 1:
         raise ValueError(f"need at least one period, got {periods}")
     pattern = prbs.prbs7(127, seed)
     bits = np.tile(pattern, periods + 2)
-    v = waveform(p, taps, bits, ui, dt, phase_error)
-    t = dt * np.arange(v.size)
-
     _, _, peak = cursors(p, ui, dt)
     t_start = (peak + 127 * samples_per_ui(ui, dt)) * dt - ui / 2
-    window = periods * 127
+    return p, bits, t_start, periods * 127
+
+
+def _eye_of(v, bits, t_start, window, ui, dt):
+    t = dt * np.arange(v.size)
     result = measure.eye(t, v, ui, t_start, t_start + window * ui, bits=bits[127:127 + window])
     result["bits"] = window
     return result
+
+
+def model_eye(p, taps, ui=UI, dt=STEP, periods=4, seed=0x7F, phase_error=None, delays=None):
+    """Far-end eye of PRBS7 with the taps, by measure.eye over periods x 127 bits.
+
+    One period of lead-in and one of run-out keep the window in steady
+    state, and periods = 4 puts every bit in every quarter-rate slot.
+    Returns measure.eye's dict with bits, the count of bits in the window.
+    """
+    p, bits, t_start, window = _eye_setup(p, ui, dt, periods, seed)
+    v = waveform(p, taps, bits, ui, dt, phase_error, delays)
+    return _eye_of(v, bits, t_start, window, ui, dt)
+
+
+def best_codes(p, driver, ui=UI, dt=STEP, periods=4, seed=0x7F):
+    """The code pair of the highest model eye over every allowed pair (pre 0 to 6, post 0 to 47).
+
+    Eyes are those of model_eye with the driver's cursor delays and clean
+    clocks. A tie goes to the wider eye, then to the lower codes. Returns
+    pre, post, taps and the eye's dict as eye.
+    """
+    check_driver(driver)
+    p, bits, t_start, window = _eye_setup(p, ui, dt, periods, seed)
+    parts = cursor_waveforms(p, bits, ui, dt, delays=cursor_delays(driver))
+    best = None
+    for pre in range(PRE_MAX + 1):
+        for post in range(POST_MAX + 1):
+            taps = tap_weights(pre, post, driver)
+            eye = _eye_of(np.array(taps) @ parts, bits, t_start, window, ui, dt)
+            score = (eye["eye_height"], eye["eye_width"])
+            if best is None or score > best[0]:
+                best = (score, {"pre": pre, "post": post, "taps": taps, "eye": eye})
+    return best[1]
 
 
 def skew_corners(skew=3e-12):
@@ -384,17 +531,17 @@ def skew_corners(skew=3e-12):
     return [np.array(signs) * skew for signs in itertools.product((-1.0, 1.0), repeat=PHASES)]
 
 
-def skew_eye_loss(p, taps, ui=UI, dt=STEP, skew=3e-12, corners=None):
+def skew_eye_loss(p, taps, ui=UI, dt=STEP, skew=3e-12, corners=None, delays=None):
     """Eye height lost (V) at the worst corner of quarter-rate phase errors up to +-skew."""
     corners = skew_corners(skew) if corners is None else list(corners)
     if not corners:
         raise ValueError("no phase-error corners given")
-    clean = model_eye(p, taps, ui, dt)["eye_height"]
-    worst = min(model_eye(p, taps, ui, dt, phase_error=corner)["eye_height"] for corner in corners)
+    clean = model_eye(p, taps, ui, dt, delays=delays)["eye_height"]
+    worst = min(model_eye(p, taps, ui, dt, phase_error=corner, delays=delays)["eye_height"] for corner in corners)
     return clean - worst
 
 
-def bathtub(p, taps, ui=UI, dt=STEP, noise_v=1e-3, rj_s=0.3e-12, dj_s=0.0, seed=0x7F):
+def bathtub(p, taps, ui=UI, dt=STEP, noise_v=1e-3, rj_s=0.3e-12, dj_s=0.0, seed=0x7F, delays=None):
     """Estimated error rate against sampling phase, (phases in s from the cursor, rate).
 
     Each bit of one PRBS7 period in steady state is sampled at the phase
@@ -412,7 +559,7 @@ def bathtub(p, taps, ui=UI, dt=STEP, noise_v=1e-3, rj_s=0.3e-12, dj_s=0.0, seed=
         raise ValueError("noise_v must be positive")
     steps = samples_per_ui(ui, dt)
     pattern = prbs.prbs7(127, seed)
-    v = waveform(p, taps, np.tile(pattern, 3), ui, dt)
+    v = waveform(p, taps, np.tile(pattern, 3), ui, dt, delays=delays)
     _, _, peak = cursors(p, ui, dt)
 
     if rj_s > 0:
@@ -434,7 +581,7 @@ def bathtub(p, taps, ui=UI, dt=STEP, noise_v=1e-3, rj_s=0.3e-12, dj_s=0.0, seed=
     return phases, (wrong * weights[None, None, :]).sum(axis=2).mean(axis=0)
 
 
-def bathtub_width(p, taps, ber=1e-12, noise_v=1e-3, rj_s=0.3e-12, dj_s=0.0, ui=UI, dt=STEP):
+def bathtub_width(p, taps, ber=1e-12, noise_v=1e-3, rj_s=0.3e-12, dj_s=0.0, ui=UI, dt=STEP, delays=None):
     """Eye width (UI) at an estimated error rate of ber, from bathtub().
 
     The defaults assume 1 mV rms of noise and 0.3 ps rms of random jitter
@@ -444,7 +591,7 @@ def bathtub_width(p, taps, ber=1e-12, noise_v=1e-3, rj_s=0.3e-12, dj_s=0.0, ui=U
     """
     if not 0 < ber < 0.5:
         raise ValueError(f"ber must lie between 0 and 0.5, got {ber}")
-    phases, rate = bathtub(p, taps, ui, dt, noise_v, rj_s, dj_s)
+    phases, rate = bathtub(p, taps, ui, dt, noise_v, rj_s, dj_s, delays=delays)
     logs = np.log10(np.maximum(rate, 1e-300))
     target = math.log10(ber)
     best = int(np.argmin(logs))
