@@ -61,6 +61,35 @@ def test_flight_time_in_planned_window():
     assert 0.3e-9 < channel.flight_time_s() < 0.6e-9
 
 
+# Fits against their targets
+
+# A ripple of 2% in the skin resistance moves the conductor loss (about 12.5 dB
+# of the 15 dB at 8 GHz) by 0.25 dB, and 4% in the loss tangent moves the
+# dielectric loss (about 2.6 dB) by 0.1 dB.
+SKIN_TOLERANCE = 0.02
+LOSS_TANGENT_TOLERANCE = 0.04
+
+
+@pytest.mark.parametrize("section", channel.SECTIONS, ids=lambda section: section.name)
+def test_skin_resistance_fit_meets_its_target(section):
+    f = np.geomspace(10e6, 40e9, 400)
+    fitted, target = channel.skin_resistance(section, f)
+    assert np.abs(fitted / target - 1).max() <= SKIN_TOLERANCE
+
+
+@pytest.mark.parametrize("section", channel.SECTIONS, ids=lambda section: section.name)
+def test_loss_tangent_fit_meets_its_target(section):
+    f = np.geomspace(100e6, 40e9, 400)
+    assert np.abs(channel.loss_tangent(section, f) / section.tan_delta - 1).max() <= LOSS_TANGENT_TOLERANCE
+    assert channel.permittivity_scale(section, [1e9])[0] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_skin_resistance_at_dc_is_rdc():
+    section = channel.SECTIONS[0]
+    fitted, _ = channel.skin_resistance(section, [0.0])
+    assert fitted[0] == pytest.approx(section.rdc_ohm_per_mm * 1e3, rel=1e-12)
+
+
 # SPICE writer
 
 def test_spice_header_and_size(tmp_path):
@@ -104,8 +133,8 @@ def ngspice_ac(tmp_path, frequencies, mode):
     return data[:, 0], outp, outn
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_spice_ladder_matches_its_abcd_in_both_modes(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this check"
     frequencies = np.array([1e9, 5e9, 9e9, 13e9])
 
     f, outp, outn = ngspice_ac(tmp_path, frequencies, "odd")
@@ -202,12 +231,18 @@ def test_peak_time_of_triangle_and_flat_top():
     assert channel.peak_time(time, flat) == pytest.approx(0.135e-9, abs=1e-15)
 
 
-def test_peak_time_shift_both_orders():
+def flat_top(time, centre, half_width, ramp=10e-12):
+    return np.clip((half_width + ramp - np.abs(time - centre)) / ramp, 0, 1)
+
+
+def test_peak_time_shift_between_unequal_pulses_in_both_orders():
     time = np.arange(0, 1e-9, 0.5e-12)
-    early = channel.peak_time(time, triangle(time, 0.30e-9, 40e-12))
-    late = channel.peak_time(time, triangle(time, 0.35e-9, 40e-12))
-    assert late - early == pytest.approx(50e-12, abs=1e-15)
-    assert early - late == pytest.approx(-50e-12, abs=1e-15)
+    sharp_early = channel.peak_time(time, triangle(time, 0.30e-9, 40e-12))
+    flat_late = channel.peak_time(time, 0.4 * flat_top(time, 0.35e-9, 30e-12))
+    assert flat_late - sharp_early == pytest.approx(50e-12, abs=1e-15)
+    flat_early = channel.peak_time(time, 0.4 * flat_top(time, 0.30e-9, 30e-12))
+    sharp_late = channel.peak_time(time, triangle(time, 0.37e-9, 40e-12))
+    assert sharp_late - flat_early == pytest.approx(70e-12, abs=1e-15)
 
 
 def test_peak_time_rejects_bad_input():

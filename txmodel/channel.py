@@ -31,31 +31,33 @@ class Section:
 # Resistances are per line. rskin is the skin-effect resistance at 1 GHz, which
 # grows as sqrt(f). It includes current crowding, the return path and foil
 # roughness, which is why it is well above the smooth-copper value.
-# eps_r and tan_delta hold at 1 GHz. shunt_farad is placed on each line at both
-# ends of the section.
+# eps_r holds at 1 GHz and tan_delta over the dielectric fit's band. shunt_farad
+# is placed on each line at both ends of the section.
 SECTIONS = (
     # 20 um by 12 um copper, 25 um gap, fine-line laminate
     Section("retimer trace", length_mm=32.0, zodd_ohm=50.0, zeven_ohm=60.0,
             eps_r=3.8, tan_delta=0.025, rdc_ohm_per_mm=0.072,
-            rskin_ohm_per_mm=0.736, shunt_farad=0.0, cells=57),
+            rskin_ohm_per_mm=0.705, shunt_farad=0.0, cells=54),
     # board-to-flex connector, 90 ohm differential, pin and via capacitance
     Section("connector", length_mm=3.0, zodd_ohm=45.0, zeven_ohm=52.0,
             eps_r=3.2, tan_delta=0.005, rdc_ohm_per_mm=0.010,
             rskin_ohm_per_mm=0.08, shunt_farad=40e-15, cells=6),
     Section("driver trace", length_mm=42.0, zodd_ohm=50.0, zeven_ohm=60.0,
             eps_r=3.8, tan_delta=0.025, rdc_ohm_per_mm=0.072,
-            rskin_ohm_per_mm=0.736, shunt_farad=0.0, cells=75),
+            rskin_ohm_per_mm=0.705, shunt_farad=0.0, cells=72),
 )
 
-# Corner frequencies of the skin rungs and the dielectric branches (Hz)
-SKIN_CORNERS_HZ = (0.02e9, 0.2e9, 2e9, 20e9)
-DIELECTRIC_POLES_HZ = (0.1e9, 1.5e9, 20e9)
+# Corner frequencies of the skin rungs and the dielectric branches (Hz), placed
+# by a minimax search of the fit error over both kinds of section
+SKIN_CORNERS_HZ = (11.4e6, 95e6, 677e6, 4.76e9, 35.1e9)
+DIELECTRIC_POLES_HZ = (84e6, 673e6, 4.5e9, 35.7e9)
 SKIN_BAND_HZ = (10e6, 40e9)
 DIELECTRIC_BAND_HZ = (100e6, 40e9)
 
-# The ladder carries its loss networks once every LOSS_GROUP LC cells. The loss
-# of one cell is small, and this keeps the element count under 3000 with cells
-# short enough (about 3.6 ps) for the pulse check.
+# The ladder carries its loss networks once every LOSS_GROUP LC cells, the
+# series loss after the first cell and the dielectric loss after the second.
+# The loss of one cell is small, and this keeps the element count under 3000
+# with cells short enough (about 3.9 ps) for the pulse check.
 LOSS_GROUP = 3
 
 
@@ -89,14 +91,44 @@ def _skin_rungs(rdc, rskin):
 
 @lru_cache(maxsize=None)
 def _dielectric_branches(tan_delta):
-    """h(w) = h_inf + sum a_k / (1 + j w tau_k) with Im h close to -tan_delta and Re h(1 GHz) = 1."""
+    """h(w) = h_inf + sum a_k / (1 + j w tau_k) with -Im h / Re h close to tan_delta and Re h(1 GHz) = 1.
+
+    The fit is of -Im h - tan_delta Re h, which is linear in h_inf and a_k.
+    Re h must fall with frequency for a constant loss tangent, so fitting
+    -Im h alone to tan_delta misses by the change in Re h.
+    """
     f = np.geomspace(*DIELECTRIC_BAND_HZ, 200)
     taus = 1 / (2 * np.pi * np.array(DIELECTRIC_POLES_HZ))
     wt = 2 * np.pi * f[:, None] * taus[None, :]
-    weights, _ = scipy.optimize.nnls(wt / (1 + wt**2), np.full(len(f), tan_delta))
+    rows = np.hstack([np.full((len(f), 1), -tan_delta), (wt - tan_delta) / (1 + wt**2)]) / tan_delta
+
+    # Re h(1 GHz) = 1 as a heavily weighted extra row
     wt_1g = 2 * np.pi * 1e9 * taus
-    h_inf = 1 - np.sum(weights / (1 + wt_1g**2))
-    return h_inf, tuple(weights), tuple(taus)
+    anchor = 1e3 * np.concatenate(([1.0], 1 / (1 + wt_1g**2)))
+    solution, _ = scipy.optimize.nnls(np.vstack([rows, anchor]), np.concatenate([np.zeros(len(f)), [1e3]]))
+    return solution[0], tuple(solution[1:]), tuple(taus)
+
+
+def skin_resistance(section, f):
+    """Fitted series resistance of one line (ohm/m) at frequencies f, and its target sqrt(Rdc^2 + Rskin^2 f / 1 GHz)."""
+    values = line_values(section)
+    f = np.asarray(f, float)
+    fitted = _conductor_impedance(values, 2 * np.pi * f).real
+    target = np.sqrt(values.rdc_ohm**2 + (section.rskin_ohm_per_mm * 1e3) ** 2 * f / 1e9)
+    return fitted, target
+
+
+def loss_tangent(section, f):
+    """Fitted loss tangent -Im h / Re h of the section's dielectric at frequencies f."""
+    values = line_values(section)
+    h = values.dielectric_scale + _branch_shape(values, 2 * np.pi * np.asarray(f, float))
+    return -h.imag / h.real
+
+
+def permittivity_scale(section, f):
+    """Re h at frequencies f, the factor on eps_r, 1 at 1 GHz."""
+    values = line_values(section)
+    return (values.dielectric_scale + _branch_shape(values, 2 * np.pi * np.asarray(f, float))).real
 
 
 def line_values(section):
@@ -217,13 +249,12 @@ def ladder_steps():
         plain = values.dielectric_scale * step / 2
         cell_c = ("c", values.ground_farad * plain, values.coupling_farad * plain)
         cell_l = ("l", values.self_henry * step, values.mutual_henry * step)
-        branches = ("d", index, values.ground_farad * group / 2, values.coupling_farad * group / 2)
+        branches = ("d", index, values.ground_farad * group, values.coupling_farad * group)
 
         steps.append(("c", section.shunt_farad, 0.0))
         for _ in range(section.cells // LOSS_GROUP):
-            steps += [branches, cell_c, cell_l, cell_c, ("r", index, group)]
-            steps += [cell_c, cell_l, cell_c] * (LOSS_GROUP - 1)
-            steps.append(branches)
+            steps += [cell_c, cell_l, cell_c, ("r", index, group), cell_c, cell_l, cell_c, branches]
+            steps += [cell_c, cell_l, cell_c] * (LOSS_GROUP - 2)
         steps.append(("c", section.shunt_farad, 0.0))
     return steps
 
