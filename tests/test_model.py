@@ -520,7 +520,8 @@ def test_bathtub_closes_under_heavy_noise():
 
 # Garbled inputs
 
-@pytest.mark.parametrize("key", model.DRIVER_KEYS)
+@pytest.mark.parametrize("key", ["z_high", "z_low", "v_high", "v_low", "rise_ps", "g_pre", "g_post", "g_total",
+                                 "zq_pu", "zq_pd", "corner", "cursor_delay_ps"])
 def test_missing_driver_key_is_refused(key):
     driver = make_driver()
     del driver[key]
