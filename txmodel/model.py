@@ -292,7 +292,7 @@ def cursor_regressors(p, symbols, delays=None, ui=UI, dt=STEP, phase=0.0):
     return rows
 
 
-def lms_phases(ui=UI, dt=STEP):
+def lms_phases(ui=UI):
     """Sampling phases (s from the unequalised peak) at which LMS runs: 1 ps apart within a quarter UI."""
     count = int(math.floor(ui / 4 / 1e-12))
     return np.arange(-count, count + 1) * 1e-12
@@ -327,7 +327,7 @@ def lms_codes(p, driver, ui=UI, seed=1, iterations=20000, mu=2e-3, dt=STEP, phas
         raise ValueError(f"need at least 100 iterations, got {iterations}")
     if not 0 < mu < 0.1:
         raise ValueError(f"mu must lie between 0 and 0.1, got {mu}")
-    phases = lms_phases(ui, dt) if phases is None else np.atleast_1d(np.asarray(phases, dtype=float))
+    phases = lms_phases(ui) if phases is None else np.atleast_1d(np.asarray(phases, dtype=float))
     if phases.ndim != 1 or phases.size == 0:
         raise ValueError("need at least one sampling phase")
 
