@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists lane check test signoff clean
+.PHONY: all setup netlists lane check test signoff clean lint
 
 all: setup netlists
 
@@ -36,6 +36,11 @@ lane: setup netlists
 	signoff sim $(CONFIG) lane --corner tt
 	mkdir -p build/lane
 	cp build/signoff/tx16.sim.lane/spec/lane/tt/lane_eye.png build/lane/eye_tt.png
+
+# Logic lint, one top at a time
+lint:
+	verilator --lint-only -Wall --top-module tx_ctrl rtl/tx_ctrl.sv rtl/cal_search.sv rtl/prbs_gen.sv
+	verilator --lint-only -Wall --top-module tx_ser32 rtl/tx_ser32.sv
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
