@@ -39,7 +39,7 @@ lane: setup netlists
 
 # Logic lint, one top at a time
 lint:
-	verilator --lint-only -Wall --top-module tx_ctrl rtl/tx_ctrl.sv rtl/cal_search.sv rtl/prbs_gen.sv
+	verilator --lint-only -Wall --top-module tx_ctrl rtl/tx_ctrl.sv rtl/code_search.sv rtl/prbs_gen.sv
 	verilator --lint-only -Wall --top-module tx_ser32 rtl/tx_ser32.sv
 
 test: setup netlists

@@ -1,8 +1,8 @@
-// Control of the transmitter slice: registers, bring-up and the data word.
-// After reset, and again on a restart, the sequencer trims the comparator,
-// calibrates the pull-up, the pull-down and the level trim, then enables data.
-// Steps 2 to 4 run one search with the comparator straight and one swapped and
-// apply the rounded mean, which cancels what is left of the comparator offset.
+// Registers, bring-up and data word of the transmitter slice. After reset and
+// on every restart we trim the comparator, calibrate the pull-up, the pull-down
+// and the level trim, and then enable data. Steps 2 to 4 search once with the
+// comparator straight and once swapped and apply the rounded mean of the two
+// codes, which cancels what the trim left of the comparator offset.
 
 module tx_ctrl #(
   parameter int STEP_TIMEOUT = 4096,
@@ -125,10 +125,10 @@ module tx_ctrl #(
   logic [3:0]                 failed;
   logic [3:0]                 timed_out;
   logic                       level_clamped;
-  logic [5:0]                 cal_trim;
-  logic [6:0]                 cal_pu;
-  logic [6:0]                 cal_pd;
-  logic [5:0]                 cal_level;
+  logic [5:0]                 found_trim;
+  logic [6:0]                 found_pu;
+  logic [6:0]                 found_pd;
+  logic [5:0]                 found_level;
   logic [6:0]                 pu_a, pu_b, pd_a, pd_b;
   logic [5:0]                 level_a, level_b;
   logic                       outward_a;
@@ -141,7 +141,6 @@ module tx_ctrl #(
   logic [6:0] highest;
   logic       out_raises;
   logic [6:0] trial;
-  logic       search_cmp_clk;
   logic       search_finished;
   logic [6:0] search_result;
   logic       search_outward;
@@ -175,7 +174,7 @@ module tx_ctrl #(
     endcase
   end
 
-  cal_search #(
+  code_search #(
     .FIRST_SETTLE(FIRST_SETTLE),
     .SETTLE(SETTLE)
   ) search (
@@ -188,7 +187,7 @@ module tx_ctrl #(
     .highest(highest),
     .out_raises(out_raises),
     .trial(trial),
-    .cmp_clk(search_cmp_clk),
+    .cmp_clk(cmp_clk),
     .cmp_out(cmp_out),
     .cmp_done(cmp_done),
     .finished(search_finished),
@@ -222,10 +221,10 @@ module tx_ctrl #(
       failed        <= 4'd0;
       timed_out     <= 4'd0;
       level_clamped <= 1'b0;
-      cal_trim      <= TRIM_RESET;
-      cal_pu        <= ZQ_RESET;
-      cal_pd        <= ZQ_RESET;
-      cal_level     <= LEVEL_RESET;
+      found_trim    <= TRIM_RESET;
+      found_pu      <= ZQ_RESET;
+      found_pd      <= ZQ_RESET;
+      found_level   <= LEVEL_RESET;
       pu_a          <= ZQ_RESET;
       pu_b          <= ZQ_RESET;
       pd_a          <= ZQ_RESET;
@@ -242,10 +241,10 @@ module tx_ctrl #(
       failed        <= 4'd0;
       timed_out     <= 4'd0;
       level_clamped <= 1'b0;
-      cal_trim      <= TRIM_RESET;
-      cal_pu        <= ZQ_RESET;
-      cal_pd        <= ZQ_RESET;
-      cal_level     <= LEVEL_RESET;
+      found_trim    <= TRIM_RESET;
+      found_pu      <= ZQ_RESET;
+      found_pd      <= ZQ_RESET;
+      found_level   <= LEVEL_RESET;
       pu_a          <= ZQ_RESET;
       pu_b          <= ZQ_RESET;
       pd_a          <= ZQ_RESET;
@@ -267,13 +266,13 @@ module tx_ctrl #(
         // A step that ends without a result keeps its reset code.
         if (step_expired || (search_finished && search_no_decision)) begin
           timed_out[step_index] <= 1'b1;
-          step        <= step_t'(step + 3'd1);
-          swapped     <= 1'b0;
-          launch      <= step != STEP_LEVEL;
-          step_cycles <= '0;
-          tx_en       <= step == STEP_LEVEL;
+          step                  <= step_t'(step + 3'd1);
+          swapped               <= 1'b0;
+          launch                <= step != STEP_LEVEL;
+          step_cycles           <= '0;
+          tx_en                 <= step == STEP_LEVEL;
         end else if (search_finished && step == STEP_TRIM) begin
-          cal_trim    <= search_result[5:0];
+          found_trim  <= search_result[5:0];
           failed[0]   <= search_outward;
           step        <= STEP_PULL_UP;
           launch      <= 1'b1;
@@ -290,25 +289,25 @@ module tx_ctrl #(
         end else if (search_finished) begin
           case (step)
             STEP_PULL_UP: begin
-              pu_b   <= search_result;
-              cal_pu <= mean_code;
+              pu_b     <= search_result;
+              found_pu <= mean_code;
             end
             STEP_PULL_DOWN: begin
-              pd_b   <= search_result;
-              cal_pd <= mean_code;
+              pd_b     <= search_result;
+              found_pd <= mean_code;
             end
             default: begin
               level_b       <= {~search_result[5], search_result[4:0]};
-              cal_level     <= {~mean_code[5], mean_code[4:0]};
+              found_level   <= {~mean_code[5], mean_code[4:0]};
               level_clamped <= outward_a || search_outward;
             end
           endcase
           failed[step_index] <= disagree || outward_a || search_outward;
-          step        <= step_t'(step + 3'd1);
-          swapped     <= 1'b0;
-          launch      <= step != STEP_LEVEL;
-          step_cycles <= '0;
-          tx_en       <= step == STEP_LEVEL;
+          step               <= step_t'(step + 3'd1);
+          swapped            <= 1'b0;
+          launch             <= step != STEP_LEVEL;
+          step_cycles        <= '0;
+          tx_en              <= step == STEP_LEVEL;
         end
       end
     end
@@ -320,13 +319,13 @@ module tx_ctrl #(
   logic [5:0] applied_trim;
   logic [5:0] level_from_trial;
 
-  assign applied_pu       = override[0] ? zq_pu_ovr : cal_pu;
-  assign applied_pd       = override[1] ? zq_pd_ovr : cal_pd;
-  assign applied_trim     = override[3] ? trim_ovr  : cal_trim;
+  assign applied_pu       = override[0] ? zq_pu_ovr : found_pu;
+  assign applied_pd       = override[1] ? zq_pd_ovr : found_pd;
+  assign applied_trim     = override[3] ? trim_ovr  : found_trim;
   assign level_from_trial = {~trial[5], trial[4:0]};
 
   // Level -32 has no legs behind it, so an override of -32 is applied as -31.
-  assign applied_level = !override[2]             ? cal_level :
+  assign applied_level = !override[2]             ? found_level :
                          (level_ovr == 6'b100000) ? 6'b100001 : level_ovr;
 
   // Outputs to the slice
@@ -341,7 +340,6 @@ module tx_ctrl #(
       mode     <= 2'b00;
       cmp_sel  <= 2'd0;
       cmp_swap <= 1'b0;
-      cmp_clk  <= 1'b0;
     end else begin
       pre      <= (pre_code == 3'd7) ? 3'd6 : pre_code;
       post     <= (post_code > 6'd47) ? 6'd47 : post_code;
@@ -349,7 +347,6 @@ module tx_ctrl #(
       zq_pd    <= (step == STEP_PULL_DOWN) ? trial : applied_pd;
       level    <= (step == STEP_LEVEL)     ? level_from_trial : applied_level;
       cmp_trim <= (step == STEP_TRIM)      ? trial[5:0] : applied_trim;
-      cmp_clk  <= search_cmp_clk;
       cmp_swap <= swapped;
       case (step)
         STEP_PULL_UP: begin

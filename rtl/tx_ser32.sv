@@ -33,11 +33,11 @@ module tx_ser32 (
 
   assign fast_rst_n = reset_sync[1];
 
-  // d32 and the marker are launched on CK500 rising, which is also a CK2G
-  // rising edge, so taking either there is a race against the clock skew. We
-  // sample the marker on the first CK2G falling edge (a quarter word after
-  // launch) and load the word on the third CK2G rising edge, 1 ns after launch,
-  // which leaves half a word of setup and of hold.
+  // d32 and the marker change just after CK500 rises, which is also a CK2G
+  // rising edge, so neither is taken on that edge, where it would race the skew
+  // between the two clocks. The marker is sampled on CK2G falling, 250 ps clear
+  // of its changes, and the word is loaded on the CK2G rising edge halfway
+  // through its CK500 cycle, 1 ns from either change.
   always_ff @(negedge ck2g or negedge fast_rst_n)
     if (!fast_rst_n)
       toggle_fall <= 1'b0;

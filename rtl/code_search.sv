@@ -1,11 +1,10 @@
-// Successive-approximation search of one code against the comparator. Each
-// decision is the majority of five strobes, taken after the code has settled,
-// and a search that ends on a range limit tests that limit once more to tell a
-// clipped result from a code that is merely at the end of its range. A strobe
-// without a decision within 16 cycles ends the search with no result.
+// Successive-approximation search of one code against the comparator. We use
+// it rather than a tracking counter because a 7-bit code takes 7 decisions
+// instead of up to 64 from mid-range, and a wrong decision near the threshold
+// still costs only about one code. Each decision is the majority of five
+// strobes, and a strobe with no decision in 16 cycles ends the search.
 
-module cal_search #(
-  parameter int STROBES = 5,
+module code_search #(
   parameter int FIRST_SETTLE = 64,
   parameter int SETTLE = 16
 ) (
@@ -27,8 +26,10 @@ module cal_search #(
   output logic       no_decision
 );
 
+  localparam int STROBES = 5;
   localparam int DECISION_WINDOW = 16;
   localparam int SYNC_DELAY = 2;
+  localparam int SETTLE_BITS = $clog2((FIRST_SETTLE > SETTLE ? FIRST_SETTLE : SETTLE) + 1);
 
   typedef enum logic [1:0] {IDLE, SETTLING, STROBING, DECIDING} state_t;
 
@@ -38,7 +39,7 @@ module cal_search #(
   logic [6:0] code;
   logic [6:0] bit_mask;
   logic       verifying;
-  logic [6:0] settle_count;
+  logic [SETTLE_BITS-1:0] settle_count;
   logic [4:0] wait_count;
   logic [2:0] strobe_count;
   logic [2:0] votes;
@@ -47,7 +48,8 @@ module cal_search #(
   logic [6:0] sar_mask;
   logic [6:0] sar_result;
 
-  // Comparator synchronisers
+  // Comparator synchronisers. cmp_out is taken on the edge that first shows
+  // cmp_done high, so the comparator must settle cmp_out no later than cmp_done.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       out_sync  <= 2'b00;
@@ -70,7 +72,7 @@ module cal_search #(
       code         <= 7'd0;
       bit_mask     <= 7'd0;
       verifying    <= 1'b0;
-      settle_count <= 7'd0;
+      settle_count <= '0;
       wait_count   <= 5'd0;
       strobe_count <= 3'd0;
       votes        <= 3'd0;
@@ -93,15 +95,15 @@ module cal_search #(
               bit_mask     <= first_bit;
               trial        <= first_bit;
               verifying    <= 1'b0;
-              settle_count <= 7'(FIRST_SETTLE - 1);
+              settle_count <= SETTLE_BITS'(FIRST_SETTLE - 1);
               outward      <= 1'b0;
               no_decision  <= 1'b0;
               state        <= SETTLING;
             end
 
           SETTLING:
-            if (settle_count != 7'd0) begin
-              settle_count <= settle_count - 7'd1;
+            if (settle_count != '0) begin
+              settle_count <= settle_count - 1'b1;
             end else begin
               cmp_clk      <= 1'b1;
               wait_count   <= 5'd0;
@@ -131,6 +133,8 @@ module cal_search #(
             end
           end
 
+          // A search that ends on a range limit decides once more at that limit,
+          // which tells a clipped code from one that only sits at the end.
           DECIDING:
             if (verifying) begin
               outward  <= (trial == highest && raise) || (trial == lowest && !raise);
@@ -140,13 +144,13 @@ module cal_search #(
               code         <= sar_code;
               bit_mask     <= sar_mask;
               trial        <= sar_code | sar_mask;
-              settle_count <= 7'(SETTLE - 1);
+              settle_count <= SETTLE_BITS'(SETTLE - 1);
               state        <= SETTLING;
             end else if (sar_result == lowest || sar_result == highest) begin
               result       <= sar_result;
               trial        <= sar_result;
               verifying    <= 1'b1;
-              settle_count <= 7'(SETTLE - 1);
+              settle_count <= SETTLE_BITS'(SETTLE - 1);
               state        <= SETTLING;
             end else begin
               result   <= sar_result;

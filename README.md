@@ -42,6 +42,46 @@ The eye above is the tt lane of the same run (transistors, 127 PRBS7 bits, LMS c
 
 ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1 ps, and the zq codes come from the driver bench's own sweep at each corner until the calibration loops exist.
 
+## Registers
+
+tx_ctrl runs at 500 MHz (CK500) and holds 8-bit registers at reg_addr. A write takes effect on the clk edge where reg_we is high, and reg_rdata holds the register at reg_addr one clk cycle after the address. Unlisted addresses and unused bits read 0.
+
+| addr | name | access | contents (reset value) |
+|---|---|---|---|
+| 0x00 | CTRL | rw | [0] restart, write 1 reruns bring-up, reads 0; [1] prbs_en (1); [2] prbs31, 0 = PRBS7 (0) |
+| 0x01 | PRE | rw | [2:0] pre-cursor code (0); 7 is applied as 6 |
+| 0x02 | POST | rw | [5:0] post-cursor code (0); 48..63 applied as 47 |
+| 0x03 | OVERRIDE | rw | [0] zq_pu, [1] zq_pd, [2] level, [3] cmp_trim: use the override register instead of the calibrated code (0) |
+| 0x04 | ZQ_PU_OVR | rw | [6:0] (64) |
+| 0x05 | ZQ_PD_OVR | rw | [6:0] (64) |
+| 0x06 | LEVEL_OVR | rw | [5:0] two's complement (0) |
+| 0x07 | TRIM_OVR | rw | [5:0] (32) |
+| 0x08 | STATUS | ro | [0] done (tx_en), [1] cmp_trim failed, [2] zq_pu failed, [3] zq_pd failed, [4] level failed, [5] level clamped, [6] busy |
+| 0x09 | TIMEOUT | ro | [0] cmp_trim, [1] zq_pu, [2] zq_pd, [3] level: no comparator decision within 16 cycles, or the step's own time-out |
+| 0x0A | ZQ_PU | ro | applied zq_pu |
+| 0x0B | ZQ_PD | ro | applied zq_pd |
+| 0x0C | LEVEL | ro | applied level |
+| 0x0D | CMP_TRIM | ro | applied cmp_trim |
+| 0x0E | STATE | ro | sequencer state: [2:0] step (0 start, 1 comparator trim, 2 pull-up, 3 pull-down, 4 level trim, 5 data), [3] swapped search |
+| 0x10 to 0x15 | PU_A, PU_B, PD_A, PD_B, LVL_A, LVL_B | ro | the straight (A) and swapped (B) codes of steps 2 to 4 |
+
+Bring-up runs after reset and after every restart: comparator trim, pull-up, pull-down, level trim, then data enable (tx_en), with busy set until tx_en rises. A write to CTRL also sets prbs_en and prbs31, so a restart that keeps PRBS7 on is a write of 0x03.
+
+Each step searches its code by successive approximation, and each decision is the majority of 5 comparator strobes. Steps 2 to 4 search once straight and once swapped (cmp_swap) and apply the rounded mean, (A + B + 1) / 2 rounded down. A step fails when A and B differ by more than 6 codes (zq_pu, zq_pd) or 12 codes (level), or when a search ends at the end of its range with the decision still pointing outwards. A failed step applies its clamped mean code all the same and sets its STATUS bit. Level is searched between -31 and +31, and a level search that ends at either end pointing outwards also sets "level clamped". A strobe that gets no decision ends its step with its TIMEOUT bit set, and that step keeps the reset code (zq 64, level 0, cmp_trim 32). A code whose OVERRIDE bit is set is still searched and reported, but the override value is applied. A LEVEL_OVR of -32 is applied as -31.
+
+| bring-up figure | value |
+|---|---|
+| cmp_clk high | 1 clk cycle |
+| decision window | cmp_done high on one of the 16 clk rising edges after the strobe's rising edge; cmp_out is read on the same edge, after two flops each |
+| strobes per decision | 5 (majority of 3) |
+| settling before a search's first decision | 64 cycles |
+| settling before each later decision | 16 cycles |
+| decisions per search | 6 (cmp_trim, level) or 7 (zq), and one more when the code ends at the end of its range |
+| step time-out | 4096 cycles from the start of the step (parameter STEP_TIMEOUT) |
+| longest step that can finish, every decision taking all 16 cycles | about 1,810 cycles |
+
+cmp_out must be settled when cmp_done rises and cmp_done must stay high for at least one clk cycle, because the two are synchronised separately. d32 is 0 while tx_en is low. One clk cycle after tx_en rises, and one cycle after any write to CTRL, d32 carries bits 0 to 31 of the selected sequence from its all-ones seed. tx_ser32 loads each word on the CK2G rising edge 1 ns after the CK500 edge that launched it and sends its bytes 0 to 3 on that edge and the next three.
+
 ## Running
 
 The project needs ngspice, xschem, Python 3 with venv, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`.
