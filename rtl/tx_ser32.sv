@@ -35,9 +35,9 @@ module tx_ser32 (
 
   // d32 and the marker change just after CK500 rises, which is also a CK2G
   // rising edge, so neither is taken on that edge, where it would race the skew
-  // between the two clocks. The marker is sampled on CK2G falling, 250 ps clear
-  // of its changes, and the word is loaded on the CK2G rising edge halfway
-  // through its CK500 cycle, 1 ns from either change.
+  // between the two clocks. The marker is sampled on CK2G falling, at least
+  // 250 ps from either launch edge, and the word is loaded on the CK2G rising
+  // edge halfway through its CK500 cycle, 1 ns from either launch edge.
   always_ff @(negedge ck2g or negedge fast_rst_n)
     if (!fast_rst_n)
       toggle_fall <= 1'b0;
