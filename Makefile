@@ -42,6 +42,11 @@ lint:
 	verilator --lint-only -Wall --top-module tx_ctrl rtl/tx_ctrl.sv rtl/code_search.sv rtl/prbs_gen.sv
 	verilator --lint-only -Wall --top-module tx_ser32 rtl/tx_ser32.sv
 
+# Logic bench: the cocotb cases on every corner's branch curves, and the reset test
+.PHONY: logic
+logic: setup netlists
+	signoff sim $(CONFIG) logic
+
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 

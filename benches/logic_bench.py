@@ -1,0 +1,155 @@
+"""Logic bench: tx_ctrl around the replica model at every corner's branch curves, tx_ser32, and the reset test."""
+
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
+
+import cases  # noqa: E402
+from txmodel import bringup, calibration, driver  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "tx16.limits.toml"
+RESET_FIGURE = re.compile(r"^reset_unknown_outputs = (\d+)$", re.M)
+
+
+# Corner headers
+
+def corner_header(typical, corner):
+    """The typical header rewritten for another corner: model file, temperature, vdd and params."""
+    values = {"vdd": corner["vdd"], **corner["params"]}
+    written = set()
+    lines = []
+    for line in typical.splitlines():
+        words = line.split()
+        if line.startswith("*") and len(words) == 2:
+            line = f"* {corner['name']}"
+        elif words[:1] == [".include"] and re.search(r"7nm_TT\.pm$", line):
+            line = re.sub(r"7nm_TT\.pm$", f"7nm_{corner['process'].upper()}.pm", line)
+        elif words[:1] == [".temp"]:
+            line = f".temp {corner['temp']}"
+        elif words[:1] == [".param"]:
+            match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*\S+", line.strip())
+            if not match or match.group(1) not in values:
+                raise ValueError(f"typical header line {line!r} has no value at {corner['name']}")
+            name = match.group(1)
+            line = f".param {name}={values[name]}"
+            written.add(name)
+        lines.append(line)
+    if written != set(values):
+        raise ValueError(f"typical header sets {sorted(written)}, the corner table {sorted(values)}")
+    return "\n".join(lines) + "\n"
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())["corner"]
+    names = [corner["name"] for corner in table]
+    if sorted(names) != sorted(cases.CORNERS):
+        raise RuntimeError(f"corner table {names} differs from the cases' {list(cases.CORNERS)}")
+    return table
+
+
+def measure(folder, typical_header, netlist):
+    """Branch curves of every corner, one ngspice run at a time, stored for the simulator's Python."""
+    stored = folder / "branches"
+    stored.mkdir(parents=True, exist_ok=True)
+    typical = Path(typical_header).read_text()
+    load_ohm = calibration.LOAD_OHM + calibration.channel_dc_ohm()
+    settings = {}
+    for corner in corners():
+        work = folder / "corners" / corner["name"]
+        work.mkdir(parents=True, exist_ok=True)
+        header = work / "header.spice"
+        header.write_text(typical if corner["name"] == "tt" else corner_header(typical, corner))
+        branches = driver.measure_branches(header, netlist, work)
+        calibration.save_branches(stored / f"{corner['name']}.npz", branches)
+        settings[corner["name"]] = {"vdd": driver.read_vdd(header),
+                                    "rref_factor": corner["params"]["rref_factor"], "load_ohm": load_ohm}
+    (stored / "corners.json").write_text(json.dumps(settings, indent=1))
+    return stored
+
+
+# Simulations
+
+def run_module(module, toplevel, expected, folder, env):
+    passed = bringup.simulate(module, toplevel, folder, env)
+    missing = [name for name in expected if name not in passed]
+    unknown = [name for name in passed if name not in expected]
+    if missing or unknown:
+        raise RuntimeError(f"{module} ran {len(passed)} tests: missing {missing[:5]}, unexpected {unknown[:5]}")
+    return passed
+
+
+def reset_test(folder):
+    bringup.check_tools()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset_tb.vvp"
+    sources = [str(ROOT / "tb" / "reset_tb.sv")] + [str(path) for path in bringup.rtl_sources()]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources,
+                           capture_output=True, text=True)
+    (folder / "reset_build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise RuntimeError(f"reset test does not build: {build.stderr.strip()[:400]}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset_run.log").write_text(run.stdout + run.stderr)
+    found = RESET_FIGURE.findall(run.stdout)
+    if run.returncode != 0 or len(found) != 1:
+        raise RuntimeError(f"reset test ended without its figure (exit {run.returncode}); see {folder}")
+    return int(found[0])
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--branches", help="folder of stored branch curves from an earlier run, for hand runs")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if args.branches:
+        stored = Path(args.branches).resolve()
+    else:
+        try:
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        except KeyError as missing:
+            raise RuntimeError(f"{missing} is not set: run this bench through signoff or give --branches") from None
+        stored = measure(folder, header, netlist)
+    measured = cpu_seconds()
+
+    env = {"LOGIC_BRANCHES": str(stored)}
+    results = run_module("tx_ctrl_tb", "tx_ctrl", cases.TX_CTRL_TESTS, folder / "tx_ctrl", env)
+    results.update(run_module("tx_ser32_tb", "tx_ser32", cases.SERIALISER_TESTS, folder / "tx_ser32", env))
+    unknown = reset_test(folder / "reset")
+
+    lines = [f"{'pass' if ok else 'FAIL'} {name}" for name, ok in results.items()]
+    (folder / "logic_cases.txt").write_text("\n".join(lines) + "\n")
+    failed = [name for name, ok in results.items() if not ok]
+    for name in failed:
+        print(f"failed test: {name}", file=sys.stderr)
+
+    print(f"failures = {len(failed)}")
+    print(f"tests = {len(results)}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"branch_cpu_s = {measured:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # noqa: BLE001
+        print(f"logic bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

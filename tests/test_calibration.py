@@ -1,0 +1,289 @@
+import math
+
+import numpy as np
+import pytest
+
+from txmodel import calibration, driver
+
+VDD = 0.7
+UNIT_UP = 4700.0
+UNIT_DOWN = 4400.0
+
+WEIGHTS = {"main": 10}
+WEIGHTS.update({f"pre{k}": w for k, w in enumerate(driver.PRE_WEIGHTS)})
+WEIGHTS.update({f"post{k}": w for k, w in enumerate(driver.POST_WEIGHTS)})
+WEIGHTS.update({f"zpu{k}": w for k, w in enumerate(driver.ZQ_WEIGHTS)})
+WEIGHTS.update({f"zpd{k}": w for k, w in enumerate(driver.ZQ_WEIGHTS)})
+WEIGHTS.update({f"lvl{k}": w for k, w in enumerate(driver.LEVEL_WEIGHTS)})
+
+
+def resistor_branches(unit_up=UNIT_UP, unit_down=UNIT_DOWN, level_curves=False, points=141):
+    """Every branch a plain resistor: a unit leg is unit_up ohm to vdd, unit_down ohm to ground.
+
+    Like the transistor sweep, the level legs have no on curves unless level_curves is set.
+    """
+    volts = np.linspace(0.0, VDD, points)
+    on, off = {}, {}
+    for side in driver.SIDES:
+        for leg in driver.LEGS:
+            if level_curves or not leg.startswith("lvl"):
+                on[(side, leg, "up")] = WEIGHTS[leg] * (VDD - volts) / unit_up
+                on[(side, leg, "down")] = -WEIGHTS[leg] * volts / unit_down
+            off[(side, leg, "up")] = np.zeros(points)
+            off[(side, leg, "down")] = np.zeros(points)
+    return driver.Branches(volts, on, off)
+
+
+def trim_units(code):
+    return 0.5 * code
+
+
+def divider(g_top, g_bottom):
+    return VDD * g_top / (g_top + g_bottom)
+
+
+# Replica nodes
+
+@pytest.mark.parametrize("code", [0, 37, 60, 127])
+def test_pull_up_replica_is_the_divider_with_the_reference(code):
+    replicas = calibration.Replicas(resistor_branches(), VDD)
+    g_side = (64 + trim_units(code)) / UNIT_UP
+    wanted = divider(g_side / 8, 1 / 400.0)
+    assert replicas.pull_up_node(code) == pytest.approx(wanted, abs=2e-6)
+
+
+def test_reference_factor_and_open_pin():
+    branches = resistor_branches()
+    low = calibration.Replicas(branches, VDD, rref_factor=0.99).pull_up_node(60)
+    high = calibration.Replicas(branches, VDD, rref_factor=1.01).pull_up_node(60)
+    assert low < VDD / 2 < high
+    assert low == pytest.approx(divider(94 / UNIT_UP / 8, 1 / 396.0), abs=2e-6)
+    assert calibration.Replicas(branches, VDD, reference=False).pull_up_node(0) == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("pull_up, pull_down", [(60, 48), (60, 0), (10, 127)])
+def test_pull_down_replica_is_the_divider_of_both_replicas(pull_up, pull_down):
+    replicas = calibration.Replicas(resistor_branches(), VDD)
+    g_up = (64 + trim_units(pull_up)) / UNIT_UP
+    g_down = (64 + trim_units(pull_down)) / UNIT_DOWN
+    assert replicas.pull_down_node(pull_up, pull_down) == pytest.approx(divider(g_up, g_down), abs=2e-6)
+
+
+def test_strength_scales_one_half_only():
+    weak = calibration.Replicas(resistor_branches(), VDD, strength={"up": 0.5})
+    g_side = 0.5 * (64 + trim_units(60)) / UNIT_UP
+    assert weak.pull_up_node(60) == pytest.approx(divider(g_side / 8, 1 / 400.0), abs=2e-6)
+    g_up = 0.5 * (64 + trim_units(60)) / UNIT_UP
+    g_down = (64 + trim_units(20)) / UNIT_DOWN
+    assert weak.pull_down_node(60, 20) == pytest.approx(divider(g_up, g_down), abs=2e-6)
+
+
+# Mid-level pads
+
+def thevenin(up_units, down_units):
+    g_up, g_down = up_units / UNIT_UP, down_units / UNIT_DOWN
+    return divider(g_up, g_down), 1.0 / (g_up + g_down)
+
+
+def mid_level_difference(pull_up, pull_down, level, load):
+    extra = 0.125 * abs(level)
+    p_up, p_down = 32 + trim_units(pull_up), 32 + trim_units(pull_down)
+    n_up, n_down = p_up, p_down
+    if level > 0:
+        p_up, n_down = p_up + extra, n_down + extra
+    elif level < 0:
+        p_down, n_up = p_down + extra, n_up + extra
+    v_p, r_p = thevenin(p_up, p_down)
+    v_n, r_n = thevenin(n_up, n_down)
+    return (v_p - v_n) * load / (load + r_p + r_n)
+
+
+@pytest.mark.parametrize("level", [-31, -5, 0, 3, 31])
+def test_mid_level_difference_from_the_thevenin_sides(level):
+    replicas = calibration.Replicas(resistor_branches(), VDD, load_ohm=100.0)
+    txp, txn = replicas.pads(60, 48, level)
+    assert txp - txn == pytest.approx(mid_level_difference(60, 48, level, 100.0), abs=2e-7)
+    assert 0.3 * VDD < txn < 0.7 * VDD
+
+
+def test_mid_level_rises_with_level_and_takes_the_driver_offset():
+    plain = calibration.Replicas(resistor_branches(), VDD)
+    shifted = calibration.Replicas(resistor_branches(), VDD, driver_offset=3e-3)
+    differences = [np.subtract(*plain.pads(60, 48, level)) for level in range(-31, 32)]
+    assert np.all(np.diff(differences) > 0)
+    assert differences[31] == pytest.approx(0.0, abs=1e-9)
+    assert np.subtract(*shifted.pads(60, 48, 7)) - differences[31 + 7] == pytest.approx(3e-3, abs=1e-9)
+
+
+def test_level_legs_scaled_from_main_match_their_own_curves():
+    scaled = calibration.Replicas(resistor_branches(), VDD)
+    measured = calibration.Replicas(resistor_branches(level_curves=True), VDD)
+    for level in (-17, 9):
+        assert scaled.pads(60, 48, level) == pytest.approx(measured.pads(60, 48, level), abs=1e-9)
+
+
+def test_mid_level_legs_split_the_units_evenly():
+    legs = calibration.mid_level_legs("p", 0, 0, 0)
+    up = sum(WEIGHTS[leg] for leg, half in legs if half == "up")
+    down = sum(WEIGHTS[leg] for leg, half in legs if half == "down")
+    assert (up, down) == (32, 32)
+    assert ("lvl0", "up") in calibration.mid_level_legs("p", 0, 0, 1)
+    assert ("lvl0", "down") in calibration.mid_level_legs("n", 0, 0, 1)
+    assert ("lvl4", "down") in calibration.mid_level_legs("p", 0, 0, -16)
+    with pytest.raises(ValueError):
+        calibration.mid_level_legs("p", 0, 0, -32)
+
+
+def test_comparator_inputs_follow_mode_and_select():
+    replicas = calibration.Replicas(resistor_branches(), VDD)
+    assert replicas.inputs(0, 0, 64, 64, 0) == (VDD / 2, VDD / 2)
+    assert replicas.inputs(2, 1, 60, 48, 0) == (replicas.pull_up_node(60), VDD / 2)
+    assert replicas.inputs(3, 1, 60, 48, 0) == (replicas.pull_down_node(60, 48), VDD / 2)
+    assert replicas.inputs(1, 2, 60, 48, 4) == replicas.pads(60, 48, 4)
+    for mode, select in ((0, 1), (1, 1), (2, 2), (0, 2), (1, 3)):
+        with pytest.raises(ValueError):
+            replicas.inputs(mode, select, 60, 48, 0)
+
+
+# Comparator
+
+def test_straight_and_swapped_decisions_mirror():
+    comparator = calibration.Comparator()
+    for v_pos, v_neg in ((0.351, 0.350), (0.349, 0.350)):
+        straight = comparator.decide(v_pos, v_neg, 32, swap=False)
+        swapped = comparator.decide(v_pos, v_neg, 32, swap=True)
+        assert straight == (v_pos > v_neg)
+        assert swapped == (not straight)
+
+
+def test_offset_stays_with_the_comparator_when_swapped():
+    comparator = calibration.Comparator(offset=3e-3)
+    # 2 mV below: the offset wins both ways round
+    assert comparator.decide(0.348, 0.350, 32, swap=False)
+    assert comparator.decide(0.348, 0.350, 32, swap=True)
+    # Trim 30 takes 3 mV off, so the inputs decide again
+    assert comparator.decide(0.3501, 0.350, 30, swap=False)
+    assert not comparator.decide(0.3501, 0.350, 30, swap=True)
+    assert comparator.residue(30) == pytest.approx(0.0)
+    assert calibration.Comparator(offset=-37.5e-3).residue(57) == pytest.approx(0.0)
+
+
+def test_trim_outside_six_bits_is_refused():
+    comparator = calibration.Comparator()
+    for trim in (-1, 64):
+        with pytest.raises(ValueError):
+            comparator.residue(trim)
+
+
+def test_noise_is_seeded_and_of_the_stated_sigma():
+    first = calibration.Comparator(noise=1e-3, seed=4)
+    second = calibration.Comparator(noise=1e-3, seed=4)
+    draws = [first.decide(0.351, 0.350, 32, False) for _ in range(4000)]
+    assert draws == [second.decide(0.351, 0.350, 32, False) for _ in range(4000)]
+    # 1 mV above with 1 mV rms: 84% ones
+    assert np.mean(draws) == pytest.approx(0.841, abs=0.02)
+
+
+@pytest.mark.parametrize("settings", [{"noise": -1e-3}, {"offset": math.nan}, {"decision_cycles": 0}])
+def test_bad_comparator_settings_are_refused(settings):
+    with pytest.raises(ValueError):
+        calibration.Comparator(**settings)
+
+
+# Crossings and expected codes
+
+def test_crossing_interpolates_in_both_directions():
+    codes = np.arange(5)
+    assert calibration.crossing(codes, [-3.0, -1.0, 1.0, 3.0, 5.0], rising=True) == pytest.approx(1.5)
+    assert calibration.crossing(codes, [3.0, 1.0, -1.0, -3.0, -5.0], rising=False) == pytest.approx(1.5)
+    assert calibration.crossing(codes, [-4.0, -1.0, 2.0, 3.0, 5.0], rising=True) == pytest.approx(4 / 3)
+
+
+def test_crossing_past_either_end():
+    codes = np.arange(4)
+    assert calibration.crossing(codes, [1.0, 2.0, 3.0, 4.0], rising=True) == -math.inf
+    assert calibration.crossing(codes, [-4.0, -3.0, -2.0, -1.0], rising=True) == math.inf
+    assert calibration.crossing(codes, [-1.0, -2.0, -3.0, -4.0], rising=False) == -math.inf
+    assert calibration.crossing(codes, [4.0, 3.0, 2.0, 1.0], rising=False) == math.inf
+    # A flat node at the rail, as with the zq pin open, clips low when it should rise
+    assert calibration.crossing(codes, [0.35] * 4, rising=True) == -math.inf
+
+
+@pytest.mark.parametrize("values", [[-1.0, 1.0, -1.0, 2.0], [-1.0, math.nan, 1.0, 2.0], [-1.0, 1.0]])
+def test_garbled_crossings_are_refused(values):
+    with pytest.raises(ValueError):
+        calibration.crossing(np.arange(4), values, rising=True)
+
+
+def test_expected_codes_of_the_resistor_driver():
+    # 94 units of 4700 ohm make 50 ohm, so the pull-up crosses at code 60 and
+    # the 4400 ohm pull-down matches it with 88 units, code 48.
+    replicas = calibration.Replicas(resistor_branches(), VDD)
+    codes = calibration.expected_codes(replicas)
+    assert codes["zq_pu"] == pytest.approx(60.0, abs=1e-6)
+    assert codes["zq_pd"] == pytest.approx(48.0, abs=1e-6)
+    assert codes["level"] == pytest.approx(0.0, abs=1e-6)
+    step = mid_level_difference(60, 48, 1, calibration.LOAD_OHM)
+    assert codes["step_v"]["level"] == pytest.approx(step, rel=0.02)
+
+    shifted = calibration.Replicas(resistor_branches(), VDD, driver_offset=2e-3)
+    assert calibration.expected_codes(shifted)["level"] == pytest.approx(-2e-3 / step, abs=0.1)
+
+
+def test_expected_pull_down_follows_the_applied_pull_up():
+    replicas = calibration.Replicas(resistor_branches(), VDD)
+    at_50 = calibration.expected_codes(replicas, zq_pu=50)
+    assert at_50["zq_pd"] == pytest.approx(2 * ((64 + 25) * UNIT_DOWN / UNIT_UP - 64), abs=0.05)
+
+
+def test_clamp_code():
+    assert calibration.clamp_code(-math.inf, 0, 127) == 0
+    assert calibration.clamp_code(math.inf, 0, 127) == 127
+    assert calibration.clamp_code(56.6, 0, 127) == 57
+
+
+def test_channel_adds_a_few_ohms():
+    assert 1.0 < calibration.channel_dc_ohm() < 30.0
+
+
+# Garbled inputs
+
+def test_replicas_refuse_what_is_not_a_branch_set():
+    with pytest.raises(TypeError):
+        calibration.Replicas({"volts": [0, 0.7]}, VDD)
+
+
+def test_replicas_refuse_a_missing_curve():
+    branches = resistor_branches()
+    del branches.on[("p", "zpu3", "up")]
+    with pytest.raises(ValueError):
+        calibration.Replicas(branches, VDD)
+
+
+def test_replicas_refuse_a_grid_that_misses_the_supply():
+    with pytest.raises(ValueError):
+        calibration.Replicas(resistor_branches(), 0.75)
+
+
+def test_replicas_refuse_a_side_current_that_does_not_fall():
+    branches = resistor_branches()
+    branches.off[("p", "post5", "down")] = np.linspace(0.0, 1.0, branches.volts.size)
+    with pytest.raises(ValueError):
+        calibration.Replicas(branches, VDD).pull_up_node(10)
+
+
+def test_branches_survive_a_round_trip(tmp_path):
+    branches = resistor_branches()
+    calibration.save_branches(tmp_path / "tt.npz", branches)
+    loaded = calibration.load_branches(tmp_path / "tt.npz")
+    assert set(loaded.on) == set(branches.on) and set(loaded.off) == set(branches.off)
+    assert np.array_equal(loaded.on[("n", "main", "down")], branches.on[("n", "main", "down")])
+
+
+def test_garbled_branch_files_are_refused(tmp_path):
+    np.savez(tmp_path / "no_grid.npz", curve=np.zeros(4))
+    with pytest.raises(ValueError):
+        calibration.load_branches(tmp_path / "no_grid.npz")
+    np.savez(tmp_path / "short.npz", volts=np.linspace(0, VDD, 141), **{"on|p|main|up": np.zeros(3)})
+    with pytest.raises(ValueError):
+        calibration.load_branches(tmp_path / "short.npz")
