@@ -1,4 +1,4 @@
-"""Stand-in for the transistor comparator, cmp_mux and zq replicas until those cells exist: the comparator's inputs in every mode, from a corner's driver branch curves."""
+"""Model of the comparator and zq replicas, standing in for their transistor cells until those exist."""
 
 import math
 
@@ -85,7 +85,8 @@ class Replicas:
             raise TypeError("branches must be a driver.Branches")
         vdd = float(vdd)
         if not vdd > 0 or not math.isclose(branches.volts[-1], vdd, rel_tol=1e-3) or branches.volts[0] > 0:
-            raise ValueError(f"branch grid {branches.volts[0]:.3f}..{branches.volts[-1]:.3f} V does not span 0..{vdd} V")
+            raise ValueError(f"branch grid {branches.volts[0]:.3f}..{branches.volts[-1]:.3f} V "
+                             f"does not span 0..{vdd} V")
         if side not in driver.SIDES:
             raise ValueError(f"side must be one of {driver.SIDES}")
         if not (rref_factor > 0 and load_ohm > 0 and math.isfinite(driver_offset)):
