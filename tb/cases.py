@@ -33,6 +33,9 @@ CALIBRATION += [_case(f"driver_offset_{corner}_{_millivolts(driver)}_cmp_{_milli
 
 CALIBRATION += [
     _case("decision_after_12_cycles", "calibrated", comparator={"decision_cycles": 12.3}),
+    # cmp_done rises just before the 16th clk edge after the strobe, then just after it
+    _case("decision_after_15_cycles", "calibrated", comparator={"decision_cycles": 15.7}),
+    _case("decision_after_16_cycles", "timeout", comparator={"decision_cycles": 16.3}),
     _case("reference_removed", "calibrated", replicas={"reference": False}, clips={"zq_pu": "low"}),
     _case("weak_pull_up", "calibrated", replicas={"strength": {"up": 0.5}}, clips={"zq_pu": "high"}),
     _case("strong_pull_up", "calibrated", replicas={"strength": {"up": 2.0}},
