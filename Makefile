@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists lane training-plot check test signoff clean
+.PHONY: all setup netlists lane training-plot check test signoff clean lint logic
 
 all: setup netlists
 
@@ -42,6 +42,15 @@ lane: setup netlists
 training-plot: setup
 	@test -n "$(DRIVER)" || { echo "give DRIVER=path/to/driver.json"; exit 1; }
 	$(PYTHON) benches/model_bench.py --driver $(DRIVER) --plot
+
+# Logic lint, one top at a time
+lint:
+	verilator --lint-only -Wall --top-module tx_ctrl rtl/tx_ctrl.sv rtl/code_search.sv rtl/prbs_gen.sv
+	verilator --lint-only -Wall --top-module tx_ser32 rtl/tx_ser32.sv
+
+# Logic bench: the cocotb cases on every corner's branch curves, and the reset test
+logic: setup netlists
+	signoff sim $(CONFIG) logic
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
