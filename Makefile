@@ -59,7 +59,7 @@ signoff: setup netlists
 	signoff run $(CONFIG)
 
 # The project's own tests, the list of open items, then signoff whole
-check: test
+check: lint test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
