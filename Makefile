@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists lane check test signoff clean
+.PHONY: all setup netlists lane step-study check test signoff clean
 
 all: setup netlists
 
@@ -31,11 +31,18 @@ build/xschem/%.spice: xschem/cells/%.sch xschem/cells/%.sym $(wildcard xschem/de
 	sed '1,/^\.ends/d' build/xschem/wrap/top_$*.spice > $@
 	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
 
-# Typical lane with its figures and eye plot
+# Typical lane with its figures and eye plot. Other rows that signoff prints
+# as missed are listed but leave the status to the lane's own bit count.
 lane: setup netlists
-	signoff sim $(CONFIG) lane --corner tt
-	mkdir -p build/lane
-	cp build/signoff/tx16.sim.lane/spec/lane/tt/lane_eye.png build/lane/eye_tt.png
+	$(PYTHON) benches/lane_make.py --corner tt --copy build/lane
+
+# The typical lane at 1 ps and at the lane's own step (or STEP, in seconds),
+# one after the other, and the record of the two
+STEP ?=
+step-study: setup netlists
+	$(PYTHON) benches/lane_make.py --out build/step_study/reference --options "--step 1e-12"
+	$(PYTHON) benches/lane_make.py --out build/step_study/lane $(if $(STEP),--options "--step $(STEP)")
+	$(PYTHON) benches/step_study.py build/step_study/reference build/step_study/lane --output doc/step_study.rst
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests

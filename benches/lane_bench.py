@@ -2,11 +2,14 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import resource
+import struct
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -19,21 +22,51 @@ from txmodel import channel, driver, measure, model, prbs, stimulus, timing  # n
 UI = 62.5e-12
 STEP = 0.5e-12
 
-# Largest transient step of the lane. At 0.5 ps the first 300 ps at tt took
-# 92 CPU s against 51 s at 1 ps, and the lane runs at every corner in CI.
+# Largest transient step of the lane, chosen by the step study (make step-study).
 LANE_STEP = 1e-12
-LEAD_WORDS = 3
+
+# Stream lengths in 8-bit words. The lane's power-up state leaves the far end
+# 9 UI before the first word's bits, so two lead-in words keep it 25 UI away
+# from the compared bits, where the channel's tail is below 1 mV a UI.
+LEAD_WORDS = 2
+PRBS_WORDS = 16
+COMPARED = 127
+PREAMBLE_WORDS = 8
+SINGLE_WORDS = 8
 MAX_LATENCY = 96
 
 # Bench clock timing (s). CK4G[k] rises at T_CLOCK + k UI at the source. CK2G
 # rises 3 UI after a CK4G[0] edge less the ser2 delay, so that the ser2
 # outputs change midway between two rank-1 edges.
-T_CLOCK = 200e-12
+T_CLOCK = 100e-12
 CK2G_LEAD = 20e-12
 D8_LAUNCH = 40e-12
 CLOCK_EDGE = 15e-12
 RAMP = 50e-12
 DATA_EDGE = 20e-12
+
+# The run stops this many UI after the last compared bit is sent: 8 UI before
+# the far-end decisions start, 15 UI of latency at tt, up to 2.5 UI of sampling
+# phase and eye window, and 4.5 UI to spare for the slow corners. A lane that
+# needs more shows as too few bits at the far end, never as a pass.
+FLIGHT_UI = 30
+
+PROGRESS_SECONDS = 10
+PROGRESS_FILE = "progress.txt"
+RAW_FILE = "lane.raw"
+RAW_HEAD = 65536
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "corner", "vdd")}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
 
 def post_legs(post):
     """Post legs (weights 1, 2, 4, 8, 16, 16) that leg_dec selects for a binary code, clamped to 47."""
@@ -52,43 +85,100 @@ def probes(pre, post):
     return found
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "corner", "vdd")}
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
-
-
 def code_bits(value, width):
+    if not 0 <= value < 1 << width:
+        raise BenchError(f"code {value} does not fit in {width} bits")
     return [(value >> bit) & 1 for bit in range(width)]
 
 
 def signed_bits(value, width):
+    if not -(1 << (width - 1)) <= value < 1 << (width - 1):
+        raise BenchError(f"code {value} does not fit in {width} signed bits")
     return code_bits(value & ((1 << width) - 1), width)
 
 
-def sent_bits(pattern, words=None):
-    """The bit stream, where its compared part starts, and its length.
+def code_pins(codes):
+    """Static code pins of tx_lane in port order, each with its bit."""
+    groups = [
+        ("pre", code_bits(codes["pre"], 3)),
+        ("post", code_bits(codes["post"], 6)),
+        ("zqpu", code_bits(codes["zq_pu"], 7)),
+        ("zqpd", code_bits(codes["zq_pd"], 7)),
+        ("lvl", signed_bits(codes["level"], 6)),
+    ]
+    return {f"{name}{index}": bit for name, bits in groups for index, bit in enumerate(bits)}
 
-    The single-one pattern follows a PRBS7 preamble, which fixes the latency,
-    so that a one in the wrong slot of the word shows as errors.
+
+def choose_codes(env, folder, ffe, trial=None):
+    """Port codes of the lane and the model's eye at them, or None for trial codes.
+
+    The zq codes come from the driver's own sweep at the corner and the taps
+    from LMS on the model's pulse response.
+    """
+    if trial:
+        pre, post, zq_pu, zq_pd = (int(value) for value in trial.split(","))
+        return {"pre": pre, "post": post, "zq_pu": zq_pu, "zq_pd": zq_pd, "level": 0}, None
+
+    found = driver.characterise(env["header"], env["netlist"], folder / "driver", transient=True)
+    (folder / "driver.json").write_text(json.dumps(found, indent=1))
+    _, pulse = model.pulse_response(found, channel.diff_abcd, ui=UI, dt=STEP)
+    chosen = model.lms_codes(pulse, found, UI)
+    pre, post = (chosen["pre"], chosen["post"]) if ffe == "on" else (0, 0)
+    model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP)
+    return {"pre": pre, "post": post, "zq_pu": found["zq_pu"], "zq_pd": found["zq_pd"], "level": 0}, model_eye
+
+
+def sent_bits(pattern, words=None):
+    """The bit stream, the part that fixes the latency and the part that is compared.
+
+    Both parts are (start, length) in the stream. The single-one pattern
+    follows a PRBS7 preamble, which fixes the latency, and its errors are
+    counted with the preamble's, so that a one in the wrong slot of the word
+    shows as errors.
     """
     if pattern == "prbs7":
-        bits = prbs.prbs7(8 * (LEAD_WORDS + (words or 17)))
-        return bits, 8 * LEAD_WORDS, min(127, 8 * (words or 17) - 8)
+        words = words or PRBS_WORDS
+        if words < 2:
+            raise BenchError(f"need 2 PRBS7 words or more, got {words}")
+        bits = prbs.prbs7(8 * (LEAD_WORDS + words))
+        compared = (8 * LEAD_WORDS, min(COMPARED, 8 * words - 1))
+        return bits, compared, compared
     if pattern == "single":
-        preamble = prbs.prbs7(8 * 6)
-        single = np.tile(np.array([1, 0, 0, 0, 0, 0, 0, 0], dtype=np.uint8), 8)
-        return np.concatenate([preamble, single]), preamble.size, single.size
+        preamble = prbs.prbs7(8 * PREAMBLE_WORDS)
+        single = np.tile(np.array([1, 0, 0, 0, 0, 0, 0, 0], dtype=np.uint8), SINGLE_WORDS)
+        bits = np.concatenate([preamble, single])
+        return bits, (8, preamble.size - 8), (8, bits.size - 8)
     raise BenchError(f"unknown pattern {pattern}")
 
 
-def deck(env, codes, words, wire, tstop, channel_file, gates):
+def count_errors(bits, decided, search, compared, max_latency):
+    """Latency fixed on the search part, then the errors of the compared part at it.
+
+    The latency is the lowest with the fewest errors over the search part,
+    where sent bit k is taken as far-end slot k + latency. Returns
+    (latency, errors).
+    """
+    start, length = search
+    limit = min(max_latency, decided.size - start - length)
+    if limit < 0:
+        raise BenchError(f"{decided.size} far-end bits cannot hold the {length} bits from bit {start}")
+    latency, _, _ = measure.align_bits(bits[start:start + length], decided[start:], limit, count=length)
+    first, count = compared
+    received = decided[first + latency:first + latency + count]
+    if received.size < count:
+        raise BenchError(f"only {received.size} of {count} bits reached the far end in the run")
+    return latency, int(np.count_nonzero(received != bits[first:first + count]))
+
+
+def timeline(end):
+    """CK2G's first rising edge, and the stop time of a run whose compared bits end before bit end."""
+    ck2g_rise = T_CLOCK + 3 * UI - CK2G_LEAD
+    return ck2g_rise, ck2g_rise + (end + FLIGHT_UI) * UI
+
+
+def deck(env, pins, words, wire, tstop, channel_file, gates, step):
     vdd = float(env["vdd"])
+    ck2g_rise, _ = timeline(0)
     lines = [
         f"* whole lane at {env['corner']}",
         f".include {env['header']}",
@@ -117,7 +207,6 @@ def deck(env, codes, words, wire, tstop, channel_file, gates):
             f"rck{phase} ck{phase}_src ck{phase}_in 50",
             f"xbck{phase} ck{phase}_in vddb 0 ck4g{phase} BUFx6f_ASAP7_75t_R",
         ]
-    ck2g_rise = T_CLOCK + 3 * UI - CK2G_LEAD
     lines += [
         f"vck2g ck2g_src 0 pulse(0 {{vdd}} {ck2g_rise - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {4 * UI - CLOCK_EDGE:.6g} {8 * UI:.6g})",
         "rck2g ck2g_src ck2g_in 50",
@@ -133,13 +222,10 @@ def deck(env, codes, words, wire, tstop, channel_file, gates):
         ]
 
     lines += ["", "* static codes"]
-    pins = []
-    for name, bits in codes.items():
-        for index, bit in enumerate(bits):
-            pin = f"{name}{index}"
-            pins.append(pin)
-            lines += [f"v{pin} {pin}_src 0 pwl(0 0 {RAMP:.4g} {vdd * bit:.4g})", f"r{pin} {pin}_src {pin} 1k"]
+    for pin, bit in pins.items():
+        lines += [f"v{pin} {pin}_src 0 pwl(0 0 {RAMP:.4g} {vdd * bit:.4g})", f"r{pin} {pin}_src {pin} 1k"]
 
+    saved = ["v(farp)", "v(farn)", "i(vslice)", *(f"v(ck4g{phase})" for phase in range(4)), *gates.values()]
     lines += [
         "",
         "xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2g ck4g0 ck4g1 ck4g2 ck4g3",
@@ -155,11 +241,17 @@ def deck(env, codes, words, wire, tstop, channel_file, gates):
         "rtermn farn term 50",
         "cterm term 0 10p",
         "",
+        f".tran {step:.4g} {tstop:.6g} 0 {step:.4g} uic",
+        ".save " + " ".join(saved),
+        "",
+        "* The transient goes to a raw file, whose growth the bench reports as",
+        "* progress, because ngspice prints none from a control section.",
         ".control",
-        f"tran {LANE_STEP:.4g} {tstop:.6g} 0 {LANE_STEP:.4g} uic",
+        "set filetype=binary",
+        f"run {RAW_FILE}",
         "rusage totiter traniter tranpoints totaltime",
-        "wrdata far.txt v(farp)-v(farn) i(vslice) v(ck4g0) v(ck4g1) v(ck4g2) v(ck4g3) "
-        + " ".join(gates.values()),
+        f"load {RAW_FILE}",
+        "wrdata far.txt v(farp)-v(farn) " + " ".join(saved[2:]),
         "echo lane_done",
         ".endc",
         ".end",
@@ -167,18 +259,88 @@ def deck(env, codes, words, wire, tstop, channel_file, gates):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, text):
+def raw_time(path):
+    """Simulated time of the last whole point in an ngspice binary raw file.
+
+    None while the file or its header is not written yet.
+    """
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            head = handle.read(RAW_HEAD)
+            marker = head.find(b"Binary:\n")
+            if marker < 0:
+                if b"\nValues:" in head:
+                    raise ValueError(f"{path} is an ASCII raw file, not a binary one")
+                if len(head) == RAW_HEAD:
+                    raise ValueError(f"{path} has no end of header in its first {RAW_HEAD} bytes")
+                return None
+            text = head[:marker].decode("ascii", errors="replace")
+            found = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", text)
+            first = re.search(r"(?m)^Variables:\s*\n\s*0\s+(\S+)", text)
+            if not found or not first or int(found[1]) < 1:
+                raise ValueError(f"{path} has no count of variables or no first variable")
+            if first[1].lower() != "time":
+                raise ValueError(f"{path} holds {first[1]} first, not time")
+            row = 8 * int(found[1])
+            offset = marker + len(b"Binary:\n")
+            points = (path.stat().st_size - offset) // row
+            if points < 1:
+                return None
+            handle.seek(offset + (points - 1) * row)
+            value = struct.unpack("<d", handle.read(8))[0]
+    except FileNotFoundError:
+        return None
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"{path} ends at time {value}")
+    return value
+
+
+def progress_line(corner, simulated, stop, minutes):
+    if simulated is None:
+        return f"lane {corner}: transient starting, {minutes:.0f} min"
+    return (f"lane {corner}: transient at {simulated * 1e9:.2f} of {stop * 1e9:.2f} ns "
+            f"({100 * simulated / stop:.0f}%), {minutes:.0f} min")
+
+
+def report(folder, line):
+    """Write the progress line where make can follow it; signoff keeps the bench's own output."""
+    part = folder / (PROGRESS_FILE + ".part")
+    part.write_text(line + "\n")
+    part.replace(folder / PROGRESS_FILE)
+
+
+def run_ngspice(folder, text, corner, tstop):
     (folder / "lane.sp").write_text(text)
+    (folder / RAW_FILE).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
+    started = time.monotonic()
+    with open(folder / "lane.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            while True:
+                try:
+                    process.wait(PROGRESS_SECONDS)
+                    break
+                except subprocess.TimeoutExpired:
+                    minutes = (time.monotonic() - started) / 60
+                    report(folder, progress_line(corner, raw_time(folder / RAW_FILE), tstop, minutes))
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / "lane.log").write_text(log)
-    if done.returncode != 0 or "lane_done" not in log or re.search(r"(?m)^(Error|.*simulation\(s\) aborted)", log):
+    report(folder, f"lane {corner}: transient finished after {(time.monotonic() - started) / 60:.0f} min, measuring")
+
+    log = (folder / "lane.log").read_text(errors="replace")
+    if process.returncode != 0 or "lane_done" not in log or re.search(r"(?m)^(Error|.*simulation\(s\) aborted)", log):
         raise BenchError(f"ngspice failed in {folder}/lane.log")
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     if not points:
         raise BenchError("ngspice printed no transient time points")
+    reached = raw_time(folder / RAW_FILE)
+    if reached is None or reached < tstop * (1 - 1e-9):
+        raise BenchError(f"the transient stopped at {reached} s of {tstop:.6g} s")
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return int(points.group(1)), cpu
 
@@ -188,45 +350,30 @@ def main():
     parser.add_argument("--pattern", default="prbs7", choices=["prbs7", "single"])
     parser.add_argument("--ffe", default="on", choices=["on", "off"])
     parser.add_argument("--wire", type=float, default=0.15e-15)
+    parser.add_argument("--step", type=float, default=LANE_STEP, help="largest transient step (s)")
     parser.add_argument("--words", type=int, default=None, help="PRBS7 words to send, for short trial runs")
     parser.add_argument("--codes", default=None, help="pre,post,zq_pu,zq_pd for trial runs without the driver and model")
     args = parser.parse_args()
+    if not 0 < args.step <= 10e-12:
+        raise BenchError(f"a step of {args.step} s is outside (0, 10 ps]")
     env = environment()
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
 
-    if args.codes:
-        pre, post, zq_pu, zq_pd = (int(value) for value in args.codes.split(","))
-        found, model_eye = {"zq_pu": zq_pu, "zq_pd": zq_pd}, None
-    else:
-        # Driver at this corner
-        found = driver.characterise(env["header"], env["netlist"], folder / "driver", transient=True)
-        (folder / "driver.json").write_text(json.dumps(found, indent=1))
-
-        # Taps by LMS on the model's pulse response
-        t_pulse, pulse = model.pulse_response(found, channel.diff_abcd, ui=UI, dt=STEP)
-        chosen = model.lms_codes(pulse, found, UI)
-        pre, post = (chosen["pre"], chosen["post"]) if args.ffe == "on" else (0, 0)
-        model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP)
-
-    codes = {
-        "pre": code_bits(pre, 3),
-        "post": code_bits(post, 6),
-        "zqpu": code_bits(found["zq_pu"], 7),
-        "zqpd": code_bits(found["zq_pd"], 7),
-        "lvl": signed_bits(0, 6),
-    }
+    report(folder, f"lane {env['corner']}: driver and model first")
+    codes, model_eye = choose_codes(env, folder, args.ffe, args.codes)
+    pins = code_pins(codes)
 
     # Transistor lane
-    bits, first, count = sent_bits(args.pattern, args.words)
+    bits, search, compared = sent_bits(args.pattern, args.words)
     words = stimulus.d8_words(bits)
     channel_file = folder / "channel.sp"
     channel.write_spice(channel_file)
-    ck2g_rise = T_CLOCK + 3 * UI - CK2G_LEAD
-    tstop = ck2g_rise + 8 * UI * (words.size + 4)
+    ck2g_rise, tstop = timeline(sum(compared))
     wire = {"mux": f"{args.wire:.4g}", "drv": f"{args.wire:.4g}"}
-    gates = probes(pre, post)
-    points, cpu = run_ngspice(folder, deck(env, codes, words, wire, tstop, channel_file, gates))
+    gates = probes(codes["pre"], codes["post"])
+    text = deck(env, pins, words, wire, tstop, channel_file, gates, args.step)
+    points, cpu = run_ngspice(folder, text, env["corner"], tstop)
 
     t, (far, supply, *rest) = measure.read_wrdata(folder / "far.txt", 6 + len(gates))
     clocks, gates = rest[:4], dict(zip(gates, rest[4:]))
@@ -234,53 +381,60 @@ def main():
 
     # Bits: find the sampling phase, then the latency against what was sent
     window_start = ck2g_rise + 8 * UI
+    span = min(64 * UI, tstop - window_start - 2 * UI)
     # The eye's phase axis does not wrap, so a second pass centres the opening in the UI.
-    opened = measure.eye(grid, far_uniform, UI, window_start, window_start + 64 * UI)
+    opened = measure.eye(grid, far_uniform, UI, window_start, window_start + span)
     window_start += opened["best_phase"] - UI / 2
-    opened = measure.eye(grid, far_uniform, UI, window_start, window_start + 64 * UI)
+    opened = measure.eye(grid, far_uniform, UI, window_start, window_start + span)
     phase = opened["best_phase"]
     available = int((grid[-1] - window_start - phase) / UI) - 1
     decided = measure.decide(grid, far_uniform, UI, window_start, phase, available)
-    start, length = (first, count) if args.pattern == "prbs7" else (8, first - 8)
-    latency, _, _ = measure.align_bits(bits[start:], decided[start:], min(MAX_LATENCY, available - start - length), count=length)
-    reference = bits[first:first + count]
-    received = decided[latency + first:latency + first + count]
-    if received.size < count:
-        raise BenchError(f"only {received.size} of {count} bits reached the far end in the run")
-    bit_errors = int(np.count_nonzero(received != reference))
+    latency, bit_errors = count_errors(bits, decided, search, compared, MAX_LATENCY)
 
+    first, count = compared
+    reference = bits[first:first + count]
     t_first = window_start + phase - UI / 2 + (latency + first) * UI
     aligned = measure.eye(grid, far_uniform, UI, t_first, t_first + count * UI, bits=reference)
     energy = measure.energy_per_bit(t, supply, vdd, t_first, t_first + count * UI, count)
 
-    print(f"bit_errors = {bit_errors}")
-    print(f"bits_compared = {count}")
-    print(f"latency_ui = {latency + first}")
-    print(f"pre_code = {pre}")
-    print(f"post_code = {post}")
-    print(f"zq_pu_code = {found['zq_pu']}")
-    print(f"zq_pd_code = {found['zq_pd']}")
-    print(f"eye_height_mv = {aligned['eye_height'] * 1e3:.2f}")
-    print(f"eye_width_ui = {aligned['eye_width']:.3f}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"time_steps = {points}")
-    print(f"cpu_s_per_bit = {cpu / ((tstop) / UI):.3f}")
-    print(f"bits_simulated = {int(tstop / UI)}")
+    figures = {
+        "bit_errors": f"{bit_errors}",
+        "bits_compared": f"{count}",
+        "latency_ui": f"{latency}",
+        "pre_code": f"{codes['pre']}",
+        "post_code": f"{codes['post']}",
+        "zq_pu_code": f"{codes['zq_pu']}",
+        "zq_pd_code": f"{codes['zq_pd']}",
+        "eye_height_mv": f"{aligned['eye_height'] * 1e3:.2f}",
+        "eye_width_ui": f"{aligned['eye_width']:.3f}",
+        "energy_pj_per_bit": f"{energy * 1e12:.4f}",
+        "step_ps": f"{args.step * 1e12:.4g}",
+        "time_steps": f"{points}",
+        "cpu_s": f"{cpu:.1f}",
+        "cpu_s_per_bit": f"{cpu / (tstop / UI):.3f}",
+        "bits_simulated": f"{int(tstop / UI)}",
+    }
     if model_eye is not None:
-        print(f"model_eye_height_mv = {model_eye['eye_height'] * 1e3:.2f}")
+        figures["model_eye_height_mv"] = f"{model_eye['eye_height'] * 1e3:.2f}"
         error = abs(model_eye["eye_height"] - aligned["eye_height"]) / abs(aligned["eye_height"]) * 100
-        print(f"model_eye_error_pct = {error:.2f}")
+        figures["model_eye_error_pct"] = f"{error:.2f}"
     if args.pattern == "prbs7":
         # Clock-to-switch delays are told modulo one UI, since every UI has a CK4G edge.
         phases = timing.switch_phases(t, clocks, gates, vdd / 2, UI)
-        for name, phase in phases.items():
-            print(f"{name}_switch_phase_ps = {phase * 1e12:.2f}")
+        for name, value in phases.items():
+            figures[f"{name}_switch_phase_ps"] = f"{value * 1e12:.2f}"
         if len(phases) > 1:
-            print(f"switch_skew_ps = {timing.circular_spread(phases.values(), UI) * 1e12:.2f}")
+            figures["switch_skew_ps"] = f"{timing.circular_spread(phases.values(), UI) * 1e12:.2f}"
         if "post" in gates:
             steady = timing.glitches(t, gates["post"], 0.3 * vdd, 0.7 * vdd, UI / 2, t_first, t[-1] - UI)
-            print(f"post_gate_glitches = {steady}")
+            figures["post_gate_glitches"] = f"{steady}"
         plot_eye(folder / "lane_eye.png", grid, far_uniform, t_first, count, aligned, env["corner"])
+
+    # Every figure is printed only once the run and its plot are done, so a
+    # run that stops early leaves none for make to take.
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    report(folder, f"lane {env['corner']}: done, {bit_errors} errors in {count} bits")
 
 
 def plot_eye(path, t, v, t_first, count, found, corner):

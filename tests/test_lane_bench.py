@@ -1,0 +1,351 @@
+import re
+import struct
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import lane_bench, lane_make, step_study
+from txmodel.prbs import prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = 62.5e-12
+ENV = {"header": "/h/header.spice", "netlist": "/h/cells.spice", "dir": "/h", "corner": "tt", "vdd": "0.7"}
+CODES = {"pre": 5, "post": 27, "zq_pu": 56, "zq_pd": 59, "level": -3}
+
+
+def far_end(bits, latency, extra=40):
+    """Far-end decisions of a perfect lane: sent bit k lands in slot k + latency."""
+    decided = np.zeros(latency + bits.size + extra, dtype=np.uint8)
+    decided[latency:latency + bits.size] = bits
+    return decided
+
+
+def rotate_words(bits, size):
+    """Every bit one slot late within its group of size bits, the last wrapping to the front."""
+    return np.roll(bits.reshape(-1, size), 1, axis=1).ravel()
+
+
+# Bit stream and its compared part
+
+def test_prbs7_stream_compares_127_bits_after_the_lead_in():
+    bits, search, compared = lane_bench.sent_bits("prbs7")
+    assert bits.size == 8 * (lane_bench.LEAD_WORDS + lane_bench.PRBS_WORDS)
+    assert compared == (8 * lane_bench.LEAD_WORDS, 127)
+    assert search == compared
+    assert np.array_equal(bits, prbs7(bits.size))
+    first, count = compared
+    assert first + count < bits.size
+
+
+def test_prbs7_stream_of_a_short_trial_compares_all_but_its_last_bit():
+    bits, _, compared = lane_bench.sent_bits("prbs7", words=4)
+    assert bits.size == 8 * (lane_bench.LEAD_WORDS + 4)
+    assert compared == (8 * lane_bench.LEAD_WORDS, 31)
+
+
+def test_run_stops_a_flight_after_the_last_compared_bit():
+    _, _, compared = lane_bench.sent_bits("prbs7")
+    ck2g_rise, tstop = lane_bench.timeline(sum(compared))
+    assert ck2g_rise == pytest.approx(lane_bench.T_CLOCK + 3 * UI - 20e-12)
+    assert tstop - ck2g_rise == pytest.approx((sum(compared) + lane_bench.FLIGHT_UI) * UI)
+    assert lane_bench.FLIGHT_UI >= 8 + 15 + 3
+
+
+def test_single_stream_is_a_preamble_then_ones_in_bit_0():
+    bits, search, compared = lane_bench.sent_bits("single")
+    preamble = 8 * lane_bench.PREAMBLE_WORDS
+    assert np.array_equal(bits[:preamble], prbs7(preamble))
+    words = bits[preamble:].reshape(-1, 8)
+    assert words.shape[0] == lane_bench.SINGLE_WORDS
+    assert (words[:, 0] == 1).all() and (words[:, 1:] == 0).all()
+    assert search == (8, preamble - 8)
+    assert compared == (8, bits.size - 8)
+    assert compared[1] - search[1] >= 64
+
+
+def test_unknown_pattern_and_too_few_words_fail():
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.sent_bits("prbs9")
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.sent_bits("prbs7", words=1)
+
+
+# Code bits
+
+def test_code_bits_are_lsb_first():
+    assert lane_bench.code_bits(5, 3) == [1, 0, 1]
+    assert lane_bench.code_bits(56, 7) == [0, 0, 0, 1, 1, 1, 0]
+
+
+def test_signed_bits_are_twos_complement():
+    assert lane_bench.signed_bits(-1, 6) == [1] * 6
+    assert lane_bench.signed_bits(-31, 6) == [1, 0, 0, 0, 0, 1]
+    assert lane_bench.signed_bits(31, 6) == [1, 1, 1, 1, 1, 0]
+
+
+@pytest.mark.parametrize("value, width", [(8, 3), (-1, 3), (128, 7)])
+def test_code_that_does_not_fit_fails(value, width):
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.code_bits(value, width)
+
+
+@pytest.mark.parametrize("value", [32, -33])
+def test_signed_code_that_does_not_fit_fails(value):
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.signed_bits(value, 6)
+
+
+def test_code_pins_carry_each_code():
+    pins = lane_bench.code_pins(CODES)
+    assert [pins[f"pre{bit}"] for bit in range(3)] == [1, 0, 1]
+    assert [pins[f"post{bit}"] for bit in range(6)] == [1, 1, 0, 1, 1, 0]
+    assert [pins[f"zqpu{bit}"] for bit in range(7)] == [0, 0, 0, 1, 1, 1, 0]
+    assert [pins[f"zqpd{bit}"] for bit in range(7)] == [1, 1, 0, 1, 1, 1, 0]
+    assert [pins[f"lvl{bit}"] for bit in range(6)] == [1, 0, 1, 1, 1, 1]
+
+
+def test_trial_codes_skip_the_driver_and_model():
+    codes, model_eye = lane_bench.choose_codes(ENV, Path("/nowhere"), "on", "4,22,20,27")
+    assert codes == {"pre": 4, "post": 22, "zq_pu": 20, "zq_pd": 27, "level": 0}
+    assert model_eye is None
+
+
+# Latency decision and error count
+
+def test_latency_is_found_and_a_clean_lane_has_no_errors():
+    bits, search, compared = lane_bench.sent_bits("prbs7")
+    latency, errors = lane_bench.count_errors(bits, far_end(bits, 23), search, compared, 96)
+    assert (latency, errors) == (23, 0)
+
+
+def test_latency_is_limited_to_the_bits_that_arrived():
+    bits, search, compared = lane_bench.sent_bits("prbs7")
+    decided = far_end(bits, 23, extra=0)[:compared[0] + compared[1] + 23]
+    assert lane_bench.count_errors(bits, decided, search, compared, 96) == (23, 0)
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.count_errors(bits, decided[:-24], search, compared, 96)
+
+
+def test_flipped_bit_counts_once_in_either_part():
+    bits, search, compared = lane_bench.sent_bits("single")
+    for index in (20, bits.size - 5):
+        decided = far_end(bits, 17)
+        decided[17 + index] ^= 1
+        assert lane_bench.count_errors(bits, decided, search, compared, 40) == (17, 1)
+
+
+def test_single_one_a_slot_late_in_its_word_gives_errors():
+    bits, search, compared = lane_bench.sent_bits("single")
+    for size in (4, 8):
+        late = rotate_words(bits, size)
+        _, errors = lane_bench.count_errors(bits, far_end(late, 17), search, compared, 40)
+        assert errors >= 2
+
+
+def test_single_part_shifted_against_its_preamble_gives_errors():
+    bits, search, compared = lane_bench.sent_bits("single")
+    preamble = 8 * lane_bench.PREAMBLE_WORDS
+    shifted = np.concatenate([bits[:preamble], [0], bits[preamble:-1]]).astype(np.uint8)
+    latency, errors = lane_bench.count_errors(bits, far_end(shifted, 17), search, compared, 40)
+    assert latency == 17
+    assert errors == 16
+
+
+def test_late_prbs7_lane_gives_errors():
+    bits, search, compared = lane_bench.sent_bits("prbs7")
+    _, errors = lane_bench.count_errors(bits, far_end(rotate_words(bits, 8), 23), search, compared, 96)
+    assert errors > 0
+
+
+# Deck text
+
+def deck_text(step=2e-12):
+    bits, _, _ = lane_bench.sent_bits("prbs7", words=2)
+    words = lane_bench.stimulus.d8_words(bits)
+    _, tstop = lane_bench.timeline(bits.size)
+    gates = lane_bench.probes(CODES["pre"], CODES["post"])
+    wire = {"mux": "1.5e-16", "drv": "1.5e-16"}
+    return lane_bench.deck(ENV, lane_bench.code_pins(CODES), words, wire, tstop, Path("/h/channel.sp"), gates, step), tstop
+
+
+def joined(text):
+    return re.sub(r"\n\+ ?", " ", text)
+
+
+def test_deck_connects_tx_lane_in_its_port_order():
+    text, _ = deck_text()
+    ports = joined((ROOT / "spice" / "tx_lane.sp").read_text())
+    declared = re.search(r"(?m)^\.subckt tx_lane (.*)$", ports)[1].split()
+    declared = [word for word in declared if "=" not in word]
+    used = re.search(r"(?m)^xlane (.*) tx_lane ", joined(text))[1].split()
+    assert len(used) == len(declared)
+    assert used[:13] == ["d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck2g", "ck4g0", "ck4g1", "ck4g2", "ck4g3"]
+    assert used[13:-4] == declared[13:-4]
+    assert used[-4:] == ["txp", "txn", "vdd", "0"]
+
+
+def test_deck_drives_each_code_pin_to_its_level():
+    text, _ = deck_text()
+    for pin, bit in lane_bench.code_pins(CODES).items():
+        source = re.search(rf"(?m)^v{pin} {pin}_src 0 pwl\(0 0 \S+ (\S+)\)$", text)
+        assert float(source[1]) == pytest.approx(0.7 * bit)
+        assert re.search(rf"(?m)^r{pin} {pin}_src {pin} 1k$", text)
+
+
+def test_deck_has_pads_channel_and_far_end_load():
+    text, _ = deck_text()
+    for line in ("cpadp txp 0 {150f*cfactor}", "cpadn txn 0 {150f*cfactor}", "xchannel txp txn farp farn channel",
+                 "cfarp farp 0 150f", "cfarn farn 0 150f", "rtermp farp term 50", "rtermn farn term 50"):
+        assert re.search(rf"(?m)^{re.escape(line)}$", text)
+
+
+def test_deck_runs_to_the_stop_at_the_step_and_saves_what_it_writes():
+    text, tstop = deck_text(step=2e-12)
+    tran = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$", text)
+    assert float(tran[1]) == float(tran[3]) == 2e-12
+    assert float(tran[2]) == pytest.approx(tstop, rel=1e-6)
+    saved = re.search(r"(?m)^\.save (.*)$", text)[1].split()
+    written = re.search(r"(?m)^wrdata far\.txt (.*)$", text)[1].split()
+    assert written[0] == "v(farp)-v(farn)" and {"v(farp)", "v(farn)"} <= set(saved)
+    assert set(written[1:]) <= set(saved)
+    assert re.search(r"(?m)^run lane\.raw$", text) and re.search(r"(?m)^load lane\.raw$", text)
+
+
+# Progress from the raw file
+
+def raw_file(path, names, rows, text="Binary:\n"):
+    header = "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+    head = f"Title: * lane\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\nNo. Points: 0       \nVariables:\n{header}{text}"
+    body = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+    path.write_bytes(head.encode() + body)
+    return path
+
+
+def test_progress_is_the_time_of_the_last_whole_point(tmp_path):
+    rows = [[0.0, 0.1, 0.2], [1e-12, 0.3, 0.4], [2.5e-12, 0.5, 0.6]]
+    path = raw_file(tmp_path / "lane.raw", ["time", "v(a)", "v(b)"], rows)
+    assert lane_bench.raw_time(path) == 2.5e-12
+    with path.open("ab") as handle:
+        handle.write(struct.pack("<2d", 3e-12, 0.7))
+    assert lane_bench.raw_time(path) == 2.5e-12
+
+
+def test_progress_before_the_first_point_is_none(tmp_path):
+    assert lane_bench.raw_time(tmp_path / "missing.raw") is None
+    path = raw_file(tmp_path / "lane.raw", ["time", "v(a)"], [])
+    assert lane_bench.raw_time(path) is None
+    path.write_bytes(b"Title: * lane\nNo. Variables: 2\n")
+    assert lane_bench.raw_time(path) is None
+
+
+@pytest.mark.parametrize("names, text", [
+    (["time", "v(a)"], "Values:\n"),
+    (["v(a)", "time"], "Binary:\n"),
+])
+def test_garbled_raw_file_fails(tmp_path, names, text):
+    path = raw_file(tmp_path / "lane.raw", names, [[1e-12, 0.1]], text=text)
+    with pytest.raises(ValueError):
+        lane_bench.raw_time(path)
+
+
+def test_raw_file_without_a_variable_count_fails(tmp_path):
+    path = tmp_path / "lane.raw"
+    path.write_bytes(b"Title: x\nVariables:\n\t0\ttime\ttime\nBinary:\n" + struct.pack("<d", 1e-12))
+    with pytest.raises(ValueError):
+        lane_bench.raw_time(path)
+
+
+def test_raw_file_with_a_negative_time_fails(tmp_path):
+    path = raw_file(tmp_path / "lane.raw", ["time"], [[-1e-12]])
+    with pytest.raises(ValueError):
+        lane_bench.raw_time(path)
+
+
+def test_progress_line_gives_simulated_against_stop_time():
+    assert lane_bench.progress_line("tt", 3e-9, 12e-9, 7.2) == "lane tt: transient at 3.00 of 12.00 ns (25%), 7 min"
+    assert "starting" in lane_bench.progress_line("tt", None, 12e-9, 0)
+
+
+# make's status from the figures
+
+GOOD = "bit_errors = 0\nbits_compared = 127\neye_height_mv = 116.9\n"
+
+
+def test_clean_lane_passes():
+    assert lane_make.verdict(lane_make.read_figures(GOOD))[0]
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("bit_errors = 0", "bit_errors = 1"),
+    GOOD.replace("bits_compared = 127", "bits_compared = 126"),
+    GOOD.replace("bit_errors = 0\n", ""),
+    GOOD.replace("bits_compared = 127\n", ""),
+    GOOD.replace("bit_errors = 0", "bit_errors = nan"),
+    GOOD.replace("bit_errors = 0", "bit_errors = zero"),
+    GOOD.replace("bits_compared = 127", "bits_compared = 127.5"),
+    "",
+])
+def test_errors_few_bits_or_a_missing_or_garbled_figure_fail(text):
+    assert not lane_make.verdict(lane_make.read_figures(text))[0]
+
+
+def test_open_rows_are_listed_with_their_pending_entry():
+    printed = ["lane tt: bit_errors=0\n", "row prbs7, met: 0 bits (at most 0) at tt\n",
+               "row ami_eye, not measured: no value\n", "row eye_height, missed: 50 mV (at least 60) at tt\n"]
+    pending = "# rows\ntx16:spec:ami_eye the IBIS-AMI model is not built yet\n"
+    rows = lane_make.open_rows(printed, pending)
+    assert [line.split(",")[0] for line, _ in rows] == ["row ami_eye", "row eye_height"]
+    assert rows[0][1].startswith("tx16:spec:ami_eye") and rows[1][1] is None
+
+
+# Step study record
+
+FIGURES = {"step_ps": 1.0, "bit_errors": 0.0, "bits_compared": 127.0, "eye_height_mv": 100.0, "eye_width_ui": 0.8,
+           "main_switch_phase_ps": 30.0, "pre_switch_phase_ps": 62.4, "post_switch_phase_ps": 10.0,
+           "time_steps": 9e4, "cpu_s": 1800.0, "bits_simulated": 180.0, "cpu_s_per_bit": 10.0}
+
+
+def moved_run(**changed):
+    return FIGURES | {"step_ps": 2.0, "cpu_s_per_bit": 5.0} | changed
+
+
+def test_step_within_both_bounds_is_taken():
+    moved, within = step_study.changes(FIGURES, moved_run(eye_height_mv=99.5, pre_switch_phase_ps=0.1))
+    assert moved["eye_height_mv"] == pytest.approx(0.5)
+    assert moved["pre_switch_phase_ps"] == pytest.approx(0.2)
+    assert within
+
+
+@pytest.mark.parametrize("changed", [
+    {"eye_height_mv": 101.2}, {"eye_height_mv": 98.8}, {"eye_width_ui": 0.79},
+    {"main_switch_phase_ps": 30.35}, {"post_switch_phase_ps": 9.6}, {"bit_errors": 1.0},
+])
+def test_step_beyond_a_bound_is_refused(changed):
+    assert not step_study.changes(FIGURES, moved_run(**changed))[1]
+    assert not step_study.changes(moved_run(**changed), FIGURES)[1]
+
+
+def write_log(folder, text):
+    log = folder / "spec" / "lane" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+    return folder
+
+
+def test_record_names_both_steps_and_the_commit(tmp_path):
+    text = "".join(f"{name} = {value:g}\n" for name, value in FIGURES.items())
+    reference = step_study.figures_of(write_log(tmp_path / "a", text))
+    assert reference == FIGURES
+    record, within = step_study.record(reference, moved_run(), "abc1234")
+    assert within
+    assert record.startswith(".. Generated by benches/step_study.py")
+    assert "commit abc1234" in record and "1 ps and of 2 ps" in record
+
+
+@pytest.mark.parametrize("text", ["bit_errors = 0\n", "".join(f"{name} = x\n" for name in FIGURES)])
+def test_record_from_a_missing_or_garbled_figure_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        step_study.figures_of(write_log(tmp_path / "a", text))
+    with pytest.raises(ValueError):
+        step_study.figures_of(tmp_path / "none")
