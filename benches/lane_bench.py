@@ -300,7 +300,7 @@ def progress_line(corner, simulated, stop, minutes):
     if simulated is None:
         return f"lane {corner}: transient starting, {minutes:.0f} min"
     return (f"lane {corner}: transient at {simulated * 1e9:.2f} of {stop * 1e9:.2f} ns "
-            f"({100 * simulated / stop:.0f}%), {minutes:.0f} min")
+            f"({100 * simulated / stop:.0f}%), {minutes:.0f} min into it")
 
 
 def report(folder, line):

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/tx16.toml"
 PENDING = ROOT / "signoff" / "pending"
 PROGRESS_FILE = "progress.txt"
+RUN_FILE = "run.txt"
 FOLLOW_SECONDS = 30
 MIN_BITS = 127
 SHOWN = ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
@@ -58,6 +59,16 @@ def open_rows(lines, pending):
     return found
 
 
+def commit():
+    """Short hash of HEAD, marked when tracked files differ from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    try:
+        return git("rev-parse", "--short", "HEAD") + "+changes" * bool(git("status", "--porcelain", "--untracked-files=no"))
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
 def follow(process, folder, corner, started):
     """Print the bench's progress line at least every FOLLOW_SECONDS until signoff ends."""
     shown = None
@@ -93,6 +104,7 @@ def main():
     print(" ".join(command), flush=True)
 
     # signoff prints nothing until the run ends, so its lines are passed on as they come.
+    at = commit()
     started = time.time()
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     printed = []
@@ -112,8 +124,11 @@ def main():
     reader.join()
     process.wait()
 
+    wall = time.time() - started
     log = ROOT / folder / "command.log"
     fresh = log.is_file() and log.stat().st_mtime >= started
+    if fresh:
+        (ROOT / folder / RUN_FILE).write_text(f"commit = {at}\nwall_s = {wall:.0f}\ncommand = {' '.join(command)}\n")
     figures = read_figures(log.read_text(errors="replace")) if fresh else {}
     passed, reason = verdict(figures)
 
@@ -144,7 +159,7 @@ def main():
     if process.returncode != 0:
         print(f"signoff sim exited with {process.returncode}; make's status comes from the lane's own figures.")
 
-    print(f"Lane {args.corner}: {'passed' if passed else 'FAILED'}, {reason}.")
+    print(f"Lane {args.corner}: {'passed' if passed else 'FAILED'}, {reason}, {wall / 60:.1f} min at {at}.")
     return 0 if passed else 1
 
 

@@ -1,14 +1,14 @@
 """Record of the lane's step study: the typical lane at 1 ps against the same lane at its own step."""
 
 import argparse
-import subprocess
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from lane_make import read_figures  # noqa: E402
+from lane_make import RUN_FILE, read_figures  # noqa: E402
 
 UI_PS = 62.5
 EYE_PCT = 1.0
@@ -29,17 +29,23 @@ ROWS = (
 
 
 def figures_of(out):
-    log = Path(out) / "spec" / "lane" / "tt" / "command.log"
-    if not log.is_file():
-        raise ValueError(f"{log}: no such file")
+    """The lane's figures of one run, with the commit and wall time that make noted beside them."""
+    folder = Path(out) / "spec" / "lane" / "tt"
+    log, run = folder / "command.log", folder / RUN_FILE
+    if not log.is_file() or not run.is_file():
+        raise ValueError(f"{folder} lacks command.log or {RUN_FILE}")
     found = read_figures(log.read_text(errors="replace"))
     missing = [name for name, _ in ROWS if name not in found]
     if missing:
         raise ValueError(f"{log} lacks {', '.join(missing)}")
     try:
-        return {name: float(found[name]) for name, _ in ROWS}
+        figures = {name: float(found[name]) for name, _ in ROWS}
     except ValueError as error:
         raise ValueError(f"{log}: {error}") from None
+    noted = dict(line.split(" = ", 1) for line in run.read_text().splitlines() if " = " in line)
+    if not re.fullmatch(r"[0-9a-f]{7,40}(\+changes)?", noted.get("commit", "")) or not noted.get("wall_s", "").isdigit():
+        raise ValueError(f"{run} gives no commit or wall time")
+    return figures | {"commit": noted["commit"], "wall_s": float(noted["wall_s"])}
 
 
 def changes(reference, candidate):
@@ -57,13 +63,12 @@ def changes(reference, candidate):
     return moved, within
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    return head + " with uncommitted changes" * bool(dirty)
+def described(run):
+    changed = " with uncommitted changes" * run["commit"].endswith("+changes")
+    return f"commit {run['commit'].removesuffix('+changes')}{changed}, {run['wall_s'] / 60:.1f} min of wall time"
 
 
-def record(reference, candidate, at):
+def record(reference, candidate):
     moved, within = changes(reference, candidate)
     step, base = f"{candidate['step_ps']:g} ps", f"{reference['step_ps']:g} ps"
     table = [("figure", base, step, "change")]
@@ -88,7 +93,8 @@ def record(reference, candidate, at):
         "Lane step study",
         "===============",
         "",
-        f"The typical lane ran twice at commit {at}, with a largest transient step of {base} and of {step}.",
+        f"The typical lane ran twice through make step-study, with a largest transient step of {base}",
+        f"({described(reference)}) and of {step} ({described(candidate)}).",
         "Both runs are the transistor lane with 127 PRBS7 bits compared at the far-end pad, and the",
         f"larger step is taken when the eye moves by less than {EYE_PCT:g} % and every switch phase by less",
         f"than {SWITCH_PS:g} ps. Switch phases are clock-to-gate delays modulo one UI, so their change is",
@@ -107,7 +113,7 @@ def main():
     parser.add_argument("candidate", help="signoff output folder of the run at the lane's own step")
     parser.add_argument("--output", required=True)
     args = parser.parse_args()
-    text, within = record(figures_of(args.reference), figures_of(args.candidate), commit())
+    text, within = record(figures_of(args.reference), figures_of(args.candidate))
     Path(args.output).write_text(text)
     print(text)
     return 0 if within else 1
@@ -116,6 +122,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ValueError, subprocess.CalledProcessError) as error:
+    except ValueError as error:
         print(f"step study failed: {error}", file=sys.stderr)
         sys.exit(1)
