@@ -22,8 +22,10 @@ from txmodel import channel, driver, measure, model, prbs, stimulus, timing  # n
 UI = 62.5e-12
 STEP = 0.5e-12
 
-# Largest transient step of the lane, chosen by the step study (make step-study).
-LANE_STEP = 1e-12
+# Largest transient step of the lane, from the step study (make step-study).
+# At 2 ps the switch phases moved 0.32 ps from a 1 ps run, and at 3 ps
+# ngspice stopped with a time step too small at 1.06 ns.
+LANE_STEP = 1.75e-12
 
 # Stream lengths in 8-bit words. The lane's power-up state leaves the far end
 # 9 UI before the first word's bits, so two lead-in words keep it 25 UI away
