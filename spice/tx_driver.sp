@@ -1,6 +1,6 @@
 * tx_driver: segmented SST driver, both sides
 
-.subckt tx_driver main_p pre_p post_p main_n pre_n post_n pre0 pre1 pre2 post0 post1 post2 post3 post4 post5 zqpu0 zqpu1 zqpu2 zqpu3 zqpu4 zqpu5 zqpu6 zqpd0 zqpd1 zqpd2 zqpd3 zqpd4 zqpd5 zqpd6 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 txp txn vdd vss wdrv=0.15f
+.subckt tx_driver main_p pre_p post_p main_n pre_n post_n pre0 pre1 pre2 post0 post1 post2 post3 post4 post5 zqpu0 zqpu1 zqpu2 zqpu3 zqpu4 zqpu5 zqpu6 zqpd0 zqpd1 zqpd2 zqpd3 zqpd4 zqpd5 zqpd6 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 mode0 mode1 txp txn vdd vss wdrv=0.15f
 * Unit leg resistors, set so that the zq codes of ff_m40 and ss_105 sit equally
 * far from the ends of their range.
 .param ru=3520 rd=3810
