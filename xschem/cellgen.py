@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+"""Draws the driver's leaf cells (predrv, sst_leg, leg_dec, level_dec) as xschem sheets and symbols.
+
+Run it from anywhere; it rewrites their .sch and .sym files in xschem/cells.
+"""
+import sys
+from pathlib import Path
+
+CELLS = Path(__file__).resolve().parent / "cells"
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+GENERATED = "Drawn by xschem/cellgen.py: edit the script and run it again"
+
+COLUMN = 220
+ROW = 200
+PER_ROW = 8
+
+
+class Sheet:
+    """Devices, resistors and wire loads of one cell, placed in labelled groups."""
+
+    def __init__(self, name, inputs, outputs, wire_scale="", extra_params=(), inouts=("vdd", "vss")):
+        self.name = name
+        self.inputs = list(inputs)
+        self.outputs = list(outputs)
+        self.inouts = list(inouts)
+        self.wire_scale = wire_scale
+        self.params = [("wire", "0.15f")] + list(extra_params)
+        self.lines = []
+        self.nets = set()
+        self.labels = 0
+        self.count = {"p": 0, "n": 0, "R": 0, "C": 0}
+        self.y = 0
+        self.x = 0
+        self.in_row = 0
+
+    # placement
+
+    def group(self, title, note=None):
+        if self.in_row:
+            self.y += ROW
+        self.y += 120
+        self.lines.append(f"T {{{title}}} 0 {self.y - 100} 0 0 0.35 0.35 {{}}")
+        if note:
+            self.lines.append(f"T {{{note}}} 0 {self.y - 60} 0 0 0.2 0.2 {{}}")
+        self.x = 0
+        self.in_row = 0
+
+    def _place(self):
+        x, y = self.x, self.y
+        self.in_row += 1
+        self.x += COLUMN
+        if self.in_row == PER_ROW:
+            self.x = 0
+            self.y += ROW
+            self.in_row = 0
+        return x, y
+
+    def _label(self, x, y, net, flip):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l{self.labels} lab={net}}}")
+        self.nets.add(net)
+
+    # elements
+
+    def mos(self, kind, drain, gate, source, fins, name=None):
+        """kind is 'p' or 'n'; the bulk goes to the matching rail."""
+        self.count[kind] += 1
+        name = name or f"{kind}{self.count[kind]}"
+        x, y = self._place()
+        symbol = "pmos_rvt" if kind == "p" else "nmos_rvt"
+        self.lines.append(f"C {{{symbol}.sym}} {x} {y} 0 0 {{name={name} nfin={_escape(fins)}}}")
+        top, bottom = (source, drain) if kind == "p" else (drain, source)
+        self._label(x - 20, y, gate, False)
+        self._label(x + 20, y - 30, top, True)
+        self._label(x + 20, y + 30, bottom, True)
+        self._label(x + 20, y, "vdd" if kind == "p" else "vss", True)
+
+    def resistor(self, top, bottom, value):
+        self.count["R"] += 1
+        x, y = self._place()
+        self.lines.append(f"C {{res.sym}} {x + 20} {y} 0 0 {{name=R{self.count['R']} value=\"{_escape(value)}\" m=1}}")
+        self._label(x + 20, y - 30, top, True)
+        self._label(x + 20, y + 30, bottom, True)
+
+    def wire_loads(self, nets):
+        scale = f"*{self.wire_scale}" if self.wire_scale else ""
+        for net in nets:
+            self.count["C"] += 1
+            x, y = self._place()
+            value = f"{{wire{scale}*cfactor}}"
+            self.lines.append(f"C {{capa.sym}} {x + 20} {y} 0 0 {{name=C{self.count['C']} m=1 value=\"{_escape(value)}\"}}")
+            self._label(x + 20, y - 30, net, True)
+            self._label(x + 20, y + 30, "vss", True)
+
+    def note(self, text):
+        self.lines.append(f"T {{{text}}} 0 {self.y + ROW + 40} 0 0 0.2 0.2 {{}}")
+        self.y += 60
+
+    # static CMOS gates: the first input sits nearest the output in every stack
+
+    def inv(self, out, a, fins=1):
+        self.mos("p", out, a, "vdd", fins)
+        self.mos("n", out, a, "vss", fins)
+
+    def nand(self, out, inputs, fins=1):
+        for a in inputs:
+            self.mos("p", out, a, "vdd", fins)
+        self._stack("n", out, inputs, "vss", fins)
+
+    def nor(self, out, inputs, fins=1):
+        self._stack("p", out, inputs, "vdd", fins)
+        for a in inputs:
+            self.mos("n", out, a, "vss", fins)
+
+    def aoi21(self, out, a, b, c, fins=1):
+        """out = not (a and b or c)"""
+        self._stack("n", out, [a, b], "vss", fins)
+        self.mos("n", out, c, "vss", fins)
+        self.mos("p", out, a, f"{out}_t", fins)
+        self.mos("p", out, b, f"{out}_t", fins)
+        self.mos("p", f"{out}_t", c, "vdd", fins)
+
+    def oai21(self, out, a, b, c, fins=1):
+        """out = not ((a or b) and c)"""
+        self.mos("n", out, a, f"{out}_s", fins)
+        self.mos("n", out, b, f"{out}_s", fins)
+        self.mos("n", f"{out}_s", c, "vss", fins)
+        self._stack("p", out, [a, b], "vdd", fins)
+        self.mos("p", out, c, "vdd", fins)
+
+    def aoi22(self, out, a, b, c, d, fins=1):
+        """out = not (a and b or c and d)"""
+        self._stack("n", out, [a, b], "vss", fins, tag="s")
+        self._stack("n", out, [c, d], "vss", fins, tag="u")
+        for g in (a, b):
+            self.mos("p", out, g, f"{out}_t", fins)
+        for g in (c, d):
+            self.mos("p", f"{out}_t", g, "vdd", fins)
+
+    def _stack(self, kind, out, inputs, rail, fins, tag="s"):
+        node = out
+        for k, a in enumerate(inputs):
+            below = rail if k == len(inputs) - 1 else f"{out}_{tag}{k + 1}"
+            self.mos(kind, node, a, below, fins)
+            node = below
+
+    # output
+
+    def local_nets(self):
+        ports = set(self.inputs) | set(self.outputs) | set(self.inouts)
+        return sorted(net for net in self.nets if net not in ports)
+
+    def schematic(self):
+        text = [HEADER.rstrip("\n")]
+        pins = ([("ipin", p) for p in self.inputs] + [("opin", p) for p in self.outputs]
+                + [("iopin", p) for p in self.inouts])
+        for k, (kind, net) in enumerate(pins):
+            text.append(f"C {{{kind}.sym}} -400 {k * 40} 0 0 {{name=p{k + 1} lab={net}}}")
+        text.append(f"T {{{GENERATED}}} 0 -200 0 0 0.25 0.25 {{}}")
+        return "\n".join(text + self.lines) + "\n"
+
+    def symbol(self):
+        left = self.inputs
+        right = self.outputs + self.inouts
+        height = 20 * max(len(left), len(right)) + 20
+        fmt = " ".join(f"{key}=@{key}" for key, _ in self.params)
+        template = " ".join(f"{key}={value}" for key, value in self.params)
+        text = [
+            "v {xschem version=3.4.7 file_version=1.2}", "G {}",
+            f"K {{type=subcircuit\nformat=\"@name @pinlist @symname {fmt}\"\ntemplate=\"name=x1 {template}\"\n}}",
+            "V {}", "S {}", "E {}",
+            f"B 4 -80 -10 80 {height} {{}}",
+        ]
+        for k, net in enumerate(left):
+            y = 10 + 20 * k
+            text += [f"L 4 -100 {y} -80 {y} {{}}",
+                     f"B 5 -102.5 {y - 2.5} -97.5 {y + 2.5} {{name={net} dir=in}}",
+                     f"T {{{net}}} -75 {y - 6} 0 0 0.15 0.15 {{}}"]
+        for k, net in enumerate(right):
+            y = 10 + 20 * k
+            direction = "out" if net in self.outputs else "inout"
+            text += [f"L 4 80 {y} 100 {y} {{}}",
+                     f"B 5 97.5 {y - 2.5} 102.5 {y + 2.5} {{name={net} dir={direction}}}",
+                     f"T {{{net}}} 75 {y - 6} 0 1 0.15 0.15 {{}}"]
+        text += ["T {@symname} -60 -30 0 0 0.2 0.2 {}", f"T {{@name}} -60 {height + 5} 0 0 0.2 0.2 {{}}"]
+        return "\n".join(text) + "\n"
+
+
+def _escape(value):
+    value = str(value)
+    return value.replace("{", "\\{").replace("}", "\\}")
+
+
+# predrv: one unit slice of predriver, scaled by w
+
+PREDRV_FINS = {
+    "select": 1,
+    "gate": 1,
+    "first_p": 1, "first_n": 1,
+    "up_p": 2, "up_n": 2,
+    "down_p": 2, "down_n": 2,
+}
+
+
+def predrv():
+    s = Sheet("predrv",
+              ["main", "alt", "sel", "sel_b", "en_pu", "frc_pu", "en_pd_b", "frc_pd_b"],
+              ["gp", "gn"], wire_scale="w", extra_params=[("w", "1")])
+    f = {key: f"{{{value}*w}}" for key, value in PREDRV_FINS.items()}
+
+    s.group("Cursor select: x = sel ? alt : main",
+            "1 fin a unit: the smallest gate that a unit leg can have, and light on the cursor nets")
+    s.mos("n", "x", "sel_b", "main", f["select"], "sm")
+    s.mos("p", "x", "sel", "main", f["select"], "pm")
+    s.mos("n", "x", "sel", "alt", f["select"], "sa")
+    s.mos("p", "x", "sel_b", "alt", f["select"], "pa")
+
+    s.group("Pull-up gate: gp low when en_pu and (x or frc_pu)",
+            "1 fin a unit: mirror of the pull-down gate, so that both halves see the same stacks")
+    s.mos("n", "au", "x", "au_s", f["gate"], "uxn")
+    s.mos("n", "au", "frc_pu", "au_s", f["gate"], "ufn")
+    s.mos("n", "au_s", "en_pu", "vss", f["gate"], "uen")
+    s.mos("p", "au", "x", "au_t", f["gate"], "uxp")
+    s.mos("p", "au_t", "frc_pu", "vdd", f["gate"], "ufp")
+    s.mos("p", "au", "en_pu", "vdd", f["gate"], "uep")
+
+    s.group("Pull-down gate: gn high when en_pd and (not x or frc_pd)",
+            "1 fin a unit: static inputs at the rail end of each stack, x next to the output")
+    s.mos("n", "ad", "x", "ad_s", f["gate"], "dxn")
+    s.mos("n", "ad_s", "frc_pd_b", "vss", f["gate"], "dfn")
+    s.mos("n", "ad", "en_pd_b", "vss", f["gate"], "den")
+    s.mos("p", "ad", "x", "ad_t", f["gate"], "dxp")
+    s.mos("p", "ad", "frc_pd_b", "ad_t", f["gate"], "dfp")
+    s.mos("p", "ad_t", "en_pd_b", "vdd", f["gate"], "dep")
+
+    s.group("Taper to the switches",
+            "first stage 1 fin a unit, fan-out 2; last stage 2 fins a unit into 8 (gp) or 7 (gn) switch fins")
+    s.mos("p", "bu", "au", "vdd", f["first_p"], "u1p")
+    s.mos("n", "bu", "au", "vss", f["first_n"], "u1n")
+    s.mos("p", "gp", "bu", "vdd", f["up_p"], "u2p")
+    s.mos("n", "gp", "bu", "vss", f["up_n"], "u2n")
+    s.mos("p", "bd", "ad", "vdd", f["first_p"], "d1p")
+    s.mos("n", "bd", "ad", "vss", f["first_n"], "d1n")
+    s.mos("p", "gn", "bd", "vdd", f["down_p"], "d2p")
+    s.mos("n", "gn", "bd", "vss", f["down_n"], "d2n")
+
+    s.group("Wire loads, w unit slices side by side",
+            "main and alt carry the slice's share of the cursor routing; gp and gn the route to the switches")
+    s.wire_loads(["main", "alt", "x", "au", "au_s", "au_t", "ad", "ad_s", "ad_t", "bu", "bd", "gp", "gn"])
+    return s
+
+
+# sst_leg: switches and series resistors of one leg
+
+def sst_leg():
+    s = Sheet("sst_leg", ["gp", "gn"], [], inouts=["pad", "vdd", "vss"],
+              extra_params=[("w", "1"), ("up", "1"), ("down", "1"), ("rpu", "3520"), ("rpd", "3810")])
+    s.group("Pull-up half",
+            "8 fins a unit: the switch stays a small share of the leg at FF; up=0 leaves a 1-fin stub for a trim leg")
+    s.mos("p", "up", "gp", "vdd", "{max(8*w*up,1)}", "p1")
+    s.resistor("up", "pad", "{rpu*rfactor}")
+    s.group("Pull-down half",
+            "7 fins a unit: matches the pull-up half's resistance at tt; down=0 leaves a 1-fin stub")
+    s.mos("n", "dn", "gn", "vss", "{max(7*w*down,1)}", "n1")
+    s.resistor("dn", "pad", "{rpd*rfactor}")
+    s.group("Wire loads", "scaled with the switch that drives each node")
+    s.wire_scale = "max(w*up,1)"
+    s.wire_loads(["up"])
+    s.wire_scale = "max(w*down,1)"
+    s.wire_loads(["dn"])
+    s.note("Separate resistors, so that either half can be switched off")
+    return s
+
+
+# leg_dec: static decode of one side's FFE selects, trim enables and modes. Each side has
+# its own instance, so that txp and txn never share a select or enable wire.
+
+def leg_dec_ports():
+    inputs = ([f"pre{k}" for k in range(3)] + [f"post{k}" for k in range(6)]
+              + [f"zqpu{k}" for k in range(7)] + [f"zqpd{k}" for k in range(7)] + ["mode0", "mode1"])
+    outputs = ([f"pre_sel{k}" for k in range(3)] + [f"pre_sel{k}_b" for k in range(3)]
+               + [f"post_sel{k}" for k in range(6)] + [f"post_sel{k}_b" for k in range(6)]
+               + ["ffe_en_pu", "ffe_en_pd_b", "big_en_pu", "big_en_pd_b", "frc_pu", "frc_pd_b"]
+               + [f"zq_en_pu{k}" for k in range(7)] + [f"zq_en_pd{k}_b" for k in range(7)])
+    return inputs, outputs
+
+
+def _mode_decode(s):
+    s.inv("mode0_b", "mode0")
+    s.inv("mode1_b", "mode1")
+    s.nand("not_pd", ["mode1", "mode0"])
+    s.inv("is_pd", "not_pd")
+    s.nand("not_pu", ["mode1", "mode0_b"])
+
+
+def leg_dec():
+    inputs, outputs = leg_dec_ports()
+    s = Sheet("leg_dec", inputs, outputs)
+    inner, drive = 1, 2
+
+    s.group("Mode decode", "1 fin: static, settled before data")
+    _mode_decode(s)
+
+    s.group("Mode outputs", "2 fins: frc_pu and frc_pd_b reach all 22 predrvs of the side")
+    s.nand("frc_pu", ["mode1_b", "mode0_b"], drive)
+    s.nor("frc_pd_b", ["mode1", "mode0"], drive)
+    s.nand("ffe_en_pu", ["mode1", "mode0"], drive)
+    s.aoi22("ffe_en_pd_b", "mode1", "mode0", "mode1_b", "mode0_b", drive)
+    s.inv("big_en_pu", "mode0", drive)
+    s.nor("big_en_pd_b", ["mode1_b", "mode0"], drive)
+
+    s.group("Pre-cursor selects, 7 clamped to 6", "1 fin inside; 2 fins on each output into one pre leg")
+    s.nand("pre12_b", ["pre1", "pre2"], inner)
+    s.nand("pre_sel0_b", ["pre0", "pre12_b"], drive)
+    s.inv("pre_sel0", "pre_sel0_b", drive)
+    for k in (1, 2):
+        s.inv(f"pre_sel{k}_b", f"pre{k}", drive)
+        s.inv(f"pre_sel{k}", f"pre_sel{k}_b", drive)
+
+    s.group("Post-cursor selects, 48 and up clamped to 47", "1 fin inside; 2 fins on each output into one post leg")
+    s.nand("post_sat_b", ["post4", "post5"], inner)
+    for k in range(6):
+        s.inv(f"post{k}_b", f"post{k}", inner)
+    for k in range(4):
+        s.nand(f"post_sel{k}", [f"post{k}_b", "post_sat_b"], drive)
+        s.inv(f"post_sel{k}_b", f"post_sel{k}", drive)
+    s.nand("post_sel4", ["post4_b", "post5_b"], drive)
+    s.inv("post_sel4_b", "post_sel4", drive)
+    s.inv("post_sel5", "post5_b", drive)
+    s.inv("post_sel5_b", "post_sel5", drive)
+
+    s.group("Impedance trim enables, gated by the replica modes", "1 fin inside; 2 fins on each output into one trim predrv")
+    for k in range(7):
+        s.inv(f"zqpu{k}_b", f"zqpu{k}", inner)
+        s.nor(f"zq_en_pu{k}", [f"zqpu{k}_b", "is_pd"], drive)
+        s.nand(f"zq_en_pd{k}_b", [f"zqpd{k}", "not_pu"], drive)
+
+    s.group("Wire loads", "every local net and output")
+    s.wire_loads(s.local_nets() + outputs)
+    return s
+
+
+# level_dec: both sides' level leg enables from the signed level code and the modes
+
+def level_dec_ports():
+    inputs = [f"lvl{k}" for k in range(6)] + ["mode0", "mode1"]
+    outputs = []
+    for side in ("p", "n"):
+        outputs += [f"lv_en_pu{k}_{side}" for k in range(5)] + [f"lv_en_pd{k}_b_{side}" for k in range(5)]
+    return inputs, outputs
+
+
+def level_dec():
+    inputs, outputs = level_dec_ports()
+    s = Sheet("level_dec", inputs, outputs)
+    inner, drive = 1, 2
+
+    s.group("Mode decode", "1 fin: static, settled before data")
+    _mode_decode(s)
+
+    s.group("Level magnitude, -32 clamped to 31", "1 fin: static")
+    for k in range(6):
+        s.inv(f"lvl{k}_b", f"lvl{k}", inner)
+    s.nor("below2_b", ["lvl0", "lvl1"], inner)
+    s.inv("below2", "below2_b", inner)
+    s.nor("below3_b", ["below2", "lvl2"], inner)
+    s.inv("below3", "below3_b", inner)
+    s.nor("below4_b", ["below3", "lvl3"], inner)
+    s.inv("below4", "below4_b", inner)
+    s.nor("level_min", ["below4", "lvl4"], inner)
+    s.aoi22("negated1", "lvl1", "lvl0", "lvl1_b", "lvl0_b", inner)
+    s.aoi22("negated2", "lvl2", "below2", "lvl2_b", "below2_b", inner)
+    s.aoi22("negated3", "lvl3", "below3", "lvl3_b", "below3_b", inner)
+    for k, term in enumerate(["lvl0", "negated1", "negated2", "negated3"]):
+        s.oai21(f"negative{k}_b", term, "level_min", "lvl5", inner)
+        s.inv(f"negative{k}", f"negative{k}_b", inner)
+    s.oai21("negative4_b", "lvl4_b", "below4_b", "lvl5", inner)
+    s.inv("negative4", "negative4_b", inner)
+
+    s.group("Level enables: txp pull-up and txn pull-down for t > 0, the reverse for t < 0",
+            "2 fins on each output into one level predrv; each side has its own gates")
+    for k in range(5):
+        s.nor(f"lv_en_pu{k}_p", [f"lvl{k}_b", "lvl5", "is_pd"], drive)
+        s.nand(f"lv_en_pd{k}_b_n", [f"lvl{k}", "lvl5_b", "not_pu"], drive)
+        s.nand(f"lv_en_pd{k}_b_p", [f"negative{k}", "not_pu"], drive)
+        s.nor(f"lv_en_pu{k}_n", [f"negative{k}_b", "is_pd"], drive)
+
+    s.group("Wire loads", "every local net and output")
+    s.wire_loads(s.local_nets() + outputs)
+    return s
+
+
+def main():
+    for build in (predrv, sst_leg, leg_dec, level_dec):
+        sheet = build()
+        (CELLS / f"{sheet.name}.sch").write_text(sheet.schematic())
+        (CELLS / f"{sheet.name}.sym").write_text(sheet.symbol())
+        devices = sheet.count["p"] + sheet.count["n"]
+        print(f"{sheet.name}: {devices} devices, {sheet.count['C']} wire loads")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
