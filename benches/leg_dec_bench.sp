@@ -1,208 +1,343 @@
-leg_dec static code check
+leg_dec and level_dec code check, every code and every mode
 
-* decoder
-xdut pre0 pre1 pre2 post0 post1 post2 post3 post4 post5 lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 pre_sel0
-+ pre_sel1 pre_sel2 post_sel0 post_sel1 post_sel2 post_sel3 post_sel4 post_sel5 lvp_pu0 lvp_pu1
-+ lvp_pu2 lvp_pu3 lvp_pu4 lvp_pd0 lvp_pd1 lvp_pd2 lvp_pd3 lvp_pd4 lvn_pu0 lvn_pu1 lvn_pu2 lvn_pu3
-+ lvn_pu4 lvn_pd0 lvn_pd1 lvn_pd2 lvn_pd3 lvn_pd4 vdd vss leg_dec wire=0.15f
+* decoders, one leg_dec as each side has, and the level_dec of both sides
+xdec pre0 pre1 pre2 post0 post1 post2 post3 post4 post5 zqpu0 zqpu1 zqpu2 zqpu3 zqpu4 zqpu5 zqpu6
++ zqpd0 zqpd1 zqpd2 zqpd3 zqpd4 zqpd5 zqpd6 mode0 mode1 pre_sel0 pre_sel1 pre_sel2 pre_sel0_b
++ pre_sel1_b pre_sel2_b post_sel0 post_sel1 post_sel2 post_sel3 post_sel4 post_sel5 post_sel0_b
++ post_sel1_b post_sel2_b post_sel3_b post_sel4_b post_sel5_b ffe_en_pu ffe_en_pd_b big_en_pu
++ big_en_pd_b frc_pu frc_pd_b zq_en_pu0 zq_en_pu1 zq_en_pu2 zq_en_pu3 zq_en_pu4 zq_en_pu5 zq_en_pu6
++ zq_en_pd0_b zq_en_pd1_b zq_en_pd2_b zq_en_pd3_b zq_en_pd4_b zq_en_pd5_b zq_en_pd6_b vdd vss
++ leg_dec
+xlevel lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 mode0 mode1 lv_en_pu0_p lv_en_pu1_p lv_en_pu2_p lv_en_pu3_p
++ lv_en_pu4_p lv_en_pd0_b_p lv_en_pd1_b_p lv_en_pd2_b_p lv_en_pd3_b_p lv_en_pd4_b_p lv_en_pu0_n
++ lv_en_pu1_n lv_en_pu2_n lv_en_pu3_n lv_en_pu4_n lv_en_pd0_b_n lv_en_pd1_b_n lv_en_pd2_b_n
++ lv_en_pd3_b_n lv_en_pd4_b_n vdd vss level_dec
 
 * supply
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* code inputs through 1k, as from a register output
-vpre0 pre0_drive 0 dc 0
+* Code inputs through 1k, as from a register output. The control block below
+* writes each source's waveform before the run.
+vpre0 pre0_drive 0 pwl(0 0)
 rpre0 pre0_drive pre0 {1k*rfactor}
-vpre1 pre1_drive 0 dc 0
+vpre1 pre1_drive 0 pwl(0 0)
 rpre1 pre1_drive pre1 {1k*rfactor}
-vpre2 pre2_drive 0 dc 0
+vpre2 pre2_drive 0 pwl(0 0)
 rpre2 pre2_drive pre2 {1k*rfactor}
-vpost0 post0_drive 0 dc 0
+vpost0 post0_drive 0 pwl(0 0)
 rpost0 post0_drive post0 {1k*rfactor}
-vpost1 post1_drive 0 dc 0
+vpost1 post1_drive 0 pwl(0 0)
 rpost1 post1_drive post1 {1k*rfactor}
-vpost2 post2_drive 0 dc 0
+vpost2 post2_drive 0 pwl(0 0)
 rpost2 post2_drive post2 {1k*rfactor}
-vpost3 post3_drive 0 dc 0
+vpost3 post3_drive 0 pwl(0 0)
 rpost3 post3_drive post3 {1k*rfactor}
-vpost4 post4_drive 0 dc 0
+vpost4 post4_drive 0 pwl(0 0)
 rpost4 post4_drive post4 {1k*rfactor}
-vpost5 post5_drive 0 dc 0
+vpost5 post5_drive 0 pwl(0 0)
 rpost5 post5_drive post5 {1k*rfactor}
-vlvl0 lvl0_drive 0 dc 0
+vzqpu0 zqpu0_drive 0 pwl(0 0)
+rzqpu0 zqpu0_drive zqpu0 {1k*rfactor}
+vzqpu1 zqpu1_drive 0 pwl(0 0)
+rzqpu1 zqpu1_drive zqpu1 {1k*rfactor}
+vzqpu2 zqpu2_drive 0 pwl(0 0)
+rzqpu2 zqpu2_drive zqpu2 {1k*rfactor}
+vzqpu3 zqpu3_drive 0 pwl(0 0)
+rzqpu3 zqpu3_drive zqpu3 {1k*rfactor}
+vzqpu4 zqpu4_drive 0 pwl(0 0)
+rzqpu4 zqpu4_drive zqpu4 {1k*rfactor}
+vzqpu5 zqpu5_drive 0 pwl(0 0)
+rzqpu5 zqpu5_drive zqpu5 {1k*rfactor}
+vzqpu6 zqpu6_drive 0 pwl(0 0)
+rzqpu6 zqpu6_drive zqpu6 {1k*rfactor}
+vzqpd0 zqpd0_drive 0 pwl(0 0)
+rzqpd0 zqpd0_drive zqpd0 {1k*rfactor}
+vzqpd1 zqpd1_drive 0 pwl(0 0)
+rzqpd1 zqpd1_drive zqpd1 {1k*rfactor}
+vzqpd2 zqpd2_drive 0 pwl(0 0)
+rzqpd2 zqpd2_drive zqpd2 {1k*rfactor}
+vzqpd3 zqpd3_drive 0 pwl(0 0)
+rzqpd3 zqpd3_drive zqpd3 {1k*rfactor}
+vzqpd4 zqpd4_drive 0 pwl(0 0)
+rzqpd4 zqpd4_drive zqpd4 {1k*rfactor}
+vzqpd5 zqpd5_drive 0 pwl(0 0)
+rzqpd5 zqpd5_drive zqpd5 {1k*rfactor}
+vzqpd6 zqpd6_drive 0 pwl(0 0)
+rzqpd6 zqpd6_drive zqpd6 {1k*rfactor}
+vlvl0 lvl0_drive 0 pwl(0 0)
 rlvl0 lvl0_drive lvl0 {1k*rfactor}
-vlvl1 lvl1_drive 0 dc 0
+vlvl1 lvl1_drive 0 pwl(0 0)
 rlvl1 lvl1_drive lvl1 {1k*rfactor}
-vlvl2 lvl2_drive 0 dc 0
+vlvl2 lvl2_drive 0 pwl(0 0)
 rlvl2 lvl2_drive lvl2 {1k*rfactor}
-vlvl3 lvl3_drive 0 dc 0
+vlvl3 lvl3_drive 0 pwl(0 0)
 rlvl3 lvl3_drive lvl3 {1k*rfactor}
-vlvl4 lvl4_drive 0 dc 0
+vlvl4 lvl4_drive 0 pwl(0 0)
 rlvl4 lvl4_drive lvl4 {1k*rfactor}
-vlvl5 lvl5_drive 0 dc 0
+vlvl5 lvl5_drive 0 pwl(0 0)
 rlvl5 lvl5_drive lvl5 {1k*rfactor}
+vmode0 mode0_drive 0 pwl(0 0)
+rmode0 mode0_drive mode0 {1k*rfactor}
+vmode1 mode1_drive 0 pwl(0 0)
+rmode1 mode1_drive mode1 {1k*rfactor}
 
-* each select into two predrv inputs of about 2 fins
-Nload_pre_sel0_n pre_sel0_load pre_sel0 vss vss nmos_rvt l=20n nfin=2
-Nload_pre_sel0_p pre_sel0_load pre_sel0 vdd vdd pmos_rvt l=20n nfin=2
-Nload_pre_sel1_n pre_sel1_load pre_sel1 vss vss nmos_rvt l=20n nfin=2
-Nload_pre_sel1_p pre_sel1_load pre_sel1 vdd vdd pmos_rvt l=20n nfin=2
-Nload_pre_sel2_n pre_sel2_load pre_sel2 vss vss nmos_rvt l=20n nfin=2
-Nload_pre_sel2_p pre_sel2_load pre_sel2 vdd vdd pmos_rvt l=20n nfin=2
-Nload_post_sel0_n post_sel0_load post_sel0 vss vss nmos_rvt l=20n nfin=2
-Nload_post_sel0_p post_sel0_load post_sel0 vdd vdd pmos_rvt l=20n nfin=2
-Nload_post_sel1_n post_sel1_load post_sel1 vss vss nmos_rvt l=20n nfin=2
-Nload_post_sel1_p post_sel1_load post_sel1 vdd vdd pmos_rvt l=20n nfin=2
-Nload_post_sel2_n post_sel2_load post_sel2 vss vss nmos_rvt l=20n nfin=2
-Nload_post_sel2_p post_sel2_load post_sel2 vdd vdd pmos_rvt l=20n nfin=2
-Nload_post_sel3_n post_sel3_load post_sel3 vss vss nmos_rvt l=20n nfin=2
-Nload_post_sel3_p post_sel3_load post_sel3 vdd vdd pmos_rvt l=20n nfin=2
-Nload_post_sel4_n post_sel4_load post_sel4 vss vss nmos_rvt l=20n nfin=2
-Nload_post_sel4_p post_sel4_load post_sel4 vdd vdd pmos_rvt l=20n nfin=2
-Nload_post_sel5_n post_sel5_load post_sel5 vss vss nmos_rvt l=20n nfin=2
-Nload_post_sel5_p post_sel5_load post_sel5 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pu0_n lvp_pu0_load lvp_pu0 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pu0_p lvp_pu0_load lvp_pu0 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pu1_n lvp_pu1_load lvp_pu1 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pu1_p lvp_pu1_load lvp_pu1 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pu2_n lvp_pu2_load lvp_pu2 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pu2_p lvp_pu2_load lvp_pu2 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pu3_n lvp_pu3_load lvp_pu3 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pu3_p lvp_pu3_load lvp_pu3 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pu4_n lvp_pu4_load lvp_pu4 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pu4_p lvp_pu4_load lvp_pu4 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pd0_n lvp_pd0_load lvp_pd0 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pd0_p lvp_pd0_load lvp_pd0 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pd1_n lvp_pd1_load lvp_pd1 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pd1_p lvp_pd1_load lvp_pd1 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pd2_n lvp_pd2_load lvp_pd2 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pd2_p lvp_pd2_load lvp_pd2 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pd3_n lvp_pd3_load lvp_pd3 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pd3_p lvp_pd3_load lvp_pd3 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvp_pd4_n lvp_pd4_load lvp_pd4 vss vss nmos_rvt l=20n nfin=2
-Nload_lvp_pd4_p lvp_pd4_load lvp_pd4 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pu0_n lvn_pu0_load lvn_pu0 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pu0_p lvn_pu0_load lvn_pu0 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pu1_n lvn_pu1_load lvn_pu1 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pu1_p lvn_pu1_load lvn_pu1 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pu2_n lvn_pu2_load lvn_pu2 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pu2_p lvn_pu2_load lvn_pu2 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pu3_n lvn_pu3_load lvn_pu3 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pu3_p lvn_pu3_load lvn_pu3 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pu4_n lvn_pu4_load lvn_pu4 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pu4_p lvn_pu4_load lvn_pu4 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pd0_n lvn_pd0_load lvn_pd0 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pd0_p lvn_pd0_load lvn_pd0 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pd1_n lvn_pd1_load lvn_pd1 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pd1_p lvn_pd1_load lvn_pd1 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pd2_n lvn_pd2_load lvn_pd2 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pd2_p lvn_pd2_load lvn_pd2 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pd3_n lvn_pd3_load lvn_pd3 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pd3_p lvn_pd3_load lvn_pd3 vdd vdd pmos_rvt l=20n nfin=2
-Nload_lvn_pd4_n lvn_pd4_load lvn_pd4 vss vss nmos_rvt l=20n nfin=2
-Nload_lvn_pd4_p lvn_pd4_load lvn_pd4 vdd vdd pmos_rvt l=20n nfin=2
+* every output into the predrv inputs that it drives in tx_driver, w units of one fin
+.subckt predrv_input in vdd vss w=1
+Nn out in vss vss nmos_rvt l=20n nfin={w}
+Np out in vdd vdd pmos_rvt l=20n nfin={w}
+.ends predrv_input
+xload_pre_sel0 pre_sel0 vdd vss predrv_input w=1
+xload_pre_sel1 pre_sel1 vdd vss predrv_input w=2
+xload_pre_sel2 pre_sel2 vdd vss predrv_input w=4
+xload_pre_sel0_b pre_sel0_b vdd vss predrv_input w=1
+xload_pre_sel1_b pre_sel1_b vdd vss predrv_input w=2
+xload_pre_sel2_b pre_sel2_b vdd vss predrv_input w=4
+xload_post_sel0 post_sel0 vdd vss predrv_input w=1
+xload_post_sel1 post_sel1 vdd vss predrv_input w=2
+xload_post_sel2 post_sel2 vdd vss predrv_input w=4
+xload_post_sel3 post_sel3 vdd vss predrv_input w=8
+xload_post_sel4 post_sel4 vdd vss predrv_input w=16
+xload_post_sel5 post_sel5 vdd vss predrv_input w=16
+xload_post_sel0_b post_sel0_b vdd vss predrv_input w=1
+xload_post_sel1_b post_sel1_b vdd vss predrv_input w=2
+xload_post_sel2_b post_sel2_b vdd vss predrv_input w=4
+xload_post_sel3_b post_sel3_b vdd vss predrv_input w=8
+xload_post_sel4_b post_sel4_b vdd vss predrv_input w=16
+xload_post_sel5_b post_sel5_b vdd vss predrv_input w=16
+xload_ffe_en_pu ffe_en_pu vdd vss predrv_input w=32
+xload_ffe_en_pd_b ffe_en_pd_b vdd vss predrv_input w=32
+xload_big_en_pu big_en_pu vdd vss predrv_input w=32
+xload_big_en_pd_b big_en_pd_b vdd vss predrv_input w=32
+xload_frc_pu frc_pu vdd vss predrv_input w=134
+xload_frc_pd_b frc_pd_b vdd vss predrv_input w=134
+xload_zq_en_pu0 zq_en_pu0 vdd vss predrv_input w=1
+xload_zq_en_pu1 zq_en_pu1 vdd vss predrv_input w=1
+xload_zq_en_pu2 zq_en_pu2 vdd vss predrv_input w=2
+xload_zq_en_pu3 zq_en_pu3 vdd vss predrv_input w=4
+xload_zq_en_pu4 zq_en_pu4 vdd vss predrv_input w=8
+xload_zq_en_pu5 zq_en_pu5 vdd vss predrv_input w=16
+xload_zq_en_pu6 zq_en_pu6 vdd vss predrv_input w=32
+xload_zq_en_pd0_b zq_en_pd0_b vdd vss predrv_input w=1
+xload_zq_en_pd1_b zq_en_pd1_b vdd vss predrv_input w=1
+xload_zq_en_pd2_b zq_en_pd2_b vdd vss predrv_input w=2
+xload_zq_en_pd3_b zq_en_pd3_b vdd vss predrv_input w=4
+xload_zq_en_pd4_b zq_en_pd4_b vdd vss predrv_input w=8
+xload_zq_en_pd5_b zq_en_pd5_b vdd vss predrv_input w=16
+xload_zq_en_pd6_b zq_en_pd6_b vdd vss predrv_input w=32
+xload_lv_en_pu0_p lv_en_pu0_p vdd vss predrv_input w=1
+xload_lv_en_pu1_p lv_en_pu1_p vdd vss predrv_input w=1
+xload_lv_en_pu2_p lv_en_pu2_p vdd vss predrv_input w=1
+xload_lv_en_pu3_p lv_en_pu3_p vdd vss predrv_input w=1
+xload_lv_en_pu4_p lv_en_pu4_p vdd vss predrv_input w=2
+xload_lv_en_pd0_b_p lv_en_pd0_b_p vdd vss predrv_input w=1
+xload_lv_en_pd1_b_p lv_en_pd1_b_p vdd vss predrv_input w=1
+xload_lv_en_pd2_b_p lv_en_pd2_b_p vdd vss predrv_input w=1
+xload_lv_en_pd3_b_p lv_en_pd3_b_p vdd vss predrv_input w=1
+xload_lv_en_pd4_b_p lv_en_pd4_b_p vdd vss predrv_input w=2
+xload_lv_en_pu0_n lv_en_pu0_n vdd vss predrv_input w=1
+xload_lv_en_pu1_n lv_en_pu1_n vdd vss predrv_input w=1
+xload_lv_en_pu2_n lv_en_pu2_n vdd vss predrv_input w=1
+xload_lv_en_pu3_n lv_en_pu3_n vdd vss predrv_input w=1
+xload_lv_en_pu4_n lv_en_pu4_n vdd vss predrv_input w=2
+xload_lv_en_pd0_b_n lv_en_pd0_b_n vdd vss predrv_input w=1
+xload_lv_en_pd1_b_n lv_en_pd1_b_n vdd vss predrv_input w=1
+xload_lv_en_pd2_b_n lv_en_pd2_b_n vdd vss predrv_input w=1
+xload_lv_en_pd3_b_n lv_en_pd3_b_n vdd vss predrv_input w=1
+xload_lv_en_pd4_b_n lv_en_pd4_b_n vdd vss predrv_input w=2
 
-* The OSDI BSIM-CMG instances leave internal nodes without a DC path, and at
+* The OSDI BSIM-CMG instances leave inner nodes without a DC path, and at
 * -40 C the operating point fails even with gmin and source stepping. A 1 Gohm
 * shunt on every node fixes that and moves no output by more than a few uV.
-* Every point still ends in gmin stepping, so we skip the direct Newton try.
+* The point still ends in gmin stepping, so we skip the direct Newton try.
 .options rshunt=1e9 noopiter
 
 .control
 set noaskquit
-let supply = 0
-let tolerance = 0
-op
-let supply = v(vdd)
-let tolerance = 0.1*supply
-destroy all
 
-let errors = 0
-let codes = 0
-let compared = 0
-let worst = 0
-let code = 0
+* One code set a slot, changing 20 ps into the slot and read at its end. The
+* 128 slots apply every zq_pu and zq_pd code, every post and level code twice
+* and every pre code 16 times, with mode s mod 4 in slot s. Each level code
+* meets two modes. The codes are shuffled so that no two input bits carry the
+* same waveform, and a swapped pair of inputs shows as wrong outputs.
+let slots = 128
+let slot = 250p
+let change = 20p
+let edge = 20p
+define wrap(x, m) x - m*floor(x/m)
+define bit(x, b) wrap(floor(x/2^b), 2)
+define mode_code(s) wrap(s, 4)
+define level_code(s) wrap(floor(s/8) + 47 + 8*wrap(s, 8), 64)
+define post_code(s) wrap(floor(s/4) + 53 + 16*wrap(s, 4), 64)
+define pre_code(s) wrap(37*floor(s/8) + 6 + wrap(s, 8), 8)
+define zqpu_code(s) wrap(11*floor(s/2) + 17 + 64*wrap(s, 2), 128)
+define zqpd_code(s) wrap(59*floor(s/8) + 32 + 16*wrap(s, 8), 128)
 
-* Every post and level code once, with the pre code stepped by 3 and the
-* level code by 37, so that no input bit follows another group's bit.
-while code lt 64
-  let pre = (3*code + 5) - 8*floor((3*code + 5)/8)
-  let post = code
-  let level = (37*code + 11) - 64*floor((37*code + 11)/64)
-
-  * inputs
-  let rest = pre
-  foreach k 0 1 2
-    let pre_bit$k = rest - 2*floor(rest/2)
-    let rest = floor(rest/2)
-    let drive = pre_bit$k*supply
-    alter vpre$k dc = $&drive
-  end
-  let rest = post
-  foreach k 0 1 2 3 4 5
-    let post_bit$k = rest - 2*floor(rest/2)
-    let rest = floor(rest/2)
-    let drive = post_bit$k*supply
-    alter vpost$k dc = $&drive
-  end
-  let rest = level
-  foreach k 0 1 2 3 4 5
-    let drive = (rest - 2*floor(rest/2))*supply
-    let rest = floor(rest/2)
-    alter vlvl$k dc = $&drive
-  end
-
-  * expected pre and post selects
-  let want_pre_sel0 = pre_bit0*(1 - pre_bit1*pre_bit2)
-  let want_pre_sel1 = pre_bit1
-  let want_pre_sel2 = pre_bit2
-  let saturated = post_bit4*post_bit5
-  foreach k 0 1 2 3
-    let want_post_sel$k = post_bit$k + saturated - post_bit$k*saturated
-  end
-  let want_post_sel4 = post_bit4 + post_bit5 - post_bit4*post_bit5
-  let want_post_sel5 = post_bit5
-
-  * expected level legs from the signed value
-  let sign = floor(level/32)
-  let magnitude = abs(level - 64*sign)
-  if magnitude gt 31
-    let magnitude = 31
-  end
-  let rest = magnitude
-  foreach k 0 1 2 3 4
-    let bit = rest - 2*floor(rest/2)
-    let rest = floor(rest/2)
-    let want_lvp_pu$k = bit*(1 - sign)
-    let want_lvp_pd$k = bit*sign
-    let want_lvn_pu$k = bit*sign
-    let want_lvn_pd$k = bit*(1 - sign)
-  end
-
-  op
-  foreach out pre_sel0 pre_sel1 pre_sel2 post_sel0 post_sel1 post_sel2 post_sel3 post_sel4 post_sel5 lvp_pu0 lvp_pu1 lvp_pu2 lvp_pu3 lvp_pu4 lvp_pd0 lvp_pd1 lvp_pd2 lvp_pd3 lvp_pd4 lvn_pu0 lvn_pu1 lvn_pu2 lvn_pu3 lvn_pu4 lvn_pd0 lvn_pd1 lvn_pd2 lvn_pd3 lvn_pd4
-    let deviation = abs(v($out) - want_$out*supply)
-    let compared = compared + (deviation ge 0)
-    if deviation gt tolerance
-      let errors = errors + 1
-      echo wrong $out at pre $&pre post $&post level $&level: $&deviation V off
-    end
-    if deviation gt worst
-      let worst = deviation
-    end
-  end
-  destroy all
-  let codes = codes + 1
-  let code = code + 1
+* stimulus: (time, value) pairs, two for each slot
+* Note that "alter @v$b[pwl]" would read $b[pwl] as an indexed variable.
+let supply = @vsupply[dc]
+let index = vector(4*slots)
+let s = floor(index/4)
+let r = index - 4*s
+let before = s - 1 + (s eq 0)
+let at = s*slot + change + edge*(r ge 2)
+let is_time = (r eq 0) + (r eq 2)
+let is_new = r eq 3
+foreach b 0 1 2
+  let now = bit(pre_code(s), $b)
+  let was = bit(pre_code(before), $b)
+  let points = is_time*at + (1 - is_time)*supply*(is_new*now + (1 - is_new)*was)
+  alter vpre$b pwl = [ $&points ]
+end
+foreach b 0 1 2 3 4 5
+  let now = bit(post_code(s), $b)
+  let was = bit(post_code(before), $b)
+  let points = is_time*at + (1 - is_time)*supply*(is_new*now + (1 - is_new)*was)
+  alter vpost$b pwl = [ $&points ]
+  let now = bit(level_code(s), $b)
+  let was = bit(level_code(before), $b)
+  let points = is_time*at + (1 - is_time)*supply*(is_new*now + (1 - is_new)*was)
+  alter vlvl$b pwl = [ $&points ]
+end
+foreach b 0 1 2 3 4 5 6
+  let now = bit(zqpu_code(s), $b)
+  let was = bit(zqpu_code(before), $b)
+  let points = is_time*at + (1 - is_time)*supply*(is_new*now + (1 - is_new)*was)
+  alter vzqpu$b pwl = [ $&points ]
+  let now = bit(zqpd_code(s), $b)
+  let was = bit(zqpd_code(before), $b)
+  let points = is_time*at + (1 - is_time)*supply*(is_new*now + (1 - is_new)*was)
+  alter vzqpd$b pwl = [ $&points ]
+end
+foreach b 0 1
+  let now = bit(mode_code(s), $b)
+  let was = bit(mode_code(before), $b)
+  let points = is_time*at + (1 - is_time)*supply*(is_new*now + (1 - is_new)*was)
+  alter vmode$b pwl = [ $&points ]
 end
 
-* an output that was never solved counts as wrong
-let errors = errors + 29*codes - compared
+* A largest step of 2 ps: with 4 ps or more the step control stops at the first
+* slot where post5 falls, with the step cut to 1e-23 s.
+let stop = slots*slot
+tran $&slot $&stop 0 2p
+linearize
+
+* expected outputs of each slot, from the code values
+let n = vector(slots)
+let mode = mode_code(n)
+let forced = mode gt 0
+let pull_down_mode = mode eq 3
+let pull_up_mode = mode eq 2
+let pre = pre_code(n)
+let post = post_code(n)
+let level = level_code(n)
+let zqpu = zqpu_code(n)
+let zqpd = zqpd_code(n)
+let saturated = bit(post, 4)*bit(post, 5)
+let sign = level ge 32
+let magnitude = 64 - level
+let magnitude = magnitude - (magnitude gt 31)*(magnitude - 31)
+let want_frc_pu = forced
+let want_frc_pd_b = 1 - forced
+let want_ffe_en_pu = 1 - pull_down_mode
+let want_ffe_en_pd_b = (mode eq 1) + pull_up_mode
+let want_big_en_pu = (mode eq 0) + pull_up_mode
+let want_big_en_pd_b = pull_up_mode
+let want_pre_sel0 = bit(pre, 0)*(1 - bit(pre, 1)*bit(pre, 2))
+let want_pre_sel1 = bit(pre, 1)
+let want_pre_sel2 = bit(pre, 2)
+let want_post_sel0 = bit(post, 0) + saturated - bit(post, 0)*saturated
+let want_post_sel1 = bit(post, 1) + saturated - bit(post, 1)*saturated
+let want_post_sel2 = bit(post, 2) + saturated - bit(post, 2)*saturated
+let want_post_sel3 = bit(post, 3) + saturated - bit(post, 3)*saturated
+let want_post_sel4 = bit(post, 4) + bit(post, 5) - saturated
+let want_post_sel5 = bit(post, 5)
+let want_pre_sel0_b = 1 - want_pre_sel0
+let want_pre_sel1_b = 1 - want_pre_sel1
+let want_pre_sel2_b = 1 - want_pre_sel2
+let want_post_sel0_b = 1 - want_post_sel0
+let want_post_sel1_b = 1 - want_post_sel1
+let want_post_sel2_b = 1 - want_post_sel2
+let want_post_sel3_b = 1 - want_post_sel3
+let want_post_sel4_b = 1 - want_post_sel4
+let want_post_sel5_b = 1 - want_post_sel5
+let want_zq_en_pu0 = bit(zqpu, 0)*(1 - pull_down_mode)
+let want_zq_en_pd0_b = 1 - bit(zqpd, 0)*(1 - pull_up_mode)
+let want_zq_en_pu1 = bit(zqpu, 1)*(1 - pull_down_mode)
+let want_zq_en_pd1_b = 1 - bit(zqpd, 1)*(1 - pull_up_mode)
+let want_zq_en_pu2 = bit(zqpu, 2)*(1 - pull_down_mode)
+let want_zq_en_pd2_b = 1 - bit(zqpd, 2)*(1 - pull_up_mode)
+let want_zq_en_pu3 = bit(zqpu, 3)*(1 - pull_down_mode)
+let want_zq_en_pd3_b = 1 - bit(zqpd, 3)*(1 - pull_up_mode)
+let want_zq_en_pu4 = bit(zqpu, 4)*(1 - pull_down_mode)
+let want_zq_en_pd4_b = 1 - bit(zqpd, 4)*(1 - pull_up_mode)
+let want_zq_en_pu5 = bit(zqpu, 5)*(1 - pull_down_mode)
+let want_zq_en_pd5_b = 1 - bit(zqpd, 5)*(1 - pull_up_mode)
+let want_zq_en_pu6 = bit(zqpu, 6)*(1 - pull_down_mode)
+let want_zq_en_pd6_b = 1 - bit(zqpd, 6)*(1 - pull_up_mode)
+let positive = bit(level, 0)*(1 - sign)
+let negative = bit(magnitude, 0)*sign
+let want_lv_en_pu0_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd0_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu0_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd0_b_n = 1 - positive*(1 - pull_up_mode)
+let positive = bit(level, 1)*(1 - sign)
+let negative = bit(magnitude, 1)*sign
+let want_lv_en_pu1_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd1_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu1_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd1_b_n = 1 - positive*(1 - pull_up_mode)
+let positive = bit(level, 2)*(1 - sign)
+let negative = bit(magnitude, 2)*sign
+let want_lv_en_pu2_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd2_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu2_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd2_b_n = 1 - positive*(1 - pull_up_mode)
+let positive = bit(level, 3)*(1 - sign)
+let negative = bit(magnitude, 3)*sign
+let want_lv_en_pu3_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd3_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu3_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd3_b_n = 1 - positive*(1 - pull_up_mode)
+let positive = bit(level, 4)*(1 - sign)
+let negative = bit(magnitude, 4)*sign
+let want_lv_en_pu4_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd4_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu4_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd4_b_n = 1 - positive*(1 - pull_up_mode)
+
+* compare the end of every slot with the expected rail
+let tolerance = 0.1*supply
+let errors = 0
+let compared = 0
+let worst = 0
+let outputs = 0
+foreach name pre_sel0 pre_sel1 pre_sel2 pre_sel0_b pre_sel1_b pre_sel2_b post_sel0 post_sel1 post_sel2 post_sel3 post_sel4 post_sel5 post_sel0_b post_sel1_b post_sel2_b post_sel3_b post_sel4_b post_sel5_b ffe_en_pu ffe_en_pd_b big_en_pu big_en_pd_b frc_pu frc_pd_b zq_en_pu0 zq_en_pu1 zq_en_pu2 zq_en_pu3 zq_en_pu4 zq_en_pu5 zq_en_pu6 zq_en_pd0_b zq_en_pd1_b zq_en_pd2_b zq_en_pd3_b zq_en_pd4_b zq_en_pd5_b zq_en_pd6_b lv_en_pu0_p lv_en_pu1_p lv_en_pu2_p lv_en_pu3_p lv_en_pu4_p lv_en_pd0_b_p lv_en_pd1_b_p lv_en_pd2_b_p lv_en_pd3_b_p lv_en_pd4_b_p lv_en_pu0_n lv_en_pu1_n lv_en_pu2_n lv_en_pu3_n lv_en_pu4_n lv_en_pd0_b_n lv_en_pd1_b_n lv_en_pd2_b_n lv_en_pd3_b_n lv_en_pd4_b_n
+  let outputs = outputs + 1
+  if length(v($name)) gt slots
+    let deviation = abs(v($name)[1,$&slots] - want_$name*supply)
+    let wrong = mean(deviation gt tolerance)*slots
+    let errors = errors + wrong
+    let compared = compared + slots
+    if wrong gt 0
+      echo wrong $name in $&wrong slots
+    end
+    if vecmax(deviation) gt worst
+      let worst = vecmax(deviation)
+      set worst_name = $name
+    end
+  end
+end
+
+* a slot that was never solved counts as wrong
+let errors = errors + outputs*slots - compared
 let worst_mv = 1000*worst
+echo worst deviation on $worst_name
 echo leg_dec_errors = $&errors
-echo leg_dec_codes = $&codes
+echo leg_dec_codes = $&slots
 echo leg_dec_outputs_checked = $&compared
 echo leg_dec_worst_deviation_mv = $&worst_mv
+quit
 .endc
 
 .end

@@ -301,9 +301,11 @@ def leg_dec():
     s.group("Mode decode", "1 fin: static, settled before data")
     _mode_decode(s)
 
-    s.group("Mode outputs", "2 fins: frc_pu and frc_pd_b reach all 22 predrvs of the side")
-    s.nand("frc_pu", ["mode1_b", "mode0_b"], drive)
-    s.nor("frc_pd_b", ["mode1", "mode0"], drive)
+    s.group("Force outputs", "6 fins: each reaches all 22 predrvs of the side, 134 fins of gate")
+    s.nand("frc_pu", ["mode1_b", "mode0_b"], 6)
+    s.nor("frc_pd_b", ["mode1", "mode0"], 6)
+
+    s.group("Mode enables", "2 fins: 32 units of predrv, main and the FFE legs below 16 units, or the two 16-unit legs")
     s.nand("ffe_en_pu", ["mode1", "mode0"], drive)
     s.aoi22("ffe_en_pd_b", "mode1", "mode0", "mode1_b", "mode0_b", drive)
     s.inv("big_en_pu", "mode0", drive)
