@@ -197,8 +197,8 @@ PREDRV_FINS = {
     "select": 1,
     "gate": 1,
     "first_p": 1, "first_n": 1,
-    "up_p": 2, "up_n": 2,
-    "down_p": 2, "down_n": 2,
+    "up_p": 3, "up_n": 2,
+    "down_p": 2, "down_n": 3,
 }
 
 

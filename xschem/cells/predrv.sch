@@ -115,7 +115,7 @@ C {lab_pin.sym} 200 1080 0 0 {name=l69 lab=au}
 C {lab_pin.sym} 240 1050 0 1 {name=l70 lab=bu}
 C {lab_pin.sym} 240 1110 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 240 1080 0 1 {name=l72 lab=vss}
-C {pmos_rvt.sym} 440 1080 0 0 {name=u2p nfin=\{2*w\}}
+C {pmos_rvt.sym} 440 1080 0 0 {name=u2p nfin=\{3*w\}}
 C {lab_pin.sym} 420 1080 0 0 {name=l73 lab=bu}
 C {lab_pin.sym} 460 1050 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 460 1110 0 1 {name=l75 lab=gp}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1300 1080 0 0 {name=l89 lab=bd}
 C {lab_pin.sym} 1340 1050 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} 1340 1110 0 1 {name=l91 lab=gn}
 C {lab_pin.sym} 1340 1080 0 1 {name=l92 lab=vdd}
-C {nmos_rvt.sym} 1540 1080 0 0 {name=d2n nfin=\{2*w\}}
+C {nmos_rvt.sym} 1540 1080 0 0 {name=d2n nfin=\{3*w\}}
 C {lab_pin.sym} 1520 1080 0 0 {name=l93 lab=bd}
 C {lab_pin.sym} 1560 1050 0 1 {name=l94 lab=gn}
 C {lab_pin.sym} 1560 1110 0 1 {name=l95 lab=vss}
