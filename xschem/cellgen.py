@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the driver's leaf cells (predrv, sst_leg, leg_dec, level_dec) as xschem sheets and symbols.
+"""Draws the driver's leaf cells (predrv, curbuf, sst_leg, leg_dec, level_dec) as xschem sheets and symbols.
 
 Run it from anywhere; it rewrites their .sch and .sym files in xschem/cells.
 """
@@ -194,9 +194,8 @@ def _escape(value):
 # predrv: one unit slice of predriver, scaled by w
 
 PREDRV_FINS = {
-    "select": 1,
-    "gate": 1,
-    "first_p": 1, "first_n": 1,
+    "select": 2,
+    "gate": 2,
     "up_p": 3, "up_n": 2,
     "down_p": 2, "down_n": 3,
 }
@@ -204,49 +203,67 @@ PREDRV_FINS = {
 
 def predrv():
     s = Sheet("predrv",
-              ["main", "alt", "sel", "sel_b", "en_pu", "frc_pu", "en_pd_b", "frc_pd_b"],
+              ["main", "alt", "sel", "sel_b", "en_pu_b", "frc_pu_b", "en_pd", "frc_pd"],
               ["gp", "gn"], wire_scale="w", extra_params=[("w", "1")])
     f = {key: f"{{{value}*w}}" for key, value in PREDRV_FINS.items()}
 
-    s.group("Cursor select: x = sel ? alt : main",
-            "1 fin a unit: the smallest gate that a unit leg can have, and light on the cursor nets")
-    s.mos("n", "x", "sel_b", "main", f["select"], "sm")
-    s.mos("p", "x", "sel", "main", f["select"], "pm")
-    s.mos("n", "x", "sel", "alt", f["select"], "sa")
-    s.mos("p", "x", "sel_b", "alt", f["select"], "pa")
+    s.group("Cursor select: x_b = not (sel ? alt : main)",
+            "2 fins a unit: two tri-state inverters, so that main and alt each load their net "
+            "with one fixed gate whatever the code")
+    s.mos("p", "main_t", "main", "vdd", f["select"], "mp")
+    s.mos("p", "x_b", "sel", "main_t", f["select"], "msp")
+    s.mos("n", "x_b", "sel_b", "main_s", f["select"], "msn")
+    s.mos("n", "main_s", "main", "vss", f["select"], "mn")
+    s.mos("p", "alt_t", "alt", "vdd", f["select"], "ap")
+    s.mos("p", "x_b", "sel_b", "alt_t", f["select"], "asp")
+    s.mos("n", "x_b", "sel", "alt_s", f["select"], "asn")
+    s.mos("n", "alt_s", "alt", "vss", f["select"], "an")
 
     s.group("Pull-up gate: gp low when en_pu and (x or frc_pu)",
-            "1 fin a unit: mirror of the pull-down gate, so that both halves see the same stacks")
-    s.mos("n", "au", "x", "au_s", f["gate"], "uxn")
-    s.mos("n", "au", "frc_pu", "au_s", f["gate"], "ufn")
-    s.mos("n", "au_s", "en_pu", "vss", f["gate"], "uen")
-    s.mos("p", "au", "x", "au_t", f["gate"], "uxp")
-    s.mos("p", "au_t", "frc_pu", "vdd", f["gate"], "ufp")
-    s.mos("p", "au", "en_pu", "vdd", f["gate"], "uep")
+            "2 fins a unit: mirror of the pull-down gate, static inputs at the rail end of each stack")
+    s.mos("n", "hu", "x_b", "hu_s", f["gate"], "uxn")
+    s.mos("n", "hu_s", "frc_pu_b", "vss", f["gate"], "ufn")
+    s.mos("n", "hu", "en_pu_b", "vss", f["gate"], "uen")
+    s.mos("p", "hu", "x_b", "hu_t", f["gate"], "uxp")
+    s.mos("p", "hu", "frc_pu_b", "hu_t", f["gate"], "ufp")
+    s.mos("p", "hu_t", "en_pu_b", "vdd", f["gate"], "uep")
 
     s.group("Pull-down gate: gn high when en_pd and (not x or frc_pd)",
-            "1 fin a unit: static inputs at the rail end of each stack, x next to the output")
-    s.mos("n", "ad", "x", "ad_s", f["gate"], "dxn")
-    s.mos("n", "ad_s", "frc_pd_b", "vss", f["gate"], "dfn")
-    s.mos("n", "ad", "en_pd_b", "vss", f["gate"], "den")
-    s.mos("p", "ad", "x", "ad_t", f["gate"], "dxp")
-    s.mos("p", "ad", "frc_pd_b", "ad_t", f["gate"], "dfp")
-    s.mos("p", "ad_t", "en_pd_b", "vdd", f["gate"], "dep")
+            "2 fins a unit: x_b next to the output in both stacks")
+    s.mos("n", "hd", "x_b", "hd_s", f["gate"], "dxn")
+    s.mos("n", "hd", "frc_pd", "hd_s", f["gate"], "dfn")
+    s.mos("n", "hd_s", "en_pd", "vss", f["gate"], "den")
+    s.mos("p", "hd", "x_b", "hd_t", f["gate"], "dxp")
+    s.mos("p", "hd_t", "frc_pd", "vdd", f["gate"], "dfp")
+    s.mos("p", "hd", "en_pd", "vdd", f["gate"], "dep")
 
-    s.group("Taper to the switches",
-            "first stage 1 fin a unit, fan-out 2; last stage 2 fins a unit into 8 (gp) or 7 (gn) switch fins")
-    s.mos("p", "bu", "au", "vdd", f["first_p"], "u1p")
-    s.mos("n", "bu", "au", "vss", f["first_n"], "u1n")
-    s.mos("p", "gp", "bu", "vdd", f["up_p"], "u2p")
-    s.mos("n", "gp", "bu", "vss", f["up_n"], "u2n")
-    s.mos("p", "bd", "ad", "vdd", f["first_p"], "d1p")
-    s.mos("n", "bd", "ad", "vss", f["first_n"], "d1n")
-    s.mos("p", "gn", "bd", "vdd", f["down_p"], "d2p")
-    s.mos("n", "gn", "bd", "vss", f["down_n"], "d2n")
+    s.group("Switch drivers",
+            "into 8 (gp) or 7 (gn) switch fins a unit; the edge that turns a switch off gets 3 fins, "
+            "because it starts with the channel on and more Miller charge")
+    s.mos("p", "gp", "hu", "vdd", f["up_p"], "u2p")
+    s.mos("n", "gp", "hu", "vss", f["up_n"], "u2n")
+    s.mos("p", "gn", "hd", "vdd", f["down_p"], "d2p")
+    s.mos("n", "gn", "hd", "vss", f["down_n"], "d2n")
 
     s.group("Wire loads, w unit slices side by side",
             "main and alt carry the slice's share of the cursor routing; gp and gn the route to the switches")
-    s.wire_loads(["main", "alt", "x", "au", "au_s", "au_t", "ad", "ad_s", "ad_t", "bu", "bd", "gp", "gn"])
+    s.wire_loads(["main", "alt", "main_t", "main_s", "alt_t", "alt_s", "x_b", "hu", "hu_s", "hu_t",
+                  "hd", "hd_s", "hd_t", "gp", "gn"])
+    return s
+
+
+# curbuf: cursor net buffer, sized to the legs on its net
+
+def curbuf():
+    s = Sheet("curbuf", ["in"], ["out"], extra_params=[("w", "1")])
+    s.group("Two stages, fan-out 4 each",
+            "w fins, then 4w: w is about a quarter of the leg units on the output, so that every cursor net sees the same fan-out")
+    s.mos("p", "mid", "in", "vdd", "{w}", "p1")
+    s.mos("n", "mid", "in", "vss", "{w}", "n1")
+    s.mos("p", "out", "mid", "vdd", "{4*w}", "p2")
+    s.mos("n", "out", "mid", "vss", "{4*w}", "n2")
+    s.group("Wire loads")
+    s.wire_loads(["mid"])
     return s
 
 
@@ -275,13 +292,18 @@ def sst_leg():
 # leg_dec: static decode of one side's FFE selects, trim enables and modes. Each side has
 # its own instance, so that txp and txn never share a select or enable wire.
 
+PRE_WEIGHTS = (1, 2, 4)
+POST_WEIGHTS = (1, 2, 4, 8, 16, 16)
+SELECT_FINS = 2
+
+
 def leg_dec_ports():
     inputs = ([f"pre{k}" for k in range(3)] + [f"post{k}" for k in range(6)]
               + [f"zqpu{k}" for k in range(7)] + [f"zqpd{k}" for k in range(7)] + ["mode0", "mode1"])
     outputs = ([f"pre_sel{k}" for k in range(3)] + [f"pre_sel{k}_b" for k in range(3)]
                + [f"post_sel{k}" for k in range(6)] + [f"post_sel{k}_b" for k in range(6)]
-               + ["ffe_en_pu", "ffe_en_pd_b", "big_en_pu", "big_en_pd_b", "frc_pu", "frc_pd_b"]
-               + [f"zq_en_pu{k}" for k in range(7)] + [f"zq_en_pd{k}_b" for k in range(7)])
+               + ["ffe_en_pu_b", "ffe_en_pd", "big_en_pu_b", "big_en_pd", "frc_pu_b", "frc_pd"]
+               + [f"zq_en_pu{k}_b" for k in range(7)] + [f"zq_en_pd{k}" for k in range(7)])
     return inputs, outputs
 
 
@@ -289,8 +311,8 @@ def _mode_decode(s):
     s.inv("mode0_b", "mode0")
     s.inv("mode1_b", "mode1")
     s.nand("not_pd", ["mode1", "mode0"])
-    s.inv("is_pd", "not_pd")
     s.nand("not_pu", ["mode1", "mode0_b"])
+    s.inv("is_pu", "not_pu")
 
 
 def leg_dec():
@@ -301,41 +323,44 @@ def leg_dec():
     s.group("Mode decode", "1 fin: static, settled before data")
     _mode_decode(s)
 
-    s.group("Force outputs", "6 fins: each reaches all 22 predrvs of the side, 134 fins of gate")
-    s.nand("frc_pu", ["mode1_b", "mode0_b"], 6)
-    s.nor("frc_pd_b", ["mode1", "mode0"], 6)
+    s.group("Force outputs", "6 fins: each reaches all 22 predrvs of the side, 268 fins of gate")
+    s.nor("frc_pu_b", ["mode1", "mode0"], 6)
+    s.nand("frc_pd", ["mode1_b", "mode0_b"], 6)
 
     s.group("Mode enables", "2 fins: 32 units of predrv, main and the FFE legs below 16 units, or the two 16-unit legs")
-    s.nand("ffe_en_pu", ["mode1", "mode0"], drive)
-    s.aoi22("ffe_en_pd_b", "mode1", "mode0", "mode1_b", "mode0_b", drive)
-    s.inv("big_en_pu", "mode0", drive)
-    s.nor("big_en_pd_b", ["mode1_b", "mode0"], drive)
+    s.nor("ffe_en_pu_b", ["mode1_b", "mode0_b"], drive)
+    s.aoi22("ffe_en_pd", "mode1", "mode0_b", "mode1_b", "mode0", drive)
+    s.inv("big_en_pu_b", "mode0_b", drive)
+    s.nand("big_en_pd", ["mode1", "mode0_b"], drive)
 
-    s.group("Pre-cursor selects, 7 clamped to 6", "1 fin inside; 2 fins on each output into one pre leg")
+    s.group("Pre-cursor selects, 7 clamped to 6",
+            "1 fin inside; each output 2 fins a unit of its leg, because the select gates carry "
+            "the data edge back onto it and a weak select slows its leg")
     s.nand("pre12_b", ["pre1", "pre2"], inner)
-    s.nand("pre_sel0_b", ["pre0", "pre12_b"], drive)
-    s.inv("pre_sel0", "pre_sel0_b", drive)
+    s.nand("pre_sel0_b", ["pre0", "pre12_b"], SELECT_FINS * PRE_WEIGHTS[0])
+    s.inv("pre_sel0", "pre_sel0_b", SELECT_FINS * PRE_WEIGHTS[0])
     for k in (1, 2):
-        s.inv(f"pre_sel{k}_b", f"pre{k}", drive)
-        s.inv(f"pre_sel{k}", f"pre_sel{k}_b", drive)
+        s.inv(f"pre_sel{k}_b", f"pre{k}", SELECT_FINS * PRE_WEIGHTS[k])
+        s.inv(f"pre_sel{k}", f"pre_sel{k}_b", SELECT_FINS * PRE_WEIGHTS[k])
 
-    s.group("Post-cursor selects, 48 and up clamped to 47", "1 fin inside; 2 fins on each output into one post leg")
+    s.group("Post-cursor selects, 48 and up clamped to 47", "1 fin inside; each output 2 fins a unit of its leg")
     s.nand("post_sat_b", ["post4", "post5"], inner)
     for k in range(6):
         s.inv(f"post{k}_b", f"post{k}", inner)
+    size = [SELECT_FINS * weight for weight in POST_WEIGHTS]
     for k in range(4):
-        s.nand(f"post_sel{k}", [f"post{k}_b", "post_sat_b"], drive)
-        s.inv(f"post_sel{k}_b", f"post_sel{k}", drive)
-    s.nand("post_sel4", ["post4_b", "post5_b"], drive)
-    s.inv("post_sel4_b", "post_sel4", drive)
-    s.inv("post_sel5", "post5_b", drive)
-    s.inv("post_sel5_b", "post_sel5", drive)
+        s.nand(f"post_sel{k}", [f"post{k}_b", "post_sat_b"], size[k])
+        s.inv(f"post_sel{k}_b", f"post_sel{k}", size[k])
+    s.nand("post_sel4", ["post4_b", "post5_b"], size[4])
+    s.inv("post_sel4_b", "post_sel4", size[4])
+    s.inv("post_sel5", "post5_b", size[5])
+    s.inv("post_sel5_b", "post_sel5", size[5])
 
     s.group("Impedance trim enables, gated by the replica modes", "1 fin inside; 2 fins on each output into one trim predrv")
     for k in range(7):
-        s.inv(f"zqpu{k}_b", f"zqpu{k}", inner)
-        s.nor(f"zq_en_pu{k}", [f"zqpu{k}_b", "is_pd"], drive)
-        s.nand(f"zq_en_pd{k}_b", [f"zqpd{k}", "not_pu"], drive)
+        s.nand(f"zq_en_pu{k}_b", [f"zqpu{k}", "not_pd"], drive)
+        s.inv(f"zqpd{k}_b", f"zqpd{k}", inner)
+        s.nor(f"zq_en_pd{k}", [f"zqpd{k}_b", "is_pu"], drive)
 
     s.group("Wire loads", "every local net and output")
     s.wire_loads(s.local_nets() + outputs)
@@ -348,7 +373,7 @@ def level_dec_ports():
     inputs = [f"lvl{k}" for k in range(6)] + ["mode0", "mode1"]
     outputs = []
     for side in ("p", "n"):
-        outputs += [f"lv_en_pu{k}_{side}" for k in range(5)] + [f"lv_en_pd{k}_b_{side}" for k in range(5)]
+        outputs += [f"lv_en_pu{k}_b_{side}" for k in range(5)] + [f"lv_en_pd{k}_{side}" for k in range(5)]
     return inputs, outputs
 
 
@@ -382,10 +407,10 @@ def level_dec():
     s.group("Level enables: txp pull-up and txn pull-down for t > 0, the reverse for t < 0",
             "2 fins on each output into one level predrv; each side has its own gates")
     for k in range(5):
-        s.nor(f"lv_en_pu{k}_p", [f"lvl{k}_b", "lvl5", "is_pd"], drive)
-        s.nand(f"lv_en_pd{k}_b_n", [f"lvl{k}", "lvl5_b", "not_pu"], drive)
-        s.nand(f"lv_en_pd{k}_b_p", [f"negative{k}", "not_pu"], drive)
-        s.nor(f"lv_en_pu{k}_n", [f"negative{k}_b", "is_pd"], drive)
+        s.nand(f"lv_en_pu{k}_b_p", [f"lvl{k}", "lvl5_b", "not_pd"], drive)
+        s.nor(f"lv_en_pd{k}_n", [f"lvl{k}_b", "lvl5", "is_pu"], drive)
+        s.nor(f"lv_en_pd{k}_p", [f"negative{k}_b", "is_pu"], drive)
+        s.nand(f"lv_en_pu{k}_b_n", [f"negative{k}", "not_pd"], drive)
 
     s.group("Wire loads", "every local net and output")
     s.wire_loads(s.local_nets() + outputs)
@@ -393,7 +418,7 @@ def level_dec():
 
 
 def main():
-    for build in (predrv, sst_leg, leg_dec, level_dec):
+    for build in (predrv, curbuf, sst_leg, leg_dec, level_dec):
         sheet = build()
         (CELLS / f"{sheet.name}.sch").write_text(sheet.schematic())
         (CELLS / f"{sheet.name}.sym").write_text(sheet.symbol())

@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname wire=@wire w=@w"
+template="name=x1 wire=0.15f w=1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -10 80 80 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=in dir=in}
+T {in} -75 4 0 0 0.15 0.15 {}
+L 4 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=out dir=out}
+T {out} 75 4 0 1 0.15 0.15 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=vdd dir=inout}
+T {vdd} 75 24 0 1 0.15 0.15 {}
+L 4 80 50 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=vss dir=inout}
+T {vss} 75 44 0 1 0.15 0.15 {}
+T {@symname} -60 -30 0 0 0.2 0.2 {}
+T {@name} -60 85 0 0 0.2 0.2 {}
