@@ -12,6 +12,11 @@
 * conducts its weight of a unit leg and the level code stays monotonic.
 .param rswp=1090 rswn=885
 
+* The select gates of a pre or post leg carry its data edge back onto the select
+* nets, and a select that moves slows the leg. Each select net is held by
+* decoupling of csel a unit of its leg.
+.param csel=2f
+
 * decode, one leg_dec for each side and one level_dec for both
 xdec_p pre0 pre1 pre2 post0 post1 post2 post3 post4 post5 zqpu0 zqpu1 zqpu2 zqpu3 zqpu4 zqpu5 zqpu6 zqpd0
 + zqpd1 zqpd2 zqpd3 zqpd4 zqpd5 zqpd6 mode0 mode1 pre_sel0_p pre_sel1_p pre_sel2_p pre_sel0_b_p pre_sel1_b_p
@@ -51,24 +56,42 @@ xsw_main_p gp_main_p gn_main_p txp vdd vss sst_leg w=10 rpu={ru/10} rpd={rd/10}
 * pre-cursor, main or the inverted pre-cursor
 xpd_pre0_p main_p_leg pre_n_leg pre_sel0_p pre_sel0_b_p ffe_en_pu_b_p frc_pu_b_p ffe_en_pd_p frc_pd_p gp_pre0_p gn_pre0_p vdd vss predrv wire={wdrv} w=1
 xsw_pre0_p gp_pre0_p gn_pre0_p txp vdd vss sst_leg w=1 rpu={ru/1} rpd={rd/1}
+cs_pre0_p pre_sel0_p vss {csel*1*cfactor}
+csb_pre0_p pre_sel0_b_p vss {csel*1*cfactor}
 xpd_pre1_p main_p_leg pre_n_leg pre_sel1_p pre_sel1_b_p ffe_en_pu_b_p frc_pu_b_p ffe_en_pd_p frc_pd_p gp_pre1_p gn_pre1_p vdd vss predrv wire={wdrv} w=2
 xsw_pre1_p gp_pre1_p gn_pre1_p txp vdd vss sst_leg w=2 rpu={ru/2} rpd={rd/2}
+cs_pre1_p pre_sel1_p vss {csel*2*cfactor}
+csb_pre1_p pre_sel1_b_p vss {csel*2*cfactor}
 xpd_pre2_p main_p_leg pre_n_leg pre_sel2_p pre_sel2_b_p ffe_en_pu_b_p frc_pu_b_p ffe_en_pd_p frc_pd_p gp_pre2_p gn_pre2_p vdd vss predrv wire={wdrv} w=4
 xsw_pre2_p gp_pre2_p gn_pre2_p txp vdd vss sst_leg w=4 rpu={ru/4} rpd={rd/4}
+cs_pre2_p pre_sel2_p vss {csel*4*cfactor}
+csb_pre2_p pre_sel2_b_p vss {csel*4*cfactor}
 
 * post-cursor, main or the inverted post-cursor; the 16-unit legs pull down in the mid-level mode
 xpd_post0_p main_p_leg post_n_leg post_sel0_p post_sel0_b_p ffe_en_pu_b_p frc_pu_b_p ffe_en_pd_p frc_pd_p gp_post0_p gn_post0_p vdd vss predrv wire={wdrv} w=1
 xsw_post0_p gp_post0_p gn_post0_p txp vdd vss sst_leg w=1 rpu={ru/1} rpd={rd/1}
+cs_post0_p post_sel0_p vss {csel*1*cfactor}
+csb_post0_p post_sel0_b_p vss {csel*1*cfactor}
 xpd_post1_p main_p_leg post_n_leg post_sel1_p post_sel1_b_p ffe_en_pu_b_p frc_pu_b_p ffe_en_pd_p frc_pd_p gp_post1_p gn_post1_p vdd vss predrv wire={wdrv} w=2
 xsw_post1_p gp_post1_p gn_post1_p txp vdd vss sst_leg w=2 rpu={ru/2} rpd={rd/2}
+cs_post1_p post_sel1_p vss {csel*2*cfactor}
+csb_post1_p post_sel1_b_p vss {csel*2*cfactor}
 xpd_post2_p main_p_leg post_n_leg post_sel2_p post_sel2_b_p ffe_en_pu_b_p frc_pu_b_p ffe_en_pd_p frc_pd_p gp_post2_p gn_post2_p vdd vss predrv wire={wdrv} w=4
 xsw_post2_p gp_post2_p gn_post2_p txp vdd vss sst_leg w=4 rpu={ru/4} rpd={rd/4}
+cs_post2_p post_sel2_p vss {csel*4*cfactor}
+csb_post2_p post_sel2_b_p vss {csel*4*cfactor}
 xpd_post3_p main_p_leg post_n_leg post_sel3_p post_sel3_b_p ffe_en_pu_b_p frc_pu_b_p ffe_en_pd_p frc_pd_p gp_post3_p gn_post3_p vdd vss predrv wire={wdrv} w=8
 xsw_post3_p gp_post3_p gn_post3_p txp vdd vss sst_leg w=8 rpu={ru/8} rpd={rd/8}
+cs_post3_p post_sel3_p vss {csel*8*cfactor}
+csb_post3_p post_sel3_b_p vss {csel*8*cfactor}
 xpd_post4_p main_p_leg post_n_leg post_sel4_p post_sel4_b_p big_en_pu_b_p frc_pu_b_p big_en_pd_p frc_pd_p gp_post4_p gn_post4_p vdd vss predrv wire={wdrv} w=16
 xsw_post4_p gp_post4_p gn_post4_p txp vdd vss sst_leg w=16 rpu={ru/16} rpd={rd/16}
+cs_post4_p post_sel4_p vss {csel*16*cfactor}
+csb_post4_p post_sel4_b_p vss {csel*16*cfactor}
 xpd_post5_p main_p_leg post_n_leg post_sel5_p post_sel5_b_p big_en_pu_b_p frc_pu_b_p big_en_pd_p frc_pd_p gp_post5_p gn_post5_p vdd vss predrv wire={wdrv} w=16
 xsw_post5_p gp_post5_p gn_post5_p txp vdd vss sst_leg w=16 rpu={ru/16} rpd={rd/16}
+cs_post5_p post_sel5_p vss {csel*16*cfactor}
+csb_post5_p post_sel5_b_p vss {csel*16*cfactor}
 
 * impedance trim: one predrv drives the pull-up leg and the pull-down leg of equal weight
 xpd_zq0_p main_p_leg vss vss vdd zq_en_pu0_b_p frc_pu_b_p zq_en_pd0_p frc_pd_p gp_zpu0_p gn_zpd0_p vdd vss predrv wire={wdrv} w=1
@@ -114,24 +137,42 @@ xsw_main_n gp_main_n gn_main_n txn vdd vss sst_leg w=10 rpu={ru/10} rpd={rd/10}
 * pre-cursor, main or the inverted pre-cursor
 xpd_pre0_n main_n_leg pre_p_leg pre_sel0_n pre_sel0_b_n ffe_en_pu_b_n frc_pu_b_n ffe_en_pd_n frc_pd_n gp_pre0_n gn_pre0_n vdd vss predrv wire={wdrv} w=1
 xsw_pre0_n gp_pre0_n gn_pre0_n txn vdd vss sst_leg w=1 rpu={ru/1} rpd={rd/1}
+cs_pre0_n pre_sel0_n vss {csel*1*cfactor}
+csb_pre0_n pre_sel0_b_n vss {csel*1*cfactor}
 xpd_pre1_n main_n_leg pre_p_leg pre_sel1_n pre_sel1_b_n ffe_en_pu_b_n frc_pu_b_n ffe_en_pd_n frc_pd_n gp_pre1_n gn_pre1_n vdd vss predrv wire={wdrv} w=2
 xsw_pre1_n gp_pre1_n gn_pre1_n txn vdd vss sst_leg w=2 rpu={ru/2} rpd={rd/2}
+cs_pre1_n pre_sel1_n vss {csel*2*cfactor}
+csb_pre1_n pre_sel1_b_n vss {csel*2*cfactor}
 xpd_pre2_n main_n_leg pre_p_leg pre_sel2_n pre_sel2_b_n ffe_en_pu_b_n frc_pu_b_n ffe_en_pd_n frc_pd_n gp_pre2_n gn_pre2_n vdd vss predrv wire={wdrv} w=4
 xsw_pre2_n gp_pre2_n gn_pre2_n txn vdd vss sst_leg w=4 rpu={ru/4} rpd={rd/4}
+cs_pre2_n pre_sel2_n vss {csel*4*cfactor}
+csb_pre2_n pre_sel2_b_n vss {csel*4*cfactor}
 
 * post-cursor, main or the inverted post-cursor; the 16-unit legs pull down in the mid-level mode
 xpd_post0_n main_n_leg post_p_leg post_sel0_n post_sel0_b_n ffe_en_pu_b_n frc_pu_b_n ffe_en_pd_n frc_pd_n gp_post0_n gn_post0_n vdd vss predrv wire={wdrv} w=1
 xsw_post0_n gp_post0_n gn_post0_n txn vdd vss sst_leg w=1 rpu={ru/1} rpd={rd/1}
+cs_post0_n post_sel0_n vss {csel*1*cfactor}
+csb_post0_n post_sel0_b_n vss {csel*1*cfactor}
 xpd_post1_n main_n_leg post_p_leg post_sel1_n post_sel1_b_n ffe_en_pu_b_n frc_pu_b_n ffe_en_pd_n frc_pd_n gp_post1_n gn_post1_n vdd vss predrv wire={wdrv} w=2
 xsw_post1_n gp_post1_n gn_post1_n txn vdd vss sst_leg w=2 rpu={ru/2} rpd={rd/2}
+cs_post1_n post_sel1_n vss {csel*2*cfactor}
+csb_post1_n post_sel1_b_n vss {csel*2*cfactor}
 xpd_post2_n main_n_leg post_p_leg post_sel2_n post_sel2_b_n ffe_en_pu_b_n frc_pu_b_n ffe_en_pd_n frc_pd_n gp_post2_n gn_post2_n vdd vss predrv wire={wdrv} w=4
 xsw_post2_n gp_post2_n gn_post2_n txn vdd vss sst_leg w=4 rpu={ru/4} rpd={rd/4}
+cs_post2_n post_sel2_n vss {csel*4*cfactor}
+csb_post2_n post_sel2_b_n vss {csel*4*cfactor}
 xpd_post3_n main_n_leg post_p_leg post_sel3_n post_sel3_b_n ffe_en_pu_b_n frc_pu_b_n ffe_en_pd_n frc_pd_n gp_post3_n gn_post3_n vdd vss predrv wire={wdrv} w=8
 xsw_post3_n gp_post3_n gn_post3_n txn vdd vss sst_leg w=8 rpu={ru/8} rpd={rd/8}
+cs_post3_n post_sel3_n vss {csel*8*cfactor}
+csb_post3_n post_sel3_b_n vss {csel*8*cfactor}
 xpd_post4_n main_n_leg post_p_leg post_sel4_n post_sel4_b_n big_en_pu_b_n frc_pu_b_n big_en_pd_n frc_pd_n gp_post4_n gn_post4_n vdd vss predrv wire={wdrv} w=16
 xsw_post4_n gp_post4_n gn_post4_n txn vdd vss sst_leg w=16 rpu={ru/16} rpd={rd/16}
+cs_post4_n post_sel4_n vss {csel*16*cfactor}
+csb_post4_n post_sel4_b_n vss {csel*16*cfactor}
 xpd_post5_n main_n_leg post_p_leg post_sel5_n post_sel5_b_n big_en_pu_b_n frc_pu_b_n big_en_pd_n frc_pd_n gp_post5_n gn_post5_n vdd vss predrv wire={wdrv} w=16
 xsw_post5_n gp_post5_n gn_post5_n txn vdd vss sst_leg w=16 rpu={ru/16} rpd={rd/16}
+cs_post5_n post_sel5_n vss {csel*16*cfactor}
+csb_post5_n post_sel5_b_n vss {csel*16*cfactor}
 
 * impedance trim: one predrv drives the pull-up leg and the pull-down leg of equal weight
 xpd_zq0_n main_n_leg vss vss vdd zq_en_pu0_b_n frc_pu_b_n zq_en_pd0_n frc_pd_n gp_zpu0_n gn_zpd0_n vdd vss predrv wire={wdrv} w=1

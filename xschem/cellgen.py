@@ -292,9 +292,9 @@ def sst_leg():
 # leg_dec: static decode of one side's FFE selects, trim enables and modes. Each side has
 # its own instance, so that txp and txn never share a select or enable wire.
 
-PRE_WEIGHTS = (1, 2, 4)
-POST_WEIGHTS = (1, 2, 4, 8, 16, 16)
-SELECT_FINS = 2
+
+
+ZQ_PREDRV_WEIGHTS = (1, 1, 2, 4, 8, 16, 32)
 
 
 def leg_dec_ports():
@@ -318,49 +318,53 @@ def _mode_decode(s):
 def leg_dec():
     inputs, outputs = leg_dec_ports()
     s = Sheet("leg_dec", inputs, outputs)
-    inner, drive = 1, 2
+    inner, buffer, select = 1, 2, 4
 
-    s.group("Mode decode", "1 fin: static, settled before data")
-    _mode_decode(s)
+    s.group("Mode decode", "inverters 4 fins: each feeds about 20 fins of the mode outputs")
+    s.inv("mode0_b", "mode0", 4)
+    s.inv("mode1_b", "mode1", 4)
+    s.nand("not_pd", ["mode1", "mode0"], inner)
+    s.nand("not_pu", ["mode1", "mode0_b"], inner)
+    s.inv("is_pu", "not_pu", buffer)
 
-    s.group("Force outputs", "6 fins: each reaches all 22 predrvs of the side, 268 fins of gate")
-    s.nor("frc_pu_b", ["mode1", "mode0"], 6)
-    s.nand("frc_pd", ["mode1_b", "mode0_b"], 6)
+    s.group("Force outputs", "16 fins: each reaches all 22 predrvs of the side, 268 fins of gate each way")
+    s.nor("frc_pu_b", ["mode1", "mode0"], 16)
+    s.nand("frc_pd", ["mode1_b", "mode0_b"], 16)
 
-    s.group("Mode enables", "2 fins: 32 units of predrv, main and the FFE legs below 16 units, or the two 16-unit legs")
-    s.nor("ffe_en_pu_b", ["mode1_b", "mode0_b"], drive)
-    s.aoi22("ffe_en_pd", "mode1", "mode0_b", "mode1_b", "mode0", drive)
-    s.inv("big_en_pu_b", "mode0_b", drive)
-    s.nand("big_en_pd", ["mode1", "mode0_b"], drive)
+    s.group("Mode enables", "4 fins: 32 units of predrv, 64 fins each way")
+    s.nor("ffe_en_pu_b", ["mode1_b", "mode0_b"], 4)
+    s.aoi22("ffe_en_pd", "mode1", "mode0_b", "mode1_b", "mode0", 4)
+    s.inv("big_en_pu_b", "mode0_b", 4)
+    s.nand("big_en_pd", ["mode1", "mode0_b"], 4)
 
     s.group("Pre-cursor selects, 7 clamped to 6",
-            "1 fin inside; each output 2 fins a unit of its leg, because the select gates carry "
-            "the data edge back onto it and a weak select slows its leg")
+            "4 fins on each output; tx_driver holds the select nets with decoupling")
     s.nand("pre12_b", ["pre1", "pre2"], inner)
-    s.nand("pre_sel0_b", ["pre0", "pre12_b"], SELECT_FINS * PRE_WEIGHTS[0])
-    s.inv("pre_sel0", "pre_sel0_b", SELECT_FINS * PRE_WEIGHTS[0])
+    s.nand("pre_sel0_b", ["pre0", "pre12_b"], select)
+    s.inv("pre_sel0", "pre_sel0_b", select)
     for k in (1, 2):
-        s.inv(f"pre_sel{k}_b", f"pre{k}", SELECT_FINS * PRE_WEIGHTS[k])
-        s.inv(f"pre_sel{k}", f"pre_sel{k}_b", SELECT_FINS * PRE_WEIGHTS[k])
+        s.inv(f"pre_sel{k}_b", f"pre{k}", select)
+        s.inv(f"pre_sel{k}", f"pre_sel{k}_b", select)
 
-    s.group("Post-cursor selects, 48 and up clamped to 47", "1 fin inside; each output 2 fins a unit of its leg")
-    s.nand("post_sat_b", ["post4", "post5"], inner)
+    s.group("Post-cursor selects, 48 and up clamped to 47", "2 fins inside, 4 fins on each output")
+    s.nand("post_sat_b", ["post4", "post5"], buffer)
     for k in range(6):
-        s.inv(f"post{k}_b", f"post{k}", inner)
-    size = [SELECT_FINS * weight for weight in POST_WEIGHTS]
+        s.inv(f"post{k}_b", f"post{k}", buffer)
     for k in range(4):
-        s.nand(f"post_sel{k}", [f"post{k}_b", "post_sat_b"], size[k])
-        s.inv(f"post_sel{k}_b", f"post_sel{k}", size[k])
-    s.nand("post_sel4", ["post4_b", "post5_b"], size[4])
-    s.inv("post_sel4_b", "post_sel4", size[4])
-    s.inv("post_sel5", "post5_b", size[5])
-    s.inv("post_sel5_b", "post_sel5", size[5])
+        s.nand(f"post_sel{k}", [f"post{k}_b", "post_sat_b"], select)
+        s.inv(f"post_sel{k}_b", f"post_sel{k}", select)
+    s.nand("post_sel4", ["post4_b", "post5_b"], select)
+    s.inv("post_sel4_b", "post_sel4", select)
+    s.inv("post_sel5", "post5_b", select)
+    s.inv("post_sel5_b", "post_sel5", select)
 
-    s.group("Impedance trim enables, gated by the replica modes", "1 fin inside; 2 fins on each output into one trim predrv")
-    for k in range(7):
-        s.nand(f"zq_en_pu{k}_b", [f"zqpu{k}", "not_pd"], drive)
+    s.group("Impedance trim enables, gated by the replica modes",
+            "1 fin inside; outputs 1 fin for two units of their trim predrv, at least 2, to settle in 250 ps at ss_105")
+    for k, weight in enumerate(ZQ_PREDRV_WEIGHTS):
+        size = max(buffer, weight // 2)
+        s.nand(f"zq_en_pu{k}_b", [f"zqpu{k}", "not_pd"], size)
         s.inv(f"zqpd{k}_b", f"zqpd{k}", inner)
-        s.nor(f"zq_en_pd{k}", [f"zqpd{k}_b", "is_pu"], drive)
+        s.nor(f"zq_en_pd{k}", [f"zqpd{k}_b", "is_pu"], size)
 
     s.group("Wire loads", "every local net and output")
     s.wire_loads(s.local_nets() + outputs)
