@@ -4,14 +4,14 @@ leg_dec and level_dec code check, every code and every mode
 xdec pre0 pre1 pre2 post0 post1 post2 post3 post4 post5 zqpu0 zqpu1 zqpu2 zqpu3 zqpu4 zqpu5 zqpu6
 + zqpd0 zqpd1 zqpd2 zqpd3 zqpd4 zqpd5 zqpd6 mode0 mode1 pre_sel0 pre_sel1 pre_sel2 pre_sel0_b
 + pre_sel1_b pre_sel2_b post_sel0 post_sel1 post_sel2 post_sel3 post_sel4 post_sel5 post_sel0_b
-+ post_sel1_b post_sel2_b post_sel3_b post_sel4_b post_sel5_b ffe_en_pu_b ffe_en_pd big_en_pu_b
-+ big_en_pd frc_pu_b frc_pd zq_en_pu0_b zq_en_pu1_b zq_en_pu2_b zq_en_pu3_b zq_en_pu4_b zq_en_pu5_b zq_en_pu6_b
-+ zq_en_pd0 zq_en_pd1 zq_en_pd2 zq_en_pd3 zq_en_pd4 zq_en_pd5 zq_en_pd6 vdd vss
++ post_sel1_b post_sel2_b post_sel3_b post_sel4_b post_sel5_b ffe_en_pu ffe_en_pd_b big_en_pu
++ big_en_pd_b frc_pu_b frc_pd zq_en_pu0 zq_en_pu1 zq_en_pu2 zq_en_pu3 zq_en_pu4 zq_en_pu5 zq_en_pu6
++ zq_en_pd0_b zq_en_pd1_b zq_en_pd2_b zq_en_pd3_b zq_en_pd4_b zq_en_pd5_b zq_en_pd6_b vdd vss
 + leg_dec
-xlevel lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 mode0 mode1 lv_en_pu0_b_p lv_en_pu1_b_p lv_en_pu2_b_p lv_en_pu3_b_p
-+ lv_en_pu4_b_p lv_en_pd0_p lv_en_pd1_p lv_en_pd2_p lv_en_pd3_p lv_en_pd4_p lv_en_pu0_b_n
-+ lv_en_pu1_b_n lv_en_pu2_b_n lv_en_pu3_b_n lv_en_pu4_b_n lv_en_pd0_n lv_en_pd1_n lv_en_pd2_n
-+ lv_en_pd3_n lv_en_pd4_n vdd vss level_dec
+xlevel lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 mode0 mode1 lv_en_pu0_p lv_en_pu1_p lv_en_pu2_p lv_en_pu3_p
++ lv_en_pu4_p lv_en_pd0_b_p lv_en_pd1_b_p lv_en_pd2_b_p lv_en_pd3_b_p lv_en_pd4_b_p lv_en_pu0_n
++ lv_en_pu1_n lv_en_pu2_n lv_en_pu3_n lv_en_pu4_n lv_en_pd0_b_n lv_en_pd1_b_n lv_en_pd2_b_n
++ lv_en_pd3_b_n lv_en_pd4_b_n vdd vss level_dec
 
 * supply
 vsupply vdd 0 {vdd}
@@ -82,71 +82,71 @@ rmode0 mode0_drive mode0 {1k*rfactor}
 vmode1 mode1_drive 0 pwl(0 0)
 rmode1 mode1_drive mode1 {1k*rfactor}
 
-* Every output into the gates that it drives in tx_driver, w units of two fins
-* each way. The load devices have source and drain on their rail, because a
-* load inverter with a floating output stops the step control.
-.subckt predrv_input in vdd vss w=1
-Nn vss in vss vss nmos_rvt l=20n nfin={2*w}
-Np vdd in vdd vdd pmos_rvt l=20n nfin={2*w}
+* Every output into the predrv gates that it drives in tx_driver, with their
+* fins each way. The load devices have source and drain on their rail, because
+* a load inverter with a floating output stops the step control.
+.subckt predrv_input in vdd vss n=1 p=1
+Nn vss in vss vss nmos_rvt l=20n nfin={n}
+Np vdd in vdd vdd pmos_rvt l=20n nfin={p}
 .ends predrv_input
-xload_pre_sel0 pre_sel0 vdd vss predrv_input w=1
-xload_pre_sel1 pre_sel1 vdd vss predrv_input w=2
-xload_pre_sel2 pre_sel2 vdd vss predrv_input w=4
-xload_pre_sel0_b pre_sel0_b vdd vss predrv_input w=1
-xload_pre_sel1_b pre_sel1_b vdd vss predrv_input w=2
-xload_pre_sel2_b pre_sel2_b vdd vss predrv_input w=4
-xload_post_sel0 post_sel0 vdd vss predrv_input w=1
-xload_post_sel1 post_sel1 vdd vss predrv_input w=2
-xload_post_sel2 post_sel2 vdd vss predrv_input w=4
-xload_post_sel3 post_sel3 vdd vss predrv_input w=8
-xload_post_sel4 post_sel4 vdd vss predrv_input w=16
-xload_post_sel5 post_sel5 vdd vss predrv_input w=16
-xload_post_sel0_b post_sel0_b vdd vss predrv_input w=1
-xload_post_sel1_b post_sel1_b vdd vss predrv_input w=2
-xload_post_sel2_b post_sel2_b vdd vss predrv_input w=4
-xload_post_sel3_b post_sel3_b vdd vss predrv_input w=8
-xload_post_sel4_b post_sel4_b vdd vss predrv_input w=16
-xload_post_sel5_b post_sel5_b vdd vss predrv_input w=16
-xload_ffe_en_pu_b ffe_en_pu_b vdd vss predrv_input w=32
-xload_ffe_en_pd ffe_en_pd vdd vss predrv_input w=32
-xload_big_en_pu_b big_en_pu_b vdd vss predrv_input w=32
-xload_big_en_pd big_en_pd vdd vss predrv_input w=32
-xload_frc_pu_b frc_pu_b vdd vss predrv_input w=134
-xload_frc_pd frc_pd vdd vss predrv_input w=134
-xload_zq_en_pu0_b zq_en_pu0_b vdd vss predrv_input w=1
-xload_zq_en_pu1_b zq_en_pu1_b vdd vss predrv_input w=1
-xload_zq_en_pu2_b zq_en_pu2_b vdd vss predrv_input w=2
-xload_zq_en_pu3_b zq_en_pu3_b vdd vss predrv_input w=4
-xload_zq_en_pu4_b zq_en_pu4_b vdd vss predrv_input w=8
-xload_zq_en_pu5_b zq_en_pu5_b vdd vss predrv_input w=16
-xload_zq_en_pu6_b zq_en_pu6_b vdd vss predrv_input w=32
-xload_zq_en_pd0 zq_en_pd0 vdd vss predrv_input w=1
-xload_zq_en_pd1 zq_en_pd1 vdd vss predrv_input w=1
-xload_zq_en_pd2 zq_en_pd2 vdd vss predrv_input w=2
-xload_zq_en_pd3 zq_en_pd3 vdd vss predrv_input w=4
-xload_zq_en_pd4 zq_en_pd4 vdd vss predrv_input w=8
-xload_zq_en_pd5 zq_en_pd5 vdd vss predrv_input w=16
-xload_zq_en_pd6 zq_en_pd6 vdd vss predrv_input w=32
-xload_lv_en_pu0_b_p lv_en_pu0_b_p vdd vss predrv_input w=1
-xload_lv_en_pu1_b_p lv_en_pu1_b_p vdd vss predrv_input w=1
-xload_lv_en_pu2_b_p lv_en_pu2_b_p vdd vss predrv_input w=1
-xload_lv_en_pu3_b_p lv_en_pu3_b_p vdd vss predrv_input w=1
-xload_lv_en_pu4_b_p lv_en_pu4_b_p vdd vss predrv_input w=2
-xload_lv_en_pd0_p lv_en_pd0_p vdd vss predrv_input w=1
-xload_lv_en_pd1_p lv_en_pd1_p vdd vss predrv_input w=1
-xload_lv_en_pd2_p lv_en_pd2_p vdd vss predrv_input w=1
-xload_lv_en_pd3_p lv_en_pd3_p vdd vss predrv_input w=1
-xload_lv_en_pd4_p lv_en_pd4_p vdd vss predrv_input w=2
-xload_lv_en_pu0_b_n lv_en_pu0_b_n vdd vss predrv_input w=1
-xload_lv_en_pu1_b_n lv_en_pu1_b_n vdd vss predrv_input w=1
-xload_lv_en_pu2_b_n lv_en_pu2_b_n vdd vss predrv_input w=1
-xload_lv_en_pu3_b_n lv_en_pu3_b_n vdd vss predrv_input w=1
-xload_lv_en_pu4_b_n lv_en_pu4_b_n vdd vss predrv_input w=2
-xload_lv_en_pd0_n lv_en_pd0_n vdd vss predrv_input w=1
-xload_lv_en_pd1_n lv_en_pd1_n vdd vss predrv_input w=1
-xload_lv_en_pd2_n lv_en_pd2_n vdd vss predrv_input w=1
-xload_lv_en_pd3_n lv_en_pd3_n vdd vss predrv_input w=1
-xload_lv_en_pd4_n lv_en_pd4_n vdd vss predrv_input w=2
+xload_pre_sel0 pre_sel0 vdd vss predrv_input n=3 p=3
+xload_pre_sel1 pre_sel1 vdd vss predrv_input n=6 p=6
+xload_pre_sel2 pre_sel2 vdd vss predrv_input n=12 p=12
+xload_pre_sel0_b pre_sel0_b vdd vss predrv_input n=3 p=3
+xload_pre_sel1_b pre_sel1_b vdd vss predrv_input n=6 p=6
+xload_pre_sel2_b pre_sel2_b vdd vss predrv_input n=12 p=12
+xload_post_sel0 post_sel0 vdd vss predrv_input n=3 p=3
+xload_post_sel1 post_sel1 vdd vss predrv_input n=6 p=6
+xload_post_sel2 post_sel2 vdd vss predrv_input n=12 p=12
+xload_post_sel3 post_sel3 vdd vss predrv_input n=24 p=24
+xload_post_sel4 post_sel4 vdd vss predrv_input n=48 p=48
+xload_post_sel5 post_sel5 vdd vss predrv_input n=48 p=48
+xload_post_sel0_b post_sel0_b vdd vss predrv_input n=3 p=3
+xload_post_sel1_b post_sel1_b vdd vss predrv_input n=6 p=6
+xload_post_sel2_b post_sel2_b vdd vss predrv_input n=12 p=12
+xload_post_sel3_b post_sel3_b vdd vss predrv_input n=24 p=24
+xload_post_sel4_b post_sel4_b vdd vss predrv_input n=48 p=48
+xload_post_sel5_b post_sel5_b vdd vss predrv_input n=48 p=48
+xload_ffe_en_pu ffe_en_pu vdd vss predrv_input n=128 p=32
+xload_ffe_en_pd_b ffe_en_pd_b vdd vss predrv_input n=32 p=128
+xload_big_en_pu big_en_pu vdd vss predrv_input n=128 p=32
+xload_big_en_pd_b big_en_pd_b vdd vss predrv_input n=32 p=128
+xload_frc_pu_b frc_pu_b vdd vss predrv_input n=536 p=268
+xload_frc_pd frc_pd vdd vss predrv_input n=268 p=536
+xload_zq_en_pu0 zq_en_pu0 vdd vss predrv_input n=4 p=1
+xload_zq_en_pu1 zq_en_pu1 vdd vss predrv_input n=4 p=1
+xload_zq_en_pu2 zq_en_pu2 vdd vss predrv_input n=8 p=2
+xload_zq_en_pu3 zq_en_pu3 vdd vss predrv_input n=16 p=4
+xload_zq_en_pu4 zq_en_pu4 vdd vss predrv_input n=32 p=8
+xload_zq_en_pu5 zq_en_pu5 vdd vss predrv_input n=64 p=16
+xload_zq_en_pu6 zq_en_pu6 vdd vss predrv_input n=128 p=32
+xload_zq_en_pd0_b zq_en_pd0_b vdd vss predrv_input n=1 p=4
+xload_zq_en_pd1_b zq_en_pd1_b vdd vss predrv_input n=1 p=4
+xload_zq_en_pd2_b zq_en_pd2_b vdd vss predrv_input n=2 p=8
+xload_zq_en_pd3_b zq_en_pd3_b vdd vss predrv_input n=4 p=16
+xload_zq_en_pd4_b zq_en_pd4_b vdd vss predrv_input n=8 p=32
+xload_zq_en_pd5_b zq_en_pd5_b vdd vss predrv_input n=16 p=64
+xload_zq_en_pd6_b zq_en_pd6_b vdd vss predrv_input n=32 p=128
+xload_lv_en_pu0_p lv_en_pu0_p vdd vss predrv_input n=4 p=1
+xload_lv_en_pu1_p lv_en_pu1_p vdd vss predrv_input n=4 p=1
+xload_lv_en_pu2_p lv_en_pu2_p vdd vss predrv_input n=4 p=1
+xload_lv_en_pu3_p lv_en_pu3_p vdd vss predrv_input n=4 p=1
+xload_lv_en_pu4_p lv_en_pu4_p vdd vss predrv_input n=8 p=2
+xload_lv_en_pd0_b_p lv_en_pd0_b_p vdd vss predrv_input n=1 p=4
+xload_lv_en_pd1_b_p lv_en_pd1_b_p vdd vss predrv_input n=1 p=4
+xload_lv_en_pd2_b_p lv_en_pd2_b_p vdd vss predrv_input n=1 p=4
+xload_lv_en_pd3_b_p lv_en_pd3_b_p vdd vss predrv_input n=1 p=4
+xload_lv_en_pd4_b_p lv_en_pd4_b_p vdd vss predrv_input n=2 p=8
+xload_lv_en_pu0_n lv_en_pu0_n vdd vss predrv_input n=4 p=1
+xload_lv_en_pu1_n lv_en_pu1_n vdd vss predrv_input n=4 p=1
+xload_lv_en_pu2_n lv_en_pu2_n vdd vss predrv_input n=4 p=1
+xload_lv_en_pu3_n lv_en_pu3_n vdd vss predrv_input n=4 p=1
+xload_lv_en_pu4_n lv_en_pu4_n vdd vss predrv_input n=8 p=2
+xload_lv_en_pd0_b_n lv_en_pd0_b_n vdd vss predrv_input n=1 p=4
+xload_lv_en_pd1_b_n lv_en_pd1_b_n vdd vss predrv_input n=1 p=4
+xload_lv_en_pd2_b_n lv_en_pd2_b_n vdd vss predrv_input n=1 p=4
+xload_lv_en_pd3_b_n lv_en_pd3_b_n vdd vss predrv_input n=1 p=4
+xload_lv_en_pd4_b_n lv_en_pd4_b_n vdd vss predrv_input n=2 p=8
 
 * The OSDI BSIM-CMG instances leave inner nodes without a DC path, and at
 * -40 C the operating point fails even with gmin and source stepping. A 1 Gohm
@@ -241,10 +241,10 @@ let magnitude = 64 - level
 let magnitude = magnitude - (magnitude gt 31)*(magnitude - 31)
 let want_frc_pu_b = 1 - forced
 let want_frc_pd = forced
-let want_ffe_en_pu_b = pull_down_mode
-let want_ffe_en_pd = 1 - (mode eq 1) - pull_up_mode
-let want_big_en_pu_b = (mode eq 1) + pull_down_mode
-let want_big_en_pd = 1 - pull_up_mode
+let want_ffe_en_pu = 1 - pull_down_mode
+let want_ffe_en_pd_b = (mode eq 1) + pull_up_mode
+let want_big_en_pu = (mode eq 0) + pull_up_mode
+let want_big_en_pd_b = pull_up_mode
 let want_pre_sel0 = bit(pre, 0)*(1 - bit(pre, 1)*bit(pre, 2))
 let want_pre_sel1 = bit(pre, 1)
 let want_pre_sel2 = bit(pre, 2)
@@ -263,50 +263,50 @@ let want_post_sel2_b = 1 - want_post_sel2
 let want_post_sel3_b = 1 - want_post_sel3
 let want_post_sel4_b = 1 - want_post_sel4
 let want_post_sel5_b = 1 - want_post_sel5
-let want_zq_en_pu0_b = 1 - bit(zqpu, 0)*(1 - pull_down_mode)
-let want_zq_en_pd0 = bit(zqpd, 0)*(1 - pull_up_mode)
-let want_zq_en_pu1_b = 1 - bit(zqpu, 1)*(1 - pull_down_mode)
-let want_zq_en_pd1 = bit(zqpd, 1)*(1 - pull_up_mode)
-let want_zq_en_pu2_b = 1 - bit(zqpu, 2)*(1 - pull_down_mode)
-let want_zq_en_pd2 = bit(zqpd, 2)*(1 - pull_up_mode)
-let want_zq_en_pu3_b = 1 - bit(zqpu, 3)*(1 - pull_down_mode)
-let want_zq_en_pd3 = bit(zqpd, 3)*(1 - pull_up_mode)
-let want_zq_en_pu4_b = 1 - bit(zqpu, 4)*(1 - pull_down_mode)
-let want_zq_en_pd4 = bit(zqpd, 4)*(1 - pull_up_mode)
-let want_zq_en_pu5_b = 1 - bit(zqpu, 5)*(1 - pull_down_mode)
-let want_zq_en_pd5 = bit(zqpd, 5)*(1 - pull_up_mode)
-let want_zq_en_pu6_b = 1 - bit(zqpu, 6)*(1 - pull_down_mode)
-let want_zq_en_pd6 = bit(zqpd, 6)*(1 - pull_up_mode)
+let want_zq_en_pu0 = bit(zqpu, 0)*(1 - pull_down_mode)
+let want_zq_en_pd0_b = 1 - bit(zqpd, 0)*(1 - pull_up_mode)
+let want_zq_en_pu1 = bit(zqpu, 1)*(1 - pull_down_mode)
+let want_zq_en_pd1_b = 1 - bit(zqpd, 1)*(1 - pull_up_mode)
+let want_zq_en_pu2 = bit(zqpu, 2)*(1 - pull_down_mode)
+let want_zq_en_pd2_b = 1 - bit(zqpd, 2)*(1 - pull_up_mode)
+let want_zq_en_pu3 = bit(zqpu, 3)*(1 - pull_down_mode)
+let want_zq_en_pd3_b = 1 - bit(zqpd, 3)*(1 - pull_up_mode)
+let want_zq_en_pu4 = bit(zqpu, 4)*(1 - pull_down_mode)
+let want_zq_en_pd4_b = 1 - bit(zqpd, 4)*(1 - pull_up_mode)
+let want_zq_en_pu5 = bit(zqpu, 5)*(1 - pull_down_mode)
+let want_zq_en_pd5_b = 1 - bit(zqpd, 5)*(1 - pull_up_mode)
+let want_zq_en_pu6 = bit(zqpu, 6)*(1 - pull_down_mode)
+let want_zq_en_pd6_b = 1 - bit(zqpd, 6)*(1 - pull_up_mode)
 let positive = bit(level, 0)*(1 - sign)
 let negative = bit(magnitude, 0)*sign
-let want_lv_en_pu0_b_p = 1 - positive*(1 - pull_down_mode)
-let want_lv_en_pd0_p = negative*(1 - pull_up_mode)
-let want_lv_en_pu0_b_n = 1 - negative*(1 - pull_down_mode)
-let want_lv_en_pd0_n = positive*(1 - pull_up_mode)
+let want_lv_en_pu0_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd0_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu0_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd0_b_n = 1 - positive*(1 - pull_up_mode)
 let positive = bit(level, 1)*(1 - sign)
 let negative = bit(magnitude, 1)*sign
-let want_lv_en_pu1_b_p = 1 - positive*(1 - pull_down_mode)
-let want_lv_en_pd1_p = negative*(1 - pull_up_mode)
-let want_lv_en_pu1_b_n = 1 - negative*(1 - pull_down_mode)
-let want_lv_en_pd1_n = positive*(1 - pull_up_mode)
+let want_lv_en_pu1_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd1_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu1_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd1_b_n = 1 - positive*(1 - pull_up_mode)
 let positive = bit(level, 2)*(1 - sign)
 let negative = bit(magnitude, 2)*sign
-let want_lv_en_pu2_b_p = 1 - positive*(1 - pull_down_mode)
-let want_lv_en_pd2_p = negative*(1 - pull_up_mode)
-let want_lv_en_pu2_b_n = 1 - negative*(1 - pull_down_mode)
-let want_lv_en_pd2_n = positive*(1 - pull_up_mode)
+let want_lv_en_pu2_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd2_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu2_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd2_b_n = 1 - positive*(1 - pull_up_mode)
 let positive = bit(level, 3)*(1 - sign)
 let negative = bit(magnitude, 3)*sign
-let want_lv_en_pu3_b_p = 1 - positive*(1 - pull_down_mode)
-let want_lv_en_pd3_p = negative*(1 - pull_up_mode)
-let want_lv_en_pu3_b_n = 1 - negative*(1 - pull_down_mode)
-let want_lv_en_pd3_n = positive*(1 - pull_up_mode)
+let want_lv_en_pu3_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd3_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu3_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd3_b_n = 1 - positive*(1 - pull_up_mode)
 let positive = bit(level, 4)*(1 - sign)
 let negative = bit(magnitude, 4)*sign
-let want_lv_en_pu4_b_p = 1 - positive*(1 - pull_down_mode)
-let want_lv_en_pd4_p = negative*(1 - pull_up_mode)
-let want_lv_en_pu4_b_n = 1 - negative*(1 - pull_down_mode)
-let want_lv_en_pd4_n = positive*(1 - pull_up_mode)
+let want_lv_en_pu4_p = positive*(1 - pull_down_mode)
+let want_lv_en_pd4_b_p = 1 - negative*(1 - pull_up_mode)
+let want_lv_en_pu4_n = negative*(1 - pull_down_mode)
+let want_lv_en_pd4_b_n = 1 - positive*(1 - pull_up_mode)
 
 * compare the end of every slot with the expected rail
 let tolerance = 0.1*supply
@@ -314,7 +314,7 @@ let errors = 0
 let compared = 0
 let worst = 0
 let outputs = 0
-foreach name pre_sel0 pre_sel1 pre_sel2 pre_sel0_b pre_sel1_b pre_sel2_b post_sel0 post_sel1 post_sel2 post_sel3 post_sel4 post_sel5 post_sel0_b post_sel1_b post_sel2_b post_sel3_b post_sel4_b post_sel5_b ffe_en_pu_b ffe_en_pd big_en_pu_b big_en_pd frc_pu_b frc_pd zq_en_pu0_b zq_en_pu1_b zq_en_pu2_b zq_en_pu3_b zq_en_pu4_b zq_en_pu5_b zq_en_pu6_b zq_en_pd0 zq_en_pd1 zq_en_pd2 zq_en_pd3 zq_en_pd4 zq_en_pd5 zq_en_pd6 lv_en_pu0_b_p lv_en_pu1_b_p lv_en_pu2_b_p lv_en_pu3_b_p lv_en_pu4_b_p lv_en_pd0_p lv_en_pd1_p lv_en_pd2_p lv_en_pd3_p lv_en_pd4_p lv_en_pu0_b_n lv_en_pu1_b_n lv_en_pu2_b_n lv_en_pu3_b_n lv_en_pu4_b_n lv_en_pd0_n lv_en_pd1_n lv_en_pd2_n lv_en_pd3_n lv_en_pd4_n
+foreach name pre_sel0 pre_sel1 pre_sel2 pre_sel0_b pre_sel1_b pre_sel2_b post_sel0 post_sel1 post_sel2 post_sel3 post_sel4 post_sel5 post_sel0_b post_sel1_b post_sel2_b post_sel3_b post_sel4_b post_sel5_b ffe_en_pu ffe_en_pd_b big_en_pu big_en_pd_b frc_pu_b frc_pd zq_en_pu0 zq_en_pu1 zq_en_pu2 zq_en_pu3 zq_en_pu4 zq_en_pu5 zq_en_pu6 zq_en_pd0_b zq_en_pd1_b zq_en_pd2_b zq_en_pd3_b zq_en_pd4_b zq_en_pd5_b zq_en_pd6_b lv_en_pu0_p lv_en_pu1_p lv_en_pu2_p lv_en_pu3_p lv_en_pu4_p lv_en_pd0_b_p lv_en_pd1_b_p lv_en_pd2_b_p lv_en_pd3_b_p lv_en_pd4_b_p lv_en_pu0_n lv_en_pu1_n lv_en_pu2_n lv_en_pu3_n lv_en_pu4_n lv_en_pd0_b_n lv_en_pd1_b_n lv_en_pd2_b_n lv_en_pd3_b_n lv_en_pd4_b_n
   let outputs = outputs + 1
   if length(v($name)) gt slots
     let deviation = abs(v($name)[1,$&slots] - want_$name*supply)

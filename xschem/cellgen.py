@@ -194,21 +194,23 @@ def _escape(value):
 # predrv: one unit slice of predriver, scaled by w
 
 PREDRV_FINS = {
-    "select": 2,
-    "gate": 2,
-    "up_p": 3, "up_n": 2,
-    "down_p": 2, "down_n": 3,
+    "select": 3,
+    "first": 2,
+    "first_stack": 4,
+    "switch_on": 4,
+    "switch_off": 3,
+    "hold": 1,
 }
 
 
 def predrv():
     s = Sheet("predrv",
-              ["main", "alt", "sel", "sel_b", "en_pu_b", "frc_pu_b", "en_pd", "frc_pd"],
+              ["main", "alt", "sel", "sel_b", "en_pu", "frc_pu_b", "en_pd_b", "frc_pd"],
               ["gp", "gn"], wire_scale="w", extra_params=[("w", "1")])
     f = {key: f"{{{value}*w}}" for key, value in PREDRV_FINS.items()}
 
     s.group("Cursor select: x_b = not (sel ? alt : main)",
-            "2 fins a unit: two tri-state inverters, so that main and alt each load their net "
+            "3 fins a unit: two tri-state inverters, so that main and alt each load their net "
             "with one fixed gate whatever the code")
     s.mos("p", "main_t", "main", "vdd", f["select"], "mp")
     s.mos("p", "x_b", "sel", "main_t", f["select"], "msp")
@@ -219,49 +221,48 @@ def predrv():
     s.mos("n", "x_b", "sel", "alt_s", f["select"], "asn")
     s.mos("n", "alt_s", "alt", "vss", f["select"], "an")
 
-    s.group("Pull-up gate: gp low when en_pu and (x or frc_pu)",
-            "2 fins a unit: mirror of the pull-down gate, static inputs at the rail end of each stack")
-    s.mos("n", "hu", "x_b", "hu_s", f["gate"], "uxn")
-    s.mos("n", "hu_s", "frc_pu_b", "vss", f["gate"], "ufn")
-    s.mos("n", "hu", "en_pu_b", "vss", f["gate"], "uen")
-    s.mos("p", "hu", "x_b", "hu_t", f["gate"], "uxp")
-    s.mos("p", "hu", "frc_pu_b", "hu_t", f["gate"], "ufp")
-    s.mos("p", "hu_t", "en_pu_b", "vdd", f["gate"], "uep")
+    s.group("Forces: hu = x or frc_pu, hd = not (x or frc_pd)",
+            "2 fins a unit, 4 in the stacks, so that both edges are equally fast. The enables act only "
+            "in the last stage, so that x_b sees the same load whether or not the other half is enabled")
+    s.mos("p", "hu", "x_b", "vdd", f["first"], "uxp")
+    s.mos("p", "hu", "frc_pu_b", "vdd", f["first"], "ufp")
+    s.mos("n", "hu", "x_b", "hu_s", f["first_stack"], "uxn")
+    s.mos("n", "hu_s", "frc_pu_b", "vss", f["first_stack"], "ufn")
+    s.mos("n", "hd", "x_b", "vss", f["first"], "dxn")
+    s.mos("n", "hd", "frc_pd", "vss", f["first"], "dfn")
+    s.mos("p", "hd", "x_b", "hd_t", f["first_stack"], "dxp")
+    s.mos("p", "hd_t", "frc_pd", "vdd", f["first_stack"], "dfp")
 
-    s.group("Pull-down gate: gn high when en_pd and (not x or frc_pd)",
-            "2 fins a unit: x_b next to the output in both stacks")
-    s.mos("n", "hd", "x_b", "hd_s", f["gate"], "dxn")
-    s.mos("n", "hd", "frc_pd", "hd_s", f["gate"], "dfn")
-    s.mos("n", "hd_s", "en_pd", "vss", f["gate"], "den")
-    s.mos("p", "hd", "x_b", "hd_t", f["gate"], "dxp")
-    s.mos("p", "hd_t", "frc_pd", "vdd", f["gate"], "dfp")
-    s.mos("p", "hd", "en_pd", "vdd", f["gate"], "dep")
-
-    s.group("Switch drivers",
-            "into 8 (gp) or 7 (gn) switch fins a unit; the edge that turns a switch off gets 3 fins, "
-            "because it starts with the channel on and more Miller charge")
-    s.mos("p", "gp", "hu", "vdd", f["up_p"], "u2p")
-    s.mos("n", "gp", "hu", "vss", f["up_n"], "u2n")
-    s.mos("p", "gn", "hd", "vdd", f["down_p"], "d2p")
-    s.mos("n", "gn", "hd", "vss", f["down_n"], "d2n")
+    s.group("Switch drivers: gp = not (hu and en_pu), gn = not (hd or en_pd_b)",
+            "into 8 (gp) or 7 (gn) switch fins a unit. Turn-on goes through a stack of 4 fins, turn-off "
+            "through one device of 3, because it starts with the channel on and more Miller charge; "
+            "1 fin holds a disabled switch off")
+    s.mos("n", "gp", "hu", "gp_s", f["switch_on"], "u2n")
+    s.mos("n", "gp_s", "en_pu", "vss", f["switch_on"], "uen")
+    s.mos("p", "gp", "hu", "vdd", f["switch_off"], "u2p")
+    s.mos("p", "gp", "en_pu", "vdd", f["hold"], "uep")
+    s.mos("p", "gn", "hd", "gn_t", f["switch_on"], "d2p")
+    s.mos("p", "gn_t", "en_pd_b", "vdd", f["switch_on"], "dep")
+    s.mos("n", "gn", "hd", "vss", f["switch_off"], "d2n")
+    s.mos("n", "gn", "en_pd_b", "vss", f["hold"], "den")
 
     s.group("Wire loads, w unit slices side by side",
             "main and alt carry the slice's share of the cursor routing; gp and gn the route to the switches")
-    s.wire_loads(["main", "alt", "main_t", "main_s", "alt_t", "alt_s", "x_b", "hu", "hu_s", "hu_t",
-                  "hd", "hd_s", "hd_t", "gp", "gn"])
+    s.wire_loads(["main", "alt", "main_t", "main_s", "alt_t", "alt_s", "x_b", "hu", "hu_s",
+                  "hd", "hd_t", "gp_s", "gn_t", "gp", "gn"])
     return s
 
 
 # curbuf: cursor net buffer, sized to the legs on its net
 
 def curbuf():
-    s = Sheet("curbuf", ["in"], ["out"], extra_params=[("w", "1")])
-    s.group("Two stages, fan-out 4 each",
-            "w fins, then 4w: w is about a quarter of the leg units on the output, so that every cursor net sees the same fan-out")
-    s.mos("p", "mid", "in", "vdd", "{w}", "p1")
-    s.mos("n", "mid", "in", "vss", "{w}", "n1")
-    s.mos("p", "out", "mid", "vdd", "{4*w}", "p2")
-    s.mos("n", "out", "mid", "vss", "{4*w}", "n2")
+    s = Sheet("curbuf", ["in"], ["out"], extra_params=[("w1", "1"), ("w2", "4")])
+    s.group("Two stages of w1 and w2 fins",
+            "w2 is about 1.5 fins a leg unit on the output; w1 sets the net's delay against the other cursors'")
+    s.mos("p", "mid", "in", "vdd", "{w1}", "p1")
+    s.mos("n", "mid", "in", "vss", "{w1}", "n1")
+    s.mos("p", "out", "mid", "vdd", "{w2}", "p2")
+    s.mos("n", "out", "mid", "vss", "{w2}", "n2")
     s.group("Wire loads")
     s.wire_loads(["mid"])
     return s
@@ -302,17 +303,17 @@ def leg_dec_ports():
               + [f"zqpu{k}" for k in range(7)] + [f"zqpd{k}" for k in range(7)] + ["mode0", "mode1"])
     outputs = ([f"pre_sel{k}" for k in range(3)] + [f"pre_sel{k}_b" for k in range(3)]
                + [f"post_sel{k}" for k in range(6)] + [f"post_sel{k}_b" for k in range(6)]
-               + ["ffe_en_pu_b", "ffe_en_pd", "big_en_pu_b", "big_en_pd", "frc_pu_b", "frc_pd"]
-               + [f"zq_en_pu{k}_b" for k in range(7)] + [f"zq_en_pd{k}" for k in range(7)])
+               + ["ffe_en_pu", "ffe_en_pd_b", "big_en_pu", "big_en_pd_b", "frc_pu_b", "frc_pd"]
+               + [f"zq_en_pu{k}" for k in range(7)] + [f"zq_en_pd{k}_b" for k in range(7)])
     return inputs, outputs
 
 
-def _mode_decode(s):
-    s.inv("mode0_b", "mode0")
-    s.inv("mode1_b", "mode1")
+def _mode_decode(s, fins=1):
+    s.inv("mode0_b", "mode0", fins)
+    s.inv("mode1_b", "mode1", fins)
     s.nand("not_pd", ["mode1", "mode0"])
+    s.inv("is_pd", "not_pd", 2)
     s.nand("not_pu", ["mode1", "mode0_b"])
-    s.inv("is_pu", "not_pu")
 
 
 def leg_dec():
@@ -321,21 +322,17 @@ def leg_dec():
     inner, buffer, select = 1, 2, 4
 
     s.group("Mode decode", "inverters 4 fins: each feeds about 20 fins of the mode outputs")
-    s.inv("mode0_b", "mode0", 4)
-    s.inv("mode1_b", "mode1", 4)
-    s.nand("not_pd", ["mode1", "mode0"], inner)
-    s.nand("not_pu", ["mode1", "mode0_b"], inner)
-    s.inv("is_pu", "not_pu", buffer)
+    _mode_decode(s, 4)
 
     s.group("Force outputs", "16 fins: each reaches all 22 predrvs of the side, 268 fins of gate each way")
     s.nor("frc_pu_b", ["mode1", "mode0"], 16)
     s.nand("frc_pd", ["mode1_b", "mode0_b"], 16)
 
-    s.group("Mode enables", "4 fins: 32 units of predrv, 64 fins each way")
-    s.nor("ffe_en_pu_b", ["mode1_b", "mode0_b"], 4)
-    s.aoi22("ffe_en_pd", "mode1", "mode0_b", "mode1_b", "mode0", 4)
-    s.inv("big_en_pu_b", "mode0_b", 4)
-    s.nand("big_en_pd", ["mode1", "mode0_b"], 4)
+    s.group("Mode enables", "4 fins: 32 units of predrv, 160 fins")
+    s.nand("ffe_en_pu", ["mode1", "mode0"], 4)
+    s.aoi22("ffe_en_pd_b", "mode1", "mode0", "mode1_b", "mode0_b", 4)
+    s.inv("big_en_pu", "mode0", 4)
+    s.nor("big_en_pd_b", ["mode1_b", "mode0"], 4)
 
     s.group("Pre-cursor selects, 7 clamped to 6",
             "4 fins on each output; tx_driver holds the select nets with decoupling")
@@ -362,9 +359,9 @@ def leg_dec():
             "1 fin inside; outputs 1 fin for two units of their trim predrv, at least 2, to settle in 250 ps at ss_105")
     for k, weight in enumerate(ZQ_PREDRV_WEIGHTS):
         size = max(buffer, weight // 2)
-        s.nand(f"zq_en_pu{k}_b", [f"zqpu{k}", "not_pd"], size)
-        s.inv(f"zqpd{k}_b", f"zqpd{k}", inner)
-        s.nor(f"zq_en_pd{k}", [f"zqpd{k}_b", "is_pu"], size)
+        s.inv(f"zqpu{k}_b", f"zqpu{k}", inner)
+        s.nor(f"zq_en_pu{k}", [f"zqpu{k}_b", "is_pd"], size)
+        s.nand(f"zq_en_pd{k}_b", [f"zqpd{k}", "not_pu"], size)
 
     s.group("Wire loads", "every local net and output")
     s.wire_loads(s.local_nets() + outputs)
@@ -377,7 +374,7 @@ def level_dec_ports():
     inputs = [f"lvl{k}" for k in range(6)] + ["mode0", "mode1"]
     outputs = []
     for side in ("p", "n"):
-        outputs += [f"lv_en_pu{k}_b_{side}" for k in range(5)] + [f"lv_en_pd{k}_{side}" for k in range(5)]
+        outputs += [f"lv_en_pu{k}_{side}" for k in range(5)] + [f"lv_en_pd{k}_b_{side}" for k in range(5)]
     return inputs, outputs
 
 
@@ -411,10 +408,10 @@ def level_dec():
     s.group("Level enables: txp pull-up and txn pull-down for t > 0, the reverse for t < 0",
             "2 fins on each output into one level predrv; each side has its own gates")
     for k in range(5):
-        s.nand(f"lv_en_pu{k}_b_p", [f"lvl{k}", "lvl5_b", "not_pd"], drive)
-        s.nor(f"lv_en_pd{k}_n", [f"lvl{k}_b", "lvl5", "is_pu"], drive)
-        s.nor(f"lv_en_pd{k}_p", [f"negative{k}_b", "is_pu"], drive)
-        s.nand(f"lv_en_pu{k}_b_n", [f"negative{k}", "not_pd"], drive)
+        s.nor(f"lv_en_pu{k}_p", [f"lvl{k}_b", "lvl5", "is_pd"], drive)
+        s.nand(f"lv_en_pd{k}_b_n", [f"lvl{k}", "lvl5_b", "not_pu"], drive)
+        s.nand(f"lv_en_pd{k}_b_p", [f"negative{k}", "not_pu"], drive)
+        s.nor(f"lv_en_pu{k}_n", [f"negative{k}_b", "is_pd"], drive)
 
     s.group("Wire loads", "every local net and output")
     s.wire_loads(s.local_nets() + outputs)

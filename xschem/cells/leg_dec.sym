@@ -138,17 +138,17 @@ L 4 80 350 100 350 {}
 B 5 97.5 347.5 102.5 352.5 {name=post_sel5_b dir=out}
 T {post_sel5_b} 75 344 0 1 0.15 0.15 {}
 L 4 80 370 100 370 {}
-B 5 97.5 367.5 102.5 372.5 {name=ffe_en_pu_b dir=out}
-T {ffe_en_pu_b} 75 364 0 1 0.15 0.15 {}
+B 5 97.5 367.5 102.5 372.5 {name=ffe_en_pu dir=out}
+T {ffe_en_pu} 75 364 0 1 0.15 0.15 {}
 L 4 80 390 100 390 {}
-B 5 97.5 387.5 102.5 392.5 {name=ffe_en_pd dir=out}
-T {ffe_en_pd} 75 384 0 1 0.15 0.15 {}
+B 5 97.5 387.5 102.5 392.5 {name=ffe_en_pd_b dir=out}
+T {ffe_en_pd_b} 75 384 0 1 0.15 0.15 {}
 L 4 80 410 100 410 {}
-B 5 97.5 407.5 102.5 412.5 {name=big_en_pu_b dir=out}
-T {big_en_pu_b} 75 404 0 1 0.15 0.15 {}
+B 5 97.5 407.5 102.5 412.5 {name=big_en_pu dir=out}
+T {big_en_pu} 75 404 0 1 0.15 0.15 {}
 L 4 80 430 100 430 {}
-B 5 97.5 427.5 102.5 432.5 {name=big_en_pd dir=out}
-T {big_en_pd} 75 424 0 1 0.15 0.15 {}
+B 5 97.5 427.5 102.5 432.5 {name=big_en_pd_b dir=out}
+T {big_en_pd_b} 75 424 0 1 0.15 0.15 {}
 L 4 80 450 100 450 {}
 B 5 97.5 447.5 102.5 452.5 {name=frc_pu_b dir=out}
 T {frc_pu_b} 75 444 0 1 0.15 0.15 {}
@@ -156,47 +156,47 @@ L 4 80 470 100 470 {}
 B 5 97.5 467.5 102.5 472.5 {name=frc_pd dir=out}
 T {frc_pd} 75 464 0 1 0.15 0.15 {}
 L 4 80 490 100 490 {}
-B 5 97.5 487.5 102.5 492.5 {name=zq_en_pu0_b dir=out}
-T {zq_en_pu0_b} 75 484 0 1 0.15 0.15 {}
+B 5 97.5 487.5 102.5 492.5 {name=zq_en_pu0 dir=out}
+T {zq_en_pu0} 75 484 0 1 0.15 0.15 {}
 L 4 80 510 100 510 {}
-B 5 97.5 507.5 102.5 512.5 {name=zq_en_pu1_b dir=out}
-T {zq_en_pu1_b} 75 504 0 1 0.15 0.15 {}
+B 5 97.5 507.5 102.5 512.5 {name=zq_en_pu1 dir=out}
+T {zq_en_pu1} 75 504 0 1 0.15 0.15 {}
 L 4 80 530 100 530 {}
-B 5 97.5 527.5 102.5 532.5 {name=zq_en_pu2_b dir=out}
-T {zq_en_pu2_b} 75 524 0 1 0.15 0.15 {}
+B 5 97.5 527.5 102.5 532.5 {name=zq_en_pu2 dir=out}
+T {zq_en_pu2} 75 524 0 1 0.15 0.15 {}
 L 4 80 550 100 550 {}
-B 5 97.5 547.5 102.5 552.5 {name=zq_en_pu3_b dir=out}
-T {zq_en_pu3_b} 75 544 0 1 0.15 0.15 {}
+B 5 97.5 547.5 102.5 552.5 {name=zq_en_pu3 dir=out}
+T {zq_en_pu3} 75 544 0 1 0.15 0.15 {}
 L 4 80 570 100 570 {}
-B 5 97.5 567.5 102.5 572.5 {name=zq_en_pu4_b dir=out}
-T {zq_en_pu4_b} 75 564 0 1 0.15 0.15 {}
+B 5 97.5 567.5 102.5 572.5 {name=zq_en_pu4 dir=out}
+T {zq_en_pu4} 75 564 0 1 0.15 0.15 {}
 L 4 80 590 100 590 {}
-B 5 97.5 587.5 102.5 592.5 {name=zq_en_pu5_b dir=out}
-T {zq_en_pu5_b} 75 584 0 1 0.15 0.15 {}
+B 5 97.5 587.5 102.5 592.5 {name=zq_en_pu5 dir=out}
+T {zq_en_pu5} 75 584 0 1 0.15 0.15 {}
 L 4 80 610 100 610 {}
-B 5 97.5 607.5 102.5 612.5 {name=zq_en_pu6_b dir=out}
-T {zq_en_pu6_b} 75 604 0 1 0.15 0.15 {}
+B 5 97.5 607.5 102.5 612.5 {name=zq_en_pu6 dir=out}
+T {zq_en_pu6} 75 604 0 1 0.15 0.15 {}
 L 4 80 630 100 630 {}
-B 5 97.5 627.5 102.5 632.5 {name=zq_en_pd0 dir=out}
-T {zq_en_pd0} 75 624 0 1 0.15 0.15 {}
+B 5 97.5 627.5 102.5 632.5 {name=zq_en_pd0_b dir=out}
+T {zq_en_pd0_b} 75 624 0 1 0.15 0.15 {}
 L 4 80 650 100 650 {}
-B 5 97.5 647.5 102.5 652.5 {name=zq_en_pd1 dir=out}
-T {zq_en_pd1} 75 644 0 1 0.15 0.15 {}
+B 5 97.5 647.5 102.5 652.5 {name=zq_en_pd1_b dir=out}
+T {zq_en_pd1_b} 75 644 0 1 0.15 0.15 {}
 L 4 80 670 100 670 {}
-B 5 97.5 667.5 102.5 672.5 {name=zq_en_pd2 dir=out}
-T {zq_en_pd2} 75 664 0 1 0.15 0.15 {}
+B 5 97.5 667.5 102.5 672.5 {name=zq_en_pd2_b dir=out}
+T {zq_en_pd2_b} 75 664 0 1 0.15 0.15 {}
 L 4 80 690 100 690 {}
-B 5 97.5 687.5 102.5 692.5 {name=zq_en_pd3 dir=out}
-T {zq_en_pd3} 75 684 0 1 0.15 0.15 {}
+B 5 97.5 687.5 102.5 692.5 {name=zq_en_pd3_b dir=out}
+T {zq_en_pd3_b} 75 684 0 1 0.15 0.15 {}
 L 4 80 710 100 710 {}
-B 5 97.5 707.5 102.5 712.5 {name=zq_en_pd4 dir=out}
-T {zq_en_pd4} 75 704 0 1 0.15 0.15 {}
+B 5 97.5 707.5 102.5 712.5 {name=zq_en_pd4_b dir=out}
+T {zq_en_pd4_b} 75 704 0 1 0.15 0.15 {}
 L 4 80 730 100 730 {}
-B 5 97.5 727.5 102.5 732.5 {name=zq_en_pd5 dir=out}
-T {zq_en_pd5} 75 724 0 1 0.15 0.15 {}
+B 5 97.5 727.5 102.5 732.5 {name=zq_en_pd5_b dir=out}
+T {zq_en_pd5_b} 75 724 0 1 0.15 0.15 {}
 L 4 80 750 100 750 {}
-B 5 97.5 747.5 102.5 752.5 {name=zq_en_pd6 dir=out}
-T {zq_en_pd6} 75 744 0 1 0.15 0.15 {}
+B 5 97.5 747.5 102.5 752.5 {name=zq_en_pd6_b dir=out}
+T {zq_en_pd6_b} 75 744 0 1 0.15 0.15 {}
 L 4 80 770 100 770 {}
 B 5 97.5 767.5 102.5 772.5 {name=vdd dir=inout}
 T {vdd} 75 764 0 1 0.15 0.15 {}

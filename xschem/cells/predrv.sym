@@ -21,14 +21,14 @@ L 4 -100 70 -80 70 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=sel_b dir=in}
 T {sel_b} -75 64 0 0 0.15 0.15 {}
 L 4 -100 90 -80 90 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=en_pu_b dir=in}
-T {en_pu_b} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=en_pu dir=in}
+T {en_pu} -75 84 0 0 0.15 0.15 {}
 L 4 -100 110 -80 110 {}
 B 5 -102.5 107.5 -97.5 112.5 {name=frc_pu_b dir=in}
 T {frc_pu_b} -75 104 0 0 0.15 0.15 {}
 L 4 -100 130 -80 130 {}
-B 5 -102.5 127.5 -97.5 132.5 {name=en_pd dir=in}
-T {en_pd} -75 124 0 0 0.15 0.15 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=en_pd_b dir=in}
+T {en_pd_b} -75 124 0 0 0.15 0.15 {}
 L 4 -100 150 -80 150 {}
 B 5 -102.5 147.5 -97.5 152.5 {name=frc_pd dir=in}
 T {frc_pd} -75 144 0 0 0.15 0.15 {}
