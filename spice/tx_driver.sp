@@ -40,12 +40,12 @@ xlevel lvl0 lvl1 lvl2 lvl3 lvl4 lvl5 mode0 mode1 lv_en_pu0_p lv_en_pu1_p lv_en_p
 * Cursor buffers. Every cursor net gets two stages of fan-out 4, sized to the
 * leg units that hang on it (main 134, post 47, pre 7), so that the mux4
 * outputs see small loads and the three nets of a side reach their legs together.
-xbuf_main_p main_p main_p_leg vdd vss curbuf wire={wdrv} w1=50 w2=200
-xbuf_pre_p pre_p pre_p_leg vdd vss curbuf wire={wdrv} w1=2 w2=7
-xbuf_post_p post_p post_p_leg vdd vss curbuf wire={wdrv} w1=14 w2=72
-xbuf_main_n main_n main_n_leg vdd vss curbuf wire={wdrv} w1=50 w2=200
-xbuf_pre_n pre_n pre_n_leg vdd vss curbuf wire={wdrv} w1=2 w2=7
-xbuf_post_n post_n post_n_leg vdd vss curbuf wire={wdrv} w1=14 w2=72
+xbuf_main_p main_p main_p_leg vdd vss curbuf wire={wdrv} w1p=50 w1n=50 w2=200
+xbuf_pre_p pre_p pre_p_leg vdd vss curbuf wire={wdrv} w1p=6 w1n=5 w2=45
+xbuf_post_p post_p post_p_leg vdd vss curbuf wire={wdrv} w1p=14 w1n=14 w2=72
+xbuf_main_n main_n main_n_leg vdd vss curbuf wire={wdrv} w1p=50 w1n=50 w2=200
+xbuf_pre_n pre_n pre_n_leg vdd vss curbuf wire={wdrv} w1p=6 w1n=5 w2=45
+xbuf_post_n post_n post_n_leg vdd vss curbuf wire={wdrv} w1p=14 w1n=14 w2=72
 
 * side txp
 

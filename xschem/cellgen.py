@@ -198,6 +198,7 @@ PREDRV_FINS = {
     "first": 2,
     "first_stack": 4,
     "switch_on": 4,
+    "switch_on_stack_p": 5,
     "switch_off": 3,
     "hold": 1,
 }
@@ -234,15 +235,15 @@ def predrv():
     s.mos("p", "hd_t", "frc_pd", "vdd", f["first_stack"], "dfp")
 
     s.group("Switch drivers: gp = not (hu and en_pu), gn = not (hd or en_pd_b)",
-            "into 8 (gp) or 7 (gn) switch fins a unit. Turn-on goes through a stack of 4 fins, turn-off "
-            "through one device of 3, because it starts with the channel on and more Miller charge; "
-            "1 fin holds a disabled switch off")
+            "into 8 (gp) or 7 (gn) switch fins a unit. Turn-on goes through a stack of 4 fins (5 for the "
+            "slower p stack), turn-off through one device of 3, because it starts with the channel on and "
+            "more Miller charge; 1 fin holds a disabled switch off")
     s.mos("n", "gp", "hu", "gp_s", f["switch_on"], "u2n")
     s.mos("n", "gp_s", "en_pu", "vss", f["switch_on"], "uen")
     s.mos("p", "gp", "hu", "vdd", f["switch_off"], "u2p")
     s.mos("p", "gp", "en_pu", "vdd", f["hold"], "uep")
-    s.mos("p", "gn", "hd", "gn_t", f["switch_on"], "d2p")
-    s.mos("p", "gn_t", "en_pd_b", "vdd", f["switch_on"], "dep")
+    s.mos("p", "gn", "hd", "gn_t", f["switch_on_stack_p"], "d2p")
+    s.mos("p", "gn_t", "en_pd_b", "vdd", f["switch_on_stack_p"], "dep")
     s.mos("n", "gn", "hd", "vss", f["switch_off"], "d2n")
     s.mos("n", "gn", "en_pd_b", "vss", f["hold"], "den")
 
@@ -256,11 +257,12 @@ def predrv():
 # curbuf: cursor net buffer, sized to the legs on its net
 
 def curbuf():
-    s = Sheet("curbuf", ["in"], ["out"], extra_params=[("w1", "1"), ("w2", "4")])
-    s.group("Two stages of w1 and w2 fins",
-            "w2 is about 1.5 fins a leg unit on the output; w1 sets the net's delay against the other cursors'")
-    s.mos("p", "mid", "in", "vdd", "{w1}", "p1")
-    s.mos("n", "mid", "in", "vss", "{w1}", "n1")
+    s = Sheet("curbuf", ["in"], ["out"], extra_params=[("w1p", "1"), ("w1n", "1"), ("w2", "4")])
+    s.group("Two stages, w1p and w1n fins then w2",
+            "w2 is about 1.5 fins a leg unit on the output; w1p and w1n set the net's rising and falling "
+            "delay against the other cursors'")
+    s.mos("p", "mid", "in", "vdd", "{w1p}", "p1")
+    s.mos("n", "mid", "in", "vss", "{w1n}", "n1")
     s.mos("p", "out", "mid", "vdd", "{w2}", "p2")
     s.mos("n", "out", "mid", "vss", "{w2}", "n2")
     s.group("Wire loads")

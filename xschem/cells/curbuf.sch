@@ -9,14 +9,14 @@ C {opin.sym} -400 40 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
 T {Drawn by xschem/cellgen.py: edit the script and run it again} 0 -200 0 0 0.25 0.25 {}
-T {Two stages of w1 and w2 fins} 0 20 0 0 0.35 0.35 {}
-T {w2 is about 1.5 fins a leg unit on the output; w1 sets the net's delay against the other cursors'} 0 60 0 0 0.2 0.2 {}
-C {pmos_rvt.sym} 0 120 0 0 {name=p1 nfin=\{w1\}}
+T {Two stages, w1p and w1n fins then w2} 0 20 0 0 0.35 0.35 {}
+T {w2 is about 1.5 fins a leg unit on the output; w1p and w1n set the net's rising and falling delay against the other cursors'} 0 60 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 0 120 0 0 {name=p1 nfin=\{w1p\}}
 C {lab_pin.sym} -20 120 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 20 90 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 150 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 20 120 0 1 {name=l4 lab=vdd}
-C {nmos_rvt.sym} 220 120 0 0 {name=n1 nfin=\{w1\}}
+C {nmos_rvt.sym} 220 120 0 0 {name=n1 nfin=\{w1n\}}
 C {lab_pin.sym} 200 120 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 240 90 0 1 {name=l6 lab=mid}
 C {lab_pin.sym} 240 150 0 1 {name=l7 lab=vss}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wire=@wire w1=@w1 w2=@w2"
-template="name=x1 wire=0.15f w1=1 w2=4"
+format="@name @pinlist @symname wire=@wire w1p=@w1p w1n=@w1n w2=@w2"
+template="name=x1 wire=0.15f w1p=1 w1n=1 w2=4"
 }
 V {}
 S {}

@@ -102,7 +102,7 @@ C {lab_pin.sym} 1560 410 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1560 470 0 1 {name=l63 lab=hd_t}
 C {lab_pin.sym} 1560 440 0 1 {name=l64 lab=vdd}
 T {Switch drivers: gp = not (hu and en_pu), gn = not (hd or en_pd_b)} 0 660 0 0 0.35 0.35 {}
-T {into 8 (gp) or 7 (gn) switch fins a unit. Turn-on goes through a stack of 4 fins, turn-off through one device of 3, because it starts with the channel on and more Miller charge; 1 fin holds a disabled switch off} 0 700 0 0 0.2 0.2 {}
+T {into 8 (gp) or 7 (gn) switch fins a unit. Turn-on goes through a stack of 4 fins (5 for the slower p stack), turn-off through one device of 3, because it starts with the channel on and more Miller charge; 1 fin holds a disabled switch off} 0 700 0 0 0.2 0.2 {}
 C {nmos_rvt.sym} 0 760 0 0 {name=u2n nfin=\{4*w\}}
 C {lab_pin.sym} -20 760 0 0 {name=l65 lab=hu}
 C {lab_pin.sym} 20 730 0 1 {name=l66 lab=gp}
@@ -123,12 +123,12 @@ C {lab_pin.sym} 640 760 0 0 {name=l77 lab=en_pu}
 C {lab_pin.sym} 680 730 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 680 790 0 1 {name=l79 lab=gp}
 C {lab_pin.sym} 680 760 0 1 {name=l80 lab=vdd}
-C {pmos_rvt.sym} 880 760 0 0 {name=d2p nfin=\{4*w\}}
+C {pmos_rvt.sym} 880 760 0 0 {name=d2p nfin=\{5*w\}}
 C {lab_pin.sym} 860 760 0 0 {name=l81 lab=hd}
 C {lab_pin.sym} 900 730 0 1 {name=l82 lab=gn_t}
 C {lab_pin.sym} 900 790 0 1 {name=l83 lab=gn}
 C {lab_pin.sym} 900 760 0 1 {name=l84 lab=vdd}
-C {pmos_rvt.sym} 1100 760 0 0 {name=dep nfin=\{4*w\}}
+C {pmos_rvt.sym} 1100 760 0 0 {name=dep nfin=\{5*w\}}
 C {lab_pin.sym} 1080 760 0 0 {name=l85 lab=en_pd_b}
 C {lab_pin.sym} 1120 730 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 1120 790 0 1 {name=l87 lab=gn_t}

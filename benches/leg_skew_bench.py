@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Leg-skew bench: switching skew of every driver leg's gates against the main leg's."""
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from txmodel import driver, leg_skew  # noqa: E402
+
+DOUBLED_WIRE = 2 * leg_skew.WIRE
+
+
+def report(figures):
+    """The bench's output lines, refused when any figure is not a finite number."""
+    lines = []
+    for name, value in figures:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"figure {name} is {value!r}, not a finite number")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pre", type=int, default=leg_skew.CHOSEN_FFE[0])
+    parser.add_argument("--post", type=int, default=leg_skew.CHOSEN_FFE[1])
+    args = parser.parse_args()
+    chosen = (args.pre, args.post)
+
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/leg_skew_bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+
+    # zq codes from the driver's own sweep of this corner
+    vdd = driver.read_vdd(header)
+    found = driver.solve(driver.measure_branches(header, netlist, folder), vdd)
+
+    single = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=chosen)
+    doubled = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=chosen,
+                               wire=DOUBLED_WIRE)
+    children = os.times()
+
+    for name, result in (("single", single), ("doubled", doubled)):
+        codes = result["worst_codes"]
+        print(f"{name} wire: worst at pre {codes[0]} post {codes[1]}, gate {result['worst_gate']}")
+
+    figures = [("zq_pu_used", single["zq_pu"]), ("zq_pd_used", single["zq_pd"]),
+               ("leg_skew_ps", single["leg_skew_ps"]), ("leg_skew_wire2x_ps", doubled["leg_skew_ps"])]
+    for (pre, post), value in single["by_codes"].items():
+        figures.append((f"leg_skew_pre{pre}_post{post}_ps", value))
+    for (pre, post), value in doubled["by_codes"].items():
+        figures.append((f"leg_skew_wire2x_pre{pre}_post{post}_ps", value))
+    for group in ("pre", "post"):
+        figures.append((f"cursor_delay_{group}_ps", single["cursor_delay_ps"][group]))
+    figures.append(("cpu_s", time.process_time() - started + children.children_user + children.children_system))
+    print("\n".join(report(figures)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"leg skew bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
