@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Driver bench: zq codes, untrimmed impedance, swing, rise time and post-cursor de-emphasis."""
+"""Driver bench: zq codes, impedance, swing, de-emphasis through leg_dec, and the mode overrides."""
+import math
 import os
 import sys
 import time
@@ -8,42 +9,70 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txmodel import driver  # noqa: E402
 
+# The de-emphasis rows hold at tt and the slow corners only, and the sweep is
+# the costliest part of the bench, so the fast corners leave it out.
+DEEMPHASIS_CORNERS = ("tt", "ss_m40", "ss_105")
+
+
+def report(figures):
+    """The bench's output lines, refused when any figure is not a finite number."""
+    lines = []
+    for name, value in figures:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"figure {name} is {value!r}, not a finite number")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
+
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/driver_bench"))
     folder.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER")
     started = time.process_time()
 
-    # DC figures from the branch sweep, then the data run at the chosen codes
+    # zq codes and impedance from the branch sweep
     vdd = driver.read_vdd(header)
     branches = driver.measure_branches(header, netlist, folder)
     found = driver.solve(branches, vdd)
-    data = driver.swing_transient(header, netlist, folder, found["zq_pu"], found["zq_pd"])
-    peak, settled = driver.deemphasis_levels(branches, found["zq_pu"], found["zq_pd"])
-    levels = [driver.deemphasis_db(p, s) for p, s in zip(peak, settled)]
-    step_max, step_min, last = driver.deemphasis_steps(levels)
+    zq_pu, zq_pd = found["zq_pu"], found["zq_pd"]
+
+    # data run through the cursor muxes
+    data = driver.data_transient(header, netlist, folder, zq_pu, zq_pd)
+
+    # code run: post codes, modes and mid-level
+    states = []
+    sweep = corner is None or corner in DEEMPHASIS_CORNERS
+    if sweep:
+        states += driver.deemphasis_states(zq_pu, zq_pd)
+    else:
+        print(f"de-emphasis sweep skipped at {corner}: its rows hold at tt, ss_m40 and ss_105")
+    states += driver.mode_states() + driver.midlevel_states(zq_pu, zq_pd)
+    table, gates = driver.code_run(header, netlist, folder, states)
+    code = driver.code_figures(table, gates, states, vdd)
     children = os.times()
 
     figures = [
-        ("zq_pu_code", found["zq_pu"]),
-        ("zq_pd_code", found["zq_pd"]),
+        ("zq_pu_code", zq_pu),
+        ("zq_pd_code", zq_pd),
         ("zout_untrimmed_high_ohm", found["z_untrimmed_high"]),
         ("zout_untrimmed_low_ohm", found["z_untrimmed_low"]),
-        ("zq_pu_margin_codes", driver.code_margin(found["zq_pu"])),
-        ("zq_pd_margin_codes", driver.code_margin(found["zq_pd"])),
+        ("zq_pu_margin_codes", driver.code_margin(zq_pu)),
+        ("zq_pd_margin_codes", driver.code_margin(zq_pd)),
         ("swing_vppd", data["swing_vppd"]),
         ("rise_ps", data["rise_ps"]),
-        ("deemph_max_db", max(levels)),
-        ("deemph_min_db", levels[0]),
-        ("deemph_step_max_db", step_max),
-        ("deemph_step_min_db", step_min),
-        ("deemph_last_code", last),
-        ("cpu_s", time.process_time() - started + children.children_user + children.children_system),
+        ("data_delay_ps", data["data_delay_ps"]),
+        ("deemph_min_db", data["deemph_min_db"]),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    if sweep:
+        figures += [(name, code[name]) for name in
+                    ("deemph_max_db", "deemph_step_max_db", "deemph_step_min_db", "deemph_steps")]
+    figures += [(name, code[name]) for name in
+                ("mode_off_leg_violations", "mode_off_legs_checked", "mode_leg_state_errors",
+                 "midlevel_move_pos_mv", "midlevel_move_neg_mv")]
+    figures.append(("cpu_s", time.process_time() - started + children.children_user + children.children_system))
+    print("\n".join(report(figures)))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,15 @@
-* mux4 testbench: clock-to-output, lane-to-output and window-edge glitches
+* mux4 testbench: clock-to-output, lane-to-output and window-edge glitches into the driver's select load
 
 * The OSDI devices have inner nodes with no DC path, so every node gets 1 Gohm to ground.
 .option rshunt=1e9
 
-.param ui=62.5p t0=100p edge=15p rsource=100 cload=20f skew=0
+.include ../spice/tx_driver.sp
 
-vdd vdd 0 {vdd}
+.param ui=62.5p t0=100p edge=15p rsource=100 ramp=50p skew=0
+
+* An operating point of the driver does not converge, so the run starts from
+* zero with uic and the supplies ramp up before the first clock edge.
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * four 4 GHz phases, CK4G[k] rising at k UI
 vck0 ck0 0 pulse(0 {vdd} {t0} {edge} {edge} {2*ui-edge} {4*ui})
@@ -13,7 +17,7 @@ vck1 ck1 0 pulse(0 {vdd} {t0+ui} {edge} {edge} {2*ui-edge} {4*ui})
 vck2 ck2 0 pulse(0 {vdd} {t0+2*ui} {edge} {edge} {2*ui-edge} {4*ui})
 vck3 ck3 0 pulse(0 {vdd} {t0+3*ui} {edge} {edge} {2*ui-edge} {4*ui})
 
-* clock buffers shared by the three muxes, as the phase buffers are in the slice
+* clock buffers shared by both muxes
 rck0 ck0 ck0s {rsource}
 rck1 ck1 ck1s {rsource}
 rck2 ck2 ck2s {rsource}
@@ -23,35 +27,59 @@ xck1 ck1s vdd 0 c1 BUFx6f_ASAP7_75t_R
 xck2 ck2s vdd 0 c2 BUFx6f_ASAP7_75t_R
 xck3 ck3s vdd 0 c3 BUFx6f_ASAP7_75t_R
 
-* static lanes
-vhigh highsrc 0 {vdd}
-rhigh highsrc highs {rsource}
+* static lane
 rlow 0 lows {rsource}
-xhigh highs vdd 0 high BUFx6f_ASAP7_75t_R
 xlow lows vdd 0 low BUFx6f_ASAP7_75t_R
 
-* clock-to-output: lanes 1 0 1 0
-xmuxa high low high low c0 c1 c2 c3 outa vdd 0 mux4 wire=0.15f
-cla outa 0 {cload}
+* Mux a: lanes 1 0 1 0 for clock-to-output in the third cycle. Lanes 0 and 2
+* then fall while their windows are shut, and lane 1 rises in the middle of
+* its window. Lane 0 comes back for the last cycle, so that the output is
+* already high when lane 1 falls in the middle of its window.
+vla0 la0src 0 pwl(0 0 {ramp} {vdd} {t0+10.5*ui-edge/2} {vdd} {t0+10.5*ui+edge/2} 0 {t0+14.5*ui-edge/2} 0 {t0+14.5*ui+edge/2} {vdd})
+vla1 la1src 0 pwl(0 0 {t0+13.5*ui-edge/2} 0 {t0+13.5*ui+edge/2} {vdd} {t0+17.5*ui-edge/2} {vdd} {t0+17.5*ui+edge/2} 0)
+vla2 la2src 0 pwl(0 0 {ramp} {vdd} {t0+12.5*ui-edge/2} {vdd} {t0+12.5*ui+edge/2} 0)
+rla0 la0src la0s {rsource}
+rla1 la1src la1s {rsource}
+rla2 la2src la2s {rsource}
+xla0 la0s vdd 0 la0 BUFx6f_ASAP7_75t_R
+xla1 la1s vdd 0 la1 BUFx6f_ASAP7_75t_R
+xla2 la2s vdd 0 la2 BUFx6f_ASAP7_75t_R
+xmuxa la0 la1 la2 low c0 c1 c2 c3 outa vdd 0 mux4 wire=0.15f
 
-* lane-to-output: lane 1 toggles in the middle of its window, the others stay low
-vlb1 lb1src 0 pulse(0 {vdd} {t0+1.5*ui} {edge} {edge} {4*ui-edge} {8*ui})
-rlb1 lb1src lb1s {rsource}
-xlb1 lb1s vdd 0 lb1 BUFx6f_ASAP7_75t_R
-xmuxb low lb1 low low c0 c1 c2 c3 outb vdd 0 mux4 wire=0.15f
-clb outb 0 {cload}
-
-* window edges: lanes 1 and 2 change as their windows close, lane 0 high, lane 3 low
+* Mux c: lanes 1 and 2 change as their windows close, lane 3 low. Lane 0 is
+* high for the dip and falls before the spike, so that the output has been low
+* for three UI when lanes 1 and 2 rise; the select load's slow tail after a
+* fall would otherwise read as a spike.
+vlc0 lc0src 0 pwl(0 0 {ramp} {vdd} {t0+10.5*ui-edge/2} {vdd} {t0+10.5*ui+edge/2} 0)
+rlc0 lc0src lc0s {rsource}
+xlc0 lc0s vdd 0 lc0 BUFx6f_ASAP7_75t_R
 vlc1 lc1src 0 pulse({vdd} 0 {t0+2*ui+skew} {edge} {edge} {4*ui-edge} {8*ui})
 vlc2 lc2src 0 pulse({vdd} 0 {t0+3*ui+skew} {edge} {edge} {4*ui-edge} {8*ui})
 rlc1 lc1src lc1s {rsource}
 rlc2 lc2src lc2s {rsource}
 xlc1 lc1s vdd 0 lc1 BUFx6f_ASAP7_75t_R
 xlc2 lc2s vdd 0 lc2 BUFx6f_ASAP7_75t_R
-xmuxc high lc1 lc2 low c0 c1 c2 c3 outc vdd 0 mux4 wire=0.15f
-clc outc 0 {cload}
+xmuxc lc0 lc1 lc2 low c0 c1 c2 c3 outc vdd 0 mux4 wire=0.15f
 
-.tran 0.5p {t0+16*ui+100p}
+* The muxes drive main_p and main_n of the driver, the nets that carry the most
+* select inputs. With the FFE off every pre and post leg selects main, which is
+* main's heaviest code; the trim and level codes leave its load unchanged.
+rpre_p 0 pre_p {rsource}
+rpost_p 0 post_p {rsource}
+rpre_n 0 pre_n {rsource}
+rpost_n 0 post_n {rsource}
+vcode_on code_on 0 pwl(0 0 {ramp} {vdd})
+rzq code_on zq 1k
+rcode_off 0 code_off 1k
+xdrv outa pre_p post_p outc pre_n post_n
++ code_off code_off code_off code_off code_off code_off code_off code_off code_off
++ zq zq zq zq zq zq zq zq zq zq zq zq zq zq
++ code_off code_off code_off code_off code_off code_off code_off code_off txp txn vdd 0 tx_driver
+rload txp txn 100
+cpadp txp 0 150f
+cpadn txn 0 150f
+
+.tran 1p {t0+18*ui+100p} 0 1p uic
 
 * clock edge to output, third cycle, one edge from each window
 .meas tran clk_to_out_rise_w0 trig v(c0) val={vdd/2} rise=1 td={t0+8*ui+15p} targ v(outa) val={vdd/2} rise=1 td={t0+8*ui+15p}
@@ -62,8 +90,8 @@ clc outc 0 {cload}
 .meas tran out_slew_fall trig v(outa) val={0.8*vdd} fall=1 td={t0+9*ui+15p} targ v(outa) val={0.2*vdd} fall=1 td={t0+9*ui+15p}
 
 * lane change to output inside an open window
-.meas tran lane_to_out_rise trig v(lb1) val={vdd/2} rise=1 td={t0+9*ui} targ v(outb) val={vdd/2} rise=1 td={t0+9*ui}
-.meas tran lane_to_out_fall trig v(lb1) val={vdd/2} fall=1 td={t0+13*ui} targ v(outb) val={vdd/2} fall=1 td={t0+13*ui}
+.meas tran lane_to_out_rise trig v(la1) val={vdd/2} rise=1 td={t0+13*ui} targ v(outa) val={vdd/2} rise=1 td={t0+13*ui}
+.meas tran lane_to_out_fall trig v(la1) val={vdd/2} fall=1 td={t0+17*ui} targ v(outa) val={vdd/2} fall=1 td={t0+17*ui}
 
 * glitches: the output must hold high across the lane 1 change and low across the lane 1 and 2 rises.
 * The windows are placed from the clock pins and the measured clock-to-output delay, because the
@@ -72,7 +100,7 @@ clc outc 0 {cload}
 * In batch mode ngspice runs the deck again after a control block, so it ends with quit.
 .control
 run
-let half = v(vdd)[0]/2
+let half = vecmax(v(vdd))/2
 meas tran boundary_high when v(c2)=$&half rise=1 td=725p
 meas tran boundary_low when v(c2)=$&half rise=1 td=975p
 meas tran delay trig v(c0) val=$&half rise=1 td=615p targ v(outa) val=$&half rise=1 td=615p
@@ -82,7 +110,7 @@ let low_from = boundary_low + delay - 31.25p
 let low_to = boundary_low + delay + 93.75p
 meas tran held_high_min min v(outc) from=$&high_from to=$&high_to
 meas tran held_low_max max v(outc) from=$&low_from to=$&low_to
-let glitch_dip = v(vdd)[0] - held_high_min
+let glitch_dip = 2*half - held_high_min
 let glitch_spike = held_low_max
 print glitch_dip glitch_spike
 quit

@@ -1,9 +1,14 @@
+import importlib.util
 import math
+import runpy
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from txmodel import driver
+
+ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 0.7
 
@@ -79,31 +84,14 @@ def test_code_bits_are_least_significant_first():
         driver.twos(32, 6)
 
 
-@pytest.mark.parametrize("code, legs", [
-    (0, []), (5, [0, 2]), (15, [0, 1, 2, 3]), (16, [4]), (17, [0, 4]), (31, [0, 1, 2, 3, 4]),
-    (32, [4, 5]), (47, [0, 1, 2, 3, 4, 5]), (48, [0, 1, 2, 3, 4, 5]), (63, [0, 1, 2, 3, 4, 5]),
-])
-def test_post_code_selects_the_decoded_legs(code, legs):
-    assert driver.post_legs(code) == legs
-    assert sum(driver.POST_WEIGHTS[k] for k in legs) == min(code, 47)
-
-
-def test_post_code_out_of_range_is_refused():
-    with pytest.raises(ValueError):
-        driver.post_legs(64)
-    with pytest.raises(ValueError):
-        driver.post_legs(-1)
-
-
 def test_enabled_branches_follow_the_cursor_and_codes():
     high = driver.enabled(True, 3, 127)
     assert ("main", "up") in high and ("zpu0", "up") in high and ("zpu1", "up") in high
     assert ("zpu2", "up") not in high
     assert not any(leg.startswith("zpd") or leg.startswith("lvl") for leg, _ in high)
-    low = driver.enabled(False, 127, 64, post=16)
+    low = driver.enabled(False, 127, 64)
     assert ("main", "down") in low and ("zpd6", "down") in low and ("zpd5", "down") not in low
-    assert ("post4", "up") in low and ("post5", "down") in low and ("post0", "down") in low
-    assert ("post4", "down") not in low
+    assert ("post4", "down") in low and ("post4", "up") not in low and ("pre2", "down") in low
 
 
 # KCL
@@ -172,20 +160,6 @@ def test_code_choice_uses_the_impedance_at_its_own_level():
     assert zq_pu == int(np.argmin(np.abs(np.array(impedances) - 50.0)))
     assert zq_pd == 32
     assert zq_pu != 32
-
-
-def test_deemphasis_of_linear_legs():
-    # Equal units on both halves: 80 units a side at code 32, and w post units
-    # opposing leave an open-circuit swing of (80 - 2 w) / 80. Code 25 gives
-    # 8.52 dB and code 26 9.12 dB, where the list stops.
-    branches = linear_branches(4000.0, 4000.0)
-    peak, settled = driver.deemphasis_levels(branches, 32, 32)
-    assert len(peak) == len(settled) == 27
-    assert peak[0] == pytest.approx(0.35, abs=1e-6)
-    for code in (0, 1, 16, 25, 26):
-        assert driver.deemphasis_db(peak[code], settled[code]) == pytest.approx(
-            20 * math.log10(80 / (80 - 2 * code)), abs=1e-6)
-    assert len(driver.deemphasis_levels(branches, 32, 32, limit_db=6.0)[1]) == 21
 
 
 def test_impedance_rising_with_the_code_is_refused():
@@ -292,44 +266,88 @@ def test_sweep_deck_holds_every_branch_and_the_shunt():
     low, _ = driver.sweep_deck("header.sp", "cells.sp", VDD, False)
     assert "vmain_p main_p_drive 0 pwl(0 0 50p 0)" in low
     assert "vpre_p pre_p_drive 0 pwl(0 0 50p 0.7)" in low
+    assert "vmode1 mode1_drive 0 pwl(0 0 50p 0)" in text
+    assert " lvl5 mode0 mode1 txp txn vdd 0 tx_driver" in text
 
 
-# de-emphasis figures
+def test_code_values_cover_every_port_with_the_mode_last():
+    values = driver.code_values(85, 42, pre=6, post=40, level=-8, mode=driver.MODES["pulldown"])
+    assert set(values) == set(driver.CODE_PORTS)
+    assert [values[f"post{k}"] for k in range(6)] == [0, 0, 0, 1, 0, 1]
+    assert [values[f"lvl{k}"] for k in range(6)] == [0, 0, 0, 1, 1, 1]
+    assert [values[f"zqpu{k}"] for k in range(7)] == [1, 0, 1, 0, 1, 0, 1]
+    assert (values["mode0"], values["mode1"]) == (1, 1)
+    assert driver.code_values(0, 0, mode=driver.MODES["midlevel"])["mode0"] == 1
+    assert driver.code_values(0, 0, mode=driver.MODES["pullup"])["mode1"] == 1
+    assert driver.CODE_PORTS[-2:] == ["mode0", "mode1"]
 
-def test_deemphasis_of_half_the_peak_is_six_db():
-    assert driver.deemphasis_db(0.6, 0.3) == pytest.approx(6.0206, abs=1e-4)
-    assert driver.deemphasis_db(0.3, 0.6) == pytest.approx(-6.0206, abs=1e-4)
-    assert driver.deemphasis_db(0.5, 0.5) == 0.0
+
+# NaN and garbled tables
+
+def test_table_reader_gives_columns_by_name(tmp_path):
+    table = tmp_path / "run.dat"
+    table.write_text(" time v(txp) v(txn)\n 0 0.5 0.2\n 1e-12 0.52 0.18\n")
+    found = driver.read_table(table)
+    assert list(found["v(txp)"]) == [0.5, 0.52]
+    assert list(found["time"]) == [0.0, 1e-12]
+
+
+@pytest.mark.parametrize("text", [
+    " time v(txp)\n 0 0.5\n 1\n",
+    " time v(txp)\n",
+    " time v(txp)\n 0 nan\n 1 0.5\n",
+    " time v(txp)\n 0 0.5\n 1 -nan\n",
+    " time v(txp)\n 0 0.5\n 1 inf\n",
+    " time v(txp)\n 0 0.5\n 1 0.5x\n",
+    " time v(txp)\n 1 0.5\n 0 0.5\n",
+    " v(txp) time\n 0 0.5\n 1 0.5\n",
+])
+def test_table_reader_refuses_nan_and_garbled_tables(tmp_path, text):
+    table = tmp_path / "run.dat"
+    table.write_text(text)
     with pytest.raises(ValueError):
-        driver.deemphasis_db(0.5, 0.0)
+        driver.read_table(table)
+
+
+def test_table_reader_refuses_a_missing_file(tmp_path):
     with pytest.raises(ValueError):
-        driver.deemphasis_db(-0.5, 0.2)
+        driver.read_table(tmp_path / "none.dat")
 
 
-def test_deemphasis_steps_stop_at_the_first_code_past_the_limit():
-    largest, smallest, last = driver.deemphasis_steps([0.0, 0.8, 1.5, 3.0, 6.0, 9.5, 20.0])
-    assert last == 5
-    assert largest == pytest.approx(3.5)
-    assert smallest == pytest.approx(0.7)
+def load_bench():
+    spec = importlib.util.spec_from_file_location("driver_bench", ROOT / "benches" / "driver_bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def test_deemphasis_steps_find_the_worst_step_in_either_place():
-    assert driver.deemphasis_steps([0.0, 2.0, 2.5, 9.2])[0:2] == pytest.approx((6.7, 0.5))
-    assert driver.deemphasis_steps([0.0, 6.7, 7.2, 9.2])[0:2] == pytest.approx((6.7, 0.5))
+def test_bench_report_refuses_a_nan_figure():
+    bench = load_bench()
+    assert bench.report([("swing_vppd", 0.7023), ("zq_pu_code", 56)]) == ["swing_vppd = 0.7023", "zq_pu_code = 56"]
+    for bad in (float("nan"), float("inf"), None, "0.7", True):
+        with pytest.raises(ValueError):
+            bench.report([("swing_vppd", 0.7), ("rise_ps", bad)])
 
 
-def test_a_falling_step_shows_as_negative():
-    assert driver.deemphasis_steps([0.0, 1.0, 0.9, 9.5])[1] == pytest.approx(-0.1)
-
-
-def test_deemphasis_steps_use_every_code_when_the_limit_is_not_reached():
-    assert driver.deemphasis_steps([0.0, 1.0, 3.0])[2] == 2
-
-
-@pytest.mark.parametrize("levels", [[], [0.0], [0.0, float("inf")], [10.0, 12.0]])
-def test_garbled_deemphasis_is_refused(levels):
-    with pytest.raises(ValueError):
-        driver.deemphasis_steps(levels)
+def test_bench_exits_non_zero_on_a_nan_level(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_m40")
+    found = driver.solve(linear_branches(4000.0, 4400.0), VDD)
+    figures = {"mode_off_leg_violations": 0, "mode_off_legs_checked": 224, "mode_leg_state_errors": 0,
+               "midlevel_move_pos_mv": 3.3, "midlevel_move_neg_mv": float("nan")}
+    monkeypatch.setattr(driver, "measure_branches", lambda *args: None)
+    monkeypatch.setattr(driver, "solve", lambda *args: found)
+    monkeypatch.setattr(driver, "data_transient", lambda *args: {
+        "swing_vppd": 0.7, "rise_ps": 9.0, "data_delay_ps": 100.0, "deemph_min_db": 0.0})
+    monkeypatch.setattr(driver, "code_run", lambda *args: (None, None))
+    monkeypatch.setattr(driver, "code_figures", lambda *args: figures)
+    with pytest.raises(SystemExit) as stop:
+        runpy.run_path(str(ROOT / "benches" / "driver_bench.py"), run_name="__main__")
+    assert stop.value.code == 1
 
 
 # data run
@@ -345,76 +363,361 @@ def test_edge_time_interpolates_and_knows_the_direction():
         driver.edge_time(times, falling, 0.5)
 
 
-def ramp_wave(times, start, width, low, high):
-    return low + (high - low) * np.clip((times - start) / width, 0.0, 1.0)
+def mux_output(changes_by_lane, slot):
+    """What an ideal mux4 shows in a slot: the lane of its window, read mid-slot."""
+    at = driver.CLOCK_START_PS + (slot + 0.5) * driver.UI_PS
+    changes = changes_by_lane[slot % 4]
+    return [bit for time, bit in changes if time <= at][-1]
 
 
-def test_swing_and_rise_of_straight_edges():
-    # txp rises 0.175 to 0.525 V in 20 ps, 30 ps after the input edge, so 20-80% is 12 ps
-    ones_at, zeros_at = 100.0, 100.0 + 7 * 62.5
-    stop = zeros_at + 8 * 62.5
-    times = np.arange(0.0, stop, 0.5)
-    txp = ramp_wave(times, ones_at + 30, 20, 0.175, 0.525) - ramp_wave(times, zeros_at + 30, 30, 0.0, 0.35)
-    txn = 0.7 - txp
-    swing, rise = driver.swing_and_rise(times, txp, txn, ones_at, zeros_at, stop)
-    assert swing == pytest.approx(1.4 * 0.5, abs=1e-9)
-    assert rise == pytest.approx(12.0, abs=1e-6)
+def test_lanes_give_each_cursor_its_bit_in_every_slot():
+    sent = [0, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 0]
+    lanes = [driver.lane_changes(sent, j) for j in range(4)]
+    copies = [driver.lane_changes(sent, j, copy=True) for j in range(4)]
+    pre_inputs = [lanes[(j + 1) % 4] for j in range(4)]
+    post_inputs = [copies[(j - 1) % 4] for j in range(4)]
+    for slot in range(1, len(sent) - 1):
+        assert mux_output(lanes, slot) == sent[slot]
+        assert mux_output(pre_inputs, slot) == sent[slot + 1]
+        assert mux_output(post_inputs, slot) == sent[slot - 1]
 
 
-def test_swing_and_rise_refuse_a_falling_one():
-    ones_at, zeros_at = 100.0, 100.0 + 7 * 62.5
-    stop = zeros_at + 8 * 62.5
-    times = np.arange(0.0, stop, 0.5)
-    txp = ramp_wave(times, ones_at + 30, 20, 0.525, 0.175)
+def test_lanes_change_only_while_their_windows_are_shut():
+    sent = [k % 2 for k in range(24)]
+    for lane in range(4):
+        for copy in (False, True):
+            for time, _ in driver.lane_changes(sent, lane, copy)[1:]:
+                slot = (time - driver.CLOCK_START_PS) / driver.UI_PS
+                # main looks in window j, pre in j - 1, post (copies) in j + 1
+                used = {lane + 1} if copy else {lane, lane - 1}
+                assert int(math.floor(slot)) % 4 not in {k % 4 for k in used}
+                assert slot % 1 == pytest.approx(0.5)
+
+
+def test_pwl_points_centre_each_edge_on_its_time():
+    text = driver.pwl_points([(0.0, 0), (200.0, 1), (300.0, 1), (400.0, 0)], VDD, edge=10.0, ramp=50.0)
+    assert text == "0p 0 50p 0 195p 0 205p 0.7 395p 0.7 405p 0"
     with pytest.raises(ValueError):
-        driver.swing_and_rise(times, txp, 0.7 - txp, ones_at, zeros_at, stop)
+        driver.pwl_points([(0.0, 0), (200.0, 1), (205.0, 0)], VDD, edge=10.0)
 
 
-def test_bit_pwl_places_edges_on_the_ui():
-    text = driver.bit_pwl([0, 1, 1, 0], 100.0, VDD, edge=10.0, ramp=50.0)
-    assert text == "0p 0 50p 0 157.5p 0 167.5p 0.7 282.5p 0.7 292.5p 0"
-
-
-def test_data_deck_drives_cursors_through_kit_buffers():
+def test_data_deck_drives_the_cursors_through_six_muxes():
     text, stop = driver.data_deck("header.sp", "cells.sp", VDD, 51, 47)
-    assert text.count(driver.BUFFER) == 6
+    assert text.count(" mux4\n") == 6
+    assert "xmux_pre_p lp1 lp2 lp3 lp0 ck0 ck1 ck2 ck3 pre_p vdd 0 mux4" in text
+    assert "xmux_post_n cn3 cn0 cn1 cn2 ck0 ck1 ck2 ck3 post_n vdd 0 mux4" in text
+    assert text.count(driver.BUFFER) == 4 + 16
     assert "rload txp txn 100" in text and "cpadp txp 0 150f" in text
-    assert ".option rshunt=1e9" in text
-    assert "vzqpu0 zqpu0_drive 0 pwl(0 0 50p 0.7)" in text
     assert "vzqpu1 zqpu1_drive 0 pwl(0 0 50p 0.7)" in text
     assert "vzqpu2 zqpu2_drive 0 pwl(0 0 50p 0)" in text
-    assert stop > driver.DATA_SETTLE_PS + 14 * driver.UI_PS
+    assert stop == pytest.approx(driver.CLOCK_START_PS + len(driver.data_bits()) * driver.UI_PS)
 
 
-# plumbing
-
-def test_read_vdd(tmp_path):
-    header = tmp_path / "header.sp"
-    header.write_text(".temp 25\n.param vdd=0.665 rfactor=1.15 cfactor=1.15\n")
-    assert driver.read_vdd(header) == pytest.approx(0.665)
-    header.write_text(".temp 25\n.param rfactor=1.15\n")
-    with pytest.raises(ValueError):
-        driver.read_vdd(header)
-    with pytest.raises(OSError):
-        driver.read_vdd(tmp_path / "missing.sp")
-
-
-def test_bench_table_reader_refuses_a_truncated_table(tmp_path):
-    table = tmp_path / "run.dat"
-    table.write_text(" time v(txp)\n 0 0.5\n 1\n")
-    with pytest.raises(RuntimeError):
-        driver._read_table(table)
-    table.write_text(" time v(txp)\n")
-    with pytest.raises(RuntimeError):
-        driver._read_table(table)
-    table.write_text(" time v(txp)\n 0 0.5\n 1 0.52\n")
-    assert [row["v(txp)"] for row in driver._read_table(table)] == [0.5, 0.52]
-
-
-def test_swing_and_rise_refuse_an_edge_too_late_for_the_run():
-    ones_at, zeros_at = 100.0, 100.0 + 7 * 62.5
-    stop = zeros_at + 8 * 62.5
+def data_wave(first_one, settled_one, first_zero, settled_zero, delay=100.0, edge=20.0):
+    """txp and txn of a data run with straight edges, and the first bit of each run at its own level."""
+    ones_at, zeros_at, stop = driver.data_timeline()
+    ui = driver.UI_PS
+    rise, fall = ones_at + delay, zeros_at + delay
+    corners = [(0.0, settled_zero), (rise - edge / 2, settled_zero), (rise + edge / 2, first_one),
+               (rise + ui - edge / 2, first_one), (rise + ui + edge / 2, settled_one),
+               (fall - edge / 2, settled_one), (fall + edge / 2, first_zero),
+               (fall + ui - edge / 2, first_zero), (fall + ui + edge / 2, settled_zero), (stop, settled_zero)]
     times = np.arange(0.0, stop, 0.5)
-    txp = ramp_wave(times, ones_at + 150, 20, 0.175, 0.525)
+    diff = np.interp(times, [c[0] for c in corners], [c[1] for c in corners])
+    return times, 0.35 + diff / 2, 0.35 - diff / 2, ones_at, zeros_at
+
+
+def test_data_figures_of_a_clean_run():
+    times, txp, txn, ones_at, zeros_at = data_wave(0.35, 0.35, -0.35, -0.35)
+    found = driver.data_figures(times, txp, txn, ones_at, zeros_at)
+    assert found["swing_vppd"] == pytest.approx(0.7, rel=1e-9, abs=0)
+    assert found["deemph_min_db"] == pytest.approx(0.0, abs=1e-9)
+    # txp goes 0.175 to 0.525 V in 20 ps, so its 20-80% time is 12 ps
+    assert found["rise_ps"] == pytest.approx(12.0, rel=1e-6, abs=0)
+    assert found["data_delay_ps"] == pytest.approx(100.0, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("first_one, first_zero", [(0.40, -0.35), (0.35, -0.40)])
+def test_an_overshoot_on_either_run_gives_its_first_bit_level(first_one, first_zero):
+    # 0.40 V against 0.35 V settled is 1.160 dB, whichever run overshoots
+    times, txp, txn, ones_at, zeros_at = data_wave(first_one, 0.35, first_zero, -0.35)
+    found = driver.data_figures(times, txp, txn, ones_at, zeros_at)
+    assert found["deemph_min_db"] == pytest.approx(20 * math.log10(0.40 / 0.35), rel=1e-6, abs=0)
+    assert found["swing_vppd"] == pytest.approx(0.7, rel=1e-9, abs=0)
+
+
+def test_a_first_bit_twice_the_settled_level_gives_six_db():
+    times, txp, txn, ones_at, zeros_at = data_wave(0.70, 0.35, -0.20, -0.35)
+    found = driver.data_figures(times, txp, txn, ones_at, zeros_at)
+    assert found["deemph_min_db"] == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_a_slow_first_bit_reads_below_zero_db():
+    times, txp, txn, ones_at, zeros_at = data_wave(0.30, 0.35, -0.30, -0.35)
+    found = driver.data_figures(times, txp, txn, ones_at, zeros_at)
+    assert found["deemph_min_db"] == pytest.approx(20 * math.log10(0.30 / 0.35), rel=1e-6, abs=0)
+
+
+def test_data_figures_refuse_a_late_or_inverted_run():
+    times, txp, txn, ones_at, zeros_at = data_wave(0.35, 0.35, -0.35, -0.35, delay=260.0)
     with pytest.raises(ValueError):
-        driver.swing_and_rise(times, txp, 0.7 - txp, ones_at, zeros_at, stop)
+        driver.data_figures(times, txp, txn, ones_at, zeros_at)
+    times, txp, txn, ones_at, zeros_at = data_wave(0.35, 0.35, -0.35, -0.35)
+    with pytest.raises(ValueError):
+        driver.data_figures(times, txn, txp, ones_at, zeros_at)
+    broken = txp.copy()
+    broken[400] = float("nan")
+    with pytest.raises(ValueError):
+        driver.data_figures(times, broken, txn, ones_at, zeros_at)
+
+
+# code run
+
+def test_deemphasis_states_go_up_opposing_and_down_agreeing():
+    states = driver.deemphasis_states(56, 59)
+    assert len(states) == 96
+    assert [item["role"] for item in states[:2]] == [("settled", 0), ("settled", 1)]
+    assert states[47]["role"] == ("settled", 47) and states[48]["role"] == ("peak", 47)
+    assert states[-1]["role"] == ("peak", 0)
+    assert states[48]["hold"] == driver.STATE_PS and states[49]["hold"] == driver.PEAK_PS
+    assert all(item["main"] == 1 and item["post"] == 1 for item in states[:48])
+    assert all(item["main"] == 1 and item["post"] == 0 for item in states[48:])
+    assert states[40]["codes"]["post3"] == 1 and states[40]["codes"]["post5"] == 1
+    assert all(item["codes"]["zqpu3"] == 1 and item["codes"]["zqpu0"] == 0 for item in states)
+
+
+def test_mode_states_never_change_codes_and_cursors_together():
+    states = driver.mode_states()
+    assert len(states) == 16
+    assert {item["mode"] for item in states} == set(driver.MODES)
+    for before, after in zip(states, states[1:]):
+        assert before["codes"] == after["codes"] or before["main"] == after["main"]
+    for pattern in driver.TRIM_PATTERNS:
+        for mode in driver.MODES:
+            mains = {item["main"] for item in states if item["zq"] == pattern and item["mode"] == mode}
+            assert mains == {0, 1}
+
+
+def test_state_times_add_the_holds():
+    states = [driver.state(hold=100.0), driver.state(hold=200.0), driver.state(hold=50.0)]
+    starts, stop = driver.state_times(states, start=150.0)
+    assert starts == [150.0, 250.0, 450.0] and stop == 500.0
+
+
+def test_code_deck_steps_the_codes_at_the_state_boundaries():
+    states = driver.deemphasis_states(56, 59, top=2)
+    gates = {("zpu0", "p"): {"up": "gp_zpu0_p"}}
+    text, stop = driver.code_deck("header.sp", "cells.sp", VDD, states, gates)
+    assert stop == driver.CODE_START_PS + 4 * driver.STATE_PS + 2 * driver.PEAK_PS
+    # codes 0 1 2 2 1 0: post0 rises at the start of state 1, falls at 2, rises at 4 and falls at 5
+    starts, _ = driver.state_times(states)
+    ramps = " ".join(f"{starts[k]:g}p {VDD * a:g} {starts[k] + driver.EDGE_PS:g}p {VDD * b:g}"
+                     for k, a, b in ((1, 0, 1), (2, 1, 0), (4, 0, 1), (5, 1, 0)))
+    assert f"vpost0 post0_drive 0 pwl(0p 0 50p 0 {ramps})" in text
+    assert f"vpost_n post_n_src 0 pwl(0p 0 50p 0 {starts[3]:g}p 0 {starts[3] + driver.EDGE_PS:g}p 0.7)" in text
+    assert "rmain_p main_p_src main_p 50" in text
+    assert "v(xd.gp_zpu0_p)" in text and "wrdata code.dat" in text
+
+
+def test_trim_gates_of_the_driver_deck():
+    gates = driver.trim_gates()
+    assert len(gates) == 28
+    assert all(nets for nets in gates.values())
+    assert all(net.lower() not in ("vdd", "vss") for nets in gates.values() for net in nets.values())
+
+
+def test_trim_gates_refuse_a_deck_without_every_trim_leg(tmp_path):
+    deck = tmp_path / "tx_driver.sp"
+    deck.write_text("xsw_zpu0_p gp_zpu0_p vss txp vdd vss sst_leg w=1\n")
+    with pytest.raises(ValueError):
+        driver.trim_gates(deck)
+
+
+def levels_table(states, levels, moving=None):
+    starts, stop = driver.state_times(states)
+    times = np.arange(0.0, stop + 1.0, 0.5)
+    diff = np.full(times.shape, levels[0])
+    for at, item, level in zip(starts, states, levels):
+        diff[times > at] = level
+    if moving is not None:
+        at = starts[moving] + states[moving]["hold"]
+        near = (times > at - 10.0) & (times <= at)
+        diff[near] += 0.01 * (times[near] - at + 10.0)
+    return times, diff
+
+
+def test_state_levels_read_each_state_and_refuse_one_still_moving():
+    states = driver.deemphasis_states(0, 0, top=1)
+    times, diff = levels_table(states, [0.35, 0.34, 0.35, 0.35])
+    assert driver.state_levels(times, diff, states) == pytest.approx([0.35, 0.34, 0.35, 0.35])
+    times, diff = levels_table(states, [0.35, 0.34, 0.35, 0.35], moving=1)
+    with pytest.raises(ValueError):
+        driver.state_levels(times, diff, states)
+    times, diff = levels_table(states, [0.35, 0.34, 0.35, 0.35])
+    with pytest.raises(ValueError):
+        driver.state_levels(times[:-100], diff[:-100], states)
+
+
+def ideal_levels(units, total=80.0, swing=0.35):
+    """Peak and settled levels of a driver of total units with units of post opposing."""
+    return [swing] * len(units), [swing * (total - 2 * w) / total for w in units]
+
+
+def test_deemphasis_of_ideal_legs():
+    # 80 units a side: code 25 gives 8.52 dB and code 26 9.12 dB
+    peak, settled = ideal_levels(range(48))
+    found = driver.deemphasis_figures(peak, settled)
+    assert found["levels_db"][25] == pytest.approx(20 * math.log10(80 / 30), rel=1e-9, abs=0)
+    assert found["deemph_step_min_db"] == pytest.approx(20 * math.log10(80 / 78), rel=1e-9, abs=0)
+    assert found["deemph_step_max_db"] == pytest.approx(20 * math.log10(30 / 28), rel=1e-9, abs=0)
+    # codes 40 to 47 settle at zero or below and do not count
+    assert found["deemph_max_db"] == pytest.approx(20 * math.log10(80 / 2), rel=1e-9, abs=0)
+    assert found["deemph_steps"] == 26
+
+
+def test_a_code_past_the_limit_falling_back_below_it_is_a_negative_step():
+    # post_sel4 without post5: codes 32 to 47 lose a 16-unit leg
+    units = [code if code < 32 else code - 16 for code in range(48)]
+    found = driver.deemphasis_figures(*ideal_levels(units))
+    assert found["deemph_step_min_db"] == pytest.approx(
+        20 * math.log10(80 / 48) - 20 * math.log10(80 / 18), rel=1e-9, abs=0)
+    assert found["deemph_step_min_db"] < -4
+
+
+@pytest.mark.parametrize("largest, smallest", [(2, 7), (7, 2)])
+def test_the_worst_steps_are_found_wherever_they_are(largest, smallest):
+    steps = [0.3] * 9
+    steps[largest] = 1.1
+    steps[smallest] = -0.2
+    db = [0.0]
+    for step in steps:
+        db.append(db[-1] + step)
+    settled = [10 ** (-x / 20) for x in db]
+    found = driver.deemphasis_figures([1.0] * len(db), settled)
+    assert found["deemph_step_max_db"] == pytest.approx(1.1, rel=1e-9, abs=0)
+    assert found["deemph_step_min_db"] == pytest.approx(-0.2, rel=1e-9, abs=0)
+
+
+def test_steps_wholly_past_the_limit_do_not_count():
+    db = [0.0, 4.0, 8.5, 9.5, 9.2, 12.0, 30.0]
+    settled = [10 ** (-x / 20) for x in db]
+    found = driver.deemphasis_figures([1.0] * len(db), settled)
+    assert found["deemph_steps"] == 3
+    assert found["deemph_step_min_db"] == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert found["deemph_step_max_db"] == pytest.approx(4.5, rel=1e-9, abs=0)
+    assert found["deemph_max_db"] == pytest.approx(30.0, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("peak, settled", [
+    ([0.35], [0.35]),
+    ([0.35, 0.35], [0.35]),
+    ([0.35, float("nan")], [0.35, 0.34]),
+    ([0.35, 0.35], [0.35, float("inf")]),
+    ([0.35, -0.01], [0.35, 0.34]),
+    ([0.35, 0.35], [-0.01, 0.34]),
+])
+def test_garbled_deemphasis_levels_are_refused(peak, settled):
+    with pytest.raises(ValueError):
+        driver.deemphasis_figures(peak, settled)
+
+
+def test_midlevel_moves_are_taken_against_level_zero_at_the_same_main():
+    states = driver.midlevel_states(56, 59, step=8)
+    assert [item["role"][1:] for item in states] == [(-8, 1), (0, 1), (0, 0), (8, 0)]
+    levels = {(-8, 1): -0.0031, (0, 1): 0.0002, (0, 0): -0.0001, (8, 0): 0.0032}
+    ordered = [levels[item["role"][1:]] for item in states]
+    positive, negative = driver.midlevel_moves(states, ordered)
+    assert positive == pytest.approx(0.0033, rel=1e-9, abs=0)
+    assert negative == pytest.approx(-0.0033, rel=1e-9, abs=0)
+    positive, negative = driver.midlevel_moves(states, [-level for level in ordered])
+    assert positive < 0 < negative
+    with pytest.raises(ValueError):
+        driver.midlevel_moves(states[:3], ordered[:3])
+
+
+def test_midlevel_states_need_the_override_to_move():
+    # +k turns on txp's pull-up and txn's pull-down, which main low leaves off in the data mode
+    states = driver.midlevel_states(56, 59)
+    for item in states:
+        assert item["mode"] == "midlevel" and item["codes"]["mode0"] == 1 and item["codes"]["mode1"] == 0
+        if item["level"] > 0:
+            assert item["main"] == 0
+        if item["level"] < 0:
+            assert item["main"] == 1
+
+
+@pytest.mark.parametrize("leg, half, bit, mode, main, on", [
+    ("zpu3", "up", 0, "midlevel", 1, False),
+    ("zpu3", "up", 1, "data", 1, True),
+    ("zpu3", "up", 1, "data", 0, False),
+    ("zpd3", "down", 1, "data", 0, True),
+    ("zpu3", "up", 1, "midlevel", 0, True),
+    ("zpd3", "down", 1, "midlevel", 1, True),
+    ("zpu3", "up", 1, "pullup", 0, True),
+    ("zpd3", "down", 1, "pullup", 0, False),
+    ("zpd3", "down", 1, "pulldown", 1, True),
+    ("zpu3", "up", 1, "pulldown", 1, False),
+    ("zpu3", "down", 1, "pulldown", 1, False),
+])
+def test_expected_leg_states_follow_the_mode_table(leg, half, bit, mode, main, on):
+    assert driver.expected_on(leg, half, bit, mode, main) is on
+
+
+def mode_table(states, gates, glitch=None):
+    """Ideal gate waves for the mode states, with an optional glitch (state index, net, fraction of the hold)."""
+    starts, stop = driver.state_times(states)
+    times = np.arange(0.0, stop + 1.0, 0.5)
+    table = {"time": times}
+    for (leg, side), nets in gates.items():
+        for half, net in nets.items():
+            wave = np.zeros(times.shape)
+            for at, item in zip(starts, states):
+                zq_pu, zq_pd = item["zq"]
+                bit = driver.bits(zq_pu if leg.startswith("zpu") else zq_pd, 7)[int(leg[3:])]
+                main = item["main"] if side == "p" else 1 - item["main"]
+                on = driver.expected_on(leg, half, bit, item["mode"], main)
+                off_level = VDD if half == "up" else 0.0
+                wave[times > at] = (VDD - off_level) if on else off_level
+            table[driver.gate_vector(net)] = wave
+    if glitch is not None:
+        index, net, fraction = glitch
+        at = starts[index] + fraction * states[index]["hold"]
+        near = np.abs(times - at) <= 3.0
+        table[driver.gate_vector(net)][near] = VDD / 2
+    return times, table
+
+
+GATES = {(f"z{kind}{k}", side): ({"up": f"gp_zpu{k}_{side}"} if kind == "pu" else {"down": f"gn_zpd{k}_{side}"})
+         for kind in ("pu", "pd") for k in range(7) for side in driver.SIDES}
+
+
+def test_mode_check_of_ideal_legs_finds_nothing():
+    states = driver.mode_states()
+    times, table = mode_table(states, GATES)
+    assert driver.mode_check(times, table, states, GATES, VDD) == (0, 0, 16 * 14)
+
+
+def test_mode_check_counts_a_glitch_on_an_off_leg():
+    states = driver.mode_states()
+    # state 1 starts with a main toggle, pattern A leaves zpu1 off
+    times, table = mode_table(states, GATES, glitch=(1, "gp_zpu1_p", 0.1))
+    assert driver.mode_check(times, table, states, GATES, VDD)[0] == 1
+    # state 2 starts with a code change, so its first half is not watched
+    times, table = mode_table(states, GATES, glitch=(2, "gp_zpu0_n", 0.2))
+    assert driver.mode_check(times, table, states, GATES, VDD)[0] == 0
+    times, table = mode_table(states, GATES, glitch=(2, "gp_zpu0_n", 0.8))
+    assert driver.mode_check(times, table, states, GATES, VDD)[0] == 1
+
+
+def test_mode_check_counts_an_enabled_leg_in_the_wrong_state():
+    states = driver.mode_states()
+    times, table = mode_table(states, GATES)
+    # pull-up replica: pattern A's zpd1 must stay off although its bit is set
+    index = [k for k, item in enumerate(states) if item["mode"] == "pullup"][0]
+    starts, _ = driver.state_times(states)
+    inside = (times >= starts[index]) & (times <= starts[index] + states[index]["hold"])
+    table[driver.gate_vector("gn_zpd1_p")][inside] = VDD
+    assert driver.mode_check(times, table, states, GATES, VDD)[1] == 1
+    table[driver.gate_vector("gn_zpd1_n")] = np.full(times.shape, float("nan"))
+    with pytest.raises(ValueError):
+        driver.mode_check(times, table, states, GATES, VDD)

@@ -21,6 +21,7 @@ PAD_CAP = "150f"
 UI_PS = 62.5
 CODE_OHM = 1000.0
 DATA_OHM = 50.0
+EDGE_PS = 15.0
 
 SIDES = ("p", "n")
 HALVES = ("up", "down")
@@ -33,7 +34,9 @@ LEGS = (["main"] + [f"pre{k}" for k in range(3)] + [f"post{k}" for k in range(6)
 
 CURSORS = ["main_p", "pre_p", "post_p", "main_n", "pre_n", "post_n"]
 CODE_PORTS = ([f"pre{k}" for k in range(3)] + [f"post{k}" for k in range(6)]
-              + [f"zqpu{k}" for k in range(7)] + [f"zqpd{k}" for k in range(7)] + [f"lvl{k}" for k in range(6)])
+              + [f"zqpu{k}" for k in range(7)] + [f"zqpd{k}" for k in range(7)] + [f"lvl{k}" for k in range(6)]
+              + ["mode0", "mode1"])
+MODES = {"data": 0, "midlevel": 1, "pullup": 2, "pulldown": 3}
 
 # branch sweep timeline, ps
 SUPPLY_RAMP_PS = 50.0
@@ -44,11 +47,35 @@ SWEEP_MARGIN = 0.05
 GRID_POINTS = 141
 SLOPE_WINDOW = 0.02
 
-# data run, ps
-DATA_SETTLE_PS = 125.0
-DATA_EDGE_PS = 15.0
+# data run through the cursor muxes, ps
+CLOCK_START_PS = 100.0
+LEAD_BITS = 4
 RUN_BITS = 7
-DATA_STEP_PS = 0.5
+TAIL_BITS = 3
+DATA_STEPS_PS = (2.0, 1.0)
+# Levels of a bit are read this far into it, counted from the pad's own
+# crossing at the bit's start. Later than this, the gate edges of the next
+# bit already kick the pad through the switches (12 mV at tt).
+SAMPLE_UI = 0.625
+
+# code run: static cursors, codes stepped state by state, ps
+CODE_START_PS = 150.0
+STATE_PS = 130.0
+PEAK_PS = 80.0
+# A post code that switches a 16-unit leg settles last, after the small legs
+# have let go. The trim enables and mode overrides each fan out to many
+# predrv gates and settle more slowly still.
+BIG_STEP_PS = 160.0
+LEVEL_CHANGE_PS = 160.0
+CODE_CHANGE_PS = 240.0
+CODE_STEPS_PS = (5.0, 3.0, 2.0)
+SETTLE_WINDOW_PS = 20.0
+SETTLE_RELATIVE = 1e-3
+SETTLE_ABSOLUTE = 5e-5
+OFF_MARGIN = 0.1
+MIDLEVEL_STEP = 8
+TRIM_PATTERNS = ((0b1010101, 0b0101010), (0b0101010, 0b1010101))
+DEEMPHASIS_LIMIT_DB = 9.0
 
 
 # Code arithmetic
@@ -65,35 +92,25 @@ def twos(value, width):
     return bits(value % 2 ** width, width)
 
 
-def post_legs(code):
-    """Post legs selected by a post code, as leg_dec decodes it.
+def code_values(zq_pu, zq_pd, pre=0, post=0, level=0, mode=0):
+    """Logic value of every code port of tx_driver."""
+    values = dict(zip([f"pre{k}" for k in range(3)], bits(pre, 3)))
+    values.update(zip([f"post{k}" for k in range(6)], bits(post, 6)))
+    values.update(zip([f"zqpu{k}" for k in range(7)], bits(zq_pu, 7)))
+    values.update(zip([f"zqpd{k}" for k in range(7)], bits(zq_pd, 7)))
+    values.update(zip([f"lvl{k}" for k in range(6)], twos(level, 6)))
+    values.update(zip(["mode0", "mode1"], bits(mode, 2)))
+    return values
 
-    Bits 0 to 3 select the 1, 2, 4 and 8 unit legs. 16 to 31 adds one 16-unit
-    leg and 32 to 47 both. Codes 48 to 63 saturate at 47.
+
+def enabled(high, zq_pu, zq_pd):
+    """Branches of one side that conduct in the data mode, as (leg, half) pairs.
+
+    high is the side's main cursor. Every FFE leg agrees with it, and the
+    level trim is at 0.
     """
-    if not 0 <= code < 64:
-        raise ValueError(f"post code {code} outside 0..63")
-    code = min(code, POST_TOP)
-    legs = [k for k in range(4) if code >> k & 1]
-    if code >= 16:
-        legs.append(4)
-    if code >= 32:
-        legs.append(5)
-    return legs
-
-
-def enabled(high, zq_pu, zq_pd, post=0):
-    """Branches of one side that conduct, as (leg, half) pairs.
-
-    high is the side's main cursor. Every FFE leg agrees with it, except the
-    post legs that the post code selects, which oppose it (the settled level
-    after a run of equal bits). The level trim is at 0.
-    """
-    agree, oppose = ("up", "down") if high else ("down", "up")
-    flipped = {f"post{k}" for k in post_legs(post)}
-    on = {("main", agree)}
-    for leg in [f"pre{k}" for k in range(3)] + [f"post{k}" for k in range(6)]:
-        on.add((leg, oppose if leg in flipped else agree))
+    agree = "up" if high else "down"
+    on = {(leg, agree) for leg in ["main"] + [f"pre{k}" for k in range(3)] + [f"post{k}" for k in range(6)]}
     if high:
         on |= {(f"zpu{k}", "up") for k, bit in enumerate(bits(zq_pu, 7)) if bit}
     else:
@@ -127,32 +144,20 @@ def deemphasis_db(peak, settled):
     return 20.0 * math.log10(peak / settled)
 
 
-def deemphasis_steps(levels_db, limit_db=9.0):
-    """Largest and smallest step from code 0 up to the first code past the limit.
-
-    levels_db holds the de-emphasis of post codes 0, 1, 2 ... in order. When no code
-    passes the limit every code is used, and the shortfall shows in the range figure.
-    """
-    levels_db = [float(x) for x in levels_db]
-    if len(levels_db) < 2 or any(not math.isfinite(x) for x in levels_db):
-        raise ValueError("need at least two finite de-emphasis values")
-    last = len(levels_db) - 1
-    for code, value in enumerate(levels_db):
-        if value > limit_db:
-            last = code
-            break
-    if last == 0:
-        raise ValueError("code 0 already past the limit")
-    steps = [b - a for a, b in zip(levels_db[:last + 1], levels_db[1:last + 1])]
-    return max(steps), min(steps), last
-
-
 def read_vdd(header):
     text = Path(header).read_text()
     match = re.search(r"^\s*\.param\b.*?\bvdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
     if not match:
         raise ValueError(f"{header} sets no vdd parameter")
     return float(match.group(1))
+
+
+def finite(name, values):
+    """values as a float array, refused when any of them is NaN or infinite."""
+    array = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
 
 
 # KCL on branch curves
@@ -242,7 +247,7 @@ def impedance(volts, current, level, window=SLOPE_WINDOW):
     return -1.0 / slope
 
 
-def levels(branches, zq_pu, zq_pd, post=0, load=LOAD_OHM):
+def levels(branches, zq_pu, zq_pd, load=LOAD_OHM):
     """Loaded levels and impedances for both data states, averaged.
 
     A one drives txp high and txn low, a zero the reverse. Returns v_high,
@@ -250,8 +255,8 @@ def levels(branches, zq_pu, zq_pd, post=0, load=LOAD_OHM):
     """
     found = []
     for high_side, low_side in (("p", "n"), ("n", "p")):
-        high = branches.side(high_side, enabled(True, zq_pu, zq_pd, post))
-        low = branches.side(low_side, enabled(False, zq_pu, zq_pd, post))
+        high = branches.side(high_side, enabled(True, zq_pu, zq_pd))
+        low = branches.side(low_side, enabled(False, zq_pu, zq_pd))
         v_high, v_low = solve_levels(branches.volts, high, low, load)
         found.append((v_high, v_low, impedance(branches.volts, high, v_high),
                       impedance(branches.volts, low, v_low)))
@@ -297,25 +302,6 @@ def leg_conductance(branches, leg, v_high, v_low, vdd):
         for level in (v_high, v_low):
             swaps.append(np.interp(level, branches.volts, up - down) / vdd)
     return float(np.mean(swaps))
-
-
-def deemphasis_levels(branches, zq_pu, zq_pd, limit_db=9.0, load=LOAD_OHM):
-    """Differential peak and settled levels for post codes from 0 up to the
-    first code past limit_db (every code up to 47 when none is).
-
-    At the peak every leg agrees with main, and the settled level has the
-    selected post legs opposing it. Past about 40 post units the settled level
-    would change sign, so codes beyond the limit are not solved.
-    """
-    v_high, v_low = levels(branches, zq_pu, zq_pd, load=load)[:2]
-    peak = v_high - v_low
-    settled = []
-    for code in range(POST_TOP + 1):
-        high, low = levels(branches, zq_pu, zq_pd, post=code, load=load)[:2]
-        settled.append(high - low)
-        if deemphasis_db(peak, settled[-1]) > limit_db:
-            break
-    return [peak] * len(settled), settled
 
 
 def solve(branches, vdd, load=LOAD_OHM):
@@ -405,40 +391,6 @@ def _on_grid(volts, pad, current):
     return np.interp(volts, pad, current)
 
 
-def _ramp(value, start, edge):
-    if start == 0:
-        return f"0 0 {edge:g}p {value:g}"
-    return f"0 0 {start:g}p 0 {start + edge:g}p {value:g}"
-
-
-def _code_sources(values, vdd):
-    lines = []
-    for net in CODE_PORTS:
-        lines += [f"v{net} {net}_drive 0 pwl({_ramp(vdd * values[net], 0, SUPPLY_RAMP_PS)})",
-                  f"r{net} {net}_drive {net} {{{CODE_OHM:g}*rfactor}}"]
-    return lines
-
-
-def _code_values(zq_pu, zq_pd, pre=0, post=0, level=0):
-    values = dict(zip([f"pre{k}" for k in range(3)], bits(pre, 3)))
-    values.update(zip([f"post{k}" for k in range(6)], bits(post, 6)))
-    values.update(zip([f"zqpu{k}" for k in range(7)], bits(zq_pu, 7)))
-    values.update(zip([f"zqpd{k}" for k in range(7)], bits(zq_pd, 7)))
-    values.update(zip([f"lvl{k}" for k in range(6)], twos(level, 6)))
-    return values
-
-
-def _driver_line(pads):
-    return "xd " + " ".join(CURSORS + CODE_PORTS) + f" {pads} vdd 0 tx_driver"
-
-
-def _includes(header, netlist):
-    return [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
-            f".include {DRIVER_DECK}", "",
-            "* The OSDI devices have inner nodes with no DC path.",
-            ".option rshunt=1e9", ".option klu"]
-
-
 def sweep_deck(header, netlist, vdd, txp_high, data="sweep.dat", step=SWEEP_STEPS_PS[0]):
     """One sweep run with every leg agreeing with main, txp high or low."""
     _, stop = sweep_timeline()
@@ -453,7 +405,7 @@ def sweep_deck(header, netlist, vdd, txp_high, data="sweep.dat", step=SWEEP_STEP
                   f"r{net} {net}_drive {net} {DATA_OHM:g}"]
 
     lines += ["", "* codes: every trim bit, FFE off, level 0"]
-    lines += _code_sources(_code_values(ZQ_TOP, ZQ_TOP), vdd)
+    lines += _code_sources(code_values(ZQ_TOP, ZQ_TOP), vdd)
 
     pads = " ".join(f"{at:g}p {volts:.6g}" for at, volts in pad_points(vdd))
     lines += ["", "* pads held by slow ramps", _driver_line("txp txn"),
@@ -473,58 +425,100 @@ def measure_branches(header, netlist, folder):
     vdd = read_vdd(header)
     tables = []
     for name, txp_high in (("sweep_high", True), ("sweep_low", False)):
-        deck = folder / f"{name}.sp"
-
-        # A long step can stall the step control, because the OSDI devices
-        # have no voltage limiting, so a failed run is retried with a shorter one.
-        for attempt, step in enumerate(SWEEP_STEPS_PS):
-            text, stop = sweep_deck(header, netlist, vdd, txp_high, f"{name}.dat", step)
-            deck.write_text(text)
-            try:
-                rows = _run(deck, folder, f"{name}.dat", stop)
-                break
-            except RuntimeError as error:
-                if "too small" not in str(error).lower() or attempt == len(SWEEP_STEPS_PS) - 1:
-                    raise
-        tables.append({key: np.array([row[key] for row in rows]) for key in rows[0]})
+        tables.append(_run_retrying(folder / f"{name}.sp", folder, f"{name}.dat", SWEEP_STEPS_PS,
+                                    lambda step: sweep_deck(header, netlist, vdd, txp_high, f"{name}.dat", step)))
     return branches_from_tables(tables, vdd)
 
 
-# Data run
+# Data run through the cursor muxes
 
-def bit_pwl(pattern, start, vdd, edge=DATA_EDGE_PS, ramp=SUPPLY_RAMP_PS):
-    """PWL points of a bit pattern, one UI a bit from start, after a supply ramp."""
-    level = [vdd * bit for bit in pattern]
+def data_bits():
+    """Main cursor bits of the data run: a lead-in of zeros, seven ones, seven zeros, a tail."""
+    return [0] * LEAD_BITS + [1] * RUN_BITS + [0] * RUN_BITS + [0] * TAIL_BITS
+
+
+def lane_changes(bits_sent, lane, copy=False):
+    """(time_ps, bit) of one quarter-rate lane: its first bit from time 0, then each change.
+
+    Window j of a mux4 shows slot j mod 4, and slot k starts at
+    CLOCK_START_PS + k UI. Lane j holds bit 4m + j and changes in the middle
+    of slot 4m + j - 2, while the main and pre muxes look at other lanes. Its
+    post-cursor copy P(j) changes one UI later.
+    """
+    if not 0 <= lane < 4:
+        raise ValueError(f"lane {lane} outside 0..3")
+    delay = 1.0 if copy else 0.0
+    changes = [(0.0, bits_sent[lane])]
+    for index in range(lane + 4, len(bits_sent), 4):
+        at = CLOCK_START_PS + (index - 1.5 + delay) * UI_PS
+        changes.append((at, bits_sent[index]))
+    return changes
+
+
+def pwl_points(changes, vdd, edge=EDGE_PS, ramp=SUPPLY_RAMP_PS):
+    """PWL text of a logic signal from (time_ps, bit) changes, each a ramp centred on its time.
+
+    The first value rises with the supplies over the first ramp ps.
+    """
+    level = [vdd * bit for _, bit in changes]
     points = [(0.0, 0.0), (ramp, level[0])]
-    for k in range(1, len(level)):
-        if level[k] != level[k - 1]:
-            at = start + k * UI_PS - edge / 2
-            points += [(at, level[k - 1]), (at + edge, level[k])]
+    for (at, _), before, after in zip(changes[1:], level[:-1], level[1:]):
+        if after == before:
+            continue
+        if at - edge / 2 <= points[-1][0]:
+            raise ValueError(f"change at {at:g} ps comes before the last one has ended")
+        points += [(at - edge / 2, before), (at + edge / 2, after)]
     return " ".join(f"{t:.6g}p {v:.6g}" for t, v in points)
 
 
-def data_deck(header, netlist, vdd, zq_pu, zq_pd):
-    """Seven ones then seven zeros from kit buffers, FFE off, into the pad load."""
-    start = DATA_SETTLE_PS - UI_PS
-    main = [0] + [1] * RUN_BITS + [0] * RUN_BITS
-    streams = {"main": main, "pre": main[1:] + [0], "post": [0] + main[:-1]}
-    stop = DATA_SETTLE_PS + (2 * RUN_BITS + 2) * UI_PS
+def data_timeline(bits_sent=None):
+    """Source time of the first one, of the first zero after the ones, and the stop time, ps."""
+    bits_sent = data_bits() if bits_sent is None else bits_sent
+    ones_at = CLOCK_START_PS + LEAD_BITS * UI_PS
+    zeros_at = ones_at + RUN_BITS * UI_PS
+    return ones_at, zeros_at, CLOCK_START_PS + len(bits_sent) * UI_PS
 
-    lines = ["* tx_driver data run"] + _includes(header, netlist)
+
+def data_deck(header, netlist, vdd, zq_pu, zq_pd, step=DATA_STEPS_PS[0]):
+    """Seven ones then seven zeros through six mux4 instances, FFE off, into the pad load."""
+    main = data_bits()
+    _, _, stop = data_timeline(main)
+    lines = ["* tx_driver data run through the cursor muxes"] + _includes(header, netlist)
     lines += ["", "* supplies", f"vsupply vdd 0 pwl({_ramp(vdd, 0, SUPPLY_RAMP_PS)})",
               f"vbench vddb 0 pwl({_ramp(vdd, 0, SUPPLY_RAMP_PS)})"]
-    lines += ["", "* cursors through kit buffers"]
-    for net in CURSORS:
-        cursor, side = net.split("_")
-        pattern = streams[cursor] if side == "p" else [1 - bit for bit in streams[cursor]]
-        lines += [f"v{net} {net}_src 0 pwl({bit_pwl(pattern, start, vdd)})",
-                  f"r{net} {net}_src {net}_in {DATA_OHM:g}",
-                  f"xb{net} {net}_in vddb 0 {net} {BUFFER}"]
-    lines += ["", "* codes"]
-    lines += _code_sources(_code_values(zq_pu, zq_pd), vdd)
+
+    lines += ["", "* four 4 GHz phases through kit buffers, CK4G[k] rising at k UI"]
+    for phase in range(4):
+        start = CLOCK_START_PS + phase * UI_PS - EDGE_PS / 2
+        lines += [f"vck{phase} ck{phase}_src 0 pulse(0 {vdd:g} {start:g}p {EDGE_PS:g}p {EDGE_PS:g}p "
+                  f"{2 * UI_PS - EDGE_PS:g}p {4 * UI_PS:g}p)",
+                  f"rck{phase} ck{phase}_src ck{phase}_in {DATA_OHM:g}",
+                  f"xbck{phase} ck{phase}_in vddb 0 ck{phase} {BUFFER}"]
+
+    # The pre mux shows lane j + 1 in window j and the post mux the copy P(j - 1).
+    lines += ["", "* lanes and their post-cursor copies through kit buffers"]
+    for side in SIDES:
+        sent = main if side == "p" else [1 - bit for bit in main]
+        for lane in range(4):
+            for kind, copy in (("l", False), ("c", True)):
+                net = f"{kind}{side}{lane}"
+                lines += [f"v{net} {net}_src 0 pwl({pwl_points(lane_changes(sent, lane, copy), vdd)})",
+                          f"r{net} {net}_src {net}_in {DATA_OHM:g}",
+                          f"xb{net} {net}_in vddb 0 {net} {BUFFER}"]
+    clocks = "ck0 ck1 ck2 ck3"
+    lines += ["", "* cursor muxes"]
+    for side in SIDES:
+        lanes = {"main": [f"l{side}{j}" for j in range(4)],
+                 "pre": [f"l{side}{(j + 1) % 4}" for j in range(4)],
+                 "post": [f"c{side}{(j - 1) % 4}" for j in range(4)]}
+        for cursor, inputs in lanes.items():
+            lines.append(f"xmux_{cursor}_{side} {' '.join(inputs)} {clocks} {cursor}_{side} vdd 0 mux4")
+
+    lines += ["", "* codes: FFE off, level 0, data mode"]
+    lines += _code_sources(code_values(zq_pu, zq_pd), vdd)
     lines += ["", "* pads", _driver_line("txp txn"), f"rload txp txn {LOAD_OHM:g}",
               f"cpadp txp 0 {PAD_CAP}", f"cpadn txn 0 {PAD_CAP}"]
-    lines += ["", ".control", f"tran {DATA_STEP_PS}p {stop}p uic",
+    lines += ["", ".control", "save v(txp) v(txn)", f"tran {step:g}p {stop:g}p 0 {step:g}p uic", "rusage",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata data.dat v(txp) v(txn)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
@@ -542,47 +536,387 @@ def edge_time(times, values, level, rising=True, after=0.0):
     raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
 
 
-def swing_and_rise(times, txp, txn, ones_at, zeros_at, stop):
-    """Swing after seven equal bits and the 20-80% rise of txp, times in ps.
+def data_figures(times, txp, txn, ones_at, zeros_at):
+    """Swing, rise time and the first-bit level of the data run, times in ps.
 
-    The pad's own rising edge (its differential midpoint) sets where each bit
-    lies at the pad. Each level is read in the middle of a run's last bit, and
-    the low level before the rise half a UI ahead of the edge.
+    The differential pad crossing at the start of each run marks where its
+    bits lie at the pad. Each bit's level is read SAMPLE_UI into the bit,
+    late enough for the first bit after a transition to have settled where
+    the driver is healthy. The first bit of each run is held against the
+    seventh, and deemph_min_db is the larger of the two runs' ratios in dB.
+    The rise is txp's 20-80% time between the level half a UI before the
+    crossing and the seventh one.
     """
-    times = np.asarray(times, dtype=float)
-    txp = np.asarray(txp, dtype=float)
-    txn = np.asarray(txn, dtype=float)
+    times = finite("time", times)
+    txp = finite("v(txp)", txp)
+    txn = finite("v(txn)", txn)
+    if not times.shape == txp.shape == txn.shape or times.size < 8:
+        raise ValueError("the data run table is too short or ragged")
     diff = txp - txn
-    middle = edge_time(times, diff, 0.0, rising=True, after=ones_at)
-    delay = middle - ones_at
-    last_one = ones_at + delay + (RUN_BITS - 0.5) * UI_PS
-    last_zero = zeros_at + delay + (RUN_BITS - 0.5) * UI_PS
-    if last_zero > stop:
-        raise ValueError(f"pad edge arrives {delay:.1f} ps after its input, too late for the run")
-    low = float(np.interp(middle - UI_PS / 2, times, txp))
-    high = float(np.interp(last_one, times, txp))
+    rise_at = edge_time(times, diff, 0.0, rising=True, after=ones_at)
+    fall_at = edge_time(times, diff, 0.0, rising=False, after=max(zeros_at, rise_at + (RUN_BITS - 0.5) * UI_PS))
+    if fall_at - rise_at > (RUN_BITS + 0.5) * UI_PS:
+        raise ValueError(f"the ones last {(fall_at - rise_at) / UI_PS:.2f} UI at the pad, not {RUN_BITS}")
+    last_sample = fall_at + (RUN_BITS - 1 + SAMPLE_UI) * UI_PS
+    if last_sample > times[-1]:
+        raise ValueError(f"the run ends before the last zero is read at {last_sample:.1f} ps")
+
+    def read(at):
+        return float(np.interp(at, times, diff))
+
+    first_one = read(rise_at + SAMPLE_UI * UI_PS)
+    settled_one = read(rise_at + (RUN_BITS - 1 + SAMPLE_UI) * UI_PS)
+    first_zero = read(fall_at + SAMPLE_UI * UI_PS)
+    settled_zero = read(last_sample)
+    if not (first_one > 0 and settled_one > 0 and first_zero < 0 and settled_zero < 0):
+        raise ValueError("a one reads negative or a zero positive")
+
+    low = float(np.interp(rise_at - UI_PS / 2, times, txp))
+    high = float(np.interp(rise_at + (RUN_BITS - 1 + SAMPLE_UI) * UI_PS, times, txp))
     if not high > low:
         raise ValueError("txp does not rise on the ones")
-    rise = (edge_time(times, txp, low + 0.8 * (high - low), after=middle - UI_PS / 2)
-            - edge_time(times, txp, low + 0.2 * (high - low), after=middle - UI_PS / 2))
-    swing = float(np.interp(last_one, times, diff) - np.interp(last_zero, times, diff))
-    return swing, rise
+    start = rise_at - UI_PS / 2
+    rise = (edge_time(times, txp, low + 0.8 * (high - low), after=start)
+            - edge_time(times, txp, low + 0.2 * (high - low), after=start))
+    return {
+        "swing_vppd": settled_one - settled_zero,
+        "rise_ps": rise,
+        "deemph_min_db": max(deemphasis_db(first_one, settled_one), deemphasis_db(-first_zero, -settled_zero)),
+        "data_delay_ps": rise_at - ones_at,
+    }
 
 
-def swing_transient(header, netlist, folder, zq_pu, zq_pd):
-    """Differential swing (Vppd) and txp's 20-80% rise time (ps) from the data run."""
+def data_transient(header, netlist, folder, zq_pu, zq_pd):
+    """Swing, rise time and first-bit level of the data run at the given zq codes."""
     folder = _prepare(folder)
     vdd = read_vdd(header)
-    text, stop = data_deck(header, netlist, vdd, zq_pu, zq_pd)
-    deck = folder / "data.sp"
-    deck.write_text(text)
-    rows = _run(deck, folder, "data.dat", stop)
-    times = [row["time"] * 1e12 for row in rows]
-    ones_at = DATA_SETTLE_PS
-    zeros_at = ones_at + RUN_BITS * UI_PS
-    swing, rise = swing_and_rise(times, [row["v(txp)"] for row in rows], [row["v(txn)"] for row in rows],
-                                 ones_at, zeros_at, stop)
-    return {"swing_vppd": swing, "rise_ps": rise}
+    table = _run_retrying(folder / "data.sp", folder, "data.dat", DATA_STEPS_PS,
+                          lambda step: data_deck(header, netlist, vdd, zq_pu, zq_pd, step))
+    ones_at, zeros_at, _ = data_timeline()
+    return data_figures(table["time"] * 1e12, table["v(txp)"], table["v(txn)"], ones_at, zeros_at)
+
+
+# Code run: static cursors, one state after another
+
+def state(hold=STATE_PS, zq_pu=0, zq_pd=0, pre=0, post=0, level=0, mode="data", main=1, pre_cursor=None,
+          post_cursor=None, role=None):
+    """One static state of the code run. The cursors are side p's, and side n takes their complements."""
+    if mode not in MODES:
+        raise ValueError(f"unknown mode {mode!r}")
+    return {
+        "hold": float(hold),
+        "codes": code_values(zq_pu, zq_pd, pre, post, level, MODES[mode]),
+        "zq": (zq_pu, zq_pd),
+        "mode": mode,
+        "main": main,
+        "pre": main if pre_cursor is None else pre_cursor,
+        "post": main if post_cursor is None else post_cursor,
+        "level": level,
+        "role": role,
+    }
+
+
+def deemphasis_states(zq_pu, zq_pd, top=POST_TOP):
+    """Post codes 0 up to top with the post cursor opposing main, then top down to 0 with it agreeing.
+
+    With main at 1 the settled state has the previous bit equal to main, so
+    post_p is 1, and the selected post legs of txp take post_n, which is 0.
+    In the peak state the previous bit was a zero and every leg agrees with
+    main whatever the code. A code change then moves nothing at the pads, so
+    the peak states after the first are held for less time.
+    """
+    settled = [state(hold=BIG_STEP_PS if code and (code ^ (code - 1)) & 0b110000 else STATE_PS,
+                     zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1, post_cursor=1, role=("settled", code))
+               for code in range(top + 1)]
+    peak = [state(hold=STATE_PS if code == top else PEAK_PS, zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1,
+                  post_cursor=0, role=("peak", code)) for code in range(top, -1, -1)]
+    return settled + peak
+
+
+def mode_states():
+    """Both trim patterns in every mode, main high then low (or the reverse), FFE off.
+
+    Consecutive groups share their main value at the boundary, so that a
+    state starts with either a code change or a cursor change, never both.
+    """
+    states = []
+    group = 0
+    for mode in MODES:
+        for pattern, (zq_pu, zq_pd) in enumerate(TRIM_PATTERNS):
+            for main, hold in zip((1, 0) if group % 2 == 0 else (0, 1), (CODE_CHANGE_PS, STATE_PS)):
+                states.append(state(hold=hold, zq_pu=zq_pu, zq_pd=zq_pd, mode=mode, main=main,
+                                    role=("mode", mode, pattern)))
+            group += 1
+    return states
+
+
+def midlevel_states(zq_pu, zq_pd, step=MIDLEVEL_STEP):
+    """Level -step and 0 with main high, then 0 and +step with main low, in the mid-level mode.
+
+    Each level leg is tried with main at the value that would leave it off
+    in the data mode, so that only the mode's override can move txp - txn.
+    """
+    sequence = [(-step, 1, CODE_CHANGE_PS), (0, 1, LEVEL_CHANGE_PS), (0, 0, STATE_PS), (step, 0, LEVEL_CHANGE_PS)]
+    return [state(hold=hold, zq_pu=zq_pu, zq_pd=zq_pd, level=level, mode="midlevel", main=main,
+                  role=("midlevel", level, main)) for level, main, hold in sequence]
+
+
+def state_times(states, start=CODE_START_PS):
+    """Start of each state and the stop time, ps."""
+    starts = [start]
+    for item in states[:-1]:
+        starts.append(starts[-1] + item["hold"])
+    return starts, starts[-1] + states[-1]["hold"]
+
+
+def trim_gates(deck=DRIVER_DECK):
+    """Gate nets of every trim leg in tx_driver, as {(leg, side): {"up": net, "down": net}}.
+
+    A gate tied to a rail in the netlist is left out, because nothing can turn it on.
+    """
+    text = Path(deck).read_text().replace("\n+", " ")
+    gates = {}
+    for name, gp, gn in re.findall(r"(?im)^xsw_(z(?:pu|pd)\d_[pn])\s+(\S+)\s+(\S+)\s+.*\bsst_leg\b", text):
+        leg, side = name.rsplit("_", 1)
+        nets = {half: net for half, net in (("up", gp), ("down", gn)) if net.lower() not in ("vdd", "vss", "0")}
+        gates[(leg, side)] = nets
+    expected = {(f"z{kind}{k}", side) for kind in ("pu", "pd") for k in range(7) for side in SIDES}
+    if set(gates) != expected:
+        raise ValueError(f"{deck} does not hold the 28 trim legs as xsw_zpuK_S and xsw_zpdK_S")
+    return gates
+
+
+def gate_vector(net):
+    return f"v(xd.{net})"
+
+
+def code_deck(header, netlist, vdd, states, gates, step=CODE_STEPS_PS[0]):
+    """The code run: the driver's codes and cursors stepped from state to state."""
+    starts, stop = state_times(states)
+    lines = ["* tx_driver code run"] + _includes(header, netlist)
+    lines += ["", "* supply", f"vsupply vdd 0 pwl({_ramp(vdd, 0, SUPPLY_RAMP_PS)})"]
+
+    # A kit buffer takes over 100 ps to swing main_p, which carries the select
+    # inputs of every leg, so the cursors come from sources of 50 ohm instead.
+    lines += ["", "* cursors"]
+    for net in CURSORS:
+        cursor, side = net.split("_")
+        values = [item[cursor] if side == "p" else 1 - item[cursor] for item in states]
+        changes = [(at + EDGE_PS / 2, value) for at, value in zip(starts, values)]
+        changes[0] = (0.0, values[0])
+        lines += [f"v{net} {net}_src 0 pwl({pwl_points(changes, vdd)})",
+                  f"r{net} {net}_src {net} {DATA_OHM:g}"]
+
+    lines += ["", "* codes"]
+    for net in CODE_PORTS:
+        changes = [(at + EDGE_PS / 2, item["codes"][net]) for at, item in zip(starts, states)]
+        changes[0] = (0.0, states[0]["codes"][net])
+        lines += [f"v{net} {net}_drive 0 pwl({pwl_points(changes, vdd)})",
+                  f"r{net} {net}_drive {net} {{{CODE_OHM:g}*rfactor}}"]
+
+    lines += ["", "* pads", _driver_line("txp txn"), f"rload txp txn {LOAD_OHM:g}",
+              f"cpadp txp 0 {PAD_CAP}", f"cpadn txn 0 {PAD_CAP}"]
+    vectors = ["v(txp)", "v(txn)"] + [gate_vector(net) for nets in gates.values() for net in nets.values()]
+    lines += ["", ".control", "save " + " ".join(vectors), f"tran {step:g}p {stop:g}p 0 {step:g}p uic", "rusage",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata code.dat " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def state_levels(times, diff, states, start=CODE_START_PS):
+    """txp - txn at the end of every state, refused where a level that counts has not settled.
+
+    The levels of the de-emphasis and mid-level states count. One has
+    settled when it moved by no more than SETTLE_RELATIVE of itself, or
+    SETTLE_ABSOLUTE, over the last SETTLE_WINDOW_PS of its state.
+    """
+    times = finite("time", times)
+    diff = finite("txp - txn", diff)
+    starts, stop = state_times(states, start)
+    if times.size < 2 or times[-1] < stop - 0.1:
+        raise ValueError(f"the code run ends at {times[-1] if times.size else 0:.1f} ps, before {stop:.1f} ps")
+    found = []
+    for at, item in zip(starts, states):
+        end = at + item["hold"]
+        level = float(np.interp(end, times, diff))
+        earlier = float(np.interp(end - SETTLE_WINDOW_PS, times, diff))
+        counts = item["role"] and item["role"][0] in ("settled", "peak", "midlevel")
+        if counts and abs(level - earlier) > max(SETTLE_RELATIVE * abs(level), SETTLE_ABSOLUTE):
+            raise ValueError(f"txp - txn moves by {1e3 * (level - earlier):.3f} mV in the last "
+                             f"{SETTLE_WINDOW_PS:g} ps of state {item['role']}")
+        found.append(level)
+    return found
+
+
+def deemphasis_figures(peak, settled, limit_db=DEEMPHASIS_LIMIT_DB):
+    """Range and steps of the de-emphasis over post codes 0, 1, 2 ... from transistor levels.
+
+    A code counts only while its settled level is positive. A step between
+    adjacent counted codes counts when either code is at or below limit_db,
+    so that a code past the limit followed by a drop back below it shows as
+    a negative step.
+    """
+    peak = finite("peak levels", peak)
+    settled = finite("settled levels", settled)
+    if peak.shape != settled.shape or peak.ndim != 1 or peak.size < 2:
+        raise ValueError("need peak and settled levels of at least two codes, one each")
+    if np.any(peak <= 0):
+        raise ValueError(f"the peak level is not positive at code {int(np.argmax(peak <= 0))}")
+    counted = settled > 0
+    if not counted[0]:
+        raise ValueError("the settled level at post code 0 is not positive")
+    levels = [deemphasis_db(p, s) if ok else None for p, s, ok in zip(peak, settled, counted)]
+    steps = [b - a for a, b in zip(levels, levels[1:])
+             if a is not None and b is not None and min(a, b) <= limit_db]
+    if not steps:
+        raise ValueError("no step between adjacent post codes lies in the de-emphasis range")
+    return {
+        "deemph_max_db": max(level for level in levels if level is not None),
+        "deemph_step_max_db": max(steps),
+        "deemph_step_min_db": min(steps),
+        "deemph_steps": len(steps),
+        "levels_db": levels,
+    }
+
+
+def midlevel_moves(states, levels):
+    """Change of txp - txn from level 0 to +step (main low) and to -step (main high) in the mid-level mode, V."""
+    found = {}
+    for item, level in zip(states, levels):
+        if item["role"] and item["role"][0] == "midlevel":
+            found[item["role"][1:]] = level
+    steps = sorted({key[0] for key in found} - {0})
+    if len(found) != 4 or len(steps) != 2 or steps[0] != -steps[1]:
+        raise ValueError("the mid-level states need level 0 and +k with main low, 0 and -k with main high")
+    step = steps[1]
+    return found[(step, 0)] - found[(0, 0)], found[(-step, 1)] - found[(0, 1)]
+
+
+def expected_on(leg, half, bit, mode, main):
+    """Whether a trim leg's half conducts, by the mode table.
+
+    A leg whose code bit is 0 is off in every mode. Otherwise a pull-up trim
+    leg has only its pull-up half and a pull-down trim leg only its pull-down
+    half, and the mode says whether that half conducts.
+    """
+    own = "up" if leg.startswith("zpu") else "down"
+    if not bit or half != own:
+        return False
+    if mode == "data":
+        return bool(main) == (own == "up")
+    if mode == "midlevel":
+        return True
+    return (mode == "pullup") == (own == "up")
+
+
+def mode_check(times, table, states, gates, vdd, start=CODE_START_PS):
+    """Trim legs in the mode states: off-state violations, wrong end states and legs checked.
+
+    A leg whose code bit is 0 must keep each of its gates within OFF_MARGIN
+    vdd of its off rail. A state that starts with a code change is watched
+    over its second half, since the legs it turns off need that long; a
+    state that starts with a cursor change is watched all through, because
+    a leg that follows main would switch there. Every other leg must end its
+    state on or off as expected_on says.
+    """
+    times = finite("time", times)
+    starts, _ = state_times(states, start)
+    margin = OFF_MARGIN * vdd
+    violations = misses = checked = 0
+    previous = None
+    for at, item in zip(starts, states):
+        role = item["role"]
+        code_change = previous is None or previous["codes"] != item["codes"]
+        previous = item
+        if not role or role[0] != "mode":
+            continue
+        end = at + item["hold"]
+        window = (times >= (at + item["hold"] / 2 if code_change else at)) & (times <= end)
+        if np.count_nonzero(window) < 2:
+            raise ValueError(f"too few points in the window of state {role}")
+        zq_pu, zq_pd = item["zq"]
+        for (leg, side), nets in gates.items():
+            bit = bits(zq_pu if leg.startswith("zpu") else zq_pd, 7)[int(leg[3:])]
+            main = item["main"] if side == "p" else 1 - item["main"]
+            for half, net in nets.items():
+                wave = finite(net, table[gate_vector(net)])
+                # A pull-up gate is off high, a pull-down gate off low.
+                off_level = vdd if half == "up" else 0.0
+                if not bit:
+                    checked += 1
+                    if np.max(np.abs(wave[window] - off_level)) > margin:
+                        violations += 1
+                    continue
+                final = float(np.interp(end, times, wave))
+                on = abs(final - (vdd - off_level)) <= margin
+                off = abs(final - off_level) <= margin
+                if not (on if expected_on(leg, half, bit, item["mode"], main) else off):
+                    misses += 1
+    return violations, misses, checked
+
+
+def code_run(header, netlist, folder, states):
+    """Run the code run of these states; returns the table with time in ps."""
+    folder = _prepare(folder)
+    vdd = read_vdd(header)
+    gates = trim_gates()
+    table = _run_retrying(folder / "code.sp", folder, "code.dat", CODE_STEPS_PS,
+                          lambda step: code_deck(header, netlist, vdd, states, gates, step))
+    table["time"] = table["time"] * 1e12
+    return table, gates
+
+
+def code_figures(table, gates, states, vdd):
+    """De-emphasis, mode and mid-level figures from a code run."""
+    times = table["time"]
+    levels = state_levels(times, table["v(txp)"] - table["v(txn)"], states)
+    figures = {}
+    peak, settled = {}, {}
+    for item, level in zip(states, levels):
+        if item["role"] and item["role"][0] in ("peak", "settled"):
+            (peak if item["role"][0] == "peak" else settled)[item["role"][1]] = level
+    if peak or settled:
+        codes = sorted(settled)
+        if sorted(peak) != codes or codes != list(range(len(codes))):
+            raise ValueError("the code run lacks a peak or a settled level of some post code")
+        figures.update(deemphasis_figures([peak[c] for c in codes], [settled[c] for c in codes]))
+    violations, misses, checked = mode_check(times, table, states, gates, vdd)
+    positive, negative = midlevel_moves(states, levels)
+    figures.update({
+        "mode_off_leg_violations": violations,
+        "mode_leg_state_errors": misses,
+        "mode_off_legs_checked": checked,
+        "midlevel_move_pos_mv": 1e3 * positive,
+        "midlevel_move_neg_mv": 1e3 * negative,
+    })
+    return figures
+
+
+# Deck helpers
+
+def _ramp(value, start, edge):
+    if start == 0:
+        return f"0 0 {edge:g}p {value:g}"
+    return f"0 0 {start:g}p 0 {start + edge:g}p {value:g}"
+
+
+def _code_sources(values, vdd):
+    lines = []
+    for net in CODE_PORTS:
+        lines += [f"v{net} {net}_drive 0 pwl({_ramp(vdd * values[net], 0, SUPPLY_RAMP_PS)})",
+                  f"r{net} {net}_drive {net} {{{CODE_OHM:g}*rfactor}}"]
+    return lines
+
+
+def _driver_line(pads):
+    return "xd " + " ".join(CURSORS + CODE_PORTS) + f" {pads} vdd 0 tx_driver"
+
+
+def _includes(header, netlist):
+    return [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+            f".include {DRIVER_DECK}", "",
+            "* The OSDI devices have inner nodes with no DC path.",
+            ".option rshunt=1e9", ".option klu"]
 
 
 # ngspice plumbing
@@ -598,6 +932,24 @@ def _prepare(folder):
     return folder
 
 
+def _run_retrying(deck, folder, data, steps, build):
+    """Write and run a deck at each largest step in turn until one finishes.
+
+    The OSDI devices have no voltage limiting, and a long step can stall the
+    step control (timestep too small), so only that failure moves on to the
+    next, shorter step.
+    """
+    for attempt, step in enumerate(steps):
+        text, stop = build(step)
+        Path(deck).write_text(text)
+        try:
+            return _run(deck, folder, data, stop)
+        except RuntimeError as error:
+            if "too small" not in str(error).lower() or attempt == len(steps) - 1:
+                raise
+    raise ValueError("no step to run at")
+
+
 def _run(deck, folder, data, stop_ps):
     folder = Path(folder).resolve()
     log = folder / (Path(deck).stem + ".log")
@@ -611,19 +963,38 @@ def _run(deck, folder, data, stop_ps):
     if result.returncode != 0 or failed or not data.exists():
         reason = failed.group(0).strip() if failed else f"exit {result.returncode}"
         raise RuntimeError(f"ngspice run {deck} failed: {reason} (see {log})")
-    rows = _read_table(data)
-    if rows[-1]["time"] * 1e12 < stop_ps - 0.1:
-        raise RuntimeError(f"ngspice run {deck} stopped at {rows[-1]['time'] * 1e12:.1f} ps (see {log})")
-    return rows
+    table = read_table(data)
+    if table["time"][-1] * 1e12 < stop_ps - 0.1:
+        raise RuntimeError(f"ngspice run {deck} stopped at {table['time'][-1] * 1e12:.1f} ps (see {log})")
+    return table
 
 
-def _read_table(path):
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
-    if not rows or any(len(row) != len(names) for row in rows):
-        raise RuntimeError(f"{path} holds no complete table")
-    return [dict(zip(names, row)) for row in rows]
+def read_table(path):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames, by vector name.
+
+    A missing or empty file, a short or unreadable row, a value that is not
+    finite or time running backwards is refused.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no table at {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path} holds no complete table")
+    names = lines[0]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise ValueError(f"{path} does not start with a time column of unique names")
+    if any(len(row) != len(names) for row in lines[1:]):
+        raise ValueError(f"{path} holds a row of the wrong length")
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path} has time running backwards")
+    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def characterise(header, netlist, folder, transient=True):
@@ -633,7 +1004,7 @@ def characterise(header, netlist, folder, transient=True):
     I-V curves of the transistor driver combined by KCL. One transient holds
     both pads with slow ramps and reads the current of every branch from its
     resistor, and the loaded levels into 100 ohm are solved from those curves.
-    rise_ps comes from a data run at the chosen codes when transient is set.
+    rise_ps comes from the data run at the chosen codes when transient is set.
     """
     vdd = read_vdd(header)
     branches = measure_branches(header, netlist, folder)
@@ -641,5 +1012,5 @@ def characterise(header, netlist, folder, transient=True):
     result["rise_ps"] = None
     result["corner"] = os.environ.get("SIGNOFF_CORNER", "hand")
     if transient:
-        result["rise_ps"] = swing_transient(header, netlist, folder, result["zq_pu"], result["zq_pd"])["rise_ps"]
+        result["rise_ps"] = data_transient(header, netlist, folder, result["zq_pu"], result["zq_pd"])["rise_ps"]
     return result
