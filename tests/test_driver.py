@@ -608,6 +608,14 @@ def test_steps_wholly_past_the_limit_do_not_count():
     assert found["deemph_max_db"] == pytest.approx(30.0, rel=1e-9, abs=0)
 
 
+def test_the_range_stops_at_the_first_code_that_does_not_settle_positive():
+    db = [0.0, 3.0, 8.5, 9.6]
+    settled = [10 ** (-x / 20) for x in db] + [-0.01, 10 ** (-40 / 20)]
+    found = driver.deemphasis_figures([1.0] * len(settled), settled)
+    assert found["deemph_max_db"] == pytest.approx(9.6, rel=1e-9, abs=0)
+    assert found["deemph_steps"] == 3
+
+
 @pytest.mark.parametrize("peak, settled", [
     ([0.35], [0.35]),
     ([0.35, 0.35], [0.35]),

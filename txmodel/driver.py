@@ -61,7 +61,7 @@ SAMPLE_UI = 0.625
 # code run: static cursors, codes stepped state by state, ps
 CODE_START_PS = 150.0
 STATE_PS = 130.0
-PEAK_PS = 80.0
+PEAK_PS = 60.0
 # A post code that switches a 16-unit leg settles last, after the small legs
 # have let go. The trim enables and mode overrides each fan out to many
 # predrv gates and settle more slowly still.
@@ -751,10 +751,11 @@ def state_levels(times, diff, states, start=CODE_START_PS):
 def deemphasis_figures(peak, settled, limit_db=DEEMPHASIS_LIMIT_DB):
     """Range and steps of the de-emphasis over post codes 0, 1, 2 ... from transistor levels.
 
-    A code counts only while its settled level is positive. A step between
-    adjacent counted codes counts when either code is at or below limit_db,
-    so that a code past the limit followed by a drop back below it shows as
-    a negative step.
+    The range is the largest de-emphasis from code 0 up to the last code
+    before the settled level first fails to be positive. A step between
+    adjacent codes counts when both settled levels are positive and either
+    code is at or below limit_db, so that a code past the limit followed by
+    a drop back below it shows as a negative step.
     """
     peak = finite("peak levels", peak)
     settled = finite("settled levels", settled)
@@ -770,8 +771,9 @@ def deemphasis_figures(peak, settled, limit_db=DEEMPHASIS_LIMIT_DB):
              if a is not None and b is not None and min(a, b) <= limit_db]
     if not steps:
         raise ValueError("no step between adjacent post codes lies in the de-emphasis range")
+    leading = levels[:levels.index(None)] if None in levels else levels
     return {
-        "deemph_max_db": max(level for level in levels if level is not None),
+        "deemph_max_db": max(leading),
         "deemph_step_max_db": max(steps),
         "deemph_step_min_db": min(steps),
         "deemph_steps": len(steps),
