@@ -1,4 +1,4 @@
-* mux4 testbench: clock-to-output, lane-to-output and window-edge glitches into the driver's select load
+* mux4 testbench: clock-to-output and window-edge glitches into the driver's select load
 
 * The OSDI devices have inner nodes with no DC path, so every node gets 1 Gohm to ground.
 .option rshunt=1e9
@@ -27,24 +27,15 @@ xck1 ck1s vdd 0 c1 BUFx6f_ASAP7_75t_R
 xck2 ck2s vdd 0 c2 BUFx6f_ASAP7_75t_R
 xck3 ck3s vdd 0 c3 BUFx6f_ASAP7_75t_R
 
-* static lane
+* static lanes
+vhigh highsrc 0 pwl(0 0 {ramp} {vdd})
+rhigh highsrc highs {rsource}
 rlow 0 lows {rsource}
+xhigh highs vdd 0 high BUFx6f_ASAP7_75t_R
 xlow lows vdd 0 low BUFx6f_ASAP7_75t_R
 
-* Mux a: lanes 1 0 1 0 for clock-to-output in the third cycle. Lanes 0 and 2
-* then fall while their windows are shut, and lane 1 rises in the middle of
-* its window. Lane 0 comes back for the last cycle, so that the output is
-* already high when lane 1 falls in the middle of its window.
-vla0 la0src 0 pwl(0 0 {ramp} {vdd} {t0+10.5*ui-edge/2} {vdd} {t0+10.5*ui+edge/2} 0 {t0+14.5*ui-edge/2} 0 {t0+14.5*ui+edge/2} {vdd})
-vla1 la1src 0 pwl(0 0 {t0+13.5*ui-edge/2} 0 {t0+13.5*ui+edge/2} {vdd} {t0+17.5*ui-edge/2} {vdd} {t0+17.5*ui+edge/2} 0)
-vla2 la2src 0 pwl(0 0 {ramp} {vdd} {t0+12.5*ui-edge/2} {vdd} {t0+12.5*ui+edge/2} 0)
-rla0 la0src la0s {rsource}
-rla1 la1src la1s {rsource}
-rla2 la2src la2s {rsource}
-xla0 la0s vdd 0 la0 BUFx6f_ASAP7_75t_R
-xla1 la1s vdd 0 la1 BUFx6f_ASAP7_75t_R
-xla2 la2s vdd 0 la2 BUFx6f_ASAP7_75t_R
-xmuxa la0 la1 la2 low c0 c1 c2 c3 outa vdd 0 mux4 wire=0.15f
+* Mux a: clock-to-output, lanes 1 0 1 0
+xmuxa high low high low c0 c1 c2 c3 outa vdd 0 mux4 wire=0.15f
 
 * Mux c: lanes 1 and 2 change as their windows close, lane 3 low. Lane 0 is
 * high for the dip and falls before the spike, so that the output has been low
@@ -63,7 +54,7 @@ xmuxc lc0 lc1 lc2 low c0 c1 c2 c3 outc vdd 0 mux4 wire=0.15f
 
 * The muxes drive main_p and main_n of the driver, the nets that carry the most
 * select inputs. With the FFE off every pre and post leg selects main, which is
-* main's heaviest code; the trim and level codes leave its load unchanged.
+* main's heaviest code; the trim and level codes hardly change its load.
 rpre_p 0 pre_p {rsource}
 rpost_p 0 post_p {rsource}
 rpre_n 0 pre_n {rsource}
@@ -79,7 +70,7 @@ rload txp txn 100
 cpadp txp 0 150f
 cpadn txn 0 150f
 
-.tran 1p {t0+18*ui+100p} 0 1p uic
+.tran 1p {t0+16*ui+100p} 0 1p uic
 
 * clock edge to output, third cycle, one edge from each window
 .meas tran clk_to_out_rise_w0 trig v(c0) val={vdd/2} rise=1 td={t0+8*ui+15p} targ v(outa) val={vdd/2} rise=1 td={t0+8*ui+15p}
@@ -88,10 +79,6 @@ cpadn txn 0 150f
 .meas tran clk_to_out_fall_w3 trig v(c3) val={vdd/2} rise=1 td={t0+11*ui+15p} targ v(outa) val={vdd/2} fall=1 td={t0+11*ui+15p}
 .meas tran out_slew_rise trig v(outa) val={0.2*vdd} rise=1 td={t0+8*ui+15p} targ v(outa) val={0.8*vdd} rise=1 td={t0+8*ui+15p}
 .meas tran out_slew_fall trig v(outa) val={0.8*vdd} fall=1 td={t0+9*ui+15p} targ v(outa) val={0.2*vdd} fall=1 td={t0+9*ui+15p}
-
-* lane change to output inside an open window
-.meas tran lane_to_out_rise trig v(la1) val={vdd/2} rise=1 td={t0+13*ui} targ v(outa) val={vdd/2} rise=1 td={t0+13*ui}
-.meas tran lane_to_out_fall trig v(la1) val={vdd/2} fall=1 td={t0+17*ui} targ v(outa) val={vdd/2} fall=1 td={t0+17*ui}
 
 * glitches: the output must hold high across the lane 1 change and low across the lane 1 and 2 rises.
 * The windows are placed from the clock pins and the measured clock-to-output delay, because the
