@@ -52,7 +52,7 @@ CLOCK_START_PS = 100.0
 LEAD_BITS = 4
 RUN_BITS = 7
 TAIL_BITS = 3
-DATA_STEPS_PS = (2.0, 1.0)
+DATA_STEPS_PS = (1.0, 0.5)
 # Levels of a bit are read this far into it, counted from the pad's own
 # crossing at the bit's start. Later than this, the gate edges of the next
 # bit already kick the pad through the switches (12 mV at tt).
@@ -694,6 +694,9 @@ def code_deck(header, netlist, vdd, states, gates, step=CODE_STEPS_PS[0]):
     """The code run: the driver's codes and cursors stepped from state to state."""
     starts, stop = state_times(states)
     lines = ["* tx_driver code run"] + _includes(header, netlist)
+    lines += ["", "* The trapezoidal rule stalled at a 5 ps step at ff_m40 (timestep too small);",
+              "* Gear's rule runs it, and its de-emphasis steps at tt match within 0.001 dB.",
+              ".option method=gear"]
     lines += ["", "* supply", f"vsupply vdd 0 pwl({_ramp(vdd, 0, SUPPLY_RAMP_PS)})"]
 
     # A kit buffer takes over 100 ps to swing main_p, which carries the select
