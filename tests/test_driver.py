@@ -84,6 +84,22 @@ def test_code_bits_are_least_significant_first():
         driver.twos(32, 6)
 
 
+@pytest.mark.parametrize("code, legs", [
+    (0, []), (5, [0, 2]), (15, [0, 1, 2, 3]), (16, [4]), (17, [0, 4]), (31, [0, 1, 2, 3, 4]),
+    (32, [4, 5]), (47, [0, 1, 2, 3, 4, 5]), (48, [0, 1, 2, 3, 4, 5]), (63, [0, 1, 2, 3, 4, 5]),
+])
+def test_post_code_selects_the_decoded_legs(code, legs):
+    assert driver.post_legs(code) == legs
+    assert sum(driver.POST_WEIGHTS[k] for k in legs) == min(code, 47)
+
+
+def test_post_code_out_of_range_is_refused():
+    with pytest.raises(ValueError):
+        driver.post_legs(64)
+    with pytest.raises(ValueError):
+        driver.post_legs(-1)
+
+
 def test_enabled_branches_follow_the_cursor_and_codes():
     high = driver.enabled(True, 3, 127)
     assert ("main", "up") in high and ("zpu0", "up") in high and ("zpu1", "up") in high

@@ -92,6 +92,24 @@ def twos(value, width):
     return bits(value % 2 ** width, width)
 
 
+def post_legs(code):
+    """Post legs that leg_dec selects for a post code, by its table.
+
+    Bits 0 to 3 select the 1, 2, 4 and 8 unit legs. 16 to 31 adds one 16-unit
+    leg and 32 to 47 both. Codes 48 to 63 saturate at 47. The de-emphasis
+    figures never use this: they come from the transistor decoder.
+    """
+    if not 0 <= code < 64:
+        raise ValueError(f"post code {code} outside 0..63")
+    code = min(code, POST_TOP)
+    legs = [k for k in range(4) if code >> k & 1]
+    if code >= 16:
+        legs.append(4)
+    if code >= 32:
+        legs.append(5)
+    return legs
+
+
 def code_values(zq_pu, zq_pd, pre=0, post=0, level=0, mode=0):
     """Logic value of every code port of tx_driver."""
     values = dict(zip([f"pre{k}" for k in range(3)], bits(pre, 3)))
