@@ -745,3 +745,13 @@ def test_mode_check_counts_an_enabled_leg_in_the_wrong_state():
     table[driver.gate_vector("gn_zpd1_n")] = np.full(times.shape, float("nan"))
     with pytest.raises(ValueError):
         driver.mode_check(times, table, states, GATES, VDD)
+
+
+def test_cursor_delays_put_main_at_zero_and_refuse_a_missing_group():
+    assert driver.cursor_delays({"pre": 1.5, "main": 0.0, "post": -2.0}) == {"pre": 1.5, "main": 0.0, "post": -2.0}
+    with pytest.raises(ValueError):
+        driver.cursor_delays({"pre": None, "main": 0.0, "post": 1.0})
+    with pytest.raises(ValueError):
+        driver.cursor_delays({"pre": 1.0, "main": 0.0, "post": float("nan")})
+    with pytest.raises(ValueError):
+        driver.cursor_delays({"main": 0.0, "post": 1.0})

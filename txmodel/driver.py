@@ -1020,20 +1020,37 @@ def read_table(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def characterise(header, netlist, folder, transient=True):
+def cursor_delays(found):
+    """cursor_delay_ps of the driver dict from a leg-skew run's group delays, main at 0."""
+    delays = {"pre": found.get("pre"), "main": 0.0, "post": found.get("post")}
+    for group, value in delays.items():
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"no finite switching delay for the {group} group")
+    return delays
+
+
+def characterise(header, netlist, folder, transient=True, ffe=None):
     """Driver figures at the header's corner.
 
     The DC figures (codes, impedances, levels and conductances) are the branch
     I-V curves of the transistor driver combined by KCL. One transient holds
     both pads with slow ramps and reads the current of every branch from its
     resistor, and the loaded levels into 100 ohm are solved from those curves.
-    rise_ps comes from the data run at the chosen codes when transient is set.
+    When transient is set, rise_ps comes from the data run at the chosen zq
+    codes, and cursor_delay_ps from a leg-skew run at the FFE codes ffe (pre,
+    post), whose pre and post legs switch on the same clock edges as main.
     """
+    from txmodel import leg_skew
+
     vdd = read_vdd(header)
     branches = measure_branches(header, netlist, folder)
     result = solve(branches, vdd)
     result["rise_ps"] = None
+    result["cursor_delay_ps"] = None
     result["corner"] = os.environ.get("SIGNOFF_CORNER", "hand")
     if transient:
         result["rise_ps"] = data_transient(header, netlist, folder, result["zq_pu"], result["zq_pd"])["rise_ps"]
+        pre, post = leg_skew.CHOSEN_FFE if ffe is None else ffe
+        skew = leg_skew.measure_codes(header, netlist, Path(folder), pre, post, result["zq_pu"], result["zq_pd"])
+        result["cursor_delay_ps"] = cursor_delays(skew["cursor_delay_ps"])
     return result
