@@ -61,7 +61,9 @@ SAMPLE_UI = 0.625
 # code run: static cursors, codes stepped state by state, ps
 CODE_START_PS = 150.0
 STATE_PS = 130.0
-PEAK_PS = 60.0
+# A peak state moves nothing at the pads when the decoder is right, but is
+# held long enough for a wrong leg to settle before its level is read.
+PEAK_PS = 110.0
 # A post code that switches a 16-unit leg settles last, after the small legs
 # have let go. The trim enables and mode overrides each fan out to many
 # predrv gates and settle more slowly still.
@@ -640,8 +642,7 @@ def deemphasis_states(zq_pu, zq_pd, top=POST_TOP):
     With main at 1 the settled state has the previous bit equal to main, so
     post_p is 1, and the selected post legs of txp take post_n, which is 0.
     In the peak state the previous bit was a zero and every leg agrees with
-    main whatever the code. A code change then moves nothing at the pads, so
-    the peak states after the first are held for less time.
+    main whatever the code.
     """
     settled = [state(hold=BIG_STEP_PS if code and (code ^ (code - 1)) & 0b110000 else STATE_PS,
                      zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1, post_cursor=1, role=("settled", code))
