@@ -755,3 +755,11 @@ def test_cursor_delays_put_main_at_zero_and_refuse_a_missing_group():
         driver.cursor_delays({"pre": 1.0, "main": 0.0, "post": float("nan")})
     with pytest.raises(ValueError):
         driver.cursor_delays({"main": 0.0, "post": 1.0})
+
+
+@pytest.mark.parametrize("code, hold", [
+    (0, driver.STATE_PS), (5, driver.STATE_PS), (8, driver.LEG8_STEP_PS), (24, driver.LEG8_STEP_PS),
+    (16, driver.LEG16_STEP_PS), (32, driver.LEG16_STEP_PS), (33, driver.STATE_PS), (47, driver.STATE_PS),
+])
+def test_post_holds_follow_the_largest_leg_that_switches(code, hold):
+    assert driver.post_hold(code) == hold

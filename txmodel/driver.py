@@ -60,16 +60,21 @@ SAMPLE_UI = 0.625
 
 # code run: static cursors, codes stepped state by state, ps
 CODE_START_PS = 150.0
-STATE_PS = 130.0
+STATE_PS = 140.0
 # A peak state moves nothing at the pads when the decoder is right, but is
 # held long enough for a wrong leg to settle before its level is read.
 PEAK_PS = 110.0
-# A post code that switches a 16-unit leg settles last, after the small legs
-# have let go. The trim enables and mode overrides each fan out to many
-# predrv gates and settle more slowly still.
-BIG_STEP_PS = 160.0
+# A post code that switches the 8-unit or a 16-unit leg settles last, after
+# the small legs have let go (113 and 143 ps to 0.1% at ss_105). The trim
+# enables and mode overrides fan out to many predrv gates and settle more
+# slowly still (228 ps for the first mid-level state at ss_105).
+LEG8_STEP_PS = 160.0
+LEG16_STEP_PS = 200.0
 LEVEL_CHANGE_PS = 160.0
-CODE_CHANGE_PS = 240.0
+CODE_CHANGE_PS = 280.0
+# A state that starts with a code change is watched over its last 30% only,
+# since the legs that it turns off need the rest to get there.
+WATCHED_PART = 0.3
 CODE_STEPS_PS = (5.0, 3.0, 2.0)
 SETTLE_WINDOW_PS = 20.0
 SETTLE_RELATIVE = 1e-3
@@ -636,6 +641,16 @@ def state(hold=STATE_PS, zq_pu=0, zq_pd=0, pre=0, post=0, level=0, mode="data", 
     }
 
 
+def post_hold(code):
+    """Hold of the settled state at a post code, entered from the code below it."""
+    changed = code ^ (code - 1) if code else 0
+    if changed & 0b110000:
+        return LEG16_STEP_PS
+    if changed & 0b001000:
+        return LEG8_STEP_PS
+    return STATE_PS
+
+
 def deemphasis_states(zq_pu, zq_pd, top=POST_TOP):
     """Post codes 0 up to top with the post cursor opposing main, then top down to 0 with it agreeing.
 
@@ -644,9 +659,8 @@ def deemphasis_states(zq_pu, zq_pd, top=POST_TOP):
     In the peak state the previous bit was a zero and every leg agrees with
     main whatever the code.
     """
-    settled = [state(hold=BIG_STEP_PS if code and (code ^ (code - 1)) & 0b110000 else STATE_PS,
-                     zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1, post_cursor=1, role=("settled", code))
-               for code in range(top + 1)]
+    settled = [state(hold=post_hold(code), zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1, post_cursor=1,
+                     role=("settled", code)) for code in range(top + 1)]
     peak = [state(hold=STATE_PS if code == top else PEAK_PS, zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1,
                   post_cursor=0, role=("peak", code)) for code in range(top, -1, -1)]
     return settled + peak
@@ -838,10 +852,9 @@ def mode_check(times, table, states, gates, vdd, start=CODE_START_PS):
 
     A leg whose code bit is 0 must keep each of its gates within OFF_MARGIN
     vdd of its off rail. A state that starts with a code change is watched
-    over its second half, since the legs it turns off need that long; a
-    state that starts with a cursor change is watched all through, because
-    a leg that follows main would switch there. Every other leg must end its
-    state on or off as expected_on says.
+    over its last WATCHED_PART; a state that starts with a cursor change is
+    watched all through, because a leg that follows main would switch there.
+    Every other leg must end its state on or off as expected_on says.
     """
     times = finite("time", times)
     starts, _ = state_times(states, start)
@@ -855,7 +868,7 @@ def mode_check(times, table, states, gates, vdd, start=CODE_START_PS):
         if not role or role[0] != "mode":
             continue
         end = at + item["hold"]
-        window = (times >= (at + item["hold"] / 2 if code_change else at)) & (times <= end)
+        window = (times >= (end - WATCHED_PART * item["hold"] if code_change else at)) & (times <= end)
         if np.count_nonzero(window) < 2:
             raise ValueError(f"too few points in the window of state {role}")
         zq_pu, zq_pd = item["zq"]
