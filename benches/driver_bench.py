@@ -69,8 +69,8 @@ def main():
         figures += [(name, code[name]) for name in
                     ("deemph_max_db", "deemph_step_max_db", "deemph_step_min_db", "deemph_steps")]
     figures += [(name, code[name]) for name in
-                ("mode_off_leg_violations", "mode_off_legs_checked", "mode_leg_state_errors",
-                 "midlevel_move_pos_mv", "midlevel_move_neg_mv")]
+                ("code_unsettled_states", "mode_off_leg_violations", "mode_off_legs_checked",
+                 "mode_leg_state_errors", "midlevel_move_pos_mv", "midlevel_move_neg_mv")]
     figures.append(("cpu_s", time.process_time() - started + children.children_user + children.children_system))
     print("\n".join(report(figures)))
 

@@ -345,7 +345,7 @@ def test_bench_report_refuses_a_nan_figure():
             bench.report([("swing_vppd", 0.7), ("rise_ps", bad)])
 
 
-def test_bench_exits_non_zero_on_a_nan_level(tmp_path, monkeypatch):
+def fake_bench(tmp_path, monkeypatch, midlevel_neg):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -353,16 +353,28 @@ def test_bench_exits_non_zero_on_a_nan_level(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_m40")
     found = driver.solve(linear_branches(4000.0, 4400.0), VDD)
-    figures = {"mode_off_leg_violations": 0, "mode_off_legs_checked": 224, "mode_leg_state_errors": 0,
-               "midlevel_move_pos_mv": 3.3, "midlevel_move_neg_mv": float("nan")}
+    figures = {"code_unsettled_states": 0, "mode_off_leg_violations": 0, "mode_off_legs_checked": 224,
+               "mode_leg_state_errors": 0, "midlevel_move_pos_mv": 3.3, "midlevel_move_neg_mv": midlevel_neg}
     monkeypatch.setattr(driver, "measure_branches", lambda *args: None)
     monkeypatch.setattr(driver, "solve", lambda *args: found)
     monkeypatch.setattr(driver, "data_transient", lambda *args: {
         "swing_vppd": 0.7, "rise_ps": 9.0, "data_delay_ps": 100.0, "deemph_min_db": 0.0})
     monkeypatch.setattr(driver, "code_run", lambda *args: (None, None))
     monkeypatch.setattr(driver, "code_figures", lambda *args: figures)
+    runpy.run_path(str(ROOT / "benches" / "driver_bench.py"), run_name="__main__")
+
+
+def test_bench_prints_its_figures_and_skips_the_sweep_at_a_fast_corner(tmp_path, monkeypatch, capsys):
+    fake_bench(tmp_path, monkeypatch, -3.3)
+    printed = capsys.readouterr().out
+    assert "de-emphasis sweep skipped at ff_m40" in printed
+    assert "midlevel_move_neg_mv = -3.3" in printed and "zq_pu_code = 32" in printed
+    assert "deemph_max_db" not in printed
+
+
+def test_bench_exits_non_zero_on_a_nan_level(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
-        runpy.run_path(str(ROOT / "benches" / "driver_bench.py"), run_name="__main__")
+        fake_bench(tmp_path, monkeypatch, float("nan"))
     assert stop.value.code == 1
 
 
@@ -562,13 +574,16 @@ def levels_table(states, levels, moving=None):
     return times, diff
 
 
-def test_state_levels_read_each_state_and_refuse_one_still_moving():
+def test_state_levels_read_each_state_and_count_one_still_moving():
     states = driver.deemphasis_states(0, 0, top=1)
     times, diff = levels_table(states, [0.35, 0.34, 0.35, 0.35])
-    assert driver.state_levels(times, diff, states) == pytest.approx([0.35, 0.34, 0.35, 0.35])
+    levels, unsettled = driver.state_levels(times, diff, states)
+    assert levels == pytest.approx([0.35, 0.34, 0.35, 0.35])
+    assert unsettled == []
     times, diff = levels_table(states, [0.35, 0.34, 0.35, 0.35], moving=1)
-    with pytest.raises(ValueError):
-        driver.state_levels(times, diff, states)
+    levels, unsettled = driver.state_levels(times, diff, states)
+    assert unsettled == [("settled", 1)]
+    assert levels[1] == pytest.approx(0.34 + 0.1, rel=1e-6, abs=0)
     times, diff = levels_table(states, [0.35, 0.34, 0.35, 0.35])
     with pytest.raises(ValueError):
         driver.state_levels(times[:-100], diff[:-100], states)

@@ -760,28 +760,29 @@ def code_deck(header, netlist, vdd, states, gates, step=CODE_STEPS_PS[0]):
 
 
 def state_levels(times, diff, states, start=CODE_START_PS):
-    """txp - txn at the end of every state, refused where a level that counts has not settled.
+    """txp - txn at the end of every state, and the roles of the counted states that have not settled.
 
     The levels of the de-emphasis and mid-level states count. One has
     settled when it moved by no more than SETTLE_RELATIVE of itself, or
-    SETTLE_ABSOLUTE, over the last SETTLE_WINDOW_PS of its state.
+    SETTLE_ABSOLUTE, over the last SETTLE_WINDOW_PS of its state. A level
+    that has not is still returned, so that a slip that slows the decoder
+    shows in the figures as well as in the count.
     """
     times = finite("time", times)
     diff = finite("txp - txn", diff)
     starts, stop = state_times(states, start)
     if times.size < 2 or times[-1] < stop - 0.1:
         raise ValueError(f"the code run ends at {times[-1] if times.size else 0:.1f} ps, before {stop:.1f} ps")
-    found = []
+    found, unsettled = [], []
     for at, item in zip(starts, states):
         end = at + item["hold"]
         level = float(np.interp(end, times, diff))
         earlier = float(np.interp(end - SETTLE_WINDOW_PS, times, diff))
         counts = item["role"] and item["role"][0] in ("settled", "peak", "midlevel")
         if counts and abs(level - earlier) > max(SETTLE_RELATIVE * abs(level), SETTLE_ABSOLUTE):
-            raise ValueError(f"txp - txn moves by {1e3 * (level - earlier):.3f} mV in the last "
-                             f"{SETTLE_WINDOW_PS:g} ps of state {item['role']}")
+            unsettled.append(item["role"])
         found.append(level)
-    return found
+    return found, unsettled
 
 
 def deemphasis_figures(peak, settled, limit_db=DEEMPHASIS_LIMIT_DB):
@@ -906,8 +907,8 @@ def code_run(header, netlist, folder, states):
 def code_figures(table, gates, states, vdd):
     """De-emphasis, mode and mid-level figures from a code run."""
     times = table["time"]
-    levels = state_levels(times, table["v(txp)"] - table["v(txn)"], states)
-    figures = {}
+    levels, unsettled = state_levels(times, table["v(txp)"] - table["v(txn)"], states)
+    figures = {"code_unsettled_states": len(unsettled)}
     peak, settled = {}, {}
     for item, level in zip(states, levels):
         if item["role"] and item["role"][0] in ("peak", "settled"):
