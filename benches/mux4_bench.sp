@@ -38,9 +38,9 @@ xlow lows vdd 0 low BUFx6f_ASAP7_75t_R
 xmuxa high low high low c0 c1 c2 c3 outa vdd 0 mux4 wire=0.15f
 
 * Mux c: lanes 1 and 2 change as their windows close, lane 3 low. Lane 0 is
-* high for the dip and falls before the spike, so that the output has been low
-* for three UI when lanes 1 and 2 rise; the select load's slow tail after a
-* fall would otherwise read as a spike.
+* high for the dip and falls a cycle before the spike, so that the output has
+* been low for three UI when lanes 1 and 2 rise, and the tail of a slow fall
+* cannot read as a spike.
 vlc0 lc0src 0 pwl(0 0 {ramp} {vdd} {t0+10.5*ui-edge/2} {vdd} {t0+10.5*ui+edge/2} 0)
 rlc0 lc0src lc0s {rsource}
 xlc0 lc0s vdd 0 lc0 BUFx6f_ASAP7_75t_R
@@ -52,9 +52,9 @@ xlc1 lc1s vdd 0 lc1 BUFx6f_ASAP7_75t_R
 xlc2 lc2s vdd 0 lc2 BUFx6f_ASAP7_75t_R
 xmuxc lc0 lc1 lc2 low c0 c1 c2 c3 outc vdd 0 mux4 wire=0.15f
 
-* The muxes drive main_p and main_n of the driver, the nets that carry the most
-* select inputs. With the FFE off every pre and post leg selects main, which is
-* main's heaviest code; the trim and level codes hardly change its load.
+* The muxes drive main_p and main_n of the driver, whose cursor buffers are the
+* largest, because main reaches the select inputs of every leg. The codes are
+* those of the data run: FFE off, every trim bit set, level 0.
 rpre_p 0 pre_p {rsource}
 rpost_p 0 post_p {rsource}
 rpre_n 0 pre_n {rsource}
