@@ -53,8 +53,8 @@ xlc2 lc2s vdd 0 lc2 BUFx6f_ASAP7_75t_R
 xmuxc lc0 lc1 lc2 low c0 c1 c2 c3 outc vdd 0 mux4 wire=0.15f
 
 * The muxes drive main_p and main_n of the driver, whose cursor buffers are the
-* largest, because main reaches the select inputs of every leg. The codes are
-* those of the data run: FFE off, every trim bit set, level 0.
+* largest, because main reaches the select inputs of every leg. The codes hold
+* the FFE off, every trim bit set, level 0 and the data mode.
 rpre_p 0 pre_p {rsource}
 rpost_p 0 post_p {rsource}
 rpre_n 0 pre_n {rsource}
