@@ -61,9 +61,10 @@ SAMPLE_UI = 0.625
 # code run: static cursors, codes stepped state by state, ps
 CODE_START_PS = 150.0
 STATE_PS = 140.0
-# A peak state moves nothing at the pads when the decoder is right, but is
-# held long enough for a wrong leg to settle before its level is read.
-PEAK_PS = 110.0
+# A peak state moves nothing at the pads when the decoder is right. It is held
+# past the time a wrong leg takes to reach the pads (about 60 ps at ss_105),
+# so that a wrong leg shows in its own state, at least as an unsettled level.
+PEAK_PS = 80.0
 # A post code that switches the 8-unit or a 16-unit leg settles last, after
 # the small legs have let go (113 and 143 ps to 0.1% at ss_105). The trim
 # enables and mode overrides fan out to many predrv gates and settle more
