@@ -51,6 +51,8 @@ def main():
     states += driver.mode_states() + driver.midlevel_states(zq_pu, zq_pd)
     table, gates = driver.code_run(header, netlist, folder, states)
     code = driver.code_figures(table, gates, states, vdd)
+    if code["unsettled"]:
+        print("levels still moving at the end of their state: " + ", ".join(map(str, code["unsettled"])))
     children = os.times()
 
     figures = [

@@ -353,7 +353,7 @@ def fake_bench(tmp_path, monkeypatch, midlevel_neg):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_m40")
     found = driver.solve(linear_branches(4000.0, 4400.0), VDD)
-    figures = {"code_unsettled_states": 0, "mode_off_leg_violations": 0, "mode_off_legs_checked": 224,
+    figures = {"code_unsettled_states": 0, "unsettled": [], "mode_off_leg_violations": 0, "mode_off_legs_checked": 224,
                "mode_leg_state_errors": 0, "midlevel_move_pos_mv": 3.3, "midlevel_move_neg_mv": midlevel_neg}
     monkeypatch.setattr(driver, "measure_branches", lambda *args: None)
     monkeypatch.setattr(driver, "solve", lambda *args: found)

@@ -909,7 +909,7 @@ def code_figures(table, gates, states, vdd):
     """De-emphasis, mode and mid-level figures from a code run."""
     times = table["time"]
     levels, unsettled = state_levels(times, table["v(txp)"] - table["v(txn)"], states)
-    figures = {"code_unsettled_states": len(unsettled)}
+    figures = {"code_unsettled_states": len(unsettled), "unsettled": unsettled}
     peak, settled = {}, {}
     for item, level in zip(states, levels):
         if item["role"] and item["role"][0] in ("peak", "settled"):
