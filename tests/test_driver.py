@@ -507,7 +507,7 @@ def test_deemphasis_states_go_up_opposing_and_down_agreeing():
     assert [item["role"] for item in states[:2]] == [("settled", 0), ("settled", 1)]
     assert states[47]["role"] == ("settled", 47) and states[48]["role"] == ("peak", 47)
     assert states[-1]["role"] == ("peak", 0)
-    assert states[48]["hold"] == driver.STATE_PS and states[49]["hold"] == driver.PEAK_PS
+    assert states[48]["hold"] == driver.LEG8_STEP_PS and states[49]["hold"] == driver.PEAK_PS
     assert all(item["main"] == 1 and item["post"] == 1 for item in states[:48])
     assert all(item["main"] == 1 and item["post"] == 0 for item in states[48:])
     assert states[40]["codes"]["post3"] == 1 and states[40]["codes"]["post5"] == 1
@@ -536,7 +536,7 @@ def test_code_deck_steps_the_codes_at_the_state_boundaries():
     states = driver.deemphasis_states(56, 59, top=2)
     gates = {("zpu0", "p"): {"up": "gp_zpu0_p"}}
     text, stop = driver.code_deck("header.sp", "cells.sp", VDD, states, gates)
-    assert stop == driver.CODE_START_PS + 4 * driver.STATE_PS + 2 * driver.PEAK_PS
+    assert stop == driver.CODE_START_PS + 3 * driver.STATE_PS + driver.LEG8_STEP_PS + 2 * driver.PEAK_PS
     # codes 0 1 2 2 1 0: post0 rises at the start of state 1, falls at 2, rises at 4 and falls at 5
     starts, _ = driver.state_times(states)
     ramps = " ".join(f"{starts[k]:g}p {VDD * a:g} {starts[k] + driver.EDGE_PS:g}p {VDD * b:g}"

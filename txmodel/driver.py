@@ -62,15 +62,16 @@ SAMPLE_UI = 0.625
 CODE_START_PS = 150.0
 STATE_PS = 140.0
 # A peak state moves nothing at the pads when the decoder is right. It is held
-# past the time a wrong leg takes to reach the pads (about 60 ps at ss_105),
-# so that a wrong leg shows in its own state, at least as an unsettled level.
+# past the time a wrong leg takes to reach the pads (73 ps at ss_105), so that
+# a wrong leg shows in its own state, at least as an unsettled level.
 PEAK_PS = 80.0
 # A post code that switches the 8-unit or a 16-unit leg settles last, after
-# the small legs have let go (113 and 143 ps to 0.1% at ss_105). The trim
-# enables and mode overrides fan out to many predrv gates and settle more
-# slowly still (228 ps for the first mid-level state at ss_105).
+# the small legs have let go (118 and 188 ps to 0.1% at ss_105), and so does
+# the step from the settled to the peak state (118 ps). The trim enables and
+# mode overrides fan out to many predrv gates and settle more slowly still
+# (233 ps for the first mid-level state at ss_105).
 LEG8_STEP_PS = 160.0
-LEG16_STEP_PS = 200.0
+LEG16_STEP_PS = 230.0
 LEVEL_CHANGE_PS = 160.0
 CODE_CHANGE_PS = 280.0
 # A state that starts with a code change is watched over its last 30% only,
@@ -662,7 +663,7 @@ def deemphasis_states(zq_pu, zq_pd, top=POST_TOP):
     """
     settled = [state(hold=post_hold(code), zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1, post_cursor=1,
                      role=("settled", code)) for code in range(top + 1)]
-    peak = [state(hold=STATE_PS if code == top else PEAK_PS, zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1,
+    peak = [state(hold=LEG8_STEP_PS if code == top else PEAK_PS, zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1,
                   post_cursor=0, role=("peak", code)) for code in range(top, -1, -1)]
     return settled + peak
 
