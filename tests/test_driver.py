@@ -507,7 +507,7 @@ def test_deemphasis_states_go_up_opposing_and_down_agreeing():
     assert [item["role"] for item in states[:2]] == [("settled", 0), ("settled", 1)]
     assert states[47]["role"] == ("settled", 47) and states[48]["role"] == ("peak", 47)
     assert states[-1]["role"] == ("peak", 0)
-    assert states[48]["hold"] == driver.LEG8_STEP_PS and states[49]["hold"] == driver.PEAK_PS
+    assert states[48]["hold"] == driver.PEAK_STEP_PS and states[49]["hold"] == driver.PEAK_PS
     assert all(item["main"] == 1 and item["post"] == 1 for item in states[:48])
     assert all(item["main"] == 1 and item["post"] == 0 for item in states[48:])
     assert states[40]["codes"]["post3"] == 1 and states[40]["codes"]["post5"] == 1
@@ -536,7 +536,8 @@ def test_code_deck_steps_the_codes_at_the_state_boundaries():
     states = driver.deemphasis_states(56, 59, top=2)
     gates = {("zpu0", "p"): {"up": "gp_zpu0_p"}}
     text, stop = driver.code_deck("header.sp", "cells.sp", VDD, states, gates)
-    assert stop == driver.CODE_START_PS + 3 * driver.STATE_PS + driver.LEG8_STEP_PS + 2 * driver.PEAK_PS
+    holds = [driver.FIRST_HOLD_PS, driver.POST_HOLDS_PS[0], driver.POST_HOLDS_PS[1], driver.PEAK_STEP_PS]
+    assert stop == driver.CODE_START_PS + sum(holds) + 2 * driver.PEAK_PS
     # codes 0 1 2 2 1 0: post0 rises at the start of state 1, falls at 2, rises at 4 and falls at 5
     starts, _ = driver.state_times(states)
     ramps = " ".join(f"{starts[k]:g}p {VDD * a:g} {starts[k] + driver.EDGE_PS:g}p {VDD * b:g}"
@@ -772,9 +773,7 @@ def test_cursor_delays_put_main_at_zero_and_refuse_a_missing_group():
         driver.cursor_delays({"main": 0.0, "post": 1.0})
 
 
-@pytest.mark.parametrize("code, hold", [
-    (0, driver.STATE_PS), (5, driver.STATE_PS), (8, driver.LEG8_STEP_PS), (24, driver.LEG8_STEP_PS),
-    (16, driver.LEG16_STEP_PS), (32, driver.LEG16_STEP_PS), (33, driver.STATE_PS), (47, driver.STATE_PS),
-])
-def test_post_holds_follow_the_largest_leg_that_switches(code, hold):
-    assert driver.post_hold(code) == hold
+@pytest.mark.parametrize("code, bit", [(1, 0), (5, 0), (2, 1), (6, 1), (4, 2), (8, 3), (24, 3), (40, 3), (16, 4), (32, 5)])
+def test_post_holds_follow_the_highest_bit_that_flips(code, bit):
+    assert driver.post_hold(code) == driver.POST_HOLDS_PS[bit]
+    assert driver.post_hold(0) == driver.FIRST_HOLD_PS

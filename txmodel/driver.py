@@ -61,17 +61,20 @@ SAMPLE_UI = 0.625
 # code run: static cursors, codes stepped state by state, ps
 CODE_START_PS = 150.0
 STATE_PS = 140.0
-# A peak state moves nothing at the pads when the decoder is right. It is held
-# past the time a wrong leg takes to reach the pads (73 ps at ss_105), so that
-# a wrong leg shows in its own state, at least as an unsettled level.
+# Hold of a settled state by the highest post bit that its code change flips.
+# The select of a larger leg settles more slowly: 145, 180, 250, 385, 630 and
+# 635 ps to 0.1% at ss_105, and the first state, which also waits out the
+# start-up, 215 ps. The holds keep about 15% in hand.
+POST_HOLDS_PS = (170.0, 210.0, 290.0, 440.0, 720.0, 720.0)
+FIRST_HOLD_PS = 250.0
+# A peak state moves nothing at the pads when the decoder is right, so it is
+# short. A code whose select is decoded wrong shows in its settled state, and
+# a leg that fails to follow the post cursor spoils the peak of every code
+# that selects it, which the short states still see.
 PEAK_PS = 80.0
-# A post code that switches the 8-unit or a 16-unit leg settles last, after
-# the small legs have let go (118 and 188 ps to 0.1% at ss_105), and so does
-# the step from the settled to the peak state (118 ps). The trim enables and
-# mode overrides fan out to many predrv gates and settle more slowly still
-# (233 ps for the first mid-level state at ss_105).
-LEG8_STEP_PS = 160.0
-LEG16_STEP_PS = 230.0
+PEAK_STEP_PS = 170.0
+# The trim enables and mode overrides fan out to many predrv gates (180 ps at
+# ss_105 for a mode change).
 LEVEL_CHANGE_PS = 160.0
 CODE_CHANGE_PS = 280.0
 # A state that starts with a code change is watched over its last 30% only,
@@ -645,12 +648,9 @@ def state(hold=STATE_PS, zq_pu=0, zq_pd=0, pre=0, post=0, level=0, mode="data", 
 
 def post_hold(code):
     """Hold of the settled state at a post code, entered from the code below it."""
-    changed = code ^ (code - 1) if code else 0
-    if changed & 0b110000:
-        return LEG16_STEP_PS
-    if changed & 0b001000:
-        return LEG8_STEP_PS
-    return STATE_PS
+    if code == 0:
+        return FIRST_HOLD_PS
+    return POST_HOLDS_PS[((code ^ (code - 1)) + 1).bit_length() - 2]
 
 
 def deemphasis_states(zq_pu, zq_pd, top=POST_TOP):
@@ -663,7 +663,7 @@ def deemphasis_states(zq_pu, zq_pd, top=POST_TOP):
     """
     settled = [state(hold=post_hold(code), zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1, post_cursor=1,
                      role=("settled", code)) for code in range(top + 1)]
-    peak = [state(hold=LEG8_STEP_PS if code == top else PEAK_PS, zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1,
+    peak = [state(hold=PEAK_STEP_PS if code == top else PEAK_PS, zq_pu=zq_pu, zq_pd=zq_pd, post=code, main=1,
                   post_cursor=0, role=("peak", code)) for code in range(top, -1, -1)]
     return settled + peak
 
