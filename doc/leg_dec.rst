@@ -1,114 +1,175 @@
-Leg decoder
-===========
+Leg decoders
+============
 
-leg_dec turns the static FFE and level codes into one select line for each
-binary-weighted driver leg. It is plain static CMOS (200 transistors, 1 fin
-inside and 2 fins on every output) and has no clock, because the codes change
-only between bursts. Each output drives one or two predrv select inputs.
-Every output is a separate gate, even where two ports carry the same function
-(``lvp_pu`` and ``lvn_pd``, for example), so that txp and txn never share a
-wire.
+Two static decoders turn the driver's port codes into the select, enable and
+force inputs of its predrivers. leg_dec decodes the pre and post codes, the
+impedance trim codes and the mode for one side, and tx_driver holds one
+instance for txp and one for txn, so that the two sides never share a select
+or enable wire. level_dec decodes the signed level code and the mode for both
+sides, each output from its own gate. Neither has a clock, because the codes
+change only between bursts or between calibration steps.
 
-Pre-cursor
-----------
+The decoders are plain static CMOS (leg_dec 178 devices, level_dec 212). Their
+sheets are drawn by ``xschem/cellgen.py`` together with predrv, curbuf and
+sst_leg, so a change goes into the script and the sheets are drawn again.
 
-The three pre bits select legs of 1, 2 and 4 units. Code 7 would put 7/64 of
-the drive into the pre-cursor, above the specification's tenth, so the
-decoder drops the 1-unit leg when pre1 and pre2 are both set. Code 7 then
-applies 6 units.
+How a predrv uses them
+----------------------
 
-.. list-table::
-   :header-rows: 1
+Every leg is a predrv and an sst_leg of one unit, scaled by the leg's weight.
+Its pull-up half conducts when ``en_pu`` is high and the data (or
+``frc_pu``) is high. Its pull-down half conducts when ``en_pd_b`` is low and
+the data is low (or ``frc_pd`` is high). The forces act in the predrv's first
+stage and the enables in its switch drivers, so a mode override can never turn
+on a half whose enable is off. ``sel`` picks the leg's alternative cursor (the
+inverted pre or post cursor of the other side) in place of main.
 
-   * - output
-     - function
-     - leg
-   * - pre_sel0
-     - pre0 and not (pre1 and pre2)
-     - 1 unit
-   * - pre_sel1
-     - pre1
-     - 2 units
-   * - pre_sel2
-     - pre2
-     - 4 units
+Outputs of leg_dec
+------------------
 
-Post-cursor
------------
-
-The post code is binary from 0 to 47 over legs of 1, 2, 4, 8, 16 and 16
-units. Bit 4 turns on the first 16-unit leg and bit 5 the second one, so 32
-applies both. A code of 48 or more (post5 and post4 both set) is clamped to
-47, with every leg on. The applied units never fall as the code rises, which
-keeps the post-cursor weight monotonic over the whole code range.
+Every output drives one side's predrv inputs. A name that ends in ``_b`` is
+active low. The mode is mode1 mode0, so 01 is the mid-level mode, 10 the
+pull-up replica and 11 the pull-down replica.
 
 .. list-table::
    :header-rows: 1
 
    * - output
      - function
-     - leg
-   * - post_sel0 to post_sel3
-     - post_k or (post5 and post4)
-     - 1, 2, 4, 8 units
-   * - post_sel4
+     - predrv inputs
+   * - pre_sel0, pre_sel0_b
+     - pre0 and not (pre1 and pre2), and its complement
+     - select of the 1-unit pre leg
+   * - pre_sel1, pre_sel2 and complements
+     - pre1, pre2
+     - selects of the 2-unit and 4-unit pre legs
+   * - post_sel0 to post_sel3 and complements
+     - post_k or (post4 and post5)
+     - selects of the 1, 2, 4 and 8-unit post legs
+   * - post_sel4, post_sel4_b
      - post4 or post5
-     - 16 units
-   * - post_sel5
+     - select of the first 16-unit post leg
+   * - post_sel5, post_sel5_b
      - post5
-     - 16 units
+     - select of the second 16-unit post leg
+   * - ffe_en_pu
+     - mode is not 11
+     - pull-up enable of main, the pre legs and post legs 0 to 3
+   * - ffe_en_pd_b
+     - mode is 01 or 10
+     - pull-down enable of the same legs
+   * - big_en_pu
+     - mode is 00 or 10
+     - pull-up enable of the two 16-unit post legs
+   * - big_en_pd_b
+     - mode is 10
+     - pull-down enable of the two 16-unit post legs
+   * - frc_pu_b
+     - mode is 00
+     - pull-up force of every predrv of the side
+   * - frc_pd
+     - mode is not 00
+     - pull-down force of every predrv of the side
+   * - zq_en_pu0 to zq_en_pu6
+     - zqpu_k and mode is not 11
+     - pull-up enable of trim predrv k
+   * - zq_en_pd0_b to zq_en_pd6_b
+     - not (zqpd_k and mode is not 10)
+     - pull-down enable of trim predrv k
 
-For example, code 40 (101000) turns on post_sel3, post_sel4 and post_sel5 for
-8 + 16 + 16 = 40 units, and code 50 (110010) gives all six legs, 47 units.
+Pre code 7 would put 7/64 of the drive into the pre-cursor, above the
+specification's tenth, so pre_sel0 drops the 1-unit leg when pre1 and pre2 are
+both set, and code 7 applies 6 units. A post code of 48 or more (post5 and
+post4 both set) turns every post leg on, which applies 47 units. Code 40
+(101000), for example, turns on post_sel3, post_sel4 and post_sel5 for 8 + 16
++ 16 = 40 units, and code 50 (110010) gives all six legs.
 
-Level trim
-----------
+One trim predrv drives the pull-up trim leg and the pull-down trim leg of the
+same weight, so its pull-up enable comes from zq_pu and its pull-down enable
+from zq_pd.
 
-The level code t (lvl5 to lvl0) is two's complement, from -32 to 31. Each
-side has legs of 0.125, 0.25, 0.5, 1 and 2 units in both halves. A positive
-t adds 0.125 t units to the pull-up of txp and the pull-down of txn. A
-negative t adds the magnitude to the pull-down of txp and the pull-up of txn.
-The magnitude of -32 does not fit in five bits, so it is clamped to 31.
+Outputs of level_dec
+--------------------
+
+The level code t (lvl5 to lvl0) is two's complement. Each side has level legs
+of 0.125, 0.25, 0.5, 1 and 2 units. A positive t enables the pull-up halves of
+txp and the pull-down halves of txn with the magnitude t, and a negative t the
+pull-down halves of txp and the pull-up halves of txn with min(-t, 31), so
+-32 is clamped to 31.
 
 .. list-table::
    :header-rows: 1
 
    * - outputs
-     - t >= 0
-     - t < 0
-   * - lvp_pu0 to lvp_pu4, lvn_pd0 to lvn_pd4
-     - t
-     - 0
-   * - lvp_pd0 to lvp_pd4, lvn_pu0 to lvn_pu4
-     - 0
-     - min(-t, 31)
+     - asserted for bit k when
+   * - lv_en_pu0_p to lv_en_pu4_p
+     - t > 0, bit k of t, and mode is not 11
+   * - lv_en_pd0_b_p to lv_en_pd4_b_p (active low)
+     - t < 0, bit k of min(-t, 31), and mode is not 10
+   * - lv_en_pu0_n to lv_en_pu4_n
+     - t < 0, bit k of min(-t, 31), and mode is not 11
+   * - lv_en_pd0_b_n to lv_en_pd4_b_n (active low)
+     - t > 0, bit k of t, and mode is not 10
 
-For t = 5 (000101) the 0.125 and 0.5 unit legs are on in the pull-up of txp
-and the pull-down of txn. For t = -5 (111011) the same legs are on in the
-pull-down of txp and the pull-up of txn. For t = -32 (100000) all five are.
+For t = 5 (000101) the 0.125 and 0.5-unit legs are on in the pull-up of txp
+and the pull-down of txn, and for t = -5 (111011) in the pull-down of txp and
+the pull-up of txn. The negative magnitude is the usual negation, where bit k
+flips when any lower bit is set, with an OR chain for "any lower bit set" and
+an AOI22 for the exclusive-or of bits 1 to 3.
 
-The positive legs are a NOR2 of the inverted level bit with lvl5. The
-negative magnitude is the usual negation, where bit k flips when any lower
-bit is set. An OR chain gives "any lower bit set" for bits 2 to 4, an AOI22
-does the exclusive-or for bits 1 to 3, and a NOR2 at the end of the chain
-flags the all-zero case that forces 11111. Each negative bit is then an OAI21
-of its magnitude term, the all-zero flag and lvl5, followed by one inverter
-for each of its two outputs. Bit 4 needs no exclusive-or,
-because with lvl5 set its magnitude bit is simply not (lvl4 and any lower
-bit set), which also covers -32.
+Modes
+-----
+
+In the data mode (00) no force is set and every enabled half follows its
+cursor. A mode other than 00 sets both forces on every predrv of the side, and
+the enables then decide which halves conduct:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - halves that conduct
+   * - 01 mid-level
+     - main, the pre legs and post legs 0 to 3 pull up, the two 16-unit post
+       legs pull down (32 units each way); trim legs pull up or down where
+       their bit is set; level legs conduct in the halves that the sign of t
+       selects, whatever main is
+   * - 10 pull-up replica
+     - every enabled pull-up half, both sides
+   * - 11 pull-down replica
+     - every enabled pull-down half, both sides
+
+A trim leg whose code bit is 0 has its enable off, so it stays off in every
+mode.
+
+Sizes
+-----
+
+The outputs are sized to their loads, so that a code or mode change settles
+in a 250 ps slot at ss_105. The forces reach all 22 predrivers of a side (268
+fins each way) and have 16 fins, the FFE enables 4 fins, the trim enables one
+fin for two units of their predrv (at least 2). The select outputs have 4
+fins. The select gates of a pre or post leg carry its data edge back onto the
+select nets, and a select that moves slows its leg, so tx_driver holds every
+select net with decoupling of 2 fF a unit of its leg.
 
 Testbench
 ---------
 
-benches/leg_dec_bench.sp drives the 15 inputs through 1 kohm from DC
-sources, loads every output with a 2-fin inverter, and solves 64 operating
-points. Post steps through every code from 0 to 63, the level code through
-every value as 37 n + 11 (mod 64), and the pre code as 3 n + 5 (mod 8), so
-that every pre code is applied eight times and no input bit follows a bit of
-another group. The expected outputs are computed from the code values, not
-from the gate equations. An output counts as wrong when it is more than 10%
-of VDD from its rail, and an output whose operating point was not solved
-counts as wrong.
+benches/leg_dec_bench.sp holds one leg_dec, as each side has, and level_dec,
+with every output loaded by the predrv gates that it drives in tx_driver. The
+31 inputs are driven through 1 kohm, and one transient applies 128 code sets
+of 250 ps each, read at the end of each set. The sets apply every zq_pu and
+zq_pd code, every post and level code twice and every pre code 16 times, with
+mode s mod 4 in set s. Each level code meets two modes. The codes are shuffled
+so that no two input bits carry the same waveform, which makes a swapped pair
+of inputs show as wrong outputs. The expected outputs are computed from the
+code values, not from the gate equations. An output counts as wrong when it
+is more than 10% of VDD from its rail, and a set that was not solved counts
+every output as wrong.
+
+The largest step is 4 ps. With 10 ps the step control stops soon after a
+mode change with its step cut to 1e-23 s.
 
 .. list-table::
    :header-rows: 1
@@ -116,51 +177,10 @@ counts as wrong.
    * - figure
      - meaning
    * - leg_dec_errors
-     - wrong outputs over all codes, must be 0
+     - wrong outputs over all sets, must be 0
    * - leg_dec_codes
-     - operating points checked (64, each with all 29 outputs)
+     - code sets applied (128)
+   * - leg_dec_outputs_checked
+     - outputs read (128 sets of 58 outputs)
    * - leg_dec_worst_deviation_mv
      - largest distance of any output from its rail
-
-Results
--------
-
-The testbench was run outside CI, with signoff's corner settings copied into
-scratch headers, at all five corners on the schematic netlist. Every corner
-gives no wrong output over the 64 codes (1856 output checks), and every
-output sits within 0.1 mV of its rail.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - leg_dec_errors
-     - leg_dec_codes
-     - leg_dec_worst_deviation_mv
-   * - tt
-     - 0
-     - 64
-     - 0.048
-   * - ss_m40
-     - 0
-     - 64
-     - 0.050
-   * - ss_105
-     - 0
-     - 64
-     - 0.080
-   * - ff_m40
-     - 0
-     - 64
-     - 0.033
-   * - ff_105
-     - 0
-     - 64
-     - 0.056
-
-Three wiring faults were applied to copies of the netlist and run at tt to
-show that the testbench sees them. Saturation taken from post3 in place of
-post4 gives 32 wrong outputs, the -32 clamp removed gives 8 (all at t = -32),
-and the bit 0 level legs of txp and txn cross-wired give 50. Without the
-decoder in the netlist, ngspice stops on the unknown subcircuit and exits
-with an error. A run takes about 2.5 minutes of one CPU.
