@@ -197,6 +197,7 @@ PREDRV_FINS = {
     "select": 3,
     "first": 2,
     "first_stack": 4,
+    "first_stack_p": 5,
     "switch_on": 4,
     "switch_on_stack_p": 5,
     "switch_off": 3,
@@ -223,7 +224,8 @@ def predrv():
     s.mos("n", "alt_s", "alt", "vss", f["select"], "an")
 
     s.group("Forces: hu = x or frc_pu, hd = not (x or frc_pd)",
-            "2 fins a unit, 4 in the stacks, so that both edges are equally fast. The enables act only "
+            "2 fins a unit, 4 in the n stack and 5 in the slower p stack, so that both edges are equally "
+            "fast. The enables act only "
             "in the last stage, so that x_b sees the same load whether or not the other half is enabled")
     s.mos("p", "hu", "x_b", "vdd", f["first"], "uxp")
     s.mos("p", "hu", "frc_pu_b", "vdd", f["first"], "ufp")
@@ -231,8 +233,8 @@ def predrv():
     s.mos("n", "hu_s", "frc_pu_b", "vss", f["first_stack"], "ufn")
     s.mos("n", "hd", "x_b", "vss", f["first"], "dxn")
     s.mos("n", "hd", "frc_pd", "vss", f["first"], "dfn")
-    s.mos("p", "hd", "x_b", "hd_t", f["first_stack"], "dxp")
-    s.mos("p", "hd_t", "frc_pd", "vdd", f["first_stack"], "dfp")
+    s.mos("p", "hd", "x_b", "hd_t", f["first_stack_p"], "dxp")
+    s.mos("p", "hd_t", "frc_pd", "vdd", f["first_stack_p"], "dfp")
 
     s.group("Switch drivers: gp = not (hu and en_pu), gn = not (hd or en_pd_b)",
             "into 8 (gp) or 7 (gn) switch fins a unit. Turn-on goes through a stack of 4 fins (5 for the "

@@ -60,7 +60,7 @@ C {lab_pin.sym} 1560 90 0 1 {name=l30 lab=alt_s}
 C {lab_pin.sym} 1560 150 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1560 120 0 1 {name=l32 lab=vss}
 T {Forces: hu = x or frc_pu, hd = not (x or frc_pd)} 0 340 0 0 0.35 0.35 {}
-T {2 fins a unit, 4 in the stacks, so that both edges are equally fast. The enables act only in the last stage, so that x_b sees the same load whether or not the other half is enabled} 0 380 0 0 0.2 0.2 {}
+T {2 fins a unit, 4 in the n stack and 5 in the slower p stack, so that both edges are equally fast. The enables act only in the last stage, so that x_b sees the same load whether or not the other half is enabled} 0 380 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 0 440 0 0 {name=uxp nfin=\{2*w\}}
 C {lab_pin.sym} -20 440 0 0 {name=l33 lab=x_b}
 C {lab_pin.sym} 20 410 0 1 {name=l34 lab=vdd}
@@ -91,12 +91,12 @@ C {lab_pin.sym} 1080 440 0 0 {name=l53 lab=frc_pd}
 C {lab_pin.sym} 1120 410 0 1 {name=l54 lab=hd}
 C {lab_pin.sym} 1120 470 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1120 440 0 1 {name=l56 lab=vss}
-C {pmos_rvt.sym} 1320 440 0 0 {name=dxp nfin=\{4*w\}}
+C {pmos_rvt.sym} 1320 440 0 0 {name=dxp nfin=\{5*w\}}
 C {lab_pin.sym} 1300 440 0 0 {name=l57 lab=x_b}
 C {lab_pin.sym} 1340 410 0 1 {name=l58 lab=hd_t}
 C {lab_pin.sym} 1340 470 0 1 {name=l59 lab=hd}
 C {lab_pin.sym} 1340 440 0 1 {name=l60 lab=vdd}
-C {pmos_rvt.sym} 1540 440 0 0 {name=dfp nfin=\{4*w\}}
+C {pmos_rvt.sym} 1540 440 0 0 {name=dfp nfin=\{5*w\}}
 C {lab_pin.sym} 1520 440 0 0 {name=l61 lab=frc_pd}
 C {lab_pin.sym} 1560 410 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1560 470 0 1 {name=l63 lab=hd_t}
