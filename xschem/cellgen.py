@@ -223,7 +223,7 @@ def predrv():
     s.mos("n", "x_b", "sel", "alt_s", f["select"], "asn")
     s.mos("n", "alt_s", "alt", "vss", f["select"], "an")
 
-    s.group("Forces: hu = x or frc_pu, hd = not (x or frc_pd)",
+    s.group("Forces: hu = x or frc_pu, hd = x and not frc_pd",
             "2 fins a unit, 4 in the n stack and 5 in the slower p stack, so that both edges are equally "
             "fast. The enables act only "
             "in the last stage, so that x_b sees the same load whether or not the other half is enabled")

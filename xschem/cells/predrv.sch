@@ -59,7 +59,7 @@ C {lab_pin.sym} 1520 120 0 0 {name=l29 lab=alt}
 C {lab_pin.sym} 1560 90 0 1 {name=l30 lab=alt_s}
 C {lab_pin.sym} 1560 150 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1560 120 0 1 {name=l32 lab=vss}
-T {Forces: hu = x or frc_pu, hd = not (x or frc_pd)} 0 340 0 0 0.35 0.35 {}
+T {Forces: hu = x or frc_pu, hd = x and not frc_pd} 0 340 0 0 0.35 0.35 {}
 T {2 fins a unit, 4 in the n stack and 5 in the slower p stack, so that both edges are equally fast. The enables act only in the last stage, so that x_b sees the same load whether or not the other half is enabled} 0 380 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 0 440 0 0 {name=uxp nfin=\{2*w\}}
 C {lab_pin.sym} -20 440 0 0 {name=l33 lab=x_b}
