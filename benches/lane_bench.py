@@ -107,6 +107,7 @@ def code_pins(codes):
         ("zqpu", code_bits(codes["zq_pu"], 7)),
         ("zqpd", code_bits(codes["zq_pd"], 7)),
         ("lvl", signed_bits(codes["level"], 6)),
+        ("mode", code_bits(codes.get("mode", 0), 2)),
     ]
     return {f"{name}{index}": bit for name, bits in groups for index, bit in enumerate(bits)}
 

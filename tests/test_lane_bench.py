@@ -185,6 +185,14 @@ def test_deck_connects_tx_lane_in_its_port_order():
     assert used[-4:] == ["txp", "txn", "vdd", "0"]
 
 
+def test_tx_lane_connects_its_driver_in_the_driver_port_order():
+    lane = joined((ROOT / "spice" / "tx_lane.sp").read_text())
+    driver = joined((ROOT / "spice" / "tx_driver.sp").read_text())
+    declared = [word for word in re.search(r"(?m)^\.subckt tx_driver (.*)$", driver)[1].split() if "=" not in word]
+    used = re.search(r"(?m)^xdrv (.*) tx_driver ", lane)[1].split()
+    assert used == declared
+
+
 def test_deck_drives_each_code_pin_to_its_level():
     text, _ = deck_text()
     for pin, bit in lane_bench.code_pins(CODES).items():
