@@ -113,22 +113,56 @@ def code_pins(codes):
 
 
 def choose_codes(env, folder, ffe, trial=None):
-    """Port codes of the lane and the model's eye at them, or None for trial codes.
+    """Port codes of the lane, the model's eye at them and the calibration's result.
 
-    The zq codes come from the driver's own sweep at the corner and the taps
-    from LMS on the model's pulse response.
+    tx_ctrl's bring-up runs in Icarus against the replica model built from
+    this corner's branch curves, and its zq and level codes are taken. The
+    driver's figures at those codes give the pulse response, LMS chooses the
+    taps, and a second bring-up writes them through the registers and reads
+    every code back. Trial codes skip all of it.
     """
     if trial:
         pre, post, zq_pu, zq_pd = (int(value) for value in trial.split(","))
-        return {"pre": pre, "post": post, "zq_pu": zq_pu, "zq_pd": zq_pd, "level": 0}, None
+        return {"pre": pre, "post": post, "zq_pu": zq_pu, "zq_pd": zq_pd, "level": 0, "mode": 0}, None, None
 
-    found = driver.characterise(env["header"], env["netlist"], folder / "driver", transient=True)
+    from txmodel import bringup
+
+    header, netlist = env["header"], env["netlist"]
+    branches = driver.measure_branches(header, netlist, folder / "driver")
+    params = {"vdd": float(env["vdd"]), "rref_factor": corner_param("rref_factor")}
+    first = bringup.run_bringup(branches, params, folder=folder / "bringup_first")
+
+    found = driver.characterise(header, netlist, folder / "driver", transient=True,
+                                branches=branches, zq=(first["zq_pu"], first["zq_pd"]))
     (folder / "driver.json").write_text(json.dumps(found, indent=1))
     _, pulse = model.pulse_response(found, channel.diff_abcd, ui=UI, dt=STEP)
     chosen = model.lms_codes(pulse, found, UI)
     pre, post = (chosen["pre"], chosen["post"]) if ffe == "on" else (0, 0)
-    model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP)
-    return {"pre": pre, "post": post, "zq_pu": found["zq_pu"], "zq_pd": found["zq_pd"], "level": 0}, model_eye
+
+    applied = bringup.run_bringup(branches, params, pre, post, folder=folder / "bringup")
+    calibrated = ("zq_pu", "zq_pd", "level", "cmp_trim", "status", "timeout")
+    if any(applied[name] != first[name] for name in calibrated):
+        raise BenchError(f"the second bring-up found other codes: {applied} against {first}")
+    if (applied["pre"], applied["post"]) != (pre, post):
+        raise BenchError(f"tx_ctrl applies pre {applied['pre']} and post {applied['post']}, not {pre} and {post}")
+
+    codes = {name: applied[name] for name in ("pre", "post", "zq_pu", "zq_pd", "level")}
+    codes["mode"] = 0
+    model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP,
+                                delays=model.cursor_delays(found))
+    return codes, model_eye, applied
+
+
+def corner_param(name):
+    """A parameter of the corner that signoff puts in the environment."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"SIGNOFF_{name.upper()} is {text!r}, not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"SIGNOFF_{name.upper()} is {value}")
+    return value
 
 
 def sent_bits(pattern, words=None):
@@ -364,7 +398,7 @@ def main():
     vdd = float(env["vdd"])
 
     report(folder, f"lane {env['corner']}: driver and model first")
-    codes, model_eye = choose_codes(env, folder, args.ffe, args.codes)
+    codes, model_eye, calibration = choose_codes(env, folder, args.ffe, args.codes)
     pins = code_pins(codes)
 
     # Transistor lane
@@ -408,6 +442,7 @@ def main():
         "post_code": f"{codes['post']}",
         "zq_pu_code": f"{codes['zq_pu']}",
         "zq_pd_code": f"{codes['zq_pd']}",
+        "level_code": f"{codes['level']}",
         "eye_height_mv": f"{aligned['eye_height'] * 1e3:.2f}",
         "eye_width_ui": f"{aligned['eye_width']:.3f}",
         "energy_pj_per_bit": f"{energy * 1e12:.4f}",
@@ -417,6 +452,10 @@ def main():
         "cpu_s_per_bit": f"{cpu / (tstop / UI):.3f}",
         "bits_simulated": f"{int(tstop / UI)}",
     }
+    if calibration is not None:
+        figures["cal_status"] = f"{calibration['status']}"
+        figures["cal_timeout"] = f"{calibration['timeout']}"
+        figures["cmp_trim_code"] = f"{calibration['cmp_trim']}"
     if model_eye is not None:
         figures["model_eye_height_mv"] = f"{model_eye['eye_height'] * 1e3:.2f}"
         error = abs(model_eye["eye_height"] - aligned["eye_height"]) / abs(aligned["eye_height"]) * 100

@@ -155,6 +155,19 @@ def test_linear_legs_give_the_hand_computed_codes():
     assert found["g_post"] == pytest.approx([w * unit for w in driver.POST_WEIGHTS], rel=1e-6)
 
 
+def test_figures_at_given_codes_follow_the_trim_legs():
+    # 4000 ohm units: zq_pu 16 adds 8 units, so 72 units give 55.6 ohm; the
+    # pull-down at code 48 stays at 50 ohm.
+    branches = linear_branches(4000.0, 4400.0)
+    found = driver.figures_at(branches, VDD, 16, 48)
+    assert found["z_high"] == pytest.approx(4000.0 / 72, rel=1e-6)
+    assert found["z_low"] == pytest.approx(50.0, rel=1e-6)
+    assert driver.figures_at(branches, VDD, 32, 48) == driver.solve(branches, VDD)
+    for codes in ((128, 48), (32, -1), (31.5, 48), (True, 48)):
+        with pytest.raises(ValueError):
+            driver.figures_at(branches, VDD, *codes)
+
+
 def test_swapped_pull_up_and_pull_down_swap_the_codes():
     found = driver.solve(linear_branches(4400.0, 4000.0), VDD)
     assert (found["zq_pu"], found["zq_pd"]) == (48, 32)

@@ -11,7 +11,7 @@ from txmodel.prbs import prbs7
 ROOT = Path(__file__).resolve().parents[1]
 UI = 62.5e-12
 ENV = {"header": "/h/header.spice", "netlist": "/h/cells.spice", "dir": "/h", "corner": "tt", "vdd": "0.7"}
-CODES = {"pre": 5, "post": 27, "zq_pu": 56, "zq_pd": 59, "level": -3}
+CODES = {"pre": 5, "post": 27, "zq_pu": 56, "zq_pd": 59, "level": -3, "mode": 2}
 
 
 def far_end(bits, latency, extra=40):
@@ -103,12 +103,83 @@ def test_code_pins_carry_each_code():
     assert [pins[f"zqpu{bit}"] for bit in range(7)] == [0, 0, 0, 1, 1, 1, 0]
     assert [pins[f"zqpd{bit}"] for bit in range(7)] == [1, 1, 0, 1, 1, 1, 0]
     assert [pins[f"lvl{bit}"] for bit in range(6)] == [1, 0, 1, 1, 1, 1]
+    assert [pins[f"mode{bit}"] for bit in range(2)] == [0, 1]
 
 
 def test_trial_codes_skip_the_driver_and_model():
-    codes, model_eye = lane_bench.choose_codes(ENV, Path("/nowhere"), "on", "4,22,20,27")
-    assert codes == {"pre": 4, "post": 22, "zq_pu": 20, "zq_pd": 27, "level": 0}
-    assert model_eye is None
+    codes, model_eye, calibration = lane_bench.choose_codes(ENV, Path("/nowhere"), "on", "4,22,20,27")
+    assert codes == {"pre": 4, "post": 22, "zq_pu": 20, "zq_pd": 27, "level": 0, "mode": 0}
+    assert model_eye is None and calibration is None
+
+
+class FakeLogic:
+    """Stands in for the branch sweep, characterise, the model and the bring-ups."""
+
+    def __init__(self, monkeypatch, tmp_path, second=None, applied_ffe=None):
+        from txmodel import bringup
+        self.calls = []
+        self.first = {"zq_pu": 57, "zq_pd": 61, "level": -2, "cmp_trim": 30, "status": 1, "timeout": 0}
+        self.second = second
+        self.applied_ffe = applied_ffe
+        monkeypatch.setenv("SIGNOFF_RREF_FACTOR", "0.99")
+        monkeypatch.setattr(lane_bench.driver, "measure_branches", lambda *args: "branches")
+        monkeypatch.setattr(bringup, "run_bringup", self.bringup)
+        monkeypatch.setattr(lane_bench.driver, "characterise", self.characterise)
+        monkeypatch.setattr(lane_bench.model, "pulse_response", lambda *args, **kw: (None, "pulse"))
+        monkeypatch.setattr(lane_bench.model, "lms_codes", lambda *args, **kw: {"pre": 3, "post": 29})
+        monkeypatch.setattr(lane_bench.model, "tap_weights", lambda pre, post, found: (pre, post))
+        monkeypatch.setattr(lane_bench.model, "cursor_delays", lambda found: "delays")
+        monkeypatch.setattr(lane_bench.model, "model_eye", lambda *args, **kw: {"eye_height": 0.1})
+
+    def bringup(self, branches, params, pre=0, post=0, comparator=None, folder=None):
+        self.calls.append(("bringup", params, pre, post))
+        answer = dict(self.first if not self.calls[1:] or self.second is None else self.second)
+        answer["pre"], answer["post"] = self.applied_ffe or (pre, post)
+        return answer
+
+    def characterise(self, header, netlist, folder, transient=True, ffe=None, branches=None, zq=None):
+        self.calls.append(("characterise", branches, zq))
+        return {"zq_pu": zq[0], "zq_pd": zq[1]}
+
+
+def test_lane_codes_come_from_the_logic_and_lms(monkeypatch, tmp_path):
+    logic = FakeLogic(monkeypatch, tmp_path)
+    codes, model_eye, calibration = lane_bench.choose_codes(ENV, tmp_path, "on")
+    assert codes == {"pre": 3, "post": 29, "zq_pu": 57, "zq_pd": 61, "level": -2, "mode": 0}
+    assert logic.calls[0] == ("bringup", {"vdd": 0.7, "rref_factor": 0.99}, 0, 0)
+    assert logic.calls[1] == ("characterise", "branches", (57, 61))
+    assert logic.calls[2][2:] == (3, 29)
+    assert calibration["cmp_trim"] == 30
+
+
+def test_lane_codes_with_the_ffe_off_write_zero_taps(monkeypatch, tmp_path):
+    logic = FakeLogic(monkeypatch, tmp_path)
+    codes, _, _ = lane_bench.choose_codes(ENV, tmp_path, "off")
+    assert (codes["pre"], codes["post"]) == (0, 0)
+    assert logic.calls[2][2:] == (0, 0)
+
+
+def test_a_bring_up_that_finds_other_codes_fails(monkeypatch, tmp_path):
+    FakeLogic(monkeypatch, tmp_path, second={"zq_pu": 58, "zq_pd": 61, "level": -2, "cmp_trim": 30,
+                                             "status": 1, "timeout": 0})
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.choose_codes(ENV, tmp_path, "on")
+
+
+def test_taps_that_the_logic_does_not_apply_fail(monkeypatch, tmp_path):
+    FakeLogic(monkeypatch, tmp_path, applied_ffe=(3, 28))
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.choose_codes(ENV, tmp_path, "on")
+
+
+@pytest.mark.parametrize("text", [None, "", "abc", "0", "-1", "nan"])
+def test_a_missing_or_garbled_corner_parameter_fails(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_RREF_FACTOR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RREF_FACTOR", text)
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.corner_param("rref_factor")
 
 
 # Latency decision and error count

@@ -337,6 +337,15 @@ def leg_conductance(branches, leg, v_high, v_low, vdd):
 def solve(branches, vdd, load=LOAD_OHM):
     """Codes, levels, impedances and conductances from the branch curves."""
     zq_pu, zq_pd = choose_codes(branches, load=load)
+    return figures_at(branches, vdd, zq_pu, zq_pd, load)
+
+
+def figures_at(branches, vdd, zq_pu, zq_pd, load=LOAD_OHM):
+    """Levels, impedances and conductances at given zq codes."""
+    for name, code in (("zq_pu", zq_pu), ("zq_pd", zq_pd)):
+        if isinstance(code, bool) or int(code) != code or not 0 <= code <= ZQ_TOP:
+            raise ValueError(f"{name} code {code!r} outside 0..{ZQ_TOP}")
+    zq_pu, zq_pd = int(zq_pu), int(zq_pd)
     untrimmed = levels(branches, 0, 0, load=load)
     v_high, v_low, z_high, z_low = levels(branches, zq_pu, zq_pd, load=load)
     current = (v_high - v_low) / load
@@ -1046,7 +1055,7 @@ def cursor_delays(found):
     return delays
 
 
-def characterise(header, netlist, folder, transient=True, ffe=None):
+def characterise(header, netlist, folder, transient=True, ffe=None, branches=None, zq=None):
     """Driver figures at the header's corner.
 
     The DC figures (codes, impedances, levels and conductances) are the branch
@@ -1056,12 +1065,15 @@ def characterise(header, netlist, folder, transient=True, ffe=None):
     When transient is set, rise_ps comes from the data run at the chosen zq
     codes, and cursor_delay_ps from a leg-skew run at the FFE codes ffe (pre,
     post), whose pre and post legs switch on the same clock edges as main.
+    Branch curves already measured at this corner can be passed in, and zq
+    (pu, pd) replaces the driver's own choice of codes.
     """
     from txmodel import leg_skew
 
     vdd = read_vdd(header)
-    branches = measure_branches(header, netlist, folder)
-    result = solve(branches, vdd)
+    if branches is None:
+        branches = measure_branches(header, netlist, folder)
+    result = solve(branches, vdd) if zq is None else figures_at(branches, vdd, *zq)
     result["rise_ps"] = None
     result["cursor_delay_ps"] = None
     result["corner"] = os.environ.get("SIGNOFF_CORNER", "hand")
