@@ -109,6 +109,25 @@ def test_a_gate_a_whole_ui_late_fails():
         leg_skew.gate_offsets(edges, ("gp_main_p", "gn_main_p"), UI / 4)
 
 
+def test_an_event_near_the_stop_is_left_out_with_the_span():
+    # main's last edge in the window is at 537.5 ps; the late gate's follows at 552.5 ps, past the stop
+    edges = edges_of(gp_main_p=0.0, gn_main_p=0.0, gp_post2_p=15.0)
+    with pytest.raises(ValueError, match="no edge"):
+        leg_skew.gate_offsets(edges, ("gp_main_p", "gn_main_p"), UI / 2)
+    offsets = leg_skew.gate_offsets(edges, ("gp_main_p", "gn_main_p"), UI / 2, (200.0, 550.0))
+    assert offsets["gp_post2_p"][:, 0] == pytest.approx(15.0, abs=0.02)
+    assert len(offsets["gp_post2_p"]) == 4
+
+
+def test_the_span_still_fails_a_gate_that_misses_an_edge_inside_it():
+    edges = edges_of(gp_main_p=0.0, gn_main_p=0.0)
+    wave = square(TIMES, 100.0)
+    wave[(TIMES > 330.0) & (TIMES < 420.0)] = wave[TIMES == 330.0][0]
+    edges["gp_post1_p"] = leg_skew.switch_times(TIMES, wave, LEVEL, 200.0, 550.0)
+    with pytest.raises(ValueError):
+        leg_skew.gate_offsets(edges, ("gp_main_p", "gn_main_p"), UI / 2, (200.0, 550.0))
+
+
 def test_missing_main_gate_fails():
     edges = edges_of(gp_main_p=0.0, gp_post0_p=0.0)
     with pytest.raises(ValueError):

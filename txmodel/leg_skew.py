@@ -115,19 +115,24 @@ def switch_times(times, wave, level, start, stop):
     return at[keep], above[found + 1][keep]
 
 
-def gate_offsets(edges, main, window):
+def gate_offsets(edges, main, window, span=None):
     """Time of every gate's edges against the main leg's two gates, in ps.
 
     edges maps a gate to its (times, rising) crossings; main names the side's
-    main gp and gn. The main gp edges set the events. For every event and
-    gate, the gate's nearest crossing must lie within window and go the same
-    way as main's. Returns {gate: array of (t - t_main_gp, t - t_main_gn)}
+    main gp and gn. The main gp edges set the events. span, the (start, stop)
+    in which the crossings were found, keeps only the events at least window
+    inside it, so that a gate that crosses just after the stop is not taken
+    for one that never switches. For every event and gate, the gate's nearest
+    crossing must lie within window and go the same way as main's. Returns {gate: array of (t - t_main_gp, t - t_main_gn)}
     with one row for each event.
     """
     gp, gn = main
     if gp not in edges or gn not in edges:
         raise ValueError(f"main gates {gp} and {gn} must both be given")
-    events, directions = edges[gp]
+    events, directions = (np.asarray(values) for values in edges[gp])
+    if span is not None:
+        inside = (events >= span[0] + window) & (events <= span[1] - window)
+        events, directions = events[inside], directions[inside]
     if len(events) == 0:
         raise ValueError(f"{gp} does not switch in the window")
     matched = {}
@@ -290,7 +295,8 @@ def measure_codes(header, netlist, folder, pre, post, zq_pu, zq_pd, level=LEVEL,
             if owner == side:
                 edges[gate] = switch_times(times, columns[f"v(xd.{gate})"], vdd / 2, MEASURE_FROM_PS, STOP_PS)
                 groups[gate] = group
-        offsets = gate_offsets(edges, (f"gp_main_{side}", f"gn_main_{side}"), UI_PS / 2)
+        offsets = gate_offsets(edges, (f"gp_main_{side}", f"gn_main_{side}"), UI_PS / 2,
+                               (MEASURE_FROM_PS, STOP_PS))
         found["offsets"].update(offsets)
     found["skew_ps"], found["worst"] = largest_offset(found["offsets"])
     found["cursor_delay_ps"] = group_delays(found["offsets"], groups)
