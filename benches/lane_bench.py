@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txmodel import channel, driver, measure, model, prbs, stimulus, timing  # noqa: E402
+from txmodel import channel, driver, leg_skew, measure, model, prbs, stimulus, timing  # noqa: E402
 
 UI = 62.5e-12
 STEP = 0.5e-12
@@ -119,7 +119,8 @@ def choose_codes(env, folder, ffe, trial=None):
     this corner's branch curves, and its zq and level codes are taken. The
     driver's figures at those codes give the pulse response, LMS chooses the
     taps, and a second bring-up writes them through the registers and reads
-    every code back. Trial codes skip all of it.
+    every code back. With the FFE on, the leg skew is measured at the codes
+    applied. Trial codes skip all of it.
     """
     if trial:
         pre, post, zq_pu, zq_pd = (int(value) for value in trial.split(","))
@@ -148,6 +149,10 @@ def choose_codes(env, folder, ffe, trial=None):
 
     codes = {name: applied[name] for name in ("pre", "post", "zq_pu", "zq_pd", "level")}
     codes["mode"] = 0
+    if ffe == "on":
+        skew = leg_skew.measure_codes(header, netlist, folder / "skew", pre, post, codes["zq_pu"],
+                                      codes["zq_pd"], codes["level"])
+        applied["leg_skew_ps"], applied["leg_skew_gate"] = skew["skew_ps"], skew["worst"]
     model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP,
                                 delays=model.cursor_delays(found))
     return codes, model_eye, applied
@@ -456,6 +461,9 @@ def main():
         figures["cal_status"] = f"{calibration['status']}"
         figures["cal_timeout"] = f"{calibration['timeout']}"
         figures["cmp_trim_code"] = f"{calibration['cmp_trim']}"
+        if "leg_skew_ps" in calibration:
+            figures["leg_skew_chosen_ps"] = f"{calibration['leg_skew_ps']:.3f}"
+            print(f"leg skew at the chosen codes: worst gate {calibration['leg_skew_gate']}")
     if model_eye is not None:
         figures["model_eye_height_mv"] = f"{model_eye['eye_height'] * 1e3:.2f}"
         error = abs(model_eye["eye_height"] - aligned["eye_height"]) / abs(aligned["eye_height"]) * 100

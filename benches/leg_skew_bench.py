@@ -12,6 +12,10 @@ from txmodel import driver, leg_skew  # noqa: E402
 
 DOUBLED_WIRE = 2 * leg_skew.WIRE
 
+# The doubled wire runs at the heaviest select load alone, every pre and post
+# leg on its own cursor, to save two of the bench's six transients.
+DOUBLED_CODES = (6, 47)
+
 
 def report(figures):
     """The bench's output lines, refused when any figure is not a finite number."""
@@ -41,8 +45,8 @@ def main():
     found = driver.solve(driver.measure_branches(header, netlist, folder), vdd)
 
     single = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=chosen)
-    doubled = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=chosen,
-                               wire=DOUBLED_WIRE)
+    doubled = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=DOUBLED_CODES,
+                               others=(), wire=DOUBLED_WIRE)
     children = os.times()
 
     for name, result in (("single", single), ("doubled", doubled)):

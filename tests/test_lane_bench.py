@@ -130,6 +130,11 @@ class FakeLogic:
         monkeypatch.setattr(lane_bench.model, "tap_weights", lambda pre, post, found: (pre, post))
         monkeypatch.setattr(lane_bench.model, "cursor_delays", lambda found: "delays")
         monkeypatch.setattr(lane_bench.model, "model_eye", lambda *args, **kw: {"eye_height": 0.1})
+        monkeypatch.setattr(lane_bench.leg_skew, "measure_codes", self.skew)
+
+    def skew(self, header, netlist, folder, pre, post, zq_pu, zq_pd, level):
+        self.calls.append(("skew", pre, post, zq_pu, zq_pd, level))
+        return {"skew_ps": 1.25, "worst": "gn_post3_p"}
 
     def bringup(self, branches, params, pre=0, post=0, comparator=None, folder=None):
         self.calls.append(("bringup", params, pre, post))
@@ -149,14 +154,17 @@ def test_lane_codes_come_from_the_logic_and_lms(monkeypatch, tmp_path):
     assert logic.calls[0] == ("bringup", {"vdd": 0.7, "rref_factor": 0.99}, 0, 0)
     assert logic.calls[1] == ("characterise", "branches", (57, 61))
     assert logic.calls[2][2:] == (3, 29)
+    assert logic.calls[3] == ("skew", 3, 29, 57, 61, -2)
     assert calibration["cmp_trim"] == 30
+    assert calibration["leg_skew_ps"] == 1.25
 
 
 def test_lane_codes_with_the_ffe_off_write_zero_taps(monkeypatch, tmp_path):
     logic = FakeLogic(monkeypatch, tmp_path)
-    codes, _, _ = lane_bench.choose_codes(ENV, tmp_path, "off")
+    codes, _, calibration = lane_bench.choose_codes(ENV, tmp_path, "off")
     assert (codes["pre"], codes["post"]) == (0, 0)
     assert logic.calls[2][2:] == (0, 0)
+    assert len(logic.calls) == 3 and "leg_skew_ps" not in calibration
 
 
 def test_a_bring_up_that_finds_other_codes_fails(monkeypatch, tmp_path):

@@ -197,11 +197,12 @@ PREDRV_FINS = {
     "select": 3,
     "first": 2,
     "first_stack": 4,
-    "first_stack_p": 5,
+    "first_stack_p": 4,
     "switch_on": 4,
     "switch_on_stack_p": 5,
     "switch_off": 3,
     "hold": 1,
+    "gp_dummy": 2,
 }
 
 
@@ -224,9 +225,9 @@ def predrv():
     s.mos("n", "alt_s", "alt", "vss", f["select"], "an")
 
     s.group("Forces: hu = x or frc_pu, hd = x and not frc_pd",
-            "2 fins a unit, 4 in the n stack and 5 in the slower p stack, so that both edges are equally "
-            "fast. The enables act only "
-            "in the last stage, so that x_b sees the same load whether or not the other half is enabled")
+            "2 fins a unit, 4 in each stack. At 4 fins the p stack slows gn's turn-off just enough to "
+            "track gp's turn-on from ss_105 to ff_m40. The enables act only in the last stage, so that "
+            "x_b sees the same load whether or not the other half is enabled")
     s.mos("p", "hu", "x_b", "vdd", f["first"], "uxp")
     s.mos("p", "hu", "frc_pu_b", "vdd", f["first"], "ufp")
     s.mos("n", "hu", "x_b", "hu_s", f["first_stack"], "uxn")
@@ -248,6 +249,11 @@ def predrv():
     s.mos("p", "gn_t", "en_pd_b", "vdd", f["switch_on_stack_p"], "dep")
     s.mos("n", "gn", "hd", "vss", f["switch_off"], "d2n")
     s.mos("n", "gn", "en_pd_b", "vss", f["hold"], "den")
+
+    s.group("gp dummy load",
+            "2 fins a unit, source and drain on vdd. The extra gate load holds gp's edges back onto gn's; "
+            "a gate load tracks the switch's own over the corners, where a wire load would not")
+    s.mos("p", "vdd", "gp", "vdd", f["gp_dummy"], "gpd")
 
     s.group("Wire loads, w unit slices side by side",
             "main and alt carry the slice's share of the cursor routing; gp and gn the route to the switches")

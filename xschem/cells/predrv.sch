@@ -60,7 +60,7 @@ C {lab_pin.sym} 1560 90 0 1 {name=l30 lab=alt_s}
 C {lab_pin.sym} 1560 150 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1560 120 0 1 {name=l32 lab=vss}
 T {Forces: hu = x or frc_pu, hd = x and not frc_pd} 0 340 0 0 0.35 0.35 {}
-T {2 fins a unit, 4 in the n stack and 5 in the slower p stack, so that both edges are equally fast. The enables act only in the last stage, so that x_b sees the same load whether or not the other half is enabled} 0 380 0 0 0.2 0.2 {}
+T {2 fins a unit, 4 in each stack. At 4 fins the p stack slows gn's turn-off just enough to track gp's turn-on from ss_105 to ff_m40. The enables act only in the last stage, so that x_b sees the same load whether or not the other half is enabled} 0 380 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 0 440 0 0 {name=uxp nfin=\{2*w\}}
 C {lab_pin.sym} -20 440 0 0 {name=l33 lab=x_b}
 C {lab_pin.sym} 20 410 0 1 {name=l34 lab=vdd}
@@ -91,12 +91,12 @@ C {lab_pin.sym} 1080 440 0 0 {name=l53 lab=frc_pd}
 C {lab_pin.sym} 1120 410 0 1 {name=l54 lab=hd}
 C {lab_pin.sym} 1120 470 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1120 440 0 1 {name=l56 lab=vss}
-C {pmos_rvt.sym} 1320 440 0 0 {name=dxp nfin=\{5*w\}}
+C {pmos_rvt.sym} 1320 440 0 0 {name=dxp nfin=\{4*w\}}
 C {lab_pin.sym} 1300 440 0 0 {name=l57 lab=x_b}
 C {lab_pin.sym} 1340 410 0 1 {name=l58 lab=hd_t}
 C {lab_pin.sym} 1340 470 0 1 {name=l59 lab=hd}
 C {lab_pin.sym} 1340 440 0 1 {name=l60 lab=vdd}
-C {pmos_rvt.sym} 1540 440 0 0 {name=dfp nfin=\{5*w\}}
+C {pmos_rvt.sym} 1540 440 0 0 {name=dfp nfin=\{4*w\}}
 C {lab_pin.sym} 1520 440 0 0 {name=l61 lab=frc_pd}
 C {lab_pin.sym} 1560 410 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1560 470 0 1 {name=l63 lab=hd_t}
@@ -143,50 +143,57 @@ C {lab_pin.sym} 1520 760 0 0 {name=l93 lab=en_pd_b}
 C {lab_pin.sym} 1560 730 0 1 {name=l94 lab=gn}
 C {lab_pin.sym} 1560 790 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1560 760 0 1 {name=l96 lab=vss}
-T {Wire loads, w unit slices side by side} 0 980 0 0 0.35 0.35 {}
-T {main and alt carry the slice's share of the cursor routing; gp and gn the route to the switches} 0 1020 0 0 0.2 0.2 {}
-C {capa.sym} 20 1080 0 0 {name=C1 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 20 1050 0 1 {name=l97 lab=main}
-C {lab_pin.sym} 20 1110 0 1 {name=l98 lab=vss}
-C {capa.sym} 240 1080 0 0 {name=C2 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 240 1050 0 1 {name=l99 lab=alt}
-C {lab_pin.sym} 240 1110 0 1 {name=l100 lab=vss}
-C {capa.sym} 460 1080 0 0 {name=C3 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 460 1050 0 1 {name=l101 lab=main_t}
-C {lab_pin.sym} 460 1110 0 1 {name=l102 lab=vss}
-C {capa.sym} 680 1080 0 0 {name=C4 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 680 1050 0 1 {name=l103 lab=main_s}
-C {lab_pin.sym} 680 1110 0 1 {name=l104 lab=vss}
-C {capa.sym} 900 1080 0 0 {name=C5 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 900 1050 0 1 {name=l105 lab=alt_t}
-C {lab_pin.sym} 900 1110 0 1 {name=l106 lab=vss}
-C {capa.sym} 1120 1080 0 0 {name=C6 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 1120 1050 0 1 {name=l107 lab=alt_s}
-C {lab_pin.sym} 1120 1110 0 1 {name=l108 lab=vss}
-C {capa.sym} 1340 1080 0 0 {name=C7 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 1340 1050 0 1 {name=l109 lab=x_b}
-C {lab_pin.sym} 1340 1110 0 1 {name=l110 lab=vss}
-C {capa.sym} 1560 1080 0 0 {name=C8 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 1560 1050 0 1 {name=l111 lab=hu}
-C {lab_pin.sym} 1560 1110 0 1 {name=l112 lab=vss}
-C {capa.sym} 20 1280 0 0 {name=C9 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 20 1250 0 1 {name=l113 lab=hu_s}
-C {lab_pin.sym} 20 1310 0 1 {name=l114 lab=vss}
-C {capa.sym} 240 1280 0 0 {name=C10 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 240 1250 0 1 {name=l115 lab=hd}
-C {lab_pin.sym} 240 1310 0 1 {name=l116 lab=vss}
-C {capa.sym} 460 1280 0 0 {name=C11 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 460 1250 0 1 {name=l117 lab=hd_t}
-C {lab_pin.sym} 460 1310 0 1 {name=l118 lab=vss}
-C {capa.sym} 680 1280 0 0 {name=C12 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 680 1250 0 1 {name=l119 lab=gp_s}
-C {lab_pin.sym} 680 1310 0 1 {name=l120 lab=vss}
-C {capa.sym} 900 1280 0 0 {name=C13 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 900 1250 0 1 {name=l121 lab=gn_t}
-C {lab_pin.sym} 900 1310 0 1 {name=l122 lab=vss}
-C {capa.sym} 1120 1280 0 0 {name=C14 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 1120 1250 0 1 {name=l123 lab=gp}
-C {lab_pin.sym} 1120 1310 0 1 {name=l124 lab=vss}
-C {capa.sym} 1340 1280 0 0 {name=C15 m=1 value="\{wire*w*cfactor\}"}
-C {lab_pin.sym} 1340 1250 0 1 {name=l125 lab=gn}
-C {lab_pin.sym} 1340 1310 0 1 {name=l126 lab=vss}
+T {gp dummy load} 0 980 0 0 0.35 0.35 {}
+T {2 fins a unit, source and drain on vdd. The extra gate load holds gp's edges back onto gn's; a gate load tracks the switch's own over the corners, where a wire load would not} 0 1020 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 0 1080 0 0 {name=gpd nfin=\{2*w\}}
+C {lab_pin.sym} -20 1080 0 0 {name=l97 lab=gp}
+C {lab_pin.sym} 20 1050 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 20 1110 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 20 1080 0 1 {name=l100 lab=vdd}
+T {Wire loads, w unit slices side by side} 0 1300 0 0 0.35 0.35 {}
+T {main and alt carry the slice's share of the cursor routing; gp and gn the route to the switches} 0 1340 0 0 0.2 0.2 {}
+C {capa.sym} 20 1400 0 0 {name=C1 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 20 1370 0 1 {name=l101 lab=main}
+C {lab_pin.sym} 20 1430 0 1 {name=l102 lab=vss}
+C {capa.sym} 240 1400 0 0 {name=C2 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 240 1370 0 1 {name=l103 lab=alt}
+C {lab_pin.sym} 240 1430 0 1 {name=l104 lab=vss}
+C {capa.sym} 460 1400 0 0 {name=C3 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 460 1370 0 1 {name=l105 lab=main_t}
+C {lab_pin.sym} 460 1430 0 1 {name=l106 lab=vss}
+C {capa.sym} 680 1400 0 0 {name=C4 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 680 1370 0 1 {name=l107 lab=main_s}
+C {lab_pin.sym} 680 1430 0 1 {name=l108 lab=vss}
+C {capa.sym} 900 1400 0 0 {name=C5 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 900 1370 0 1 {name=l109 lab=alt_t}
+C {lab_pin.sym} 900 1430 0 1 {name=l110 lab=vss}
+C {capa.sym} 1120 1400 0 0 {name=C6 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 1120 1370 0 1 {name=l111 lab=alt_s}
+C {lab_pin.sym} 1120 1430 0 1 {name=l112 lab=vss}
+C {capa.sym} 1340 1400 0 0 {name=C7 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 1340 1370 0 1 {name=l113 lab=x_b}
+C {lab_pin.sym} 1340 1430 0 1 {name=l114 lab=vss}
+C {capa.sym} 1560 1400 0 0 {name=C8 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 1560 1370 0 1 {name=l115 lab=hu}
+C {lab_pin.sym} 1560 1430 0 1 {name=l116 lab=vss}
+C {capa.sym} 20 1600 0 0 {name=C9 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 20 1570 0 1 {name=l117 lab=hu_s}
+C {lab_pin.sym} 20 1630 0 1 {name=l118 lab=vss}
+C {capa.sym} 240 1600 0 0 {name=C10 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 240 1570 0 1 {name=l119 lab=hd}
+C {lab_pin.sym} 240 1630 0 1 {name=l120 lab=vss}
+C {capa.sym} 460 1600 0 0 {name=C11 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 460 1570 0 1 {name=l121 lab=hd_t}
+C {lab_pin.sym} 460 1630 0 1 {name=l122 lab=vss}
+C {capa.sym} 680 1600 0 0 {name=C12 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 680 1570 0 1 {name=l123 lab=gp_s}
+C {lab_pin.sym} 680 1630 0 1 {name=l124 lab=vss}
+C {capa.sym} 900 1600 0 0 {name=C13 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 900 1570 0 1 {name=l125 lab=gn_t}
+C {lab_pin.sym} 900 1630 0 1 {name=l126 lab=vss}
+C {capa.sym} 1120 1600 0 0 {name=C14 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 1120 1570 0 1 {name=l127 lab=gp}
+C {lab_pin.sym} 1120 1630 0 1 {name=l128 lab=vss}
+C {capa.sym} 1340 1600 0 0 {name=C15 m=1 value="\{wire*w*cfactor\}"}
+C {lab_pin.sym} 1340 1570 0 1 {name=l129 lab=gn}
+C {lab_pin.sym} 1340 1630 0 1 {name=l130 lab=vss}
