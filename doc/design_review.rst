@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and arithmetic
-alone. Each case below is a concrete failure that the review worked through,
-with the fix that the plan now carries and the run that shows it. A case
-marked *not yet covered* belongs to a part that is not built, and its rule is
-kept here until that part lands. The same cases stand on the open-items list
-(signoff/pending).
+alone. It was reviewed again after the first transistor lane, and the changes
+that came out of that were reviewed once more. Each case below is a concrete
+failure that a review worked through, with the fix that was built and the test
+or run that covers it. A case marked *open* is not covered yet, mostly because
+its part is not built, and its rule is kept here until that part lands. Parts
+that are not built stand on the open-items list (signoff/pending).
 
 Plan review
 -----------
@@ -29,8 +30,13 @@ Plan review
      - 16-fin inputs and a 6-bit comparator offset trim (1.5 mV steps,
        at least 45 mV each way), trimmed first in bring-up with both inputs
        on VDD/2.
-     - Not yet covered: comparator mismatch bench and the cocotb bench with
-       comparator offsets of 0, 5, 12.5 and 37.5 mV.
+     - Covered in the logic. The cocotb cases ``cmp_offset_ff_m40_+5mV`` to
+       ``cmp_offset_ss_m40_-37.5mV`` (offsets of 5, 12.5 and 37.5 mV of either
+       sign at ff_m40, tt and ss_m40, 18 cases) must land every code within
+       one code of an offset-free rerun of the same part (logic bench, rows
+       logic_failures and logic_tests). The comparator there is the model's.
+       Open: the transistor StrongARM and its mismatch bench, offset before
+       and after trim over the seeds.
    * - R2
      - high
      - At SS the pull-up code ran off the top of its range, and at FF a
@@ -41,32 +47,49 @@ Plan review
        hard way (SS low, FF high).
      - Driver bench at every corner prints the untrimmed impedance, the codes
        found by its own sweep and their distance from the ends (rows
-       zq_pu_margin and zq_pd_margin). The loop's view of it waits for the
-       calibration logic.
+       zq_pu_margin and zq_pd_margin). The loop runs in the cocotb cases
+       healthy_tt, healthy_ss_m40, healthy_ss_105, healthy_ff_m40 and
+       healthy_ff_105 on each corner's replica model, with that corner's
+       reference. The easy pairings are not run.
    * - R3
      - high
      - A level trim borrowed from one side's pull-up code wrapped or
        saturated at FF, where that code is small.
-     - Separate signed level legs of 0.125 units, clamped at plus and minus
-       31 with a flag in the logic.
-     - The level legs and their decoder (leg_dec) are in the driver. The
-       tx_ctrl clamp test and the mismatch bench are not yet covered.
+     - Separate signed level legs of 0.125 units, decoded by level_dec and
+       clamped at plus and minus 31 with a flag in tx_ctrl.
+     - Covered in the logic. ``level_beyond_clamp_+`` and ``level_beyond_clamp_-``
+       (20 mV of driver offset) must end at -31 and +31 with the level
+       failed and level clamped bits set, and the eight driver_offset cases
+       (3 mV of driver offset and 5 mV of comparator offset, both signs, at
+       ff_m40 and ss_m40) must stay within one code of an offset-free rerun.
+       Open: the mismatch bench's offset after trim.
    * - R4
      - medium
      - The impedance budget left out the pull-down chain and truncation, so
        the pull-down error reached 10.5%.
-     - Round to nearest, budget pull-up and pull-down apart, impedance
-       specified with the FFE off.
-     - Not yet covered: needs the codes that the logic finds. The driver
-       bench already measures both levels.
+     - Pull-up and pull-down budgeted apart (7.2% for the pull-down after
+       A4), impedance specified with the FFE off, and the straight and
+       swapped codes averaged as (A + B + 1) / 2.
+     - Open. Each search in tx_ctrl keeps the highest code on the low side
+       of its crossing, so with no offset the applied code can be a whole
+       code low (ff_m40 pull-up 18 for a crossing at 18.83, logic bench at
+       commit 0446492, model comparator). One zq code is about 0.7% there,
+       where the budget counts 0.4% for rounding to the nearest code. The
+       driver bench does not yet measure the impedance at the codes that the
+       logic finds (rows zout_high and zout_low).
    * - R5
      - medium
      - A failed step kept the reset codes, which meet 50 ohm at no extreme
        corner.
      - A failed step applies its clamped mean code and sets its status bit.
        Reset codes stay only when the comparator never decides.
-     - Not yet covered: tx_ctrl bench with the reference removed, a stuck
-       comparator and a clipped search.
+     - Covered in the logic. reference_removed (zq pin open), weak_pull_up
+       and strong_pull_up (clipped searches) check the failed bits and the
+       clamped code applied. comparator_never_decides,
+       decision_after_16_cycles and decision_after_20_cycles check that
+       every step times out with the reset codes kept and data enabled. A
+       comparator stuck at one decision is not a case of the bench. Open:
+       the driver bench's impedance at those codes.
    * - R6
      - medium
      - Three of four CK2G placements sent each nibble out of order, and a
@@ -84,17 +107,22 @@ Plan review
      - The window covers lead-in, latency, channel delay and 127 bits, and
        the lane prints its cost.
      - The lane bench prints time_steps, bits_simulated and cpu_s_per_bit
-       (row cpu_per_bit). The channel bench prints its pulse error.
+       (row cpu_per_bit). The channel bench prints its pulse error. The cost
+       itself is L13.
    * - R8
      - medium
      - The main mux drove almost three times the select load of the post
        mux, so the main cursor arrived 10 to 20 ps late.
-     - The three muxes of a polarity are identical and see equal loads,
-       with dummy loads on the pre and post outputs.
+     - Each cursor net has its own buffer (curbuf) sized to its legs, and
+       the predrv select loads each net with a fixed gate whatever the code
+       (L1, L2).
      - The lane bench prints the clock-to-switch delay (modulo one UI) of a
-       main, a post and a pre leg and their spread (row switch_skew). The
-       spread is 2.8 to 13 ps over the corners, above the 2 ps target, and
-       stays open. The doubled-wire-load lane is not built yet.
+       main, a post and a pre leg and their spread (row switch_skew,
+       reported). The first lane showed 2.8 to 13 ps. On the unit-slice
+       driver it shows
+       @@FIG: lane switch_skew_ps at each corner on the unit-slice driver (transistors, whole lane)@@.
+       The 2 ps limit is held on the driver alone by the leg_skew row. Open:
+       the doubled-wire-load lane is not built.
    * - R9
      - low
      - The post mux's lane changed as its window closed, which left a few ps
@@ -102,8 +130,7 @@ Plan review
      - Post-cursor copies P(j), clocked one phase after lane j.
      - The P(j) flops are in tx_serialiser. The lane bench counts glitches
        at a post leg's switch gate at every corner (row
-       post_gate_glitches). The run with doubled wire loads is not built
-       yet.
+       post_gate_glitches). Open: the run with doubled wire loads.
 
 Second review
 -------------
@@ -124,19 +151,24 @@ Each was checked against what is built.
        so only one half of each level leg conducts and half of the codes do
        nothing. The trim then runs to its end and shifts the impedance by
        about 6%.
-     - Not built yet (mode decode and mismatch bench).
+     - Built. leg_dec and level_dec decode mode[1:0], and the driver bench
+       checks it (rows midlevel_move_pos, midlevel_move_neg, mode_off_legs
+       and mode_leg_states). Open: the mismatch bench.
      - In mid-level mode the level legs of the half that the code's sign
-       selects are forced on whatever main is. The pre-driver already has
-       the force inputs (frc_pu, frc_pd) that this needs. The mismatch bench
-       must show that codes of both signs move txp - txn.
+       selects are forced on whatever main is. Codes of both signs must move
+       txp - txn, which the two midlevel rows check from level 0 to +8 and
+       to -8.
    * - 2
      - With 1.5 mV comparator trim steps and sign-only decisions, a healthy
        comparator keeps up to 1.5 mV of offset, so the straight and swapped
        level searches can land 6 codes apart and the 4-code rule fails good
        parts.
-     - Not built yet (calibration logic).
+     - Built in tx_ctrl (ZQ_AGREE 6, LEVEL_AGREE 12). The healthy and
+       cmp_offset cases fail on a failed bit set for a good part, so a rule
+       that is too tight is caught. No case makes the two searches disagree
+       by more than the limit.
      - Each step's allowed difference is twice the comparator trim step
-       plus quantisation: about 12 codes for the level trim and 6 for the
+       plus quantisation: 12 codes for the level trim and 6 for the
        impedance steps.
    * - 3
      - The encoding of post and level at the tx_lane ports was undefined,
@@ -145,5 +177,229 @@ Each was checked against what is built.
      - Fixed.
      - post is binary and clamped to 47, pre is binary and clamped to 6,
        level is two's complement and clamped to plus and minus 31. The
-       static decoder leg_dec turns them into legs, and the driver and lane
-       benches drive the port codes.
+       static decoders leg_dec and level_dec turn them into legs, and the
+       driver and lane benches drive the port codes.
+
+Review of the first lane
+------------------------
+
+The first transistor lane (five corners, PRBS7 error-free, eye 106 to 124 mV,
+0.35 pJ/bit at tt) was reviewed by reading its netlists, decks, model and
+tests, with small ngspice runs of one or two cells and a run of the model
+against PyBERT's numeric functions on the same channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 27 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - L1
+     - high
+     - Every predrv net carried 0.15 fF however small its leg, so a 1-unit
+       leg's gate switched 12.7 ps after the main leg's at tt and 41 ps at
+       ss_m40 with doubled wire loads. This was the lane's 13 ps cursor
+       skew, and the small trim legs made the edge depend on the zq code.
+     - Every leg is one unit slice (predrv and sst_leg) scaled by its weight
+       in every device and wire load through the cell's parameter w.
+     - leg_skew bench, row leg_skew (2 ps max) over every leg and both
+       halves at codes (0, 0), (6, 47) and (4, 28), with the cursors from
+       mux4 output stages, gives
+       @@FIG: leg_skew_ps at each corner (transistors, leg_skew bench)@@.
+       tests/test_cellgen.py test_every_local_net_has_a_wire_load.
+   * - L2
+     - high
+     - The dummy loads on the pre and post mux outputs matched one code
+       only, and main_p's load ran from 376 to 564 gate fins as the codes
+       changed.
+     - Each cursor net has its own curbuf sized to the legs on it (main 134,
+       post 47, pre 7 units), and the predrv select is a pair of tri-state
+       inverters, so each net sees a fixed load at every code.
+     - The same leg_skew row, at the three code sets.
+   * - L3
+     - high
+     - The force input of predrv overrode its enable, so a forced mode
+       turned on every trim leg whatever its code bit.
+     - The forces act in the predrv's first stage and the enables in its
+       switch drivers, so a mode override acts only on an enabled half.
+     - Driver bench in each of the four modes with main at both values
+       (rows mode_off_legs, mode_off_legs_checked with 224 gates, and
+       mode_leg_states). leg_dec bench row leg_dec_errors over every mode.
+   * - L4
+     - medium
+     - Within a leg the pull-up gate led the pull-down gate by 4 to 8 ps.
+     - The two halves' switch drivers are sized apart, turn-on through a
+       stack of 4 fins (5 for the p stack) and turn-off through one device
+       of 3 fins.
+     - Part of the leg_skew figure, which holds every gate against both
+       gates of main (tests/test_leg_skew.py
+       test_largest_offset_counts_the_mismatch_inside_main).
+   * - L5
+     - medium
+     - The benches loaded blocks unlike the lane (the mux4 bench drove
+       20 fF, the driver bench drove its cursors from kit buffers, and the
+       skew probe read one gate).
+     - The mux4 bench drives main_p and main_n of a tx_driver. The driver
+       bench's data run and the leg_skew bench take their cursors from mux4
+       output stages, and the leg_skew bench reads every switching gate.
+     - mux4 bench rows mux4_glitch_dip and mux4_glitch_spike.
+       tests/test_driver.py test_data_deck_drives_the_cursors_through_six_muxes.
+   * - L6
+     - high
+     - Every de-emphasis row ran at post code 0 with a Python copy of
+       leg_dec, so a decoder slip that drops the saturation of post_sel4
+       passed every row.
+     - The driver bench steps the post port code from 0 to 47 through leg_dec
+       and the predrv selects. leg_dec has its own bench at every corner.
+     - Driver bench rows deemph_range, deemph_step and deemph_monotonic.
+       leg_dec bench row leg_dec_errors. Fault
+       tests/faults/post_sel4_no_saturation.patch must fail
+       deemph_monotonic (-5.90 dB at tt on a patched copy of commit
+       4492d13, +0.19 dB clean).
+   * - L7
+     - medium
+     - deemph_zero compared one measurement with itself and could not fail.
+     - deemph_min_db compares the first bit after a transition with the
+       seventh, each read 0.625 UI after its pad crossing.
+     - Driver bench row deemph_zero. tests/test_driver.py
+       test_an_overshoot_on_either_run_gives_its_first_bit_level and
+       test_a_first_bit_twice_the_settled_level_gives_six_db.
+   * - L8
+     - high
+     - lane_single searched the latency again after the preamble and dropped
+       the preamble's errors, so a lane one slot late passed.
+     - The latency is fixed on an 8-word PRBS7 preamble, whose errors count,
+       and is not searched again.
+     - tests/test_lane_bench.py
+       test_single_one_a_slot_late_in_its_word_gives_errors and
+       test_single_part_shifted_against_its_preamble_gives_errors. lane_single
+       at tt, commit 1286f71, 0 errors in 120 bits.
+   * - L9
+     - medium
+     - The model left out the cursor delays at the switches, which move its
+       eye by 7 to 9%, so its agreement with the lane rested on an opposing
+       error.
+     - characterise takes each cursor group's delay from a leg_skew run at
+       codes (4, 28), the model places each tap at its delay, and the lane
+       bench passes the delays to its model eye.
+     - tests/test_model.py test_each_tap_is_placed_at_its_own_delay and
+       test_lms_follows_the_post_delay. Lane row model_eye gives
+       @@FIG: lane eye against model eye with the cursor delays, at each corner (model_eye_error_pct)@@.
+   * - L10
+     - medium
+     - The phase-skew cost closed each slot on the wrong clock edge and formed
+       no gaps or overlaps, which overstated the loss by 6 to 11 mV.
+     - Window j is CK4G[j] AND CK4G[j-1], each phase with its own error.
+       A gap drives 0 and an overlap the mean of its two bits.
+     - tests/test_model.py test_one_late_phase_opens_a_gap_and_an_overlap,
+       test_late_phase_gap_and_overlap_in_the_waveform and
+       test_skew_loss_of_one_late_phase.
+   * - L11
+     - high
+     - LMS correlated the error with the raw neighbouring symbols and let
+       pre reach 7 units, so at tt its codes 5/27 gave 116.7 mV where 0/32
+       gives 131.5 mV.
+     - LMS minimises the mean-square error over the whole pulse, with pre
+       bounded at 6 units, and keeps the sampling phase of least error
+       between -15 and +15 ps. The exhaustive best of every code pair is
+       printed beside it.
+     - tests/test_model.py test_lms_with_one_post_cursor_is_not_zero_forcing,
+       test_lms_sees_the_whole_pulse, test_lms_clamps_a_pre_cursor_at_code_6
+       and test_best_codes_beat_every_other_pair. The model bench prints
+       eye_height_mv and best_eye_height_mv, which give
+       @@FIG: LMS eye and exhaustive best eye at each corner (model bench)@@.
+   * - L12
+     - medium
+     - Doubling the noise of the bathtub estimate passed every test, four
+       asserts could not fail, and the lane and model bench code had no
+       test.
+     - Known-answer tests for the estimate, the dead asserts replaced, and
+       tests of both benches.
+     - tests/test_model.py test_bathtub_rate_of_a_clean_cursor and
+       test_bathtub_width_from_noise, tests/test_model_bench.py and
+       tests/test_lane_bench.py.
+   * - L13
+     - high
+     - The lane cost 11 CPU s a simulated bit, so the 11 lanes of the plan
+       would take about 100 minutes.
+     - KLU, the transient written to a raw file with a short save list, 177
+       bits simulated instead of 197, a largest step of 1.75 ps from the step
+       study, and the static inverters moved out of predrv into leg_dec.
+     - Open. Lane row cpu_per_bit (reported). The tt lane gave 5.0 to 5.5
+       CPU s a bit at 1.75 ps on the first driver (make lane at commit
+       82fb729 and the step study at 1286f71). On the unit-slice driver it
+       gives
+       @@FIG: CPU s a simulated bit of the tt lane on the unit-slice driver (make lane)@@.
+       A 2 ps step moved the switch phases by 0.32 ps and 3 ps did not
+       converge.
+   * - L14
+     - low
+     - A NaN in the driver bench's table gave swing_vppd = nan and exit code 0.
+     - Tables with a NaN or inf are refused, and a non-finite figure makes
+       the bench exit 1.
+     - tests/test_driver.py test_table_reader_refuses_nan_and_garbled_tables,
+       test_bench_report_refuses_a_nan_figure and
+       test_bench_exits_non_zero_on_a_nan_level.
+   * - L15
+     - low
+     - The channel check compared the ladder with an FFT of the same line
+       values, and the fitted skin resistance and loss tangent were held to
+       nothing.
+     - Five skin rungs and four Debye poles, each fit held to its target.
+     - tests/test_channel.py test_skin_resistance_fit_meets_its_target (2%)
+       and test_loss_tangent_fit_meets_its_target (4%).
+
+Review of the changed plan
+--------------------------
+
+The changes after the first lane (unit slices, mode overrides, the agreement
+rule, LMS over the whole pulse, the simulation budget) were reviewed from the
+specification and the plan alone, by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 27 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - A1
+     - medium
+     - A 0.125-unit level leg with an eighth of the unit switch gate ran its
+       predrv at a fan-out of 1.2 to 1.7, so its gate switched 3 to 6 ps
+       early at tt.
+     - Every fractional leg (0.5-unit trim, 0.125 to 0.5-unit level) keeps
+       the unit predrv and the unit switch and takes its weight in the
+       resistor, so each of its nets carries a unit's load.
+     - leg_skew bench with zq bit 0 and level 1 set, so that the 0.5-unit
+       trim legs and the 0.125-unit level leg count. Row leg_skew_wire2x is
+       reported only, as a stretch row, until the doubled-wire-load lane
+       exists. It gives
+       @@FIG: leg_skew_wire2x_ps at each corner, ss_m40 first (transistors, leg_skew bench)@@.
+   * - A2
+     - medium
+     - With the 2 ps step alone a lane costs 5.5 CPU s a bit, so eleven
+       single-threaded lanes take 31 minutes on 8 cores before the block
+       benches and the model.
+     - At most 4 CPU s a bit, with the static devices removed as well. If
+       that falls short, the FFE-off lanes run fewer bits and say so.
+     - Open, as L13. The lane_cost item stays on the open-items list.
+   * - A3
+     - low
+     - A leg written as one instance with m = 32 gets one mismatch draw at
+       the sigma of its unit fins, 5.7 times the spread of 32 slices.
+     - The mismatch sigma uses the device's whole fin count, m or weight
+       included.
+     - Open. It needs the mismatch bench, which is not built.
+   * - A4
+     - low
+     - The pull-down impedance stack added to exactly 10.0%, because it
+       counted the pull-up's replica-scale term.
+     - The stack is 7.2%.
+     - Open. Rows zout_high and zout_low need the impedance at the codes
+       that the logic finds (R4).

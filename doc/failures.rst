@@ -43,6 +43,57 @@ PWL from a file
   ngspice-45 rejects ``PWL file=...`` with "parameter value out of range".
   The stimulus is written inline as ``PWL(t v ...)``.
 
+Kit buffer on a cursor net
+  The driver bench first drove main_p from a kit BUFx6f, which took over
+  100 ps to swing the 134 units of select input then on that net. Mode states
+  with a main toggle ended mid-swing and showed false leg-state errors. The
+  code run drives its cursors from 50 ohm sources with 15 ps edges.
+
+Gate kick before each edge
+  txp - txn moves by up to 12 mV (tt) in the last 0.3 UI before a pad
+  crossing, because the next bit's gate edges couple through the switches. A
+  level read 0.875 UI into the bit caught it (swing 0.714 Vppd against
+  0.702). Levels are read 0.625 UI after the crossing.
+
+Settled-state holds
+  The driver bench reads each de-emphasis level at the end of its state, and
+  its holds had to follow the decoder three times. Once the select outputs of
+  leg_dec were sized to their loads and every select net got 2 fF a unit of
+  decoupling (the select gates carry the data edge back onto those nets), the
+  select of a 16-unit leg took 350 to 650 ps at tt and 630 ps at ss_105. The
+  holds now follow the highest post bit that flips (170, 210, 290, 440, 720
+  and 720 ps, the ss_105 settling plus about 15%). A level that still moves
+  by more than 0.1% over the last 20 ps of its state is counted in row
+  code_run_settled.
+
+A fault taken for a crash
+  With the planted post_sel4 slip, code 32 settled late, because the slip
+  doubles the gate load on post4_b, and the driver bench exited 1. signoff
+  would then have counted the fault as a crash and not as a catch. Unsettled
+  levels are now counted and named, and the figures are still printed.
+
+Stalls at longer steps
+  The driver bench's transients stalled (time step too small) 20 to 60 ps
+  after an event with trap above about 3 ps. The node that ngspice names is
+  only the first free node of the deck. itl4, gmin, abstol, vntol, rshunt,
+  cshunt, sparse in place of KLU and taking out the 50 ohm in front of the
+  buffers did not help, and reltol=2e-3 did but was not taken. The code run
+  uses Gear at 5 ps (de-emphasis steps equal to trap's within 0.001 dB at
+  tt, for 10% more CPU time), and the data run uses 1 ps, since 2 ps stalled
+  at ff_m40 with either method.
+
+Lane-to-output of mux4
+  With the driver as its load, a mux4 output could not follow a lane change
+  in the half UI left in its window at the slow corners, and at ss_105 the
+  measure took the next cycle's edge (237 ps). No row read the figure, and it
+  was taken out of the mux4 bench.
+
+Tail read as a spike
+  The mux4 bench's spike test first read the 53 mV tail after a fall (see
+  mux4 into the select load, under Driver) as a spike. Lane 0 of the spike
+  mux now falls a cycle earlier, so that the output has been low for three
+  UI.
+
 Serialiser
 ----------
 
@@ -76,6 +127,71 @@ clkbuf duty
   The duty cycle moved about 4 ps with the first stage's p:n (3:3, 3:4). At
   5:4 it stays within 0.35 ps over the corners.
 
+Driver
+------
+
+Select load on the main cursor
+  The first unit slice chose its cursor through transmission gates, so main_p
+  carried 134 units of predrv input, about 80 of them through an on gate,
+  against 7 units on pre_n and 47 on post_n, all from identical mux4 output
+  stages. At tt the pre legs' gates switched 18 to 20 ps and the post legs'
+  9 to 14 ps before the main leg's, a leg skew of 19.5 ps at codes (6, 47)
+  and 22.1 ps at (4, 28). Each cursor net now has its own two-stage buffer
+  (curbuf) sized to the legs on it, and the select is a pair of tri-state
+  inverters, so that each net sees one fixed gate a unit whatever the code.
+
+mux4 into the select load
+  Without the cursor buffers, mux4 drove the predrv selects itself and gave
+  44 to 49 ps from clock to output with a 27 to 29 ps slew at tt, and a
+  53 mV tail half a UI after a fall (mux4 bench at commit f295cdd). Its
+  output stage is sized for 35 to 40 fF. With curbuf in front the mux4 bench
+  gave 32.6 to 34.8 ps and a 3.2 ps slew at tt (commit fc71eef).
+
+Turn-off slower than turn-on
+  With the last taper stage at 2 and 2 fins in both halves, the main leg's
+  pull-up gate led its pull-down gate by 1.3 ps on the falling edge and
+  lagged it by 2.3 ps on the rising one (tt, codes 0 and 0). A switch turns
+  off more slowly, because its gate starts with the channel on and has more
+  Miller charge to move. Sizing each half's last stage for its turn-off edge
+  brought the two gates to 0.46 ps apart on average. The sheet now drives
+  turn-on through a stack of 4 fins (5 for the p stack) and turn-off through
+  one device of 3 fins. The first stages were tuned later over the corners
+  (see Pull-up against pull-down gate over the corners).
+
+Pull-up against pull-down gate over the corners
+  With the pull-down first stage's p stack at 5 fins, tuned at tt and
+  ff_m40, the leg skew was 1.00 ps at tt but 2.82 ps at ss_105 (leg_skew
+  bench at commit 9aeafc2: ss_m40 1.61, ff_m40 1.07, ff_105 1.03 ps). The
+  gp path runs a NAND and a NAND (stacked n), the gn path a NOR and a NOR
+  (stacked p), so the two move apart as the n and p devices do, and at
+  ss_105 gn fell 1.9 ps before gp. Five attempts followed, each run at the
+  five corners with the leg_skew bench.
+
+  - An AOI21 and an OAI21 carrying the enables in the first stage, with a
+    plain inverter after each, put the same devices on both paths. The
+    main leg's two gates then tracked within 1 ps at every corner, but a
+    half disabled in the first stage no longer swings, so x_b lost its
+    Miller load and the other half of a trim or level leg switched 1.5 to
+    2 ps early (ss_105 3.10 ps, ss_m40 2.45 ps). Dropped.
+  - The same with x_b at the rail end of each stack gave 6.0 to 12.2 ps,
+    because a disabled half then holds the stack's inner node. Dropped.
+  - The NAND and NOR sheet with the pull-down first stage's p stack at 4
+    fins: tt 1.14, ss_m40 1.28, ss_105 1.66, ff_m40 2.02, ff_105 1.31 ps.
+    The gates now track over the corners, but gn fell about 0.8 ps late
+    everywhere, and at ff_m40 the pre legs added 0.9 ps.
+  - Adding gn's turn-off at 4 fins moved its fall as wanted but loaded hd,
+    so its rise came 0.7 ps later (ss_105 2.56 ps). Dropped.
+  - Main's cursor buffer with its first n stage at 46 fins in place of 50,
+    to hold main's rising edge back onto the pre legs', moved it twice as
+    far at ss_105 as at ff_m40 (ss_105 2.04 ps). Dropped.
+  - Two dummy p fins on gp a unit, source and drain on vdd, hold gp's edges
+    back onto gn's with a load that tracks the switch's own gate over the
+    corners. The leg skew is tt 1.09, ss_m40 1.02, ss_105 1.27, ff_m40 1.81
+    and ff_105 1.12 ps, and with doubled wire loads at codes (6, 47) 1.50,
+    2.06, 3.67, 1.78 and 1.39 ps (leg_skew bench, one run a corner, on the
+    sheet that was committed). This is the sheet. The pre legs' 0.9 ps at
+    ff_m40 is what is left, and it comes from the cursor buffers.
+
 Code decoder
 ------------
 
@@ -88,6 +204,39 @@ Operating points at cold corners
   The decoder's operating points failed at ff_m40 and ss_m40 after gmin,
   source and transient stepping, on the OSDI devices' inner nodes. The
   deck sets ``rshunt=1e9``.
+
+Subcircuits with more than 100 ports
+  ngspice-45 silently mis-connects an instance of a subcircuit with more
+  than 100 ports. At 101 ports the subcircuit's supply node became the
+  literal ``{vdd}`` and every gate sat at 0 V, with no warning (bisected on a
+  one-inverter cell with dummy ports, with and without parameters). The first
+  leg_dec, with both sides' outputs, had 129 ports. leg_dec is now one
+  instance for each side (65 ports), and the level decode is its own cell,
+  level_dec (30 ports).
+
+Decoder bench stalls
+  A transient of the decoders at a largest step of 4 to 10 ps stopped with
+  "timestep too small" at the first slot where post5 falls, and no option
+  changed that (Gear, KLU, reltol, gmin, rshunt, abstol, vntol, slower input
+  edges). An operating point for each code needed gmin stepping, and a DC
+  sweep of the codes failed at every point, so the first bench ran at 2 ps.
+  Once the enable outputs grew it stalled even at 2 ps, because the bench's
+  load inverters had floating outputs with only drain nodes and rshunt. With
+  pure gate loads (source and drain on the rail) a 4 ps step runs at every
+  corner.
+
+alter inside a foreach
+  In an ngspice control block, ``alter @vname$b[pwl] = [...]`` silently does
+  nothing inside a foreach, because ``$b[pwl]`` reads as an indexed variable.
+  ``alter vname$b pwl = [ ... ]`` works, for up to about 800 numbers ("too
+  many args" at 1000).
+
+Weak force and enable outputs
+  The force outputs at 2 fins missed their rail in 32 of 128 slots at tt,
+  since each drives 134 fins of predrv gate. After a first rise to 6 fins,
+  zq_en_pd6 (2 fins into 64) and frc_pu_b (8 fins into 268) still missed at
+  ss_m40 and ss_105. Trim enables are now max(2, weight / 2) fins and the
+  forces 16 fins, which gave 0 errors at ss_105 (worst 7.7 mV).
 
 Model
 -----
@@ -109,8 +258,28 @@ Skew known answer
 
 LMS against the best code
   On an example driver, LMS zero-forcing codes (pre 6, post 28) gave a 113 mV
-  eye where a sweep of every code found 126 mV (pre 2, post 32). LMS chooses
-  the codes as specified, and the gap is recorded here.
+  eye where a sweep of every code found 126 mV (pre 2, post 32). The cause was
+  an LMS that correlated the error with the raw neighbouring symbols. LMS now
+  minimises the error over the whole pulse, and the model bench prints the
+  best of every code pair beside it.
+
+Mean-square error at the pulse peak
+  The mean-square optimum taken at the unequalised pulse peak chose pre 5
+  and post 29 at tt (116 mV, no better than the old 5/27), because the error
+  is much lower 8 to 10 ps before the peak. LMS now runs at each phase from
+  -15 to +15 ps and keeps the phase of least error.
+
+Phase-skew windows
+  The first phase-skew cost closed slot k on CK4G[k+1] rising, where the mux
+  closes it on CK4G[k-1] falling, and formed no gaps or overlaps. It
+  overstated the loss by 6 to 11 mV at most mixed skew corners. Window j is
+  now CK4G[j] AND CK4G[j-1], each phase with its own error.
+
+Lost sample at window edges
+  62.5e-12 / 0.5e-12 is 125.00000000000001 in floating point, so
+  ``np.interp`` with ``left=0`` dropped the first sample of the step response
+  at every window edge (1e-6 of the level). Edge positions are rounded to
+  1e-9 of a step.
 
 Channel
 -------
@@ -135,6 +304,27 @@ Slow skin rung
   A DC-settling test read 2% low at 12 ns because the 20 MHz skin rung
   takes tens of nanoseconds to settle. The test reads at 140 ns.
 
+Fits held to their targets
+  Held to their targets, the earlier fits missed (skin resistance -9.1% near
+  10 MHz, loss tangent -12 to +14%). Five skin rungs and four Debye poles at
+  minimax-placed corners stay within 1.8% and 2.7%. The dielectric is fitted
+  on -Im h - tan_delta Re h, because fitting -Im h alone misses by the fall of
+  Re h.
+
+Loss after the new fits
+  The corrected fits raised the loss at 8 GHz from 15.15 to 15.67 dB, above
+  the 15.3 dB limit. The trace skin resistance went from 0.736 to
+  0.705 ohm/mm, which gives 15.152 dB (channel bench at tt, commit 57530fe).
+
+Ladder size with the new fits
+  Five rungs and four poles in the old layout needed 3157 elements, over the
+  test's budget of 3000. Putting R beside the middle cell's L saved a
+  capacitor but made the ladder 0.13 dB low at 8 GHz and 1.1 dB at 20 GHz.
+  The ladder now has R after the first cell and one dielectric lump after the
+  second, in 54 and 72 cells of 3.9 ps. That is 2951 elements, within
+  0.06 dB of the line model up to 8 GHz, with a pulse error of 1.90%
+  against the 3% limit.
+
 Measurements
 ------------
 
@@ -148,6 +338,62 @@ Eye centre
   a notch put the sampling point in the narrower opening. The centre of the
   longest flat top is used, with tests in both orders.
 
+Logic
+-----
+
+Strobe a cycle late
+  A draft of tx_ctrl registered cmp_clk once more after the search engine,
+  so the pin's strobe came a cycle late and the 16-cycle decision window saw
+  only 15 edges after it. cmp_clk now comes straight from the search
+  engine's flop, and the cases decision_after_15_cycles and
+  decision_after_16_cycles sit either side of that edge.
+
+Comparator handshake
+  A first scratch bench of the logic timed out every step, because its
+  comparator model cleared cmp_done 0.1 ns after the strobe fell, before a
+  clk edge could see it. cmp_done and cmp_out are synchronised apart, so
+  cmp_done must stay high for at least one clk cycle and cmp_out must be
+  settled when it rises.
+
+Icarus limits
+  Icarus 13 does not support ``inside``, and it printed "sorry: constant
+  selects in always_*" for some blocks. The range checks are plain compares,
+  and those blocks are continuous assignments and functions.
+
+Offset runs against a different part
+  The comparator offset cases first compared downstream steps whose inputs
+  differed (a pull-up of 19 with the offset and 18 without moves the
+  pull-down by about 1.3 codes). The offset-free rerun now applies the
+  offset run's zq codes through OVERRIDE and reads its own codes as the
+  rounded mean of its A and B registers.
+
+Expected codes at the wrong pull-up
+  The bench first took the model's expected pull-down at the model's own
+  rounded pull-up code. At ff_m40 the logic applied 18 (crossing 18.83), so
+  the pull-down looked 1.6 codes off. Expected codes are taken at the codes
+  that the logic applied.
+
+A crossing on a code
+  Held to the model's crossing within one code, a case failed by 0.01 code
+  where a crossing sat on a code and the 0.2 mV comparator noise flipped the
+  decision there (driver_offset_ff_m40, offset-free run, -6 against -4.99).
+  The tolerance against the model is now one code plus three sigma of the
+  noise in codes (about 1.6 codes for zq at tt, up to 2.9 for the level at
+  ss_105). The one-code rule between offset and offset-free runs is
+  unchanged.
+
+Open zq pin in the model
+  The model's crossing search failed on the flat rail node of an open zq pin,
+  and rounding failed on infinite crossings. The crossing now takes its
+  direction as given and returns minus or plus infinity for a crossing past
+  either end.
+
+A read-latency test that could not fail
+  register_read_latency built its address list with a new ``Random(3)`` for
+  every element, so the address never changed and a combinational reg_rdata
+  passed. A mutation of the RTL showed it. The list is now drawn from one
+  generator, each address differing from the one before.
+
 Lane
 ----
 
@@ -156,21 +402,57 @@ Cost of the lane
   second a bit. The lane holds about 3,100 BSIM-CMG devices, and ngspice
   spends about 13 us a device a Newton iteration in the OSDI model, so the
   first 300 ps at tt took 1,856 iterations and 92 CPU s at a largest step of
-  0.5 ps (18.5 CPU s a bit over a short trial run). The lane now runs at a
-  largest step of 1 ps (51 CPU s for the same 300 ps), which gives 10 to 12
-  CPU s a bit over the 197 bits of a full run. Fewer devices in the
-  pre-drivers (their static inverters could move into leg_dec) is the next
-  saving.
+  0.5 ps (18.5 CPU s a bit over a short trial run). A largest step of 1 ps
+  (51 CPU s for the same 300 ps) gave 10 to 12 CPU s a bit over the 197 bits
+  of a full run. The lane now runs with KLU, writes only the vectors it needs
+  to a raw file, simulates 177 bits in place of 197, and takes a largest
+  step of 1.75 ps, which moved the tt eye by 0.33% and no switch phase by
+  more than 0.21 ps against 1 ps (see the Lane step study). That gave 5.0 to 5.5 CPU s a bit at tt on
+  the first driver (make lane at commit 82fb729). The unit-slice driver then
+  took the static inverters out of the predrivers, and their complements
+  come from leg_dec once for each code bit. On that driver the tt lane costs
+  @@FIG: CPU s a simulated bit of the tt lane on the unit-slice driver (make lane)@@.
+  The goal of 4 CPU s a bit stays open (lane_cost).
 
 Cursor skew at the switches
-  The lane puts the switch gates of the selected pre and post legs up to
-  13 ps away from the main leg's (tt 13.2 ps, ss_105 10.1 ps, ff_m40 2.8 ps,
-  lane runs of commit b522baa), against the plan's 2 ps. At tt both the pre
-  and the post leg are about 12 ps late, although by the fin counts in
-  tx_driver the pre and post mux outputs carry less load than main. So the
-  dummy loads alone do not explain it. The pre-drivers of other leg weights,
-  the N-polarity path that feeds the inverted cursors, and rise against fall
-  are still to be separated. No fix yet, and the skew stays open.
+  The first lane put the switch gates of the selected pre and post legs up
+  to 13 ps away from the main leg's (tt 13.2 ps, ss_105 10.1 ps, ff_m40
+  2.8 ps, lane runs of commit b522baa), against the plan's 2 ps. At tt both
+  the pre and the post leg were about 12 ps late, although the pre and post
+  mux outputs carried less load than main. The cause was in the
+  pre-drivers. Every predrv net carried a fixed 0.15 fF wire load while the
+  devices scaled down to one fin, so a small leg's own nets were slow (a
+  1-unit leg's gate 12.7 ps behind main's at tt). Every leg is now one unit
+  slice scaled by its weight in every device and every wire load. That
+  brought out the select load on main_p (see Select load on the main cursor,
+  under Driver), which the cursor buffers (curbuf) and the tri-state select
+  took away. The leg_skew row limits every switching gate to 2 ps from the
+  main leg's, and the leg_skew bench gives
+  @@FIG: leg_skew_ps at each corner (transistors, leg_skew bench)@@.
+  The lane's own spread on this driver is
+  @@FIG: lane switch_skew_ps at each corner on the unit-slice driver (transistors, whole lane)@@.
+
+Progress of a long transient
+  ngspice-45 prints its "Reference value" progress only in pure batch mode
+  with ``-r``, and once norefvalue is set it is never cleared, so ``unset
+  norefvalue`` in a control block gives nothing. The lane bench writes the
+  transient to a raw file with ``run lane.raw`` and reads the simulated time
+  from the file's last whole point.
+
+A step too long
+  In the step study the 3 ps step aborted at 1.06 ns (singular matrix at
+  n.xlane.xser.xlp1.nnt2#t, then time step too small at ck0_in). ngspice
+  still printed lane_done after the abort, so the bench checks the log for
+  the abort and the raw file's end time against the stop time. The 2 ps step
+  ran but moved the main and post switch phases by 0.32 and 0.30 ps, which
+  the 0.3 ps bound refuses, so the lane runs at 1.75 ps.
+
+A preamble too short to show a late word
+  With a 6-word preamble, a lane that sent every word one slot late still
+  gave 0 errors in lane_single. Bit 7 of each of the first six PRBS7 words
+  (seed all ones) is 0, so a late word looks exactly like one more UI of
+  latency. Seven words or more show every rotation of a word or nibble, and
+  the preamble is 8 words.
 
 Wrapped clock-to-switch delays
   The first lane runs took each gate's delay from the latest CK4G edge, so a
