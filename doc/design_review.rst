@@ -207,8 +207,11 @@ against PyBERT's numeric functions on the same channel.
        in every device and wire load through the cell's parameter w.
      - leg_skew bench, row leg_skew (2 ps max) over every leg and both
        halves at codes (0, 0), (6, 47) and (4, 28), with the cursors from
-       mux4 output stages, gives
-       @@FIG: leg_skew_ps at each corner (transistors, leg_skew bench)@@.
+       mux4 output stages, gives tt 1.09, ss_m40 1.02, ss_105 1.27,
+       ff_m40 1.81 and ff_105 1.12 ps (transistors, leg_skew bench, one
+       run a corner on the cells of commit 68148a2). The lane bench
+       measures the same figure at each corner's own codes (row
+       leg_skew_chosen).
        tests/test_cellgen.py test_every_local_net_has_a_wire_load.
    * - L2
      - high
@@ -379,8 +382,9 @@ specification and the plan alone, by reading and arithmetic.
      - leg_skew bench with zq bit 0 and level 1 set, so that the 0.5-unit
        trim legs and the 0.125-unit level leg count. Row leg_skew_wire2x is
        reported only, as a stretch row, until the doubled-wire-load lane
-       exists. It gives
-       @@FIG: leg_skew_wire2x_ps at each corner, ss_m40 first (transistors, leg_skew bench)@@.
+       exists, at codes (6, 47). It gives ss_m40 2.06, tt 1.50, ss_105
+       3.67, ff_m40 1.78 and ff_105 1.39 ps (same runs), so the doubled
+       wire breaks the 2 ps at the slow corners.
    * - A2
      - medium
      - With the 2 ps step alone a lane costs 5.5 CPU s a bit, so eleven

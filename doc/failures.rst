@@ -427,8 +427,8 @@ Cursor skew at the switches
   brought out the select load on main_p (see Select load on the main cursor,
   under Driver), which the cursor buffers (curbuf) and the tri-state select
   took away. The leg_skew row limits every switching gate to 2 ps from the
-  main leg's, and the leg_skew bench gives
-  @@FIG: leg_skew_ps at each corner (transistors, leg_skew bench)@@.
+  main leg's, and the leg_skew bench gives 1.02 to 1.81 ps over the five
+  corners (see Pull-up against pull-down gate over the corners).
   The lane's own spread on this driver is
   @@FIG: lane switch_skew_ps at each corner on the unit-slice driver (transistors, whole lane)@@.
 
