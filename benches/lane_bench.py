@@ -112,15 +112,15 @@ def code_pins(codes):
     return {f"{name}{index}": bit for name, bits in groups for index, bit in enumerate(bits)}
 
 
-def choose_codes(env, folder, ffe, trial=None):
+def choose_codes(env, folder, ffe, trial=None, skew=True):
     """Port codes of the lane, the model's eye at them and the calibration's result.
 
     tx_ctrl's bring-up runs in Icarus against the replica model built from
     this corner's branch curves, and its zq and level codes are taken. The
     driver's figures at those codes give the pulse response, LMS chooses the
     taps, and a second bring-up writes them through the registers and reads
-    every code back. With the FFE on, the leg skew is measured at the codes
-    applied. Trial codes skip all of it.
+    every code back. With the FFE on and skew set, the leg skew is measured
+    at the codes applied. Trial codes skip all of it.
     """
     if trial:
         pre, post, zq_pu, zq_pd = (int(value) for value in trial.split(","))
@@ -149,10 +149,10 @@ def choose_codes(env, folder, ffe, trial=None):
 
     codes = {name: applied[name] for name in ("pre", "post", "zq_pu", "zq_pd", "level")}
     codes["mode"] = 0
-    if ffe == "on":
-        skew = leg_skew.measure_codes(header, netlist, folder / "skew", pre, post, codes["zq_pu"],
-                                      codes["zq_pd"], codes["level"])
-        applied["leg_skew_ps"], applied["leg_skew_gate"] = skew["skew_ps"], skew["worst"]
+    if ffe == "on" and skew:
+        found_skew = leg_skew.measure_codes(header, netlist, folder / "skew", pre, post, codes["zq_pu"],
+                                            codes["zq_pd"], codes["level"])
+        applied["leg_skew_ps"], applied["leg_skew_gate"] = found_skew["skew_ps"], found_skew["worst"]
     model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP,
                                 delays=model.cursor_delays(found))
     return codes, model_eye, applied
@@ -403,7 +403,8 @@ def main():
     vdd = float(env["vdd"])
 
     report(folder, f"lane {env['corner']}: driver and model first")
-    codes, model_eye, calibration = choose_codes(env, folder, args.ffe, args.codes)
+    codes, model_eye, calibration = choose_codes(env, folder, args.ffe, args.codes,
+                                                 skew=args.pattern == "prbs7")
     pins = code_pins(codes)
 
     # Transistor lane

@@ -167,6 +167,13 @@ def test_lane_codes_with_the_ffe_off_write_zero_taps(monkeypatch, tmp_path):
     assert len(logic.calls) == 3 and "leg_skew_ps" not in calibration
 
 
+def test_the_single_one_lane_skips_the_skew_run(monkeypatch, tmp_path):
+    logic = FakeLogic(monkeypatch, tmp_path)
+    _, _, calibration = lane_bench.choose_codes(ENV, tmp_path, "on", skew=False)
+    assert [call[0] for call in logic.calls] == ["bringup", "characterise", "bringup"]
+    assert "leg_skew_ps" not in calibration
+
+
 def test_a_bring_up_that_finds_other_codes_fails(monkeypatch, tmp_path):
     FakeLogic(monkeypatch, tmp_path, second={"zq_pu": 58, "zq_pd": 61, "level": -2, "cmp_trim": 30,
                                              "status": 1, "timeout": 0})
