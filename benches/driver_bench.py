@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Driver bench: zq codes, impedance, swing, de-emphasis through leg_dec, and the mode overrides."""
-import math
 import os
 import sys
 import time
@@ -8,20 +7,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txmodel import driver  # noqa: E402
+from txmodel.measure import report  # noqa: E402
 
 # The de-emphasis rows hold at tt and the slow corners only, and the sweep is
 # the costliest part of the bench, so the fast corners leave it out.
 DEEMPHASIS_CORNERS = ("tt", "ss_m40", "ss_105")
-
-
-def report(figures):
-    """The bench's output lines, refused when any figure is not a finite number."""
-    lines = []
-    for name, value in figures:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"figure {name} is {value!r}, not a finite number")
-        lines.append(f"{name} = {value:.6g}")
-    return lines
 
 
 def main():

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Leg-skew bench: switching skew of every driver leg's gates against the main leg's."""
 import argparse
-import math
 import os
 import sys
 import time
@@ -9,22 +8,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txmodel import driver, leg_skew  # noqa: E402
+from txmodel.measure import report  # noqa: E402
 
 DOUBLED_WIRE = 2 * leg_skew.WIRE
 
 # The doubled wire runs at the heaviest select load alone, every pre and post
 # leg on its own cursor, to save two of the bench's six transients.
 DOUBLED_CODES = (6, 47)
-
-
-def report(figures):
-    """The bench's output lines, refused when any figure is not a finite number."""
-    lines = []
-    for name, value in figures:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"figure {name} is {value!r}, not a finite number")
-        lines.append(f"{name} = {value:.6g}")
-    return lines
 
 
 def main():

@@ -184,17 +184,3 @@ def test_switching_gates_at_known_codes():
     assert "gp_lvl0_p" in gates and "gn_lvl0_n" in gates and "gn_lvl0_p" not in gates
 
 
-# tables
-
-def test_read_table_refuses_garbled_files(tmp_path):
-    good = tmp_path / "good.dat"
-    good.write_text("time v(a)\n0 0\n1e-12 0.1\n2e-12 0.2\n")
-    assert leg_skew.read_table(good)["v(a)"][-1] == pytest.approx(0.2)
-    for text in ("time v(a)\n0 0\n1e-12\n2e-12 0.2\n", "time v(a)\n0 0\n1e-12 nan\n2e-12 0.2\n",
-                 "time v(a)\n0 0\n1e-12 x\n2e-12 0.2\n", ""):
-        bad = tmp_path / "bad.dat"
-        bad.write_text(text)
-        with pytest.raises(RuntimeError):
-            leg_skew.read_table(bad)
-    with pytest.raises(OSError):
-        leg_skew.read_table(tmp_path / "missing.dat")

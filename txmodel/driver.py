@@ -992,14 +992,15 @@ def _run_retrying(deck, folder, data, steps, build):
         text, stop = build(step)
         Path(deck).write_text(text)
         try:
-            return _run(deck, folder, data, stop)
+            return run_deck(deck, folder, data, stop)
         except RuntimeError as error:
             if "too small" not in str(error).lower() or attempt == len(steps) - 1:
                 raise
     raise ValueError("no step to run at")
 
 
-def _run(deck, folder, data, stop_ps):
+def run_deck(deck, folder, data, stop_ps):
+    """Runs one deck in ngspice and returns its wrdata table, refused when the run failed or stopped short."""
     folder = Path(folder).resolve()
     log = folder / (Path(deck).stem + ".log")
     data = folder / data

@@ -7,8 +7,6 @@ gates of the side's main leg.
 """
 import math
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -242,38 +240,7 @@ def run_deck(deck, folder, data, stop_ps):
     if not init.exists() and not os.environ.get("SPICE_USERINIT_DIR"):
         osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
         init.write_text(f"set num_threads=1\nosdi {osdi}\n")
-    log = folder / (Path(deck).stem + ".log")
-    table = folder / data
-    if table.exists():
-        table.unlink()
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    failed = re.search(r"^\s*(Error|.*(could not|aborted|timestep too small|no convergence))", text, re.M | re.I)
-    if result.returncode != 0 or failed or not table.exists():
-        reason = failed.group(0).strip() if failed else f"exit {result.returncode}"
-        raise RuntimeError(f"ngspice run {deck} failed: {reason} (see {log})")
-    columns = read_table(table)
-    if columns["time"][-1] * 1e12 < stop_ps - 0.1:
-        raise RuntimeError(f"ngspice run {deck} stopped at {columns['time'][-1] * 1e12:.1f} ps (see {log})")
-    return columns
-
-
-def read_table(path):
-    lines = [line for line in Path(path).read_text().split("\n") if line.strip()]
-    if len(lines) < 3:
-        raise RuntimeError(f"{path} holds no table")
-    names = lines[0].split()
-    try:
-        rows = [[float(x) for x in line.split()] for line in lines[1:]]
-    except ValueError as error:
-        raise RuntimeError(f"{path} holds a value that is not a number: {error}") from error
-    if any(len(row) != len(names) for row in rows):
-        raise RuntimeError(f"{path} has a row of the wrong length")
-    values = np.array(rows)
-    if not np.all(np.isfinite(values)):
-        raise RuntimeError(f"{path} holds a value that is not finite")
-    return {name: values[:, k] for k, name in enumerate(names)}
+    return driver.run_deck(deck, folder, data, stop_ps)
 
 
 def measure_codes(header, netlist, folder, pre, post, zq_pu, zq_pd, level=LEVEL, wire=WIRE):

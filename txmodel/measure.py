@@ -235,3 +235,13 @@ def energy_per_bit(t, i_supply, vdd, t_start, t_stop, bits):
     if energy < 0:
         raise ValueError(f"supply absorbs {-energy:.4e} J over the window. Check the sign of the current.")
     return energy / bits
+
+
+def report(figures):
+    """A bench's output lines, name = value, refused when any figure is not a finite number."""
+    lines = []
+    for name, value in figures:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"figure {name} is {value!r}, not a finite number")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
