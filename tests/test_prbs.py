@@ -38,8 +38,7 @@ def test_prbs7_period_and_balance():
     assert np.array_equal(bits[127:254], period)
     assert np.array_equal(bits[254:381], period)
     assert int(period.sum()) == 64
-    # 127 is prime, so any shorter period would make the sequence constant.
-    assert 0 < period.sum() < 127
+    assert not any(np.array_equal(np.roll(period, shift), period) for shift in range(1, 127))
 
 
 def test_prbs7_runs():
