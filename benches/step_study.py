@@ -75,9 +75,9 @@ def record(reference, candidate):
     for name, label in ROWS:
         change = ""
         if name in ("eye_height_mv", "eye_width_ui"):
-            change = f"{moved[name]:.2f} % (below {EYE_PCT:g} %)"
+            change = f"{moved[name]:.2f} % ({'below' if moved[name] < EYE_PCT else 'not below'} {EYE_PCT:g} %)"
         elif name in moved:
-            change = f"{moved[name]:.2f} ps (below {SWITCH_PS:g} ps)"
+            change = f"{moved[name]:.2f} ps ({'below' if moved[name] < SWITCH_PS else 'not below'} {SWITCH_PS:g} ps)"
         table.append((label, f"{reference[name]:g}", f"{candidate[name]:g}", change))
     widths = [max(len(row[column]) for row in table) for column in range(4)]
     rule = "  ".join("=" * width for width in widths)

@@ -445,7 +445,10 @@ A step too long
   still printed lane_done after the abort, so the bench checks the log for
   the abort and the raw file's end time against the stop time. The 2 ps step
   ran but moved the main and post switch phases by 0.32 and 0.30 ps, which
-  the 0.3 ps bound refuses, so the lane runs at 1.75 ps.
+  the 0.3 ps bound refuses, so the lane runs at 1.75 ps. On the unit-slice
+  driver the 2 ps step moved every switch phase by 0.36 to 0.37 ps and the
+  eye width by 1.37% against the 1 ps run (tt lanes at commits 268e231 and
+  04c49d5, 127 bits each), so it is refused again.
 
 A preamble too short to show a late word
   With a 6-word preamble, a lane that sent every word one slot late still

@@ -443,6 +443,14 @@ def test_record_names_both_steps_commits_and_wall_times(tmp_path):
     assert "2 ps (commit abc1234 with uncommitted changes, 10.0 min of wall time)" in record
 
 
+def test_record_says_which_figure_broke_its_bound():
+    noted = {"commit": "abc1234", "wall_s": 600.0}
+    record, within = step_study.record(FIGURES | noted, moved_run(eye_width_ui=0.789, main_switch_phase_ps=30.37) | noted)
+    assert not within
+    assert "1.38 % (not below 1 %)" in record and "0.37 ps (not below 0.3 ps)" in record
+    assert "0.00 % (below 1 %)" in record and "0.00 ps (below 0.3 ps)" in record
+
+
 @pytest.mark.parametrize("text", ["bit_errors = 0\n", "".join(f"{name} = x\n" for name in FIGURES)])
 def test_record_from_a_missing_or_garbled_figure_fails(tmp_path, text):
     with pytest.raises(ValueError):
