@@ -52,6 +52,7 @@ DATA_EDGE = 20e-12
 # phase and eye window, and 4.5 UI to spare for the slow corners. A lane that
 # needs more shows as too few bits at the far end, never as a pass.
 FLIGHT_UI = 30
+CENTRING_PASSES = 4
 
 PROGRESS_SECONDS = 10
 PROGRESS_FILE = "progress.txt"
@@ -156,6 +157,24 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP,
                                 delays=model.cursor_delays(found))
     return codes, model_eye, applied
+
+
+def centred_eye(t, v, t_first, reference):
+    """Eye of the compared bits, folded so that their own best phase sits in the middle of the UI.
+
+    The phase search runs over the first bits after start-up, which at the
+    slow corners are not settled yet, so its phase can be off by a third of
+    a UI. That leaves the decisions right but cuts the eye at the fold.
+    Returns the start of the fold and the eye.
+    """
+    count = len(reference)
+    for _ in range(CENTRING_PASSES):
+        aligned = measure.eye(t, v, UI, t_first, t_first + count * UI, bits=reference)
+        shift = aligned["best_phase"] - UI / 2
+        if abs(shift) < UI / 64:
+            break
+        t_first += shift
+    return t_first, measure.eye(t, v, UI, t_first, t_first + count * UI, bits=reference)
 
 
 def corner_param(name):
@@ -436,8 +455,8 @@ def main():
 
     first, count = compared
     reference = bits[first:first + count]
-    t_first = window_start + phase - UI / 2 + (latency + first) * UI
-    aligned = measure.eye(grid, far_uniform, UI, t_first, t_first + count * UI, bits=reference)
+    t_first, aligned = centred_eye(grid, far_uniform, window_start + phase - UI / 2 + (latency + first) * UI,
+                                   reference)
     energy = measure.energy_per_bit(t, supply, vdd, t_first, t_first + count * UI, count)
 
     figures = {

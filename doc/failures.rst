@@ -439,6 +439,17 @@ Progress of a long transient
   transient to a raw file with ``run lane.raw`` and reads the simulated time
   from the file's last whole point.
 
+Eye folded on a start-up phase
+  On the unit-slice driver the slow lanes reported an eye width of 0.60
+  UI while their eye plots showed about 0.89 (ss_m40 and ss_105, CI run at
+  commit 04c49d5). The sampling phase came from the first 64 bits after
+  the lane's start, which at the slow corners are not settled, so the
+  phase was 22 ps off the centre. The decisions were still right, but the
+  eye of the compared bits was folded with its crossing inside the UI and
+  cut there. The compared bits now refold their eye on its own best phase
+  before it is measured (lane_bench.centred_eye). Rerun on the same
+  waveforms, ss_m40 gives 0.887 UI and ss_105 0.885 UI.
+
 A step too long
   In the step study the 3 ps step aborted at 1.06 ns (singular matrix at
   n.xlane.xser.xlp1.nnt2#t, then time step too small at ck0_in). ngspice
