@@ -12,17 +12,19 @@ from txmodel.measure import report  # noqa: E402
 
 DOUBLED_WIRE = 2 * leg_skew.WIRE
 
-# The doubled wire runs at the heaviest select load alone, every pre and post
-# leg on its own cursor, to save two of the bench's six transients.
+# FFE off and the heaviest select load, every pre and post leg on its own
+# cursor. The lane bench measures each corner's own codes, and the doubled
+# wire runs at the heaviest load alone.
+CODES = ((0, 0), (6, 47))
 DOUBLED_CODES = (6, 47)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--pre", type=int, default=leg_skew.CHOSEN_FFE[0])
-    parser.add_argument("--post", type=int, default=leg_skew.CHOSEN_FFE[1])
+    parser.add_argument("--pre", type=int, help="with --post, one more code set")
+    parser.add_argument("--post", type=int)
     args = parser.parse_args()
-    chosen = (args.pre, args.post)
+    codes = CODES + (((args.pre, args.post),) if args.pre is not None and args.post is not None else ())
 
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -34,7 +36,8 @@ def main():
     vdd = driver.read_vdd(header)
     found = driver.solve(driver.measure_branches(header, netlist, folder), vdd)
 
-    single = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=chosen)
+    single = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=codes[-1],
+                              others=codes[:-1])
     doubled = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=DOUBLED_CODES,
                                others=(), wire=DOUBLED_WIRE)
     children = os.times()
