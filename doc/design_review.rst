@@ -87,9 +87,13 @@ Plan review
        and strong_pull_up (clipped searches) check the failed bits and the
        clamped code applied. comparator_never_decides,
        decision_after_16_cycles and decision_after_20_cycles check that
-       every step times out with the reset codes kept and data enabled. A
-       comparator stuck at one decision is not a case of the bench. Open:
-       the driver bench's impedance at those codes.
+       every step times out with the reset codes kept and data enabled.
+       comparator_stuck_high and comparator_stuck_low check that a
+       comparator that always gives the same answer fails every step with
+       no time-out, its straight and swapped searches at opposite ends and
+       their mean applied. That mean equals the reset code, so there the
+       failed bits and the clear TIMEOUT tell the rule apart, not the code.
+       Open: the driver bench's impedance at those codes.
    * - R6
      - medium
      - Three of four CK2G placements sent each nibble out of order, and a
@@ -119,10 +123,10 @@ Plan review
      - The lane bench prints the clock-to-switch delay (modulo one UI) of a
        main, a post and a pre leg and their spread (row switch_skew,
        reported). The first lane showed 2.8 to 13 ps. On the unit-slice
-       driver it shows
-       @@FIG: lane switch_skew_ps at each corner on the unit-slice driver (transistors, whole lane)@@.
-       The 2 ps limit is held on the driver alone by the leg_skew row. Open:
-       the doubled-wire-load lane is not built.
+       driver it shows @@LIST:lane:switch_skew_ps@@ ps (transistors,
+       whole lane, @@RUN@@). The 2 ps limit is held on every leg by the
+       leg_skew and leg_skew_chosen rows. Open: the doubled-wire-load lane
+       is not built.
    * - R9
      - low
      - The post mux's lane changed as its window closed, which left a few ps
@@ -206,12 +210,11 @@ against PyBERT's numeric functions on the same channel.
      - Every leg is one unit slice (predrv and sst_leg) scaled by its weight
        in every device and wire load through the cell's parameter w.
      - leg_skew bench, row leg_skew (2 ps max) over every leg and both
-       halves at codes (0, 0), (6, 47) and (4, 28), with the cursors from
-       mux4 output stages, gives tt 1.09, ss_m40 1.02, ss_105 1.27,
-       ff_m40 1.81 and ff_105 1.12 ps (transistors, leg_skew bench, one
-       run a corner on the cells of commit 68148a2). The lane bench
-       measures the same figure at each corner's own codes (row
-       leg_skew_chosen).
+       halves at codes (0, 0) and (6, 47), with the cursors from mux4
+       output stages, gives @@LIST:leg_skew:leg_skew_ps@@ ps. The lane
+       bench measures the same figure at each corner's own codes (row
+       leg_skew_chosen, 2 ps max) and gives
+       @@LIST:lane:leg_skew_chosen_ps@@ ps (transistors, @@RUN@@).
        tests/test_cellgen.py test_every_local_net_has_a_wire_load.
    * - L2
      - high
@@ -290,7 +293,8 @@ against PyBERT's numeric functions on the same channel.
        bench passes the delays to its model eye.
      - tests/test_model.py test_each_tap_is_placed_at_its_own_delay and
        test_lms_follows_the_post_delay. Lane row model_eye gives
-       @@FIG: lane eye against model eye with the cursor delays, at each corner (model_eye_error_pct)@@.
+       @@LIST:lane:model_eye_error_pct@@% between the model's eye and the
+       lane's (@@RUN@@).
    * - L10
      - medium
      - The phase-skew cost closed each slot on the wrong clock edge and formed
@@ -313,7 +317,9 @@ against PyBERT's numeric functions on the same channel.
        test_lms_sees_the_whole_pulse, test_lms_clamps_a_pre_cursor_at_code_6
        and test_best_codes_beat_every_other_pair. The model bench prints
        eye_height_mv and best_eye_height_mv, which give
-       @@FIG: LMS eye and exhaustive best eye at each corner (model bench)@@.
+       @@LIST:model:eye_height_mv@@ mV for LMS against
+       @@LIST:model:best_eye_height_mv@@ mV for the best pair (model,
+       @@RUN@@).
    * - L12
      - medium
      - Doubling the noise of the bathtub estimate passed every test, four
@@ -333,11 +339,11 @@ against PyBERT's numeric functions on the same channel.
        study, and the static inverters moved out of predrv into leg_dec.
      - Open. Lane row cpu_per_bit (reported). The tt lane gave 5.0 to 5.5
        CPU s a bit at 1.75 ps on the first driver (make lane at commit
-       82fb729 and the step study at 1286f71). On the unit-slice driver it
-       gives
-       @@FIG: CPU s a simulated bit of the tt lane on the unit-slice driver (make lane)@@.
-       A 2 ps step moved the switch phases by 0.32 ps and 3 ps did not
-       converge.
+       82fb729 and the step study at 1286f71). On the unit-slice driver the
+       lanes cost @@LIST:lane:cpu_s_per_bit@@ CPU s a bit (@@RUN@@, eight
+       runs at a time on 8 cores), 4.22 in the step study at tt, so the
+       4 CPU s goal is missed by 5 to 20%. A 2 ps step moved the switch
+       phases by 0.37 ps and 3 ps did not converge.
    * - L14
      - low
      - A NaN in the driver bench's table gave swing_vppd = nan and exit code 0.
@@ -382,8 +388,8 @@ specification and the plan alone, by reading and arithmetic.
      - leg_skew bench with zq bit 0 and level 1 set, so that the 0.5-unit
        trim legs and the 0.125-unit level leg count. Row leg_skew_wire2x is
        reported only, as a stretch row, until the doubled-wire-load lane
-       exists, at codes (6, 47). It gives ss_m40 2.06, tt 1.50, ss_105
-       3.67, ff_m40 1.78 and ff_105 1.39 ps (same runs), so the doubled
+       exists, at codes (6, 47). It gives
+       @@LIST:leg_skew:leg_skew_wire2x_ps@@ ps (@@RUN@@), so the doubled
        wire breaks the 2 ps at the slow corners.
    * - A2
      - medium
@@ -392,7 +398,10 @@ specification and the plan alone, by reading and arithmetic.
        benches and the model.
      - At most 4 CPU s a bit, with the static devices removed as well. If
        that falls short, the FFE-off lanes run fewer bits and say so.
-     - Open, as L13. The lane_cost item stays on the open-items list.
+     - Open, as L13. CI on a clean clone of commit @@COMMIT@@ (8 cores,
+       six lanes) took @@CPU_TOTAL@@ CPU s and @@WALL_MIN@@ minutes, against 9,000
+       CPU s and 30 minutes. The lane_cost and ci_cost items stay on the
+       open-items list.
    * - A3
      - low
      - A leg written as one instance with m = 32 gets one mismatch draw at

@@ -45,6 +45,9 @@ CALIBRATION += [
     _case("level_beyond_clamp_-", "calibrated", replicas={"driver_offset": -LEVEL_BEYOND_CLAMP_V},
           clips={"level": "high"}),
     _case("comparator_never_decides", "timeout", comparator={"never_decides": True}),
+    # A comparator stuck at one answer sends the straight and swapped searches to opposite ends.
+    _case("comparator_stuck_high", "stuck", comparator={"stuck": 1}),
+    _case("comparator_stuck_low", "stuck", comparator={"stuck": 0}),
     _case("decision_after_20_cycles", "timeout", comparator={"decision_cycles": 20.3}),
 ]
 

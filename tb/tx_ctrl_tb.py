@@ -119,6 +119,29 @@ def timeout_problems(found):
     return problems
 
 
+def stuck_problems(found):
+    """R5 with a comparator that decides but always the same way: every step
+    fails, the straight and swapped searches end at opposite ends, and the
+    applied code is their clamped mean, not a reset code kept."""
+    problems = []
+    if found["TIMEOUT"]:
+        problems.append(f"TIMEOUT {found['TIMEOUT']:#04x} with a comparator that decides")
+    for name, bit in FAILED_BIT.items():
+        if not found["STATUS"] & bit:
+            problems.append(f"{name}: failed bit clear with a stuck comparator")
+    low, high = RANGES["cmp_trim"]
+    if found["CMP_TRIM"] not in (low, high):
+        problems.append(f"cmp_trim: {found['CMP_TRIM']} is not at an end of its range")
+    view = searched(found)
+    for name, (first, second) in {"zq_pu": ("PU_A", "PU_B"), "zq_pd": ("PD_A", "PD_B"),
+                                  "level": ("LVL_A", "LVL_B")}.items():
+        if sorted((found[first], found[second])) != list(RANGES[name]):
+            problems.append(f"{name}: straight {found[first]} and swapped {found[second]} are not the two ends")
+        if found[REGISTER[name]] != view[REGISTER[name]]:
+            problems.append(f"{name}: applies {found[REGISTER[name]]}, not the mean {view[REGISTER[name]]}")
+    return problems
+
+
 def check(problems):
     assert not problems, "\n".join(problems)
 
@@ -130,6 +153,9 @@ def make_calibration_test(case):
         problems = common_problems(found, model)
         if case["check"] == "timeout":
             check(problems + timeout_problems(found))
+            return
+        if case["check"] == "stuck":
+            check(problems + stuck_problems(found))
             return
         codes, tolerance = expected(found["ZQ_PU"], found["ZQ_PD"], replicas, comparator)
         if case["check"] == "calibrated":

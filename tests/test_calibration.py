@@ -287,3 +287,15 @@ def test_garbled_branch_files_are_refused(tmp_path):
     np.savez(tmp_path / "short.npz", volts=np.linspace(0, VDD, 141), **{"on|p|main|up": np.zeros(3)})
     with pytest.raises(ValueError):
         calibration.load_branches(tmp_path / "short.npz")
+
+
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_a_stuck_comparator_ignores_its_inputs(stuck):
+    comparator = calibration.Comparator(stuck=stuck, noise=1e-3)
+    answers = {comparator.decide(high, low, 32, swap) for high, low in ((0.5, 0.1), (0.1, 0.5)) for swap in (False, True)}
+    assert answers == {bool(stuck)}
+
+
+def test_a_comparator_stuck_at_anything_else_is_refused():
+    with pytest.raises(ValueError):
+        calibration.Comparator(stuck=2)

@@ -193,13 +193,17 @@ class Comparator:
     Straight, it gives 1 when v_pos - v_neg + offset + (trim - 32) * trim_step
     plus a noise draw is above 0, and swapped the inputs trade places while the
     offset stays. decision_cycles is the time (clk cycles) from the strobe to
-    cmp_done, and never_decides leaves cmp_done low.
+    cmp_done, never_decides leaves cmp_done low, and stuck (0 or 1) gives that
+    decision whatever the inputs.
     """
 
     def __init__(self, offset=0.0, noise=0.0, seed=1, trim_step=TRIM_STEP_V,
-                 decision_cycles=1.3, never_decides=False):
+                 decision_cycles=1.3, never_decides=False, stuck=None):
         if not (math.isfinite(offset) and noise >= 0 and trim_step > 0 and decision_cycles > 0):
             raise ValueError("offset must be finite, noise non-negative, trim_step and decision_cycles positive")
+        if stuck not in (None, 0, 1):
+            raise ValueError(f"stuck must be 0, 1 or None, got {stuck!r}")
+        self.stuck = stuck
         self.offset = float(offset)
         self.noise = float(noise)
         self.trim_step = float(trim_step)
@@ -218,6 +222,8 @@ class Comparator:
         if not math.isfinite(difference):
             raise ValueError("comparator input is not finite")
         drawn = self.random.normal(0.0, self.noise) if self.noise else 0.0
+        if self.stuck is not None:
+            return bool(self.stuck)
         return difference + self.residue(trim) + drawn > 0
 
 
