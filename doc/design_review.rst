@@ -123,8 +123,8 @@ Plan review
      - The lane bench prints the clock-to-switch delay (modulo one UI) of a
        main, a post and a pre leg and their spread (row switch_skew,
        reported). The first lane showed 2.8 to 13 ps. On the unit-slice
-       driver it shows @@LIST:lane:switch_skew_ps@@ ps (transistors,
-       whole lane, @@RUN@@). The 2 ps limit is held on every leg by the
+       driver it shows tt 0.13, ss_m40 0.26, ss_105 0.72, ff_m40 0.06 and ff_105 0.06 ps (transistors,
+       whole lane, CI on a clean clone of commit 3107193). The 2 ps limit is held on every leg by the
        leg_skew and leg_skew_chosen rows. Open: the doubled-wire-load lane
        is not built.
    * - R9
@@ -211,10 +211,10 @@ against PyBERT's numeric functions on the same channel.
        in every device and wire load through the cell's parameter w.
      - leg_skew bench, row leg_skew (2 ps max) over every leg and both
        halves at codes (0, 0) and (6, 47), with the cursors from mux4
-       output stages, gives @@LIST:leg_skew:leg_skew_ps@@ ps. The lane
+       output stages, gives tt 1.09, ss_m40 1.02, ss_105 1.21, ff_m40 1.81 and ff_105 1.12 ps. The lane
        bench measures the same figure at each corner's own codes (row
        leg_skew_chosen, 2 ps max) and gives
-       @@LIST:lane:leg_skew_chosen_ps@@ ps (transistors, @@RUN@@).
+       tt 1.11, ss_m40 0.97, ss_105 1.18, ff_m40 1.62 and ff_105 1.19 ps (transistors, CI on a clean clone of commit 3107193).
        tests/test_cellgen.py test_every_local_net_has_a_wire_load.
    * - L2
      - high
@@ -224,7 +224,8 @@ against PyBERT's numeric functions on the same channel.
      - Each cursor net has its own curbuf sized to the legs on it (main 134,
        post 47, pre 7 units), and the predrv select is a pair of tri-state
        inverters, so each net sees a fixed load at every code.
-     - The same leg_skew row, at the three code sets.
+     - The same leg_skew row at codes (0, 0) and (6, 47), and row
+       leg_skew_chosen at each corner's own codes.
    * - L3
      - high
      - The force input of predrv overrode its enable, so a forced mode
@@ -239,7 +240,9 @@ against PyBERT's numeric functions on the same channel.
      - Within a leg the pull-up gate led the pull-down gate by 4 to 8 ps.
      - The two halves' switch drivers are sized apart, turn-on through a
        stack of 4 fins (5 for the p stack) and turn-off through one device
-       of 3 fins.
+       of 3 fins. The pull-down first stage's p stack at 4 fins and two
+       dummy fins on gp keep the two gates together from ss_105 to ff_m40
+       (six attempts in doc/failures.rst).
      - Part of the leg_skew figure, which holds every gate against both
        gates of main (tests/test_leg_skew.py
        test_largest_offset_counts_the_mismatch_inside_main).
@@ -264,7 +267,8 @@ against PyBERT's numeric functions on the same channel.
        leg_dec bench row leg_dec_errors. Fault
        tests/faults/post_sel4_no_saturation.patch must fail
        deemph_monotonic (-5.90 dB at tt on a patched copy of commit
-       4492d13, +0.19 dB clean).
+       4492d13, +0.19 dB clean), and signoff's fault check confirms it
+       (CI on a clean clone of commit 3107193).
    * - L7
      - medium
      - deemph_zero compared one measurement with itself and could not fail.
@@ -282,7 +286,8 @@ against PyBERT's numeric functions on the same channel.
      - tests/test_lane_bench.py
        test_single_one_a_slot_late_in_its_word_gives_errors and
        test_single_part_shifted_against_its_preamble_gives_errors. lane_single
-       at tt, commit 1286f71, 0 errors in 120 bits.
+       at tt gives 0 errors in
+       120 bits (CI on a clean clone of commit 3107193).
    * - L9
      - medium
      - The model left out the cursor delays at the switches, which move its
@@ -293,8 +298,8 @@ against PyBERT's numeric functions on the same channel.
        bench passes the delays to its model eye.
      - tests/test_model.py test_each_tap_is_placed_at_its_own_delay and
        test_lms_follows_the_post_delay. Lane row model_eye gives
-       @@LIST:lane:model_eye_error_pct@@% between the model's eye and the
-       lane's (@@RUN@@).
+       tt 5.35, ss_m40 5.98, ss_105 6.49, ff_m40 5.20 and ff_105 5.30% between the model's eye and the
+       lane's (CI on a clean clone of commit 3107193).
    * - L10
      - medium
      - The phase-skew cost closed each slot on the wrong clock edge and formed
@@ -317,9 +322,9 @@ against PyBERT's numeric functions on the same channel.
        test_lms_sees_the_whole_pulse, test_lms_clamps_a_pre_cursor_at_code_6
        and test_best_codes_beat_every_other_pair. The model bench prints
        eye_height_mv and best_eye_height_mv, which give
-       @@LIST:model:eye_height_mv@@ mV for LMS against
-       @@LIST:model:best_eye_height_mv@@ mV for the best pair (model,
-       @@RUN@@).
+       tt 136.96, ss_m40 130.97, ss_105 130.90, ff_m40 146.24 and ff_105 144.33 mV for LMS against
+       tt 141.29, ss_m40 134.27, ss_105 134.25, ff_m40 147.68 and ff_105 147.36 mV for the best pair (model,
+       CI on a clean clone of commit 3107193).
    * - L12
      - medium
      - Doubling the noise of the bathtub estimate passed every test, four
@@ -329,7 +334,9 @@ against PyBERT's numeric functions on the same channel.
        tests of both benches.
      - tests/test_model.py test_bathtub_rate_of_a_clean_cursor and
        test_bathtub_width_from_noise, tests/test_model_bench.py and
-       tests/test_lane_bench.py.
+       tests/test_lane_bench.py. The last bound that could not fail
+       (tests/test_prbs.py test_prbs7_period_and_balance) now checks that
+       no shorter period exists.
    * - L13
      - high
      - The lane cost 11 CPU s a simulated bit, so the 11 lanes of the plan
@@ -337,13 +344,16 @@ against PyBERT's numeric functions on the same channel.
      - KLU, the transient written to a raw file with a short save list, 177
        bits simulated instead of 197, a largest step of 1.75 ps from the step
        study, and the static inverters moved out of predrv into leg_dec.
-     - Open. Lane row cpu_per_bit (reported). The tt lane gave 5.0 to 5.5
-       CPU s a bit at 1.75 ps on the first driver (make lane at commit
-       82fb729 and the step study at 1286f71). On the unit-slice driver the
-       lanes cost @@LIST:lane:cpu_s_per_bit@@ CPU s a bit (@@RUN@@, eight
-       runs at a time on 8 cores), 4.22 in the step study at tt, so the
-       4 CPU s goal is missed by 5 to 20%. A 2 ps step moved the switch
-       phases by 0.37 ps and 3 ps did not converge.
+     - Lane row cpu_per_bit (reported). The tt lane gave 5.0 to 5.5 CPU s
+       a bit at 1.75 ps on the first driver (make lane at commit 82fb729
+       and the step study at 1286f71). On the unit-slice driver the lanes
+       cost tt 3.50, ss_m40 3.44, ss_105 3.29, ff_m40 3.62 and ff_105 3.54 CPU s a bit (CI on a clean clone of commit 3107193, eight runs at
+       a time on 8 cores with nothing else running), within the 4 CPU s
+       goal. The same tt lane took 4.22 in the step study and 4.4 to 4.8 in
+       an earlier CI run, both with more runs than cores, so the figure
+       grows with the machine's load. A 2 ps step moved the switch phases
+       by 0.37 ps and 3 ps did not converge. CI as a whole stays over its
+       budget (A2).
    * - L14
      - low
      - A NaN in the driver bench's table gave swing_vppd = nan and exit code 0.
@@ -389,7 +399,7 @@ specification and the plan alone, by reading and arithmetic.
        trim legs and the 0.125-unit level leg count. Row leg_skew_wire2x is
        reported only, as a stretch row, until the doubled-wire-load lane
        exists, at codes (6, 47). It gives
-       @@LIST:leg_skew:leg_skew_wire2x_ps@@ ps (@@RUN@@), so the doubled
+       tt 1.50, ss_m40 2.06, ss_105 3.67, ff_m40 1.78 and ff_105 1.39 ps (CI on a clean clone of commit 3107193), so the doubled
        wire breaks the 2 ps at the slow corners.
    * - A2
      - medium
@@ -398,10 +408,10 @@ specification and the plan alone, by reading and arithmetic.
        benches and the model.
      - At most 4 CPU s a bit, with the static devices removed as well. If
        that falls short, the FFE-off lanes run fewer bits and say so.
-     - Open, as L13. CI on a clean clone of commit @@COMMIT@@ (8 cores,
-       six lanes) took @@CPU_TOTAL@@ CPU s and @@WALL_MIN@@ minutes, against 9,000
-       CPU s and 30 minutes. The lane_cost and ci_cost items stay on the
-       open-items list.
+     - The lanes meet 4 CPU s a bit (L13), and CI on a clean clone of
+       commit 3107193 (8 cores, six lanes) took 29.9 minutes,
+       within 30, but 11,062 CPU s against 9,000. The CPU budget is
+       open (ci_cost on the open-items list).
    * - A3
      - low
      - A leg written as one instance with m = 32 gets one mismatch draw at

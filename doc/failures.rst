@@ -164,8 +164,8 @@ Pull-up against pull-down gate over the corners
   bench at commit 9aeafc2: ss_m40 1.61, ff_m40 1.07, ff_105 1.03 ps). The
   gp path runs a NAND and a NAND (stacked n), the gn path a NOR and a NOR
   (stacked p), so the two move apart as the n and p devices do, and at
-  ss_105 gn fell 1.9 ps before gp. Five attempts followed, each run at the
-  five corners with the leg_skew bench.
+  ss_105 gn fell 1.9 ps before gp. Six attempts followed, each run at the
+  five corners with the leg_skew bench at codes (0, 0), (6, 47) and (4, 28).
 
   - An AOI21 and an OAI21 carrying the enables in the first stage, with a
     plain inverter after each, put the same devices on both paths. The
@@ -410,9 +410,12 @@ Cost of the lane
   more than 0.21 ps against 1 ps (see the Lane step study). That gave 5.0 to 5.5 CPU s a bit at tt on
   the first driver (make lane at commit 82fb729). The unit-slice driver then
   took the static inverters out of the predrivers, and their complements
-  come from leg_dec once for each code bit. On that driver the tt lane costs
-  @@FIG: CPU s a simulated bit of the tt lane on the unit-slice driver (make lane)@@.
-  The goal of 4 CPU s a bit stays open (lane_cost).
+  come from leg_dec once for each code bit. On that driver the lanes cost
+  3.29 to 3.62 CPU s a bit (CI on a clean clone of commit 3107193, nothing else
+  running), within the goal of 4. With more runs than cores the same tt
+  lane took 4.22 (step study) to 4.6 (an earlier CI run at commit 04c49d5
+  with two step-study lanes beside it), so the CPU time of a run depends on
+  the machine's load.
 
 Cursor skew at the switches
   The first lane put the switch gates of the selected pre and post legs up
@@ -429,8 +432,8 @@ Cursor skew at the switches
   took away. The leg_skew row limits every switching gate to 2 ps from the
   main leg's, and the leg_skew bench gives 1.02 to 1.81 ps over the five
   corners (see Pull-up against pull-down gate over the corners).
-  The lane's own spread on this driver is
-  @@FIG: lane switch_skew_ps at each corner on the unit-slice driver (transistors, whole lane)@@.
+  The lane's own spread of main, pre and post switch gates on this driver
+  is 0.06 to 0.72 ps over the corners (CI on a clean clone of commit 3107193).
 
 Progress of a long transient
   ngspice-45 prints its "Reference value" progress only in pure batch mode

@@ -14,17 +14,44 @@ The three cursors come from one set of quarter-rate lanes. Window j of a mux4 is
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (@@CI_RUN@@). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
+The figures below come from one run of `.ci/run` on a clean clone of commit 3107193 (2026-12-21, 8 cores, nothing else running). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
 
-@@RESULTS_TABLE@@
+| figure | limit | tt | ss_m40 | ss_105 | ff_m40 | ff_105 | from |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors (127 bits) | 0 | 0 | 0 | 0 | 0 | 0 | transistors, whole lane |
+| far-end eye height (mV) | 60 min, slow | 130.0 | 123.0 | 122.4 | 136.7 | 138.4 | transistors, whole lane |
+| far-end eye width (UI) | 0.5 min, slow | 0.906 | 0.887 | 0.885 | 0.909 | 0.913 | transistors, whole lane |
+| energy (pJ/bit) | 0.75 max, tt | 0.411 | 0.365 | 0.374 | 0.457 | 0.470 | transistors, whole lane |
+| FFE codes pre / post |  | 2 / 31 | 2 / 37 | 2 / 40 | 1 / 25 | 1 / 26 | LMS on the model, written through tx_ctrl |
+| zq codes pu / pd |  | 56 / 59 | 87 / 90 | 106 / 100 | 18 / 24 | 27 / 31 | tx_ctrl bring-up on the replica model |
+| level code |  | 0 | -1 | -1 | 0 | -1 | tx_ctrl bring-up on the replica model |
+| zq codes pu / pd, driver's own sweep | 10 from each end | 56 / 59 | 84 / 88 | 103 / 98 | 20 / 27 | 28 / 33 | transistors, driver bench |
+| untrimmed impedance high / low (ohm) |  | 72.2 / 73.4 | 83.6 / 84.6 | 91.4 / 88.9 | 57.9 / 60.5 | 61.2 / 62.9 | transistors, driver bench |
+| swing, FFE off (Vppd) | 0.40 min, slow | 0.702 | 0.668 | 0.669 | 0.737 | 0.737 | transistors, driver bench |
+| largest de-emphasis (dB) | 9 min, tt and slow | 41.8 | 18.2 | 14.9 | - | - | transistors, driver bench |
+| largest de-emphasis step (dB) | 1 max | 0.55 | 0.46 | 0.44 | - | - | transistors, driver bench |
+| leg skew, codes 0 / 0 and 6 / 47 (ps) | 2 max | 1.09 | 1.02 | 1.21 | 1.81 | 1.12 | transistors, leg_skew bench |
+| leg skew at the lane's own codes (ps) | 2 max | 1.11 | 0.97 | 1.18 | 1.62 | 1.19 | transistors, lane bench |
+| leg skew, doubled wire loads (ps) |  | 1.50 | 2.06 | 3.67 | 1.78 | 1.39 | transistors, leg_skew bench |
+| spread of main, pre and post switch gates in the lane (ps) |  | 0.13 | 0.26 | 0.72 | 0.06 | 0.06 | transistors, whole lane |
+| model eye height, LMS / best codes (mV) |  | 137.0 / 141.3 | 131.0 / 134.3 | 130.9 / 134.2 | 146.2 / 147.7 | 144.3 / 147.4 | model |
+| model eye against the lane (%) | 20 max, slow | 5.3 | 6.0 | 6.5 | 5.2 | 5.3 | model and transistors |
+| model eye width at 1e-12 (UI) |  | 0.808 | 0.805 | 0.805 | 0.808 | 0.810 | model estimate |
+| eye lost to +-3 ps phase skew (mV) |  | 34.3 | 33.9 | 33.7 | 40.0 | 36.8 | model |
+| rank-1 worst setup or hold margin (ps) | 0 min | 112.4 | 103.7 | 99.6 | 111.3 | 112.6 | transistors, retime bench |
+| CPU seconds a simulated bit |  | 3.50 | 3.44 | 3.29 | 3.62 | 3.54 | ngspice, whole lane |
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
-@@RESULTS_TEXT@@
+The eye above is the tt lane of the same run (transistors, 127 PRBS7 bits, codes pre 2 and post 31 from LMS, zq 56 / 59 from tx_ctrl). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.90% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The largest de-emphasis is read at the highest post code whose settled level is still above zero, so it runs far past the 9 dB that its row asks for; the fast corners skip the de-emphasis sweep, whose rows hold at tt and the slow corners. With the FFE off the model's eye is closed at every corner (-10.9 to -9.9 mV), and no lane has run with the FFE off yet. The leg skew is the largest difference between the switching time of any gate of any leg, both halves, and either gate of its side's main leg; the leg_skew bench measures it at FFE codes (0, 0) and (6, 47) with the cursors driven by mux4 output stages, and the lane bench at the corner's own codes.
+
+![LMS training at tt](doc/img/training.png)
+
+The training plot is the model's LMS at tt on the driver characterisation that the lane bench made at tx_ctrl's zq codes (commit 68148a2's cells). LMS chooses pre 1 or 2 where the exhaustive search of all 336 code pairs finds pre 0, a few mV better in the model at every corner (table above, and doc/model.rst on why the two differ).
 
 ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst).
 
-The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against a replica model made of that corner's measured branch curves, with a comparator of stated offset and noise, and takes the codes that the logic applies; the FFE taps come from LMS on the model and are written through the registers. The comparator and the replica are still the model's until the calibration cells (strongarm, cmp_mux, zq_replica) exist.
+The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against a replica model made of that corner's measured branch curves, with a model comparator of no offset and 0.2 mV rms of noise (seed 1), and takes the codes that the logic applies; the FFE taps come from LMS on the model and are written through the registers. The comparator and the replica are still the model's until the calibration cells (strongarm, cmp_mux, zq_replica) exist.
 
 ## Registers
 
@@ -75,11 +102,11 @@ make lane     # venv, netlists, then the typical lane with its figures and eye p
 make check    # lint, the project's own tests, then signoff run signoff/tx16.toml whole
 ```
 
-`make lane` prints the transient's progress (simulated time against the stop time) every 30 seconds, then the lane's figures, the rows that are still open, and where the run folder and the eye plot (build/lane/eye_tt.png) are. It ends with status 0 when the lane ran and carried its 127 bits without an error, whatever the open rows. @@LANE_WALL@@
+`make lane` prints the transient's progress (simulated time against the stop time) every 30 seconds, then the lane's figures, the rows that are still open, and where the run folder and the eye plot (build/lane/eye_tt.png) are. It ends with status 0 when the lane ran and carried its 127 bits without an error, whatever the open rows. On this machine the typical lane takes about 17 minutes of wall time alone (step study at commit 268e231).
 
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
-`.ci/run` installs the Debian packages that it needs and calls `make check`. @@CI_COST@@
+`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 3107193 with an empty HOME it ended with SIGNOFF OPEN after 29.9 minutes on 8 cores with nothing else running, within the 30 minutes of the goal, and took 11,062 CPU s, of which the six lanes are about half. That misses the goal of 9,000 CPU s by a fifth (a machine of 2 cores would need at least 1.5 hours), which stays open in `signoff/pending` (ci_cost).
 
 ## Files
 
@@ -99,4 +126,4 @@ make check    # lint, the project's own tests, then signoff run signoff/tx16.tom
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The comparator, its input mux, the impedance replicas, the flow and the IBIS-AMI model are not built yet, so the calibration runs on the model's comparator and replica. @@OPEN_TEXT@@
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The comparator, its input mux, the impedance replicas, the flow and the IBIS-AMI model are not built yet, so the calibration runs on the model's comparator and replica. CI takes more CPU time than its budget (ci_cost), and the leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
