@@ -9,12 +9,7 @@ VDD = 0.7
 UNIT_UP = 4700.0
 UNIT_DOWN = 4400.0
 
-WEIGHTS = {"main": 10}
-WEIGHTS.update({f"pre{k}": w for k, w in enumerate(driver.PRE_WEIGHTS)})
-WEIGHTS.update({f"post{k}": w for k, w in enumerate(driver.POST_WEIGHTS)})
-WEIGHTS.update({f"zpu{k}": w for k, w in enumerate(driver.ZQ_WEIGHTS)})
-WEIGHTS.update({f"zpd{k}": w for k, w in enumerate(driver.ZQ_WEIGHTS)})
-WEIGHTS.update({f"lvl{k}": w for k, w in enumerate(driver.LEVEL_WEIGHTS)})
+WEIGHTS = driver.LEG_WEIGHTS
 
 
 def resistor_branches(unit_up=UNIT_UP, unit_down=UNIT_DOWN, level_curves=False, points=141):

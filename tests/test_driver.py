@@ -12,12 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 0.7
 
-WEIGHTS = {"main": 10}
-WEIGHTS.update({f"pre{k}": w for k, w in enumerate(driver.PRE_WEIGHTS)})
-WEIGHTS.update({f"post{k}": w for k, w in enumerate(driver.POST_WEIGHTS)})
-WEIGHTS.update({f"zpu{k}": w for k, w in enumerate(driver.ZQ_WEIGHTS)})
-WEIGHTS.update({f"zpd{k}": w for k, w in enumerate(driver.ZQ_WEIGHTS)})
-WEIGHTS.update({f"lvl{k}": w for k, w in enumerate(driver.LEVEL_WEIGHTS)})
+WEIGHTS = driver.LEG_WEIGHTS
 
 
 def linear_branches(unit_up=4000.0, unit_down=4400.0, points=141, sides=("p", "n")):

@@ -31,6 +31,12 @@ ZQ_WEIGHTS = (0.5, 1, 2, 4, 8, 16, 32)
 LEVEL_WEIGHTS = (0.125, 0.25, 0.5, 1, 2)
 LEGS = (["main"] + [f"pre{k}" for k in range(3)] + [f"post{k}" for k in range(6)]
         + [f"zpu{k}" for k in range(7)] + [f"zpd{k}" for k in range(7)] + [f"lvl{k}" for k in range(5)])
+LEG_WEIGHTS = {"main": 10}
+LEG_WEIGHTS.update({f"pre{k}": w for k, w in enumerate(PRE_WEIGHTS)})
+LEG_WEIGHTS.update({f"post{k}": w for k, w in enumerate(POST_WEIGHTS)})
+LEG_WEIGHTS.update({f"zpu{k}": w for k, w in enumerate(ZQ_WEIGHTS)})
+LEG_WEIGHTS.update({f"zpd{k}": w for k, w in enumerate(ZQ_WEIGHTS)})
+LEG_WEIGHTS.update({f"lvl{k}": w for k, w in enumerate(LEVEL_WEIGHTS)})
 
 CURSORS = ["main_p", "pre_p", "post_p", "main_n", "pre_n", "post_n"]
 CODE_PORTS = ([f"pre{k}" for k in range(3)] + [f"post{k}" for k in range(6)]
