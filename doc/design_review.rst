@@ -408,10 +408,12 @@ specification and the plan alone, by reading and arithmetic.
        benches and the model.
      - At most 4 CPU s a bit, with the static devices removed as well. If
        that falls short, the FFE-off lanes run fewer bits and say so.
-     - The lanes meet 4 CPU s a bit (L13), and CI on a clean clone of
-       commit 3107193 (8 cores, six lanes) took 29.9 minutes,
-       within 30, but 11,062 CPU s against 9,000. The CPU budget is
-       open (ci_cost on the open-items list).
+     - The lanes meet 4 CPU s a bit (L13). CI on a clean clone of commit
+       3107193 (8 cores, six lanes) took 29.9 minutes and 11,062 CPU s,
+       and of commit e51a724 30.2 minutes and 11,131 CPU s, against 30
+       minutes and 9,000 CPU s. Both budgets are open (ci_cost on the
+       open-items list), the wall time by seconds and the CPU time by a
+       fifth.
    * - A3
      - low
      - A leg written as one instance with m = 32 gets one mismatch draw at
