@@ -24,7 +24,9 @@ def main():
     parser.add_argument("--pre", type=int, help="with --post, one more code set")
     parser.add_argument("--post", type=int)
     args = parser.parse_args()
-    codes = CODES + (((args.pre, args.post),) if args.pre is not None and args.post is not None else ())
+    if (args.pre is None) != (args.post is None):
+        parser.error("--pre and --post go together")
+    codes = CODES + (((args.pre, args.post),) if args.pre is not None else ())
 
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]

@@ -468,17 +468,18 @@ def test_record_without_a_commit_or_wall_time_fails(tmp_path, run):
 
 # Eye of the compared bits
 
-def test_the_eye_is_refolded_on_its_own_best_phase():
-    # 40 NRZ bits of +-0.1 V with 10 ps linear edges on the UI boundaries; the fold starts 0.35 UI late.
+@pytest.mark.parametrize("off", [0.35, -0.35])
+def test_the_eye_is_refolded_on_its_own_best_phase(off):
+    # 40 NRZ bits of +-0.1 V with 10 ps linear edges on the UI boundaries; the fold starts 0.35 UI late or early.
     ui, edge = lane_bench.UI, 10e-12
     bits = lane_bench.prbs.prbs7(40)
     corners = np.ravel([(k * ui + edge / 2, (k + 1) * ui - edge / 2) for k in range(40)])
     t = np.arange(0.0, 40 * ui, 0.25e-12)
     level = np.interp(t, corners, np.repeat(np.where(bits == 1, 0.1, -0.1), 2))
-    start = 1.35 * ui
-    late = lane_bench.measure.eye(t, level, ui, start, start + 30 * ui, bits=bits[1:31])
-    t_first, found = lane_bench.centred_eye(t, level, start, bits[1:31])
+    start = (2 + off) * ui
+    late = lane_bench.measure.eye(t, level, ui, start, start + 30 * ui, bits=bits[2:32])
+    t_first, found = lane_bench.centred_eye(t, level, start, bits[2:32])
     assert late["eye_width"] < 0.7
     assert found["eye_width"] == pytest.approx(1.0, abs=0.02)
-    assert (t_first - start) / ui == pytest.approx(-0.35, abs=0.02)
+    assert (t_first - start) / ui == pytest.approx(-off, abs=0.02)
     assert found["eye_height"] == pytest.approx(0.2, abs=1e-3)

@@ -121,8 +121,9 @@ def gate_offsets(edges, main, window, span=None):
     in which the crossings were found, keeps only the events at least window
     inside it, so that a gate that crosses just after the stop is not taken
     for one that never switches. For every event and gate, the gate's nearest
-    crossing must lie within window and go the same way as main's. Returns {gate: array of (t - t_main_gp, t - t_main_gn)}
-    with one row for each event.
+    crossing must lie within window and go the same way as main's. Returns
+    {gate: array of (t - t_main_gp, t - t_main_gn)} with one row for each
+    event.
     """
     gp, gn = main
     if gp not in edges or gn not in edges:
