@@ -54,6 +54,10 @@ DATA_EDGE = 20e-12
 FLIGHT_UI = 30
 CENTRING_PASSES = 4
 
+# The first bits reach the far end about 15 UI after the decisions start
+# (pipeline and channel), so the sampling phase is searched from 16 UI on.
+SEARCH_DELAY_UI = 16
+
 PROGRESS_SECONDS = 10
 PROGRESS_FILE = "progress.txt"
 RAW_FILE = "lane.raw"
@@ -159,13 +163,27 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     return codes, model_eye, applied
 
 
+def sampling_phase(t, v, window_start, tstop):
+    """Start of the decision window, moved so that the eye sits mid-UI, and the sampling phase in it.
+
+    The decisions start before the first bits reach the far end, so the phase
+    is searched SEARCH_DELAY_UI later, a whole number of UI, over data. The
+    eye's phase axis does not wrap, so a second pass centres the opening.
+    """
+    search_start = window_start + SEARCH_DELAY_UI * UI
+    span = min(64 * UI, tstop - search_start - 2 * UI)
+    opened = measure.eye(t, v, UI, search_start, search_start + span)
+    shift = opened["best_phase"] - UI / 2
+    opened = measure.eye(t, v, UI, search_start + shift, search_start + shift + span)
+    return window_start + shift, opened["best_phase"]
+
+
 def centred_eye(t, v, t_first, reference):
     """Eye of the compared bits, folded so that their own best phase sits in the middle of the UI.
 
-    The phase search runs over the first bits after start-up, which at the
-    slow corners are not settled yet, so its phase can be off by a third of
-    a UI. That leaves the decisions right but cuts the eye at the fold.
-    Returns the start of the fold and the eye.
+    The sampling phase comes from other bits than the compared ones, and a
+    fold a fraction of a UI off cuts the eye at its crossing. Returns the
+    start of the fold and the eye.
     """
     count = len(reference)
     for _ in range(CENTRING_PASSES):
@@ -442,13 +460,7 @@ def main():
     grid, far_uniform = measure.resample(t, far, STEP)
 
     # Bits: find the sampling phase, then the latency against what was sent
-    window_start = ck2g_rise + 8 * UI
-    span = min(64 * UI, tstop - window_start - 2 * UI)
-    # The eye's phase axis does not wrap, so a second pass centres the opening in the UI.
-    opened = measure.eye(grid, far_uniform, UI, window_start, window_start + span)
-    window_start += opened["best_phase"] - UI / 2
-    opened = measure.eye(grid, far_uniform, UI, window_start, window_start + span)
-    phase = opened["best_phase"]
+    window_start, phase = sampling_phase(grid, far_uniform, ck2g_rise + 8 * UI, tstop)
     available = int((grid[-1] - window_start - phase) / UI) - 1
     decided = measure.decide(grid, far_uniform, UI, window_start, phase, available)
     latency, bit_errors = count_errors(bits, decided, search, compared, MAX_LATENCY)

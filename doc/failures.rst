@@ -445,13 +445,17 @@ Progress of a long transient
 Eye folded on a start-up phase
   On the unit-slice driver the slow lanes reported an eye width of 0.60
   UI while their eye plots showed about 0.89 (ss_m40 and ss_105, CI run at
-  commit 04c49d5). The sampling phase came from the first 64 bits after
-  the lane's start, which at the slow corners are not settled, so the
-  phase was 22 ps off the centre. The decisions were still right, but the
-  eye of the compared bits was folded with its crossing inside the UI and
-  cut there. The compared bits now refold their eye on its own best phase
-  before it is measured (lane_bench.centred_eye). Rerun on the same
-  waveforms, ss_m40 gives 0.887 UI and ss_105 0.885 UI.
+  commit 04c49d5). The sampling phase was searched over 64 UI from the
+  start of the decision window, whose first 15 UI come before the first
+  bits reach the far end, and that window's eye was nearly shut (18.6 mV
+  at ss_m40), so its best phase was 22 ps off the centre. The decisions
+  were still right, but the eye of the compared bits was folded with its
+  crossing inside the UI and cut there. The phase is now searched 16 UI
+  later, over data (lane_bench.sampling_phase), and the compared bits
+  refold their eye on their own best phase before it is measured
+  (lane_bench.centred_eye). On the same waveforms the refold alone gives
+  ss_m40 0.887 UI and ss_105 0.885 UI, and a search window starting 16 UI
+  later has a 124.9 mV eye at ss_m40.
 
 A step too long
   In the step study the 3 ps step aborted at 1.06 ns (singular matrix at

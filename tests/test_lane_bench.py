@@ -483,3 +483,26 @@ def test_the_eye_is_refolded_on_its_own_best_phase(off):
     assert found["eye_width"] == pytest.approx(1.0, abs=0.02)
     assert (t_first - start) / ui == pytest.approx(-off, abs=0.02)
     assert found["eye_height"] == pytest.approx(0.2, abs=1e-3)
+
+
+def half_sine_bits(t, bits, start, ui, amplitude):
+    """Each bit a half sine of its sign, peaking mid-UI, from start on; 0 elsewhere."""
+    position = (t - start) / ui
+    index = np.floor(position).astype(int)
+    inside = (index >= 0) & (index < len(bits))
+    signs = np.where(np.asarray(bits)[np.clip(index, 0, len(bits) - 1)] == 1, 1.0, -1.0)
+    return np.where(inside, amplitude * signs * np.sin(np.pi * (position - index)), 0.0)
+
+
+def test_the_sampling_phase_is_searched_over_data_not_the_start():
+    # Before the first bits arrive (15.3 UI) the far end carries a small signal at another phase;
+    # the lane's bits peak at 15.8 UI + k UI.
+    ui = lane_bench.UI
+    t = np.arange(0.0, 140 * ui, 0.25e-12)
+    early = half_sine_bits(t, lane_bench.prbs.prbs7(15), 0.7 * ui, ui, 0.03) * (t < 15.3 * ui)
+    level = early + half_sine_bits(t, lane_bench.prbs.prbs7(120), 15.3 * ui, ui, 0.1)
+    start, phase = lane_bench.sampling_phase(t, level, 0.0, t[-1])
+    off = ((start + phase) / ui - 0.8) % 1.0
+    assert min(off, 1.0 - off) < 0.02
+    assert phase == pytest.approx(ui / 2, abs=0.02 * ui)
+    assert start / ui == pytest.approx(0.3, abs=0.02)
