@@ -349,9 +349,10 @@ against PyBERT's numeric functions on the same channel.
        and the step study at 1286f71). On the unit-slice driver the lanes
        cost tt 3.50, ss_m40 3.44, ss_105 3.29, ff_m40 3.62 and ff_105 3.54 CPU s a bit (CI on a clean clone of commit 3107193, eight runs at
        a time on 8 cores with nothing else running), within the 4 CPU s
-       goal. The same tt lane took 4.22 in the step study and 4.4 to 4.8 in
-       an earlier CI run, both with more runs than cores, so the figure
-       grows with the machine's load. A 2 ps step moved the switch phases
+       goal, and 3.72 to 3.98 in a later CI run at commit 751ff6d. The
+       same tt lane took 4.22 in the step study and 4.4 to 4.8 in an
+       earlier CI run, both with more runs than cores, so the figure grows
+       with the machine's load and has little room under 4. A 2 ps step moved the switch phases
        by 0.37 ps and 3 ps did not converge. CI as a whole stays over its
        budget (A2).
    * - L14
@@ -410,10 +411,11 @@ specification and the plan alone, by reading and arithmetic.
        that falls short, the FFE-off lanes run fewer bits and say so.
      - The lanes meet 4 CPU s a bit (L13). CI on a clean clone of commit
        3107193 (8 cores, six lanes) took 29.9 minutes and 11,062 CPU s,
-       and of commit e51a724 30.2 minutes and 11,131 CPU s, against 30
-       minutes and 9,000 CPU s. Both budgets are open (ci_cost on the
-       open-items list), the wall time by seconds and the CPU time by a
-       fifth.
+       of commit e51a724 30.2 minutes and 11,131 CPU s, and of commit
+       751ff6d 31.1 minutes and 11,521 CPU s, against 30 minutes and 9,000
+       CPU s. Both budgets are open (ci_cost on the open-items list), the
+       wall time by up to a minute and the CPU time by a fifth to a
+       quarter.
    * - A3
      - low
      - A leg written as one instance with m = 32 gets one mismatch draw at

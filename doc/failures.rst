@@ -412,7 +412,8 @@ Cost of the lane
   took the static inverters out of the predrivers, and their complements
   come from leg_dec once for each code bit. On that driver the lanes cost
   3.29 to 3.62 CPU s a bit (CI on a clean clone of commit 3107193, nothing else
-  running), within the goal of 4. With more runs than cores the same tt
+  running) and 3.72 to 3.98 in a later CI run at commit 751ff6d, within the
+  goal of 4 but with little room. With more runs than cores the same tt
   lane took 4.22 (step study) to 4.6 (an earlier CI run at commit 04c49d5
   with two step-study lanes beside it), so the CPU time of a run depends on
   the machine's load.

@@ -106,7 +106,7 @@ make check    # lint, the project's own tests, then signoff run signoff/tx16.tom
 
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
-`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 3107193 with an empty HOME it ended with SIGNOFF OPEN after 29.9 minutes on 8 cores with nothing else running and took 11,062 CPU s; a second run on a clean clone of commit e51a724, whose changes after 3107193 are documents, tests and one table of leg weights moved into the driver model, took 30.2 minutes and 11,131 CPU s. The wall time sits at the 30 minutes of the goal, met once and missed once by 10 s. The CPU time, of which the six lanes are about half, misses the goal of 9,000 CPU s by a fifth (a machine of 2 cores would need at least 1.5 hours), which stays open in `signoff/pending` (ci_cost).
+`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 3107193 with an empty HOME it ended with SIGNOFF OPEN after 29.9 minutes on 8 cores with nothing else running and took 11,062 CPU s; later runs on clean clones of commit e51a724 (documents, tests and one table of leg weights moved into the driver model) and of commit 751ff6d (the lane's sampling phase searched over data, same lane figures) took 30.2 minutes and 11,131 CPU s, and 31.1 minutes and 11,521 CPU s, with the lanes at 3.7 to 4.0 CPU s a bit in the last. The wall time sits at the 30 minutes of the goal, met once and missed twice by up to 68 s. The CPU time, of which the six lanes are about half, misses the goal of 9,000 CPU s by a fifth (a machine of 2 cores would need at least 1.5 hours), which stays open in `signoff/pending` (ci_cost).
 
 ## Files
 
