@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists lane step-study training-plot check test signoff clean lint logic
+.PHONY: all setup netlists lane step-study training-plot crossed bathtub-plot training-trace check test signoff clean lint logic
 
 all: setup netlists
 
@@ -49,6 +49,12 @@ step-study: setup netlists
 training-plot: setup
 	@test -n "$(DRIVER)" || { echo "give DRIVER=path/to/driver.json"; exit 1; }
 	$(PYTHON) benches/model_bench.py --driver $(DRIVER) --plot
+
+# Block benches once at each crossed corner (corners/tx16_crossed.toml), two at a
+# time, and their table in doc/crossed_corners_table.rst. CI never runs them.
+# REUSE=1 keeps the runs that already ended with exit 0.
+crossed: setup netlists
+	$(PYTHON) benches/crossed_run.py $(if $(REUSE),--reuse)
 
 # Logic lint, one top at a time
 lint:
