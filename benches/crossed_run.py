@@ -220,6 +220,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", action="append", help="run only this bench (repeatable)")
     parser.add_argument("--reuse", action="store_true", help="keep runs whose log ends with exit 0")
+    parser.add_argument("--workers", type=int, default=2, choices=(1, 2), help="benches at once")
     parser.add_argument("--table-only", action="store_true", help="write the table from the stored logs")
     args = parser.parse_args()
 
@@ -233,7 +234,7 @@ def main():
         print(f"{name} skipped: {reason}")
 
     if not args.table_only:
-        run_all(chosen, corners, args.reuse)
+        run_all(chosen, corners, args.reuse, args.workers)
     TABLE.write_text(table(benches, corners, rows()))
     print(f"table written to {TABLE.relative_to(ROOT)}")
 

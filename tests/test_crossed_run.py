@@ -1,0 +1,71 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import crossed_run  # noqa: E402
+
+LOG = ROOT / "tests" / "cases" / "crossed_leg_skew.log"
+SKEW_ROW = {"name": "leg_skew", "figure": "leg_skew.leg_skew_ps", "max": 2, "unit": "ps"}
+PRE_ROW = {"name": "pre_zero", "figure": "leg_skew.leg_skew_pre0_post0_ps", "max": 2, "unit": "ps",
+           "corners": ["tt"]}
+
+
+def test_log_figures_and_verdicts():
+    run = crossed_run.read_log(LOG, "leg_skew", "ss_hv_m40")
+    assert run["status"] == "ran"
+    assert run["figures"]["leg_skew_ps"] == pytest.approx(1.0398)
+    assert run["figures"]["cursor_delay_pre_ps"] == pytest.approx(-0.084656)
+    assert run["verdicts"]["leg_skew"]["verdict"] == "met on the schematic"
+    assert crossed_run.cell(run, SKEW_ROW, "ss_hv_m40") == "1.0398 (met on the schematic)"
+    assert crossed_run.cell(run, PRE_ROW, "ss_hv_m40") == "0.5855 (table)"
+
+
+def test_verdict_of_another_corner_is_not_taken():
+    run = crossed_run.read_log(LOG, "leg_skew", "ss_hv_m40")
+    assert crossed_run.cell(run, SKEW_ROW, "ff_lv_105") == "1.0398 (table)"
+
+
+def test_figures_of_another_bench_are_ignored():
+    run = crossed_run.read_log(LOG, "retime", "ss_hv_m40")
+    assert run["figures"] == {}
+    assert run["status"] == "failed"
+
+
+def test_exit_lines(tmp_path):
+    text = LOG.read_text()
+    failed = tmp_path / "failed.log"
+    failed.write_text(text.replace("exit = 0", "exit = 1"))
+    assert crossed_run.read_log(failed, "leg_skew", "ss_hv_m40")["status"] == "failed"
+    unfinished = tmp_path / "unfinished.log"
+    unfinished.write_text(text.replace("exit = 0\n", ""))
+    run = crossed_run.read_log(unfinished, "leg_skew", "ss_hv_m40")
+    assert run["status"] == "unfinished"
+    assert crossed_run.cell(run, PRE_ROW, "ss_hv_m40") == "0.5855 (table)"
+    assert crossed_run.cell({"status": "failed", "figures": {}, "verdicts": {}}, PRE_ROW, "x") == "run failed"
+
+
+def test_garbled_and_missing_logs(tmp_path):
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text(LOG.read_text().replace("zq_pd_used=85", "zq_pd_used85"))
+    with pytest.raises(ValueError):
+        crossed_run.read_log(garbled, "leg_skew", "ss_hv_m40")
+    nonnumber = tmp_path / "nonnumber.log"
+    nonnumber.write_text(LOG.read_text().replace("zq_pd_used=85", "zq_pd_used=eighty"))
+    with pytest.raises(ValueError):
+        crossed_run.read_log(nonnumber, "leg_skew", "ss_hv_m40")
+    with pytest.raises(ValueError):
+        crossed_run.read_log(tmp_path / "absent.log", "leg_skew", "ss_hv_m40")
+
+
+def test_limits_and_benches():
+    assert crossed_run.limit_text({"min": 45, "max": 55, "unit": "ohm"}) == "at least 45 and at most 55 ohm"
+    assert crossed_run.limit_text({"stretch": True, "unit": "ps"}) == "reported (ps)"
+    benches = crossed_run.block_benches()
+    assert "channel" not in benches and "logic" not in benches
+    assert not [name for name in benches if name.startswith("lane")]
+    assert benches[0] == "leg_skew"
+    assert len(crossed_run.crossed_corners()) == 4
