@@ -56,6 +56,13 @@ training-plot: setup
 crossed: setup netlists
 	$(PYTHON) benches/crossed_run.py $(if $(REUSE),--reuse)
 
+# Model bathtub (doc/img/bathtub_<corner>.png) from a model bench run, for example
+# DRIVER=build/signoff/tx16.sim.model/spec/model/ss_105/driver.json after
+# signoff sim signoff/tx16.toml model --corner ss_105
+bathtub-plot: setup
+	@test -n "$(DRIVER)" || { echo "give DRIVER=path/to/driver.json"; exit 1; }
+	$(PYTHON) benches/bathtub_plot.py --driver $(DRIVER)
+
 # Logic lint, one top at a time
 lint:
 	verilator --lint-only -Wall --top-module tx_ctrl rtl/tx_ctrl.sv rtl/code_search.sv rtl/prbs_gen.sv
