@@ -10,8 +10,9 @@ from txmodel import driver  # noqa: E402
 from txmodel.measure import report  # noqa: E402
 
 # The de-emphasis rows hold at tt and the slow corners only, and the sweep is
-# the costliest part of the bench, so the fast corners leave it out.
-DEEMPHASIS_CORNERS = ("tt", "ss_m40", "ss_105")
+# the costliest part of the bench, so the fast process leaves it out. It goes by
+# process, not corner name, so that crossed corners of slow process sweep too.
+DEEMPHASIS_PROCESSES = ("tt", "ss")
 
 
 def main():
@@ -20,6 +21,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/driver_bench"))
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER")
+    process = os.environ["SIGNOFF_PROCESS"].lower() if corner else None
     started = time.process_time()
 
     # zq codes and impedance from the branch sweep
@@ -33,11 +35,11 @@ def main():
 
     # code run: post codes, modes and mid-level
     states = []
-    sweep = corner is None or corner in DEEMPHASIS_CORNERS
+    sweep = process is None or process in DEEMPHASIS_PROCESSES
     if sweep:
         states += driver.deemphasis_states(zq_pu, zq_pd)
     else:
-        print(f"de-emphasis sweep skipped at {corner}: its rows hold at tt, ss_m40 and ss_105")
+        print(f"de-emphasis sweep skipped at {corner}: its rows hold at typical and slow process")
     states += driver.mode_states() + driver.midlevel_states(zq_pu, zq_pd)
     table, gates = driver.code_run(header, netlist, folder, states)
     code = driver.code_figures(table, gates, states, vdd)

@@ -24,6 +24,16 @@ def test_log_figures_and_verdicts():
     assert crossed_run.cell(run, PRE_ROW, "ss_hv_m40") == "0.5855 (table)"
 
 
+def test_row_not_measured(tmp_path):
+    log = tmp_path / "unmeasured.log"
+    log.write_text(LOG.read_text().replace(
+        "row leg_skew, met on the schematic: 1.0398 ps (at most 2) at ss_hv_m40",
+        "row leg_skew, not measured: 1 of 1 runs gave no value: at ss_hv_m40, no line 'leg_skew_ps = number' "
+        "was printed; see build/x/command.log"))
+    run = crossed_run.read_log(log, "leg_skew", "ss_hv_m40")
+    assert crossed_run.cell(run, SKEW_ROW, "ss_hv_m40") == "not measured"
+
+
 def test_verdict_of_another_corner_is_not_taken():
     run = crossed_run.read_log(LOG, "leg_skew", "ss_hv_m40")
     assert crossed_run.cell(run, SKEW_ROW, "ff_lv_105") == "1.0398 (table)"
@@ -37,8 +47,12 @@ def test_figures_of_another_bench_are_ignored():
 
 def test_exit_lines(tmp_path):
     text = LOG.read_text()
+    unmeasured = tmp_path / "unmeasured.log"
+    unmeasured.write_text(text.replace("exit = 0", "exit = 1"))
+    run = crossed_run.read_log(unmeasured, "leg_skew", "ss_hv_m40")
+    assert (run["status"], run["exit"]) == ("ran", "1")
     failed = tmp_path / "failed.log"
-    failed.write_text(text.replace("exit = 0", "exit = 1"))
+    failed.write_text("$ signoff sim\nexit = 1\n")
     assert crossed_run.read_log(failed, "leg_skew", "ss_hv_m40")["status"] == "failed"
     unfinished = tmp_path / "unfinished.log"
     unfinished.write_text(text.replace("exit = 0\n", ""))

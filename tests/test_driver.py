@@ -353,13 +353,17 @@ def test_bench_report_refuses_a_nan_figure():
             bench.report([("swing_vppd", 0.7), ("rise_ps", bad)])
 
 
-def fake_bench(tmp_path, monkeypatch, midlevel_neg):
+def fake_bench(tmp_path, monkeypatch, midlevel_neg, process="ff"):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_m40")
+    if process is None:
+        monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PROCESS", process)
     found = driver.solve(linear_branches(4000.0, 4400.0), VDD)
     figures = {"code_unsettled_states": 0, "unsettled": [], "mode_off_leg_violations": 0, "mode_off_legs_checked": 224,
                "mode_leg_state_errors": 0, "midlevel_move_pos_mv": 3.3, "midlevel_move_neg_mv": midlevel_neg}
@@ -378,6 +382,12 @@ def test_bench_prints_its_figures_and_skips_the_sweep_at_a_fast_corner(tmp_path,
     assert "de-emphasis sweep skipped at ff_m40" in printed
     assert "midlevel_move_neg_mv = -3.3" in printed and "zq_pu_code = 32" in printed
     assert "deemph_max_db" not in printed
+
+
+def test_bench_refuses_a_corner_without_its_process(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit) as stop:
+        fake_bench(tmp_path, monkeypatch, -3.3, process=None)
+    assert stop.value.code == 1
 
 
 def test_bench_exits_non_zero_on_a_nan_level(tmp_path, monkeypatch):
