@@ -63,6 +63,14 @@ bathtub-plot: setup
 	@test -n "$(DRIVER)" || { echo "give DRIVER=path/to/driver.json"; exit 1; }
 	$(PYTHON) benches/bathtub_plot.py --driver $(DRIVER)
 
+# Bring-up trace of tx_ctrl on the model (doc/img/training_trace_<corner>.json and .png)
+# from the branch curves of a model or driver bench run, for example
+# RUN=build/signoff/tx16.sim.model/spec/model/ss_105 after that corner's model bench
+training-trace: setup
+	@test -n "$(RUN)" || { echo "give RUN=path/to/bench/run/folder"; exit 1; }
+	trace=$$($(PYTHON) benches/training_trace.py --run $(RUN) | sed -n 's/^generated //p') && \
+	test -n "$$trace" && $(PYTHON) benches/training_trace_plot.py $$trace
+
 # Logic lint, one top at a time
 lint:
 	verilator --lint-only -Wall --top-module tx_ctrl rtl/tx_ctrl.sv rtl/code_search.sv rtl/prbs_gen.sv
