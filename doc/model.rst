@@ -170,6 +170,15 @@ sample is h from zero fails with 0.5 erfc(h / (sigma sqrt 2)). The width is
 the span of phases where that estimate stays at or below 1e-12. It is an
 estimate from the model and these assumptions, not a measured rate.
 
+.. image:: img/bathtub_ss_105.png
+
+The bathtub above is the model at ss_105, drawn by ``make bathtub-plot`` from
+the driver dict of ``signoff sim signoff/tx16.toml model --corner ss_105``
+(the cells of commit c2d8b48). LMS chose pre 2 and post 39, and the estimate
+stays below 1e-12 over 0.805 UI, the same figure that the model bench printed
+as ``eye_width_1e12_ui`` in that run. Any other model bench run can be drawn
+the same way with ``DRIVER=`` pointing at its ``driver.json``.
+
 What the model leaves out
 -------------------------
 
