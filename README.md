@@ -100,6 +100,7 @@ The project needs ngspice, xschem, Icarus Verilog, Verilator, Python 3 with venv
 ```
 make lane     # venv, netlists, then the typical lane with its figures and eye plot (build/lane/)
 make check    # lint, the project's own tests, then signoff run signoff/tx16.toml whole
+make crossed  # block benches once at the crossed corners, outside CI (doc/crossed_corners.rst)
 ```
 
 `make lane` prints the transient's progress (simulated time against the stop time) every 30 seconds, then the lane's figures, the rows that are still open, and where the run folder and the eye plot (build/lane/eye_tt.png) are. It ends with status 0 when the lane ran and carried its 127 bits without an error, whatever the open rows. On this machine the typical lane takes about 17 minutes of wall time alone (step study at commit 268e231).
