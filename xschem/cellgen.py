@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the driver's leaf cells (predrv, curbuf, sst_leg, leg_dec, level_dec) as xschem sheets and symbols.
+"""Draws the generated leaf cells (predrv, curbuf, sst_leg, leg_dec, level_dec, zq_replica) as xschem sheets and symbols.
 
 Run it from anywhere; it rewrites their .sch and .sym files in xschem/cells.
 """
@@ -428,8 +428,89 @@ def level_dec():
     return s
 
 
+# zq_replica: 1/8-scale pull-up and pull-down replicas for the impedance calibration
+
+# Unit slice values of tx_driver, which a test holds equal to spice/tx_driver.sp
+UNIT_RESISTORS = {"ru": "3520", "rd": "3810", "rswp": "1090", "rswn": "885"}
+REPLICA_TRIM_WEIGHTS = ("0.0625", "0.125", "0.25", "0.5", "1", "2", "4")
+# Half a trim LSB at the replica's scale comes off the FFE block of replica A
+# and of the pull-down replica: 7 units and a 31/32-unit leg in place of 8.
+REPLICA_FFE_SHORT = "0.96875"
+
+
+def replica_leg(s, kind, drain, gate, node, weight, rail):
+    """One replica leg of weight units by the unit slice's rule (8 p or 7 n fins
+    and ru or rd a unit); under one unit it keeps the unit switch and takes the
+    rest in the resistor, as the driver's fractional legs do."""
+    fins, unit, switch = (8, "ru", "rswp") if kind == "p" else (7, "rd", "rswn")
+    if float(weight) >= 1:
+        s.mos(kind, drain, gate, rail, str(int(fins * float(weight))))
+        value = f"{{{unit}/{weight}*rfactor}}"
+    else:
+        s.mos(kind, drain, gate, rail, str(fins))
+        value = f"{{(({unit}+{switch})/{weight}-{switch})*rfactor}}"
+    s.resistor(drain, node, value)
+
+
+def zq_replica():
+    inputs = [f"zqpu{k}" for k in range(7)] + [f"zqpd{k}" for k in range(7)] + ["mode0", "mode1"]
+    s = Sheet("zq_replica", inputs, [], inouts=["zq", "pdn", "vdd", "vss"],
+              extra_params=list(UNIT_RESISTORS.items()))
+
+    s.group("Mode decode: A on in mode 10, B and the pull-down on in mode 11",
+            "1 fin: static gates, settled long before the first strobe")
+    s.inv("mode0_b", "mode0")
+    s.nand("pu_on_b", ["mode1", "mode0_b"])
+    s.inv("pu_on", "pu_on_b")
+    s.nand("pd_on_b", ["mode1", "mode0"])
+    s.inv("pd_on", "pd_on_b")
+
+    s.group("Trim gates", "1 fin: each holds one static switch gate")
+    for k in range(7):
+        s.nand(f"ga{k}", [f"zqpu{k}", "pu_on"])
+    for k in range(7):
+        s.nand(f"gb{k}", [f"zqpu{k}", "pd_on"])
+    for k in range(7):
+        s.nand(f"gd{k}_b", [f"zqpd{k}", "pd_on"])
+        s.inv(f"gd{k}", f"gd{k}_b")
+
+    s.group("Pull-up replica A, vdd to zq",
+            "1/8 of one side's pull-up, less a quarter of a trim LSB, so that the search's floor lands on "
+            "the nearest code: 64 FFE units as 7 units and a 31/32-unit leg, trim legs 0.5 to 32 at 1/8")
+    replica_leg(s, "p", "a_ffe", "pu_on_b", "zq", "7", "vdd")
+    replica_leg(s, "p", "a_ffe_short", "pu_on_b", "zq", REPLICA_FFE_SHORT, "vdd")
+    for k, weight in enumerate(REPLICA_TRIM_WEIGHTS):
+        replica_leg(s, "p", f"a_zq{k}", f"ga{k}", "zq", weight, "vdd")
+
+    s.group("Pull-up replica B, vdd to pdn",
+            "exactly 1/8 of one side's pull-up: it holds the applied zq_pu code")
+    replica_leg(s, "p", "b_ffe", "pd_on_b", "pdn", "8", "vdd")
+    for k, weight in enumerate(REPLICA_TRIM_WEIGHTS):
+        replica_leg(s, "p", f"b_zq{k}", f"gb{k}", "pdn", weight, "vdd")
+
+    s.group("Pull-down replica, pdn to vss",
+            "1/8 of one side's pull-down, less a quarter of a trim LSB like A: 7 units and a 31/32-unit leg, "
+            "trim legs 0.5 to 32 at 1/8")
+    replica_leg(s, "n", "d_ffe", "pd_on", "pdn", "7", "vss")
+    replica_leg(s, "n", "d_ffe_short", "pd_on", "pdn", REPLICA_FFE_SHORT, "vss")
+    for k, weight in enumerate(REPLICA_TRIM_WEIGHTS):
+        replica_leg(s, "n", f"d_zq{k}", f"gd{k}", "pdn", weight, "vss")
+
+    s.group("Wire loads", "every local net; a switch node carries one for each unit of its switch")
+    legs = [("a_ffe", 7), ("b_ffe", 8), ("d_ffe", 7)]
+    legs += [(f"{prefix}_zq{k}", max(float(weight), 1)) for prefix in ("a", "b", "d")
+             for k, weight in enumerate(REPLICA_TRIM_WEIGHTS)]
+    switch_nets = {net for net, _ in legs} | {"a_ffe_short", "d_ffe_short"}
+    s.wire_loads([net for net in s.local_nets() if net not in switch_nets])
+    for net, units in legs + [("a_ffe_short", 1), ("d_ffe_short", 1)]:
+        s.wire_scale = f"{units:g}" if units != 1 else ""
+        s.wire_loads([net])
+    s.wire_scale = ""
+    return s
+
+
 def main():
-    for build in (predrv, curbuf, sst_leg, leg_dec, level_dec):
+    for build in (predrv, curbuf, sst_leg, leg_dec, level_dec, zq_replica):
         sheet = build()
         (CELLS / f"{sheet.name}.sch").write_text(sheet.schematic())
         (CELLS / f"{sheet.name}.sym").write_text(sheet.symbol())
