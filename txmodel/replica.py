@@ -14,6 +14,7 @@ SCALE = 8
 REFERENCE_OHM = 400.0
 GRID_POINTS = driver.GRID_POINTS
 CODE_OHM = 1000.0
+WIRE_F = 1e-15
 PORTS = [f"zqpu{k}" for k in range(7)] + [f"zqpd{k}" for k in range(7)] + ["mode0", "mode1"]
 MODE_PULL_UP, MODE_PULL_DOWN = 2, 3
 
@@ -196,9 +197,10 @@ def resistor_vector(instance, replica, leg):
 
 
 def _code_rails(vdd):
-    return ["* static code levels through the logic's output resistance",
+    return ["* static code levels through the logic's output resistance and wire",
             f"vone one_drive 0 {vdd:g}", f"rone one_drive one {{{CODE_OHM:g}*rfactor}}",
-            f"rzero zero 0 {{{CODE_OHM:g}*rfactor}}"]
+            f"rzero zero 0 {{{CODE_OHM:g}*rfactor}}",
+            f"cone one 0 {{{WIRE_F:g}*cfactor}}", f"czero zero 0 {{{WIRE_F:g}*cfactor}}"]
 
 
 def _replica_line(name, zq_pu, zq_pd, mode, zq, pdn, supply="vdd"):
@@ -235,32 +237,92 @@ def curves(header, netlist, folder):
 
 # Direct nodes
 
-def nodes_deck(header, netlist, vdd, mode, zq_pu=None, data="nodes.dat"):
-    """One operating point of 128 replicas, each with its own reference
-    resistor on zq: in mode 10 instance c holds zq_pu = c, in mode 11 it holds
-    zq_pd = c at the given zq_pu. Two more replicas in modes 00 and 01, every
-    bit set, have supplies of their own to measure what they draw."""
+# Hold of a state by the bit that its code change flips. The larger trim legs
+# have larger gates on their 1-fin drivers, and the 4-unit leg of bit 6 takes
+# about 300 ps to settle within 50 uV at tt.
+HOLDS_PS = (150.0, 150.0, 150.0, 150.0, 300.0, 500.0, 800.0)
+EDGE_PS = 10.0
+# Largest steps tried in turn. Trapezoidal steps of 50 ps ring on the replica
+# nodes by millivolts, and the pull-down run stalls at 10 ps at tt.
+NODE_STEPS_PS = (5.0, 2.0)
+SETTLED_V = 50e-6
+
+
+def gray(state):
+    """Code held in a state: the codes go by in Gray order, so that one bit
+    changes at a time and a state settles without a carry's glitch."""
+    return state ^ (state >> 1)
+
+
+def flipped_bit(state):
+    return (state & -state).bit_length() - 1 if state else 0
+
+
+def state_starts():
+    """Start of every state and the stop time, ps."""
+    starts = [0.0]
+    for number in range(1, CODES + 1):
+        starts.append(starts[-1] + HOLDS_PS[flipped_bit(number - 1)])
+    return np.array(starts[:-1]), starts[-1]
+
+
+def code_sequence_points(bit, vdd, edge=EDGE_PS):
+    """PWL points (ps, V) of one code bit while the code goes through its 128 states."""
+    starts, _ = state_starts()
+    points = [(0.0, 0.0)]
+    level = 0
+    for number, start in enumerate(starts):
+        value = (gray(number) >> bit) & 1
+        if value != level:
+            points += [(start, vdd * level), (start + edge, vdd * value)]
+            level = value
+    return points
+
+
+def nodes_deck(header, netlist, vdd, mode, zq_pu=0, data="nodes.dat", step=NODE_STEPS_PS[0]):
+    """Transient of one replica with its reference resistor on zq while a code
+    counts 0 to 127: zq_pu in mode 10, zq_pd at the given zq_pu in mode 11."""
+    swept = "zqpu" if mode == MODE_PULL_UP else "zqpd"
+    values = port_values(zq_pu if mode == MODE_PULL_DOWN else 0, 0, mode)
+    _, stop = state_starts()
     lines = [f"* zq_replica nodes in mode {mode:02b}"] + _includes(header, netlist)
-    lines += ["", f"vsupply vdd 0 {vdd:g}"] + _code_rails(vdd) + [""]
-    vectors = []
-    for code in range(CODES):
-        if mode == MODE_PULL_UP:
-            line = _replica_line(f"xr{code}", code, 0, mode, f"zq{code}", f"pdn{code}")
-            vectors.append(f"v(zq{code})")
+    lines += ["", f"vsupply vdd 0 {vdd:g}"] + _code_rails(vdd)
+
+    lines += ["", "* counted code"]
+    ports = []
+    for port in PORTS:
+        if port.startswith(swept):
+            k = int(port[len(swept):])
+            points = " ".join(f"{at:g}p {level:g}" for at, level in code_sequence_points(k, vdd))
+            lines += [f"v{port} {port}_drive 0 pwl({points})",
+                      f"r{port} {port}_drive {port} {{{CODE_OHM:g}*rfactor}}"]
+            ports.append(port)
         else:
-            line = _replica_line(f"xr{code}", zq_pu, code, mode, f"zq{code}", f"pdn{code}")
-            vectors.append(f"v(pdn{code})")
-        lines += [line, f"rref{code} zq{code} 0 {{{REFERENCE_OHM:g}*rref_factor}}"]
-    lines += ["", "* modes 00 and 01"]
-    for idle in (0, 1):
-        lines += [f"vidle{idle} vdd_idle{idle} 0 {vdd:g}",
-                  _replica_line(f"xidle{idle}", ZQ_TOP, ZQ_TOP, idle, f"zq_idle{idle}", f"pdn_idle{idle}",
-                                f"vdd_idle{idle}"),
-                  f"rref_idle{idle} zq_idle{idle} 0 {{{REFERENCE_OHM:g}*rref_factor}}"]
-        vectors.append(f"i(vidle{idle})")
-    lines += ["", ".control", "op", "set wr_vecnames", f"wrdata {data} " + " ".join(vectors),
+            ports.append("one" if values[port] else "zero")
+    lines += [f"xr {' '.join(ports)} zq pdn vdd 0 zq_replica",
+              f"rref zq 0 {{{REFERENCE_OHM:g}*rref_factor}}"]
+    vectors = ["v(zq)" if mode == MODE_PULL_UP else "v(pdn)"]
+    lines += ["", ".control", "save " + " ".join(vectors),
+              f"tran {step:g}p {stop:g}p 0 {step:g}p",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(vectors),
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", vectors
+    return "\n".join(lines) + "\n", stop
+
+
+def state_values(table, name):
+    """The node at the end of every code's state, by code, and the largest
+    move over the state's last fifth, which must stay under SETTLED_V."""
+    time = np.asarray(table["time"], dtype=float) * 1e12
+    values = np.asarray(table[name], dtype=float)
+    starts, stop = state_starts()
+    if time[-1] < stop - 0.1:
+        raise ValueError(f"node run stopped at {time[-1]:.1f} ps")
+    ends_at = np.append(starts[1:], stop)
+    ends = np.interp(ends_at - 1.0, time, values)
+    earlier = np.interp(ends_at - 0.2 * (ends_at - starts), time, values)
+    by_code = np.empty(CODES)
+    by_code[[gray(number) for number in range(CODES)]] = ends
+    return by_code, float(np.max(np.abs(ends - earlier)))
 
 
 def direct_nodes(header, netlist, folder):
@@ -270,26 +332,60 @@ def direct_nodes(header, netlist, folder):
     vdd = driver.read_vdd(header)
     found = {}
 
-    text, vectors = nodes_deck(header, netlist, vdd, MODE_PULL_UP, data="nodes_pu.dat")
-    (folder / "replica_nodes_pu.sp").write_text(text)
-    values = read_op(run_op(folder / "replica_nodes_pu.sp", folder, "nodes_pu.dat"), vectors)
-    found["zq"] = np.array([values[f"v(zq{c})"] for c in range(CODES)])
-    found["idle_a"] = [abs(values[f"i(vidle{k})"]) for k in (0, 1)]
+    table = driver._run_retrying(folder / "replica_nodes_pu.sp", folder, "nodes_pu.dat", NODE_STEPS_PS,
+                                 lambda step: nodes_deck(header, netlist, vdd, MODE_PULL_UP, 0, "nodes_pu.dat", step))
+    found["zq"], moving_pu = state_values(table, "v(zq)")
     found["zq_pu_crossing"] = crossing(range(CODES), found["zq"] - vdd / 2, rising=True)
     found["zq_pu"] = search_code(found["zq_pu_crossing"])
 
-    text, vectors = nodes_deck(header, netlist, vdd, MODE_PULL_DOWN, zq_pu=found["zq_pu"], data="nodes_pd.dat")
-    (folder / "replica_nodes_pd.sp").write_text(text)
-    values = read_op(run_op(folder / "replica_nodes_pd.sp", folder, "nodes_pd.dat"), vectors)
-    found["pdn"] = np.array([values[f"v(pdn{c})"] for c in range(CODES)])
-    found["idle_a"] += [abs(values[f"i(vidle{k})"]) for k in (0, 1)]
+    table = driver._run_retrying(folder / "replica_nodes_pd.sp", folder, "nodes_pd.dat", NODE_STEPS_PS,
+                                 lambda step: nodes_deck(header, netlist, vdd, MODE_PULL_DOWN, found["zq_pu"],
+                                                         "nodes_pd.dat", step))
+    found["pdn"], moving_pd = state_values(table, "v(pdn)")
     found["zq_pd_crossing"] = crossing(range(CODES), found["pdn"] - vdd / 2, rising=False)
     found["zq_pd"] = search_code(found["zq_pd_crossing"])
 
+    found["moving_v"] = max(moving_pu, moving_pd)
+    if found["moving_v"] > SETTLED_V:
+        raise RuntimeError(f"a replica node still moves by {1e6 * found['moving_v']:.0f} uV at the end of its state")
     found["monotonic_violations"] = (monotonic_violations(found["zq"], rising=True)
                                      + monotonic_violations(found["pdn"], rising=False))
-    found["idle_current_ua"] = 1e6 * max(found["idle_a"])
     return found
+
+
+def idle_deck(header, netlist, vdd, data="idle.dat"):
+    """Operating point of two replicas in modes 00 and 01, every bit set and
+    the reference on zq, each on a supply of its own."""
+    lines = ["* zq_replica supply current in modes 00 and 01"] + _includes(header, netlist)
+    lines += ["", f"vsupply vdd 0 {vdd:g}"] + _code_rails(vdd) + [""]
+    vectors = []
+    for mode in (0, 1):
+        lines += [f"vidle{mode} vdd{mode} 0 {vdd:g}",
+                  _replica_line(f"xidle{mode}", ZQ_TOP, ZQ_TOP, mode, f"zq{mode}", f"pdn{mode}", f"vdd{mode}"),
+                  f"rref{mode} zq{mode} 0 {{{REFERENCE_OHM:g}*rref_factor}}"]
+        vectors.append(f"i(vidle{mode})")
+    lines += ["", ".control", "save " + " ".join(vectors), "op", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def idle_current(header, netlist, folder):
+    """Largest supply current (A) of a replica in modes 00 and 01."""
+    folder = driver._prepare(folder)
+    text, vectors = idle_deck(header, netlist, driver.read_vdd(header))
+    (folder / "replica_idle.sp").write_text(text)
+    path = _run(folder / "replica_idle.sp", folder, "idle.dat", r"No\. of Data Rows")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise ValueError(f"{path} does not hold one row of names and one of values")
+    values = dict(zip(lines[0], lines[1]))
+    missing = [name for name in vectors if name not in values]
+    if missing:
+        raise ValueError(f"{path} lacks {missing[0]}")
+    currents = [abs(float(values[name])) for name in vectors]
+    if not all(math.isfinite(value) for value in currents):
+        raise ValueError(f"{path} holds a current that is not finite")
+    return max(currents)
 
 
 # Driver against the replicas
@@ -440,10 +536,6 @@ def run_dc(deck, folder, data, scale):
     return read_table(path, scale)
 
 
-def run_op(deck, folder, data):
-    return _run(deck, folder, data, r"operating point")
-
-
 def read_table(path, scale):
     """Columns of a wrdata table with one scale column and vector names, by name."""
     path = Path(path)
@@ -464,26 +556,3 @@ def read_table(path, scale):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path} holds a value that is not finite")
     return {name: data[:, column] for column, name in enumerate(names)}
-
-
-def read_op(path, vectors):
-    """Values of an operating point's wrdata file, refused when one is missing."""
-    path = Path(path)
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise ValueError(f"{path} does not hold one row of names and one of values")
-    names, row = lines
-    # wrdata writes a scale column before each vector of an operating point
-    values = {}
-    for position, name in enumerate(names):
-        if name in vectors:
-            try:
-                values[name] = float(row[position])
-            except (IndexError, ValueError):
-                raise ValueError(f"{path} holds no number for {name}") from None
-    missing = [name for name in vectors if name not in values]
-    if missing:
-        raise ValueError(f"{path} lacks {len(missing)} vectors, first {missing[0]}")
-    if not all(math.isfinite(value) for value in values.values()):
-        raise ValueError(f"{path} holds a value that is not finite")
-    return values
