@@ -32,6 +32,17 @@ LOW_LEVEL = 0.25
 
 # Code arithmetic
 
+def read_param(header, name):
+    text = Path(header).read_text()
+    match = re.search(rf"^\s*\.param\b.*?\b{name}\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
+    if not match:
+        raise ValueError(f"{header} sets no {name} parameter")
+    value = float(match.group(1))
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} in {header} is not a positive number")
+    return value
+
+
 def code_bits(code):
     if isinstance(code, bool) or int(code) != code or not 0 <= code <= ZQ_TOP:
         raise ValueError(f"zq code {code!r} outside 0..{ZQ_TOP}")
@@ -393,11 +404,20 @@ def idle_current(header, netlist, folder):
 DRIVER_STATES = (("pu", MODE_PULL_UP), ("pd", MODE_PULL_DOWN))
 
 
-def driver_deck(header, netlist, vdd, data="driver.dat", points=GRID_POINTS):
+DRIVER_WINDOW_V = 0.025
+DRIVER_STEP_V = 0.005
+
+
+def driver_windows(vdd):
+    """Pad voltages at which the driver is compared: the low level, vdd/2 and the high level."""
+    return (LOW_LEVEL * vdd, 0.5 * vdd, HIGH_LEVEL * vdd)
+
+
+def driver_deck(header, netlist, vdd):
     """tx_driver in modes 10 and 11 with every zq bit set, pre = post = 0, level
-    0, both pads of each instance on the swept node. The pad current of side p
-    and the current of every trim leg's resistor on that side are saved."""
-    step = vdd / (points - 1)
+    0, both pads of each instance on the swept node, from just below the low
+    level to just above the high level. The pad current of side p and the
+    current of every trim leg's resistor on that side are saved."""
     vectors = ["v(node)"]
     lines = ["* tx_driver in the replica modes"] + _includes(header, netlist)
     lines += [f".include {driver.DRIVER_DECK}", "", f"vsupply vdd 0 {vdd:g}", "vnode node 0 0"]
@@ -417,36 +437,38 @@ def driver_deck(header, netlist, vdd, data="driver.dat", points=GRID_POINTS):
             for half, number in (("up", 1), ("down", 2)):
                 leg = f"zpu{k}" if half == "up" else f"zpd{k}"
                 vectors.append(f"@r.x{name}.xsw_{leg}_p.r{number}[i]")
+    # One sweep over all three: each dc command starts with its own operating
+    # point, which costs more than the points in between.
+    windows = driver_windows(vdd)
     lines += ["", ".control", "save " + " ".join(vectors),
-              f"dc vnode 0 {vdd + step / 2:.9g} {step:.9g}",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(vectors),
-              ".endc", ".end"]
+              f"dc vnode {windows[0] - DRIVER_WINDOW_V:.6g} {windows[-1] + DRIVER_WINDOW_V + DRIVER_STEP_V / 2:.6g} "
+              f"{DRIVER_STEP_V:g}",
+              "set wr_singlescale", "set wr_vecnames", "wrdata driver.dat " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def driver_curves_from_table(table, vdd, points=GRID_POINTS):
+def driver_curves_from_table(table, vdd):
     """Side p's pull-up current at every zq_pu (mode 10) and its pull-down
-    current at every zq_pd (mode 11), both into the pad, on 0..vdd.
+    current at every zq_pd (mode 11), both into the pad, on the swept points.
 
-    The ammeter sits between the swept node and txp, so its current is the
-    current into the pad. A trim leg that is off in its own mode is taken from
-    the other mode, where its enable is gated off the same way.
+    The ammeter carries the current from the swept node into txp, the
+    opposite of the side's current into the pad. A trim leg that is off in
+    its own mode is taken from the other mode, where its enable is gated off
+    the same way.
     """
-    node = np.asarray(table["v(node)"], dtype=float)
-    volts = np.linspace(0.0, vdd, points)
-    if node.size < 8 or np.any(np.diff(node) <= 0):
-        raise ValueError("swept node voltage does not rise")
-    if node[0] > volts[0] + 1e-9 or node[-1] < volts[-1] - 1e-9:
-        raise ValueError(f"sweep covers {node[0]:.3f} to {node[-1]:.3f} V, not 0 to {vdd} V")
-
-    def column(name):
-        return np.interp(volts, node, np.asarray(table[name], dtype=float))
+    merged = {name: np.asarray(column, dtype=float) for name, column in table.items()}
+    volts = merged["v(node)"]
+    if volts.size < 8 or np.any(np.diff(volts) <= 0):
+        raise ValueError("swept pad voltage does not rise")
+    for centre in driver_windows(vdd):
+        if np.count_nonzero(np.abs(volts - centre) <= DRIVER_WINDOW_V + 1e-9) < 5:
+            raise ValueError(f"driver sweep holds too few points near {centre:.3f} V")
 
     result = {}
     for name, other, half, number in (("pu", "pd", "zpu", 1), ("pd", "pu", "zpd", 2)):
-        every = column(f"i(vpad_{name})")
-        on = [column(f"@r.x{name}.xsw_{half}{k}_p.r{number}[i]") for k in range(7)]
-        off = [column(f"@r.x{other}.xsw_{half}{k}_p.r{number}[i]") for k in range(7)]
+        every = -merged[f"i(vpad_{name})"]
+        on = [merged[f"@r.x{name}.xsw_{half}{k}_p.r{number}[i]"] for k in range(7)]
+        off = [merged[f"@r.x{other}.xsw_{half}{k}_p.r{number}[i]"] for k in range(7)]
         fixed = every - sum(on)
         result[name] = np.array([compose(volts, on, off, fixed, c) for c in range(CODES)])
     return volts, result["pu"], result["pd"]
@@ -500,8 +522,6 @@ def against_driver(header, netlist, folder, zq_pu, zq_pd, curves_found=None):
         curves_found = curves(header, netlist, folder)
     vdd = driver.read_vdd(header)
     volts, pull_up, pull_down = driver_curves(header, netlist, folder)
-    if not np.allclose(volts, curves_found.volts):
-        raise ValueError("driver and replica curves are not on one voltage grid")
     return compare(curves_found, volts, pull_up, pull_down, vdd, zq_pu, zq_pd)
 
 
