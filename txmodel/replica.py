@@ -82,6 +82,8 @@ def search_code(fraction):
     below the crossing, held to the code range."""
     if math.isnan(fraction):
         raise ValueError("crossing is not a number")
+    if math.isinf(fraction):
+        return 0 if fraction < 0 else ZQ_TOP
     return int(min(max(math.floor(fraction), 0), ZQ_TOP))
 
 
