@@ -9,7 +9,8 @@ cellgen = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(cellgen)
 
 
-@pytest.mark.parametrize("build", [cellgen.predrv, cellgen.curbuf, cellgen.sst_leg, cellgen.leg_dec, cellgen.level_dec])
+@pytest.mark.parametrize("build", [cellgen.predrv, cellgen.curbuf, cellgen.sst_leg, cellgen.leg_dec, cellgen.level_dec,
+                                   cellgen.strongarm, cellgen.cmp_mux])
 def test_committed_sheets_are_the_drawn_ones(build):
     sheet = build()
     assert (ROOT / "xschem" / "cells" / f"{sheet.name}.sch").read_text() == sheet.schematic()
@@ -31,7 +32,8 @@ def capped_nets(text):
     return {lines[k + 1].split("lab=")[1].rstrip("}") for k, line in enumerate(lines) if line.startswith("C {capa.sym}")}
 
 
-@pytest.mark.parametrize("build", [cellgen.predrv, cellgen.curbuf, cellgen.leg_dec, cellgen.level_dec])
+@pytest.mark.parametrize("build", [cellgen.predrv, cellgen.curbuf, cellgen.leg_dec, cellgen.level_dec,
+                                   cellgen.strongarm, cellgen.cmp_mux])
 def test_every_local_net_has_a_wire_load(build):
     sheet = build()
     assert set(sheet.local_nets()) <= capped_nets(sheet.schematic())

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the driver's leaf cells (predrv, curbuf, sst_leg, leg_dec, level_dec) as xschem sheets and symbols.
+"""Draws the generated leaf cells (predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux) as xschem sheets and symbols.
 
 Run it from anywhere; it rewrites their .sch and .sym files in xschem/cells.
 """
@@ -62,12 +62,12 @@ class Sheet:
 
     # elements
 
-    def mos(self, kind, drain, gate, source, fins, name=None):
+    def mos(self, kind, drain, gate, source, fins, name=None, flavour="rvt"):
         """kind is 'p' or 'n'; the bulk goes to the matching rail."""
         self.count[kind] += 1
         name = name or f"{kind}{self.count[kind]}"
         x, y = self._place()
-        symbol = "pmos_rvt" if kind == "p" else "nmos_rvt"
+        symbol = f"{kind}mos_{flavour}"
         self.lines.append(f"C {{{symbol}.sym}} {x} {y} 0 0 {{name={name} nfin={_escape(fins)}}}")
         top, bottom = (source, drain) if kind == "p" else (drain, source)
         self._label(x - 20, y, gate, False)
@@ -79,6 +79,13 @@ class Sheet:
         self.count["R"] += 1
         x, y = self._place()
         self.lines.append(f"C {{res.sym}} {x + 20} {y} 0 0 {{name=R{self.count['R']} value=\"{_escape(value)}\" m=1}}")
+        self._label(x + 20, y - 30, top, True)
+        self._label(x + 20, y + 30, bottom, True)
+
+    def capacitor(self, top, bottom, value):
+        self.count["C"] += 1
+        x, y = self._place()
+        self.lines.append(f"C {{capa.sym}} {x + 20} {y} 0 0 {{name=C{self.count['C']} m=1 value=\"{_escape(value)}\"}}")
         self._label(x + 20, y - 30, top, True)
         self._label(x + 20, y + 30, bottom, True)
 
@@ -428,8 +435,148 @@ def level_dec():
     return s
 
 
+# strongarm: the calibration comparator with its offset trim
+
+# The trim DAC sets the gate of an auxiliary device beside inn's. Its output
+# moves by TRIM_FRACTION * VDD / 64 a code, and the auxiliary pair is a copy
+# of the input pair, so the step in input terms is that voltage at any bias.
+TRIM_FRACTION = 0.149
+TRIM_OHM = 10e3
+
+
+def trim_resistors(fraction=TRIM_FRACTION, total=TRIM_OHM):
+    """Bit resistors (bit 0 first) and the top and bottom resistors of the DAC, in ohms.
+
+    Bit k ties 2^k units of conductance to its inverter, which sits at VDD for
+    a 0. Code 32 puts the node at VDD / 2, and its Thevenin resistance is total.
+    """
+    units = 64 / fraction
+    unit = units * total
+    bits = [unit / 2 ** k for k in range(6)]
+    return bits, unit / (units / 2 - 31), unit / (units / 2 - 32)
+
+
+def strongarm():
+    s = Sheet("strongarm", ["inp", "inn", "clk"] + [f"trim{k}" for k in range(6)], ["out", "done"])
+
+    s.group("Input and trim pairs",
+            "16 fins slvt: 8.8 mV pair sigma, and 0.33 V of common mode still turns them on at ss_m40. "
+            "The trim pair copies the input pair, so its step holds over bias and corner")
+    s.mos("n", "xn", "inp", "tail", 16, "in1", "slvt")
+    s.mos("n", "xp", "inn", "tail", 16, "in2", "slvt")
+    s.mos("n", "xn", "trim_p", "tail", 16, "tr1", "slvt")
+    s.mos("n", "xp", "trim_n", "tail", 16, "tr2", "slvt")
+
+    s.group("Tail", "32 fins: sinks the four pairs' 64 fins without starving them at ss_m40")
+    s.mos("n", "tail", "clk", "vss", 32, "tail")
+
+    s.group("Latch", "8 fins each side")
+    s.mos("n", "outn", "outp", "xn", 8, "ln1")
+    s.mos("n", "outp", "outn", "xp", 8, "ln2")
+    s.mos("p", "outn", "outp", "vdd", 8, "lp1")
+    s.mos("p", "outp", "outn", "vdd", 8, "lp2")
+
+    s.group("Reset", "4 fins: every inner node back at VDD within the 1 ns low phase, so no decision is left")
+    s.mos("p", "outn", "clk", "vdd", 4, "rs1")
+    s.mos("p", "outp", "clk", "vdd", 4, "rs2")
+    s.mos("p", "xn", "clk", "vdd", 4, "rs3")
+    s.mos("p", "xp", "clk", "vdd", 4, "rs4")
+
+    s.group("Output buffers",
+            "1 fin, the only load on outp and outn. The hold latch and the done gate sit behind them, "
+            "because their state after a decision loaded outp and outn unequally and gave the next "
+            "decision 5 to 10 mV of memory")
+    s.inv("outp_b", "outp")
+    s.inv("outn_b", "outn")
+    s.inv("outp_d", "outp_b")
+    s.inv("outn_d", "outn_b")
+
+    s.group("Hold latch: outn low sets out, outp low clears it",
+            "1 fin. Both outputs dip together before they part, which the latch rides out "
+            "because out is read only once done is high")
+    s.nand("q", ["outn_d", "q_b"])
+    s.nand("q_b", ["outp_d", "q"])
+    s.inv("out", "q_b", 2)
+
+    s.group("Done: outp and outn differ",
+            "Five inverters behind the XNOR: out takes up to six gates from outn, done seven and these, "
+            "so that done rises after out has settled")
+    s.aoi22("done_b", "outp_d", "outn_b", "outn_d", "outp_b")
+    s.inv("done_d1", "done_b")
+    s.inv("done_d2", "done_d1")
+    s.inv("done_d3", "done_d2")
+    s.inv("done_d4", "done_d3")
+    s.inv("done", "done_d4", 2)
+
+    bits, top, bottom = trim_resistors()
+    s.group("Trim DAC, trim_n falls as the code rises",
+            f"Bit k drives {TRIM_OHM * 64 / TRIM_FRACTION / 1e6:.3f} Mohm / 2^k from an inverter of 2^k fins, "
+            "so every bit keeps the same ratio of switch to resistor and the DAC stays linear")
+    for k, ohm in enumerate(bits):
+        s.inv(f"bit{k}_b", f"trim{k}", 2 ** k)
+        s.resistor(f"bit{k}_b", "trim_n", f"{{{ohm:.6g}*rfactor}}")
+    s.resistor("vdd", "trim_n", f"{{{top:.6g}*rfactor}}")
+    s.resistor("trim_n", "vss", f"{{{bottom:.6g}*rfactor}}")
+
+    s.group("Trim reference at VDD / 2",
+            "Same 10 kohm source as the DAC, and the same decoupling, so the two trim gates take equal kicks")
+    s.resistor("vdd", "trim_p", f"{{{2 * TRIM_OHM:.6g}*rfactor}}")
+    s.resistor("trim_p", "vss", f"{{{2 * TRIM_OHM:.6g}*rfactor}}")
+    s.capacitor("trim_p", "vss", "{20f*cfactor}")
+    s.capacitor("trim_n", "vss", "{20f*cfactor}")
+
+    s.group("Wire loads", "every local net and output")
+    s.wire_loads(s.local_nets() + s.outputs)
+    return s
+
+
+# cmp_mux: the comparator's input select and swap
+
+def cmp_mux():
+    s = Sheet("cmp_mux", ["vmid", "zq", "pdn", "txp", "txn", "sel0", "sel1", "swap", "mode0"], ["inp", "inn"])
+
+    s.group("Input inverters", "1 fin: static while the comparator strobes")
+    for net in ("sel0", "sel1", "swap", "mode0"):
+        s.inv(f"{net}_b", net)
+
+    s.group("Select decode",
+            "cmp_sel 01 puts the replica on side a, 10 the pads on a and b, 00 and 11 vmid on both")
+    s.nor("pads", ["sel1_b", "sel0"])
+    s.inv("pads_b", "pads")
+    s.nand("rep_b", ["sel0", "sel1_b"])
+    s.inv("rep", "rep_b")
+    s.nor("mid_a", ["pads", "rep"])
+    s.inv("mid_a_b", "mid_a")
+    s.nor("zq_a", ["rep_b", "mode0"])
+    s.inv("zq_a_b", "zq_a")
+    s.nor("pdn_a", ["rep_b", "mode0_b"])
+    s.inv("pdn_a_b", "pdn_a")
+
+    s.group("Side a and side b",
+            "4 fins slvt each way: under 2 kohm at 0.33 to 0.37 V at ss_m40, small against the sources. "
+            "Two gates held off on side b give it side a's four junctions")
+    for node, source, enable in (("side_a", "vmid", "mid_a"), ("side_a", "zq", "zq_a"),
+                                 ("side_a", "pdn", "pdn_a"), ("side_a", "txp", "pads"),
+                                 ("side_b", "vmid", "pads_b"), ("side_b", "txn", "pads")):
+        s.mos("n", node, enable, source, 4, flavour="slvt")
+        s.mos("p", node, f"{enable}_b" if enable != "pads_b" else "pads", source, 4, flavour="slvt")
+    for source in ("zq", "pdn"):
+        s.mos("n", "side_b", "vss", source, 4, flavour="slvt")
+        s.mos("p", "side_b", "vdd", source, 4, flavour="slvt")
+
+    s.group("Swap", "8 fins slvt each way: in series with the select gates, so twice their width")
+    for output, straight, crossed in (("inp", "side_a", "side_b"), ("inn", "side_b", "side_a")):
+        s.mos("n", output, "swap_b", straight, 8, flavour="slvt")
+        s.mos("p", output, "swap", straight, 8, flavour="slvt")
+        s.mos("n", output, "swap", crossed, 8, flavour="slvt")
+        s.mos("p", output, "swap_b", crossed, 8, flavour="slvt")
+
+    s.group("Wire loads", "every local net and output")
+    s.wire_loads(s.local_nets() + s.outputs)
+    return s
+
 def main():
-    for build in (predrv, curbuf, sst_leg, leg_dec, level_dec):
+    for build in (predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux):
         sheet = build()
         (CELLS / f"{sheet.name}.sch").write_text(sheet.schematic())
         (CELLS / f"{sheet.name}.sym").write_text(sheet.symbol())

@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname wire=@wire"
+template="name=x1 wire=0.15f"
+}
+V {}
+S {}
+E {}
+B 4 -80 -10 80 200 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=inp dir=in}
+T {inp} -75 4 0 0 0.15 0.15 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=inn dir=in}
+T {inn} -75 24 0 0 0.15 0.15 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=clk dir=in}
+T {clk} -75 44 0 0 0.15 0.15 {}
+L 4 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=trim0 dir=in}
+T {trim0} -75 64 0 0 0.15 0.15 {}
+L 4 -100 90 -80 90 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=trim1 dir=in}
+T {trim1} -75 84 0 0 0.15 0.15 {}
+L 4 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=trim2 dir=in}
+T {trim2} -75 104 0 0 0.15 0.15 {}
+L 4 -100 130 -80 130 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=trim3 dir=in}
+T {trim3} -75 124 0 0 0.15 0.15 {}
+L 4 -100 150 -80 150 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=trim4 dir=in}
+T {trim4} -75 144 0 0 0.15 0.15 {}
+L 4 -100 170 -80 170 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=trim5 dir=in}
+T {trim5} -75 164 0 0 0.15 0.15 {}
+L 4 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=out dir=out}
+T {out} 75 4 0 1 0.15 0.15 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=done dir=out}
+T {done} 75 24 0 1 0.15 0.15 {}
+L 4 80 50 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=vdd dir=inout}
+T {vdd} 75 44 0 1 0.15 0.15 {}
+L 4 80 70 100 70 {}
+B 5 97.5 67.5 102.5 72.5 {name=vss dir=inout}
+T {vss} 75 64 0 1 0.15 0.15 {}
+T {@symname} -60 -30 0 0 0.2 0.2 {}
+T {@name} -60 205 0 0 0.2 0.2 {}
