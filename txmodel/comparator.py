@@ -23,11 +23,12 @@ PAD_CAP = {"vmid": "1p", "zq": "150f", "txp": "150f", "txn": "150f"}
 CONTROL_OHM = 1000.0
 BUFFER = "BUFx2_ASAP7_75t_R"
 
-# timeline, s. The run starts from ramped supplies with the trim nodes preset
-# near their levels, because an operating point of the hold latch often fails.
+# timeline, s. The run starts from ramped supplies with the inputs and trim
+# nodes preset to their levels, because an operating point of the hold latch
+# often fails and vmid's decoupling takes 5 ns to charge.
 SUPPLY_RAMP = 50e-12
 EDGE = 20e-12
-START = 1.5e-9
+START = 1e-9
 CLOCK_HIGH = 1e-9
 AFTER_FALL = 50e-12
 SETTLE = 0.95e-9
@@ -99,6 +100,11 @@ def prior(strobe, towards_one):
 
 # Deck
 
+def trim_level(vdd, trim):
+    """trim_n of the DAC with ideal switches; trim_p sits at VDD / 2."""
+    return vdd / 2 - vdd * TRIM_FRACTION * (trim - TRIM_MID) / 64
+
+
 def _pwl(changes, edge=EDGE):
     """PWL points of a level that rises with the supplies to its first value and takes
     each later (time, value) from that time on, ramped over edge."""
@@ -123,8 +129,8 @@ def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH):
              ".option rshunt=1e9", "",
              f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd:g})",
              f"vbench vddb 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd:g})",
-             f".ic v(xcmp.trim_p)={vdd / 2:.6g} "
-             f"v(xcmp.trim_n)={vdd / 2 - vdd * TRIM_FRACTION * (strobes[0].trim - TRIM_MID) / 64:.6g}"]
+             ".ic " + " ".join(f"v({name})={strobes[0].inputs[name]:.9g}" for name in INPUTS),
+             f".ic v(xcmp.trim_p)={vdd / 2:.9g} v(xcmp.trim_n)={trim_level(vdd, strobes[0].trim):.9g}"]
 
     lines += ["", "* inputs through their source resistances"]
     for name in INPUTS:
