@@ -47,7 +47,9 @@ def measure(header, netlist, folder):
     # driver at the codes that the searches keep
     volts, pull_up, pull_down = replica.driver_curves(header, netlist, folder)
     errors = replica.compare(curves_found, volts, pull_up, pull_down, vdd, nodes["zq_pu"], nodes["zq_pd"])
-    driver_pu, driver_pd = replica.driver_crossings(volts, pull_up, pull_down, vdd)
+    driver_pu, driver_pd = replica.driver_crossings(volts, pull_up, pull_down, vdd,
+                                                    replica.REFERENCE_OHM * rref_factor, nodes["zq_pu"])
+    data_pu, data_pd = replica.driver_data_crossings(volts, pull_up, pull_down, vdd)
 
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "hand"),
@@ -59,6 +61,8 @@ def measure(header, netlist, folder):
         "zq_pu_code_unshifted": replica.search_code(unshifted),
         "driver_zq_pu_crossing": driver_pu,
         "driver_zq_pd_crossing": driver_pd,
+        "driver_zq_pu_crossing_data": data_pu,
+        "driver_zq_pd_crossing_data": data_pd,
         "errors": errors,
         "monotonic_violations": nodes["monotonic_violations"],
         "idle_current_ua": 1e6 * idle,
@@ -79,6 +83,8 @@ def figures(found):
         ("driver_zq_pd_crossing", found["driver_zq_pd_crossing"]),
         ("zq_pu_rounding_codes", found["zq_pu_code"] - found["driver_zq_pu_crossing"]),
         ("zq_pd_rounding_codes", found["zq_pd_code"] - found["driver_zq_pd_crossing"]),
+        ("driver_zq_pu_crossing_data", found["driver_zq_pu_crossing_data"]),
+        ("driver_zq_pd_crossing_data", found["driver_zq_pd_crossing_data"]),
         ("replica_up_error_pct", found["errors"]["up_mid"]),
         ("replica_up_error_data_pct", found["errors"]["up_data"]),
         ("replica_down_error_pct", found["errors"]["down_mid"]),
@@ -118,7 +124,7 @@ def plot(folders, output):
                 axis.plot(x, found["zq_pu_code_unshifted"], "x", color="k")
             axis.annotate(found["corner"], (x, found[f"zq_{step}_code"]), textcoords="offset points", xytext=(5, -12),
                           fontsize=8)
-        axis.set_xlabel(f"driver's own zq_{step} crossing of 50 ohm (code)")
+        axis.set_xlabel(f"driver's own zq_{step} crossing (code)")
         axis.set_ylabel(f"zq_{step} code of the replica search")
         axis.set_title("pull-up" + (" (x: replica B, no shift)" if step == "pu" else "") if step == "pu"
                        else "pull-down")

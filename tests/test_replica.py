@@ -259,9 +259,20 @@ def test_driver_curves_and_crossings_of_ideal_legs():
     found, pull_up, pull_down = replica.driver_curves_from_table(driver_table(volts), VDD)
     assert driver.impedance(found, pull_up[0], 0.525) == pytest.approx(UNIT_UP / 64, rel=1e-6)
     assert driver.impedance(found, pull_down[127], 0.175) == pytest.approx(UNIT_DOWN / 127.5, rel=1e-6)
-    up_cross, down_cross = replica.driver_crossings(found, pull_up, pull_down, VDD)
+    up_cross, down_cross = replica.driver_data_crossings(found, pull_up, pull_down, VDD)
     assert UNIT_UP / (64 + 0.5 * up_cross) == pytest.approx(50.0, rel=2e-3)
     assert UNIT_DOWN / (64 + 0.5 * down_cross) == pytest.approx(50.0, rel=2e-3)
+
+
+def test_driver_crossings_at_the_replica_condition():
+    volts = np.arange(0.15, 0.555, 0.005)
+    found, pull_up, pull_down = replica.driver_curves_from_table(driver_table(volts), VDD)
+    up_cross, down_cross = replica.driver_crossings(found, pull_up, pull_down, VDD, 396.0, 80)
+    assert UNIT_UP / (64 + 0.5 * up_cross) == pytest.approx(49.5, rel=2e-3)
+    pull_up_ohm = UNIT_UP / (64 + 40)
+    assert UNIT_DOWN / (64 + 0.5 * down_cross) == pytest.approx(pull_up_ohm, rel=2e-3)
+    with pytest.raises(ValueError):
+        replica.driver_crossings(found, -pull_up, pull_down, VDD, 396.0, 80)
 
 
 def test_driver_curves_refuse_a_sweep_that_misses_a_level():
@@ -367,6 +378,7 @@ def test_read_param_refuses_a_missing_parameter(tmp_path):
 def test_bench_figures_sign_of_the_rounding():
     found = {"zq_pu_crossing": 20.9, "zq_pd_crossing": 27.2, "zq_pu_code": 20, "zq_pd_code": 27,
              "zq_pu_code_unshifted": 19, "driver_zq_pu_crossing": 20.4, "driver_zq_pd_crossing": 26.6,
+             "driver_zq_pu_crossing_data": 21.0, "driver_zq_pd_crossing_data": 26.0,
              "errors": {"up_mid": 0.5, "up_data": 1.0, "down_mid": -0.5, "down_data": -1.0},
              "monotonic_violations": 0, "idle_current_ua": 0.2, "curve_node_error_mv": 0.01}
     figures = dict(bench.figures(found))

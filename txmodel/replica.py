@@ -509,9 +509,23 @@ def compare(curves_found, volts, pull_up, pull_down, vdd, zq_pu, zq_pd):
     return result
 
 
-def driver_crossings(volts, pull_up, pull_down, vdd, target=driver.TARGET_OHM):
-    """Fractional codes at which the driver side's own small-signal impedance
-    at its data level reaches the target."""
+def driver_crossings(volts, pull_up, pull_down, vdd, reference_ohm, zq_pu):
+    """Fractional codes at which the driver side meets the condition that the
+    replica searches look for, at vdd/2 and large-signal: the pull-up against
+    the reference over 8, the pull-down against the pull-up at zq_pu."""
+    code_bits(zq_pu)
+    middle = vdd / 2
+    up = np.array([(vdd - middle) / np.interp(middle, volts, curve) for curve in pull_up])
+    down = np.array([middle / -np.interp(middle, volts, curve) for curve in pull_down])
+    if not (np.all(up > 0) and np.all(down > 0)):
+        raise ValueError("driver current at vdd/2 has the wrong sign")
+    return (crossing(range(CODES), up - reference_ohm / SCALE, rising=False),
+            crossing(range(CODES), down - up[zq_pu], rising=False))
+
+
+def driver_data_crossings(volts, pull_up, pull_down, vdd, target=driver.TARGET_OHM):
+    """Fractional codes at which the driver side's small-signal impedance at
+    its data level reaches the target."""
     z_up = [driver.impedance(volts, curve, HIGH_LEVEL * vdd) for curve in pull_up]
     z_down = [driver.impedance(volts, curve, LOW_LEVEL * vdd) for curve in pull_down]
     return (crossing(range(CODES), np.array(z_up) - target, rising=False),

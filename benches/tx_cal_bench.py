@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""tx_cal bench: pull-up strobes through the whole calibration level, on either side of the replica's crossing."""
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from txmodel import comparator, driver, replica  # noqa: E402
+from txmodel.measure import report  # noqa: E402
+
+CAL_DECK = Path(__file__).resolve().parent.parent / "spice" / "tx_cal.sp"
+# Codes this far below and above the crossing put zq about 5 mV from vmid at tt
+CODE_STEP = 4
+PAD_OHM = 50.0
+
+
+def cal_deck(header, netlist, vdd, codes):
+    """Strobes in mode 10 with cmp_sel 01 and trim 32, one for each zq_pu code in turn."""
+    starts, rises, stop = comparator.strobe_times(len(codes))
+    lines = ["* tx_cal pull-up strobes", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+             f".include {CAL_DECK}", "", "* The OSDI devices have inner nodes with no DC path.",
+             ".option rshunt=1e9", "",
+             f"vsupply vdd 0 pwl(0 0 {comparator.SUPPLY_RAMP:.3e} {vdd:g})",
+             f"vbench vddb 0 pwl(0 0 {comparator.SUPPLY_RAMP:.3e} {vdd:g})",
+             f".ic v(xcal.vmid)={vdd / 2:.9g} v(xcal.xcmp.trim_p)={vdd / 2:.9g} "
+             f"v(xcal.xcmp.trim_n)={comparator.trim_level(vdd, comparator.TRIM_MID):.9g}"]
+
+    # codes and controls from the logic
+    controls = {f"zqpu{k}": [(code >> k) & 1 for code in codes] for k in range(7)}
+    controls.update({f"zqpd{k}": [0] * len(codes) for k in range(7)})
+    controls.update({"mode0": [0] * len(codes), "mode1": [1] * len(codes), "sel0": [1] * len(codes),
+                     "sel1": [0] * len(codes), "swap": [0] * len(codes)})
+    controls.update({f"trim{k}": [(comparator.TRIM_MID >> k) & 1] * len(codes) for k in range(6)})
+    lines += ["", "* codes and controls from the logic"]
+    for net, levels in controls.items():
+        changes = [(0.0, vdd * levels[0])] + [(t, vdd * level) for t, level in zip(starts, levels)]
+        lines += [f"v{net} {net}_src 0 pwl({comparator._pwl(changes)})",
+                  f"r{net} {net}_src {net} {{{comparator.CONTROL_OHM:g}*rfactor}}"]
+
+    clock = [(0.0, 0.0)]
+    for rise in rises:
+        clock += [(rise - comparator.EDGE / 2, vdd), (rise + comparator.CLOCK_HIGH - comparator.EDGE / 2, 0.0)]
+    lines += ["", "* strobe through a kit buffer", f"vclk clk_src 0 pwl({comparator._pwl(clock)})",
+              f"rclk clk_src clk_in {comparator.CONTROL_OHM / 20:g}", f"xbclk clk_in vddb 0 clk {comparator.BUFFER}"]
+
+    lines += ["", "* pads held at mid-level by the driver's 50 ohm, reference on zq",
+              f"vpads pads_src 0 pwl(0 0 {comparator.SUPPLY_RAMP:.3e} {vdd / 2:g})",
+              f"rtxp pads_src txp {PAD_OHM:g}", f"rtxn pads_src txn {PAD_OHM:g}",
+              f"ctxp txp 0 {{{driver.PAD_CAP}*cfactor}}", f"ctxn txn 0 {{{driver.PAD_CAP}*cfactor}}",
+              f"rref zq 0 {{{replica.REFERENCE_OHM:g}*rref_factor}}", f"czq zq 0 {{{driver.PAD_CAP}*cfactor}}"]
+
+    pins = ([f"zqpu{k}" for k in range(7)] + [f"zqpd{k}" for k in range(7)] + ["mode0", "mode1", "txp", "txn", "zq",
+            "clk", "sel0", "sel1", "swap"] + [f"trim{k}" for k in range(6)] + ["out", "done", "vdd", "0"])
+    lines += ["", "* calibration level, and the logic's inputs as loads", f"xcal {' '.join(pins)} tx_cal",
+              f"xlout out vddb 0 out_load {comparator.BUFFER}", f"xldone done vddb 0 done_load {comparator.BUFFER}"]
+
+    vectors = "v(clk) v(out) v(done) v(zq) v(xcal.vmid) v(xcal.inp) v(xcal.inn)"
+    lines += ["", ".control", f"save {vectors}",
+              f"tran 1p {stop:.6e} 0 {comparator.MAX_STEP:.3e} uic", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata cal.dat {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop, rises
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/tx_cal_bench")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+    vdd = driver.read_vdd(header)
+    rref_factor = replica.read_param(header, "rref_factor")
+
+    # crossing of replica A from its curves
+    curves = replica.curves(header, netlist, folder)
+    codes = range(replica.CODES)
+    nodes = [curves.node_a(code, replica.REFERENCE_OHM * rref_factor) for code in codes]
+    crossing = replica.crossing(codes, [node - vdd / 2 for node in nodes], rising=True)
+    code = replica.search_code(crossing)
+    low, high = max(code - CODE_STEP + 1, 0), min(code + CODE_STEP, replica.ZQ_TOP)
+
+    # one strobe below the crossing, then one above
+    text, stop, rises = cal_deck(header, netlist, vdd, [low, high])
+    deck = folder / "tx_cal.sp"
+    deck.write_text(text)
+    table = driver.run_deck(deck, folder, "cal.dat", stop * 1e12)
+    results = comparator.read_strobes(table, rises, comparator.CLOCK_HIGH, vdd)
+    expected = [nodes[low] > vdd / 2, nodes[high] > vdd / 2]
+    errors = sum(1 for result, want in zip(results, expected) if result["decision"] is None
+                 or result["decision"] != want or not result["held"])
+    for result, at, want, rise in zip(results, (low, high), expected, rises):
+        before = rise - 0.05e-9
+        measured = (np.interp(before, table["time"], table["v(xcal.inp)"])
+                    - np.interp(before, table["time"], table["v(xcal.inn)"]))
+        print(f"zq_pu {at}: zq - vdd/2 {1e3 * (nodes[at] - vdd / 2):+.2f} mV from the curves, inp - inn "
+              f"{1e3 * measured:+.2f} mV before the strobe, out {result['decision']}, expected {int(want)}")
+
+    children = os.times()
+    figures = [("tx_cal_decision_errors", errors), ("tx_cal_strobes", len(results)),
+               ("tx_cal_delay_ps", max(1e12 * result["delay_s"] for result in results)),
+               ("cpu_s", time.process_time() - started + children.children_user + children.children_system)]
+    print("\n".join(report(figures)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"tx_cal bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
