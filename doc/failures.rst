@@ -486,3 +486,42 @@ Start-up counted as a glitch
   The glitch count at ss_105 found one runt on a post leg's gate at 45 ps,
   while the supply was still ramping. Glitches are now counted over the
   compared bits only.
+
+Calibration replicas
+--------------------
+
+Code steps in a DC sweep
+  The first replica node run swept the code in a DC analysis, each code bit
+  a B source of floor() terms of the swept value. Dynamic gmin stepping
+  failed at the first codes, because every step throws the gates of the
+  OSDI devices by the whole supply with no voltage limiting. 128 replicas in
+  one operating point, each with its own code, worked but took 105 s at tt.
+  The nodes now come from a transient in which the code goes through its
+  128 states.
+
+Ringing and stalls in the code run
+  At a 50 ps largest step the trapezoidal integration rang on the replica
+  nodes by up to 2.4 mV long after an edge, and the pull-down run stopped
+  with time step too small at 10 ps and more (tt, node one, the static code
+  level). The run takes 5 ps, and 2 ps when 5 ps stalls.
+
+Carry glitch and the 4-unit leg
+  With the code counting in binary, the step from 63 to 64 swings pdn by
+  50 mV through the codes in between, and the 4-unit leg of bit 6, whose
+  32 gate fins hang on a 1-fin NAND, still moved by 0.36 mV at the end of a
+  200 ps state. The codes go by in Gray order, one bit at a time, and a
+  state is held 150 ps, or 300, 500 and 800 ps when it flips bit 4, 5 or 6.
+  Every state now settles within 11 uV at tt.
+
+Ammeter against the pad current
+  The driver side's current was first read from the ammeter between the
+  swept node and txp with the ammeter's own sign, which is the opposite of
+  the current into the pad, and the impedance fit refused the curve as
+  rising. The bench takes the negative.
+
+One operating point for each sweep
+  Three short DC sweeps of tx_driver around the low level, vdd/2 and the
+  high level took 49 s at tt against 31 s for one sweep over the whole
+  range, because each dc command starts from its own operating point of
+  about 3800 devices. One sweep from just below the low level to just above
+  the high level takes 18 s.

@@ -55,24 +55,28 @@ def test_replica_unit_values_are_the_drivers():
     assert template["wire"] == "0.15f"
 
 
-def leg_units(value, unit, switch):
-    """Units of one leg from its resistor expression, with the switch at its nominal value."""
+def leg_units(value, fins, kind, switch_scale=1.0):
+    """Units of one leg from its fins and resistor expression, with the switch
+    at switch_scale times its nominal resistance."""
+    unit_fins, unit, switch = (8, 3520.0, 1090.0) if kind == "p" else (7, 3810.0, 885.0)
     expression = value.strip("{}").replace("*rfactor", "")
     resistance = eval(expression, {}, {"ru": 3520.0, "rd": 3810.0, "rswp": 1090.0, "rswn": 885.0})
-    return (unit + switch) / (resistance + switch) if "-" in expression else unit / resistance
+    return (unit + switch * switch_scale) / (resistance + switch * switch_scale * unit_fins / fins)
 
 
-def replica_units():
+def replica_units(switch_scale=1.0):
     """Units of each replica's fixed legs and trim legs from the drawn sheet."""
-    text = cellgen.zq_replica().schematic()
-    lines = text.split("\n")
+    lines = cellgen.zq_replica().schematic().split("\n")
     found = {"a": [], "b": [], "d": []}
+    fins = None
     for k, line in enumerate(lines):
+        if line.startswith("C {pmos_rvt.sym}") or line.startswith("C {nmos_rvt.sym}"):
+            fins = int(re.search(r"nfin=(\d+)", line).group(1))
         if line.startswith("C {res.sym}"):
             value = re.search(r'value="([^"]*)"', line).group(1).replace("\\", "")
             net = lines[k + 1].split("lab=")[1].rstrip("}")
-            unit, switch = (4695.0 - 885.0, 885.0) if net.startswith("d_") else (4610.0 - 1090.0, 1090.0)
-            found[net[0]].append((net, leg_units(value, unit, switch)))
+            kind = "n" if net.startswith("d_") else "p"
+            found[net[0]].append((net, leg_units(value, fins, kind, switch_scale)))
     return found
 
 
@@ -83,6 +87,13 @@ def test_a_and_the_pull_down_are_a_quarter_trim_lsb_weak_and_b_is_exact():
         trims = [u for net, u in found[name] if "_zq" in net]
         assert trims == pytest.approx(TRIM_UNITS, rel=1e-9)
         assert fixed == pytest.approx(8.0 if name == "b" else 8.0 - 0.25 / 8, rel=1e-9), name
+
+
+def test_small_trim_legs_stay_below_the_next_leg_with_a_slow_switch():
+    for name, legs in replica_units(switch_scale=2.0).items():
+        trims = [u for net, u in legs if "_zq" in net]
+        for k in range(1, 7):
+            assert sum(trims[:k]) < trims[k] - 0.5 * trims[0], (name, k)
 
 
 # code arithmetic

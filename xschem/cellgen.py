@@ -586,16 +586,24 @@ REPLICA_FFE_SHORT = "0.96875"
 
 
 def replica_leg(s, kind, drain, gate, node, weight, rail):
-    """One replica leg of weight units by the unit slice's rule (8 p or 7 n fins
-    and ru or rd a unit); under one unit it keeps the unit switch and takes the
-    rest in the resistor, as the driver's fractional legs do."""
-    fins, unit, switch = (8, "ru", "rswp") if kind == "p" else (7, "rd", "rswn")
-    if float(weight) >= 1:
-        s.mos(kind, drain, gate, rail, str(int(fins * float(weight))))
+    """One replica leg of weight units (8 p or 7 n fins and ru or rd a unit).
+
+    The switch takes the weight's share of the unit's fins, rounded and at
+    least one, and the resistor makes up the unit's total with the switch at
+    its nominal resistance. The driver's fractional legs keep the unit switch
+    so that their predrv sees a unit's load, which a static replica does not
+    need, and four of them at 1/8 scale would add up to more than the 1-unit
+    leg at ss_105."""
+    unit_fins, unit, switch = (8, "ru", "rswp") if kind == "p" else (7, "rd", "rswn")
+    exact = unit_fins * float(weight)
+    fins = max(round(exact), 1)
+    s.mos(kind, drain, gate, rail, str(fins))
+    if fins == exact:
         value = f"{{{unit}/{weight}*rfactor}}"
-    else:
-        s.mos(kind, drain, gate, rail, str(fins))
+    elif fins == unit_fins:
         value = f"{{(({unit}+{switch})/{weight}-{switch})*rfactor}}"
+    else:
+        value = f"{{(({unit}+{switch})/{weight}-{switch}*{unit_fins}/{fins})*rfactor}}"
     s.resistor(drain, node, value)
 
 
@@ -623,7 +631,8 @@ def zq_replica():
 
     s.group("Pull-up replica A, vdd to zq",
             "1/8 of one side's pull-up, less a quarter of a trim LSB, so that the search's floor lands on "
-            "the nearest code: 64 FFE units as 7 units and a 31/32-unit leg, trim legs 0.5 to 32 at 1/8")
+            "the nearest code: 64 FFE units as 7 units and a 31/32-unit leg, trim legs 0.5 to 32 at 1/8. "
+            "Below a unit the switch shrinks with the weight, to 1 fin, and the resistor makes up the unit's total")
     replica_leg(s, "p", "a_ffe", "pu_on_b", "zq", "7", "vdd")
     replica_leg(s, "p", "a_ffe_short", "pu_on_b", "zq", REPLICA_FFE_SHORT, "vdd")
     for k, weight in enumerate(REPLICA_TRIM_WEIGHTS):
@@ -637,7 +646,7 @@ def zq_replica():
 
     s.group("Pull-down replica, pdn to vss",
             "1/8 of one side's pull-down, less a quarter of a trim LSB like A: 7 units and a 31/32-unit leg, "
-            "trim legs 0.5 to 32 at 1/8")
+            "trim legs 0.5 to 32 at 1/8, 7 fins a unit rounded to whole fins")
     replica_leg(s, "n", "d_ffe", "pd_on", "pdn", "7", "vss")
     replica_leg(s, "n", "d_ffe_short", "pd_on", "pdn", REPLICA_FFE_SHORT, "vss")
     for k, weight in enumerate(REPLICA_TRIM_WEIGHTS):
