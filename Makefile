@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists lane step-study training-plot check test signoff clean lint logic
+.PHONY: all setup netlists lane step-study training-plot zq-rounding check test signoff clean lint logic
 
 all: setup netlists
 
@@ -49,6 +49,17 @@ step-study: setup netlists
 training-plot: setup
 	@test -n "$(DRIVER)" || { echo "give DRIVER=path/to/driver.json"; exit 1; }
 	$(PYTHON) benches/model_bench.py --driver $(DRIVER) --plot
+
+# Replica bench at every corner, one after the other, each run kept in
+# build/replica/CORNER, then the rounding figure doc/img/zq_rounding.png
+REPLICA_CORNERS := tt ss_m40 ss_105 ff_m40 ff_105
+zq-rounding: setup netlists
+	@for corner in $(REPLICA_CORNERS); do \
+	  signoff sim $(CONFIG) replica --corner $$corner || exit 1; \
+	  rm -rf build/replica/$$corner; mkdir -p build/replica; \
+	  cp -r build/signoff/tx16.sim.replica/spec/replica/$$corner build/replica/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/replica_bench.py --plot $(REPLICA_CORNERS:%=build/replica/%) --output doc/img/zq_rounding.png
 
 # Logic lint, one top at a time
 lint:

@@ -2,7 +2,6 @@
 """Replica bench: zq_replica's curves and nodes at every code, its search codes, and the replicas against the driver."""
 import argparse
 import json
-import math
 import os
 import sys
 import time
@@ -98,8 +97,10 @@ def figures(found):
 
 
 def plot(folders, output):
-    """Codes that the replica searches keep against the driver's own
-    fractional crossing, every corner, from the bench's saved results."""
+    """Code that each replica search keeps less the driver's own fractional
+    crossing of the same condition, every corner, from the bench's saved
+    results. Rounding to the nearest code puts it between -0.5 and 0.5, and a
+    floor without the shift between -1 and 0."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -110,27 +111,29 @@ def plot(folders, output):
         if not path.is_file():
             raise ValueError(f"no bench result at {path}")
         results.append(json.loads(path.read_text()))
-    figure, axes = plt.subplots(1, 2, figsize=(10, 4.2))
-    for axis, step in zip(axes, ("pu", "pd")):
-        crossings = [found[f"driver_zq_{step}_crossing"] for found in results]
-        low, high = math.floor(min(crossings)) - 2, math.ceil(max(crossings)) + 2
-        line = np.linspace(low, high, 400)
-        axis.plot(line, np.floor(line + 0.5), color="0.6", label="nearest code")
-        axis.plot(line, np.floor(line), color="0.6", linestyle=":", label="floor, no shift")
-        for found in results:
-            x = found[f"driver_zq_{step}_crossing"]
-            axis.plot(x, found[f"zq_{step}_code"], "o", label=f"{found['corner']}: replica search")
-            if step == "pu":
-                axis.plot(x, found["zq_pu_code_unshifted"], "x", color="k")
-            axis.annotate(found["corner"], (x, found[f"zq_{step}_code"]), textcoords="offset points", xytext=(5, -12),
+    corners = [found["corner"] for found in results]
+    positions = np.arange(len(results))
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
+    for axis, step, title in zip(axes, ("pu", "pd"), ("pull-up", "pull-down")):
+        axis.axhspan(-0.5, 0.5, color="tab:green", alpha=0.12, label="nearest code")
+        axis.axhspan(-1.0, 0.0, color="0.5", alpha=0.12, label="floor of the crossing")
+        shifted = [found[f"zq_{step}_code"] - found[f"driver_zq_{step}_crossing"] for found in results]
+        axis.plot(positions, shifted, "o", color="tab:blue", label="replica search, half-LSB shift")
+        for x, found, value in zip(positions, results, shifted):
+            axis.annotate(f"{found[f'zq_{step}_code']}", (x, value), textcoords="offset points", xytext=(6, -3),
                           fontsize=8)
-        axis.set_xlabel(f"driver's own zq_{step} crossing (code)")
-        axis.set_ylabel(f"zq_{step} code of the replica search")
-        axis.set_title("pull-up" + (" (x: replica B, no shift)" if step == "pu" else "") if step == "pu"
-                       else "pull-down")
-        axis.grid(True, alpha=0.3)
-    axes[0].legend(handles=axes[0].lines[:2], fontsize=8, loc="upper left")
-    figure.suptitle("zq codes of the replica searches against the driver (transistors, replica bench)", fontsize=10)
+        if step == "pu":
+            unshifted = [found["zq_pu_code_unshifted"] - found["driver_zq_pu_crossing"] for found in results]
+            axis.plot(positions, unshifted, "x", color="k", label="search on replica B, no shift")
+        axis.set_xticks(positions, corners)
+        axis.set_title(title)
+        axis.set_xlabel("corner")
+        axis.grid(True, axis="y", alpha=0.3)
+    axes[0].set_ylabel("search code less the driver's own crossing (codes)")
+    axes[0].set_ylim(-1.2, 1.0)
+    axes[0].legend(fontsize=8, loc="upper left")
+    figure.suptitle("zq codes kept by the replica searches against the driver (transistors, replica bench)",
+                    fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 

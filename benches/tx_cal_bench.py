@@ -25,7 +25,8 @@ def cal_deck(header, netlist, vdd, codes):
              ".option rshunt=1e9", "",
              f"vsupply vdd 0 pwl(0 0 {comparator.SUPPLY_RAMP:.3e} {vdd:g})",
              f"vbench vddb 0 pwl(0 0 {comparator.SUPPLY_RAMP:.3e} {vdd:g})",
-             f".ic v(xcal.vmid)={vdd / 2:.9g} v(xcal.xcmp.trim_p)={vdd / 2:.9g} "
+             f".ic v(xcal.vmid)={vdd / 2:.9g} v(xcal.inp)={vdd / 2:.9g} v(xcal.inn)={vdd / 2:.9g} "
+             f"v(xcal.xcmp.trim_p)={vdd / 2:.9g} "
              f"v(xcal.xcmp.trim_n)={comparator.trim_level(vdd, comparator.TRIM_MID):.9g}"]
 
     # codes and controls from the logic
