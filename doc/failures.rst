@@ -499,6 +499,19 @@ Code steps in a DC sweep
   The nodes now come from a transient in which the code goes through its
   128 states.
 
+Small legs with the unit switch
+  The first zq_replica built its legs under one unit like the driver's
+  fractional legs, with the unit switch and the rest of the weight in the
+  resistor. At 1/8 scale four trim legs (0.0625 to 0.5 units) are built that
+  way, and at ss_105, where the slow switch is a smaller share of a leg with a
+  large resistor, together they conducted more than the 1-unit leg. zq fell at
+  the code steps 15 to 16, 31 to 32 and so on, six violations (replica bench,
+  ss_105, commit 057fa1a), and replica A was 0.47% off the driver at vdd/2.
+  The driver keeps the unit switch for its predrv's load, which a static
+  replica does not have, so the replica's switch now scales with the weight
+  to whole fins. The planted fault replica_unit_switch puts the old legs
+  back.
+
 Ringing and stalls in the code run
   At a 50 ps largest step the trapezoidal integration rang on the replica
   nodes by up to 2.4 mV long after an edge, and the pull-down run stopped
