@@ -24,8 +24,7 @@ def curve_codes(curves_found, vdd, rref_factor, zq_pu):
     reference = replica.REFERENCE_OHM * rref_factor
     codes = range(replica.CODES)
     node_a = np.array([curves_found.node_a(c, reference) for c in codes])
-    node_b = np.array([replica._falling_zero(curves_found.volts, curves_found.up_b[c] - curves_found.volts / reference)
-                       for c in codes])
+    node_b = np.array([curves_found.node_b(c, reference) for c in codes])
     node_pdn = np.array([curves_found.node_pdn(zq_pu, c) for c in codes])
     unshifted = replica.crossing(codes, node_b - vdd / 2, rising=True)
     return node_a, node_pdn, unshifted

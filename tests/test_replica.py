@@ -158,6 +158,7 @@ def test_node_a_of_ideal_units_is_the_divider():
         expected = VDD * 400.0 * conductance / (1 + 400.0 * conductance)
         assert curves.node_a(code, 400.0) == pytest.approx(expected, abs=2e-5)
     assert curves.node_a(56, 400.0) > curves.node_a(55, 400.0) + 0.5e-3
+    assert curves.node_b(56, 400.0) > curves.node_a(56, 400.0)
 
 
 def test_node_pdn_of_ideal_units_is_the_divider():

@@ -32,17 +32,6 @@ LOW_LEVEL = 0.25
 
 # Code arithmetic
 
-def read_param(header, name):
-    text = Path(header).read_text()
-    match = re.search(rf"^\s*\.param\b.*?\b{name}\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
-    if not match:
-        raise ValueError(f"{header} sets no {name} parameter")
-    value = float(match.group(1))
-    if not (math.isfinite(value) and value > 0):
-        raise ValueError(f"{name} in {header} is not a positive number")
-    return value
-
-
 def code_bits(code):
     if isinstance(code, bool) or int(code) != code or not 0 <= code <= ZQ_TOP:
         raise ValueError(f"zq code {code!r} outside 0..{ZQ_TOP}")
@@ -136,6 +125,12 @@ class Curves:
         """Node zq of replica A against the reference resistor to ground."""
         code_bits(zq_pu)
         return _falling_zero(self.volts, self.up_a[zq_pu] - self.volts / reference_ohm)
+
+    def node_b(self, zq_pu, reference_ohm):
+        """Node of replica B against the reference, where a search without the
+        half-LSB shift would put zq."""
+        code_bits(zq_pu)
+        return _falling_zero(self.volts, self.up_b[zq_pu] - self.volts / reference_ohm)
 
     def node_pdn(self, zq_pu, zq_pd):
         """Node pdn of replica B at zq_pu against the pull-down replica at zq_pd."""
@@ -570,6 +565,17 @@ def _run(deck, folder, data, done):
 def run_dc(deck, folder, data, scale):
     path = _run(deck, folder, data, r"No\. of Data Rows")
     return read_table(path, scale)
+
+
+def read_param(header, name):
+    text = Path(header).read_text()
+    match = re.search(rf"^\s*\.param\b.*?\b{name}\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
+    if not match:
+        raise ValueError(f"{header} sets no {name} parameter")
+    value = float(match.group(1))
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} in {header} is not a positive number")
+    return value
 
 
 def read_table(path, scale):
