@@ -70,13 +70,20 @@ Plan review
      - Pull-up and pull-down budgeted apart (7.2% for the pull-down after
        A4), impedance specified with the FFE off, and the straight and
        swapped codes averaged as (A + B + 1) / 2.
-     - Open. Each search in tx_ctrl keeps the highest code on the low side
-       of its crossing, so with no offset the applied code can be a whole
-       code low (ff_m40 pull-up 18 for a crossing at 18.83, logic bench at
-       commit 0446492, model comparator). One zq code is about 0.7% there,
-       where the budget counts 0.4% for rounding to the nearest code. The
-       driver bench does not yet measure the impedance at the codes that the
-       logic finds (rows zout_high and zout_low).
+     - Each search in tx_ctrl keeps the highest code on the low side of its
+       crossing, so with no offset the applied code could be a whole code
+       low (ff_m40 pull-up 18 for a crossing at 18.83, logic bench at commit
+       0446492, model comparator). zq_replica now makes replica A and the
+       pull-down replica a quarter unit weak (half a trim LSB), so the floor
+       lands on the nearest code. On transistors the searches keep codes
+       within half a code of the driver's own crossing at every corner
+       except the ss_105 pull-down (0.56 code), and the search on the exact
+       replica B keeps 18 at ff_m40 where the shifted one keeps 19 (replica
+       bench, cells of commit 3ee2989, doc/calibration.rst). Still open:
+       tx_ctrl's bring-up runs on the model's replica until the calibration
+       model reads the replica's curves, and the driver bench does not yet
+       measure the impedance at the codes that the logic finds (rows
+       zout_high and zout_low).
    * - R5
      - medium
      - A failed step kept the reset codes, which meet 50 ohm at no extreme
