@@ -398,3 +398,35 @@ def test_bench_figures_sign_of_the_rounding():
     assert figures["zq_pd_rounding_codes"] == pytest.approx(0.4)
     assert figures["zq_pu_margin_codes"] == 20 and figures["zq_pd_margin_codes"] == 27
     assert figures["replica_down_error_data_pct"] == -1.0
+
+
+# ngspice runs
+
+DIVIDER = """* divider
+vin in 0 0
+r1 in out 1k
+r2 out 0 3k
+.control
+dc vin 0 1 0.25
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(out)
+.endc
+.end
+"""
+
+
+def test_dc_run_of_a_divider(tmp_path):
+    (tmp_path / "divider.sp").write_text(DIVIDER.format(data="divider.dat"))
+    table = replica.run_dc(tmp_path / "divider.sp", tmp_path, "divider.dat", "v-sweep")
+    assert table["v(out)"] == pytest.approx(0.75 * table["v-sweep"])
+    assert table["v-sweep"][-1] == pytest.approx(1.0)
+
+
+def test_failed_runs_are_refused(tmp_path):
+    (tmp_path / "broken.sp").write_text(DIVIDER.replace("r2 out 0 3k", "q2 out 0 nomodel").format(data="broken.dat"))
+    with pytest.raises(RuntimeError):
+        replica.run_dc(tmp_path / "broken.sp", tmp_path, "broken.dat", "v-sweep")
+    (tmp_path / "silent.sp").write_text(DIVIDER.format(data="elsewhere.dat"))
+    with pytest.raises(RuntimeError):
+        replica.run_dc(tmp_path / "silent.sp", tmp_path, "silent.dat", "v-sweep")
