@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""tx_cal bench: pull-up strobes through the whole calibration level, on either side of the replica's crossing."""
+"""tx_cal bench: pull-up and pull-down strobes through the whole calibration level, on either side of each crossing."""
 import os
 import sys
 import time
@@ -12,15 +12,15 @@ from txmodel import comparator, driver, replica  # noqa: E402
 from txmodel.measure import report  # noqa: E402
 
 CAL_DECK = Path(__file__).resolve().parent.parent / "spice" / "tx_cal.sp"
-# Codes this far below and above the crossing put zq about 5 mV from vmid at tt
+# Codes this far below and above a crossing put the node about 3 mV from vmid at tt
 CODE_STEP = 4
 PAD_OHM = 50.0
 
 
-def cal_deck(header, netlist, vdd, codes):
-    """Strobes in mode 10 with cmp_sel 01 and trim 32, one for each zq_pu code in turn."""
-    starts, rises, stop = comparator.strobe_times(len(codes))
-    lines = ["* tx_cal pull-up strobes", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+def cal_deck(header, netlist, vdd, steps):
+    """Strobes with cmp_sel 01 and trim 32, one for each (mode, zq_pu, zq_pd) in turn."""
+    starts, rises, stop = comparator.strobe_times(len(steps))
+    lines = ["* tx_cal replica strobes", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
              f".include {CAL_DECK}", "", "* The OSDI devices have inner nodes with no DC path.",
              ".option rshunt=1e9", "",
              f"vsupply vdd 0 pwl(0 0 {comparator.SUPPLY_RAMP:.3e} {vdd:g})",
@@ -30,11 +30,12 @@ def cal_deck(header, netlist, vdd, codes):
              f"v(xcal.xcmp.trim_n)={comparator.trim_level(vdd, comparator.TRIM_MID):.9g}"]
 
     # codes and controls from the logic
-    controls = {f"zqpu{k}": [(code >> k) & 1 for code in codes] for k in range(7)}
-    controls.update({f"zqpd{k}": [0] * len(codes) for k in range(7)})
-    controls.update({"mode0": [0] * len(codes), "mode1": [1] * len(codes), "sel0": [1] * len(codes),
-                     "sel1": [0] * len(codes), "swap": [0] * len(codes)})
-    controls.update({f"trim{k}": [(comparator.TRIM_MID >> k) & 1] * len(codes) for k in range(6)})
+    count = len(steps)
+    controls = {f"zqpu{k}": [(zq_pu >> k) & 1 for _, zq_pu, _ in steps] for k in range(7)}
+    controls.update({f"zqpd{k}": [(zq_pd >> k) & 1 for _, _, zq_pd in steps] for k in range(7)})
+    controls.update({"mode0": [mode & 1 for mode, _, _ in steps], "mode1": [mode >> 1 for mode, _, _ in steps],
+                     "sel0": [1] * count, "sel1": [0] * count, "swap": [0] * count})
+    controls.update({f"trim{k}": [(comparator.TRIM_MID >> k) & 1] * count for k in range(6)})
     lines += ["", "* codes and controls from the logic"]
     for net, levels in controls.items():
         changes = [(0.0, vdd * levels[0])] + [(t, vdd * level) for t, level in zip(starts, levels)]
@@ -74,29 +75,36 @@ def main():
     vdd = driver.read_vdd(header)
     rref_factor = replica.read_param(header, "rref_factor")
 
-    # crossing of replica A from its curves
+    # crossings of the replicas from their curves
     curves = replica.curves(header, netlist, folder)
     codes = range(replica.CODES)
-    nodes = [curves.node_a(code, replica.REFERENCE_OHM * rref_factor) for code in codes]
-    crossing = replica.crossing(codes, [node - vdd / 2 for node in nodes], rising=True)
-    code = replica.search_code(crossing)
-    low, high = max(code - CODE_STEP + 1, 0), min(code + CODE_STEP, replica.ZQ_TOP)
+    node_a = [curves.node_a(code, replica.REFERENCE_OHM * rref_factor) for code in codes]
+    zq_pu = replica.search_code(replica.crossing(codes, [node - vdd / 2 for node in node_a], rising=True))
+    node_pdn = [curves.node_pdn(zq_pu, code) for code in codes]
+    zq_pd = replica.search_code(replica.crossing(codes, [node - vdd / 2 for node in node_pdn], rising=False))
 
-    # one strobe below the crossing, then one above
-    text, stop, rises = cal_deck(header, netlist, vdd, [low, high])
+    # one strobe below each crossing and one above, the pull-up in mode 10, the pull-down in mode 11
+    steps, expected, labels = [], [], []
+    for mode, code, nodes, name in ((replica.MODE_PULL_UP, zq_pu, node_a, "zq"),
+                                    (replica.MODE_PULL_DOWN, zq_pd, node_pdn, "pdn")):
+        for trial in (max(code - CODE_STEP + 1, 0), min(code + CODE_STEP, replica.ZQ_TOP)):
+            steps.append((mode, trial, 0) if mode == replica.MODE_PULL_UP else (mode, zq_pu, trial))
+            expected.append(nodes[trial] > vdd / 2)
+            labels.append(f"mode {mode:02b}, code {trial}: {name} - vdd/2 {1e3 * (nodes[trial] - vdd / 2):+.2f} mV "
+                          "from the curves")
+    text, stop, rises = cal_deck(header, netlist, vdd, steps)
     deck = folder / "tx_cal.sp"
     deck.write_text(text)
     table = driver.run_deck(deck, folder, "cal.dat", stop * 1e12)
     results = comparator.read_strobes(table, rises, comparator.CLOCK_HIGH, vdd)
-    expected = [nodes[low] > vdd / 2, nodes[high] > vdd / 2]
     errors = sum(1 for result, want in zip(results, expected) if result["decision"] is None
                  or result["decision"] != want or not result["held"])
-    for result, at, want, rise in zip(results, (low, high), expected, rises):
+    for result, label, want, rise in zip(results, labels, expected, rises):
         before = rise - 0.05e-9
         measured = (np.interp(before, table["time"], table["v(xcal.inp)"])
                     - np.interp(before, table["time"], table["v(xcal.inn)"]))
-        print(f"zq_pu {at}: zq - vdd/2 {1e3 * (nodes[at] - vdd / 2):+.2f} mV from the curves, inp - inn "
-              f"{1e3 * measured:+.2f} mV before the strobe, out {result['decision']}, expected {int(want)}")
+        print(f"{label}, inp - inn {1e3 * measured:+.2f} mV before the strobe, out {result['decision']}, "
+              f"expected {int(want)}")
 
     children = os.times()
     figures = [("tx_cal_decision_errors", errors), ("tx_cal_strobes", len(results)),

@@ -163,14 +163,15 @@ inputs.
 The parameter wcal (0.15f) sets the wire loads of the cells and of tx_cal's
 own nets.
 
-The tx_cal bench (``benches/tx_cal_bench.py``) strobes tx_cal at tt in mode
-10 with cmp_sel 01 and trim 32, once at zq_pu 53 (zq 3.77 mV below VDD/2 by
-the curves) and once at zq_pu 60 (2.98 mV above). Both decisions are right
-and done rises 75 ps after the strobe (``signoff sim signoff/tx16.toml tx_cal
---corner tt`` at commit 237f341, schematic). zq in the deck matches the
-curves within 0.01 mV. vmid is still 1.2 mV low at the first strobe, because
-the bench starts from ramped supplies and the decoupling recovers with its
-5 ns time constant.
+The tx_cal bench (``benches/tx_cal_bench.py``) strobes tx_cal at tt with
+cmp_sel 01 and trim 32, four times in one run: in mode 10 at zq_pu 53 and 60
+(zq 3.77 mV below and 2.98 mV above VDD/2 by the curves), then in mode 11
+with zq_pu 56 at zq_pd 56 and 63 (pdn 3.65 mV above and 3.07 mV below). All
+four decisions are right, and done rises within 75 ps of the strobe
+(``signoff sim signoff/tx16.toml tx_cal --corner tt``, schematic). zq in the
+deck matches the curves within 0.01 mV. vmid is still 1.2 mV low at the first
+strobe, because the bench starts from ramped supplies and the decoupling
+recovers with its 5 ns time constant.
 
 Replica bench
 -------------
