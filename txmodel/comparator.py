@@ -100,9 +100,10 @@ def prior(strobe, towards_one):
 
 # Deck
 
-def trim_level(vdd, trim):
-    """trim_n of the DAC with ideal switches; trim_p sits at VDD / 2."""
-    return vdd / 2 - vdd * TRIM_FRACTION * (trim - TRIM_MID) / 64
+def trim_levels(vdd, trim):
+    """trim_p and trim_n of the DACs with ideal switches."""
+    half = vdd * TRIM_FRACTION * (trim - TRIM_MID) / 128
+    return vdd / 2 + half, vdd / 2 - half
 
 
 def _pwl(changes, edge=EDGE):
@@ -122,7 +123,7 @@ def strobe_times(count, setup=SETTLE, high=CLOCK_HIGH, after=AFTER_FALL, start=S
     return starts, [s + setup for s in starts], start + count * slot
 
 
-def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH):
+def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH, clocked=True, probes=()):
     starts, rises, stop = strobe_times(len(strobes), setup, high)
     lines = ["* comparator strobes through cmp_mux", f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}", "", "* The OSDI devices have inner nodes with no DC path.",
@@ -130,7 +131,7 @@ def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH):
              f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd:g})",
              f"vbench vddb 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd:g})",
              ".ic " + " ".join(f"v({name})={strobes[0].inputs[name]:.9g}" for name in INPUTS),
-             f".ic v(xcmp.trim_p)={vdd / 2:.9g} v(xcmp.trim_n)={trim_level(vdd, strobes[0].trim):.9g}"]
+             ".ic v(xcmp.trim_p)={:.9g} v(xcmp.trim_n)={:.9g}".format(*trim_levels(vdd, strobes[0].trim))]
 
     lines += ["", "* inputs through their source resistances"]
     for name in INPUTS:
@@ -149,7 +150,7 @@ def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH):
         lines += [f"v{net} {net}_src 0 pwl({_pwl(changes)})", f"r{net} {net}_src {net} {{{CONTROL_OHM:g}*rfactor}}"]
 
     clock = [(0.0, 0.0)]
-    for rise in rises:
+    for rise in rises if clocked else []:
         clock += [(rise - EDGE / 2, vdd), (rise + high - EDGE / 2, 0.0)]
     lines += ["", "* strobe through a kit buffer", f"vclk clk_src 0 pwl({_pwl(clock)})",
               f"rclk clk_src clk_in {CONTROL_OHM / 20:g}", f"xbclk clk_in vddb 0 clk {BUFFER}"]
@@ -159,9 +160,10 @@ def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH):
               "xcmp inp inn clk " + " ".join(f"trim{k}" for k in range(6)) + " out done vdd 0 strongarm",
               f"xlout out vddb 0 out_load {BUFFER}", f"xldone done vddb 0 done_load {BUFFER}"]
 
-    lines += ["", ".control", "save v(clk) v(out) v(done) v(inp) v(inn)",
+    vectors = " ".join(["v(clk)", "v(out)", "v(done)", "v(inp)", "v(inn)"] + [f"v({net})" for net in probes])
+    lines += ["", ".control", f"save {vectors}",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic", "rusage", "set wr_singlescale", "set wr_vecnames",
-              "wrdata strobes.dat v(clk) v(out) v(done) v(inp) v(inn)", ".endc", ".end"]
+              f"wrdata strobes.dat {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
@@ -216,18 +218,25 @@ def read_strobes(table, rises, high, vdd):
     return results
 
 
-def run_strobes(header, netlist, folder, strobes, setup=SETTLE, high=CLOCK_HIGH, name="strobes"):
-    """One ngspice run of strobes in turn; a list of read_strobes results."""
+def simulate(header, netlist, folder, strobes, setup=SETTLE, high=CLOCK_HIGH, name="strobes", clocked=True,
+             probes=()):
+    """One ngspice run of strobes in turn; its table, clk rising times and VDD."""
     if not strobes:
         raise ValueError("no strobes to run")
     strobes = [s.check() for s in strobes]
     folder = _prepare(folder)
     vdd = driver.read_vdd(header)
-    text, stop = strobe_deck(header, netlist, vdd, strobes, setup, high)
+    text, stop = strobe_deck(header, netlist, vdd, strobes, setup, high, clocked, probes)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     table = driver.run_deck(deck, folder, "strobes.dat", stop * 1e12)
-    return read_strobes(table, strobe_times(len(strobes), setup, high)[1], high, vdd)
+    return table, strobe_times(len(strobes), setup, high)[1], vdd
+
+
+def run_strobes(header, netlist, folder, strobes, setup=SETTLE, high=CLOCK_HIGH, name="strobes"):
+    """One ngspice run of strobes in turn; a list of read_strobes results."""
+    table, rises, vdd = simulate(header, netlist, folder, strobes, setup, high, name)
+    return read_strobes(table, rises, high, vdd)
 
 
 def _prepare(folder):
@@ -277,3 +286,248 @@ def _decision(after, before):
         if not result["held"]:
             raise RuntimeError(f"out changes after done rises in the {label} strobe")
     return after["decision"]
+
+
+# Characterisation
+
+# Codes of the DAC runs: every single bit for the superposition, and the codes
+# that flip the most bits to check it. Each code has its own run, started
+# from the ideal levels, because the trim nodes settle with a time constant
+# of some 0.25 ns and a code change inside a run would take 3 ns.
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 31, 63)
+DAC_SETTLE = 1.5e-9
+
+# Thresholds are searched by decisions in a shrinking bracket. Each round
+# tries two inputs either side of a guess, the one expected to give 0 first,
+# and a run starts with a strobe that decides 1, so that every trial decides
+# after a strobe that went the other way when the guesses are good. The
+# next guess is the input where the imbalance outp - outn of the two trials,
+# read early in the regeneration, extrapolates to zero, or the middle of the
+# bracket when that falls outside it. A point is done when its bracket is
+# under BRACKET_V wide.
+LINEAR_LEVEL = 0.02
+FIRST_STEP_V = 0.5e-3
+FINAL_STEP_V = 0.02e-3
+BRACKET_V = 0.05e-3
+ROUNDS = 8
+IMBALANCE = ("xcmp.outp", "xcmp.outn")
+
+# lost-decision run: inputs of LOST_INPUT_V either side of the threshold,
+# alternating, at the 500 MHz strobe
+LOST_STROBES = 6
+LOST_INPUT_V = 1e-3
+
+
+def pads_strobe(vdd, difference, trim=TRIM_MID, swap=0):
+    middle = vdd / 2
+    inputs = {"vmid": middle, "zq": middle, "pdn": middle,
+              "txp": middle + difference / 2, "txn": middle - difference / 2}
+    return Strobe(inputs, trim, swap, SELECT_PADS)
+
+
+def trim_dac(header, netlist, folder, codes=DAC_CODES):
+    """trim_p - trim_n (V) at each code with clk held low."""
+    vdd = driver.read_vdd(header)
+    levels = {}
+    for code in codes:
+        table, rises, _ = simulate(header, netlist, folder, [pads_strobe(vdd, 0.0, code)], setup=DAC_SETTLE,
+                                   high=0.0, name="trim_dac", clocked=False, probes=("xcmp.trim_p", "xcmp.trim_n"))
+        levels[code] = float(table["v(xcmp.trim_p)"][-1] - table["v(xcmp.trim_n)"][-1])
+    return levels
+
+
+def dac_model(levels):
+    """Levels at all 64 codes from code 0 and the single-bit codes, and the largest
+    difference from the other measured codes (V)."""
+    needed = [0] + [2 ** k for k in range(6)]
+    missing = [code for code in needed if code not in levels]
+    if missing:
+        raise ValueError(f"no DAC level at code {missing[0]}")
+    weights = [levels[2 ** k] - levels[0] for k in range(6)]
+    model = np.array([levels[0] + sum(w for k, w in enumerate(weights) if (code >> k) & 1) for code in range(64)])
+    residual = max((abs(model[code] - value) for code, value in levels.items()), default=0.0)
+    return model, float(residual)
+
+
+def imbalance_at(table, rise, high, vdd, level=LINEAR_LEVEL):
+    """outp - outn against time from the clk crossing, on a 0.5 ps grid over the high phase."""
+    times = table["time"]
+    clock = _crossing(times, table["v(clk)"], vdd / 2, True, rise - 0.2e-9, rise + 0.2e-9)
+    if clock is None:
+        raise RuntimeError(f"clk does not rise near {rise * 1e9:.3f} ns")
+    grid = np.arange(0.0, high, 0.5e-12)
+    difference = table[f"v({IMBALANCE[0]})"] - table[f"v({IMBALANCE[1]})"]
+    return grid, np.interp(clock + grid, times, difference)
+
+
+def zero_crossing(first, second, level=LINEAR_LEVEL):
+    """Input at which the imbalance is zero, from two trials (input, grid, imbalance).
+
+    Both are read at the first time where the larger of the two reaches level,
+    which keeps both in the small-signal part of the regeneration.
+    """
+    (input1, grid, trace1), (input2, _, trace2) = first, second
+    if input1 == input2:
+        raise ValueError("the two trials have the same input")
+    larger = np.maximum(np.abs(trace1), np.abs(trace2))
+    reached = np.flatnonzero(larger >= level)
+    if reached.size == 0:
+        raise RuntimeError(f"outp - outn stays under {level * 1e3:.0f} mV in both trials")
+    at = reached[0]
+    value1, value2 = trace1[at], trace2[at]
+    if value1 == value2:
+        raise RuntimeError("the two trials give the same imbalance")
+    return input1 - value1 * (input2 - input1) / (value2 - value1)
+
+
+class Bracket:
+    """Search state of one threshold in u, the input that raises the decision
+    (txp - txn straight, txn - txp swapped)."""
+
+    def __init__(self, guess, step=FIRST_STEP_V):
+        self.low = -math.inf
+        self.high = math.inf
+        self.guess = guess
+        self.step = step
+        self.estimate = guess
+
+    def trials(self):
+        return self.guess - self.step, self.guess + self.step
+
+    def update(self, trials, decisions, estimate):
+        for value, decision in zip(trials, decisions):
+            if decision:
+                self.high = min(self.high, value)
+            else:
+                self.low = max(self.low, value)
+        if self.low >= self.high:
+            raise RuntimeError(f"decisions cross over: 0 at {self.low * 1e3:.4f} mV, 1 at {self.high * 1e3:.4f} mV")
+        self.estimate = estimate
+        if math.isinf(self.low) or math.isinf(self.high):
+            known = self.high if math.isinf(self.low) else self.low
+            direction = -1 if math.isinf(self.low) else 1
+            if (estimate - known) * direction > 0:
+                self.guess = estimate
+            else:
+                self.guess = known + direction * 4 * self.step
+            self.step = FIRST_STEP_V
+            return
+        self.guess = estimate if self.low < estimate < self.high else 0.5 * (self.low + self.high)
+        self.step = FINAL_STEP_V
+
+    def done(self):
+        return self.high - self.low <= BRACKET_V
+
+    def value(self):
+        if self.low < self.estimate < self.high:
+            return self.estimate
+        return 0.5 * (self.low + self.high)
+
+
+def thresholds(header, netlist, folder, points):
+    """Input difference txp - txn (V) at which each point's decision changes.
+
+    points maps a name to (trim, swap, guess). Every round runs all open
+    points in one deck.
+    """
+    vdd = driver.read_vdd(header)
+    searches = {}
+    for name, (trim, swap, guess) in points.items():
+        searches[name] = (trim, swap, Bracket(-guess if swap else guess))
+    for round_number in range(ROUNDS):
+        names = [name for name, (_, _, search) in searches.items() if not search.done()]
+        if not names:
+            break
+        # A prior strobe starts the run and comes before every change of trim
+        # code, which gives the trim nodes 3 ns to settle.
+        strobes, trial_index = [], {}
+        for name in names:
+            trim, swap, search = searches[name]
+            first, second = (pads_strobe(vdd, -u if swap else u, trim, swap) for u in search.trials())
+            if not strobes or strobes[-1].trim != trim:
+                strobes.append(prior(first, True))
+            trial_index[name] = len(strobes)
+            strobes += [first, second]
+        table, rises, _ = simulate(header, netlist, folder, strobes, name=f"thresholds{round_number}",
+                                   probes=IMBALANCE)
+        results = read_strobes(table, rises, CLOCK_HIGH, vdd)
+        if any(result["decision"] is None for result in results):
+            raise RuntimeError(f"done does not rise in round {round_number + 1} of the threshold search")
+        for name in names:
+            trim, swap, search = searches[name]
+            first = trial_index[name]
+            second = first + 1
+            trials = search.trials()
+            grid, trace1 = imbalance_at(table, rises[first], CLOCK_HIGH, vdd)
+            _, trace2 = imbalance_at(table, rises[second], CLOCK_HIGH, vdd)
+            estimate = zero_crossing((trials[0], grid, trace1), (trials[1], grid, trace2))
+            decisions = (results[first]["decision"], results[second]["decision"])
+            search.update(trials, decisions, estimate)
+            if os.environ.get("CMP_DEBUG"):
+                print(name, round_number, [f"{1e3 * u:.4f}" for u in trials], f"{1e3 * estimate:.4f}", decisions)
+    missing = [name for name, (_, _, search) in searches.items() if not search.done()]
+    if missing:
+        raise RuntimeError(f"no threshold bracketed within {ROUNDS} rounds for {', '.join(missing)}")
+    return {name: (-search.value() if swap else search.value()) for name, (_, swap, search) in searches.items()}
+
+
+def lost_decisions(header, netlist, folder, threshold, count=LOST_STROBES, overdrive=LOST_INPUT_V):
+    """Strobes at 500 MHz with inputs overdrive either side of threshold, alternating.
+
+    Returns the count of strobes whose done did not rise or whose decision was
+    wrong, the slowest clk-to-done delay and the smallest margin of out before
+    done (s).
+    """
+    vdd = driver.read_vdd(header)
+    wanted = [k % 2 == 0 for k in range(count)]
+    strobes = [pads_strobe(vdd, threshold + (overdrive if one else -overdrive)) for one in wanted]
+    strobes.insert(0, prior(strobes[0], False))
+    results = run_strobes(header, netlist, folder, strobes, name="lost_decisions")[1:]
+    lost = sum(1 for result, one in zip(results, wanted) if result["decision"] is None
+               or result["decision"] != one or not result["held"])
+    decided = [result for result in results if result["decision"] is not None]
+    if not decided:
+        raise RuntimeError("no strobe of the 500 MHz run decided")
+    return {"lost": lost, "delay_s": max(r["delay_s"] for r in decided),
+            "margin_s": min(r["margin_s"] for r in decided)}
+
+
+def characterise(header, netlist, folder):
+    """The comparator's offset, trim and timing at the corner of header, from transistors.
+
+    Thresholds are in txp - txn with the inputs at VDD / 2 through the pads'
+    path. offset_v is the offset that adds to the input straight (out = 1 when
+    txp - txn + offset_v > 0), offset_swapped_v the same with cmp_swap set
+    (out = 1 when txn - txp + offset_swapped_v > 0).
+    """
+    folder = Path(folder)
+    levels = trim_dac(header, netlist, folder)
+    model, residual = dac_model(levels)
+
+    points = {"straight": (TRIM_MID, 0, 0.0), "swapped": (TRIM_MID, 1, 0.0),
+              "low": (0, 0, levels[TRIM_MID] - levels[0]), "high": (TRIM_TOP, 0, levels[TRIM_MID] - levels[TRIM_TOP])}
+    found = thresholds(header, netlist, folder, points)
+    offset = -found["straight"]
+    trim_low = found["straight"] - found["low"]
+    trim_high = found["straight"] - found["high"]
+
+    # Each step is the DAC's own step in input terms, at the gain that the
+    # two end codes give.
+    gain = (trim_high - trim_low) / (model[TRIM_TOP] - model[0])
+    steps = gain * np.diff(model)
+    timing = lost_decisions(header, netlist, folder, found["straight"])
+    return {
+        "offset_v": offset,
+        "offset_swapped_v": found["swapped"],
+        "trim_step_v": (trim_high - trim_low) / TRIM_TOP,
+        "trim_step_min_v": float(steps.min()),
+        "trim_step_max_v": float(steps.max()),
+        "trim_low_v": trim_low,
+        "trim_high_v": trim_high,
+        "trim_monotonic_violations": int(np.count_nonzero(steps <= 0)),
+        "trim_gain": gain,
+        "dac_residual_v": residual,
+        "decision_s": timing["delay_s"],
+        "out_margin_s": timing["margin_s"],
+        "lost_decisions": timing["lost"],
+    }

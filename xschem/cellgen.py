@@ -437,20 +437,23 @@ def level_dec():
 
 # strongarm: the calibration comparator with its offset trim
 
-# The trim DAC sets the gate of an auxiliary device beside inn's. Its output
-# moves by TRIM_FRACTION * VDD / 64 a code, and the auxiliary pair is a copy
-# of the input pair, so the step in input terms is that voltage at any bias.
+# Two DACs drive the trim pair's gates apart by TRIM_FRACTION * VDD / 64 a
+# code around VDD / 2. The trim pair is a copy of the input pair on the same
+# nodes, so it balances an input of exactly minus its own difference,
+# whatever the bias and the device law.
 TRIM_FRACTION = 0.149
 TRIM_OHM = 10e3
 
 
 def trim_resistors(fraction=TRIM_FRACTION, total=TRIM_OHM):
-    """Bit resistors (bit 0 first) and the top and bottom resistors of the DAC, in ohms.
+    """Bit resistors (bit 0 first), and the resistors to VDD and to ground of
+    the DAC whose bits are inverted (trim_n), in ohms. trim_p's DAC swaps the
+    last two.
 
-    Bit k ties 2^k units of conductance to its inverter, which sits at VDD for
-    a 0. Code 32 puts the node at VDD / 2, and its Thevenin resistance is total.
+    Bit k ties 2^k units of conductance to its inverter. Code 32 puts both
+    nodes at VDD / 2, and each node's Thevenin resistance is total.
     """
-    units = 64 / fraction
+    units = 128 / fraction
     unit = units * total
     bits = [unit / 2 ** k for k in range(6)]
     return bits, unit / (units / 2 - 31), unit / (units / 2 - 32)
@@ -461,11 +464,11 @@ def strongarm():
 
     s.group("Input and trim pairs",
             "16 fins slvt: 8.8 mV pair sigma, and 0.33 V of common mode still turns them on at ss_m40. "
-            "The trim pair copies the input pair, so its step holds over bias and corner")
+            "The trim pair copies the input pair, so its step is the DACs' step over bias and corner")
     s.mos("n", "xn", "inp", "tail", 16, "in1", "slvt")
     s.mos("n", "xp", "inn", "tail", 16, "in2", "slvt")
-    s.mos("n", "xn", "trim_p", "tail", 16, "tr1", "slvt")
-    s.mos("n", "xp", "trim_n", "tail", 16, "tr2", "slvt")
+    s.mos("n", "xn", "trim_p_gate", "tail", 16, "tr1", "slvt")
+    s.mos("n", "xp", "trim_n_gate", "tail", 16, "tr2", "slvt")
 
     s.group("Tail", "32 fins: sinks the four pairs' 64 fins without starving them at ss_m40")
     s.mos("n", "tail", "clk", "vss", 32, "tail")
@@ -509,21 +512,30 @@ def strongarm():
     s.inv("done", "done_d4", 2)
 
     bits, top, bottom = trim_resistors()
-    s.group("Trim DAC, trim_n falls as the code rises",
-            f"Bit k drives {TRIM_OHM * 64 / TRIM_FRACTION / 1e6:.3f} Mohm / 2^k from an inverter of 2^k fins, "
-            "so every bit keeps the same ratio of switch to resistor and the DAC stays linear")
+    s.group("Trim DACs: trim_p rises and trim_n falls as the code rises",
+            f"Bit k drives {bits[0] / 1e6:.3f} Mohm / 2^k into each node from inverters of 2^k fins, "
+            "so every bit keeps the same ratio of switch to resistor and the DACs stay linear. "
+            "Equal 10 kohm sources and 20 fF on both nodes, so the two trim gates take equal kicks")
     for k, ohm in enumerate(bits):
         s.inv(f"bit{k}_b", f"trim{k}", 2 ** k)
+        s.inv(f"bit{k}", f"bit{k}_b", 2 ** k)
         s.resistor(f"bit{k}_b", "trim_n", f"{{{ohm:.6g}*rfactor}}")
+        s.resistor(f"bit{k}", "trim_p", f"{{{ohm:.6g}*rfactor}}")
     s.resistor("vdd", "trim_n", f"{{{top:.6g}*rfactor}}")
     s.resistor("trim_n", "vss", f"{{{bottom:.6g}*rfactor}}")
-
-    s.group("Trim reference at VDD / 2",
-            "Same 10 kohm source as the DAC, and the same decoupling, so the two trim gates take equal kicks")
-    s.resistor("vdd", "trim_p", f"{{{2 * TRIM_OHM:.6g}*rfactor}}")
-    s.resistor("trim_p", "vss", f"{{{2 * TRIM_OHM:.6g}*rfactor}}")
+    s.resistor("vdd", "trim_p", f"{{{bottom:.6g}*rfactor}}")
+    s.resistor("trim_p", "vss", f"{{{top:.6g}*rfactor}}")
     s.capacitor("trim_p", "vss", "{20f*cfactor}")
     s.capacitor("trim_n", "vss", "{20f*cfactor}")
+
+    s.group("Trim gate paths",
+            "The select and swap gates of cmp_mux copied, always on: the inputs take a kick of some 50 mV "
+            "through them when clk rises, and the trim pair must take the same, or its step grows by a third")
+    for node in ("trim_p", "trim_n"):
+        s.mos("n", f"{node}_mid", "vdd", node, 4, flavour="slvt")
+        s.mos("p", f"{node}_mid", "vss", node, 4, flavour="slvt")
+        s.mos("n", f"{node}_gate", "vdd", f"{node}_mid", 8, flavour="slvt")
+        s.mos("p", f"{node}_gate", "vss", f"{node}_mid", 8, flavour="slvt")
 
     s.group("Wire loads", "every local net and output")
     s.wire_loads(s.local_nets() + s.outputs)

@@ -19,7 +19,7 @@ C {iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=vss}
 T {Drawn by xschem/cellgen.py: edit the script and run it again} 0 -200 0 0 0.25 0.25 {}
 T {Input and trim pairs} 0 20 0 0 0.35 0.35 {}
-T {16 fins slvt: 8.8 mV pair sigma, and 0.33 V of common mode still turns them on at ss_m40. The trim pair copies the input pair, so its step holds over bias and corner} 0 60 0 0 0.2 0.2 {}
+T {16 fins slvt: 8.8 mV pair sigma, and 0.33 V of common mode still turns them on at ss_m40. The trim pair copies the input pair, so its step is the DACs' step over bias and corner} 0 60 0 0 0.2 0.2 {}
 C {nmos_slvt.sym} 0 120 0 0 {name=in1 nfin=16}
 C {lab_pin.sym} -20 120 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 20 90 0 1 {name=l2 lab=xn}
@@ -31,12 +31,12 @@ C {lab_pin.sym} 240 90 0 1 {name=l6 lab=xp}
 C {lab_pin.sym} 240 150 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 240 120 0 1 {name=l8 lab=vss}
 C {nmos_slvt.sym} 440 120 0 0 {name=tr1 nfin=16}
-C {lab_pin.sym} 420 120 0 0 {name=l9 lab=trim_p}
+C {lab_pin.sym} 420 120 0 0 {name=l9 lab=trim_p_gate}
 C {lab_pin.sym} 460 90 0 1 {name=l10 lab=xn}
 C {lab_pin.sym} 460 150 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 460 120 0 1 {name=l12 lab=vss}
 C {nmos_slvt.sym} 660 120 0 0 {name=tr2 nfin=16}
-C {lab_pin.sym} 640 120 0 0 {name=l13 lab=trim_n}
+C {lab_pin.sym} 640 120 0 0 {name=l13 lab=trim_n_gate}
 C {lab_pin.sym} 680 90 0 1 {name=l14 lab=xp}
 C {lab_pin.sym} 680 150 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 680 120 0 1 {name=l16 lab=vss}
@@ -277,8 +277,8 @@ C {lab_pin.sym} 200 2640 0 0 {name=l193 lab=done_d4}
 C {lab_pin.sym} 240 2610 0 1 {name=l194 lab=done}
 C {lab_pin.sym} 240 2670 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 240 2640 0 1 {name=l196 lab=vss}
-T {Trim DAC, trim_n falls as the code rises} 0 2860 0 0 0.35 0.35 {}
-T {Bit k drives 4.295 Mohm / 2^k from an inverter of 2^k fins, so every bit keeps the same ratio of switch to resistor and the DAC stays linear} 0 2900 0 0 0.2 0.2 {}
+T {Trim DACs: trim_p rises and trim_n falls as the code rises} 0 2860 0 0 0.35 0.35 {}
+T {Bit k drives 8.591 Mohm / 2^k into each node from inverters of 2^k fins, so every bit keeps the same ratio of switch to resistor and the DACs stay linear. Equal 10 kohm sources and 20 fF on both nodes, so the two trim gates take equal kicks} 0 2900 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 0 2960 0 0 {name=p25 nfin=1}
 C {lab_pin.sym} -20 2960 0 0 {name=l197 lab=trim0}
 C {lab_pin.sym} 20 2930 0 1 {name=l198 lab=vdd}
@@ -289,186 +289,334 @@ C {lab_pin.sym} 200 2960 0 0 {name=l201 lab=trim0}
 C {lab_pin.sym} 240 2930 0 1 {name=l202 lab=bit0_b}
 C {lab_pin.sym} 240 2990 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 240 2960 0 1 {name=l204 lab=vss}
-C {res.sym} 460 2960 0 0 {name=R1 value="\{4.2953e+06*rfactor\}" m=1}
-C {lab_pin.sym} 460 2930 0 1 {name=l205 lab=bit0_b}
-C {lab_pin.sym} 460 2990 0 1 {name=l206 lab=trim_n}
-C {pmos_rvt.sym} 660 2960 0 0 {name=p26 nfin=2}
-C {lab_pin.sym} 640 2960 0 0 {name=l207 lab=trim1}
-C {lab_pin.sym} 680 2930 0 1 {name=l208 lab=vdd}
-C {lab_pin.sym} 680 2990 0 1 {name=l209 lab=bit1_b}
-C {lab_pin.sym} 680 2960 0 1 {name=l210 lab=vdd}
-C {nmos_rvt.sym} 880 2960 0 0 {name=n27 nfin=2}
-C {lab_pin.sym} 860 2960 0 0 {name=l211 lab=trim1}
-C {lab_pin.sym} 900 2930 0 1 {name=l212 lab=bit1_b}
-C {lab_pin.sym} 900 2990 0 1 {name=l213 lab=vss}
-C {lab_pin.sym} 900 2960 0 1 {name=l214 lab=vss}
-C {res.sym} 1120 2960 0 0 {name=R2 value="\{2.14765e+06*rfactor\}" m=1}
-C {lab_pin.sym} 1120 2930 0 1 {name=l215 lab=bit1_b}
-C {lab_pin.sym} 1120 2990 0 1 {name=l216 lab=trim_n}
-C {pmos_rvt.sym} 1320 2960 0 0 {name=p27 nfin=4}
-C {lab_pin.sym} 1300 2960 0 0 {name=l217 lab=trim2}
+C {pmos_rvt.sym} 440 2960 0 0 {name=p26 nfin=1}
+C {lab_pin.sym} 420 2960 0 0 {name=l205 lab=bit0_b}
+C {lab_pin.sym} 460 2930 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 460 2990 0 1 {name=l207 lab=bit0}
+C {lab_pin.sym} 460 2960 0 1 {name=l208 lab=vdd}
+C {nmos_rvt.sym} 660 2960 0 0 {name=n27 nfin=1}
+C {lab_pin.sym} 640 2960 0 0 {name=l209 lab=bit0_b}
+C {lab_pin.sym} 680 2930 0 1 {name=l210 lab=bit0}
+C {lab_pin.sym} 680 2990 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 680 2960 0 1 {name=l212 lab=vss}
+C {res.sym} 900 2960 0 0 {name=R1 value="\{8.5906e+06*rfactor\}" m=1}
+C {lab_pin.sym} 900 2930 0 1 {name=l213 lab=bit0_b}
+C {lab_pin.sym} 900 2990 0 1 {name=l214 lab=trim_n}
+C {res.sym} 1120 2960 0 0 {name=R2 value="\{8.5906e+06*rfactor\}" m=1}
+C {lab_pin.sym} 1120 2930 0 1 {name=l215 lab=bit0}
+C {lab_pin.sym} 1120 2990 0 1 {name=l216 lab=trim_p}
+C {pmos_rvt.sym} 1320 2960 0 0 {name=p27 nfin=2}
+C {lab_pin.sym} 1300 2960 0 0 {name=l217 lab=trim1}
 C {lab_pin.sym} 1340 2930 0 1 {name=l218 lab=vdd}
-C {lab_pin.sym} 1340 2990 0 1 {name=l219 lab=bit2_b}
+C {lab_pin.sym} 1340 2990 0 1 {name=l219 lab=bit1_b}
 C {lab_pin.sym} 1340 2960 0 1 {name=l220 lab=vdd}
-C {nmos_rvt.sym} 1540 2960 0 0 {name=n28 nfin=4}
-C {lab_pin.sym} 1520 2960 0 0 {name=l221 lab=trim2}
-C {lab_pin.sym} 1560 2930 0 1 {name=l222 lab=bit2_b}
+C {nmos_rvt.sym} 1540 2960 0 0 {name=n28 nfin=2}
+C {lab_pin.sym} 1520 2960 0 0 {name=l221 lab=trim1}
+C {lab_pin.sym} 1560 2930 0 1 {name=l222 lab=bit1_b}
 C {lab_pin.sym} 1560 2990 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 1560 2960 0 1 {name=l224 lab=vss}
-C {res.sym} 20 3160 0 0 {name=R3 value="\{1.07383e+06*rfactor\}" m=1}
-C {lab_pin.sym} 20 3130 0 1 {name=l225 lab=bit2_b}
-C {lab_pin.sym} 20 3190 0 1 {name=l226 lab=trim_n}
-C {pmos_rvt.sym} 220 3160 0 0 {name=p28 nfin=8}
-C {lab_pin.sym} 200 3160 0 0 {name=l227 lab=trim3}
-C {lab_pin.sym} 240 3130 0 1 {name=l228 lab=vdd}
-C {lab_pin.sym} 240 3190 0 1 {name=l229 lab=bit3_b}
-C {lab_pin.sym} 240 3160 0 1 {name=l230 lab=vdd}
-C {nmos_rvt.sym} 440 3160 0 0 {name=n29 nfin=8}
-C {lab_pin.sym} 420 3160 0 0 {name=l231 lab=trim3}
-C {lab_pin.sym} 460 3130 0 1 {name=l232 lab=bit3_b}
-C {lab_pin.sym} 460 3190 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 460 3160 0 1 {name=l234 lab=vss}
-C {res.sym} 680 3160 0 0 {name=R4 value="\{536913*rfactor\}" m=1}
-C {lab_pin.sym} 680 3130 0 1 {name=l235 lab=bit3_b}
-C {lab_pin.sym} 680 3190 0 1 {name=l236 lab=trim_n}
-C {pmos_rvt.sym} 880 3160 0 0 {name=p29 nfin=16}
-C {lab_pin.sym} 860 3160 0 0 {name=l237 lab=trim4}
+C {pmos_rvt.sym} 0 3160 0 0 {name=p28 nfin=2}
+C {lab_pin.sym} -20 3160 0 0 {name=l225 lab=bit1_b}
+C {lab_pin.sym} 20 3130 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 20 3190 0 1 {name=l227 lab=bit1}
+C {lab_pin.sym} 20 3160 0 1 {name=l228 lab=vdd}
+C {nmos_rvt.sym} 220 3160 0 0 {name=n29 nfin=2}
+C {lab_pin.sym} 200 3160 0 0 {name=l229 lab=bit1_b}
+C {lab_pin.sym} 240 3130 0 1 {name=l230 lab=bit1}
+C {lab_pin.sym} 240 3190 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 240 3160 0 1 {name=l232 lab=vss}
+C {res.sym} 460 3160 0 0 {name=R3 value="\{4.2953e+06*rfactor\}" m=1}
+C {lab_pin.sym} 460 3130 0 1 {name=l233 lab=bit1_b}
+C {lab_pin.sym} 460 3190 0 1 {name=l234 lab=trim_n}
+C {res.sym} 680 3160 0 0 {name=R4 value="\{4.2953e+06*rfactor\}" m=1}
+C {lab_pin.sym} 680 3130 0 1 {name=l235 lab=bit1}
+C {lab_pin.sym} 680 3190 0 1 {name=l236 lab=trim_p}
+C {pmos_rvt.sym} 880 3160 0 0 {name=p29 nfin=4}
+C {lab_pin.sym} 860 3160 0 0 {name=l237 lab=trim2}
 C {lab_pin.sym} 900 3130 0 1 {name=l238 lab=vdd}
-C {lab_pin.sym} 900 3190 0 1 {name=l239 lab=bit4_b}
+C {lab_pin.sym} 900 3190 0 1 {name=l239 lab=bit2_b}
 C {lab_pin.sym} 900 3160 0 1 {name=l240 lab=vdd}
-C {nmos_rvt.sym} 1100 3160 0 0 {name=n30 nfin=16}
-C {lab_pin.sym} 1080 3160 0 0 {name=l241 lab=trim4}
-C {lab_pin.sym} 1120 3130 0 1 {name=l242 lab=bit4_b}
+C {nmos_rvt.sym} 1100 3160 0 0 {name=n30 nfin=4}
+C {lab_pin.sym} 1080 3160 0 0 {name=l241 lab=trim2}
+C {lab_pin.sym} 1120 3130 0 1 {name=l242 lab=bit2_b}
 C {lab_pin.sym} 1120 3190 0 1 {name=l243 lab=vss}
 C {lab_pin.sym} 1120 3160 0 1 {name=l244 lab=vss}
-C {res.sym} 1340 3160 0 0 {name=R5 value="\{268456*rfactor\}" m=1}
-C {lab_pin.sym} 1340 3130 0 1 {name=l245 lab=bit4_b}
-C {lab_pin.sym} 1340 3190 0 1 {name=l246 lab=trim_n}
-C {pmos_rvt.sym} 1540 3160 0 0 {name=p30 nfin=32}
-C {lab_pin.sym} 1520 3160 0 0 {name=l247 lab=trim5}
-C {lab_pin.sym} 1560 3130 0 1 {name=l248 lab=vdd}
-C {lab_pin.sym} 1560 3190 0 1 {name=l249 lab=bit5_b}
-C {lab_pin.sym} 1560 3160 0 1 {name=l250 lab=vdd}
-C {nmos_rvt.sym} 0 3360 0 0 {name=n31 nfin=32}
-C {lab_pin.sym} -20 3360 0 0 {name=l251 lab=trim5}
-C {lab_pin.sym} 20 3330 0 1 {name=l252 lab=bit5_b}
-C {lab_pin.sym} 20 3390 0 1 {name=l253 lab=vss}
-C {lab_pin.sym} 20 3360 0 1 {name=l254 lab=vss}
-C {res.sym} 240 3360 0 0 {name=R6 value="\{134228*rfactor\}" m=1}
-C {lab_pin.sym} 240 3330 0 1 {name=l255 lab=bit5_b}
-C {lab_pin.sym} 240 3390 0 1 {name=l256 lab=trim_n}
-C {res.sym} 460 3360 0 0 {name=R7 value="\{23373.9*rfactor\}" m=1}
-C {lab_pin.sym} 460 3330 0 1 {name=l257 lab=vdd}
-C {lab_pin.sym} 460 3390 0 1 {name=l258 lab=trim_n}
-C {res.sym} 680 3360 0 0 {name=R8 value="\{23501.8*rfactor\}" m=1}
-C {lab_pin.sym} 680 3330 0 1 {name=l259 lab=trim_n}
-C {lab_pin.sym} 680 3390 0 1 {name=l260 lab=vss}
-T {Trim reference at VDD / 2} 0 3580 0 0 0.35 0.35 {}
-T {Same 10 kohm source as the DAC, and the same decoupling, so the two trim gates take equal kicks} 0 3620 0 0 0.2 0.2 {}
-C {res.sym} 20 3680 0 0 {name=R9 value="\{20000*rfactor\}" m=1}
-C {lab_pin.sym} 20 3650 0 1 {name=l261 lab=vdd}
-C {lab_pin.sym} 20 3710 0 1 {name=l262 lab=trim_p}
-C {res.sym} 240 3680 0 0 {name=R10 value="\{20000*rfactor\}" m=1}
-C {lab_pin.sym} 240 3650 0 1 {name=l263 lab=trim_p}
-C {lab_pin.sym} 240 3710 0 1 {name=l264 lab=vss}
-C {capa.sym} 460 3680 0 0 {name=C1 m=1 value="\{20f*cfactor\}"}
-C {lab_pin.sym} 460 3650 0 1 {name=l265 lab=trim_p}
-C {lab_pin.sym} 460 3710 0 1 {name=l266 lab=vss}
-C {capa.sym} 680 3680 0 0 {name=C2 m=1 value="\{20f*cfactor\}"}
-C {lab_pin.sym} 680 3650 0 1 {name=l267 lab=trim_n}
-C {lab_pin.sym} 680 3710 0 1 {name=l268 lab=vss}
-T {Wire loads} 0 3900 0 0 0.35 0.35 {}
-T {every local net and output} 0 3940 0 0 0.2 0.2 {}
-C {capa.sym} 20 4000 0 0 {name=C3 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 20 3970 0 1 {name=l269 lab=bit0_b}
-C {lab_pin.sym} 20 4030 0 1 {name=l270 lab=vss}
-C {capa.sym} 240 4000 0 0 {name=C4 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 240 3970 0 1 {name=l271 lab=bit1_b}
-C {lab_pin.sym} 240 4030 0 1 {name=l272 lab=vss}
-C {capa.sym} 460 4000 0 0 {name=C5 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 460 3970 0 1 {name=l273 lab=bit2_b}
-C {lab_pin.sym} 460 4030 0 1 {name=l274 lab=vss}
-C {capa.sym} 680 4000 0 0 {name=C6 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 680 3970 0 1 {name=l275 lab=bit3_b}
-C {lab_pin.sym} 680 4030 0 1 {name=l276 lab=vss}
-C {capa.sym} 900 4000 0 0 {name=C7 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 900 3970 0 1 {name=l277 lab=bit4_b}
-C {lab_pin.sym} 900 4030 0 1 {name=l278 lab=vss}
-C {capa.sym} 1120 4000 0 0 {name=C8 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1120 3970 0 1 {name=l279 lab=bit5_b}
-C {lab_pin.sym} 1120 4030 0 1 {name=l280 lab=vss}
-C {capa.sym} 1340 4000 0 0 {name=C9 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1340 3970 0 1 {name=l281 lab=done_b}
-C {lab_pin.sym} 1340 4030 0 1 {name=l282 lab=vss}
-C {capa.sym} 1560 4000 0 0 {name=C10 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1560 3970 0 1 {name=l283 lab=done_b_s1}
-C {lab_pin.sym} 1560 4030 0 1 {name=l284 lab=vss}
-C {capa.sym} 20 4200 0 0 {name=C11 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 20 4170 0 1 {name=l285 lab=done_b_t}
-C {lab_pin.sym} 20 4230 0 1 {name=l286 lab=vss}
-C {capa.sym} 240 4200 0 0 {name=C12 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 240 4170 0 1 {name=l287 lab=done_b_u1}
-C {lab_pin.sym} 240 4230 0 1 {name=l288 lab=vss}
-C {capa.sym} 460 4200 0 0 {name=C13 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 460 4170 0 1 {name=l289 lab=done_d1}
-C {lab_pin.sym} 460 4230 0 1 {name=l290 lab=vss}
-C {capa.sym} 680 4200 0 0 {name=C14 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 680 4170 0 1 {name=l291 lab=done_d2}
-C {lab_pin.sym} 680 4230 0 1 {name=l292 lab=vss}
-C {capa.sym} 900 4200 0 0 {name=C15 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 900 4170 0 1 {name=l293 lab=done_d3}
-C {lab_pin.sym} 900 4230 0 1 {name=l294 lab=vss}
-C {capa.sym} 1120 4200 0 0 {name=C16 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1120 4170 0 1 {name=l295 lab=done_d4}
-C {lab_pin.sym} 1120 4230 0 1 {name=l296 lab=vss}
-C {capa.sym} 1340 4200 0 0 {name=C17 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1340 4170 0 1 {name=l297 lab=outn}
-C {lab_pin.sym} 1340 4230 0 1 {name=l298 lab=vss}
-C {capa.sym} 1560 4200 0 0 {name=C18 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1560 4170 0 1 {name=l299 lab=outn_b}
-C {lab_pin.sym} 1560 4230 0 1 {name=l300 lab=vss}
-C {capa.sym} 20 4400 0 0 {name=C19 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 20 4370 0 1 {name=l301 lab=outn_d}
-C {lab_pin.sym} 20 4430 0 1 {name=l302 lab=vss}
-C {capa.sym} 240 4400 0 0 {name=C20 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 240 4370 0 1 {name=l303 lab=outp}
-C {lab_pin.sym} 240 4430 0 1 {name=l304 lab=vss}
-C {capa.sym} 460 4400 0 0 {name=C21 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 460 4370 0 1 {name=l305 lab=outp_b}
-C {lab_pin.sym} 460 4430 0 1 {name=l306 lab=vss}
-C {capa.sym} 680 4400 0 0 {name=C22 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 680 4370 0 1 {name=l307 lab=outp_d}
-C {lab_pin.sym} 680 4430 0 1 {name=l308 lab=vss}
-C {capa.sym} 900 4400 0 0 {name=C23 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 900 4370 0 1 {name=l309 lab=q}
-C {lab_pin.sym} 900 4430 0 1 {name=l310 lab=vss}
-C {capa.sym} 1120 4400 0 0 {name=C24 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1120 4370 0 1 {name=l311 lab=q_b}
-C {lab_pin.sym} 1120 4430 0 1 {name=l312 lab=vss}
-C {capa.sym} 1340 4400 0 0 {name=C25 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1340 4370 0 1 {name=l313 lab=q_b_s1}
-C {lab_pin.sym} 1340 4430 0 1 {name=l314 lab=vss}
-C {capa.sym} 1560 4400 0 0 {name=C26 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1560 4370 0 1 {name=l315 lab=q_s1}
-C {lab_pin.sym} 1560 4430 0 1 {name=l316 lab=vss}
-C {capa.sym} 20 4600 0 0 {name=C27 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 20 4570 0 1 {name=l317 lab=tail}
-C {lab_pin.sym} 20 4630 0 1 {name=l318 lab=vss}
-C {capa.sym} 240 4600 0 0 {name=C28 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 240 4570 0 1 {name=l319 lab=trim_n}
-C {lab_pin.sym} 240 4630 0 1 {name=l320 lab=vss}
-C {capa.sym} 460 4600 0 0 {name=C29 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 460 4570 0 1 {name=l321 lab=trim_p}
-C {lab_pin.sym} 460 4630 0 1 {name=l322 lab=vss}
-C {capa.sym} 680 4600 0 0 {name=C30 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 680 4570 0 1 {name=l323 lab=xn}
-C {lab_pin.sym} 680 4630 0 1 {name=l324 lab=vss}
-C {capa.sym} 900 4600 0 0 {name=C31 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 900 4570 0 1 {name=l325 lab=xp}
-C {lab_pin.sym} 900 4630 0 1 {name=l326 lab=vss}
-C {capa.sym} 1120 4600 0 0 {name=C32 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1120 4570 0 1 {name=l327 lab=out}
-C {lab_pin.sym} 1120 4630 0 1 {name=l328 lab=vss}
-C {capa.sym} 1340 4600 0 0 {name=C33 m=1 value="\{wire*cfactor\}"}
-C {lab_pin.sym} 1340 4570 0 1 {name=l329 lab=done}
-C {lab_pin.sym} 1340 4630 0 1 {name=l330 lab=vss}
+C {pmos_rvt.sym} 1320 3160 0 0 {name=p30 nfin=4}
+C {lab_pin.sym} 1300 3160 0 0 {name=l245 lab=bit2_b}
+C {lab_pin.sym} 1340 3130 0 1 {name=l246 lab=vdd}
+C {lab_pin.sym} 1340 3190 0 1 {name=l247 lab=bit2}
+C {lab_pin.sym} 1340 3160 0 1 {name=l248 lab=vdd}
+C {nmos_rvt.sym} 1540 3160 0 0 {name=n31 nfin=4}
+C {lab_pin.sym} 1520 3160 0 0 {name=l249 lab=bit2_b}
+C {lab_pin.sym} 1560 3130 0 1 {name=l250 lab=bit2}
+C {lab_pin.sym} 1560 3190 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 1560 3160 0 1 {name=l252 lab=vss}
+C {res.sym} 20 3360 0 0 {name=R5 value="\{2.14765e+06*rfactor\}" m=1}
+C {lab_pin.sym} 20 3330 0 1 {name=l253 lab=bit2_b}
+C {lab_pin.sym} 20 3390 0 1 {name=l254 lab=trim_n}
+C {res.sym} 240 3360 0 0 {name=R6 value="\{2.14765e+06*rfactor\}" m=1}
+C {lab_pin.sym} 240 3330 0 1 {name=l255 lab=bit2}
+C {lab_pin.sym} 240 3390 0 1 {name=l256 lab=trim_p}
+C {pmos_rvt.sym} 440 3360 0 0 {name=p31 nfin=8}
+C {lab_pin.sym} 420 3360 0 0 {name=l257 lab=trim3}
+C {lab_pin.sym} 460 3330 0 1 {name=l258 lab=vdd}
+C {lab_pin.sym} 460 3390 0 1 {name=l259 lab=bit3_b}
+C {lab_pin.sym} 460 3360 0 1 {name=l260 lab=vdd}
+C {nmos_rvt.sym} 660 3360 0 0 {name=n32 nfin=8}
+C {lab_pin.sym} 640 3360 0 0 {name=l261 lab=trim3}
+C {lab_pin.sym} 680 3330 0 1 {name=l262 lab=bit3_b}
+C {lab_pin.sym} 680 3390 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 680 3360 0 1 {name=l264 lab=vss}
+C {pmos_rvt.sym} 880 3360 0 0 {name=p32 nfin=8}
+C {lab_pin.sym} 860 3360 0 0 {name=l265 lab=bit3_b}
+C {lab_pin.sym} 900 3330 0 1 {name=l266 lab=vdd}
+C {lab_pin.sym} 900 3390 0 1 {name=l267 lab=bit3}
+C {lab_pin.sym} 900 3360 0 1 {name=l268 lab=vdd}
+C {nmos_rvt.sym} 1100 3360 0 0 {name=n33 nfin=8}
+C {lab_pin.sym} 1080 3360 0 0 {name=l269 lab=bit3_b}
+C {lab_pin.sym} 1120 3330 0 1 {name=l270 lab=bit3}
+C {lab_pin.sym} 1120 3390 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 1120 3360 0 1 {name=l272 lab=vss}
+C {res.sym} 1340 3360 0 0 {name=R7 value="\{1.07383e+06*rfactor\}" m=1}
+C {lab_pin.sym} 1340 3330 0 1 {name=l273 lab=bit3_b}
+C {lab_pin.sym} 1340 3390 0 1 {name=l274 lab=trim_n}
+C {res.sym} 1560 3360 0 0 {name=R8 value="\{1.07383e+06*rfactor\}" m=1}
+C {lab_pin.sym} 1560 3330 0 1 {name=l275 lab=bit3}
+C {lab_pin.sym} 1560 3390 0 1 {name=l276 lab=trim_p}
+C {pmos_rvt.sym} 0 3560 0 0 {name=p33 nfin=16}
+C {lab_pin.sym} -20 3560 0 0 {name=l277 lab=trim4}
+C {lab_pin.sym} 20 3530 0 1 {name=l278 lab=vdd}
+C {lab_pin.sym} 20 3590 0 1 {name=l279 lab=bit4_b}
+C {lab_pin.sym} 20 3560 0 1 {name=l280 lab=vdd}
+C {nmos_rvt.sym} 220 3560 0 0 {name=n34 nfin=16}
+C {lab_pin.sym} 200 3560 0 0 {name=l281 lab=trim4}
+C {lab_pin.sym} 240 3530 0 1 {name=l282 lab=bit4_b}
+C {lab_pin.sym} 240 3590 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 240 3560 0 1 {name=l284 lab=vss}
+C {pmos_rvt.sym} 440 3560 0 0 {name=p34 nfin=16}
+C {lab_pin.sym} 420 3560 0 0 {name=l285 lab=bit4_b}
+C {lab_pin.sym} 460 3530 0 1 {name=l286 lab=vdd}
+C {lab_pin.sym} 460 3590 0 1 {name=l287 lab=bit4}
+C {lab_pin.sym} 460 3560 0 1 {name=l288 lab=vdd}
+C {nmos_rvt.sym} 660 3560 0 0 {name=n35 nfin=16}
+C {lab_pin.sym} 640 3560 0 0 {name=l289 lab=bit4_b}
+C {lab_pin.sym} 680 3530 0 1 {name=l290 lab=bit4}
+C {lab_pin.sym} 680 3590 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 680 3560 0 1 {name=l292 lab=vss}
+C {res.sym} 900 3560 0 0 {name=R9 value="\{536913*rfactor\}" m=1}
+C {lab_pin.sym} 900 3530 0 1 {name=l293 lab=bit4_b}
+C {lab_pin.sym} 900 3590 0 1 {name=l294 lab=trim_n}
+C {res.sym} 1120 3560 0 0 {name=R10 value="\{536913*rfactor\}" m=1}
+C {lab_pin.sym} 1120 3530 0 1 {name=l295 lab=bit4}
+C {lab_pin.sym} 1120 3590 0 1 {name=l296 lab=trim_p}
+C {pmos_rvt.sym} 1320 3560 0 0 {name=p35 nfin=32}
+C {lab_pin.sym} 1300 3560 0 0 {name=l297 lab=trim5}
+C {lab_pin.sym} 1340 3530 0 1 {name=l298 lab=vdd}
+C {lab_pin.sym} 1340 3590 0 1 {name=l299 lab=bit5_b}
+C {lab_pin.sym} 1340 3560 0 1 {name=l300 lab=vdd}
+C {nmos_rvt.sym} 1540 3560 0 0 {name=n36 nfin=32}
+C {lab_pin.sym} 1520 3560 0 0 {name=l301 lab=trim5}
+C {lab_pin.sym} 1560 3530 0 1 {name=l302 lab=bit5_b}
+C {lab_pin.sym} 1560 3590 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 1560 3560 0 1 {name=l304 lab=vss}
+C {pmos_rvt.sym} 0 3760 0 0 {name=p36 nfin=32}
+C {lab_pin.sym} -20 3760 0 0 {name=l305 lab=bit5_b}
+C {lab_pin.sym} 20 3730 0 1 {name=l306 lab=vdd}
+C {lab_pin.sym} 20 3790 0 1 {name=l307 lab=bit5}
+C {lab_pin.sym} 20 3760 0 1 {name=l308 lab=vdd}
+C {nmos_rvt.sym} 220 3760 0 0 {name=n37 nfin=32}
+C {lab_pin.sym} 200 3760 0 0 {name=l309 lab=bit5_b}
+C {lab_pin.sym} 240 3730 0 1 {name=l310 lab=bit5}
+C {lab_pin.sym} 240 3790 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 240 3760 0 1 {name=l312 lab=vss}
+C {res.sym} 460 3760 0 0 {name=R11 value="\{268456*rfactor\}" m=1}
+C {lab_pin.sym} 460 3730 0 1 {name=l313 lab=bit5_b}
+C {lab_pin.sym} 460 3790 0 1 {name=l314 lab=trim_n}
+C {res.sym} 680 3760 0 0 {name=R12 value="\{268456*rfactor\}" m=1}
+C {lab_pin.sym} 680 3730 0 1 {name=l315 lab=bit5}
+C {lab_pin.sym} 680 3790 0 1 {name=l316 lab=trim_p}
+C {res.sym} 900 3760 0 0 {name=R13 value="\{21555.7*rfactor\}" m=1}
+C {lab_pin.sym} 900 3730 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 900 3790 0 1 {name=l318 lab=trim_n}
+C {res.sym} 1120 3760 0 0 {name=R14 value="\{21609.9*rfactor\}" m=1}
+C {lab_pin.sym} 1120 3730 0 1 {name=l319 lab=trim_n}
+C {lab_pin.sym} 1120 3790 0 1 {name=l320 lab=vss}
+C {res.sym} 1340 3760 0 0 {name=R15 value="\{21609.9*rfactor\}" m=1}
+C {lab_pin.sym} 1340 3730 0 1 {name=l321 lab=vdd}
+C {lab_pin.sym} 1340 3790 0 1 {name=l322 lab=trim_p}
+C {res.sym} 1560 3760 0 0 {name=R16 value="\{21555.7*rfactor\}" m=1}
+C {lab_pin.sym} 1560 3730 0 1 {name=l323 lab=trim_p}
+C {lab_pin.sym} 1560 3790 0 1 {name=l324 lab=vss}
+C {capa.sym} 20 3960 0 0 {name=C1 m=1 value="\{20f*cfactor\}"}
+C {lab_pin.sym} 20 3930 0 1 {name=l325 lab=trim_p}
+C {lab_pin.sym} 20 3990 0 1 {name=l326 lab=vss}
+C {capa.sym} 240 3960 0 0 {name=C2 m=1 value="\{20f*cfactor\}"}
+C {lab_pin.sym} 240 3930 0 1 {name=l327 lab=trim_n}
+C {lab_pin.sym} 240 3990 0 1 {name=l328 lab=vss}
+T {Trim gate paths} 0 4180 0 0 0.35 0.35 {}
+T {The select and swap gates of cmp_mux copied, always on: the inputs take a kick of some 50 mV through them when clk rises, and the trim pair must take the same, or its step grows by a third} 0 4220 0 0 0.2 0.2 {}
+C {nmos_slvt.sym} 0 4280 0 0 {name=n38 nfin=4}
+C {lab_pin.sym} -20 4280 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 20 4250 0 1 {name=l330 lab=trim_p_mid}
+C {lab_pin.sym} 20 4310 0 1 {name=l331 lab=trim_p}
+C {lab_pin.sym} 20 4280 0 1 {name=l332 lab=vss}
+C {pmos_slvt.sym} 220 4280 0 0 {name=p37 nfin=4}
+C {lab_pin.sym} 200 4280 0 0 {name=l333 lab=vss}
+C {lab_pin.sym} 240 4250 0 1 {name=l334 lab=trim_p}
+C {lab_pin.sym} 240 4310 0 1 {name=l335 lab=trim_p_mid}
+C {lab_pin.sym} 240 4280 0 1 {name=l336 lab=vdd}
+C {nmos_slvt.sym} 440 4280 0 0 {name=n39 nfin=8}
+C {lab_pin.sym} 420 4280 0 0 {name=l337 lab=vdd}
+C {lab_pin.sym} 460 4250 0 1 {name=l338 lab=trim_p_gate}
+C {lab_pin.sym} 460 4310 0 1 {name=l339 lab=trim_p_mid}
+C {lab_pin.sym} 460 4280 0 1 {name=l340 lab=vss}
+C {pmos_slvt.sym} 660 4280 0 0 {name=p38 nfin=8}
+C {lab_pin.sym} 640 4280 0 0 {name=l341 lab=vss}
+C {lab_pin.sym} 680 4250 0 1 {name=l342 lab=trim_p_mid}
+C {lab_pin.sym} 680 4310 0 1 {name=l343 lab=trim_p_gate}
+C {lab_pin.sym} 680 4280 0 1 {name=l344 lab=vdd}
+C {nmos_slvt.sym} 880 4280 0 0 {name=n40 nfin=4}
+C {lab_pin.sym} 860 4280 0 0 {name=l345 lab=vdd}
+C {lab_pin.sym} 900 4250 0 1 {name=l346 lab=trim_n_mid}
+C {lab_pin.sym} 900 4310 0 1 {name=l347 lab=trim_n}
+C {lab_pin.sym} 900 4280 0 1 {name=l348 lab=vss}
+C {pmos_slvt.sym} 1100 4280 0 0 {name=p39 nfin=4}
+C {lab_pin.sym} 1080 4280 0 0 {name=l349 lab=vss}
+C {lab_pin.sym} 1120 4250 0 1 {name=l350 lab=trim_n}
+C {lab_pin.sym} 1120 4310 0 1 {name=l351 lab=trim_n_mid}
+C {lab_pin.sym} 1120 4280 0 1 {name=l352 lab=vdd}
+C {nmos_slvt.sym} 1320 4280 0 0 {name=n41 nfin=8}
+C {lab_pin.sym} 1300 4280 0 0 {name=l353 lab=vdd}
+C {lab_pin.sym} 1340 4250 0 1 {name=l354 lab=trim_n_gate}
+C {lab_pin.sym} 1340 4310 0 1 {name=l355 lab=trim_n_mid}
+C {lab_pin.sym} 1340 4280 0 1 {name=l356 lab=vss}
+C {pmos_slvt.sym} 1540 4280 0 0 {name=p40 nfin=8}
+C {lab_pin.sym} 1520 4280 0 0 {name=l357 lab=vss}
+C {lab_pin.sym} 1560 4250 0 1 {name=l358 lab=trim_n_mid}
+C {lab_pin.sym} 1560 4310 0 1 {name=l359 lab=trim_n_gate}
+C {lab_pin.sym} 1560 4280 0 1 {name=l360 lab=vdd}
+T {Wire loads} 0 4500 0 0 0.35 0.35 {}
+T {every local net and output} 0 4540 0 0 0.2 0.2 {}
+C {capa.sym} 20 4600 0 0 {name=C3 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 20 4570 0 1 {name=l361 lab=bit0}
+C {lab_pin.sym} 20 4630 0 1 {name=l362 lab=vss}
+C {capa.sym} 240 4600 0 0 {name=C4 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 240 4570 0 1 {name=l363 lab=bit0_b}
+C {lab_pin.sym} 240 4630 0 1 {name=l364 lab=vss}
+C {capa.sym} 460 4600 0 0 {name=C5 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 460 4570 0 1 {name=l365 lab=bit1}
+C {lab_pin.sym} 460 4630 0 1 {name=l366 lab=vss}
+C {capa.sym} 680 4600 0 0 {name=C6 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 680 4570 0 1 {name=l367 lab=bit1_b}
+C {lab_pin.sym} 680 4630 0 1 {name=l368 lab=vss}
+C {capa.sym} 900 4600 0 0 {name=C7 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 900 4570 0 1 {name=l369 lab=bit2}
+C {lab_pin.sym} 900 4630 0 1 {name=l370 lab=vss}
+C {capa.sym} 1120 4600 0 0 {name=C8 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1120 4570 0 1 {name=l371 lab=bit2_b}
+C {lab_pin.sym} 1120 4630 0 1 {name=l372 lab=vss}
+C {capa.sym} 1340 4600 0 0 {name=C9 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1340 4570 0 1 {name=l373 lab=bit3}
+C {lab_pin.sym} 1340 4630 0 1 {name=l374 lab=vss}
+C {capa.sym} 1560 4600 0 0 {name=C10 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1560 4570 0 1 {name=l375 lab=bit3_b}
+C {lab_pin.sym} 1560 4630 0 1 {name=l376 lab=vss}
+C {capa.sym} 20 4800 0 0 {name=C11 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 20 4770 0 1 {name=l377 lab=bit4}
+C {lab_pin.sym} 20 4830 0 1 {name=l378 lab=vss}
+C {capa.sym} 240 4800 0 0 {name=C12 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 240 4770 0 1 {name=l379 lab=bit4_b}
+C {lab_pin.sym} 240 4830 0 1 {name=l380 lab=vss}
+C {capa.sym} 460 4800 0 0 {name=C13 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 460 4770 0 1 {name=l381 lab=bit5}
+C {lab_pin.sym} 460 4830 0 1 {name=l382 lab=vss}
+C {capa.sym} 680 4800 0 0 {name=C14 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 680 4770 0 1 {name=l383 lab=bit5_b}
+C {lab_pin.sym} 680 4830 0 1 {name=l384 lab=vss}
+C {capa.sym} 900 4800 0 0 {name=C15 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 900 4770 0 1 {name=l385 lab=done_b}
+C {lab_pin.sym} 900 4830 0 1 {name=l386 lab=vss}
+C {capa.sym} 1120 4800 0 0 {name=C16 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1120 4770 0 1 {name=l387 lab=done_b_s1}
+C {lab_pin.sym} 1120 4830 0 1 {name=l388 lab=vss}
+C {capa.sym} 1340 4800 0 0 {name=C17 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1340 4770 0 1 {name=l389 lab=done_b_t}
+C {lab_pin.sym} 1340 4830 0 1 {name=l390 lab=vss}
+C {capa.sym} 1560 4800 0 0 {name=C18 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1560 4770 0 1 {name=l391 lab=done_b_u1}
+C {lab_pin.sym} 1560 4830 0 1 {name=l392 lab=vss}
+C {capa.sym} 20 5000 0 0 {name=C19 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 20 4970 0 1 {name=l393 lab=done_d1}
+C {lab_pin.sym} 20 5030 0 1 {name=l394 lab=vss}
+C {capa.sym} 240 5000 0 0 {name=C20 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 240 4970 0 1 {name=l395 lab=done_d2}
+C {lab_pin.sym} 240 5030 0 1 {name=l396 lab=vss}
+C {capa.sym} 460 5000 0 0 {name=C21 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 460 4970 0 1 {name=l397 lab=done_d3}
+C {lab_pin.sym} 460 5030 0 1 {name=l398 lab=vss}
+C {capa.sym} 680 5000 0 0 {name=C22 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 680 4970 0 1 {name=l399 lab=done_d4}
+C {lab_pin.sym} 680 5030 0 1 {name=l400 lab=vss}
+C {capa.sym} 900 5000 0 0 {name=C23 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 900 4970 0 1 {name=l401 lab=outn}
+C {lab_pin.sym} 900 5030 0 1 {name=l402 lab=vss}
+C {capa.sym} 1120 5000 0 0 {name=C24 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1120 4970 0 1 {name=l403 lab=outn_b}
+C {lab_pin.sym} 1120 5030 0 1 {name=l404 lab=vss}
+C {capa.sym} 1340 5000 0 0 {name=C25 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1340 4970 0 1 {name=l405 lab=outn_d}
+C {lab_pin.sym} 1340 5030 0 1 {name=l406 lab=vss}
+C {capa.sym} 1560 5000 0 0 {name=C26 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1560 4970 0 1 {name=l407 lab=outp}
+C {lab_pin.sym} 1560 5030 0 1 {name=l408 lab=vss}
+C {capa.sym} 20 5200 0 0 {name=C27 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 20 5170 0 1 {name=l409 lab=outp_b}
+C {lab_pin.sym} 20 5230 0 1 {name=l410 lab=vss}
+C {capa.sym} 240 5200 0 0 {name=C28 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 240 5170 0 1 {name=l411 lab=outp_d}
+C {lab_pin.sym} 240 5230 0 1 {name=l412 lab=vss}
+C {capa.sym} 460 5200 0 0 {name=C29 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 460 5170 0 1 {name=l413 lab=q}
+C {lab_pin.sym} 460 5230 0 1 {name=l414 lab=vss}
+C {capa.sym} 680 5200 0 0 {name=C30 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 680 5170 0 1 {name=l415 lab=q_b}
+C {lab_pin.sym} 680 5230 0 1 {name=l416 lab=vss}
+C {capa.sym} 900 5200 0 0 {name=C31 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 900 5170 0 1 {name=l417 lab=q_b_s1}
+C {lab_pin.sym} 900 5230 0 1 {name=l418 lab=vss}
+C {capa.sym} 1120 5200 0 0 {name=C32 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1120 5170 0 1 {name=l419 lab=q_s1}
+C {lab_pin.sym} 1120 5230 0 1 {name=l420 lab=vss}
+C {capa.sym} 1340 5200 0 0 {name=C33 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1340 5170 0 1 {name=l421 lab=tail}
+C {lab_pin.sym} 1340 5230 0 1 {name=l422 lab=vss}
+C {capa.sym} 1560 5200 0 0 {name=C34 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1560 5170 0 1 {name=l423 lab=trim_n}
+C {lab_pin.sym} 1560 5230 0 1 {name=l424 lab=vss}
+C {capa.sym} 20 5400 0 0 {name=C35 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 20 5370 0 1 {name=l425 lab=trim_n_gate}
+C {lab_pin.sym} 20 5430 0 1 {name=l426 lab=vss}
+C {capa.sym} 240 5400 0 0 {name=C36 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 240 5370 0 1 {name=l427 lab=trim_n_mid}
+C {lab_pin.sym} 240 5430 0 1 {name=l428 lab=vss}
+C {capa.sym} 460 5400 0 0 {name=C37 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 460 5370 0 1 {name=l429 lab=trim_p}
+C {lab_pin.sym} 460 5430 0 1 {name=l430 lab=vss}
+C {capa.sym} 680 5400 0 0 {name=C38 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 680 5370 0 1 {name=l431 lab=trim_p_gate}
+C {lab_pin.sym} 680 5430 0 1 {name=l432 lab=vss}
+C {capa.sym} 900 5400 0 0 {name=C39 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 900 5370 0 1 {name=l433 lab=trim_p_mid}
+C {lab_pin.sym} 900 5430 0 1 {name=l434 lab=vss}
+C {capa.sym} 1120 5400 0 0 {name=C40 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1120 5370 0 1 {name=l435 lab=xn}
+C {lab_pin.sym} 1120 5430 0 1 {name=l436 lab=vss}
+C {capa.sym} 1340 5400 0 0 {name=C41 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1340 5370 0 1 {name=l437 lab=xp}
+C {lab_pin.sym} 1340 5430 0 1 {name=l438 lab=vss}
+C {capa.sym} 1560 5400 0 0 {name=C42 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 1560 5370 0 1 {name=l439 lab=out}
+C {lab_pin.sym} 1560 5430 0 1 {name=l440 lab=vss}
+C {capa.sym} 20 5600 0 0 {name=C43 m=1 value="\{wire*cfactor\}"}
+C {lab_pin.sym} 20 5570 0 1 {name=l441 lab=done}
+C {lab_pin.sym} 20 5630 0 1 {name=l442 lab=vss}
