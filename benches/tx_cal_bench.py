@@ -26,8 +26,8 @@ def cal_deck(header, netlist, vdd, steps):
              f"vsupply vdd 0 pwl(0 0 {comparator.SUPPLY_RAMP:.3e} {vdd:g})",
              f"vbench vddb 0 pwl(0 0 {comparator.SUPPLY_RAMP:.3e} {vdd:g})",
              f".ic v(xcal.vmid)={vdd / 2:.9g} v(xcal.inp)={vdd / 2:.9g} v(xcal.inn)={vdd / 2:.9g} "
-             f"v(xcal.xcmp.trim_p)={vdd / 2:.9g} "
-             f"v(xcal.xcmp.trim_n)={comparator.trim_level(vdd, comparator.TRIM_MID):.9g}"]
+             "v(xcal.xcmp.trim_p)={:.9g} v(xcal.xcmp.trim_n)={:.9g}".format(
+                 *comparator.trim_levels(vdd, comparator.TRIM_MID))]
 
     # codes and controls from the logic
     count = len(steps)
