@@ -168,7 +168,8 @@ cmp_sel 01 and trim 32, four times in one run: in mode 10 at zq_pu 53 and 60
 (zq 3.77 mV below and 2.98 mV above VDD/2 by the curves), then in mode 11
 with zq_pu 56 at zq_pd 56 and 63 (pdn 3.65 mV above and 3.07 mV below). All
 four decisions are right, and done rises within 75 ps of the strobe
-(``signoff sim signoff/tx16.toml tx_cal --corner tt``, schematic). zq in the
+(``signoff sim signoff/tx16.toml tx_cal --corner tt`` at commit f87004f,
+schematic). zq in the
 deck matches the curves within 0.01 mV. vmid is still 1.2 mV low at the first
 strobe, because the bench starts from ramped supplies and the decoupling
 recovers with its 5 ns time constant.
