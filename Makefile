@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists lane step-study training-plot crossed bathtub-plot training-trace check test signoff clean lint logic
+.PHONY: all setup netlists lane step-study training-plot zq-rounding crossed bathtub-plot training-trace check test signoff clean lint logic
 
 all: setup netlists
 
@@ -52,7 +52,7 @@ training-plot: setup
 
 # Block benches once at each crossed corner (corners/tx16_crossed.toml), two at a
 # time, and their table in doc/crossed_corners_table.rst. CI never runs them.
-# REUSE=1 keeps the runs that already ended with exit 0.
+# REUSE=1 keeps the runs that already printed their figures.
 crossed: setup netlists
 	$(PYTHON) benches/crossed_run.py $(if $(REUSE),--reuse)
 
@@ -70,6 +70,17 @@ training-trace: setup
 	@test -n "$(RUN)" || { echo "give RUN=path/to/bench/run/folder"; exit 1; }
 	trace=$$($(PYTHON) benches/training_trace.py --run $(RUN) | sed -n 's/^generated //p') && \
 	test -n "$$trace" && $(PYTHON) benches/training_trace_plot.py $$trace
+
+# Replica bench at every corner, one after the other, each run kept in
+# build/replica/CORNER, then the rounding figure doc/img/zq_rounding.png
+REPLICA_CORNERS := tt ss_m40 ss_105 ff_m40 ff_105
+zq-rounding: setup netlists
+	@for corner in $(REPLICA_CORNERS); do \
+	  signoff sim $(CONFIG) replica --corner $$corner || exit 1; \
+	  rm -rf build/replica/$$corner; mkdir -p build/replica; \
+	  cp -r build/signoff/tx16.sim.replica/spec/replica/$$corner build/replica/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/replica_bench.py --plot $(REPLICA_CORNERS:%=build/replica/%) --output doc/img/zq_rounding.png
 
 # Logic lint, one top at a time
 lint:
