@@ -538,3 +538,10 @@ One operating point for each sweep
   range, because each dc command starts from its own operating point of
   about 3800 devices. One sweep from just below the low level to just above
   the high level takes 18 s.
+
+De-emphasis sweep chosen by corner name
+  The driver bench swept the post codes only at corners named tt, ss_m40 and
+  ss_105. At the crossed corners of slow process (ss_hv_m40 and ss_rclow_105)
+  its four de-emphasis rows therefore printed no figure, and signoff called
+  them not measured. The bench now sweeps wherever SIGNOFF_PROCESS is tt or
+  ss, which leaves the five locked corners as they were.
