@@ -112,13 +112,14 @@ def read_log(path, bench, corner):
     """Figures, signoff's row lines and the exit of one bench's run at one corner.
 
     A log without its exit line gives status "unfinished", and one that
-    printed no figure line of the bench gives "failed". signoff exits 1 for
+    printed no figure line of the bench gives "failed", with signoff's
+    words on the bench's failure as message. signoff exits 1 for
     a row that a bench leaves unmeasured, so the exit alone fails no run.
     """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such log")
-    figures, verdicts, status = {}, {}, None
+    figures, verdicts, status, message = {}, {}, None, None
     for line in path.read_text().splitlines():
         if match := EXIT.match(line):
             status = match.group(1)
@@ -129,16 +130,20 @@ def read_log(path, bench, corner):
             name, verdict, value, corner = match.groups()
             verdicts[name] = {"verdict": verdict, "value": value, "corner": corner}
         elif (match := FIGURES.match(line)) and match.group(1, 2) == (bench, corner):
-            for pair in match.group(3).split(", "):
-                name, equals, value = pair.partition("=")
-                if not equals or not re.fullmatch(r"\w+", name):
-                    raise ValueError(f"{path}: unreadable figure {pair!r}")
-                figures[name] = float(value)
+            pairs = match.group(3).split(", ")
+            named = [re.fullmatch(r"(\w+)=(\S+)", pair) for pair in pairs]
+            if not any(named):
+                message = match.group(3)
+                continue
+            if not all(named):
+                raise ValueError(f"{path}: unreadable figure line {match.group(3)[:80]!r}")
+            for found in named:
+                figures[found.group(1)] = float(found.group(2))
     if status is None:
         state = "unfinished"
     else:
         state = "ran" if figures else "failed"
-    return {"figures": figures, "verdicts": verdicts, "status": state, "exit": status}
+    return {"figures": figures, "verdicts": verdicts, "status": state, "exit": status, "message": message}
 
 
 def limit_text(row):
@@ -215,6 +220,12 @@ def table(benches, corners, spec_rows, runs=RUNS):
                 lines.append(f"     - {run['status']}")
             else:
                 lines.append(f"     - {run['status']} (exit {run['exit']})")
+    failed = [(bench, corner, logs[bench, corner]["message"]) for bench in benches for corner in corners
+              if logs[bench, corner] and logs[bench, corner]["status"] == "failed"]
+    if failed:
+        lines += ["", "Runs that printed no figure, in signoff's words:", ""]
+        lines += [f"* {bench} at {corner}: {(message or 'no message').replace(f'{ROOT}/', '')}"
+                  for bench, corner, message in failed]
     return "\n".join(lines) + "\n"
 
 

@@ -54,6 +54,11 @@ def test_exit_lines(tmp_path):
     failed = tmp_path / "failed.log"
     failed.write_text("$ signoff sim\nexit = 1\n")
     assert crossed_run.read_log(failed, "leg_skew", "ss_hv_m40")["status"] == "failed"
+    stalled = tmp_path / "stalled.log"
+    stalled.write_text("leg_skew ss_hv_m40: the command of bench leg_skew exited with 1: timestep too small\n"
+                       "exit = 1\n")
+    run = crossed_run.read_log(stalled, "leg_skew", "ss_hv_m40")
+    assert run["status"] == "failed" and "timestep too small" in run["message"]
     unfinished = tmp_path / "unfinished.log"
     unfinished.write_text(text.replace("exit = 0\n", ""))
     run = crossed_run.read_log(unfinished, "leg_skew", "ss_hv_m40")
@@ -64,7 +69,7 @@ def test_exit_lines(tmp_path):
 
 def test_garbled_and_missing_logs(tmp_path):
     garbled = tmp_path / "garbled.log"
-    garbled.write_text(LOG.read_text().replace("zq_pd_used=85", "zq_pd_used85"))
+    garbled.write_text(LOG.read_text().replace("zq_pd_used=85", "zq_pd_used 85"))
     with pytest.raises(ValueError):
         crossed_run.read_log(garbled, "leg_skew", "ss_hv_m40")
     nonnumber = tmp_path / "nonnumber.log"
