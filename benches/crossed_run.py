@@ -26,7 +26,7 @@ ORDER = ("leg_skew", "driver", "model", "retime", "mismatch", "tx_cal", "replica
 
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) .*\bat (\w+)$")
-UNMEASURED = re.compile(r"^row (\w+), not measured: .*?\bat (\w+),")
+UNMEASURED = re.compile(r"^row (\w+), not measured: ")
 EXIT = re.compile(r"^exit = (-?\d+|not recorded)$")
 
 
@@ -124,8 +124,7 @@ def read_log(path, bench, corner):
         if match := EXIT.match(line):
             status = match.group(1)
         elif match := UNMEASURED.match(line):
-            name, corner = match.groups()
-            verdicts[name] = {"verdict": "not measured", "value": None, "corner": corner}
+            verdicts[match.group(1)] = {"verdict": "not measured", "value": None, "corner": corner}
         elif match := ROW.match(line):
             name, verdict, value, corner = match.groups()
             verdicts[name] = {"verdict": verdict, "value": value, "corner": corner}

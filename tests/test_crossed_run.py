@@ -32,6 +32,11 @@ def test_row_not_measured(tmp_path):
         "was printed; see build/x/command.log"))
     run = crossed_run.read_log(log, "leg_skew", "ss_hv_m40")
     assert crossed_run.cell(run, SKEW_ROW, "ss_hv_m40") == "not measured"
+    log.write_text(LOG.read_text().replace(
+        "row leg_skew, met on the schematic: 1.0398 ps (at most 2) at ss_hv_m40",
+        "row leg_skew, not measured: leg_skew_ps is 1.0398 against at most 2 ps, so it seems not to be printed in ps"))
+    run = crossed_run.read_log(log, "leg_skew", "ss_hv_m40")
+    assert crossed_run.cell(run, SKEW_ROW, "ss_hv_m40") == "not measured"
 
 
 def test_verdict_of_another_corner_is_not_taken():
