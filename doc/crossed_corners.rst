@@ -70,10 +70,11 @@ folder is copied beside it. The script then writes
 ``doc/crossed_corners_table.rst`` from those logs. ``make crossed REUSE=1``
 keeps the runs that already printed their figures.
 
-The benches are retime, mux4, leg_dec, driver, leg_skew and model. The
-channel bench is left out because no corner changes the channel, the logic
-bench because it simulates no transistor corner, and the lanes because they
-are whole-lane runs, not block benches.
+The benches are retime, mux4, leg_dec, driver, leg_skew, model, replica and
+tx_cal. The channel bench is left out because no corner changes the channel,
+the logic bench because it simulates no transistor corner, and the lanes
+because they are whole-lane runs, not block benches. The mismatch bench was
+not on the main line when these runs were made, so it has not run here.
 
 Reading the table
 -----------------
@@ -96,5 +97,43 @@ whatever the exit code.
 
 Results
 -------
+
+The runs below were made on this branch, one bench at a time on each of two
+cores. The replica, tx_cal and leg_dec runs, and the second leg_skew and retime runs
+at ss_hv_m40, came after its merge of main at commit c293542. The others
+came before it, on main's commit c2d8b48. That
+merge added the calibration cells and changed none of the cells that the
+earlier benches use. Every block bench ran at every crossing, and every row that signoff
+judged there was met. One run failed and a few rows were not measured:
+
+* tx_cal at ff_rchigh_m40 printed no figure. Its transient aborted at
+  8.005 ns of 9 ns with "Timestep too small" at node zqpu0, after singular
+  matrix warnings at xcal.xrep.gb4 while the initial conditions were applied.
+  The same bench at the locked ff_m40
+  (``signoff sim signoff/tx16.toml tx_cal --corner ff_m40``) ran and met its
+  row with 0 decision errors and a 51.4 ps delay, so the resistors and
+  capacitors at +15% are what the run does not survive. The circuit and the
+  bench are left as they are.
+* replica_curves at ff_rchigh_m40 was not measured although the bench printed
+  curve_node_error_mv = 0.002213. signoff took a value that small for one
+  printed without its unit prefix. The row's limit is 0.1 mV, and the bench
+  would have to list the figure in its ``as_printed`` key for signoff to take
+  it.
+* zout_high and zout_low are not measured at any crossing, because the
+  driver bench does not print them yet at any corner.
+* The de-emphasis rows other than deemph_zero are not measured at the two
+  fast crossings, where the driver bench skips its post-code sweep.
+
+The figures nearest their limits are the leg skew at ff_rchigh_m40 (1.63 ps
+against 2 ps, where the locked ff_m40 gave 1.81 ps in CI), the smallest zq
+code margin (32 codes in the replica bench at ff_lv_105 against 10), and the
+swing at ff_lv_105 (0.667 Vppd against 0.40 Vppd, a row that binds only at the
+slow corners). The leg skew with doubled wire loads, a reported row, reaches
+2.25 ps at ss_rclow_105. The model eye at the LMS codes lies between 128.9 mV
+(ss_rclow_105) and 144.1 mV (ss_hv_m40).
+
+The leg_skew and retime runs at ss_hv_m40 were made twice, because the first
+runs' exit codes were not kept. Both benches printed the same figures the
+second time.
 
 .. include:: crossed_corners_table.rst
