@@ -545,3 +545,11 @@ De-emphasis sweep chosen by corner name
   its four de-emphasis rows therefore printed no figure, and signoff called
   them not measured. The bench now sweeps wherever SIGNOFF_PROCESS is tt or
   ss, which leaves the five locked corners as they were.
+
+tx_cal stalls at ff_rchigh_m40
+  At the crossed corner of fast transistors at 0.735 V and -40 °C with the
+  resistors and capacitors 15% high, the tx_cal transient stopped at 8.005 ns
+  of 9 ns with time step too small at node zqpu0 (zq_pu bit 0 behind its
+  source resistor), after singular matrix warnings at xcal.xrep.gb4 at the
+  start. The same bench runs at ff_m40. The cause is not known yet and
+  nothing has been changed.
