@@ -111,9 +111,11 @@ judged there was met. One run failed and a few rows were not measured:
   matrix warnings at xcal.xrep.gb4 while the initial conditions were applied.
   The same bench at the locked ff_m40
   (``signoff sim signoff/tx16.toml tx_cal --corner ff_m40``) ran and met its
-  row with 0 decision errors and a 51.4 ps delay, so the resistors and
-  capacitors at +15% are what the run does not survive. The circuit and the
-  bench are left as they are.
+  row with 0 decision errors and a 51.4 ps delay. The stored deck of the
+  failed run, run again by hand in ngspice with its largest step at 1 ps in
+  place of 2 ps, reached 9 ns with no warning, so the stall is numerical and
+  not a circuit that fails to decide. The circuit and the bench are left as
+  they are.
 * replica_curves at ff_rchigh_m40 was not measured although the bench printed
   curve_node_error_mv = 0.002213. signoff took a value that small for one
   printed without its unit prefix. The row's limit is 0.1 mV, and the bench

@@ -551,5 +551,7 @@ tx_cal stalls at ff_rchigh_m40
   resistors and capacitors 15% high, the tx_cal transient stopped at 8.005 ns
   of 9 ns with time step too small at node zqpu0 (zq_pu bit 0 behind its
   source resistor), after singular matrix warnings at xcal.xrep.gb4 at the
-  start. The same bench runs at ff_m40. The cause is not known yet and
-  nothing has been changed.
+  start. The same bench runs at ff_m40, and the stored deck runs to 9 ns
+  when its largest step is 1 ps in place of 2 ps. The stall is therefore
+  numerical. The bench has no retry at a smaller step, as the driver runs
+  have, and nothing has been changed yet.
