@@ -83,10 +83,13 @@ signoff prints a verdict for every row of a bench at the corner it is asked
 for, and the table quotes it in brackets (for example "met on the
 schematic"). It does so for rows whose locked corners leave the crossing out
 as well, such as swing at the fast process, so the column of locked corners
-says where the row binds. A figure marked "(table)" had no verdict from
-signoff at that corner, and it stands beside the locked row's limit for the
-reader to compare. That comparison is the table's, not signoff's. "not
-measured" means the bench printed no figure for the row.
+says where the row binds. A figure marked "(table)" would be one that had no
+verdict from signoff at that corner, standing beside the locked row's limit
+for the reader to compare, so that comparison would be the table's and not
+signoff's. No row needed it in these runs. "not measured" is signoff's word
+for a row that it took no figure for. The model rows (skew_cost,
+model_eye_height and model_width_1e12) are figures of the model, made from
+the transistor driver that the model bench characterised at that corner.
 
 signoff sim exits 1 whenever a row of the bench was not measured. The driver
 bench does so at every corner, locked ones included, because zout_high and
@@ -99,11 +102,11 @@ Results
 -------
 
 The runs below were made on this branch, one bench at a time on each of two
-cores. The replica, tx_cal and leg_dec runs, and the second leg_skew and retime runs
-at ss_hv_m40, came after its merge of main at commit c293542. The others
-came before it, on main's commit c2d8b48. That
-merge added the calibration cells and changed none of the cells that the
-earlier benches use. Every block bench ran at every crossing, and every row that signoff
+cores. The replica, tx_cal and leg_dec runs, and the second leg_skew and
+retime runs at ss_hv_m40, came after its merge of main at commit c293542. The
+others came before it, on main's commit c2d8b48. That merge added the
+calibration cells and changed none of the cells that the earlier benches use.
+Each block bench was run once at every crossing, and every row that signoff
 judged there was met. One run failed and a few rows were not measured:
 
 * tx_cal at ff_rchigh_m40 printed no figure. Its transient aborted at
