@@ -267,7 +267,7 @@ def decide(header, netlist, folder, inputs, trim, swap, select, mode0=0, previou
         return _decision(after, before)
 
     towards_one = not expected(strobe)
-    for attempt in range(2):
+    for _ in range(2):
         before, after = run_strobes(header, netlist, folder, [prior(strobe, towards_one), strobe], name="decide")
         decision = _decision(after, before)
         if before["decision"] != towards_one:
@@ -463,8 +463,6 @@ def thresholds(header, netlist, folder, points):
             estimate = zero_crossing((trials[0], grid, trace1), (trials[1], grid, trace2))
             decisions = (results[first]["decision"], results[second]["decision"])
             search.update(trials, decisions, estimate)
-            if os.environ.get("CMP_DEBUG"):
-                print(name, round_number, [f"{1e3 * u:.4f}" for u in trials], f"{1e3 * estimate:.4f}", decisions)
     missing = [name for name, (_, _, search) in searches.items() if not search.done()]
     if missing:
         raise RuntimeError(f"no threshold bracketed within {ROUNDS} rounds for {', '.join(missing)}")
@@ -483,6 +481,13 @@ def lost_decisions(header, netlist, folder, threshold, count=LOST_STROBES, overd
     strobes = [pads_strobe(vdd, threshold + (overdrive if one else -overdrive)) for one in wanted]
     strobes.insert(0, prior(strobes[0], False))
     results = run_strobes(header, netlist, folder, strobes, name="lost_decisions")[1:]
+    return lost_summary(results, wanted)
+
+
+def lost_summary(results, wanted):
+    """Lost strobes, slowest delay and smallest out margin of a run's results."""
+    if len(results) != len(wanted):
+        raise ValueError(f"{len(results)} results for {len(wanted)} strobes")
     lost = sum(1 for result, one in zip(results, wanted) if result["decision"] is None
                or result["decision"] != one or not result["held"])
     decided = [result for result in results if result["decision"] is not None]
@@ -502,22 +507,26 @@ def characterise(header, netlist, folder):
     """
     folder = Path(folder)
     levels = trim_dac(header, netlist, folder)
-    model, residual = dac_model(levels)
 
     points = {"straight": (TRIM_MID, 0, 0.0), "swapped": (TRIM_MID, 1, 0.0),
               "low": (0, 0, levels[TRIM_MID] - levels[0]), "high": (TRIM_TOP, 0, levels[TRIM_MID] - levels[TRIM_TOP])}
     found = thresholds(header, netlist, folder, points)
-    offset = -found["straight"]
+    timing = lost_decisions(header, netlist, folder, found["straight"])
+    return summary(found, levels, timing)
+
+
+def summary(found, levels, timing):
+    """characterise()'s figures from the thresholds (txp - txn, V), the DAC levels and the timing run."""
+    model, residual = dac_model(levels)
     trim_low = found["straight"] - found["low"]
     trim_high = found["straight"] - found["high"]
 
-    # Each step is the DAC's own step in input terms, at the gain that the
+    # Each step is the DACs' own step in input terms, at the gain that the
     # two end codes give.
     gain = (trim_high - trim_low) / (model[TRIM_TOP] - model[0])
     steps = gain * np.diff(model)
-    timing = lost_decisions(header, netlist, folder, found["straight"])
     return {
-        "offset_v": offset,
+        "offset_v": -found["straight"],
         "offset_swapped_v": found["swapped"],
         "trim_step_v": (trim_high - trim_low) / TRIM_TOP,
         "trim_step_min_v": float(steps.min()),
