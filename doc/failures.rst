@@ -486,3 +486,47 @@ Start-up counted as a glitch
   The glitch count at ss_105 found one runt on a post leg's gate at 45 ps,
   while the supply was still ramping. Glitches are now counted over the
   compared bits only.
+
+Comparator
+----------
+
+Memory in the hold latch
+  The first strongarm hung its hold latch and done gate on outp and outn
+  directly. After a decision the latch's state loaded the two sides unequally,
+  and at tt the next decision followed the last one for inputs of 2 mV either
+  way. Two inverters now buffer each side, the latch and the done gate sit
+  behind them, and decisions at 0.2 mV either side alternate correctly.
+
+Trim step grown by the kick
+  With a trim DAC against a fixed VDD / 2 reference, code 63 gave a
+  threshold beyond 62.5 mV where the DAC moved by 50.5 mV, because a
+  single-ended swing is not the input pair's differential one. Two opposite
+  DACs still left the code-0 threshold between 52.5 and 86.5 mV for a
+  difference of about 52 mV. The inputs take a kick of about 50 mV for some 20 ps
+  through the mux's gates when clk rises, while a trim gate held by its DAC
+  and 20 fF barely moved, so the trim pair outweighed the input pair. The
+  trim gates now reach their pair through copies of the mux's select and swap
+  gates, and the step is within 1.2% of the DAC's own at every corner.
+
+done before out
+  With three inverters behind the done gate, out settled 4.7 ps after done
+  rose for a decision of 1, which takes one gate more than a 0. There are now
+  five, and out settles 7 to 10 ps before done.
+
+Stalls in the comparator runs
+  Steps longer than about 2 ps stalled ngspice (time step too small) on the
+  latch's regeneration and in the first 100 ps after the supply ramp, with
+  trap or gear, with reltol, trtol, itl4 and gmin changed, and with KLU or
+  sparse. A dummy source with a breakpoint every 10 ps around each clk edge
+  got further but still stalled on a falling edge, and one every 2 ps forced
+  steps of 0.5 ps. The runs take 2 ps steps throughout. An operating point
+  of the hold latch failed even with nodesets on every node, so each run
+  starts from ramped supplies.
+
+Trim nodes and vmid at the start
+  A run that started from zero charged vmid's 1 pF through 5 kohm (5 ns)
+  and the trim nodes through 10 kohm, and the first strobes saw wrong inputs.
+  The inputs and trim nodes are now preset with .ic. A trim change 0.95 ns
+  before a strobe still left about 0.5 mV on the trim nodes, which put a
+  false bound on the code-0 threshold, so a prior strobe now comes before
+  every change of trim code.

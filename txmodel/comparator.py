@@ -34,8 +34,10 @@ AFTER_FALL = 50e-12
 SETTLE = 0.95e-9
 
 # ngspice stalls (time step too small) when a step longer than about 2 ps
-# lands on the latch's regeneration, which takes some 15 ps.
-MAX_STEP = 2e-12
+# lands on the latch's regeneration, which takes some 15 ps, and at ff_m40 a
+# reset edge stalled at 2 ps too. A run that stalls is run again at the next
+# step.
+MAX_STEPS = (2e-12, 1e-12, 0.5e-12)
 
 # A prior strobe must beat the largest offset plus the whole trim range.
 PRIOR_OVERDRIVE_V = 0.15
@@ -123,7 +125,8 @@ def strobe_times(count, setup=SETTLE, high=CLOCK_HIGH, after=AFTER_FALL, start=S
     return starts, [s + setup for s in starts], start + count * slot
 
 
-def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH, clocked=True, probes=()):
+def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH, clocked=True, probes=(),
+                max_step=MAX_STEPS[0]):
     starts, rises, stop = strobe_times(len(strobes), setup, high)
     lines = ["* comparator strobes through cmp_mux", f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}", "", "* The OSDI devices have inner nodes with no DC path.",
@@ -162,7 +165,7 @@ def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH, cl
 
     vectors = " ".join(["v(clk)", "v(out)", "v(done)", "v(inp)", "v(inn)"] + [f"v({net})" for net in probes])
     lines += ["", ".control", f"save {vectors}",
-              f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic", "rusage", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6e} 0 {max_step:.3e} uic", "rusage", "set wr_singlescale", "set wr_vecnames",
               f"wrdata strobes.dat {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
@@ -226,10 +229,13 @@ def simulate(header, netlist, folder, strobes, setup=SETTLE, high=CLOCK_HIGH, na
     strobes = [s.check() for s in strobes]
     folder = _prepare(folder)
     vdd = driver.read_vdd(header)
-    text, stop = strobe_deck(header, netlist, vdd, strobes, setup, high, clocked, probes)
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    table = driver.run_deck(deck, folder, "strobes.dat", stop * 1e12)
+
+    def build(step):
+        text, stop = strobe_deck(header, netlist, vdd, strobes, setup, high, clocked, probes, step)
+        return text, stop * 1e12
+
+    table = driver._run_retrying(deck, folder, "strobes.dat", MAX_STEPS, build)
     return table, strobe_times(len(strobes), setup, high)[1], vdd
 
 

@@ -530,7 +530,7 @@ def strongarm():
 
     s.group("Trim gate paths",
             "The select and swap gates of cmp_mux copied, always on: the inputs take a kick of some 50 mV "
-            "through them when clk rises, and the trim pair must take the same, or its step grows by a third")
+            "through them when clk rises, and the trim pair must take the same, or its step no longer follows the DACs")
     for node in ("trim_p", "trim_n"):
         s.mos("n", f"{node}_mid", "vdd", node, 4, flavour="slvt")
         s.mos("p", f"{node}_mid", "vss", node, 4, flavour="slvt")

@@ -454,7 +454,7 @@ C {capa.sym} 240 3960 0 0 {name=C2 m=1 value="\{20f*cfactor\}"}
 C {lab_pin.sym} 240 3930 0 1 {name=l327 lab=trim_n}
 C {lab_pin.sym} 240 3990 0 1 {name=l328 lab=vss}
 T {Trim gate paths} 0 4180 0 0 0.35 0.35 {}
-T {The select and swap gates of cmp_mux copied, always on: the inputs take a kick of some 50 mV through them when clk rises, and the trim pair must take the same, or its step grows by a third} 0 4220 0 0 0.2 0.2 {}
+T {The select and swap gates of cmp_mux copied, always on: the inputs take a kick of some 50 mV through them when clk rises, and the trim pair must take the same, or its step no longer follows the DACs} 0 4220 0 0 0.2 0.2 {}
 C {nmos_slvt.sym} 0 4280 0 0 {name=n38 nfin=4}
 C {lab_pin.sym} -20 4280 0 0 {name=l329 lab=vdd}
 C {lab_pin.sym} 20 4250 0 1 {name=l330 lab=trim_p_mid}

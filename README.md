@@ -51,7 +51,7 @@ The training plot is the model's LMS at tt on the driver characterisation that t
 
 ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst).
 
-The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against a replica model made of that corner's measured branch curves, with a model comparator of no offset and 0.2 mV rms of noise (seed 1), and takes the codes that the logic applies; the FFE taps come from LMS on the model and are written through the registers. The comparator and the replica are still the model's until the calibration cells (strongarm, cmp_mux, zq_replica) exist.
+The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against a replica model made of that corner's measured branch curves, with a model comparator of no offset and 0.2 mV rms of noise (seed 1), and takes the codes that the logic applies; the FFE taps come from LMS on the model and are written through the registers. The comparator and the replica are still the model's there. The comparator cells (strongarm, cmp_mux) exist and have their own bench (doc/comparator.rst), but the replica (zq_replica) and the calibration level above them (tx_cal) do not yet.
 
 ## Registers
 
@@ -112,18 +112,18 @@ make check    # lint, the project's own tests, then signoff run signoff/tx16.tom
 
 | path | contents |
 |---|---|
-| `xschem/cells/` | leaf cells: ser2, retime_ff, mux4, clkbuf, predrv, curbuf, sst_leg, leg_dec, level_dec |
-| `xschem/cellgen.py` | generator of the predrv, curbuf, sst_leg, leg_dec and level_dec sheets, which it draws |
-| `xschem/devices/` | the project's symbols for nmos_rvt and pmos_rvt |
+| `xschem/cells/` | leaf cells: ser2, retime_ff, mux4, clkbuf, predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux |
+| `xschem/cellgen.py` | generator of the predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm and cmp_mux sheets, which it draws |
+| `xschem/devices/` | the project's symbols for nmos_rvt, pmos_rvt, nmos_slvt and pmos_slvt |
 | `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_lane |
 | `rtl/` | tx_ctrl (registers, bring-up sequencer, code_search, prbs_gen) and tx_ser32 in SystemVerilog |
 | `tb/` | cocotb testbenches of tx_ctrl and tx_ser32, their cases, and the reset test |
-| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, replica model and bring-up, measurements |
+| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, comparator decisions and characterisation, replica model and bring-up, measurements |
 | `benches/` | signoff's command benches and the cell decks |
 | `signoff/` | tx16.toml (cells, benches, faults and the project's own rows), the locked tx16.limits.toml, and pending |
-| `doc/` | design review, design failures, model, leg_dec's code map, step study, plots |
+| `doc/` | design review, design failures, model, leg_dec's code map, comparator, step study, plots |
 | `tests/` | pytest tests of the measurements, model, channel, driver arithmetic, benches and cell generator; planted faults in tests/faults/ |
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The comparator, its input mux, the impedance replicas, the flow and the IBIS-AMI model are not built yet, so the calibration runs on the model's comparator and replica. CI takes more CPU time than its budget (ci_cost), and the leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The impedance replicas, the calibration level (tx_cal), the flow and the IBIS-AMI model are not built yet, so the calibration runs on the model's comparator and replica, although the comparator and its input mux are built. CI takes more CPU time than its budget (ci_cost), and the leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
