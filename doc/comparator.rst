@@ -87,7 +87,7 @@ rises, the falling drains kick the inputs by about 50 mV for some 20 ps
 through the mux, and a trim gate held only by its DAC took a much smaller
 kick. The trim pair then outweighed the input pair, and at code 0 the
 threshold lay between 52.5 and 86.5 mV for a DAC difference of about 52 mV. With the same gates in both paths the measured step is
-within 1.2% of the DAC's own (trim_gain in the table).
+within 1.5% of the DAC's own (trim_gain in the table).
 
 The two DACs draw about 35 uA from VDD together. Their nodes settle with a time
 constant of about 0.25 ns, so a new code is good to 0.01 mV after some 3 ns,
@@ -187,13 +187,114 @@ expectation comes first, and when the decision agrees with it the run is
 repeated with the overdrive the other way. It costs about 8 CPU s at tt.
 
 ngspice stalls (time step too small) when a step longer than about 2 ps lands
-on the latch's regeneration, so every run takes 2 ps steps. A 2 ns strobe then
-costs about 4 CPU s.
+on the latch's regeneration, so every run takes 2 ps steps, and a run that
+stalls all the same is run again at 1 ps and then 0.5 ps.
 
 Results
 -------
 
-RESULTS_TABLE
+The figures come from ``signoff sim signoff/tx16.toml comparator --corner C``
+at each corner, one corner at a time: tt, ss_m40, ss_105 and ff_105 at commit
+bb5449a, and ff_m40 at commit be9eb79, which only adds the rerun at a shorter
+step that its first run needed. The cells are the same in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_m40
+     - ss_105
+     - ff_m40
+     - ff_105
+   * - offset_mv
+     -
+     - 0.059
+     - 0.047
+     - 0.048
+     - 0.077
+     - 0.072
+   * - offset_swapped_mv
+     -
+     - -0.058
+     - -0.046
+     - -0.048
+     - -0.075
+     - -0.073
+   * - trim_step_mv (mean)
+     -
+     - 1.619
+     - 1.529
+     - 1.528
+     - 1.734
+     - 1.715
+   * - trim_step_min_mv / max
+     - 1.2 min / 2.0 max
+     - 1.618 / 1.619
+     - 1.528 / 1.529
+     - 1.528 / 1.528
+     - 1.734 / 1.735
+     - 1.715 / 1.715
+   * - trim_low_mv (code 0)
+     - -45 max
+     - -51.79
+     - -48.91
+     - -48.90
+     - -55.49
+     - -54.86
+   * - trim_high_mv (code 63)
+     - 45 min
+     - 50.17
+     - 47.38
+     - 47.37
+     - 53.76
+     - 53.15
+   * - trim_monotonic_violations
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim_gain
+     -
+     - 0.994
+     - 0.988
+     - 0.988
+     - 1.014
+     - 1.003
+   * - decision_ps (1 mV)
+     - 1000 max
+     - 77.1
+     - 108.3
+     - 112.0
+     - 53.4
+     - 59.1
+   * - out_margin_ps
+     - 0 min
+     - 7.5
+     - 9.6
+     - 11.3
+     - 4.3
+     - 5.1
+   * - lost_decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cpu_s
+     -
+     - 134
+     - 144
+     - 135
+     - 211
+     - 98
+
+At ff_m40 the first threshold run stalled at 2 ps on a reset edge and ran
+again at 1 ps, which is why it took the longest.
 
 Every figure is from transistors (the schematic netlists in ngspice with the
 ASAP7 BSIM-CMG models), with no mismatch. The offsets are then those of the

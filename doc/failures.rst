@@ -506,12 +506,12 @@ Trim step grown by the kick
   through the mux's gates when clk rises, while a trim gate held by its DAC
   and 20 fF barely moved, so the trim pair outweighed the input pair. The
   trim gates now reach their pair through copies of the mux's select and swap
-  gates, and the step is within 1.2% of the DAC's own at every corner.
+  gates, and the step is within 1.5% of the DAC's own at every corner.
 
 done before out
   With three inverters behind the done gate, out settled 4.7 ps after done
   rose for a decision of 1, which takes one gate more than a 0. There are now
-  five, and out settles 7 to 10 ps before done.
+  five, and out settles 4 to 11 ps before done over the corners.
 
 Stalls in the comparator runs
   Steps longer than about 2 ps stalled ngspice (time step too small) on the
@@ -519,7 +519,9 @@ Stalls in the comparator runs
   trap or gear, with reltol, trtol, itl4 and gmin changed, and with KLU or
   sparse. A dummy source with a breakpoint every 10 ps around each clk edge
   got further but still stalled on a falling edge, and one every 2 ps forced
-  steps of 0.5 ps. The runs take 2 ps steps throughout. An operating point
+  steps of 0.5 ps. The runs take 2 ps steps throughout, and at ff_m40 even
+  that stalled on a reset edge, so a run that stalls is run again at 1 ps
+  and then 0.5 ps. An operating point
   of the hold latch failed even with nodesets on every node, so each run
   starts from ramped supplies.
 
