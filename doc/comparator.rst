@@ -303,7 +303,15 @@ layout-free circuit alone, a few tens of uV, and they change sign with
 The comparator's offset with mismatch (about 12.5 mV sigma from the input and
 trim pairs together) and its spread after trim belong to the mismatch bench.
 
-The offset in the replica select (inp on zq or pdn at 200 ohm, inn on vmid) is
-not measured. It may differ from the offset through the pads, because the two
-inputs have different source impedances, and the straight and swapped
-searches of the logic cancel it.
+The bench does not measure the offset in the replica select (inp on zq or pdn
+at 200 ohm, inn on vmid at 5 kohm with 1 pF), where the two inputs have
+different source impedances. One run at tt, outside the bench, strobed zq at
+0.1, 0.25, 0.5 and 1 mV either side of vmid, straight and swapped, each after
+a decision the other way, and every decision went the right way, so that
+offset is under 0.1 mV there. The straight and swapped searches of the logic
+cancel it in any case.
+
+A planted fault (tests/faults/trim_msb_one_fin.patch) draws the two bit-5
+inverters with 1 fin. The DACs' step from code 31 to 32 then falls to 0.35 mV
+at tt and 0.60 mV at ff_m40, and the comparator bench's cmp_trim_step_min row
+fails (0.346 mV at tt).
