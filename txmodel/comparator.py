@@ -15,11 +15,12 @@ TRIM_TOP = 63
 NOMINAL_STEP_V = 1.5e-3
 TRIM_FRACTION = 0.149
 
-# Thevenin resistance of each input's source. vmid is tx_cal's divider of two
-# 10 kohm resistors, zq the 400 ohm reference against a 1/8 replica of 400 ohm,
-# pdn two 1/8 replicas against each other, and the pads the 50 ohm driver.
+# Thevenin resistance of each input's source. vmid is taken as a divider of
+# two 10 kohm resistors with 1 pF of decoupling, zq is the 400 ohm reference
+# against a 1/8 replica of 400 ohm, pdn two 1/8 replicas against each other,
+# and the pads the 50 ohm driver.
 SOURCE_OHM = {"vmid": 5000.0, "zq": 200.0, "pdn": 200.0, "txp": 50.0, "txn": 50.0}
-PAD_CAP = {"vmid": "1p", "zq": "150f", "txp": "150f", "txn": "150f"}
+SOURCE_CAP = {"vmid": "1p", "zq": "150f", "txp": "150f", "txn": "150f"}
 CONTROL_OHM = 1000.0
 BUFFER = "BUFx2_ASAP7_75t_R"
 
@@ -59,7 +60,8 @@ class Strobe:
             raise ValueError("an input voltage is not finite")
         if not 0 <= int(self.trim) <= TRIM_TOP:
             raise ValueError(f"trim {self.trim} outside 0..{TRIM_TOP}")
-        if self.select not in (0, 1, 2, 3) or self.swap not in (0, 1) or self.mode0 not in (0, 1):
+        selects = (SELECT_MID, SELECT_REPLICA, SELECT_PADS, SELECT_MID_ALSO)
+        if self.select not in selects or self.swap not in (0, 1) or self.mode0 not in (0, 1):
             raise ValueError(f"select {self.select}, swap {self.swap} or mode0 {self.mode0} out of range")
         return self
 
@@ -141,8 +143,8 @@ def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH, cl
         changes = [(0.0, strobes[0].inputs[name])] + [(t, s.inputs[name]) for t, s in zip(starts, strobes)]
         lines += [f"v{name} {name}_src 0 pwl({_pwl(changes)})",
                   f"r{name} {name}_src {name} {{{SOURCE_OHM[name]:g}*rfactor}}"]
-        if name in PAD_CAP:
-            lines.append(f"c{name} {name} 0 {{{PAD_CAP[name]}*cfactor}}")
+        if name in SOURCE_CAP:
+            lines.append(f"c{name} {name} 0 {{{SOURCE_CAP[name]}*cfactor}}")
 
     lines += ["", "* controls from the logic"]
     controls = {"sel0": lambda s: s.select & 1, "sel1": lambda s: s.select >> 1, "swap": lambda s: s.swap,
@@ -355,7 +357,7 @@ def dac_model(levels):
     return model, float(residual)
 
 
-def imbalance_at(table, rise, high, vdd, level=LINEAR_LEVEL):
+def imbalance_at(table, rise, high, vdd):
     """outp - outn against time from the clk crossing, on a 0.5 ps grid over the high phase."""
     times = table["time"]
     clock = _crossing(times, table["v(clk)"], vdd / 2, True, rise - 0.2e-9, rise + 0.2e-9)
