@@ -29,7 +29,7 @@ BUFFER = "BUFx2_ASAP7_75t_R"
 # often fails and vmid's decoupling takes 5 ns to charge.
 SUPPLY_RAMP = 50e-12
 EDGE = 20e-12
-START = 1e-9
+START = 0.5e-9
 CLOCK_HIGH = 1e-9
 AFTER_FALL = 50e-12
 SETTLE = 0.95e-9
@@ -303,7 +303,7 @@ def _decision(after, before):
 # from the ideal levels, because the trim nodes settle with a time constant
 # of some 0.25 ns and a code change inside a run would take 3 ns.
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 31, 63)
-DAC_SETTLE = 1.5e-9
+DAC_SETTLE = 1e-9
 
 # Thresholds are searched by decisions in a shrinking bracket. Each round
 # tries two inputs either side of a guess, the one expected to give 0 first,
