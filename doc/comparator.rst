@@ -14,7 +14,8 @@ strongarm
 
 The core is the usual StrongARM with an NMOS input pair. The inputs sit at
 VDD / 2, which is 0.33 V at ss_m40, so the input pair is slvt to keep some
-overdrive there. Everything else is rvt.
+overdrive there. The trim pair and the gates in its path are slvt as well,
+and everything else is rvt.
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +41,12 @@ overdrive there. Everything else is rvt.
    * - output buffers, hold latch, done gate
      - 1 (2 on the outputs)
      - static CMOS behind the core
+   * - DAC bit inverters
+     - 2^k for bit k
+     - the same ratio of switch to resistor for every bit
+   * - trim gate paths, slvt
+     - 4 and 8
+     - copies of cmp_mux's select and swap gates
 
 When ``clk`` is low every node of the core is precharged to VDD, so nothing
 of the last decision is left. On the rising edge the pair with the higher gate
@@ -64,8 +71,8 @@ The trim pair sits beside the input pair, with ``trim_p`` beside ``inp`` and
 ``trim_n`` beside ``inn``. Two resistor DACs drive these gates apart around
 VDD / 2, ``trim_p`` up and ``trim_n`` down as the code rises. Because the trim
 pair is a copy of the input pair on the same nodes, it balances an input
-difference of exactly minus its own, whatever the bias, the corner or the
-device law. The added offset in input terms is therefore
+difference equal and opposite to its own, whatever the bias, the corner or
+the device law, as long as both pairs see the same gate impedance (below). The added offset in input terms is therefore
 
     offset(code) = 0.149 * VDD * (code - 32) / 64,
 
@@ -86,8 +93,9 @@ that copy cmp_mux's select (4 fins) and swap (8 fins) gates. When ``clk``
 rises, the falling drains kick the inputs by about 50 mV for some 20 ps
 through the mux, and a trim gate held only by its DAC took a much smaller
 kick. The trim pair then outweighed the input pair, and at code 0 the
-threshold lay between 52.5 and 86.5 mV for a DAC difference of about 52 mV. With the same gates in both paths the measured step is
-within 1.5% of the DAC's own (trim_gain in the table).
+threshold lay between 52.5 and 86.5 mV for a DAC difference of about 52 mV.
+With the same gates in both paths the measured step is within 1.5% of the
+DAC's own (trim_gain in the table).
 
 The two DACs draw about 35 uA from VDD together. Their nodes settle with a time
 constant of about 0.25 ns, so a new code is good to 0.01 mV after some 3 ns,
@@ -141,7 +149,8 @@ input comes through the source resistance that it has in the slice:
      - why
    * - vmid
      - 5 kohm with 1 pF
-     - the VDD / 2 divider of two 10 kohm resistors, with its decoupling
+     - taken as a divider of two 10 kohm resistors with 1 pF of decoupling,
+       since tx_cal, which holds the divider, is not drawn yet
    * - zq
      - 200 ohm with 150 fF
      - the 400 ohm reference against a 1/8 replica of 400 ohm, and the pad
@@ -167,11 +176,11 @@ strobe that went the other way, and the trim nodes get 3 ns to settle. The
 next guess is where the imbalance outp - outn of the two trials, read early in
 the regeneration, extrapolates to zero, or the middle of the bracket when that
 falls outside it. A threshold is taken once the decisions bracket it within
-0.05 mV, which takes two rounds at every corner.
+0.05 mV, which took two rounds in the runs that were looked at.
 
 The DAC levels come from one run per code (0, every single bit, 31 and 63)
 with ``clk`` held low. The other codes are sums of the single-bit levels, and
-the measured codes 31 and 63 agree with those sums to within 0.01 uV. The 63
+the measured codes 31 and 63 agree with those sums to within 0.1 uV. The 63
 steps in input terms are the DAC's steps times the gain that codes 0 and 63
 give, and trim_step_mv is the mean step from those two codes.
 
@@ -184,7 +193,7 @@ lost.
 ``decide()`` takes one decision of the two cells for any select, swap, mode0
 and trim code. A strobe with 150 mV of overdrive against the offset-free
 expectation comes first, and when the decision agrees with it the run is
-repeated with the overdrive the other way. It costs about 8 CPU s at tt.
+repeated with the overdrive the other way. It costs 7 to 10 CPU s at tt when it need not repeat.
 
 ngspice stalls (time step too small) when a step longer than about 2 ps lands
 on the latch's regeneration, so every run takes 2 ps steps, and a run that
@@ -194,9 +203,7 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/tx16.toml comparator --corner C``
-at each corner, one corner at a time: tt, ss_m40, ss_105 and ff_105 at commit
-bb5449a, and ff_m40 at commit be9eb79, which only adds the rerun at a shorter
-step that its first run needed. The cells are the same in both.
+at commit b78852a, one corner at a time.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +240,7 @@ step that its first run needed. The cells are the same in both.
      - 1.2 min / 2.0 max
      - 1.618 / 1.619
      - 1.528 / 1.529
-     - 1.528 / 1.528
+     - 1.528 / 1.529
      - 1.734 / 1.735
      - 1.715 / 1.715
    * - trim_low_mv (code 0)
@@ -246,7 +253,7 @@ step that its first run needed. The cells are the same in both.
    * - trim_high_mv (code 63)
      - 45 min
      - 50.17
-     - 47.38
+     - 47.39
      - 47.37
      - 53.76
      - 53.15
@@ -260,8 +267,8 @@ step that its first run needed. The cells are the same in both.
    * - trim_gain
      -
      - 0.994
-     - 0.988
-     - 0.988
+     - 0.989
+     - 0.989
      - 1.014
      - 1.003
    * - decision_ps (1 mV)
@@ -287,14 +294,14 @@ step that its first run needed. The cells are the same in both.
      - 0
    * - cpu_s
      -
-     - 134
-     - 144
-     - 135
-     - 211
-     - 98
+     - 83
+     - 108
+     - 91
+     - 253
+     - 122
 
-At ff_m40 the first threshold run stalled at 2 ps on a reset edge and ran
-again at 1 ps, which is why it took the longest.
+At ff_m40 a threshold run stalled at 2 ps on a reset edge and ran again at a
+shorter step, which is why it took the longest.
 
 Every figure is from transistors (the schematic netlists in ngspice with the
 ASAP7 BSIM-CMG models), with no mismatch. The offsets are then those of the
