@@ -129,8 +129,9 @@ swap stage connects those to ``inp`` and ``inn`` straight or crossed.
 
 With ``swap`` low ``inp`` is side_a and ``inn`` side_b, and with ``swap`` high
 the two trade places. The select gates have 4 fins each way and the swap gates
-8, all slvt, which keeps the path under about 2 kohm at 0.33 to 0.37 V at
-ss_m40. Two gates held off on side_b give it the same four junctions as
+8, all slvt. A select gate and a swap gate in series measure 2.6 kohm at
+VDD / 2 at ss_m40 and 2.0 kohm at tt (operating point with 1 uA drawn from
+``inp``), which settles a new input well within the 1 ns low phase. Two gates held off on side_b give it the same four junctions as
 side_a, so kickback and leakage match on ``inp`` and ``inn``. The static
 decode is 38 devices of 1 fin.
 

@@ -488,7 +488,7 @@ def strongarm():
     s.group("Output buffers",
             "1 fin, the only load on outp and outn. The hold latch and the done gate sit behind them, "
             "because their state after a decision loaded outp and outn unequally and gave the next "
-            "decision 5 to 10 mV of memory")
+            "decision several mV of memory")
     s.inv("outp_b", "outp")
     s.inv("outn_b", "outn")
     s.inv("outp_d", "outp_b")
@@ -502,8 +502,8 @@ def strongarm():
     s.inv("out", "q_b", 2)
 
     s.group("Done: outp and outn differ",
-            "Five inverters behind the XNOR: out takes up to six gates from outn, done seven and these, "
-            "so that done rises after out has settled")
+            "Five inverters behind the XNOR, so that done, seven gates from outn, rises after out, "
+            "five gates at most")
     s.aoi22("done_b", "outp_d", "outn_b", "outn_d", "outp_b")
     s.inv("done_d1", "done_b")
     s.inv("done_d2", "done_d1")
@@ -565,7 +565,8 @@ def cmp_mux():
     s.inv("pdn_a_b", "pdn_a")
 
     s.group("Side a and side b",
-            "4 fins slvt each way: under 2 kohm at 0.33 to 0.37 V at ss_m40, small against the sources. "
+            "4 fins slvt each way: with the swap gate in series the path is 2.6 kohm at VDD / 2 at ss_m40 "
+            "(2.0 kohm at tt), which settles a new input within the 1 ns low phase. "
             "Two gates held off on side b give it side a's four junctions")
     for node, source, enable in (("side_a", "vmid", "mid_a"), ("side_a", "zq", "zq_a"),
                                  ("side_a", "pdn", "pdn_a"), ("side_a", "txp", "pads"),

@@ -213,7 +213,7 @@ C {lab_pin.sym} 1120 1010 0 1 {name=l150 lab=pdn_a_b}
 C {lab_pin.sym} 1120 1070 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1120 1040 0 1 {name=l152 lab=vss}
 T {Side a and side b} 0 1260 0 0 0.35 0.35 {}
-T {4 fins slvt each way: under 2 kohm at 0.33 to 0.37 V at ss_m40, small against the sources. Two gates held off on side b give it side a's four junctions} 0 1300 0 0 0.2 0.2 {}
+T {4 fins slvt each way: with the swap gate in series the path is 2.6 kohm at VDD / 2 at ss_m40 (2.0 kohm at tt), which settles a new input within the 1 ns low phase. Two gates held off on side b give it side a's four junctions} 0 1300 0 0 0.2 0.2 {}
 C {nmos_slvt.sym} 0 1360 0 0 {name=n20 nfin=4}
 C {lab_pin.sym} -20 1360 0 0 {name=l153 lab=mid_a}
 C {lab_pin.sym} 20 1330 0 1 {name=l154 lab=side_a}

@@ -92,7 +92,7 @@ C {lab_pin.sym} 680 1050 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 680 1110 0 1 {name=l51 lab=xp}
 C {lab_pin.sym} 680 1080 0 1 {name=l52 lab=vdd}
 T {Output buffers} 0 1300 0 0 0.35 0.35 {}
-T {1 fin, the only load on outp and outn. The hold latch and the done gate sit behind them, because their state after a decision loaded outp and outn unequally and gave the next decision 5 to 10 mV of memory} 0 1340 0 0 0.2 0.2 {}
+T {1 fin, the only load on outp and outn. The hold latch and the done gate sit behind them, because their state after a decision loaded outp and outn unequally and gave the next decision several mV of memory} 0 1340 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 0 1400 0 0 {name=p7 nfin=1}
 C {lab_pin.sym} -20 1400 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 20 1370 0 1 {name=l54 lab=vdd}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 240 1890 0 1 {name=l122 lab=out}
 C {lab_pin.sym} 240 1950 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 240 1920 0 1 {name=l124 lab=vss}
 T {Done: outp and outn differ} 0 2140 0 0 0.35 0.35 {}
-T {Five inverters behind the XNOR: out takes up to six gates from outn, done seven and these, so that done rises after out has settled} 0 2180 0 0 0.2 0.2 {}
+T {Five inverters behind the XNOR, so that done, seven gates from outn, rises after out, five gates at most} 0 2180 0 0 0.2 0.2 {}
 C {nmos_rvt.sym} 0 2240 0 0 {name=n17 nfin=1}
 C {lab_pin.sym} -20 2240 0 0 {name=l125 lab=outp_d}
 C {lab_pin.sym} 20 2210 0 1 {name=l126 lab=done_b}
