@@ -192,6 +192,13 @@ Pull-up against pull-down gate over the corners
     sheet that was committed). This is the sheet. The pre legs' 0.9 ps at
     ff_m40 is what is left, and it comes from the cursor buffers.
 
+De-emphasis sweep chosen by corner name
+  The driver bench swept the post codes only at corners named tt, ss_m40 and
+  ss_105. At the crossed corners of slow process (ss_hv_m40 and ss_rclow_105)
+  its four de-emphasis rows therefore printed no figure, and signoff called
+  them not measured. The bench now sweeps wherever SIGNOFF_PROCESS is tt or
+  ss, which leaves the five locked corners as they were.
+
 Code decoder
 ------------
 
@@ -509,8 +516,8 @@ Small legs with the unit switch
   ss_105, commit 057fa1a), and replica A was 0.47% off the driver at vdd/2.
   The driver keeps the unit switch for its predrv's load, which a static
   replica does not have, so the replica's switch now scales with the weight
-  to whole fins. The planted fault replica_unit_switch puts the old legs
-  back.
+  to whole fins. Row replica_monotonic catches the old legs (one run by
+  hand with them put back, ss_105).
 
 Ringing and stalls in the code run
   At a 50 ps largest step the trapezoidal integration rang on the replica
@@ -539,13 +546,6 @@ One operating point for each sweep
   about 3800 devices. One sweep from just below the low level to just above
   the high level takes 18 s.
 
-De-emphasis sweep chosen by corner name
-  The driver bench swept the post codes only at corners named tt, ss_m40 and
-  ss_105. At the crossed corners of slow process (ss_hv_m40 and ss_rclow_105)
-  its four de-emphasis rows therefore printed no figure, and signoff called
-  them not measured. The bench now sweeps wherever SIGNOFF_PROCESS is tt or
-  ss, which leaves the five locked corners as they were.
-
 tx_cal stalls at ff_rchigh_m40
   At the crossed corner of fast transistors at 0.735 V and -40 °C with the
   resistors and capacitors 15% high, the tx_cal transient stopped at 8.005 ns
@@ -555,3 +555,49 @@ tx_cal stalls at ff_rchigh_m40
   when its largest step is 1 ps in place of 2 ps. The stall is therefore
   numerical. The bench has no retry at a smaller step, as the driver runs
   have, and nothing has been changed yet.
+
+Comparator
+----------
+
+Memory in the hold latch
+  The first strongarm hung its hold latch and done gate on outp and outn
+  directly. After a decision the latch's state loaded the two sides unequally,
+  and at tt the next decision followed the last one for inputs of 2 mV either
+  way. Two inverters now buffer each side, the latch and the done gate sit
+  behind them, and decisions at 0.2 mV either side alternate correctly.
+
+Trim step grown by the kick
+  With a trim DAC against a fixed VDD / 2 reference, code 63 gave a
+  threshold beyond 62.5 mV where the DAC moved by 50.5 mV, because a
+  single-ended swing is not the input pair's differential one. Two opposite
+  DACs still left the code-0 threshold between 52.5 and 86.5 mV for a
+  difference of about 52 mV. The inputs take a kick of about 50 mV for some 20 ps
+  through the mux's gates when clk rises, while a trim gate held by its DAC
+  and 20 fF barely moved, so the trim pair outweighed the input pair. The
+  trim gates now reach their pair through copies of the mux's select and swap
+  gates, and the step is within 1.5% of the DAC's own at every corner.
+
+done before out
+  With three inverters behind the done gate, out settled 4.7 ps after done
+  rose for a decision of 1, which takes one gate more than a 0. There are now
+  five, and out settles 4 to 11 ps before done over the corners.
+
+Stalls in the comparator runs
+  Steps longer than about 2 ps stalled ngspice (time step too small) on the
+  latch's regeneration and in the first 100 ps after the supply ramp, with
+  trap or gear, with reltol, trtol, itl4 and gmin changed, and with KLU or
+  sparse. A dummy source with a breakpoint every 10 ps around each clk edge
+  got further but still stalled on a falling edge, and one every 2 ps forced
+  steps of 0.5 ps. The runs take 2 ps steps throughout, and at ff_m40 even
+  that stalled on a reset edge, so a run that stalls is run again at 1 ps
+  and then 0.5 ps. An operating point
+  of the hold latch failed even with nodesets on every node, so each run
+  starts from ramped supplies.
+
+Trim nodes and vmid at the start
+  A run that started from zero charged vmid's 1 pF through 5 kohm (5 ns)
+  and the trim nodes through 10 kohm, and the first strobes saw wrong inputs.
+  The inputs and trim nodes are now preset with .ic. A trim change 0.95 ns
+  before a strobe still left about 0.5 mV on the trim nodes, which put a
+  false bound on the code-0 threshold, so a prior strobe now comes before
+  every change of trim code.
