@@ -22,7 +22,7 @@ SKIPPED = {
 }
 
 # Longest first, so that the two workers finish together
-ORDER = ("leg_skew", "driver", "model", "retime", "mismatch", "tx_cal", "replica", "mux4", "leg_dec")
+ORDER = ("leg_skew", "driver", "model", "retime", "mismatch", "comparator", "tx_cal", "replica", "mux4", "leg_dec")
 
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) .*\bat (\w+)$")
