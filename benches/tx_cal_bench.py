@@ -17,7 +17,7 @@ CODE_STEP = 4
 PAD_OHM = 50.0
 
 
-def cal_deck(header, netlist, vdd, steps):
+def cal_deck(header, netlist, vdd, steps, max_step=comparator.MAX_STEPS[0]):
     """Strobes with cmp_sel 01 and trim 32, one for each (mode, zq_pu, zq_pd) in turn."""
     starts, rises, stop = comparator.strobe_times(len(steps))
     lines = ["* tx_cal replica strobes", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
@@ -61,7 +61,7 @@ def cal_deck(header, netlist, vdd, steps):
 
     vectors = "v(clk) v(out) v(done) v(zq) v(xcal.vmid) v(xcal.inp) v(xcal.inn)"
     lines += ["", ".control", f"save {vectors}",
-              f"tran 1p {stop:.6e} 0 {comparator.MAX_STEP:.3e} uic", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6e} 0 {max_step:.3e} uic", "set wr_singlescale", "set wr_vecnames",
               f"wrdata cal.dat {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop, rises
 
@@ -92,10 +92,15 @@ def main():
             expected.append(nodes[trial] > vdd / 2)
             labels.append(f"mode {mode:02b}, code {trial}: {name} - vdd/2 {1e3 * (nodes[trial] - vdd / 2):+.2f} mV "
                           "from the curves")
-    text, stop, rises = cal_deck(header, netlist, vdd, steps)
+    # a run that stalls at one step is run again at the next, as the comparator's own runs are
     deck = folder / "tx_cal.sp"
-    deck.write_text(text)
-    table = driver.run_deck(deck, folder, "cal.dat", stop * 1e12)
+
+    def build(max_step):
+        text, stop, _ = cal_deck(header, netlist, vdd, steps, max_step)
+        return text, stop * 1e12
+
+    _, stop, rises = cal_deck(header, netlist, vdd, steps)
+    table = driver._run_retrying(deck, folder, "cal.dat", comparator.MAX_STEPS, build)
     results = comparator.read_strobes(table, rises, comparator.CLOCK_HIGH, vdd)
     errors = sum(1 for result, want in zip(results, expected) if result["decision"] is None
                  or result["decision"] != want or not result["held"])
