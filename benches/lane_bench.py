@@ -124,8 +124,9 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     this corner's branch curves, and its zq and level codes are taken. The
     driver's figures at those codes give the pulse response, LMS chooses the
     taps, and a second bring-up writes them through the registers and reads
-    every code back. With the FFE on and skew set, the leg skew is measured
-    at the codes applied. Trial codes skip all of it.
+    every code back. With skew set, the leg skew is measured at the codes
+    applied. With the FFE off the first bring-up's codes are taken and
+    nothing more is run. Trial codes skip all of it.
     """
     if trial:
         pre, post, zq_pu, zq_pd = (int(value) for value in trial.split(","))
@@ -137,13 +138,15 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     branches = driver.measure_branches(header, netlist, folder / "driver")
     params = {"vdd": float(env["vdd"]), "rref_factor": corner_param("rref_factor")}
     first = bringup.run_bringup(branches, params, folder=folder / "bringup_first")
+    if ffe == "off":
+        return untapped_codes(first), None, first
 
     found = driver.characterise(header, netlist, folder / "driver", transient=True,
                                 branches=branches, zq=(first["zq_pu"], first["zq_pd"]))
     (folder / "driver.json").write_text(json.dumps(found, indent=1))
     _, pulse = model.pulse_response(found, channel.diff_abcd, ui=UI, dt=STEP)
     chosen = model.lms_codes(pulse, found, UI)
-    pre, post = (chosen["pre"], chosen["post"]) if ffe == "on" else (0, 0)
+    pre, post = chosen["pre"], chosen["post"]
 
     applied = bringup.run_bringup(branches, params, pre, post, folder=folder / "bringup")
     calibrated = ("zq_pu", "zq_pd", "level", "cmp_trim", "status", "timeout")
@@ -154,13 +157,26 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
 
     codes = {name: applied[name] for name in ("pre", "post", "zq_pu", "zq_pd", "level")}
     codes["mode"] = 0
-    if ffe == "on" and skew:
+    if skew:
         found_skew = leg_skew.measure_codes(header, netlist, folder / "skew", pre, post, codes["zq_pu"],
                                             codes["zq_pd"], codes["level"])
         applied["leg_skew_ps"], applied["leg_skew_gate"] = found_skew["skew_ps"], found_skew["worst"]
     model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP,
                                 delays=model.cursor_delays(found))
     return codes, model_eye, applied
+
+
+def untapped_codes(applied):
+    """Port codes of the FFE-off lane from the first bring-up, which writes taps of 0.
+
+    The driver is characterised only for LMS and the model's eye, so the
+    FFE-off lane takes no more than the calibrated codes.
+    """
+    codes = {name: applied[name] for name in ("pre", "post", "zq_pu", "zq_pd", "level")}
+    if (codes["pre"], codes["post"]) != (0, 0):
+        raise BenchError(f"tx_ctrl applies pre {codes['pre']} and post {codes['post']} with taps of 0 written")
+    codes["mode"] = 0
+    return codes
 
 
 def sampling_phase(t, v, window_start, tstop):
@@ -193,6 +209,13 @@ def centred_eye(t, v, t_first, reference):
             break
         t_first += shift
     return t_first, measure.eye(t, v, UI, t_first, t_first + count * UI, bits=reference)
+
+
+def cpu_seconds():
+    """CPU time of this process and of its finished children, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def corner_param(name):
@@ -430,7 +453,7 @@ def main():
     parser.add_argument("--ffe", default="on", choices=["on", "off"])
     parser.add_argument("--wire", type=float, default=0.15e-15)
     parser.add_argument("--step", type=float, default=LANE_STEP, help="largest transient step (s)")
-    parser.add_argument("--words", type=int, default=None, help="PRBS7 words to send, for short trial runs")
+    parser.add_argument("--words", type=int, default=None, help="PRBS7 words to send after the lead-in, one bit fewer compared than sent")
     parser.add_argument("--codes", default=None, help="pre,post,zq_pu,zq_pd for trial runs without the driver and model")
     args = parser.parse_args()
     if not 0 < args.step <= 10e-12:
@@ -440,8 +463,10 @@ def main():
     vdd = float(env["vdd"])
 
     report(folder, f"lane {env['corner']}: driver and model first")
+    started = cpu_seconds()
     codes, model_eye, calibration = choose_codes(env, folder, args.ffe, args.codes,
                                                  skew=args.pattern == "prbs7")
+    preparation = cpu_seconds() - started
     pins = code_pins(codes)
 
     # Transistor lane
@@ -485,6 +510,7 @@ def main():
         "energy_pj_per_bit": f"{energy * 1e12:.4f}",
         "step_ps": f"{args.step * 1e12:.4g}",
         "time_steps": f"{points}",
+        "preparation_cpu_s": f"{preparation:.1f}",
         "cpu_s": f"{cpu:.1f}",
         "cpu_s_per_bit": f"{cpu / (tstop / UI):.3f}",
         "bits_simulated": f"{int(tstop / UI)}",

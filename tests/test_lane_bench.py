@@ -159,12 +159,18 @@ def test_lane_codes_come_from_the_logic_and_lms(monkeypatch, tmp_path):
     assert calibration["leg_skew_ps"] == 1.25
 
 
-def test_lane_codes_with_the_ffe_off_write_zero_taps(monkeypatch, tmp_path):
+def test_lane_codes_with_the_ffe_off_take_the_first_bring_up(monkeypatch, tmp_path):
     logic = FakeLogic(monkeypatch, tmp_path)
     codes, _, calibration = lane_bench.choose_codes(ENV, tmp_path, "off")
-    assert (codes["pre"], codes["post"]) == (0, 0)
-    assert logic.calls[2][2:] == (0, 0)
-    assert len(logic.calls) == 3 and "leg_skew_ps" not in calibration
+    assert codes == {"pre": 0, "post": 0, "zq_pu": 57, "zq_pd": 61, "level": -2, "mode": 0}
+    assert logic.calls == [("bringup", {"vdd": 0.7, "rref_factor": 0.99}, 0, 0)]
+    assert calibration["cmp_trim"] == 30 and "leg_skew_ps" not in calibration
+
+
+def test_an_ffe_off_lane_that_the_logic_leaves_with_taps_fails(monkeypatch, tmp_path):
+    FakeLogic(monkeypatch, tmp_path, applied_ffe=(0, 1))
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.choose_codes(ENV, tmp_path, "off")
 
 
 def test_the_single_one_lane_skips_the_skew_run(monkeypatch, tmp_path):
