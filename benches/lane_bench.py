@@ -37,6 +37,10 @@ PREAMBLE_WORDS = 8
 SINGLE_WORDS = 8
 MAX_LATENCY = 96
 
+# tx_ctrl's comparator trim after reset, for trial codes
+TRIM_RESET = 32
+REFERENCE_OHM = 400
+
 # Bench clock timing (s). CK4G[k] rises at T_CLOCK + k UI at the source. CK2G
 # rises 3 UI after a CK4G[0] edge less the ser2 delay, so that the ser2
 # outputs change midway between two rank-1 edges.
@@ -105,7 +109,11 @@ def signed_bits(value, width):
 
 
 def code_pins(codes):
-    """Static code pins of tx_lane in port order, each with its bit."""
+    """Static input pins of tx_lane in port order, each with its bit.
+
+    The comparator's inputs are those that tx_ctrl holds in the data mode:
+    no strobe, select 0, no swap and the trim code that bring-up applied.
+    """
     groups = [
         ("pre", code_bits(codes["pre"], 3)),
         ("post", code_bits(codes["post"], 6)),
@@ -113,8 +121,13 @@ def code_pins(codes):
         ("zqpd", code_bits(codes["zq_pd"], 7)),
         ("lvl", signed_bits(codes["level"], 6)),
         ("mode", code_bits(codes.get("mode", 0), 2)),
+        ("cmp_clk", [0]),
+        ("cmp_sel", code_bits(0, 2)),
+        ("cmp_swap", [0]),
+        ("cmp_trim", code_bits(codes.get("cmp_trim", TRIM_RESET), 6)),
     ]
-    return {f"{name}{index}": bit for name, bits in groups for index, bit in enumerate(bits)}
+    return {name if len(bits) == 1 else f"{name}{index}": bit
+            for name, bits in groups for index, bit in enumerate(bits)}
 
 
 def choose_codes(env, folder, ffe, trial=None, skew=True):
@@ -287,6 +300,7 @@ def deck(env, pins, words, wire, tstop, channel_file, gates, step):
         f".include {env['netlist']}",
         f".include {ROOT}/spice/tx_serialiser.sp",
         f".include {ROOT}/spice/tx_driver.sp",
+        f".include {ROOT}/spice/tx_cal.sp",
         f".include {ROOT}/spice/tx_lane.sp",
         f".include {channel_file}",
         "",
@@ -331,7 +345,14 @@ def deck(env, pins, words, wire, tstop, channel_file, gates, step):
     lines += [
         "",
         "xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2g ck4g0 ck4g1 ck4g2 ck4g3",
-        "+ " + " ".join(pins) + " txp txn vdd 0 tx_lane" + f" wmux={wire['mux']} wdrv={wire['drv']}",
+        "+ " + " ".join(pins) + " cmp_out cmp_done txp txn zq vdd 0 tx_lane"
+        + f" wmux={wire['mux']} wdrv={wire['drv']}",
+        "",
+        "* reference resistor on zq, and the logic's synchroniser inputs on the comparator",
+        f"rref zq 0 {{{REFERENCE_OHM}*rref_factor}}",
+        "czq zq 0 {150f*cfactor}",
+        "xbout cmp_out vddb 0 cmp_out_load BUFx2_ASAP7_75t_R",
+        "xbdone cmp_done vddb 0 cmp_done_load BUFx2_ASAP7_75t_R",
         "",
         "* pads, channel and the 100 ohm far end",
         "cpadp txp 0 {150f*cfactor}",
@@ -467,6 +488,8 @@ def main():
     codes, model_eye, calibration = choose_codes(env, folder, args.ffe, args.codes,
                                                  skew=args.pattern == "prbs7")
     preparation = cpu_seconds() - started
+    if calibration is not None:
+        codes["cmp_trim"] = calibration["cmp_trim"]
     pins = code_pins(codes)
 
     # Transistor lane

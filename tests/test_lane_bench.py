@@ -106,6 +106,16 @@ def test_code_pins_carry_each_code():
     assert [pins[f"mode{bit}"] for bit in range(2)] == [0, 1]
 
 
+def test_comparator_pins_hold_the_data_mode_and_the_applied_trim():
+    pins = lane_bench.code_pins(dict(CODES, cmp_trim=37))
+    assert (pins["cmp_clk"], pins["cmp_sel0"], pins["cmp_sel1"], pins["cmp_swap"]) == (0, 0, 0, 0)
+    assert [pins[f"cmp_trim{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 1]
+    untrimmed = lane_bench.code_pins(CODES)
+    assert [untrimmed[f"cmp_trim{bit}"] for bit in range(6)] == [0, 0, 0, 0, 0, 1]
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.code_pins(dict(CODES, cmp_trim=64))
+
+
 def test_trial_codes_skip_the_driver_and_model():
     codes, model_eye, calibration = lane_bench.choose_codes(ENV, Path("/nowhere"), "on", "4,22,20,27")
     assert codes == {"pre": 4, "post": 22, "zq_pu": 20, "zq_pd": 27, "level": 0, "mode": 0}
@@ -273,8 +283,17 @@ def test_deck_connects_tx_lane_in_its_port_order():
     used = re.search(r"(?m)^xlane (.*) tx_lane ", joined(text))[1].split()
     assert len(used) == len(declared)
     assert used[:13] == ["d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck2g", "ck4g0", "ck4g1", "ck4g2", "ck4g3"]
-    assert used[13:-4] == declared[13:-4]
-    assert used[-4:] == ["txp", "txn", "vdd", "0"]
+    assert used[13:-7] == declared[13:-7]
+    assert used[-7:] == ["cmp_out", "cmp_done", "txp", "txn", "zq", "vdd", "0"]
+    assert declared[-7:] == ["cmp_out", "cmp_done", "txp", "txn", "zq", "vdd", "vss"]
+
+
+def test_tx_lane_connects_its_calibration_level_in_its_port_order():
+    lane = joined((ROOT / "spice" / "tx_lane.sp").read_text())
+    cal = joined((ROOT / "spice" / "tx_cal.sp").read_text())
+    declared = [word for word in re.search(r"(?m)^\.subckt tx_cal (.*)$", cal)[1].split() if "=" not in word]
+    used = re.search(r"(?m)^xcal (.*) tx_cal ", lane)[1].split()
+    assert used == declared
 
 
 def test_tx_lane_connects_its_driver_in_the_driver_port_order():
@@ -298,6 +317,15 @@ def test_deck_has_pads_channel_and_far_end_load():
     for line in ("cpadp txp 0 {150f*cfactor}", "cpadn txn 0 {150f*cfactor}", "xchannel txp txn farp farn channel",
                  "cfarp farp 0 150f", "cfarn farn 0 150f", "rtermp farp term 50", "rtermn farn term 50"):
         assert re.search(rf"(?m)^{re.escape(line)}$", text)
+
+
+def test_deck_puts_the_reference_on_zq_and_loads_the_comparator_outputs():
+    text, _ = deck_text()
+    for line in ("rref zq 0 {400*rref_factor}", "czq zq 0 {150f*cfactor}",
+                 "xbout cmp_out vddb 0 cmp_out_load BUFx2_ASAP7_75t_R",
+                 "xbdone cmp_done vddb 0 cmp_done_load BUFx2_ASAP7_75t_R"):
+        assert re.search(rf"(?m)^{re.escape(line)}$", text)
+    assert re.search(r"(?m)^\.include \S+/spice/tx_cal\.sp$", text)
 
 
 def test_deck_runs_to_the_stop_at_the_step_and_saves_what_it_writes():
