@@ -494,6 +494,40 @@ def test_a_slow_first_bit_reads_below_zero_db():
     assert found["deemph_min_db"] == pytest.approx(20 * math.log10(0.30 / 0.35), rel=1e-6, abs=0)
 
 
+def test_rise_of_a_run_cut_after_the_seventh_one_is_that_of_the_whole_run():
+    times, txp, txn, ones_at, zeros_at = data_wave(0.35, 0.35, -0.35, -0.35, edge=10.0)
+    whole = driver.data_figures(times, txp, txn, ones_at, zeros_at)["rise_ps"]
+    keep = times <= ones_at + driver.RISE_STOP_UI * driver.UI_PS
+    # txp goes 0.175 to 0.525 V in 10 ps, so its 20-80% time is 6 ps
+    assert driver.rise_figure(times[keep], txp[keep], txn[keep], ones_at) == pytest.approx(6.0, rel=1e-6, abs=0)
+    assert driver.rise_figure(times[keep], txp[keep], txn[keep], ones_at) == whole
+
+
+def test_rise_of_a_run_too_short_inverted_or_garbled_fails():
+    times, txp, txn, ones_at, _ = data_wave(0.35, 0.35, -0.35, -0.35)
+    early = times <= ones_at + 100.0 + 6 * driver.UI_PS
+    with pytest.raises(ValueError):
+        driver.rise_figure(times[early], txp[early], txn[early], ones_at)
+    with pytest.raises(ValueError):
+        driver.rise_figure(times, txn, txp, ones_at)
+    times, txp, txn, ones_at, _ = data_wave(0.35, 0.35, -0.35, -0.35, delay=220.0)
+    with pytest.raises(ValueError):
+        driver.rise_figure(times, txp, txn, ones_at)
+    broken = txp.copy()
+    broken[400] = float("nan")
+    with pytest.raises(ValueError):
+        driver.rise_figure(times, broken, txn, ones_at)
+
+
+def test_rise_deck_is_the_data_deck_stopped_early():
+    whole, _ = driver.data_deck("header.sp", "cells.sp", VDD, 51, 47)
+    ones_at, _, _ = driver.data_timeline()
+    short, stop = driver.data_deck("header.sp", "cells.sp", VDD, 51, 47, stop=ones_at + 625.0, data="rise.dat")
+    assert stop == pytest.approx(975.0)
+    assert "tran 1p 975p 0 1p uic" in short and "wrdata rise.dat v(txp) v(txn)" in short
+    assert short.replace("975p", "1412.5p").replace("rise.dat", "data.dat") == whole
+
+
 def test_data_figures_refuse_a_late_or_inverted_run():
     times, txp, txn, ones_at, zeros_at = data_wave(0.35, 0.35, -0.35, -0.35, delay=260.0)
     with pytest.raises(ValueError):

@@ -63,6 +63,10 @@ DATA_STEPS_PS = (1.0, 0.5)
 # crossing at the bit's start. Later than this, the gate edges of the next
 # bit already kick the pad through the switches (12 mV at tt).
 SAMPLE_UI = 0.625
+# The model needs only the rise, which is read by the seventh one. Its run
+# stops 10 UI after the first one is sent, which leaves 211 ps for the
+# pad's delay (112 ps at ss_m40).
+RISE_STOP_UI = 10
 
 # code run: static cursors, codes stepped state by state, ps
 CODE_START_PS = 150.0
@@ -524,10 +528,14 @@ def data_timeline(bits_sent=None):
     return ones_at, zeros_at, CLOCK_START_PS + len(bits_sent) * UI_PS
 
 
-def data_deck(header, netlist, vdd, zq_pu, zq_pd, step=DATA_STEPS_PS[0]):
-    """Seven ones then seven zeros through six mux4 instances, FFE off, into the pad load."""
+def data_deck(header, netlist, vdd, zq_pu, zq_pd, step=DATA_STEPS_PS[0], stop=None, data="data.dat"):
+    """Seven ones then seven zeros through six mux4 instances, FFE off, into the pad load.
+
+    stop (ps) ends the run early, with the same sources and step.
+    """
     main = data_bits()
-    _, _, stop = data_timeline(main)
+    _, _, whole = data_timeline(main)
+    stop = whole if stop is None else stop
     lines = ["* tx_driver data run through the cursor muxes"] + _includes(header, netlist)
     lines += ["", "* supplies", f"vsupply vdd 0 pwl({_ramp(vdd, 0, SUPPLY_RAMP_PS)})",
               f"vbench vddb 0 pwl({_ramp(vdd, 0, SUPPLY_RAMP_PS)})"]
@@ -565,7 +573,7 @@ def data_deck(header, netlist, vdd, zq_pu, zq_pd, step=DATA_STEPS_PS[0]):
               f"cpadp txp 0 {PAD_CAP}", f"cpadn txn 0 {PAD_CAP}"]
     lines += ["", ".control", "save v(txp) v(txn)", f"tran {step:g}p {stop:g}p 0 {step:g}p uic", "rusage",
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata data.dat v(txp) v(txn)", ".endc", ".end"]
+              f"wrdata {data} v(txp) v(txn)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
@@ -616,19 +624,55 @@ def data_figures(times, txp, txn, ones_at, zeros_at):
     if not (first_one > 0 and settled_one > 0 and first_zero < 0 and settled_zero < 0):
         raise ValueError("a one reads negative or a zero positive")
 
+    return {
+        "swing_vppd": settled_one - settled_zero,
+        "rise_ps": rise_time(times, txp, rise_at),
+        "deemph_min_db": max(deemphasis_db(first_one, settled_one), deemphasis_db(-first_zero, -settled_zero)),
+        "data_delay_ps": rise_at - ones_at,
+    }
+
+
+def rise_time(times, txp, rise_at):
+    """txp's 20-80% time between its level half a UI before the crossing at rise_at and the seventh one."""
     low = float(np.interp(rise_at - UI_PS / 2, times, txp))
     high = float(np.interp(rise_at + (RUN_BITS - 1 + SAMPLE_UI) * UI_PS, times, txp))
     if not high > low:
         raise ValueError("txp does not rise on the ones")
     start = rise_at - UI_PS / 2
-    rise = (edge_time(times, txp, low + 0.8 * (high - low), after=start)
+    return (edge_time(times, txp, low + 0.8 * (high - low), after=start)
             - edge_time(times, txp, low + 0.2 * (high - low), after=start))
-    return {
-        "swing_vppd": settled_one - settled_zero,
-        "rise_ps": rise,
-        "deemph_min_db": max(deemphasis_db(first_one, settled_one), deemphasis_db(-first_zero, -settled_zero)),
-        "data_delay_ps": rise_at - ones_at,
-    }
+
+
+def rise_figure(times, txp, txn, ones_at):
+    """The rise time of data_figures from a data run that may end after the seventh one is read."""
+    times = finite("time", times)
+    txp = finite("v(txp)", txp)
+    txn = finite("v(txn)", txn)
+    if not times.shape == txp.shape == txn.shape or times.size < 8:
+        raise ValueError("the data run table is too short or ragged")
+    rise_at = edge_time(times, txp - txn, 0.0, rising=True, after=ones_at)
+    latest = (RISE_STOP_UI - RUN_BITS + 1 - SAMPLE_UI) * UI_PS
+    if rise_at - ones_at > latest:
+        raise ValueError(f"the ones cross at the pads {rise_at - ones_at:.1f} ps after they are sent, "
+                         f"more than {latest:.1f} ps")
+    if rise_at + (RUN_BITS - 1 + SAMPLE_UI) * UI_PS > times[-1]:
+        raise ValueError(f"the run ends at {times[-1]:.1f} ps, before the seventh one is read")
+    return rise_time(times, txp, rise_at)
+
+
+def rise_transient(header, netlist, folder, zq_pu, zq_pd):
+    """rise_ps of the data run, from the same run stopped RISE_STOP_UI after the first one is sent.
+
+    A transient does not look ahead, so the shorter run gives the points of
+    the whole one up to its stop, and the same rise.
+    """
+    folder = _prepare(folder)
+    vdd = read_vdd(header)
+    ones_at, _, _ = data_timeline()
+    stop = ones_at + RISE_STOP_UI * UI_PS
+    table = _run_retrying(folder / "rise.sp", folder, "rise.dat", DATA_STEPS_PS,
+                          lambda step: data_deck(header, netlist, vdd, zq_pu, zq_pd, step, stop, "rise.dat"))
+    return rise_figure(table["time"] * 1e12, table["v(txp)"], table["v(txn)"], ones_at)
 
 
 def data_transient(header, netlist, folder, zq_pu, zq_pd):
@@ -1085,7 +1129,7 @@ def characterise(header, netlist, folder, transient=True, ffe=None, branches=Non
     result["cursor_delay_ps"] = None
     result["corner"] = os.environ.get("SIGNOFF_CORNER", "hand")
     if transient:
-        result["rise_ps"] = data_transient(header, netlist, folder, result["zq_pu"], result["zq_pd"])["rise_ps"]
+        result["rise_ps"] = rise_transient(header, netlist, folder, result["zq_pu"], result["zq_pd"])
         pre, post = leg_skew.CHOSEN_FFE if ffe is None else ffe
         skew = leg_skew.measure_codes(header, netlist, Path(folder), pre, post, result["zq_pu"], result["zq_pd"])
         result["cursor_delay_ps"] = cursor_delays(skew["cursor_delay_ps"])
