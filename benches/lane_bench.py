@@ -243,7 +243,7 @@ def corner_param(name):
     return value
 
 
-def sent_bits(pattern, words=None):
+def sent_bits(pattern, words=None, lead=LEAD_WORDS):
     """The bit stream, the part that fixes the latency and the part that is compared.
 
     Both parts are (start, length) in the stream. The single-one pattern
@@ -253,10 +253,10 @@ def sent_bits(pattern, words=None):
     """
     if pattern == "prbs7":
         words = words or PRBS_WORDS
-        if words < 2:
-            raise BenchError(f"need 2 PRBS7 words or more, got {words}")
-        bits = prbs.prbs7(8 * (LEAD_WORDS + words))
-        compared = (8 * LEAD_WORDS, min(COMPARED, 8 * words - 1))
+        if words < 2 or lead < 1:
+            raise BenchError(f"need 2 PRBS7 words or more and a lead-in word or more, got {words} and {lead}")
+        bits = prbs.prbs7(8 * (lead + words))
+        compared = (8 * lead, min(COMPARED, 8 * words - 1))
         return bits, compared, compared
     if pattern == "single":
         preamble = prbs.prbs7(8 * PREAMBLE_WORDS)
@@ -475,6 +475,7 @@ def main():
     parser.add_argument("--wire", type=float, default=0.15e-15)
     parser.add_argument("--step", type=float, default=LANE_STEP, help="largest transient step (s)")
     parser.add_argument("--words", type=int, default=None, help="PRBS7 words to send after the lead-in, one bit fewer compared than sent")
+    parser.add_argument("--lead", type=int, default=LEAD_WORDS, help="PRBS7 words sent before the compared bits")
     parser.add_argument("--codes", default=None, help="pre,post,zq_pu,zq_pd for trial runs without the driver and model")
     args = parser.parse_args()
     if not 0 < args.step <= 10e-12:
@@ -493,7 +494,7 @@ def main():
     pins = code_pins(codes)
 
     # Transistor lane
-    bits, search, compared = sent_bits(args.pattern, args.words)
+    bits, search, compared = sent_bits(args.pattern, args.words, args.lead)
     words = stimulus.d8_words(bits)
     channel_file = folder / "channel.sp"
     channel.write_spice(channel_file)

@@ -44,6 +44,13 @@ def test_prbs7_stream_of_a_short_trial_compares_all_but_its_last_bit():
     assert compared == (8 * lane_bench.LEAD_WORDS, 31)
 
 
+def test_a_longer_lead_in_moves_the_compared_bits_later():
+    bits, search, compared = lane_bench.sent_bits("prbs7", lead=3)
+    assert bits.size == 8 * (3 + lane_bench.PRBS_WORDS)
+    assert compared == search == (24, 127)
+    assert np.array_equal(bits, prbs7(bits.size))
+
+
 def test_run_stops_a_flight_after_the_last_compared_bit():
     _, _, compared = lane_bench.sent_bits("prbs7")
     ck2g_rise, tstop = lane_bench.timeline(sum(compared))
@@ -69,6 +76,8 @@ def test_unknown_pattern_and_too_few_words_fail():
         lane_bench.sent_bits("prbs9")
     with pytest.raises(lane_bench.BenchError):
         lane_bench.sent_bits("prbs7", words=1)
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.sent_bits("prbs7", lead=0)
 
 
 # Code bits
