@@ -354,7 +354,11 @@ against PyBERT's numeric functions on the same channel.
        earlier CI run, both with more runs than cores, so the figure grows
        with the machine's load and has little room under 4. A 2 ps step moved the switch phases
        by 0.37 ps and 3 ps did not converge. CI as a whole stays over its
-       budget (A2).
+       budget (A2). Before its transient a lane spends 288 CPU s at ss_m40,
+       86% of it in three driver transients that feed its figures, and the
+       data run among them now stops once the rise is read (29% fewer
+       iterations, same rise). The calibration level in tx_lane adds 9% to
+       the devices and 11% to the CPU time a bit (tt trial by hand).
    * - L14
      - low
      - A NaN in the driver bench's table gave swing_vppd = nan and exit code 0.
@@ -415,7 +419,12 @@ specification and the plan alone, by reading and arithmetic.
        751ff6d 31.1 minutes and 11,521 CPU s, against 30 minutes and 9,000
        CPU s. Both budgets are open (ci_cost on the open-items list), the
        wall time by up to a minute and the CPU time by a fifth to a
-       quarter.
+       quarter. The FFE-off lanes (bench lane_ffe_off, ss_m40 and ss_105)
+       take their codes from the first bring-up and skip the driver
+       characterisation, LMS and the second bring-up (43 against 289 CPU s
+       before the transient at ss_m40). They keep all 127 compared bits, because over a
+       shorter window the FFE-off eye depends on which patterns it holds,
+       and send three lead-in words (185 bits simulated).
    * - A3
      - low
      - A leg written as one instance with m = 32 gets one mismatch draw at

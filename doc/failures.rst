@@ -486,3 +486,21 @@ Start-up counted as a glitch
   The glitch count at ss_105 found one runt on a post leg's gate at 45 ps,
   while the supply was still ramping. Glitches are now counted over the
   compared bits only.
+
+FFE-off eye closed by the idle start
+  The first FFE-off lane at ss_m40 gave a far-end eye of -28.0 mV over 127
+  bits where the model gives -9.6 mV. Its worst bit was the third compared
+  one, a lone one 18 mV on the wrong side against 6 mV in the model, and the
+  first 16 compared bits scattered about the model twice as widely as the
+  rest (6.6 against 3.6 mV rms). Run from a long idle of zeros, the model
+  gives -24.5 mV over the same bits, so with the FFE off the channel's tail
+  after the idle start still reaches the compared bits after two lead-in
+  words. At three words the model's eye from idle equals its steady-state
+  eye, and lane_ffe_off now sends three. The ss_m40 lane then gave -19.3 mV,
+  and the same lone one (now the 122nd compared bit) came out 9.4 mV on the
+  wrong side against 6.1 mV in the model. A shorter window was tried as well
+  and dropped. Over 79 bits the model's steady-state FFE-off eye runs from
+  -9.0 to +21.7 mV depending on where the window starts, because a short
+  window can miss the pattern that closes the eye. With the taps on, the
+  same idle start costs the model 2.9 mV of its 130.4 mV eye at ss_m40 after
+  two lead-in words, on the safe side.
