@@ -43,7 +43,20 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 3107
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
-The eye above is the tt lane of the same run (transistors, 127 PRBS7 bits, codes pre 2 and post 31 from LMS, zq 56 / 59 from tx_ctrl). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.90% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The largest de-emphasis is read at the highest post code whose settled level is still above zero, so it runs far past the 9 dB that its row asks for; the fast corners skip the de-emphasis sweep, whose rows hold at tt and the slow corners. With the FFE off the model's eye is closed at every corner (-10.9 to -9.9 mV), and no lane has run with the FFE off yet. The leg skew is the largest difference between the switching time of any gate of any leg, both halves, and either gate of its side's main leg; the leg_skew bench measures it at FFE codes (0, 0) and (6, 47) with the cursors driven by mux4 output stages, and the lane bench at the corner's own codes.
+The eye above is the tt lane of the same run (transistors, 127 PRBS7 bits, codes pre 2 and post 31 from LMS, zq 56 / 59 from tx_ctrl). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.90% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The largest de-emphasis is read at the highest post code whose settled level is still above zero, so it runs far past the 9 dB that its row asks for; the fast corners skip the de-emphasis sweep, whose rows hold at tt and the slow corners. The leg skew is the largest difference between the switching time of any gate of any leg, both halves, and either gate of its side's main leg; the leg_skew bench measures it at FFE codes (0, 0) and (6, 47) with the cursors driven by mux4 output stages, and the lane bench at the corner's own codes.
+
+With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane with taps of 0 and the zq and level codes of tx_ctrl's bring-up, at the slow corners only, because its two rows name only those. It sends three lead-in words where the other lanes send two, because after two words the channel's tail from the idle start still closes the first compared bits further with the FFE off (doc/failures.rst). It compares all 127 bits (185 simulated), since a shorter window can miss the pattern that closes the FFE-off eye. The figures below come from `signoff sim` runs of the bench at commit e199993 (transistors, whole lane).
+
+| figure, FFE off | ss_m40 | ss_105 |
+|---|---|---|
+| bit errors (127 bits) | 5 | 5 |
+| far-end eye height (mV) | -19.3 | -24.7 |
+| far-end eye width (UI) | 0 | 0 |
+| energy (pJ/bit) | 0.315 | 0.325 |
+| zq codes pu / pd, level code | 87 / 90, -1 | 106 / 100, -1 |
+| CPU s before the transient and in it | 43 and 1,100 | 52 and 1,041 |
+
+The model's FFE-off eye is -9.6 mV at ss_m40 over the same bits (-10.9 to -9.9 mV over the corners, model bench), so the transistors close the FFE-off eye 10 to 15 mV further, where with the taps on the model stays within 6.5%. The CPU times come from a machine shared with other runs, where a lane costs more a bit than in CI (5.6 to 5.9 CPU s a simulated bit).
 
 ![LMS training at tt](doc/img/training.png)
 
@@ -51,7 +64,29 @@ The training plot is the model's LMS at tt on the driver characterisation that t
 
 ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst).
 
-The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against a replica model made of that corner's measured branch curves, with a model comparator of no offset and 0.2 mV rms of noise (seed 1), and takes the codes that the logic applies; the FFE taps come from LMS on the model and are written through the registers. The comparator and the replica are still the model's until the calibration cells (strongarm, cmp_mux, zq_replica) exist.
+The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against a replica model made of that corner's measured branch curves, with a model comparator of no offset and 0.2 mV rms of noise (seed 1), and takes the codes that the logic applies; the FFE taps come from LMS on the model and are written through the registers. tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers. The bring-up that chooses the codes still runs on the model's comparator and replica.
+
+## Ports of tx_lane
+
+tx_lane (spice/tx_lane.sp) holds the serialiser, the driver and the calibration level. Its pins are listed below in port order, and every transistor runs from vdd.
+
+| pin | direction | function |
+|---|---|---|
+| d0 to d7 | in | 2 Gb/s data from tx_ser32, d0 sent first, launched on CK2G rising |
+| ck2g, ck4g0 to ck4g3 | in | 2 GHz clock and the 4 GHz phases at 0, 90, 180 and 270 degrees |
+| pre0 to pre2, post0 to post5 | in | FFE codes, static |
+| zqpu0 to zqpu6, zqpd0 to zqpd6 | in | impedance codes, static |
+| lvl0 to lvl5 | in | level trim, two's complement, static |
+| mode0, mode1 | in | 00 data, 01 mid-level, 10 pull-up replica, 11 pull-down replica |
+| cmp_clk | in | comparator strobe, low in the data mode |
+| cmp_sel0, cmp_sel1, cmp_swap | in | comparator input select and swap |
+| cmp_trim0 to cmp_trim5 | in | comparator offset trim, 32 at the middle |
+| cmp_out, cmp_done | out | comparator decision and its valid flag |
+| txp, txn | out | pads, 150 fF each |
+| zq | inout | 400 ohm reference resistor to ground |
+| vdd, vss | supply | 0.7 V |
+
+Parameters wmux, wdrv and wcal set the wire load of mux4, of the driver cells and of the calibration cells (0.15 fF each).
 
 ## Registers
 
@@ -108,6 +143,8 @@ make check    # lint, the project's own tests, then signoff run signoff/tx16.tom
 
 `.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 3107193 with an empty HOME it ended with SIGNOFF OPEN after 29.9 minutes on 8 cores with nothing else running and took 11,062 CPU s; later runs on clean clones of commit e51a724 (documents, tests and one table of leg weights moved into the driver model) and of commit 751ff6d (the lane's sampling phase searched over data, same lane figures) took 30.2 minutes and 11,131 CPU s, and 31.1 minutes and 11,521 CPU s, with the lanes at 3.7 to 4.0 CPU s a bit in the last. The wall time sits at the 30 minutes of the goal, met once and missed twice by up to 68 s. The CPU time, of which the six lanes are about half, misses the goal of 9,000 CPU s by a fifth (a machine of 2 cores would need at least 1.5 hours), which stays open in `signoff/pending` (ci_cost).
 
+A lane bench spends a quarter to a third of its CPU time before its transient. At ss_m40 that part took 288 CPU s, timed step by step by hand with the bench's own functions at commit 6dc578f: branch sweeps 27 s, the two bring-ups 12 s, the data run for the rise time 101 s, the leg-skew run for the cursor delays 77 s, the leg-skew run at the lane's own codes 70 s, and the model's LMS and eye about 1 s. The three driver transients each feed a figure that the lane reports, so none is dropped. The data run now stops once the rise is read, which gives the same time points and the same rise with 29% fewer Newton iterations (114 against 84 CPU s on average over two pairs of runs by hand). The FFE-off lanes take their codes from the first bring-up and skip the rest, which cut their CPU time before the transient from 289 to 43 s at ss_m40. The calibration level in tx_lane adds 261 devices to the lane's 2,844 and 11% to its CPU time a bit at the same count of iterations (a tt trial of 65 simulated bits run by hand, 4.35 against 4.83 CPU s a bit). CI has not been run on these changes. CPU times on this machine move by up to a fifth between identical runs with other jobs on it.
+
 ## Files
 
 | path | contents |
@@ -115,7 +152,7 @@ make check    # lint, the project's own tests, then signoff run signoff/tx16.tom
 | `xschem/cells/` | leaf cells: ser2, retime_ff, mux4, clkbuf, predrv, curbuf, sst_leg, leg_dec, level_dec |
 | `xschem/cellgen.py` | generator of the predrv, curbuf, sst_leg, leg_dec and level_dec sheets, which it draws |
 | `xschem/devices/` | the project's symbols for nmos_rvt and pmos_rvt |
-| `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_lane |
+| `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_cal, tx_lane |
 | `rtl/` | tx_ctrl (registers, bring-up sequencer, code_search, prbs_gen) and tx_ser32 in SystemVerilog |
 | `tb/` | cocotb testbenches of tx_ctrl and tx_ser32, their cases, and the reset test |
 | `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, replica model and bring-up, measurements |
@@ -126,4 +163,4 @@ make check    # lint, the project's own tests, then signoff run signoff/tx16.tom
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The comparator, its input mux, the impedance replicas, the flow and the IBIS-AMI model are not built yet, so the calibration runs on the model's comparator and replica. CI takes more CPU time than its budget (ci_cost), and the leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow and the IBIS-AMI model are not built yet. The comparator, its input mux and the impedance replicas are drawn and sit in tx_lane, but the bring-up that chooses the lane's codes still runs on the model's comparator and replica. CI takes more CPU time than its budget (ci_cost), and the FFE-off lanes add to it, and the leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
