@@ -163,4 +163,4 @@ A lane bench spends a quarter to a third of its CPU time before its transient. A
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow and the IBIS-AMI model are not built yet. The comparator, its input mux and the impedance replicas are drawn and sit in tx_lane, but the bring-up that chooses the lane's codes still runs on the model's comparator and replica. CI takes more CPU time than its budget (ci_cost), and the FFE-off lanes add to it, and the leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow and the IBIS-AMI model are not built yet. The comparator, its input mux and the impedance replicas are drawn and sit in tx_lane, but the bring-up that chooses the lane's codes still runs on the model's comparator and replica. CI takes more CPU time than its budget (ci_cost), more so with the FFE-off lanes. The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
