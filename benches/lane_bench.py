@@ -151,9 +151,9 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     branches = driver.measure_branches(header, netlist, folder / "driver")
     params = {"vdd": float(env["vdd"]), "rref_factor": corner_param("rref_factor")}
     first = bringup.run_bringup(branches, params, folder=folder / "bringup_first")
+
     if ffe == "off":
         return untapped_codes(first), None, first
-
     found = driver.characterise(header, netlist, folder / "driver", transient=True,
                                 branches=branches, zq=(first["zq_pu"], first["zq_pd"]))
     (folder / "driver.json").write_text(json.dumps(found, indent=1))
