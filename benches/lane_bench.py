@@ -37,6 +37,10 @@ PREAMBLE_WORDS = 8
 SINGLE_WORDS = 8
 MAX_LATENCY = 96
 
+# tx_ctrl's comparator trim after reset, for trial codes
+TRIM_RESET = 32
+REFERENCE_OHM = 400
+
 # Bench clock timing (s). CK4G[k] rises at T_CLOCK + k UI at the source. CK2G
 # rises 3 UI after a CK4G[0] edge less the ser2 delay, so that the ser2
 # outputs change midway between two rank-1 edges.
@@ -105,7 +109,11 @@ def signed_bits(value, width):
 
 
 def code_pins(codes):
-    """Static code pins of tx_lane in port order, each with its bit."""
+    """Static input pins of tx_lane in port order, each with its bit.
+
+    The comparator's inputs are those that tx_ctrl holds in the data mode:
+    no strobe, select 0, no swap and the trim code that bring-up applied.
+    """
     groups = [
         ("pre", code_bits(codes["pre"], 3)),
         ("post", code_bits(codes["post"], 6)),
@@ -113,8 +121,13 @@ def code_pins(codes):
         ("zqpd", code_bits(codes["zq_pd"], 7)),
         ("lvl", signed_bits(codes["level"], 6)),
         ("mode", code_bits(codes.get("mode", 0), 2)),
+        ("cmp_clk", [0]),
+        ("cmp_sel", code_bits(0, 2)),
+        ("cmp_swap", [0]),
+        ("cmp_trim", code_bits(codes.get("cmp_trim", TRIM_RESET), 6)),
     ]
-    return {f"{name}{index}": bit for name, bits in groups for index, bit in enumerate(bits)}
+    return {name if len(bits) == 1 else f"{name}{index}": bit
+            for name, bits in groups for index, bit in enumerate(bits)}
 
 
 def choose_codes(env, folder, ffe, trial=None, skew=True):
@@ -124,8 +137,9 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     this corner's branch curves, and its zq and level codes are taken. The
     driver's figures at those codes give the pulse response, LMS chooses the
     taps, and a second bring-up writes them through the registers and reads
-    every code back. With the FFE on and skew set, the leg skew is measured
-    at the codes applied. Trial codes skip all of it.
+    every code back. With skew set, the leg skew is measured at the codes
+    applied. With the FFE off the first bring-up's codes are taken and
+    nothing more is run. Trial codes skip all of it.
     """
     if trial:
         pre, post, zq_pu, zq_pd = (int(value) for value in trial.split(","))
@@ -138,12 +152,14 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     params = {"vdd": float(env["vdd"]), "rref_factor": corner_param("rref_factor")}
     first = bringup.run_bringup(branches, params, folder=folder / "bringup_first")
 
+    if ffe == "off":
+        return untapped_codes(first), None, first
     found = driver.characterise(header, netlist, folder / "driver", transient=True,
                                 branches=branches, zq=(first["zq_pu"], first["zq_pd"]))
     (folder / "driver.json").write_text(json.dumps(found, indent=1))
     _, pulse = model.pulse_response(found, channel.diff_abcd, ui=UI, dt=STEP)
     chosen = model.lms_codes(pulse, found, UI)
-    pre, post = (chosen["pre"], chosen["post"]) if ffe == "on" else (0, 0)
+    pre, post = chosen["pre"], chosen["post"]
 
     applied = bringup.run_bringup(branches, params, pre, post, folder=folder / "bringup")
     calibrated = ("zq_pu", "zq_pd", "level", "cmp_trim", "status", "timeout")
@@ -154,13 +170,26 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
 
     codes = {name: applied[name] for name in ("pre", "post", "zq_pu", "zq_pd", "level")}
     codes["mode"] = 0
-    if ffe == "on" and skew:
+    if skew:
         found_skew = leg_skew.measure_codes(header, netlist, folder / "skew", pre, post, codes["zq_pu"],
                                             codes["zq_pd"], codes["level"])
         applied["leg_skew_ps"], applied["leg_skew_gate"] = found_skew["skew_ps"], found_skew["worst"]
     model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP,
                                 delays=model.cursor_delays(found))
     return codes, model_eye, applied
+
+
+def untapped_codes(applied):
+    """Port codes of the FFE-off lane from the first bring-up, which writes taps of 0.
+
+    The driver is characterised only for LMS and the model's eye, so the
+    FFE-off lane takes no more than the calibrated codes.
+    """
+    codes = {name: applied[name] for name in ("pre", "post", "zq_pu", "zq_pd", "level")}
+    if (codes["pre"], codes["post"]) != (0, 0):
+        raise BenchError(f"tx_ctrl applies pre {codes['pre']} and post {codes['post']} with taps of 0 written")
+    codes["mode"] = 0
+    return codes
 
 
 def sampling_phase(t, v, window_start, tstop):
@@ -195,6 +224,13 @@ def centred_eye(t, v, t_first, reference):
     return t_first, measure.eye(t, v, UI, t_first, t_first + count * UI, bits=reference)
 
 
+def cpu_seconds():
+    """CPU time of this process and of its finished children, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def corner_param(name):
     """A parameter of the corner that signoff puts in the environment."""
     text = os.environ.get(f"SIGNOFF_{name.upper()}")
@@ -207,7 +243,7 @@ def corner_param(name):
     return value
 
 
-def sent_bits(pattern, words=None):
+def sent_bits(pattern, words=None, lead=LEAD_WORDS):
     """The bit stream, the part that fixes the latency and the part that is compared.
 
     Both parts are (start, length) in the stream. The single-one pattern
@@ -217,10 +253,10 @@ def sent_bits(pattern, words=None):
     """
     if pattern == "prbs7":
         words = words or PRBS_WORDS
-        if words < 2:
-            raise BenchError(f"need 2 PRBS7 words or more, got {words}")
-        bits = prbs.prbs7(8 * (LEAD_WORDS + words))
-        compared = (8 * LEAD_WORDS, min(COMPARED, 8 * words - 1))
+        if words < 2 or lead < 1:
+            raise BenchError(f"need 2 PRBS7 words or more and a lead-in word or more, got {words} and {lead}")
+        bits = prbs.prbs7(8 * (lead + words))
+        compared = (8 * lead, min(COMPARED, 8 * words - 1))
         return bits, compared, compared
     if pattern == "single":
         preamble = prbs.prbs7(8 * PREAMBLE_WORDS)
@@ -264,6 +300,7 @@ def deck(env, pins, words, wire, tstop, channel_file, gates, step):
         f".include {env['netlist']}",
         f".include {ROOT}/spice/tx_serialiser.sp",
         f".include {ROOT}/spice/tx_driver.sp",
+        f".include {ROOT}/spice/tx_cal.sp",
         f".include {ROOT}/spice/tx_lane.sp",
         f".include {channel_file}",
         "",
@@ -308,7 +345,14 @@ def deck(env, pins, words, wire, tstop, channel_file, gates, step):
     lines += [
         "",
         "xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2g ck4g0 ck4g1 ck4g2 ck4g3",
-        "+ " + " ".join(pins) + " txp txn vdd 0 tx_lane" + f" wmux={wire['mux']} wdrv={wire['drv']}",
+        "+ " + " ".join(pins) + " cmp_out cmp_done txp txn zq vdd 0 tx_lane"
+        + f" wmux={wire['mux']} wdrv={wire['drv']}",
+        "",
+        "* reference resistor on zq, and the logic's synchroniser inputs on the comparator",
+        f"rref zq 0 {{{REFERENCE_OHM}*rref_factor}}",
+        "czq zq 0 {150f*cfactor}",
+        "xbout cmp_out vddb 0 cmp_out_load BUFx2_ASAP7_75t_R",
+        "xbdone cmp_done vddb 0 cmp_done_load BUFx2_ASAP7_75t_R",
         "",
         "* pads, channel and the 100 ohm far end",
         "cpadp txp 0 {150f*cfactor}",
@@ -430,7 +474,8 @@ def main():
     parser.add_argument("--ffe", default="on", choices=["on", "off"])
     parser.add_argument("--wire", type=float, default=0.15e-15)
     parser.add_argument("--step", type=float, default=LANE_STEP, help="largest transient step (s)")
-    parser.add_argument("--words", type=int, default=None, help="PRBS7 words to send, for short trial runs")
+    parser.add_argument("--words", type=int, default=None, help="PRBS7 words to send after the lead-in, one bit fewer compared than sent")
+    parser.add_argument("--lead", type=int, default=LEAD_WORDS, help="PRBS7 words sent before the compared bits")
     parser.add_argument("--codes", default=None, help="pre,post,zq_pu,zq_pd for trial runs without the driver and model")
     args = parser.parse_args()
     if not 0 < args.step <= 10e-12:
@@ -440,12 +485,16 @@ def main():
     vdd = float(env["vdd"])
 
     report(folder, f"lane {env['corner']}: driver and model first")
+    started = cpu_seconds()
     codes, model_eye, calibration = choose_codes(env, folder, args.ffe, args.codes,
                                                  skew=args.pattern == "prbs7")
+    preparation = cpu_seconds() - started
+    if calibration is not None:
+        codes["cmp_trim"] = calibration["cmp_trim"]
     pins = code_pins(codes)
 
     # Transistor lane
-    bits, search, compared = sent_bits(args.pattern, args.words)
+    bits, search, compared = sent_bits(args.pattern, args.words, args.lead)
     words = stimulus.d8_words(bits)
     channel_file = folder / "channel.sp"
     channel.write_spice(channel_file)
@@ -485,6 +534,7 @@ def main():
         "energy_pj_per_bit": f"{energy * 1e12:.4f}",
         "step_ps": f"{args.step * 1e12:.4g}",
         "time_steps": f"{points}",
+        "preparation_cpu_s": f"{preparation:.1f}",
         "cpu_s": f"{cpu:.1f}",
         "cpu_s_per_bit": f"{cpu / (tstop / UI):.3f}",
         "bits_simulated": f"{int(tstop / UI)}",
