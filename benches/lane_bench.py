@@ -120,8 +120,8 @@ def code_pins(codes):
 def choose_codes(env, folder, ffe, trial=None, skew=True):
     """Port codes of the lane, the model's eye at them and the calibration's result.
 
-    tx_ctrl's bring-up runs in Icarus against the replica model built from
-    this corner's branch curves, and its zq and level codes are taken. The
+    tx_ctrl's bring-up runs in Icarus against this corner's calibration model
+    (branch, replica and comparator runs), and its zq and level codes are taken. The
     driver's figures at those codes give the pulse response, LMS chooses the
     taps, and a second bring-up writes them through the registers and reads
     every code back. With the FFE on and skew set, the leg skew is measured
@@ -131,12 +131,13 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
         pre, post, zq_pu, zq_pd = (int(value) for value in trial.split(","))
         return {"pre": pre, "post": post, "zq_pu": zq_pu, "zq_pd": zq_pd, "level": 0, "mode": 0}, None, None
 
-    from txmodel import bringup
+    from txmodel import bringup, calibration
 
     header, netlist = env["header"], env["netlist"]
-    branches = driver.measure_branches(header, netlist, folder / "driver")
+    corner_model = calibration.measure(header, netlist, folder)
+    branches = corner_model.branches
     params = {"vdd": float(env["vdd"]), "rref_factor": corner_param("rref_factor")}
-    first = bringup.run_bringup(branches, params, folder=folder / "bringup_first")
+    first = bringup.run_bringup(corner_model, params, folder=folder / "bringup_first")
 
     found = driver.characterise(header, netlist, folder / "driver", transient=True,
                                 branches=branches, zq=(first["zq_pu"], first["zq_pd"]))
@@ -145,7 +146,7 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     chosen = model.lms_codes(pulse, found, UI)
     pre, post = (chosen["pre"], chosen["post"]) if ffe == "on" else (0, 0)
 
-    applied = bringup.run_bringup(branches, params, pre, post, folder=folder / "bringup")
+    applied = bringup.run_bringup(corner_model, params, pre, post, folder=folder / "bringup")
     calibrated = ("zq_pu", "zq_pd", "level", "cmp_trim", "status", "timeout")
     if any(applied[name] != first[name] for name in calibrated):
         raise BenchError(f"the second bring-up found other codes: {applied} against {first}")

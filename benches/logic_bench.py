@@ -1,4 +1,4 @@
-"""Logic bench: tx_ctrl around the replica model at every corner's branch curves, tx_ser32, and the reset test."""
+"""Logic bench: tx_ctrl around every corner's calibration model, tx_ser32, and the reset test."""
 
 import argparse
 import json
@@ -58,8 +58,8 @@ def corners():
 
 
 def measure(folder, typical_header, netlist):
-    """Branch curves of every corner, one ngspice run at a time, stored for the simulator's Python."""
-    stored = folder / "branches"
+    """Calibration model of every corner (branch, replica and comparator runs), one ngspice run at a time."""
+    stored = folder / "models"
     stored.mkdir(parents=True, exist_ok=True)
     typical = Path(typical_header).read_text()
     load_ohm = calibration.LOAD_OHM + calibration.channel_dc_ohm()
@@ -69,12 +69,27 @@ def measure(folder, typical_header, netlist):
         work.mkdir(parents=True, exist_ok=True)
         header = work / "header.spice"
         header.write_text(typical if corner["name"] == "tt" else corner_header(typical, corner))
-        branches = driver.measure_branches(header, netlist, work)
-        calibration.save_branches(stored / f"{corner['name']}.npz", branches)
+        calibration.measure(header, netlist, work).save(stored, corner["name"])
         settings[corner["name"]] = {"vdd": driver.read_vdd(header),
                                     "rref_factor": corner["params"]["rref_factor"], "load_ohm": load_ohm}
     (stored / "corners.json").write_text(json.dumps(settings, indent=1))
     return stored
+
+
+def model_lines(stored):
+    """One line for each corner's comparator, and the noise that the bench adds to it."""
+    settings = json.loads((stored / "corners.json").read_text())
+    lines = []
+    for name in cases.CORNERS:
+        if name not in settings:
+            raise RuntimeError(f"no model of corner {name} in {stored}")
+        figures = calibration.CornerModel.load(stored, name).comparator
+        lines.append(f"comparator at {name} (transistors, comparator bench): offset {1e3 * figures['offset_v']:+.2f} mV "
+                     f"at trim 32, trim step {1e3 * figures['trim_step_v']:.3f} mV, "
+                     f"decision {1e12 * figures['decision_s']:.0f} ps")
+    lines.append(f"comparator noise in every case: {1e3 * cases.NOISE_V:.1f} mV rms, a stand-in with a fixed seed, "
+                 f"because ngspice's transient is noiseless")
+    return lines
 
 
 # Simulations
@@ -114,22 +129,24 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--branches", help="folder of stored branch curves from an earlier run, for hand runs")
+    parser.add_argument("--models", help="folder of stored corner models from an earlier run, for hand runs")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if args.branches:
-        stored = Path(args.branches).resolve()
+    if args.models:
+        stored = Path(args.models).resolve()
     else:
         try:
             header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         except KeyError as missing:
-            raise RuntimeError(f"{missing} is not set: run this bench through signoff or give --branches") from None
+            raise RuntimeError(f"{missing} is not set: run this bench through signoff or give --models") from None
         stored = measure(folder, header, netlist)
     measured = cpu_seconds()
+    for line in model_lines(stored):
+        print(line)
 
-    env = {"LOGIC_BRANCHES": str(stored)}
+    env = {"LOGIC_MODELS": str(stored)}
     results = run_module("tx_ctrl_tb", "tx_ctrl", cases.TX_CTRL_TESTS, folder / "tx_ctrl", env)
     results.update(run_module("tx_ser32_tb", "tx_ser32", cases.SERIALISER_TESTS, folder / "tx_ser32", env))
     unknown = reset_test(folder / "reset")
@@ -143,7 +160,7 @@ def main():
     print(f"failures = {len(failed)}")
     print(f"tests = {len(results)}")
     print(f"reset_unknown_outputs = {unknown}")
-    print(f"branch_cpu_s = {measured:.1f}")
+    print(f"model_cpu_s = {measured:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

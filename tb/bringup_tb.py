@@ -1,4 +1,4 @@
-"""One bring-up of tx_ctrl on the replica model, for txmodel.bringup."""
+"""One bring-up of tx_ctrl on a corner's calibration model, for txmodel.bringup."""
 
 import json
 import os

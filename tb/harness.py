@@ -37,18 +37,26 @@ def signed6(value):
     return value - 64 if value & 0x20 else value
 
 
-# Corner data written by the logic bench
+# Corner models written by the logic bench
 
-def corner_replicas(corner, **options):
-    folder = Path(os.environ["LOGIC_BRANCHES"])
+def _corner(corner):
+    folder = Path(os.environ["LOGIC_MODELS"])
     corners = json.loads((folder / "corners.json").read_text())
     if corner not in corners:
-        raise ValueError(f"no branch curves for corner {corner} in {folder}")
-    branches = calibration.load_branches(folder / f"{corner}.npz")
-    settings = corners[corner]
-    options.setdefault("rref_factor", settings["rref_factor"])
+        raise ValueError(f"no model of corner {corner} in {folder}")
+    return calibration.CornerModel.load(folder, corner), corners[corner]
+
+
+def corner_replicas(corner, **options):
+    model, settings = _corner(corner)
     options.setdefault("load_ohm", settings.get("load_ohm", calibration.LOAD_OHM))
-    return calibration.Replicas(branches, settings["vdd"], **options)
+    return model.replicas(settings["vdd"], options.pop("rref_factor", settings["rref_factor"]), **options)
+
+
+def corner_comparator(corner, **overrides):
+    """The corner's measured comparator, with any setting replaced."""
+    model, _ = _corner(corner)
+    return calibration.Comparator(**model.comparator_settings(**overrides))
 
 
 # Clocks, reset and registers
@@ -201,7 +209,7 @@ class ModelComparator:
         self.dut.cmp_done.value = 0
         if self.comparator.never_decides:
             return
-        await Timer(round(self.comparator.decision_cycles * CLOCK_NS * 1000) - 20, unit="ps")
+        await Timer(max(round(self.comparator.decision_cycles * CLOCK_NS * 1000) - 20, 1), unit="ps")
         self.dut.cmp_out.value = int(decision)
         await Timer(10, unit="ps")
         self.dut.cmp_done.value = 1

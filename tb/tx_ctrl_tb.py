@@ -1,4 +1,4 @@
-"""tx_ctrl testbench: bring-up around the replica model, registers and the data word."""
+"""tx_ctrl testbench: bring-up around the calibration model, registers and the data word."""
 
 import random
 
@@ -22,7 +22,7 @@ REGISTER = {"zq_pu": "ZQ_PU", "zq_pd": "ZQ_PD", "level": "LEVEL", "cmp_trim": "C
 
 async def bringup(dut, case, comparator_settings=None, overrides=None):
     replicas = harness.corner_replicas(case["corner"], **case["replicas"])
-    comparator = calibration.Comparator(**(comparator_settings or case["comparator"]))
+    comparator = harness.corner_comparator(case["corner"], **(comparator_settings or case["comparator"]))
     model = harness.ModelComparator(dut, replicas, comparator).start()
     try:
         for name, value in (overrides or {}).items():
@@ -192,7 +192,8 @@ HEALTHY = cases.CALIBRATION[0]
 async def start_healthy(dut):
     await harness.start(dut)
     replicas = harness.corner_replicas(HEALTHY["corner"])
-    model = harness.ModelComparator(dut, replicas, calibration.Comparator(**HEALTHY["comparator"])).start()
+    comparator = harness.corner_comparator(HEALTHY["corner"], **HEALTHY["comparator"])
+    model = harness.ModelComparator(dut, replicas, comparator).start()
     return model
 
 

@@ -3,11 +3,18 @@ from pathlib import Path
 
 import pytest
 
-from test_calibration import VDD, resistor_branches
+from test_calibration import VDD, ideal, resistor_branches
 from txmodel import bringup, calibration
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = {"vdd": VDD, "rref_factor": 1.0}
+COMPARATOR = {"offset_v": 0.0, "trim_step_v": 1.5e-3, "trim_low_v": -48e-3, "trim_high_v": 46.5e-3,
+              "decision_s": 2.6e-9}
+
+
+def resistor_model(comparator=None):
+    branches = resistor_branches()
+    return calibration.CornerModel(branches, calibration.ideal_replica(branches), dict(COMPARATOR, **(comparator or {})))
 
 
 def load_bench():
@@ -20,9 +27,8 @@ def load_bench():
 # Bring-up in Icarus
 
 def test_bringup_of_the_resistor_driver(tmp_path):
-    branches = resistor_branches()
-    found = bringup.run_bringup(branches, CORNER, pre=7, post=50, folder=tmp_path)
-    replicas = calibration.Replicas(branches, VDD)
+    found = bringup.run_bringup(resistor_model(), CORNER, pre=7, post=50, folder=tmp_path)
+    replicas = ideal()
     codes = calibration.expected_codes(replicas, found["zq_pu"], found["zq_pd"])
     assert abs(found["zq_pu"] - 60) <= 1
     assert abs(found["zq_pd"] - codes["zq_pd"]) <= 1
@@ -33,10 +39,9 @@ def test_bringup_of_the_resistor_driver(tmp_path):
 
 
 def test_bringup_follows_a_driver_offset_and_a_comparator_offset(tmp_path):
-    branches = resistor_branches()
-    found = bringup.run_bringup(branches, dict(CORNER, driver_offset=4e-3), comparator={"offset": -12e-3},
+    found = bringup.run_bringup(resistor_model({"offset_v": -12e-3}), dict(CORNER, driver_offset=4e-3),
                                 folder=tmp_path)
-    replicas = calibration.Replicas(branches, VDD, driver_offset=4e-3)
+    replicas = ideal(driver_offset=4e-3)
     level = calibration.expected_codes(replicas, found["zq_pu"], found["zq_pd"])["level"]
     assert level < -5
     assert abs(found["level"] - level) <= 1.5
@@ -44,25 +49,29 @@ def test_bringup_follows_a_driver_offset_and_a_comparator_offset(tmp_path):
 
 
 def test_bringup_without_decisions_keeps_the_reset_codes(tmp_path):
-    found = bringup.run_bringup(resistor_branches(), CORNER, comparator={"never_decides": True}, folder=tmp_path)
+    found = bringup.run_bringup(resistor_model(), CORNER, comparator={"never_decides": True}, folder=tmp_path)
     assert (found["zq_pu"], found["zq_pd"], found["level"], found["cmp_trim"]) == (64, 64, 0, 32)
     assert found["timeout"] == 0x0F
     assert found["status"] == 0x01
 
 
-@pytest.mark.parametrize("branches, params, codes", [
+@pytest.mark.parametrize("model, params, codes", [
     (None, CORNER, {}),
+    ("branches", CORNER, {}),
     ("resistors", {"vdd": VDD}, {}),
     ("resistors", dict(CORNER, temperature=25), {}),
     ("resistors", CORNER, {"pre": 8}),
     ("resistors", CORNER, {"post": 64}),
     ("resistors", dict(CORNER, vdd=0.8), {}),
+    ("resistors", CORNER, {"comparator": {"trim_step": 0.0}}),
 ])
-def test_garbled_bringup_requests_fail_before_simulating(branches, params, codes, tmp_path):
-    if branches == "resistors":
-        branches = resistor_branches()
+def test_garbled_bringup_requests_fail_before_simulating(model, params, codes, tmp_path):
+    if model == "resistors":
+        model = resistor_model()
+    elif model == "branches":
+        model = resistor_branches()
     with pytest.raises((TypeError, ValueError)):
-        bringup.run_bringup(branches, params, folder=tmp_path, **codes)
+        bringup.run_bringup(model, params, folder=tmp_path, **codes)
     assert not (tmp_path / "sim").exists()
 
 

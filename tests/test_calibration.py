@@ -29,6 +29,12 @@ def resistor_branches(unit_up=UNIT_UP, unit_down=UNIT_DOWN, level_curves=False, 
     return driver.Branches(volts, on, off)
 
 
+def ideal(branches=None, vdd=VDD, **options):
+    """Replicas whose replica curves are exact 1/8 copies of side p."""
+    branches = branches if branches is not None else resistor_branches()
+    return calibration.Replicas(branches, calibration.ideal_replica(branches), vdd, **options)
+
+
 def trim_units(code):
     return 0.5 * code
 
@@ -41,7 +47,7 @@ def divider(g_top, g_bottom):
 
 @pytest.mark.parametrize("code", [0, 37, 60, 127])
 def test_pull_up_replica_is_the_divider_with_the_reference(code):
-    replicas = calibration.Replicas(resistor_branches(), VDD)
+    replicas = ideal()
     g_side = (64 + trim_units(code)) / UNIT_UP
     wanted = divider(g_side / 8, 1 / 400.0)
     assert replicas.pull_up_node(code) == pytest.approx(wanted, abs=2e-6)
@@ -49,23 +55,23 @@ def test_pull_up_replica_is_the_divider_with_the_reference(code):
 
 def test_reference_factor_and_open_pin():
     branches = resistor_branches()
-    low = calibration.Replicas(branches, VDD, rref_factor=0.99).pull_up_node(60)
-    high = calibration.Replicas(branches, VDD, rref_factor=1.01).pull_up_node(60)
+    low = ideal(branches, rref_factor=0.99).pull_up_node(60)
+    high = ideal(branches, rref_factor=1.01).pull_up_node(60)
     assert low < VDD / 2 < high
     assert low == pytest.approx(divider(94 / UNIT_UP / 8, 1 / 396.0), abs=2e-6)
-    assert calibration.Replicas(branches, VDD, reference=False).pull_up_node(0) == pytest.approx(VDD)
+    assert ideal(branches, reference=False).pull_up_node(0) == pytest.approx(VDD)
 
 
 @pytest.mark.parametrize("pull_up, pull_down", [(60, 48), (60, 0), (10, 127)])
 def test_pull_down_replica_is_the_divider_of_both_replicas(pull_up, pull_down):
-    replicas = calibration.Replicas(resistor_branches(), VDD)
+    replicas = ideal()
     g_up = (64 + trim_units(pull_up)) / UNIT_UP
     g_down = (64 + trim_units(pull_down)) / UNIT_DOWN
     assert replicas.pull_down_node(pull_up, pull_down) == pytest.approx(divider(g_up, g_down), abs=2e-6)
 
 
 def test_strength_scales_one_half_only():
-    weak = calibration.Replicas(resistor_branches(), VDD, strength={"up": 0.5})
+    weak = ideal(strength={"up": 0.5})
     g_side = 0.5 * (64 + trim_units(60)) / UNIT_UP
     assert weak.pull_up_node(60) == pytest.approx(divider(g_side / 8, 1 / 400.0), abs=2e-6)
     g_up = 0.5 * (64 + trim_units(60)) / UNIT_UP
@@ -95,15 +101,15 @@ def mid_level_difference(pull_up, pull_down, level, load):
 
 @pytest.mark.parametrize("level", [-31, -5, 0, 3, 31])
 def test_mid_level_difference_from_the_thevenin_sides(level):
-    replicas = calibration.Replicas(resistor_branches(), VDD, load_ohm=100.0)
+    replicas = ideal(load_ohm=100.0)
     txp, txn = replicas.pads(60, 48, level)
     assert txp - txn == pytest.approx(mid_level_difference(60, 48, level, 100.0), abs=2e-7)
     assert 0.3 * VDD < txn < 0.7 * VDD
 
 
 def test_mid_level_rises_with_level_and_takes_the_driver_offset():
-    plain = calibration.Replicas(resistor_branches(), VDD)
-    shifted = calibration.Replicas(resistor_branches(), VDD, driver_offset=3e-3)
+    plain = ideal()
+    shifted = ideal(driver_offset=3e-3)
     differences = [np.subtract(*plain.pads(60, 48, level)) for level in range(-31, 32)]
     assert np.all(np.diff(differences) > 0)
     assert differences[31] == pytest.approx(0.0, abs=1e-9)
@@ -111,8 +117,8 @@ def test_mid_level_rises_with_level_and_takes_the_driver_offset():
 
 
 def test_level_legs_scaled_from_main_match_their_own_curves():
-    scaled = calibration.Replicas(resistor_branches(), VDD)
-    measured = calibration.Replicas(resistor_branches(level_curves=True), VDD)
+    scaled = ideal()
+    measured = ideal(resistor_branches(level_curves=True))
     for level in (-17, 9):
         assert scaled.pads(60, 48, level) == pytest.approx(measured.pads(60, 48, level), abs=1e-9)
 
@@ -130,7 +136,7 @@ def test_mid_level_legs_split_the_units_evenly():
 
 
 def test_comparator_inputs_follow_mode_and_select():
-    replicas = calibration.Replicas(resistor_branches(), VDD)
+    replicas = ideal()
     assert replicas.inputs(0, 0, 64, 64, 0) == (VDD / 2, VDD / 2)
     assert replicas.inputs(2, 1, 60, 48, 0) == (replicas.pull_up_node(60), VDD / 2)
     assert replicas.inputs(3, 1, 60, 48, 0) == (replicas.pull_down_node(60, 48), VDD / 2)
@@ -213,7 +219,7 @@ def test_garbled_crossings_are_refused(values):
 def test_expected_codes_of_the_resistor_driver():
     # 94 units of 4700 ohm make 50 ohm, so the pull-up crosses at code 60 and
     # the 4400 ohm pull-down matches it with 88 units, code 48.
-    replicas = calibration.Replicas(resistor_branches(), VDD)
+    replicas = ideal()
     codes = calibration.expected_codes(replicas)
     assert codes["zq_pu"] == pytest.approx(60.0, abs=1e-6)
     assert codes["zq_pd"] == pytest.approx(48.0, abs=1e-6)
@@ -221,12 +227,12 @@ def test_expected_codes_of_the_resistor_driver():
     step = mid_level_difference(60, 48, 1, calibration.LOAD_OHM)
     assert codes["step_v"]["level"] == pytest.approx(step, rel=0.02)
 
-    shifted = calibration.Replicas(resistor_branches(), VDD, driver_offset=2e-3)
+    shifted = ideal(driver_offset=2e-3)
     assert calibration.expected_codes(shifted)["level"] == pytest.approx(-2e-3 / step, abs=0.1)
 
 
 def test_expected_pull_down_follows_the_applied_pull_up():
-    replicas = calibration.Replicas(resistor_branches(), VDD)
+    replicas = ideal()
     at_50 = calibration.expected_codes(replicas, zq_pu=50)
     assert at_50["zq_pd"] == pytest.approx(2 * ((64 + 25) * UNIT_DOWN / UNIT_UP - 64), abs=0.05)
 
@@ -245,26 +251,28 @@ def test_channel_adds_a_few_ohms():
 
 def test_replicas_refuse_what_is_not_a_branch_set():
     with pytest.raises(TypeError):
-        calibration.Replicas({"volts": [0, 0.7]}, VDD)
+        calibration.Replicas({"volts": [0, 0.7]}, calibration.ideal_replica(resistor_branches()), VDD)
+    with pytest.raises(TypeError):
+        calibration.Replicas(resistor_branches(), {"volts": [0, 0.7]}, VDD)
 
 
 def test_replicas_refuse_a_missing_curve():
     branches = resistor_branches()
     del branches.on[("p", "zpu3", "up")]
     with pytest.raises(ValueError):
-        calibration.Replicas(branches, VDD)
+        ideal(branches)
 
 
 def test_replicas_refuse_a_grid_that_misses_the_supply():
     with pytest.raises(ValueError):
-        calibration.Replicas(resistor_branches(), 0.75)
+        ideal(vdd=0.75)
 
 
 def test_replicas_refuse_a_side_current_that_does_not_fall():
     branches = resistor_branches()
     branches.off[("p", "post5", "down")] = np.linspace(0.0, 1.0, branches.volts.size)
     with pytest.raises(ValueError):
-        calibration.Replicas(branches, VDD).pull_up_node(10)
+        ideal(branches).pull_up_node(10)
 
 
 def test_branches_survive_a_round_trip(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txmodel import driver
+from txmodel import bringup, calibration, driver, output_impedance
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -353,9 +353,12 @@ def test_bench_report_refuses_a_nan_figure():
             bench.report([("swing_vppd", 0.7), ("rise_ps", bad)])
 
 
-def fake_bench(tmp_path, monkeypatch, midlevel_neg):
+CALIBRATED = {"zq_pu": 40, "zq_pd": 45, "level": -1, "cmp_trim": 31, "status": 1, "timeout": 0}
+
+
+def fake_bench(tmp_path, monkeypatch, midlevel_neg, measured=None):
     header = tmp_path / "header.spice"
-    header.write_text(".param vdd=0.7\n")
+    header.write_text(".param vdd=0.7\n.param rref_factor=1.01\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -369,6 +372,14 @@ def fake_bench(tmp_path, monkeypatch, midlevel_neg):
         "swing_vppd": 0.7, "rise_ps": 9.0, "data_delay_ps": 100.0, "deemph_min_db": 0.0})
     monkeypatch.setattr(driver, "code_run", lambda *args: (None, None))
     monkeypatch.setattr(driver, "code_figures", lambda *args: figures)
+    branches = linear_branches(4000.0, 4400.0)
+    comparator = {"offset_v": 2e-3, "trim_step_v": 1.5e-3, "trim_low_v": -48e-3, "trim_high_v": 46.5e-3,
+                  "decision_s": 90e-12}
+    corner_model = calibration.CornerModel(branches, calibration.ideal_replica(branches), comparator)
+    monkeypatch.setattr(calibration, "measure", lambda *args, **kw: corner_model)
+    monkeypatch.setattr(bringup, "run_bringup", lambda *args, **kw: dict(CALIBRATED))
+    measured = measured or {"p": {"high": 51.0, "low": 48.0}, "n": {"high": 47.5, "low": 49.0}}
+    monkeypatch.setattr(output_impedance, "measure", lambda *args, **kw: measured)
     runpy.run_path(str(ROOT / "benches" / "driver_bench.py"), run_name="__main__")
 
 
@@ -378,6 +389,17 @@ def test_bench_prints_its_figures_and_skips_the_sweep_at_a_fast_corner(tmp_path,
     assert "de-emphasis sweep skipped at ff_m40" in printed
     assert "midlevel_move_neg_mv = -3.3" in printed and "zq_pu_code = 32" in printed
     assert "deemph_max_db" not in printed
+    assert "zout_high_ohm = 47.5" in printed and "zout_low_ohm = 48" in printed
+    assert "zout_high_p_ohm = 51" in printed and "cal_zq_pd_code = 45" in printed
+    assert "a stand-in, because ngspice's transient is noiseless" in printed
+    assert "residue after trim +0.500 mV" in printed
+
+
+def test_bench_prints_the_worst_side_in_the_other_order(tmp_path, monkeypatch, capsys):
+    fake_bench(tmp_path, monkeypatch, -3.3, {"p": {"high": 47.5, "low": 49.0}, "n": {"high": 51.0, "low": 48.0}})
+    printed = capsys.readouterr().out
+    assert "zout_high_ohm = 47.5" in printed and "zout_low_ohm = 48" in printed
+    assert "worst sides: p high, n low" in printed
 
 
 def test_bench_exits_non_zero_on_a_nan_level(tmp_path, monkeypatch):

@@ -1,6 +1,7 @@
 import re
 import struct
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -113,16 +114,17 @@ def test_trial_codes_skip_the_driver_and_model():
 
 
 class FakeLogic:
-    """Stands in for the branch sweep, characterise, the model and the bring-ups."""
+    """Stands in for the corner's calibration model, characterise, the link model and the bring-ups."""
 
     def __init__(self, monkeypatch, tmp_path, second=None, applied_ffe=None):
-        from txmodel import bringup
+        from txmodel import bringup, calibration
         self.calls = []
         self.first = {"zq_pu": 57, "zq_pd": 61, "level": -2, "cmp_trim": 30, "status": 1, "timeout": 0}
         self.second = second
         self.applied_ffe = applied_ffe
         monkeypatch.setenv("SIGNOFF_RREF_FACTOR", "0.99")
-        monkeypatch.setattr(lane_bench.driver, "measure_branches", lambda *args: "branches")
+        self.corner_model = SimpleNamespace(branches="branches")
+        monkeypatch.setattr(calibration, "measure", lambda *args: self.corner_model)
         monkeypatch.setattr(bringup, "run_bringup", self.bringup)
         monkeypatch.setattr(lane_bench.driver, "characterise", self.characterise)
         monkeypatch.setattr(lane_bench.model, "pulse_response", lambda *args, **kw: (None, "pulse"))
@@ -136,7 +138,8 @@ class FakeLogic:
         self.calls.append(("skew", pre, post, zq_pu, zq_pd, level))
         return {"skew_ps": 1.25, "worst": "gn_post3_p"}
 
-    def bringup(self, branches, params, pre=0, post=0, comparator=None, folder=None):
+    def bringup(self, corner_model, params, pre=0, post=0, comparator=None, folder=None):
+        assert corner_model is self.corner_model
         self.calls.append(("bringup", params, pre, post))
         answer = dict(self.first if not self.calls[1:] or self.second is None else self.second)
         answer["pre"], answer["post"] = self.applied_ffe or (pre, post)

@@ -1,4 +1,4 @@
-"""tx_ctrl in Icarus under cocotb: the simulation plumbing, and one bring-up on a corner's replica model."""
+"""tx_ctrl in Icarus under cocotb: the simulation plumbing, and one bring-up on a corner's calibration model."""
 
 import json
 import shutil
@@ -7,13 +7,11 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from txmodel import calibration, driver
+from txmodel import calibration
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "tb"
-HEALTHY = {"noise": 0.2e-3, "seed": 1}
-
 
 def rtl_sources():
     sources = sorted(RTL.glob("*.sv"))
@@ -77,17 +75,17 @@ def read_results(path):
     return found
 
 
-def run_bringup(branches, params, pre=0, post=0, comparator=None, folder=None):
-    """Bring-up of tx_ctrl against the replica model at one corner.
+def run_bringup(model, params, pre=0, post=0, comparator=None, folder=None):
+    """Bring-up of tx_ctrl against a corner's calibration model.
 
     params holds vdd and rref_factor, and may add load_ohm and driver_offset.
-    comparator holds calibration.Comparator settings (a healthy one by default).
-    The FFE codes are written through PRE and POST, and every code is read
-    back through the registers after bring-up, except the applied pre and post,
-    which only the ports show.
+    comparator holds calibration.Comparator settings that replace the ones
+    from the model's comparator figures. The FFE codes are written through
+    PRE and POST, and every code is read back through the registers after
+    bring-up, except the applied pre and post, which only the ports show.
     """
-    if not isinstance(branches, driver.Branches):
-        raise TypeError("branches must be a driver.Branches")
+    if not isinstance(model, calibration.CornerModel):
+        raise TypeError("model must be a calibration.CornerModel")
     params = dict(params)
     missing = {"vdd", "rref_factor"} - set(params)
     if missing:
@@ -99,10 +97,9 @@ def run_bringup(branches, params, pre=0, post=0, comparator=None, folder=None):
         raise ValueError(f"unknown bring-up parameters {sorted(params)}")
     if not (0 <= int(pre) <= 7 and 0 <= int(post) <= 63):
         raise ValueError(f"pre {pre} or post {post} does not fit its register")
-    settings = dict(HEALTHY, **(comparator or {}))
+    settings = model.comparator_settings(**(comparator or {}))
     calibration.Comparator(**settings)
-    calibration.Replicas(branches, corner["vdd"], rref_factor=corner["rref_factor"],
-                         load_ohm=corner["load_ohm"], **replicas)
+    model.replicas(corner["vdd"], corner["rref_factor"], load_ohm=corner["load_ohm"], **replicas)
 
     scratch = None
     if folder is None:
@@ -111,13 +108,13 @@ def run_bringup(branches, params, pre=0, post=0, comparator=None, folder=None):
     folder = Path(folder).resolve()
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        calibration.save_branches(folder / "bringup.npz", branches)
+        model.save(folder, "bringup")
         (folder / "corners.json").write_text(json.dumps({"bringup": corner}))
         request = {"pre": int(pre), "post": int(post), "comparator": settings, "replicas": replicas,
                    "answer": str(folder / "answer.json")}
         (folder / "request.json").write_text(json.dumps(request))
         passed = simulate("bringup_tb", "tx_ctrl", folder / "sim",
-                          {"LOGIC_BRANCHES": str(folder), "LOGIC_BRINGUP": str(folder / "request.json")})
+                          {"LOGIC_MODELS": str(folder), "LOGIC_BRINGUP": str(folder / "request.json")})
         answer = folder / "answer.json"
         if not passed.get("bringup") or not answer.exists():
             raise RuntimeError(f"bring-up simulation failed; see {folder / 'sim' / 'sim.log'}")

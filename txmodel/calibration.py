@@ -1,6 +1,8 @@
-"""Model of the comparator and zq replicas, standing in for their transistor cells until those exist."""
+"""Calibration model of a corner: the zq replicas, the mid-level pads and the comparator, from their benches."""
 
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize
@@ -14,6 +16,11 @@ TRIM_STEP_V = 1.5e-3
 TRIM_MID = 32
 ZQ_TOP = 127
 LEVEL_TOP = 31
+CLOCK_HZ = 500e6
+
+# ngspice's transient is noiseless, so the comparator's noise is a stand-in
+NOISE_STAND_IN_V = 0.2e-3
+NOISE_SEED = 1
 
 FFE_LEGS = ["main"] + [f"pre{k}" for k in range(3)] + [f"post{k}" for k in range(6)]
 # Mid-level split: these legs conduct their pull-down half, the rest of the FFE legs their pull-up half
@@ -60,7 +67,7 @@ def mid_level_legs(side, zq_pu, zq_pd, level):
     return on
 
 
-# Replicas and pads
+# Replica curves
 
 def _falling_inverse(volts, current, target):
     """Voltage at which a falling current curve reaches target, clamped to the grid ends."""
@@ -71,24 +78,107 @@ def _falling_inverse(volts, current, target):
     return float(np.interp(target, current[::-1], volts[::-1]))
 
 
+class ReplicaCurves:
+    """Currents of the three zq replicas against their node voltage, one row a code.
+
+    pull_up_a (against the reference at pin zq) and pull_up_b flow from the
+    replica into its node and fall with the node voltage. pull_down flows from
+    the node pdn into the pull-down replica and rises with it.
+    """
+
+    NAMES = ("pull_up_a", "pull_up_b", "pull_down")
+
+    def __init__(self, volts, pull_up_a, pull_up_b, pull_down, tolerance=1e-9):
+        self.volts = np.asarray(volts, dtype=float)
+        if self.volts.ndim != 1 or self.volts.size < 8 or np.any(np.diff(self.volts) <= 0):
+            raise ValueError("replica node grid must rise strictly and hold at least 8 points")
+        for name, curves in zip(self.NAMES, (pull_up_a, pull_up_b, pull_down)):
+            curves = np.asarray(curves, dtype=float)
+            if curves.shape != (ZQ_TOP + 1, self.volts.size):
+                raise ValueError(f"{name} is {curves.shape}, not one curve of {self.volts.size} points "
+                                 f"for each code 0..{ZQ_TOP}")
+            if not np.all(np.isfinite(curves)):
+                raise ValueError(f"{name} holds a value that is not finite")
+            signed = curves if name == "pull_down" else -curves
+            if np.any(np.diff(signed, axis=1) < -tolerance):
+                raise ValueError(f"{name} does not {'rise' if name == 'pull_down' else 'fall'} with the node voltage")
+            setattr(self, name, curves)
+
+    def save(self, path):
+        np.savez(path, volts=self.volts, **{name: getattr(self, name) for name in self.NAMES})
+
+    @classmethod
+    def load(cls, path):
+        with np.load(path) as stored:
+            missing = [name for name in ("volts",) + cls.NAMES if name not in stored.files]
+            if missing:
+                raise ValueError(f"{path} lacks {missing}")
+            return cls(stored["volts"], *(stored[name] for name in cls.NAMES))
+
+
+def _side_current(branches, side, conducting, strength=None):
+    """Current into the pad of one side with the given (leg, half) pairs on."""
+    strength = strength or {"up": 1.0, "down": 1.0}
+    total = np.zeros_like(branches.volts)
+    for leg in driver.LEGS:
+        for half in driver.HALVES:
+            if (leg, half) in conducting:
+                total += strength[half] * _on_curve(branches, side, leg, half)
+            else:
+                total += branches.off[(side, leg, half)]
+    if np.any(np.diff(total) >= 0):
+        raise ValueError(f"side {side} current does not fall with pad voltage")
+    return total
+
+
+def _on_curve(branches, side, leg, half):
+    # The sweep runs at level 0, so no level leg conducts there. A level leg
+    # is taken as the main leg's branch scaled by its weight in units.
+    key = (side, leg, half)
+    if key in branches.on:
+        return branches.on[key]
+    if leg in LEVEL_LEGS:
+        weight = driver.LEVEL_WEIGHTS[LEVEL_LEGS.index(leg)]
+        return branches.on[(side, "main", half)] * weight / 10.0
+    raise ValueError(f"no on curve for {side} {leg} {half}")
+
+
+def ideal_replica(branches, side="p"):
+    """Replica curves of exact 1/8 copies of one side of the driver, taken from
+    its branch curves. Unlike the zq_replica cell, no replica is made weak."""
+    if not isinstance(branches, driver.Branches):
+        raise TypeError("branches must be a driver.Branches")
+    codes = range(ZQ_TOP + 1)
+    up = np.array([_side_current(branches, side, pull_up_replica_legs(c)) for c in codes]) / REPLICA_SCALE
+    down = np.array([-_side_current(branches, side, pull_down_replica_legs(c)) for c in codes]) / REPLICA_SCALE
+    return ReplicaCurves(branches.volts, up, up.copy(), down)
+
+
+# Replicas and pads
+
 class Replicas:
     """The comparator's input voltages for every mode and code at one corner.
 
-    reference=False opens the zq pin, so the pull-up replica node goes to its rail.
-    strength scales the conducting currents of a half ({"up": 0.5} is a weak
+    The replica nodes come from the replica curves, the mid-level pads from
+    the driver's branch curves. reference=False opens the zq pin, so the
+    pull-up replica node goes to its rail. strength scales the conducting
+    currents of a half in replicas and pads alike ({"up": 0.5} is a weak
     pull-up). driver_offset (V) is added to txp - txn in the mid-level mode.
     """
 
-    def __init__(self, branches, vdd, rref_factor=1.0, reference=True, side="p",
+    def __init__(self, branches, replica, vdd, rref_factor=1.0, reference=True,
                  driver_offset=0.0, load_ohm=LOAD_OHM, strength=None):
         if not isinstance(branches, driver.Branches):
             raise TypeError("branches must be a driver.Branches")
+        if not isinstance(replica, ReplicaCurves):
+            raise TypeError("replica must be a ReplicaCurves")
         vdd = float(vdd)
         if not vdd > 0 or not math.isclose(branches.volts[-1], vdd, rel_tol=1e-3) or branches.volts[0] > 0:
             raise ValueError(f"branch grid {branches.volts[0]:.3f}..{branches.volts[-1]:.3f} V "
                              f"does not span 0..{vdd} V")
-        if side not in driver.SIDES:
-            raise ValueError(f"side must be one of {driver.SIDES}")
+        if not replica.volts[0] < vdd / 2 < replica.volts[-1]:
+            raise ValueError(f"replica grid {replica.volts[0]:.3f}..{replica.volts[-1]:.3f} V "
+                             f"does not hold vdd/2 = {vdd / 2:.3f} V")
         if not (rref_factor > 0 and load_ohm > 0 and math.isfinite(driver_offset)):
             raise ValueError("rref_factor and load_ohm must be positive and driver_offset finite")
         needed = [(s, leg, half) for s in driver.SIDES for leg in FFE_LEGS for half in driver.HALVES]
@@ -99,50 +189,37 @@ class Replicas:
             raise ValueError(f"branch curves lack {len(missing)} on curves, first {missing[0]}")
 
         self.branches = branches
+        self.replica = replica
         self.volts = branches.volts
         self.vdd = vdd
         self.reference_ohm = REFERENCE_OHM * rref_factor if reference else math.inf
-        self.side = side
         self.driver_offset = float(driver_offset)
         self.load_ohm = float(load_ohm)
         self.strength = {"up": 1.0, "down": 1.0}
         self.strength.update(strength or {})
 
-    def _on(self, side, leg, half):
-        # The sweep runs at level 0, so no level leg conducts there. A level leg
-        # is taken as the main leg's branch scaled by its weight in units.
-        key = (side, leg, half)
-        if key in self.branches.on:
-            return self.branches.on[key]
-        if leg in LEVEL_LEGS:
-            weight = driver.LEVEL_WEIGHTS[LEVEL_LEGS.index(leg)]
-            return self.branches.on[(side, "main", half)] * weight / 10.0
-        raise ValueError(f"no on curve for {side} {leg} {half}")
-
     def current(self, side, conducting):
         """Current into the pad of one side with the given (leg, half) pairs on."""
-        total = np.zeros_like(self.volts)
-        for leg in driver.LEGS:
-            for half in driver.HALVES:
-                if (leg, half) in conducting:
-                    total += self.strength[half] * self._on(side, leg, half)
-                else:
-                    total += self.branches.off[(side, leg, half)]
-        if np.any(np.diff(total) >= 0):
-            raise ValueError(f"side {side} current does not fall with pad voltage")
-        return total
+        return _side_current(self.branches, side, conducting, self.strength)
+
+    @staticmethod
+    def _row(curves, code):
+        code = int(code)
+        if not 0 <= code <= ZQ_TOP:
+            raise ValueError(f"code {code} outside 0..{ZQ_TOP}")
+        return curves[code]
 
     def pull_up_node(self, zq_pu):
-        """Node of the 1/8 pull-up replica against the reference: I(V) / 8 = V / R."""
-        current = self.current(self.side, pull_up_replica_legs(zq_pu)) / REPLICA_SCALE
-        excess = current - self.volts / self.reference_ohm
-        return _falling_inverse(self.volts, excess, 0.0)
+        """Node of pull-up replica A against the reference: I_A(V) = V / R."""
+        current = self.strength["up"] * self._row(self.replica.pull_up_a, zq_pu)
+        excess = current - self.replica.volts / self.reference_ohm
+        return _falling_inverse(self.replica.volts, excess, 0.0)
 
     def pull_down_node(self, zq_pu, zq_pd):
-        """Node of a 1/8 pull-up replica at zq_pu against a 1/8 pull-down replica at zq_pd."""
-        total = (self.current(self.side, pull_up_replica_legs(zq_pu))
-                 + self.current(self.side, pull_down_replica_legs(zq_pd))) / REPLICA_SCALE
-        return _falling_inverse(self.volts, total, 0.0)
+        """Node pdn of pull-up replica B at zq_pu against the pull-down replica at zq_pd."""
+        excess = (self.strength["up"] * self._row(self.replica.pull_up_b, zq_pu)
+                  - self.strength["down"] * self._row(self.replica.pull_down, zq_pd))
+        return _falling_inverse(self.replica.volts, excess, 0.0)
 
     def pads(self, zq_pu, zq_pd, level):
         """txp and txn in the mid-level mode across the differential load.
@@ -225,6 +302,100 @@ class Comparator:
         if self.stuck is not None:
             return bool(self.stuck)
         return difference + self.residue(trim) + drawn > 0
+
+
+COMPARATOR_FIGURES = ("offset_v", "trim_step_v", "trim_low_v", "trim_high_v", "decision_s")
+
+
+def comparator_settings(figures):
+    """Comparator settings from the comparator bench's figures at one corner.
+
+    The bench gives the input-referred offset at trim 32, the trim step and
+    the time from the clk's rising edge to done at 1 mV, which the logic sees
+    in cycles of its 500 MHz clock. The noise is the stand-in.
+    """
+    missing = [name for name in COMPARATOR_FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"comparator figures lack {missing}")
+    values = {name: float(figures[name]) for name in COMPARATOR_FIGURES}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise ValueError(f"comparator figures {values} are not all finite")
+    if not (values["trim_step_v"] > 0 and values["decision_s"] > 0):
+        raise ValueError("the comparator's trim step and decision time must be positive")
+    if not values["trim_low_v"] < values["trim_high_v"]:
+        raise ValueError("the comparator's trim range is empty or reversed")
+    return {"offset": values["offset_v"], "trim_step": values["trim_step_v"],
+            "decision_cycles": values["decision_s"] * CLOCK_HZ,
+            "noise": NOISE_STAND_IN_V, "seed": NOISE_SEED}
+
+
+# Corner model
+
+class CornerModel:
+    """What the calibration model of one corner is made of: the driver's
+    branch curves, the replica curves and the comparator's figures."""
+
+    def __init__(self, branches, replica, comparator):
+        if not isinstance(branches, driver.Branches):
+            raise TypeError("branches must be a driver.Branches")
+        if not isinstance(replica, ReplicaCurves):
+            raise TypeError("replica must be a ReplicaCurves")
+        comparator_settings(comparator)
+        self.branches = branches
+        self.replica = replica
+        self.comparator = {name: float(comparator[name]) for name in COMPARATOR_FIGURES}
+
+    def replicas(self, vdd, rref_factor, **options):
+        return Replicas(self.branches, self.replica, vdd, rref_factor=rref_factor, **options)
+
+    def comparator_settings(self, **overrides):
+        settings = comparator_settings(self.comparator)
+        settings.update(overrides)
+        return settings
+
+    def save(self, folder, name):
+        folder = Path(folder)
+        save_branches(folder / f"{name}.npz", self.branches)
+        self.replica.save(folder / f"{name}_replica.npz")
+        (folder / f"{name}_comparator.json").write_text(json.dumps(self.comparator, indent=1))
+
+    @classmethod
+    def load(cls, folder, name):
+        folder = Path(folder)
+        for suffix in (".npz", "_replica.npz", "_comparator.json"):
+            if not (folder / f"{name}{suffix}").is_file():
+                raise ValueError(f"no {name}{suffix} in {folder}")
+        try:
+            comparator = json.loads((folder / f"{name}_comparator.json").read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{name}_comparator.json is not readable: {error}") from None
+        return cls(load_branches(folder / f"{name}.npz"), ReplicaCurves.load(folder / f"{name}_replica.npz"),
+                   comparator)
+
+
+def measure(header, netlist, folder, branches=None):
+    """The corner model from the driver, replica and comparator runs at the header's corner.
+
+    Branch curves already measured at this corner can be passed in.
+    """
+    from txmodel import comparator, replica
+
+    folder = Path(folder)
+    if branches is None:
+        branches = driver.measure_branches(header, netlist, folder / "driver")
+    curves = replica_curves(replica.curves(header, netlist, folder / "replica"))
+    figures = comparator.characterise(header, netlist, folder / "comparator")
+    return CornerModel(branches, curves, figures)
+
+
+def replica_curves(found):
+    """ReplicaCurves from the curves of the replica bench (up_a, up_b and down)."""
+    if isinstance(found, ReplicaCurves):
+        return found
+    try:
+        return ReplicaCurves(found.volts, found.up_a, found.up_b, found.down)
+    except AttributeError as error:
+        raise ValueError(f"the replica bench gave no usable curves: {error}") from None
 
 
 # Expected codes

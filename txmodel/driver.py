@@ -181,10 +181,14 @@ def deemphasis_db(peak, settled):
 
 
 def read_vdd(header):
+    return read_param(header, "vdd")
+
+
+def read_param(header, name):
     text = Path(header).read_text()
-    match = re.search(r"^\s*\.param\b.*?\bvdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
+    match = re.search(rf"^\s*\.param\b.*?\b{name}\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
     if not match:
-        raise ValueError(f"{header} sets no vdd parameter")
+        raise ValueError(f"{header} sets no {name} parameter")
     return float(match.group(1))
 
 
