@@ -302,3 +302,124 @@ def test_a_stuck_comparator_ignores_its_inputs(stuck):
 def test_a_comparator_stuck_at_anything_else_is_refused():
     with pytest.raises(ValueError):
         calibration.Comparator(stuck=2)
+
+
+# Replica curves and the corner model
+
+def square_law_replica(points=141):
+    """Replica currents that bend like a switch in series with its resistor:
+    I_up = k (vdd - V)^1.5 and I_down = k V^1.5, k rising with the code."""
+    volts = np.linspace(0.0, VDD, points)
+    strength = 1e-3 * (1.0 + np.arange(calibration.ZQ_TOP + 1) / 64.0)[:, None]
+    up = strength * (VDD - volts) ** 1.5
+    down = 1.1 * strength * volts ** 1.5
+    return calibration.ReplicaCurves(volts, up, 0.98 * up, down)
+
+
+@pytest.mark.parametrize("code", [0, 45, 127])
+def test_pull_up_node_against_the_direct_curve(code):
+    from scipy import optimize
+    replica = square_law_replica()
+    replicas = calibration.Replicas(resistor_branches(), replica, VDD, rref_factor=0.99)
+    k = 1e-3 * (1.0 + code / 64.0)
+    direct = optimize.brentq(lambda v: k * (VDD - v) ** 1.5 - v / 396.0, 0.0, VDD)
+    assert replicas.pull_up_node(code) == pytest.approx(direct, abs=2e-4)
+
+
+@pytest.mark.parametrize("pull_up, pull_down", [(45, 45), (100, 3), (0, 127)])
+def test_pull_down_node_against_the_direct_curve(pull_up, pull_down):
+    from scipy import optimize
+    replicas = calibration.Replicas(resistor_branches(), square_law_replica(), VDD)
+    up = 0.98e-3 * (1.0 + pull_up / 64.0)
+    down = 1.1e-3 * (1.0 + pull_down / 64.0)
+    direct = optimize.brentq(lambda v: up * (VDD - v) ** 1.5 - down * v ** 1.5, 0.0, VDD)
+    assert replicas.pull_down_node(pull_up, pull_down) == pytest.approx(direct, abs=2e-4)
+
+
+def test_replica_b_and_not_a_sets_the_pull_down_node():
+    replica = square_law_replica()
+    swapped = calibration.ReplicaCurves(replica.volts, replica.pull_up_b, replica.pull_up_a, replica.pull_down)
+    first = calibration.Replicas(resistor_branches(), replica, VDD)
+    second = calibration.Replicas(resistor_branches(), swapped, VDD)
+    assert first.pull_down_node(60, 60) < second.pull_down_node(60, 60)
+    assert first.pull_up_node(60) > second.pull_up_node(60)
+
+
+def test_the_model_takes_the_replica_bench_names():
+    replica = square_law_replica()
+    found = type("Curves", (), {"volts": replica.volts, "up_a": replica.pull_up_a, "up_b": replica.pull_up_b,
+                                "down": replica.pull_down})()
+    taken = calibration.replica_curves(found)
+    assert np.array_equal(taken.pull_up_b, replica.pull_up_b) and np.array_equal(taken.pull_down, replica.pull_down)
+    with pytest.raises(ValueError):
+        calibration.replica_curves({"volts": replica.volts})
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "rising_up", "falling_down", "grid"])
+def test_garbled_replica_curves_are_refused(garble):
+    replica = square_law_replica()
+    volts, up, down = replica.volts, replica.pull_up_a.copy(), replica.pull_down.copy()
+    if garble == "short":
+        up = up[:-1]
+    elif garble == "nan":
+        up[3, 7] = math.nan
+    elif garble == "rising_up":
+        up[5] = up[5][::-1]
+    elif garble == "falling_down":
+        down[5] = down[5][::-1]
+    else:
+        volts = volts[::-1]
+    with pytest.raises(ValueError):
+        calibration.ReplicaCurves(volts, up, replica.pull_up_b, down)
+
+
+def test_replica_curves_survive_a_round_trip(tmp_path):
+    replica = square_law_replica()
+    replica.save(tmp_path / "tt_replica.npz")
+    loaded = calibration.ReplicaCurves.load(tmp_path / "tt_replica.npz")
+    assert np.array_equal(loaded.pull_up_a, replica.pull_up_a) and np.array_equal(loaded.volts, replica.volts)
+    np.savez(tmp_path / "lacking.npz", volts=replica.volts, pull_up_a=replica.pull_up_a)
+    with pytest.raises(ValueError):
+        calibration.ReplicaCurves.load(tmp_path / "lacking.npz")
+
+
+FIGURES = {"offset_v": -4e-3, "trim_step_v": 1.4e-3, "trim_low_v": -46e-3, "trim_high_v": 45e-3,
+           "decision_s": 120e-12}
+
+
+def test_comparator_settings_from_its_figures():
+    settings = calibration.comparator_settings(FIGURES)
+    assert settings["offset"] == -4e-3 and settings["trim_step"] == 1.4e-3
+    # 120 ps at 500 MHz is 0.06 of a cycle
+    assert settings["decision_cycles"] == pytest.approx(0.06)
+    assert (settings["noise"], settings["seed"]) == (0.2e-3, 1)
+    comparator = calibration.Comparator(**settings)
+    assert comparator.residue(35) == pytest.approx(0.2e-3)
+
+
+@pytest.mark.parametrize("change", [{"decision_s": 0.0}, {"trim_step_v": -1e-3}, {"offset_v": math.nan},
+                                    {"trim_low_v": 50e-3}, {"offset_v": "x"}])
+def test_garbled_comparator_figures_are_refused(change):
+    with pytest.raises(ValueError):
+        calibration.comparator_settings(dict(FIGURES, **change))
+    lacking = dict(FIGURES)
+    del lacking["decision_s"]
+    with pytest.raises(ValueError):
+        calibration.comparator_settings(lacking)
+
+
+def test_corner_model_survives_a_round_trip(tmp_path):
+    branches = resistor_branches()
+    model = calibration.CornerModel(branches, square_law_replica(), FIGURES)
+    model.save(tmp_path, "ss_105")
+    loaded = calibration.CornerModel.load(tmp_path, "ss_105")
+    assert loaded.comparator == FIGURES
+    assert np.array_equal(loaded.replica.pull_down, model.replica.pull_down)
+    assert loaded.replicas(VDD, 0.99).pull_up_node(40) == model.replicas(VDD, 0.99).pull_up_node(40)
+    assert loaded.comparator_settings(offset=0.0)["offset"] == 0.0
+    (tmp_path / "ss_105_comparator.json").write_text("{")
+    with pytest.raises(ValueError):
+        calibration.CornerModel.load(tmp_path, "ss_105")
+    (tmp_path / "ss_105_replica.npz").unlink()
+    with pytest.raises(ValueError):
+        calibration.CornerModel.load(tmp_path, "ss_105")
