@@ -69,7 +69,7 @@ def mid_level_legs(side, zq_pu, zq_pd, level):
 
 # Replica curves
 
-def _falling_inverse(volts, current, target):
+def falling_inverse(volts, current, target):
     """Voltage at which a falling current curve reaches target, clamped to the grid ends."""
     if target >= current[0]:
         return float(volts[0])
@@ -116,7 +116,7 @@ class ReplicaCurves:
             return cls(stored["volts"], *(stored[name] for name in cls.NAMES))
 
 
-def _side_current(branches, side, conducting, strength=None):
+def side_current(branches, side, conducting, strength=None):
     """Current into the pad of one side with the given (leg, half) pairs on."""
     strength = strength or {"up": 1.0, "down": 1.0}
     total = np.zeros_like(branches.volts)
@@ -149,8 +149,8 @@ def ideal_replica(branches, side="p"):
     if not isinstance(branches, driver.Branches):
         raise TypeError("branches must be a driver.Branches")
     codes = range(ZQ_TOP + 1)
-    up = np.array([_side_current(branches, side, pull_up_replica_legs(c)) for c in codes]) / REPLICA_SCALE
-    down = np.array([-_side_current(branches, side, pull_down_replica_legs(c)) for c in codes]) / REPLICA_SCALE
+    up = np.array([side_current(branches, side, pull_up_replica_legs(c)) for c in codes]) / REPLICA_SCALE
+    down = np.array([-side_current(branches, side, pull_down_replica_legs(c)) for c in codes]) / REPLICA_SCALE
     return ReplicaCurves(branches.volts, up, up.copy(), down)
 
 
@@ -200,7 +200,7 @@ class Replicas:
 
     def current(self, side, conducting):
         """Current into the pad of one side with the given (leg, half) pairs on."""
-        return _side_current(self.branches, side, conducting, self.strength)
+        return side_current(self.branches, side, conducting, self.strength)
 
     @staticmethod
     def _row(curves, code):
@@ -213,13 +213,13 @@ class Replicas:
         """Node of pull-up replica A against the reference: I_A(V) = V / R."""
         current = self.strength["up"] * self._row(self.replica.pull_up_a, zq_pu)
         excess = current - self.replica.volts / self.reference_ohm
-        return _falling_inverse(self.replica.volts, excess, 0.0)
+        return falling_inverse(self.replica.volts, excess, 0.0)
 
     def pull_down_node(self, zq_pu, zq_pd):
         """Node pdn of pull-up replica B at zq_pu against the pull-down replica at zq_pd."""
         excess = (self.strength["up"] * self._row(self.replica.pull_up_b, zq_pu)
                   - self.strength["down"] * self._row(self.replica.pull_down, zq_pd))
-        return _falling_inverse(self.replica.volts, excess, 0.0)
+        return falling_inverse(self.replica.volts, excess, 0.0)
 
     def pads(self, zq_pu, zq_pd, level):
         """txp and txn in the mid-level mode across the differential load.
@@ -235,12 +235,12 @@ class Replicas:
             raise ValueError("the two sides share no current range")
 
         def excess(load):
-            return (_falling_inverse(self.volts, high, load) - _falling_inverse(self.volts, low, -load)
+            return (falling_inverse(self.volts, high, load) - falling_inverse(self.volts, low, -load)
                     - self.load_ohm * load)
 
         load = optimize.brentq(excess, smallest, largest, xtol=1e-13, rtol=1e-12)
-        txp = _falling_inverse(self.volts, high, load) + self.driver_offset / 2
-        txn = _falling_inverse(self.volts, low, -load) - self.driver_offset / 2
+        txp = falling_inverse(self.volts, high, load) + self.driver_offset / 2
+        txn = falling_inverse(self.volts, low, -load) - self.driver_offset / 2
         return txp, txn
 
     def inputs(self, mode, select, zq_pu, zq_pd, level):

@@ -222,8 +222,8 @@ def model_impedances(branches, zq_pu, zq_pd, level=0, load=driver.LOAD_OHM):
     """{side: {"high": ohm, "low": ohm}} from the branch curves, as the transistor measurement takes them."""
     found = {side: {} for side in driver.SIDES}
     for high_side, low_side in (("p", "n"), ("n", "p")):
-        high = calibration._side_current(branches, high_side, conducting(high_side, True, zq_pu, zq_pd, level))
-        low = calibration._side_current(branches, low_side, conducting(low_side, False, zq_pu, zq_pd, level))
+        high = calibration.side_current(branches, high_side, conducting(high_side, True, zq_pu, zq_pd, level))
+        low = calibration.side_current(branches, low_side, conducting(low_side, False, zq_pu, zq_pd, level))
         v_high, v_low = driver.solve_levels(branches.volts, high, low, load)
         found[high_side]["high"] = driver.impedance(branches.volts, high, v_high)
         found[low_side]["low"] = driver.impedance(branches.volts, low, v_low)
@@ -253,11 +253,11 @@ def _row(curves, code):
 class Stack:
     """Loop codes of the impedance calibration, step by step, from the corner model.
 
-    Each search keeps the highest code below its crossing, and the replicas
-    that it reads are made half a code weak, so the code that a search aims
-    at is its crossing less half a code. Every entry is such a fractional
-    code, and the impedance error of each cause is the difference of the
-    driver's own impedance between two neighbouring entries.
+    Each search keeps the highest code below its crossing, and replica A and
+    the pull-down replica are made half a code weak, so the code that a
+    search aims at is its crossing less half a code. Every entry is such a
+    fractional code, and the impedance error of each cause is the difference
+    of the driver's own impedance between two neighbouring entries.
     """
 
     def __init__(self, model, vdd, rref_factor, residue):
@@ -273,7 +273,7 @@ class Stack:
         nodes = []
         for code in range(calibration.ZQ_TOP + 1):
             excess = current[code] - replica.volts / (calibration.REFERENCE_OHM * rref_factor)
-            nodes.append(calibration._falling_inverse(replica.volts, excess, 0.0) - self.vdd / 2 + shift)
+            nodes.append(calibration.falling_inverse(replica.volts, excess, 0.0) - self.vdd / 2 + shift)
         return nodes
 
     def _pull_down(self, source, shift):
@@ -282,7 +282,7 @@ class Stack:
         nodes = []
         for code in range(calibration.ZQ_TOP + 1):
             excess = source - replica.pull_down[code]
-            nodes.append(calibration._falling_inverse(replica.volts, excess, 0.0) - self.vdd / 2 + shift)
+            nodes.append(calibration.falling_inverse(replica.volts, excess, 0.0) - self.vdd / 2 + shift)
         return nodes
 
     def _mean(self, nodes_of, rising, name):
