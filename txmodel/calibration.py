@@ -212,6 +212,10 @@ class Replicas:
     def pull_up_node(self, zq_pu):
         """Node of pull-up replica A against the reference: I_A(V) = V / R."""
         current = self.strength["up"] * self._row(self.replica.pull_up_a, zq_pu)
+        # With the pin open the node sits where A's current reaches zero, within
+        # microvolts of the rail, where the curve is too flat to invert.
+        if math.isinf(self.reference_ohm):
+            return float(self.replica.volts[-1])
         excess = current - self.replica.volts / self.reference_ohm
         return falling_inverse(self.replica.volts, excess, 0.0)
 
