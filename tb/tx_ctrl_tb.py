@@ -1,5 +1,6 @@
 """tx_ctrl testbench: bring-up around the calibration model, registers and the data word."""
 
+import math
 import random
 
 import cocotb
@@ -52,7 +53,8 @@ def expected(zq_pu, zq_pd, replicas, comparator):
     codes = calibration.expected_codes(replicas, zq_pu, zq_pd)
     steps = dict(codes.pop("step_v"), cmp_trim=comparator.trim_step)
     codes["cmp_trim"] = calibration.TRIM_MID - comparator.offset / comparator.trim_step
-    tolerance = {name: 1.0 + 3 * comparator.noise / step for name, step in steps.items()}
+    # A node that no code moves (the zq pin open) has no step and clips, so its tolerance is unused
+    tolerance = {name: 1.0 + 3 * comparator.noise / step if step > 0 else math.inf for name, step in steps.items()}
     return codes, tolerance
 
 
