@@ -486,3 +486,15 @@ Start-up counted as a glitch
   The glitch count at ss_105 found one runt on a post leg's gate at 45 ps,
   while the supply was still ramping. Glitches are now counted over the
   compared bits only.
+
+An open reference pin on the replica curves
+  With the replica model built from zq_replica's own curves, the logic
+  bench's reference_removed case failed at tt (curves of commit 52729d2 and
+  a stand-in comparator). With pin zq open, node zq sits where replica A's
+  current reaches zero, within microvolts of the rail, and inverting that
+  flat end of the curves gave nodes that wandered by more than the
+  crossing's 1 uV tolerance from code to code, so the expected code could
+  not be found. Once the node was taken at the rail, every code gave the
+  same node and the case divided by a zero step. The model now puts node
+  zq at the top of the grid when the pin is open, and the testbench gives
+  a node that no code moves no tolerance, since its search clips anyway.

@@ -1,0 +1,168 @@
+Calibration model and impedance after calibration
+=================================================
+
+tx_ctrl calibrates the driver against a model of its analog side, one model
+for each corner (``txmodel/calibration.py``). The model is made of three
+block runs at that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - run
+     - what the model takes from it
+   * - driver
+     - ``driver.measure_branches``, two transient sweeps of tx_driver
+     - the I-V curve of every branch of both sides, for the mid-level pads
+   * - zq_replica
+     - ``replica.curves``, one DC sweep of the cell
+     - the current of replica A, replica B and the pull-down replica against
+       node voltage, for every code 0 to 127
+   * - comparator
+     - ``comparator.characterise``
+     - input-referred offset at trim 32, trim step, and the time from the
+       clk's rising edge to done at 1 mV
+
+The logic bench measures all three at every corner and closes tx_ctrl's loops
+around them in cocotb. The driver bench and the lane bench build the same
+model at their own corner and run tx_ctrl's bring-up on it in Icarus
+(``bringup.run_bringup``), and they take the codes that the logic applies.
+
+Replica nodes
+-------------
+
+The replica currents are positive in normal use: the pull-ups deliver current
+into their node and the pull-down draws it. The two nodes that the comparator
+reads against VDD/2 are solved on those curves:
+
+- node zq, replica A at zq_pu against the reference: I_A(zq_pu, V) = V / (400 rref_factor)
+- node pdn, replica B at zq_pu against the pull-down replica at zq_pd:
+  I_B(zq_pu, V) = I_down(zq_pd, V)
+
+Replica A and the pull-down replica are drawn a quarter unit weak, which is
+half a trim LSB at the replica's scale. A search keeps the highest code below
+its crossing, so the weak replica puts that code on the nearest one rather
+than up to a whole code low. Replica B is exact because it holds the pull-up
+code that the pull-down is matched to.
+
+The mid-level pads (level trim) still come from the driver's branch curves,
+solved across the 100 ohm load and the channel's DC resistance.
+
+Comparator
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - model setting
+     - value
+   * - offset
+     - ``offset_v`` of the comparator bench at the same corner
+   * - trim step
+     - ``trim_step_v``; the residue after trim is offset + (cmp_trim - 32) step
+   * - decision time
+     - ``decision_s`` in cycles of the 500 MHz clk (100 ps is 0.05 cycles)
+   * - noise
+     - 0.2 mV rms, a stand-in with a fixed seed (1 in the bring-up, 7 in the
+       logic bench's cases)
+
+ngspice's transient is noiseless, so the comparator bench cannot give its
+noise, and every bench that prints the comparator says that this figure is a
+stand-in. The logic bench's offset cases (design review R1) replace the
+measured offset with 0, ±5, ±12.5 and ±37.5 mV and keep the measured trim step.
+
+Impedance after calibration
+---------------------------
+
+The driver bench runs the replica and comparator functions at its corner,
+builds the model with the branch curves it has already measured, and runs
+tx_ctrl's bring-up on it. At the codes found (zq_pu, zq_pd, level) and with
+the FFE off (pre = post = 0) it then measures the transistors
+(``txmodel/output_impedance.py``):
+
+1. An operating point of two tx_driver instances, one in each data state,
+   each into its own 100 ohm differential load, gives the levels of both pads.
+2. A DC sweep forces every pad by a source at -4, 0 and +4 mV around its own
+   level, and the side's own current is read from that source.
+3. The impedance is -dV/dI from a least-squares line through the three points.
+
+Each side gives a pull-up impedance at its high level and a pull-down
+impedance at its low level. ``zout_high_ohm`` and ``zout_low_ohm`` are the side
+farther from 50 ohm, and the bench prints both sides as well.
+
+Error stack
+-----------
+
+The bench splits the error of each side into the causes that the impedance
+budget lists. It follows the loop step by step on the corner model, keeping
+each step's fractional code, and takes each cause as the change of the
+driver's own impedance (from its branch curves, at the level it takes into
+100 ohm) between two neighbouring steps. The causes therefore add up to the
+model's total error at the applied codes, which is printed beside the error
+measured on transistors.
+
+A search aims at its crossing less half a code, because of the floor and the
+weak replicas. For the pull-up the steps are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - step that it ends at
+     - budget (%)
+   * - replica scale and bias point
+     - crossing of node zq with exactly 400 ohm at pin zq
+     - 3.0
+   * - reference
+     - the same with 400 rref_factor
+     - 1.0
+   * - comparator residue
+     - mean of the straight and swapped crossings with the residue after trim
+     - 0.2
+   * - quantisation
+     - the applied zq_pu
+     - 0.4
+   * - level trim
+     - the applied level code
+     - 1.2
+
+The pull-down starts from its own replica against an ideal 400 ohm pull-up,
+then replaces that pull-up by replica B at each of the pull-up's steps in
+turn, and ends with its own residue, quantisation and level trim:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - step that it ends at
+     - budget (%)
+   * - replica scale and bias point
+     - crossing of node pdn against 400 ohm to VDD
+     - 3.0
+   * - replica to replica
+     - replica B at the pull-up's replica step
+     - 0.8
+   * - pull-up reference
+     - replica B at the pull-up's reference step
+     - 1.0
+   * - pull-up comparator residue
+     - replica B at the pull-up's residue step
+     - 0.2
+   * - pull-up quantisation
+     - replica B at the applied zq_pu
+     - 0.4
+   * - comparator residue
+     - mean of the straight and swapped crossings with the residue
+     - 0.2
+   * - quantisation
+     - the applied zq_pd
+     - 0.4
+   * - level trim
+     - the applied level code
+     - 1.2
+
+As an example, with an exact replica (no quarter unit taken off) the search
+lands half a code low on average, which the stack shows as about +0.27% under
+replica scale and bias point and the opposite under quantisation when the
+crossing sits just below a whole code. A step whose crossing lies past an end
+of the code range is taken at that end, and the bench names it.

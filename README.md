@@ -51,7 +51,7 @@ The training plot is the model's LMS at tt on the driver characterisation that t
 
 ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst).
 
-The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against a replica model made of that corner's measured branch curves, with a model comparator of no offset and 0.2 mV rms of noise (seed 1), and takes the codes that the logic applies; the FFE taps come from LMS on the model and are written through the registers. The comparator and the replica are still the model's until the calibration cells (strongarm, cmp_mux, zq_replica) exist.
+The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells. Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration.rst). The zq and level codes in the table above come from the earlier model, made of the branch curves alone.
 
 ## Registers
 
@@ -118,12 +118,12 @@ make check    # lint, the project's own tests, then signoff run signoff/tx16.tom
 | `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_lane |
 | `rtl/` | tx_ctrl (registers, bring-up sequencer, code_search, prbs_gen) and tx_ser32 in SystemVerilog |
 | `tb/` | cocotb testbenches of tx_ctrl and tx_ser32, their cases, and the reset test |
-| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, replica model and bring-up, measurements |
+| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, calibration model and bring-up, impedance after calibration, measurements |
 | `benches/` | signoff's command benches and the cell decks |
 | `signoff/` | tx16.toml (cells, benches, faults and the project's own rows), the locked tx16.limits.toml, and pending |
-| `doc/` | design review, design failures, model, leg_dec's code map, step study, plots |
+| `doc/` | design review, design failures, model, calibration model, leg_dec's code map, step study, plots |
 | `tests/` | pytest tests of the measurements, model, channel, driver arithmetic, benches and cell generator; planted faults in tests/faults/ |
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The comparator, its input mux, the impedance replicas, the flow and the IBIS-AMI model are not built yet, so the calibration runs on the model's comparator and replica. CI takes more CPU time than its budget (ci_cost), and the leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow and the IBIS-AMI model are not built yet. CI takes more CPU time than its budget (ci_cost), and the leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
