@@ -498,3 +498,16 @@ An open reference pin on the replica curves
   same node and the case divided by a zero step. The model now puts node
   zq at the top of the grid when the pin is open, and the testbench gives
   a node that no code moves no tolerance, since its search clips anyway.
+
+Replica A steps back at its carries at ss_105
+  On the curves of zq_replica at commit 52729d2, node zq of replica A falls
+  by 0.24 mV, about a quarter of a code, at every 16-code carry (codes 15
+  to 16, 31 to 32 and so on) at ss_105, and the crossing refused them as not
+  monotonic. The four lowest trim legs of a replica are fractional (1/16 to
+  1/2 of a unit), each a unit switch with the rest of its weight in the
+  resistor, which balances them against the unit leg at tt only. When the
+  switches are slow and hot, the resistor-heavy fractional legs lose less
+  than the unit leg, and together they outweigh it. The other four corners
+  keep every step of both nodes at least 0.39 of the mean step. The model's
+  crossings now take a step back of less than half the mean step as flat and
+  use the first crossing, and the cell's own fix is still open.

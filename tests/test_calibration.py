@@ -423,3 +423,13 @@ def test_corner_model_survives_a_round_trip(tmp_path):
     (tmp_path / "ss_105_replica.npz").unlink()
     with pytest.raises(ValueError):
         calibration.CornerModel.load(tmp_path, "ss_105")
+
+
+def test_a_small_backstep_at_a_carry_is_taken_as_flat():
+    # one step back of a quarter of the mean step, as replica A gives at ss_105
+    values = np.array([-3.0, -2.0, -1.0, -0.25, -0.5, 0.5, 1.5, 2.5])
+    tolerance = calibration.backstep_tolerance(values)
+    assert calibration.crossing(np.arange(8), values, rising=True, tolerance=tolerance) == pytest.approx(4.5)
+    deeper = np.array([-3.0, -2.0, -1.0, 0.5, -0.9, 0.5, 1.5, 2.5])
+    with pytest.raises(ValueError):
+        calibration.crossing(np.arange(8), deeper, rising=True, tolerance=calibration.backstep_tolerance(deeper))

@@ -17,6 +17,7 @@ TRIM_MID = 32
 ZQ_TOP = 127
 LEVEL_TOP = 31
 CLOCK_HZ = 500e6
+BACKSTEP = 0.5
 
 # ngspice's transient is noiseless, so the comparator's noise is a stand-in
 NOISE_STAND_IN_V = 0.2e-3
@@ -429,6 +430,16 @@ def crossing(codes, values, rising, tolerance=1e-6):
     return float(codes[above - 1] + (codes[above] - codes[above - 1]) * (-low) / (high - low))
 
 
+def backstep_tolerance(values):
+    """Largest step against the trend that a search's crossing takes as flat.
+
+    zq_replica's replica A steps back by about a quarter of a code at every
+    16-code carry at ss_105, so a step back of less than half the mean step
+    is let through, and the crossing is the first one.
+    """
+    return max(BACKSTEP * float(np.mean(np.abs(np.diff(values)))), 1e-6)
+
+
 def clamp_code(value, low, high):
     if value < low:
         return low
@@ -448,11 +459,11 @@ def expected_codes(replicas, zq_pu=None, zq_pd=None):
     codes = np.arange(ZQ_TOP + 1)
     half = replicas.vdd / 2
     pull_up_nodes = np.array([replicas.pull_up_node(c) for c in codes]) - half
-    pull_up = crossing(codes, pull_up_nodes, rising=True)
+    pull_up = crossing(codes, pull_up_nodes, rising=True, tolerance=backstep_tolerance(pull_up_nodes))
     if zq_pu is None:
         zq_pu = clamp_code(pull_up, 0, ZQ_TOP)
     pull_down_nodes = np.array([replicas.pull_down_node(zq_pu, c) for c in codes]) - half
-    pull_down = crossing(codes, pull_down_nodes, rising=False)
+    pull_down = crossing(codes, pull_down_nodes, rising=False, tolerance=backstep_tolerance(pull_down_nodes))
     if zq_pd is None:
         zq_pd = clamp_code(pull_down, 0, ZQ_TOP)
     levels = np.arange(-LEVEL_TOP, LEVEL_TOP + 1)
@@ -460,7 +471,7 @@ def expected_codes(replicas, zq_pu=None, zq_pd=None):
     for level in levels:
         txp, txn = replicas.pads(zq_pu, zq_pd, level)
         differences.append(txp - txn)
-    level = crossing(levels, differences, rising=True)
+    level = crossing(levels, differences, rising=True, tolerance=backstep_tolerance(differences))
     steps = {name: float(np.mean(np.abs(np.diff(values)))) for name, values in
              (("zq_pu", pull_up_nodes), ("zq_pd", pull_down_nodes), ("level", differences))}
     return {"zq_pu": pull_up, "zq_pd": pull_down, "level": level, "step_v": steps}

@@ -239,7 +239,8 @@ def _clamped(value, note, name):
 
 def _crossing(values, rising, note, name):
     codes = np.arange(calibration.ZQ_TOP + 1)
-    return _clamped(calibration.crossing(codes, values, rising), note, name)
+    tolerance = calibration.backstep_tolerance(values)
+    return _clamped(calibration.crossing(codes, values, rising, tolerance), note, name)
 
 
 def _row(curves, code):
@@ -333,7 +334,9 @@ def error_stack(model, vdd, rref_factor, residue, applied, load=driver.LOAD_OHM)
 
     loop = Stack(model, vdd, rref_factor, residue)
     pull_up = loop.pull_up()
+    clipped = {"high": sorted(set(loop.clipped))}
     pull_down = loop.pull_down(pull_up, zq_pu)
+    clipped["low"] = sorted(set(loop.clipped))
 
     stacks = {}
     for side in driver.SIDES:
@@ -360,5 +363,5 @@ def error_stack(model, vdd, rref_factor, residue, applied, load=driver.LOAD_OHM)
             terms.append(("level trim", _percent(trimmed[side][name]) - _percent(impedance(code))))
             own = calibration.crossing(codes, np.array(curve) - TARGET_OHM, rising=False)
             stacks[(side, name)] = {"terms": terms, "total": _percent(trimmed[side][name]),
-                                    "crossing": own, "clipped": list(loop.clipped)}
+                                    "crossing": own, "clipped": clipped[name]}
     return stacks
