@@ -22,9 +22,10 @@ def calibrated(header, netlist, folder, branches, vdd):
     applied = bringup.run_bringup(corner_model, {"vdd": vdd, "rref_factor": rref_factor}, folder=folder / "bringup")
     measured = output_impedance.measure(header, netlist, folder / "zout", applied["zq_pu"], applied["zq_pd"],
                                         applied["level"])
-    residue = calibration.Comparator(**settings).residue(applied["cmp_trim"])
-    stacks = output_impedance.error_stack(corner_model, vdd, rref_factor, residue, applied)
-    return corner_model, applied, measured, stacks, residue
+    comparator = calibration.Comparator(**settings)
+    residues = (comparator.residue(applied["cmp_trim"]), comparator.residue(applied["cmp_trim"], swap=True))
+    stacks = output_impedance.error_stack(corner_model, vdd, rref_factor, residues, applied)
+    return corner_model, applied, measured, stacks, residues
 
 
 def stack_lines(stacks, measured):
@@ -80,13 +81,14 @@ def main():
         print("levels still moving at the end of their state: " + ", ".join(map(str, code["unsettled"])))
 
     # calibration and the impedance at its codes
-    corner_model, applied, measured, stacks, residue = calibrated(header, netlist, folder, branches, vdd)
+    corner_model, applied, measured, stacks, residues = calibrated(header, netlist, folder, branches, vdd)
     zout_high, side_high = output_impedance.worst({side: measured[side]["high"] for side in driver.SIDES})
     zout_low, side_low = output_impedance.worst({side: measured[side]["low"] for side in driver.SIDES})
     figures_cmp = corner_model.comparator
     print(f"comparator at {corner or 'this corner'} (transistors, comparator bench): offset "
           f"{1e3 * figures_cmp['offset_v']:+.2f} mV at trim 32, trim step {1e3 * figures_cmp['trim_step_v']:.3f} mV, "
-          f"decision {1e12 * figures_cmp['decision_s']:.0f} ps; residue after trim {1e3 * residue:+.3f} mV")
+          f"decision {1e12 * figures_cmp['decision_s']:.0f} ps; residue after trim {1e3 * residues[0]:+.3f} mV "
+          f"straight and {1e3 * residues[1]:+.3f} mV swapped")
     print(f"comparator noise in the bring-up: {1e3 * calibration.NOISE_STAND_IN_V:.1f} mV rms, seed "
           f"{calibration.NOISE_SEED}, a stand-in, because ngspice's transient is noiseless")
     print(f"bring-up (tx_ctrl in Icarus on the corner model): zq_pu {applied['zq_pu']}, zq_pd {applied['zq_pd']}, "

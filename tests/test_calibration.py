@@ -433,3 +433,17 @@ def test_a_small_backstep_at_a_carry_is_taken_as_flat():
     deeper = np.array([-3.0, -2.0, -1.0, 0.5, -0.9, 0.5, 1.5, 2.5])
     with pytest.raises(ValueError):
         calibration.crossing(np.arange(8), deeper, rising=True, tolerance=calibration.backstep_tolerance(deeper))
+
+
+def test_the_swapped_path_keeps_its_own_offset():
+    settings = calibration.comparator_settings(dict(FIGURES, offset_swapped_v=-1e-3))
+    assert settings["swap_offset"] == pytest.approx(3e-3)
+    comparator = calibration.Comparator(**settings)
+    assert comparator.residue(32) == pytest.approx(-4e-3)
+    assert comparator.residue(32, swap=True) == pytest.approx(-1e-3)
+    # swapped, 2 mV on v_neg over v_pos against -1 mV of offset decides 1, and 0.5 mV does not
+    assert comparator.decide(0.35, 0.352, 32, True) and not comparator.decide(0.35, 0.3505, 32, True)
+    model = calibration.CornerModel(resistor_branches(), square_law_replica(), dict(FIGURES, offset_swapped_v=-1e-3))
+    assert model.comparator_settings()["swap_offset"] == pytest.approx(3e-3)
+    with pytest.raises(ValueError):
+        calibration.comparator_settings(dict(FIGURES, offset_swapped_v=math.nan))

@@ -392,7 +392,7 @@ def test_bench_prints_its_figures_and_skips_the_sweep_at_a_fast_corner(tmp_path,
     assert "zout_high_ohm = 47.5" in printed and "zout_low_ohm = 48" in printed
     assert "zout_high_p_ohm = 51" in printed and "cal_zq_pd_code = 45" in printed
     assert "a stand-in, because ngspice's transient is noiseless" in printed
-    assert "residue after trim +0.500 mV" in printed
+    assert "residue after trim +0.500 mV straight and +0.500 mV swapped" in printed
 
 
 def test_bench_prints_the_worst_side_in_the_other_order(tmp_path, monkeypatch, capsys):

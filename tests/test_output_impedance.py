@@ -143,11 +143,11 @@ def test_model_impedance_of_the_resistor_driver():
     assert trimmed["n"]["high"] == pytest.approx(UNIT_UP / 94, rel=1e-4)
 
 
-def stack_of(replica, rref_factor=1.0, residue=0.0, applied=None):
+def stack_of(replica, rref_factor=1.0, residues=(0.0, 0.0), applied=None):
     branches = resistor_branches()
     model = calibration.CornerModel(branches, replica(branches), COMPARATOR)
     applied = applied or {"zq_pu": 60, "zq_pd": 48, "level": 0}
-    return output_impedance.error_stack(model, VDD, rref_factor, residue, applied)
+    return output_impedance.error_stack(model, VDD, rref_factor, residues, applied)
 
 
 def terms(stack):
@@ -188,10 +188,21 @@ def test_the_level_trim_shows_on_its_own_halves():
 
 
 def test_a_comparator_residue_is_cancelled_by_the_swap():
-    plain = stack_of(weak_replica)
-    offset = stack_of(weak_replica, residue=3e-3)
-    for key in plain:
+    offset = stack_of(weak_replica, residues=(3e-3, 3e-3))
+    for key in offset:
         assert abs(terms(offset[key])["comparator residue"]) < 0.02
+
+
+@pytest.mark.parametrize("straight, swapped, sign", [(3e-3, 1e-3, 1), (1e-3, 3e-3, -1)])
+def test_unequal_residues_move_the_mean_by_half_their_difference(straight, swapped, sign):
+    # The mean crossing moves by (swapped - straight) / 2 of node voltage, so
+    # 1 mV lower puts the pull-up code lower and the impedance higher.
+    replicas = calibration.Replicas(resistor_branches(), weak_replica(resistor_branches()), VDD)
+    step_v = calibration.expected_codes(replicas)["step_v"]["zq_pu"]
+    codes = 1e-3 / step_v
+    wanted = sign * 100 * (94 / (94 - 0.5 * codes) - 1)
+    high = stack_of(weak_replica, residues=(straight, swapped))[("p", "high")]
+    assert terms(high)["comparator residue"] == pytest.approx(wanted, rel=0.1)
 
 
 def test_a_replica_far_off_is_taken_at_the_end_of_the_range():

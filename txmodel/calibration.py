@@ -273,31 +273,33 @@ class Comparator:
     """StrongARM comparator with its offset, noise and 6-bit trim.
 
     Straight, it gives 1 when v_pos - v_neg + offset + (trim - 32) * trim_step
-    plus a noise draw is above 0, and swapped the inputs trade places while the
-    offset stays. decision_cycles is the time (clk cycles) from the strobe to
-    cmp_done, never_decides leaves cmp_done low, and stuck (0 or 1) gives that
-    decision whatever the inputs.
+    plus a noise draw is above 0. Swapped, the inputs trade places and the
+    swapped path of cmp_mux adds swap_offset to the offset. decision_cycles
+    is the time (clk cycles) from the strobe to cmp_done, never_decides leaves
+    cmp_done low, and stuck (0 or 1) gives that decision whatever the inputs.
     """
 
     def __init__(self, offset=0.0, noise=0.0, seed=1, trim_step=TRIM_STEP_V,
-                 decision_cycles=1.3, never_decides=False, stuck=None):
-        if not (math.isfinite(offset) and noise >= 0 and trim_step > 0 and decision_cycles > 0):
-            raise ValueError("offset must be finite, noise non-negative, trim_step and decision_cycles positive")
+                 decision_cycles=1.3, never_decides=False, stuck=None, swap_offset=0.0):
+        if not (math.isfinite(offset) and math.isfinite(swap_offset) and noise >= 0 and trim_step > 0
+                and decision_cycles > 0):
+            raise ValueError("offsets must be finite, noise non-negative, trim_step and decision_cycles positive")
         if stuck not in (None, 0, 1):
             raise ValueError(f"stuck must be 0, 1 or None, got {stuck!r}")
         self.stuck = stuck
         self.offset = float(offset)
+        self.swap_offset = float(swap_offset)
         self.noise = float(noise)
         self.trim_step = float(trim_step)
         self.decision_cycles = float(decision_cycles)
         self.never_decides = bool(never_decides)
         self.random = np.random.default_rng(seed)
 
-    def residue(self, trim):
+    def residue(self, trim, swap=False):
         trim = int(trim)
         if not 0 <= trim <= 63:
             raise ValueError(f"cmp_trim {trim} outside 0..63")
-        return self.offset + (trim - TRIM_MID) * self.trim_step
+        return self.offset + (self.swap_offset if swap else 0.0) + (trim - TRIM_MID) * self.trim_step
 
     def decide(self, v_pos, v_neg, trim, swap):
         difference = (v_neg - v_pos) if swap else (v_pos - v_neg)
@@ -306,7 +308,7 @@ class Comparator:
         drawn = self.random.normal(0.0, self.noise) if self.noise else 0.0
         if self.stuck is not None:
             return bool(self.stuck)
-        return difference + self.residue(trim) + drawn > 0
+        return difference + self.residue(trim, swap) + drawn > 0
 
 
 COMPARATOR_FIGURES = ("offset_v", "trim_step_v", "trim_low_v", "trim_high_v", "decision_s")
@@ -315,9 +317,11 @@ COMPARATOR_FIGURES = ("offset_v", "trim_step_v", "trim_low_v", "trim_high_v", "d
 def comparator_settings(figures):
     """Comparator settings from the comparator bench's figures at one corner.
 
-    The bench gives the input-referred offset at trim 32, the trim step and
-    the time from the clk's rising edge to done at 1 mV, which the logic sees
-    in cycles of its 500 MHz clock. The noise is the stand-in.
+    The bench gives the input-referred offset at trim 32 (out = 1 when
+    v_pos - v_neg + offset_v > 0), the trim step and the time from the clk's
+    rising edge to done at 1 mV, which the logic sees in cycles of its 500 MHz
+    clock. Where it also gives offset_swapped_v, the offset with cmp_swap set,
+    the difference of the two goes to swap_offset. The noise is the stand-in.
     """
     missing = [name for name in COMPARATOR_FIGURES if name not in figures]
     if missing:
@@ -329,8 +333,11 @@ def comparator_settings(figures):
         raise ValueError("the comparator's trim step and decision time must be positive")
     if not values["trim_low_v"] < values["trim_high_v"]:
         raise ValueError("the comparator's trim range is empty or reversed")
-    return {"offset": values["offset_v"], "trim_step": values["trim_step_v"],
-            "decision_cycles": values["decision_s"] * CLOCK_HZ,
+    swapped = float(figures.get("offset_swapped_v", values["offset_v"]))
+    if not math.isfinite(swapped):
+        raise ValueError("the comparator's swapped offset is not finite")
+    return {"offset": values["offset_v"], "swap_offset": swapped - values["offset_v"],
+            "trim_step": values["trim_step_v"], "decision_cycles": values["decision_s"] * CLOCK_HZ,
             "noise": NOISE_STAND_IN_V, "seed": NOISE_SEED}
 
 
@@ -348,7 +355,8 @@ class CornerModel:
         comparator_settings(comparator)
         self.branches = branches
         self.replica = replica
-        self.comparator = {name: float(comparator[name]) for name in COMPARATOR_FIGURES}
+        kept = COMPARATOR_FIGURES + tuple(name for name in ("offset_swapped_v",) if name in comparator)
+        self.comparator = {name: float(comparator[name]) for name in kept}
 
     def replicas(self, vdd, rref_factor, **options):
         return Replicas(self.branches, self.replica, vdd, rref_factor=rref_factor, **options)

@@ -261,11 +261,11 @@ class Stack:
     of the driver's own impedance between two neighbouring entries.
     """
 
-    def __init__(self, model, vdd, rref_factor, residue):
+    def __init__(self, model, vdd, rref_factor, residues):
         self.model = model
         self.vdd = float(vdd)
         self.rref_factor = float(rref_factor)
-        self.residue = float(residue)
+        self.straight, self.swapped = (float(value) for value in residues)
         self.clipped = []
 
     def _pull_up(self, rref_factor, shift):
@@ -287,8 +287,10 @@ class Stack:
         return nodes
 
     def _mean(self, nodes_of, rising, name):
-        straight = _crossing(nodes_of(self.residue), rising, self.clipped, name)
-        swapped = _crossing(nodes_of(-self.residue), rising, self.clipped, name)
+        """Mean of the straight and swapped crossings. Straight, the comparator
+        decides on node - vdd/2 + residue, and swapped on vdd/2 - node + residue."""
+        straight = _crossing(nodes_of(self.straight), rising, self.clipped, name)
+        swapped = _crossing(nodes_of(-self.swapped), rising, self.clipped, name)
         return 0.5 * (straight + swapped)
 
     def pull_up(self):
@@ -317,12 +319,12 @@ def _percent(value):
     return 100.0 * (value - TARGET_OHM) / TARGET_OHM
 
 
-def error_stack(model, vdd, rref_factor, residue, applied, load=driver.LOAD_OHM):
+def error_stack(model, vdd, rref_factor, residues, applied, load=driver.LOAD_OHM):
     """Impedance error of each side and level, by cause, in percent of 50 ohm.
 
     applied holds the codes that the logic applied (zq_pu, zq_pd, level).
-    residue (V) is the comparator's input-referred offset left after its
-    trim. Returns {(side, "high" or "low"): {"terms": [(cause, percent)],
+    residues (V) are the comparator's input-referred offsets left after its
+    trim, straight and swapped. Returns {(side, "high" or "low"): {"terms": [(cause, percent)],
     "total": percent, "clipped": [...]}}; the terms add up to the total.
     """
     branches = model.branches
@@ -332,7 +334,7 @@ def error_stack(model, vdd, rref_factor, residue, applied, load=driver.LOAD_OHM)
     low = [model_impedances(branches, zq_pu, code, 0, load) for code in codes]
     trimmed = model_impedances(branches, zq_pu, zq_pd, level, load)
 
-    loop = Stack(model, vdd, rref_factor, residue)
+    loop = Stack(model, vdd, rref_factor, residues)
     pull_up = loop.pull_up()
     clipped = {"high": sorted(set(loop.clipped))}
     pull_down = loop.pull_down(pull_up, zq_pu)
