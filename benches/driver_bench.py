@@ -85,8 +85,10 @@ def main():
     zout_high, side_high = output_impedance.worst({side: measured[side]["high"] for side in driver.SIDES})
     zout_low, side_low = output_impedance.worst({side: measured[side]["low"] for side in driver.SIDES})
     figures_cmp = corner_model.comparator
-    print(f"comparator at {corner or 'this corner'} (transistors, comparator bench): offset "
-          f"{1e3 * figures_cmp['offset_v']:+.2f} mV at trim 32, trim step {1e3 * figures_cmp['trim_step_v']:.3f} mV, "
+    swapped = figures_cmp.get("offset_swapped_v", figures_cmp["offset_v"])
+    print(f"comparator at {corner or 'this corner'} (transistors, characterised here): offset "
+          f"{1e3 * figures_cmp['offset_v']:+.2f} mV straight and {1e3 * swapped:+.2f} mV swapped at trim 32, "
+          f"trim step {1e3 * figures_cmp['trim_step_v']:.3f} mV, "
           f"decision {1e12 * figures_cmp['decision_s']:.0f} ps; residue after trim {1e3 * residues[0]:+.3f} mV "
           f"straight and {1e3 * residues[1]:+.3f} mV swapped")
     print(f"comparator noise in the bring-up: {1e3 * calibration.NOISE_STAND_IN_V:.1f} mV rms, seed "

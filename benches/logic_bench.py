@@ -84,9 +84,10 @@ def model_lines(stored):
         if name not in settings:
             raise RuntimeError(f"no model of corner {name} in {stored}")
         figures = calibration.CornerModel.load(stored, name).comparator
-        lines.append(f"comparator at {name} (transistors, comparator bench): offset {1e3 * figures['offset_v']:+.2f} mV "
-                     f"at trim 32, trim step {1e3 * figures['trim_step_v']:.3f} mV, "
-                     f"decision {1e12 * figures['decision_s']:.0f} ps")
+        swapped = figures.get("offset_swapped_v", figures["offset_v"])
+        lines.append(f"comparator at {name} (transistors, characterised here): offset {1e3 * figures['offset_v']:+.2f} mV "
+                     f"straight and {1e3 * swapped:+.2f} mV swapped at trim 32, "
+                     f"trim step {1e3 * figures['trim_step_v']:.3f} mV, decision {1e12 * figures['decision_s']:.0f} ps")
     lines.append(f"comparator noise in every case: {1e3 * cases.NOISE_V:.1f} mV rms, a stand-in with a fixed seed, "
                  f"because ngspice's transient is noiseless")
     return lines

@@ -46,10 +46,20 @@ than up to a whole code low. Replica B is exact because it holds the pull-up
 code that the pull-down is matched to.
 
 The mid-level pads (level trim) still come from the driver's branch curves,
-solved across the 100 ohm load and the channel's DC resistance.
+solved across the load (100 ohm in the driver and lane benches, with the
+channel's DC resistance added in the logic bench).
+
+A search's expected code is the first crossing of its node with VDD / 2. At
+ss_105 replica A steps back by about a quarter of a code at every 16-code
+carry (doc/failures.rst), so a step back of less than half the mean step is
+taken as flat there.
 
 Comparator
 ----------
+
+``comparator.characterise`` finds the comparator's thresholds from
+transistor decisions through cmp_mux, with both inputs at VDD / 2 through the
+pads' path. The model takes:
 
 .. list-table::
    :header-rows: 1
@@ -57,19 +67,23 @@ Comparator
    * - model setting
      - value
    * - offset
-     - ``offset_v`` of the comparator bench at the same corner
+     - ``offset_v``, at trim 32 (out = 1 when v_pos - v_neg + offset_v > 0)
+   * - swapped offset
+     - ``offset_swapped_v`` less ``offset_v``, added when cmp_swap is set
    * - trim step
-     - ``trim_step_v``; the residue after trim is offset + (cmp_trim - 32) step
+     - ``trim_step_v``; the residue after trim is the offset + (cmp_trim - 32) step
    * - decision time
      - ``decision_s`` in cycles of the 500 MHz clk (100 ps is 0.05 cycles)
    * - noise
      - 0.2 mV rms, a stand-in with a fixed seed (1 in the bring-up, 7 in the
        logic bench's cases)
 
-ngspice's transient is noiseless, so the comparator bench cannot give its
-noise, and every bench that prints the comparator says that this figure is a
-stand-in. The logic bench's offset cases (design review R1) replace the
-measured offset with 0, ±5, ±12.5 and ±37.5 mV and keep the measured trim step.
+ngspice's transient is noiseless, so no run gives the comparator's noise, and
+every bench that prints the comparator says that this figure is a stand-in.
+The logic bench's offset cases (design review R1) replace the measured offset
+with 0, ±5, ±12.5 and ±37.5 mV and keep the rest of the measured comparator.
+The swap-and-average cancels the offset that both paths share, and half the
+difference of the two paths is left in the mean code.
 
 Impedance after calibration
 ---------------------------
@@ -161,8 +175,9 @@ turn, and ends with its own residue, quantisation and level trim:
      - the applied level code
      - 1.2
 
-As an example, with an exact replica (no quarter unit taken off) the search
-lands half a code low on average, which the stack shows as about +0.27% under
-replica scale and bias point and the opposite under quantisation when the
-crossing sits just below a whole code. A step whose crossing lies past an end
-of the code range is taken at that end, and the bench names it.
+As an example, the tests build a driver of ideal resistors whose side makes
+50 ohm with 94 pull-up units at code 60. With an exact replica A (no quarter
+unit taken off) the search aims half a code low, and the stack shows +0.27%
+under replica scale and bias point, which quantisation takes back because the
+crossing sits on a whole code. A step whose crossing lies past an end of the
+code range is taken at that end, and the bench names it.

@@ -315,7 +315,7 @@ COMPARATOR_FIGURES = ("offset_v", "trim_step_v", "trim_low_v", "trim_high_v", "d
 
 
 def comparator_settings(figures):
-    """Comparator settings from the comparator bench's figures at one corner.
+    """Comparator settings from comparator.characterise's figures at one corner.
 
     The bench gives the input-referred offset at trim 32 (out = 1 when
     v_pos - v_neg + offset_v > 0), the trim step and the time from the clk's
