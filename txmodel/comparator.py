@@ -15,11 +15,12 @@ TRIM_TOP = 63
 NOMINAL_STEP_V = 1.5e-3
 TRIM_FRACTION = 0.149
 
-# Thevenin resistance of each input's source. vmid is tx_cal's divider of two
-# 10 kohm resistors, zq the 400 ohm reference against a 1/8 replica of 400 ohm,
-# pdn two 1/8 replicas against each other, and the pads the 50 ohm driver.
+# Thevenin resistance of each input's source. vmid is taken as a divider of
+# two 10 kohm resistors with 1 pF of decoupling, zq is the 400 ohm reference
+# against a 1/8 replica of 400 ohm, pdn two 1/8 replicas against each other,
+# and the pads the 50 ohm driver.
 SOURCE_OHM = {"vmid": 5000.0, "zq": 200.0, "pdn": 200.0, "txp": 50.0, "txn": 50.0}
-PAD_CAP = {"vmid": "1p", "zq": "150f", "txp": "150f", "txn": "150f"}
+SOURCE_CAP = {"vmid": "1p", "zq": "150f", "txp": "150f", "txn": "150f"}
 CONTROL_OHM = 1000.0
 BUFFER = "BUFx2_ASAP7_75t_R"
 
@@ -28,14 +29,16 @@ BUFFER = "BUFx2_ASAP7_75t_R"
 # often fails and vmid's decoupling takes 5 ns to charge.
 SUPPLY_RAMP = 50e-12
 EDGE = 20e-12
-START = 1e-9
+START = 0.5e-9
 CLOCK_HIGH = 1e-9
 AFTER_FALL = 50e-12
 SETTLE = 0.95e-9
 
 # ngspice stalls (time step too small) when a step longer than about 2 ps
-# lands on the latch's regeneration, which takes some 15 ps.
-MAX_STEP = 2e-12
+# lands on the latch's regeneration, which takes some 15 ps, and at ff_m40 a
+# reset edge stalled at 2 ps too. A run that stalls is run again at the next
+# step.
+MAX_STEPS = (2e-12, 1e-12, 0.5e-12)
 
 # A prior strobe must beat the largest offset plus the whole trim range.
 PRIOR_OVERDRIVE_V = 0.15
@@ -57,7 +60,8 @@ class Strobe:
             raise ValueError("an input voltage is not finite")
         if not 0 <= int(self.trim) <= TRIM_TOP:
             raise ValueError(f"trim {self.trim} outside 0..{TRIM_TOP}")
-        if self.select not in (0, 1, 2, 3) or self.swap not in (0, 1) or self.mode0 not in (0, 1):
+        selects = (SELECT_MID, SELECT_REPLICA, SELECT_PADS, SELECT_MID_ALSO)
+        if self.select not in selects or self.swap not in (0, 1) or self.mode0 not in (0, 1):
             raise ValueError(f"select {self.select}, swap {self.swap} or mode0 {self.mode0} out of range")
         return self
 
@@ -123,7 +127,8 @@ def strobe_times(count, setup=SETTLE, high=CLOCK_HIGH, after=AFTER_FALL, start=S
     return starts, [s + setup for s in starts], start + count * slot
 
 
-def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH, clocked=True, probes=()):
+def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH, clocked=True, probes=(),
+                max_step=MAX_STEPS[0]):
     starts, rises, stop = strobe_times(len(strobes), setup, high)
     lines = ["* comparator strobes through cmp_mux", f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}", "", "* The OSDI devices have inner nodes with no DC path.",
@@ -138,8 +143,8 @@ def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH, cl
         changes = [(0.0, strobes[0].inputs[name])] + [(t, s.inputs[name]) for t, s in zip(starts, strobes)]
         lines += [f"v{name} {name}_src 0 pwl({_pwl(changes)})",
                   f"r{name} {name}_src {name} {{{SOURCE_OHM[name]:g}*rfactor}}"]
-        if name in PAD_CAP:
-            lines.append(f"c{name} {name} 0 {{{PAD_CAP[name]}*cfactor}}")
+        if name in SOURCE_CAP:
+            lines.append(f"c{name} {name} 0 {{{SOURCE_CAP[name]}*cfactor}}")
 
     lines += ["", "* controls from the logic"]
     controls = {"sel0": lambda s: s.select & 1, "sel1": lambda s: s.select >> 1, "swap": lambda s: s.swap,
@@ -162,7 +167,7 @@ def strobe_deck(header, netlist, vdd, strobes, setup=SETTLE, high=CLOCK_HIGH, cl
 
     vectors = " ".join(["v(clk)", "v(out)", "v(done)", "v(inp)", "v(inn)"] + [f"v({net})" for net in probes])
     lines += ["", ".control", f"save {vectors}",
-              f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic", "rusage", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6e} 0 {max_step:.3e} uic", "rusage", "set wr_singlescale", "set wr_vecnames",
               f"wrdata strobes.dat {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
@@ -226,10 +231,13 @@ def simulate(header, netlist, folder, strobes, setup=SETTLE, high=CLOCK_HIGH, na
     strobes = [s.check() for s in strobes]
     folder = _prepare(folder)
     vdd = driver.read_vdd(header)
-    text, stop = strobe_deck(header, netlist, vdd, strobes, setup, high, clocked, probes)
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    table = driver.run_deck(deck, folder, "strobes.dat", stop * 1e12)
+
+    def build(step):
+        text, stop = strobe_deck(header, netlist, vdd, strobes, setup, high, clocked, probes, step)
+        return text, stop * 1e12
+
+    table = driver._run_retrying(deck, folder, "strobes.dat", MAX_STEPS, build)
     return table, strobe_times(len(strobes), setup, high)[1], vdd
 
 
@@ -295,7 +303,7 @@ def _decision(after, before):
 # from the ideal levels, because the trim nodes settle with a time constant
 # of some 0.25 ns and a code change inside a run would take 3 ns.
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 31, 63)
-DAC_SETTLE = 1.5e-9
+DAC_SETTLE = 1e-9
 
 # Thresholds are searched by decisions in a shrinking bracket. Each round
 # tries two inputs either side of a guess, the one expected to give 0 first,
@@ -349,7 +357,7 @@ def dac_model(levels):
     return model, float(residual)
 
 
-def imbalance_at(table, rise, high, vdd, level=LINEAR_LEVEL):
+def imbalance_at(table, rise, high, vdd):
     """outp - outn against time from the clk crossing, on a 0.5 ps grid over the high phase."""
     times = table["time"]
     clock = _crossing(times, table["v(clk)"], vdd / 2, True, rise - 0.2e-9, rise + 0.2e-9)
