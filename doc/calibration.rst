@@ -181,3 +181,83 @@ unit taken off) the search aims half a code low, and the stack shows +0.27%
 under replica scale and bias point, which quantisation takes back because the
 crossing sits on a whole code. A step whose crossing lies past an end of the
 code range is taken at that end, and the bench names it.
+
+Results
+-------
+
+The driver bench was run alone at three corners with ``signoff sim
+signoff/tx16.toml driver --corner CORNER``. Every figure is from the
+schematic netlists in ngspice, and the codes come from tx_ctrl in Icarus on
+the corner model built in the same run. The tt and ss_105 runs had the
+comparator cells of commit bb5449a and the ff_m40 run those of commit
+7556e5a, so the comparator figures of the first two come from the earlier
+strongarm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_105
+     - ff_m40
+   * - zout_high_ohm (worst side)
+     - 49.72 (p)
+     - 49.28 (n)
+     - 50.39 (p)
+   * - zout_low_ohm (worst side)
+     - 49.57 (p)
+     - 49.26 (p)
+     - 50.25 (n)
+   * - high, side p / side n (ohm)
+     - 49.72 / 49.72
+     - 49.34 / 49.28
+     - 50.39 / 50.31
+   * - low, side p / side n (ohm)
+     - 49.57 / 49.57
+     - 49.26 / 49.31
+     - 50.17 / 50.25
+   * - codes zq_pu / zq_pd / level / cmp_trim
+     - 57 / 61 / 0 / 31
+     - 106 / 101 / -1 / 31
+     - 19 / 26 / -1 / 31
+   * - driver's own nearest codes zq_pu / zq_pd
+     - 56 / 59
+     - 103 / 98
+     - 20 / 27
+   * - comparator offset straight / swapped (mV)
+     - +0.06 / -0.06
+     - +0.05 / -0.05
+     - +0.08 / -0.08
+   * - comparator trim step (mV), decision (ps)
+     - 1.619, 77
+     - 1.528, 112
+     - 1.734, 53
+   * - model error high, side p / n (%)
+     - -0.57 / -0.57
+     - -1.34 / -1.45
+     - +0.77 / +0.60
+   * - measured error high, side p / n (%)
+     - -0.56 / -0.56
+     - -1.32 / -1.44
+     - +0.78 / +0.62
+   * - model error low, side p / n (%)
+     - -0.85 / -0.85
+     - -1.46 / -1.36
+     - +0.34 / +0.51
+   * - measured error low, side p / n (%)
+     - -0.86 / -0.86
+     - -1.48 / -1.37
+     - +0.34 / +0.50
+   * - bench CPU (s)
+     - 504
+     - 515
+     - 628
+
+The model's totals agree with the transistors within 0.03 points at every
+corner run. The largest single cause is the reference (about -0.95% at SS and
++1.05% at FF, where the corners pair the 1% resistor the hard way), then the
+quantisation (at most -0.39%) and the replica scale and bias point (-0.13 to
+-0.28%). Every cause stays within its budget except the reference at ff_m40,
+which is 1.05% against 1.0%, because a code moves the replica's current and
+the driver's impedance by slightly different fractions. The totals stay within
+a third of their budgets.
