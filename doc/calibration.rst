@@ -261,3 +261,17 @@ quantisation (at most -0.39%) and the replica scale and bias point (-0.13 to
 which is 1.05% against 1.0%, because a code moves the replica's current and
 the driver's impedance by slightly different fractions. The totals stay within
 a third of their budgets.
+
+Planted fault
+-------------
+
+``tests/faults/replica_b_main_weight.patch`` sizes the FFE block of replica B
+for the main leg's 10 units in place of 8, a slip of one group to another
+weight. B then holds 16 driver units more than replica A at every code, and
+the pull-down search matches the pull-down replica to it. Run alone at ff_m40
+on a patched copy, the driver bench found zq_pd 59 where the unpatched cell
+gives 26, and zout_low fell to 41.34 ohm (-17.3%, the limit is 45 ohm), with
+the stack putting -17.8% under replica to replica. zout_high stayed at 50.42
+ohm. Earlier runs of the same path outside signoff, with the comparator
+replaced by a stand-in, gave 41.3 to 44.2 ohm at the other four corners
+(44.2 ohm at ss_105, where zq_pd clips at 127).
