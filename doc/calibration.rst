@@ -189,9 +189,9 @@ The driver bench was run alone at three corners with ``signoff sim
 signoff/tx16.toml driver --corner CORNER``. Every figure is from the
 schematic netlists in ngspice, and the codes come from tx_ctrl in Icarus on
 the corner model built in the same run. The tt and ss_105 runs had the
-comparator cells of commit bb5449a and the ff_m40 run those of commit
-7556e5a, so the comparator figures of the first two come from the earlier
-strongarm.
+comparator cells of commit bb5449a and the others those of commit 7556e5a,
+whose characterisation in the logic bench gave the same tt and ss_105
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +261,40 @@ quantisation (at most -0.39%) and the replica scale and bias point (-0.13 to
 which is 1.05% against 1.0%, because a code moves the replica's current and
 the driver's impedance by slightly different fractions. The totals stay within
 a third of their budgets.
+
+The logic bench (``signoff sim signoff/tx16.toml logic``) built the model of
+every corner and ran its 55 tests with no failure, the R1 offset cases within
+one code of their offset-free runs among them. The corner models took 1,010
+of its 1,094 CPU seconds, most of it in the five comparator
+characterisations. The comparator that they gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset straight / swapped (mV)
+     - trim step (mV)
+     - decision (ps)
+   * - tt
+     - +0.06 / -0.06
+     - 1.619
+     - 77
+   * - ss_m40
+     - +0.05 / -0.05
+     - 1.528
+     - 108
+   * - ss_105
+     - +0.05 / -0.05
+     - 1.528
+     - 112
+   * - ff_m40
+     - +0.08 / -0.08
+     - 1.734
+     - 53
+   * - ff_105
+     - +0.07 / -0.07
+     - 1.715
+     - 59
 
 Planted fault
 -------------
