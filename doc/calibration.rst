@@ -185,7 +185,7 @@ code range is taken at that end, and the bench names it.
 Results
 -------
 
-The driver bench was run alone at three corners with ``signoff sim
+The driver bench was run alone at every corner with ``signoff sim
 signoff/tx16.toml driver --corner CORNER``. Every figure is from the
 schematic netlists in ngspice, and the codes come from tx_ctrl in Icarus on
 the corner model built in the same run. The tt and ss_105 runs had the
@@ -198,69 +198,87 @@ figures.
 
    * - figure
      - tt
+     - ss_m40
      - ss_105
      - ff_m40
+     - ff_105
    * - zout_high_ohm (worst side)
      - 49.72 (p)
+     - 49.30 (n)
      - 49.28 (n)
      - 50.39 (p)
+     - 50.44 (p)
    * - zout_low_ohm (worst side)
      - 49.57 (p)
+     - 49.38 (p)
      - 49.26 (p)
      - 50.25 (n)
+     - 50.24 (p)
    * - high, side p / side n (ohm)
      - 49.72 / 49.72
+     - 49.36 / 49.30
      - 49.34 / 49.28
      - 50.39 / 50.31
+     - 50.44 / 50.44
    * - low, side p / side n (ohm)
      - 49.57 / 49.57
+     - 49.38 / 49.44
      - 49.26 / 49.31
      - 50.17 / 50.25
+     - 50.24 / 50.24
    * - codes zq_pu / zq_pd / level / cmp_trim
      - 57 / 61 / 0 / 31
+     - 87 / 90 / -1 / 31
      - 106 / 101 / -1 / 31
      - 19 / 26 / -1 / 31
+     - 27 / 32 / 0 / 31
    * - driver's own nearest codes zq_pu / zq_pd
      - 56 / 59
+     - 84 / 88
      - 103 / 98
      - 20 / 27
-   * - comparator offset straight / swapped (mV)
-     - +0.06 / -0.06
-     - +0.05 / -0.05
-     - +0.08 / -0.08
-   * - comparator trim step (mV), decision (ps)
-     - 1.619, 77
-     - 1.528, 112
-     - 1.734, 53
+     - 28 / 33
    * - model error high, side p / n (%)
      - -0.57 / -0.57
+     - -1.29 / -1.41
      - -1.34 / -1.45
      - +0.77 / +0.60
+     - +0.86 / +0.86
    * - measured error high, side p / n (%)
      - -0.56 / -0.56
+     - -1.28 / -1.39
      - -1.32 / -1.44
      - +0.78 / +0.62
+     - +0.88 / +0.88
    * - model error low, side p / n (%)
      - -0.85 / -0.85
+     - -1.23 / -1.11
      - -1.46 / -1.36
      - +0.34 / +0.51
+     - +0.49 / +0.49
    * - measured error low, side p / n (%)
      - -0.86 / -0.86
+     - -1.24 / -1.13
      - -1.48 / -1.37
      - +0.34 / +0.50
+     - +0.49 / +0.49
    * - bench CPU (s)
      - 504
+     - 593
      - 515
      - 628
+     - 286
 
 The model's totals agree with the transistors within 0.03 points at every
-corner run. The largest single cause is the reference (about -0.95% at SS and
-+1.05% at FF, where the corners pair the 1% resistor the hard way), then the
-quantisation (at most -0.39%) and the replica scale and bias point (-0.13 to
--0.28%). Every cause stays within its budget except the reference at ff_m40,
-which is 1.05% against 1.0%, because a code moves the replica's current and
-the driver's impedance by slightly different fractions. The totals stay within
-a third of their budgets.
+corner. The largest single cause is the reference (-0.94 to -1.01% at SS and
++1.01 to +1.05% at FF, where the corners pair the 1% resistor the hard way),
+then the quantisation (at most 0.39%) and the replica scale and bias point
+(-0.12 to -0.30%). Every cause stays within its budget except the reference
+at the fast corners and at ss_m40, which reaches 1.01 to 1.05% against 1.0%,
+because a code moves the replica's current and the driver's impedance by
+slightly different fractions. The totals stay within a third of their
+budgets. The driver's own nearest codes are those of its sweep of branch
+curves (rows zq_pu_margin and zq_pd_margin), which the bring-up does not use.
 
 The logic bench (``signoff sim signoff/tx16.toml logic``) built the model of
 every corner and ran its 55 tests with no failure, the R1 offset cases within
