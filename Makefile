@@ -67,8 +67,8 @@ bathtub-plot: setup
 # from the branch curves of a model or driver bench run, for example
 # RUN=build/signoff/tx16.sim.model/spec/model/ss_105 after that corner's model bench
 training-trace: setup
-	@test -n "$(RUN)" || { echo "give RUN=path/to/bench/run/folder"; exit 1; }
-	trace=$$($(PYTHON) benches/training_trace.py --run $(RUN) | sed -n 's/^generated //p') && \
+	@test -n "$(MODELS)" -a -n "$(CORNER)" || { echo "give MODELS=path/to/logic/run/models CORNER=name"; exit 1; }
+	trace=$$($(PYTHON) benches/training_trace.py --models $(MODELS) --corner $(CORNER) | sed -n 's/^generated //p') && \
 	test -n "$$trace" && $(PYTHON) benches/training_trace_plot.py $$trace
 
 # Replica bench at every corner, one after the other, each run kept in

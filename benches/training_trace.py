@@ -1,8 +1,7 @@
-"""tx_ctrl's bring-up in Icarus against the replica model of one corner, its codes recorded every clk cycle."""
+"""tx_ctrl's bring-up in Icarus against one corner's calibration model, its codes recorded every clk cycle."""
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -12,43 +11,36 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bathtub_plot  # noqa: E402
 import model_bench  # noqa: E402
-from txmodel import bringup, calibration, driver  # noqa: E402
-
-PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M)
-CORNER = re.compile(r"^\*\s+(\w+)\s*$", re.M)
+from txmodel import bringup, calibration  # noqa: E402
 
 
-def corner_of(run):
-    """Corner name, vdd, rref_factor and branch curves of a driver or model bench run folder.
 
-    The model bench keeps its driver runs under driver/, the driver bench at
-    the top of its folder.
-    """
-    run = Path(run)
-    header = (run / "header.spice").read_text()
-    params = dict(PARAM.findall(header))
-    name = CORNER.search(header)
-    if not name or "rref_factor" not in params:
-        raise ValueError(f"{run / 'header.spice'} names no corner or no rref_factor")
-    sweeps = run / "driver" if (run / "driver" / "sweep_high.dat").is_file() else run
-    tables = [driver.read_table(sweeps / f"sweep_{part}.dat") for part in ("high", "low")]
-    vdd = driver.read_vdd(run / "header.spice")
-    return {"corner": name.group(1), "vdd": vdd, "rref_factor": float(params["rref_factor"]),
-            "branches": driver.branches_from_tables(tables, vdd), "sweeps": sweeps}
+def corner_of(models, corner):
+    """The calibration model of one corner from a logic bench run's models folder, and its vdd and rref_factor."""
+    models = Path(models)
+    settings = json.loads((models / "corners.json").read_text())
+    if corner not in settings:
+        raise ValueError(f"{models} holds no model of corner {corner}")
+    return {"corner": corner, "vdd": float(settings[corner]["vdd"]),
+            "rref_factor": float(settings[corner]["rref_factor"]),
+            "model": calibration.CornerModel.load(models, corner), "models": models}
 
 
 def trace(found, comparator, folder, pre=0, post=0):
+    """One bring-up on found's corner model, with comparator settings replaced by those given."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    calibration.save_branches(folder / "bringup.npz", found["branches"])
-    settings = {"vdd": found["vdd"], "rref_factor": found["rref_factor"], "load_ohm": calibration.LOAD_OHM}
-    (folder / "corners.json").write_text(json.dumps({"bringup": settings}))
-    calibration.Comparator(**comparator)
-    request = {"pre": pre, "post": post, "comparator": comparator, "replicas": {},
+    model = found["model"]
+    settings = model.comparator_settings(**comparator)
+    calibration.Comparator(**settings)
+    model.save(folder, "bringup")
+    corner = {"vdd": found["vdd"], "rref_factor": found["rref_factor"], "load_ohm": calibration.LOAD_OHM}
+    (folder / "corners.json").write_text(json.dumps({"bringup": corner}))
+    request = {"pre": pre, "post": post, "comparator": settings, "replicas": {},
                "answer": str(folder / "answer.json")}
     (folder / "request.json").write_text(json.dumps(request))
     passed = bringup.simulate("trace_tb", "tx_ctrl", folder / "sim",
-                              {"LOGIC_BRANCHES": str(folder), "LOGIC_BRINGUP": str(folder / "request.json")})
+                              {"LOGIC_MODELS": str(folder), "LOGIC_BRINGUP": str(folder / "request.json")})
     answer = folder / "answer.json"
     if passed != {"trace": True} or not answer.is_file():
         raise RuntimeError(f"trace simulation failed; see {folder / 'sim' / 'sim.log'}")
@@ -60,22 +52,25 @@ def trace(found, comparator, folder, pre=0, post=0):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--run", required=True, help="run folder of a model or driver bench at one corner")
-    parser.add_argument("--offset-mv", type=float, default=5.0, help="model comparator offset before its trim")
+    parser.add_argument("--models", required=True, help="models folder of a logic bench run")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--offset-mv", type=float, default=5.0,
+                        help="comparator offset before its trim, in place of the measured one")
     parser.add_argument("--output", help="JSON to write, by default doc/img/training_trace_<corner>.json")
     args = parser.parse_args()
 
-    found = corner_of(args.run)
-    comparator = dict(bringup.HEALTHY, offset=args.offset_mv * 1e-3)
+    found = corner_of(args.models, args.corner)
+    comparator = {"offset": args.offset_mv * 1e-3}
     result = trace(found, comparator, ROOT / "build" / "trace" / found["corner"])
     output = Path(args.output) if args.output else ROOT / "doc" / "img" / f"training_trace_{found['corner']}.json"
     record = {
         "generator": "benches/training_trace.py",
         "commit": model_bench.commit_label(),
         "corner": found["corner"],
-        "branch_curves": bathtub_plot.run_name(found["sweeps"] / "sweep_high.dat"),
-        "model": "replica and comparator of txmodel.calibration (model stand-ins, no transistor comparator or replica)",
-        "comparator": comparator,
+        "models": bathtub_plot.run_name(found["models"] / "corners.json"),
+        "model": "calibration model of the logic bench run: driver branch curves, zq_replica curves and the "
+                 "comparator cells' figures (transistors), comparator offset replaced and noise a stand-in",
+        "comparator": model_bench_settings(found["model"], comparator),
         **result,
     }
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -83,6 +78,10 @@ def main():
     for name in ("cmp_trim", "zq_pu", "zq_pd", "level", "status", "bringup_cycles"):
         print(f"{name} = {result[name]}")
     print(f"generated {output}")
+
+
+def model_bench_settings(model, comparator):
+    return model.comparator_settings(**comparator)
 
 
 if __name__ == "__main__":

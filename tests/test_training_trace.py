@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from test_calibration import VDD, resistor_branches
-from txmodel import bringup
+from txmodel import calibration
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import training_trace  # noqa: E402
 import training_trace_plot  # noqa: E402
 
+COMPARATOR = {"offset_v": 0.0, "trim_step_v": 1.5e-3, "trim_low_v": -48e-3, "trim_high_v": 46.5e-3,
+              "decision_s": 2.6e-9}
 STATE = {"cmp_trim": 32, "zq_pu": 64, "zq_pd": 64, "level": 0, "mode": 0, "cmp_sel": 0, "cmp_swap": 0,
          "cmp_clk": 0, "tx_en": 0, "step": 1, "swapped": 0}
 
@@ -47,8 +49,10 @@ def trial_codes(result, name, step, swapped):
 
 @pytest.mark.parametrize("offset, lower", [(12e-3, True), (-12e-3, False)])
 def test_trace_follows_the_comparator_offset(tmp_path, offset, lower):
-    found = {"vdd": VDD, "rref_factor": 1.0, "branches": resistor_branches()}
-    result = training_trace.trace(found, dict(bringup.HEALTHY, offset=offset), tmp_path)
+    branches = resistor_branches()
+    model = calibration.CornerModel(branches, calibration.ideal_replica(branches), COMPARATOR)
+    found = {"vdd": VDD, "rref_factor": 1.0, "model": model}
+    result = training_trace.trace(found, {"offset": offset}, tmp_path)
     assert (result["cmp_trim"] < 32) == lower and abs(result["cmp_trim"] - 32) >= 6
     assert 32 in trial_codes(result, "cmp_trim", 1, 0)
     assert 64 in trial_codes(result, "zq_pu", 2, 0) and 64 in trial_codes(result, "zq_pu", 2, 1)
@@ -65,10 +69,9 @@ def test_plot_refuses_a_missing_trace(tmp_path):
     assert done.returncode != 0
 
 
-def test_run_folder_without_sweeps_fails(tmp_path):
-    (tmp_path / "header.spice").write_text("* ss_105\n.param vdd=0.665\n.param rref_factor=0.99\n")
+def test_models_folder_without_the_corner_fails(tmp_path):
+    (tmp_path / "corners.json").write_text('{"tt": {"vdd": 0.7, "rref_factor": 1.0}}')
     with pytest.raises(ValueError):
-        training_trace.corner_of(tmp_path)
-    (tmp_path / "header.spice").write_text("* ss_105\n.param vdd=0.665\n")
+        training_trace.corner_of(tmp_path, "ss_105")
     with pytest.raises(ValueError):
-        training_trace.corner_of(tmp_path)
+        training_trace.corner_of(tmp_path, "tt")
