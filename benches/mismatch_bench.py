@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Mismatch bench: offset of the driver before and after the level trim, over fixed seeds."""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from txmodel import comparator, driver, mismatch  # noqa: E402
+from txmodel.measure import report  # noqa: E402
+
+SEEDS = (11, 12, 13, 14, 15, 16, 17, 18, 19, 20)
+COMPARATOR_CELLS = ("strongarm", "cmp_mux")
+
+# Comparator offset by bisection of txp - txn about VDD / 2: 1 mV steps over
+# +-64 mV before the trim, and 0.25 mV steps over +-4 mV after it.
+BEFORE_SPAN, BEFORE_DECISIONS = 0.064, 7
+AFTER_SPAN, AFTER_DECISIONS = 0.004, 5
+
+
+def largest_leg(devices):
+    """Devices of the pull-up trim leg of 32 units on txp, switch and predrv."""
+    found = [d for d in devices if d.path.startswith(("xd.xsw_zpu6_p.", "xd.xpd_zq6_p."))]
+    if not found:
+        raise RuntimeError("the deck holds no device of the 32-unit trim leg")
+    return found
+
+
+class Comparator:
+    """Transistor decisions of one seed's cmp_mux and strongarm.
+
+    Each search strobes after the strobe before it, as the logic does, so a
+    decision follows its neighbour's inputs rather than a forced prior. The
+    first strobe of a search goes through decide()'s own prior.
+    """
+
+    def __init__(self, header, netlist, folder, vdd):
+        self.header, self.netlist, self.folder = header, netlist, folder
+        self.middle = vdd / 2
+        self.previous = None
+        self.decisions = 0
+
+    def restart(self):
+        self.previous = None
+
+    def decide(self, txp, txn, trim, swap, select):
+        inputs = {"vmid": self.middle, "zq": self.middle, "pdn": self.middle, "txp": txp, "txn": txn}
+        decision = comparator.decide(self.header, self.netlist, self.folder, inputs, trim, int(swap), select,
+                                     mode0=1 if select == mismatch.SELECT_PADS else 0, previous=self.previous)
+        self.previous = inputs
+        self.decisions += 1
+        return decision
+
+    def offset(self, trim, span, decisions):
+        """Offset in txp - txn at a trim code: out = 1 when txp - txn + offset > 0."""
+        self.restart()
+        threshold = mismatch.offset_between(
+            lambda difference: self.decide(self.middle + difference / 2, self.middle - difference / 2, trim, 0,
+                                           mismatch.SELECT_PADS), span, decisions)
+        return -threshold
+
+
+def run_seed(header, netlist, folder, seed, sigma, vdd, zq):
+    folder.mkdir(parents=True, exist_ok=True)
+    devices = mismatch.driver_deck(header, netlist, folder / "driver.sp", seed, sigma, *zq)
+    copy, comparator_devices = mismatch.cell_copy(Path(netlist).read_text(), COMPARATOR_CELLS, seed, sigma)
+    (folder / "cells.spice").write_text(copy)
+    judge = Comparator(header, folder / "cells.spice", folder, vdd)
+
+    with mismatch.DriverSession(folder / "driver.sp", folder, vdd, *zq) as session:
+        before, high_before, low_before = session.data_offset(0)
+
+        # comparator trim, both inputs on vmid
+        comparator_before = judge.offset(comparator.TRIM_MID, BEFORE_SPAN, BEFORE_DECISIONS)
+        judge.restart()
+        trim = mismatch.comparator_trim(
+            lambda code: judge.decide(judge.middle, judge.middle, code, 0, mismatch.SELECT_VMID), strobes=1)
+        comparator_after = judge.offset(trim["trim"], AFTER_SPAN, AFTER_DECISIONS)
+
+        # level trim, txp against txn in the mid-level mode
+        searched = {"swapped": None}
+
+        def strobe(level, swapped):
+            if searched["swapped"] is not swapped:
+                judge.restart()
+                searched["swapped"] = swapped
+            txp, txn = session.point(level, "midlevel", 0)
+            return judge.decide(txp, txn, trim["trim"], swapped, mismatch.SELECT_PADS)
+
+        level = mismatch.level_trim(strobe, strobes=1)
+        after, high_after, low_after = session.data_offset(level["level"])
+        points = len(session.solved)
+
+    return {
+        "seed": seed,
+        "offset_before": before,
+        "offset_after": after,
+        "high_after": high_after,
+        "low_after": low_after,
+        "comparator_before": comparator_before,
+        "comparator_after": comparator_after,
+        "trim": trim,
+        "level": level,
+        "devices": devices,
+        "comparator_devices": comparator_devices,
+        "points": points,
+        "decisions": judge.decisions,
+    }
+
+
+def table(results):
+    lines = ["seed  offset before  cmp before  trim  cmp after  level A  level B  level  status   offset after"
+             "  DC points  decisions",
+             "          (mV)         (mV)               (mV)                                            (mV)"]
+    for r in results:
+        level = r["level"]
+        status = "clamped" if level["clamped"] else "failed" if level["failed"] else "ok"
+        if r["trim"]["failed"]:
+            status += ", trim failed"
+        lines.append(f"{r['seed']:4d}  {1e3 * r['offset_before']:13.3f}  {1e3 * r['comparator_before']:10.2f}  "
+                     f"{r['trim']['trim']:4d}  {1e3 * r['comparator_after']:9.2f}  {level['straight']:7d}  "
+                     f"{level['swapped']:7d}  {level['level']:5d}  {status:7s}  {1e3 * r['offset_after']:12.3f}"
+                     f"  {r['points']:9d}  {r['decisions']:9d}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, nargs="+", default=SEEDS, help="seeds to run, for study runs only")
+    args = parser.parse_args()
+
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/mismatch_bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+
+    scope = mismatch.read_parameters(Path(header).read_text())
+    sigma = scope.lookup("vth_sigma_1fin")
+    vdd = driver.read_vdd(header)
+
+    # zq codes from the driver's own sweep, without mismatch
+    found = driver.solve(driver.measure_branches(header, netlist, folder / "zq"), vdd)
+    zq = (found["zq_pu"], found["zq_pd"])
+    print(f"zq codes from the driver's own sweep: pu {zq[0]}, pd {zq[1]}")
+    print(f"delvtrand sigma of a 1-fin device: {1e3 * sigma:.3f} mV, scaled by 1 / sqrt(nfin * m) of each device")
+    print("ngspice is noiseless, so each decision is one strobe, which stands for the logic's majority of five")
+    print("offset = (V(high) + V(low)) / 2, with V = txp - txn in the data mode at static high and static low, "
+          "FFE off, 100 ohm and 150 fF")
+
+    results = []
+    for seed in args.seeds:
+        seed_started = time.time()
+        result = run_seed(header, netlist, folder / f"seed{seed}", seed, sigma, vdd, zq)
+        results.append(result)
+        print(f"seed {seed} done in {time.time() - seed_started:.0f} s: offset after trim "
+              f"{1e3 * result['offset_after']:.3f} mV at level {result['level']['level']}", flush=True)
+
+    leg = largest_leg(results[0]["devices"])
+    print(f"largest leg (32-unit pull-up trim of txp): {len(leg)} devices, sigma "
+          f"{1e3 * min(d.sigma for d in leg):.3f} to {1e3 * max(d.sigma for d in leg):.3f} mV "
+          f"({max(d.fins for d in leg):g} to {min(d.fins for d in leg):g} fins)")
+    print(f"devices drawn a seed: {len(results[0]['devices'])} in the driver and muxes, "
+          f"{len(results[0]['comparator_devices'])} in the comparator")
+    print("\n".join(table(results)))
+
+    worst_before = mismatch.worst({r["seed"]: r["offset_before"] for r in results})
+    worst_after = mismatch.worst({r["seed"]: r["offset_after"] for r in results})
+    worst_cmp_before = mismatch.worst({r["seed"]: r["comparator_before"] for r in results})
+    worst_cmp_after = mismatch.worst({r["seed"]: r["comparator_after"] for r in results})
+    print(f"worst seed before trim {worst_before[0]}, after trim {worst_after[0]}")
+    children = os.times()
+
+    figures = [
+        ("offset_before_mv", 1e3 * abs(worst_before[1])),
+        ("offset_after_mv", 1e3 * abs(worst_after[1])),
+        ("comparator_offset_before_mv", 1e3 * abs(worst_cmp_before[1])),
+        ("comparator_offset_after_mv", 1e3 * abs(worst_cmp_after[1])),
+        ("worst_seed", worst_after[0]),
+        ("level_failed_seeds", sum(r["level"]["failed"] for r in results)),
+        ("trim_failed_seeds", sum(r["trim"]["failed"] for r in results)),
+        ("vth_sigma_1fin_mv", 1e3 * sigma),
+        ("largest_leg_sigma_mv", 1e3 * min(d.sigma for d in leg)),
+        ("zq_pu_used", zq[0]),
+        ("zq_pd_used", zq[1]),
+        ("seeds", len(results)),
+        ("cpu_s", time.process_time() - started + children.children_user + children.children_system),
+    ]
+    print("\n".join(report(figures)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
