@@ -486,3 +486,37 @@ Start-up counted as a glitch
   The glitch count at ss_105 found one runt on a post leg's gate at 45 ps,
   while the supply was still ramping. Glitches are now counted over the
   compared bits only.
+
+Mismatch
+--------
+
+A DC sweep through the level codes
+  The first mismatch deck walked the driver's states in one DC sweep, each
+  code and lane source following a control voltage, so that every point
+  would start from the one before. Newton from the neighbouring solution
+  failed at every level code change (40, then 300 iterations), because one
+  flipped decoder bit swings a chain of gates from rail to rail and the OSDI
+  devices have no voltage limiting. Each failure fell back to source
+  stepping and then to a transient operating point, about 240 iterations a
+  point, and a sweep through 63 codes took 300 s. Finer steps of the
+  control voltage stopped at the first half-way input. The bench now keeps
+  one ngspice session a seed and solves each point it needs from nothing
+  with source stepping alone (``noopiter gminsteps=0``), about 190
+  iterations and 4 to 5 s at tt, and keeps every point so that the
+  straight and swapped searches share the codes they both visit.
+
+Source stepping against followers of the control voltage
+  In that sweep the code sources were behavioural sources of the control
+  voltage. Source stepping ramps the independent sources, the control
+  voltage among them, so the decoders saw their codes move and their inputs
+  stand above a ramping supply, and the first point failed. Scaling the
+  followers by the supply node and reading the control voltage against it
+  made the first point converge, but did not help the later ones.
+
+A bench far over its time
+  A seed costs about 257 CPU s at tt: 13 DC points of the driver (about
+  60 s) and 30 comparator decisions of about 6 s each, for the trim, the
+  level searches and the comparator offset before and after its trim. Ten
+  seeds take about 43 minutes a corner against the 6 minutes aimed at. A
+  decision is a 5 ns transient of two strobes, one that decided the other
+  way and the one that counts.

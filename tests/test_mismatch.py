@@ -293,3 +293,55 @@ def test_source_values_follow_the_level_and_mode():
     assert values["vlp0"] == 0.0 and values["vln0"] == 0.7
     high = mismatch.source_values(0.7, 56, 59, 0, "data", 1)
     assert high["vlp3"] == 0.7 and high["vcn2"] == 0.0
+
+
+# bench plumbing
+
+def fake_decide(offset):
+    """decide() of a comparator whose out is 1 when its selected inputs plus offset are above zero."""
+    calls = []
+
+    def decide(header, netlist, folder, inputs, trim, swap, select, mode0=0, previous=None):
+        calls.append(previous)
+        positive, negative = (inputs["txp"], inputs["txn"]) if select == mismatch.SELECT_PADS else \
+            (inputs["vmid"], inputs["vmid"])
+        if swap:
+            positive, negative = negative, positive
+        return positive - negative + offset + (trim - 32) * 1.5e-3 > 0
+
+    return decide, calls
+
+
+@pytest.mark.parametrize("offset", [0.0135, -0.0135])
+def test_bench_comparator_offset_keeps_its_sign(monkeypatch, offset):
+    from benches import mismatch_bench
+    decide, calls = fake_decide(offset)
+    monkeypatch.setattr(mismatch_bench.comparator, "decide", decide)
+    judge = mismatch_bench.Comparator("header", "netlist", "folder", 0.7)
+    found = judge.offset(32, mismatch_bench.BEFORE_SPAN, mismatch_bench.BEFORE_DECISIONS)
+    assert found == pytest.approx(offset, abs=0.5e-3)
+    assert calls[0] is None and all(previous is not None for previous in calls[1:])
+    assert judge.decisions == mismatch_bench.BEFORE_DECISIONS
+
+
+def test_bench_trim_cancels_a_known_offset(monkeypatch):
+    from benches import mismatch_bench
+    decide, _ = fake_decide(0.014)
+    monkeypatch.setattr(mismatch_bench.comparator, "decide", decide)
+    judge = mismatch_bench.Comparator("header", "netlist", "folder", 0.7)
+    trim = mismatch.comparator_trim(
+        lambda code: judge.decide(judge.middle, judge.middle, code, 0, mismatch.SELECT_VMID), strobes=1)
+    # 14 mV against 1.5 mV steps crosses at code 22.7, and the search keeps the code below
+    assert trim["trim"] == 22
+    residue = judge.offset(trim["trim"], mismatch_bench.AFTER_SPAN, mismatch_bench.AFTER_DECISIONS)
+    assert residue == pytest.approx(0.014 - 10 * 1.5e-3, abs=0.25e-3)
+
+
+def test_largest_leg_is_the_32_unit_trim_leg():
+    from benches import mismatch_bench
+    devices = [mismatch.Device("xd.xsw_zpu6_p.np1", "pmos_rvt", 256, 1.5625e-3, 0.0),
+               mismatch.Device("xd.xsw_zpu5_p.np1", "pmos_rvt", 128, 2.2e-3, 0.0),
+               mismatch.Device("xd.xpd_zq6_p.nmp", "pmos_rvt", 96, 2.55e-3, 0.0)]
+    assert [d.path for d in mismatch_bench.largest_leg(devices)] == ["xd.xsw_zpu6_p.np1", "xd.xpd_zq6_p.nmp"]
+    with pytest.raises(RuntimeError):
+        mismatch_bench.largest_leg(devices[1:2])

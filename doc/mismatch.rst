@@ -1,0 +1,90 @@
+Mismatch bench
+==============
+
+ASAP7 ships no mismatch models, so the mismatch bench draws the threshold
+offsets itself. Every BSIM-CMG device of the driver (predrv, curbuf,
+sst_leg, leg_dec, level_dec), the six cursor muxes (mux4) and the
+comparator (strongarm, cmp_mux) gets a ``delvtrand`` of
+``vth_sigma_1fin / sqrt(fins)`` times a standard normal draw, where
+``vth_sigma_1fin`` is the corner's parameter (25 mV) and ``fins`` is the
+device's whole count, ``nfin`` times ``m`` as evaluated for that instance.
+A leg of w units is the unit slice scaled by w, so its devices carry w
+times the unit's fins and draw with a sigma smaller by ``sqrt(w)``. The
+32-unit pull-up trim leg's switch has 256 fins and a sigma of 1.56 mV.
+
+How the draws reach ngspice
+---------------------------
+
+An ``agauss`` in each cell's device lines would draw once per instance,
+but its values follow the order in which ngspice expands the deck and
+cannot be read back for a test, so ``txmodel/mismatch.py`` draws in Python. It walks the
+hierarchy from the bench's top level, gives every subckt instance its own
+copy of the subckt (``predrv_u12`` and so on, with the instance path in a
+comment above it), and appends a fixed ``delvtrand`` to each device line of
+the copy. Each device's draw comes from the seed and the device's path
+alone (``xd.xsw_zpu6_p.np1``), so the same seed always gives the same
+draws, another seed gives others, and two instances of one cell never
+share one. The comparator is instantiated once in ``decide()``, so its
+cells are drawn in a copy of the cell netlist instead, with paths such as
+``strongarm.nin1``. ``tests/test_mismatch.py`` checks these properties, the
+1 / sqrt(fins) spread, and that ngspice gives each copy its own current.
+
+What runs for each seed
+-----------------------
+
+The bench runs ten fixed seeds (11 to 20) at each corner. The zq codes
+come first, from the driver's own branch sweep without mismatch, as in the
+driver bench. Then, for each seed:
+
+1. The driver and its cursor muxes are solved at DC in the data mode with
+   the FFE off, at static high and static low, into 100 ohm with 150 fF on
+   each pad. The offset is half the sum of the two differential levels,
+   ``(V(high) + V(low)) / 2`` with ``V = txp - txn``.
+2. The comparator's offset is found at trim code 32 by bisection of
+   ``txp - txn`` about VDD / 2 (seven decisions over +-64 mV).
+3. The comparator trim runs with the logic's rules, both inputs on vmid,
+   6-bit SAR from code 32, straight.
+4. The comparator's offset is found again at the trim code (five decisions
+   over +-4 mV).
+5. The level trim runs with the logic's rules, once straight and once
+   swapped, comparing txp with txn in the mid-level mode (mode 01, main
+   low). At every level code that a search visits, the driver's pads are
+   solved at DC with the seed's mismatch and passed to the comparator.
+   The applied level is the rounded mean ``(A + B + 1) / 2`` rounded down,
+   and the step fails when A and B differ by more than 12 codes or a search
+   ends at the end of its range pointing outwards.
+6. The offset is measured again at the applied level code, as in step 1.
+
+The searches are a Python copy of ``code_search`` and ``tx_ctrl``, tested
+against cases worked from the RTL. Each decision of the logic is the
+majority of five strobes, but ngspice is noiseless, so one strobe stands
+for the five. Each strobe follows the strobe before it, as in the logic,
+and the first strobe of a search follows ``decide()``'s own prior strobe.
+
+The driver's DC points of one seed are solved in one ngspice session. Each
+point starts from nothing with source stepping alone, because Newton from
+the neighbouring point fails at every code change (doc/failures.rst), and
+points that the straight and swapped searches share are solved once.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - offset_before_mv
+     - largest magnitude of the offset before the level trim over the seeds
+   * - offset_after_mv
+     - largest magnitude of the offset at the applied level code (limit 10 mV)
+   * - comparator_offset_before_mv, comparator_offset_after_mv
+     - largest magnitude of the comparator's offset at code 32 and at its trim code
+   * - level_failed_seeds, trim_failed_seeds
+     - seeds whose level trim or comparator trim set its failure flag
+   * - largest_leg_sigma_mv
+     - sigma of the most fins in the 32-unit trim leg
+   * - seeds, cpu_s
+     - seeds run, and the CPU time of the bench with its ngspice runs
+
+The log also holds a table of every seed and names the worst seed.
