@@ -62,7 +62,7 @@ class Comparator:
 
 
 def run_seed(header, netlist, folder, seed, sigma, vdd, zq):
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = driver._prepare(folder)
     devices = mismatch.driver_deck(header, netlist, folder / "driver.sp", seed, sigma, *zq)
     copy, comparator_devices = mismatch.cell_copy(Path(netlist).read_text(), COMPARATOR_CELLS, seed, sigma)
     (folder / "cells.spice").write_text(copy)
@@ -158,9 +158,9 @@ def main():
               f"{1e3 * result['offset_after']:.3f} mV at level {result['level']['level']}", flush=True)
 
     leg = largest_leg(results[0]["devices"])
-    print(f"largest leg (32-unit pull-up trim of txp): {len(leg)} devices, sigma "
-          f"{1e3 * min(d.sigma for d in leg):.3f} to {1e3 * max(d.sigma for d in leg):.3f} mV "
-          f"({max(d.fins for d in leg):g} to {min(d.fins for d in leg):g} fins)")
+    sizes = sorted({d.fins for d in leg}, reverse=True)
+    print("sigma of the largest leg's devices (32-unit pull-up trim of txp, switch and predrv): "
+          + ", ".join(f"{fins:g} fins {1e3 * mismatch.vth_sigma(sigma, fins):.3f} mV" for fins in sizes))
     print(f"devices drawn a seed: {len(results[0]['devices'])} in the driver and muxes, "
           f"{len(results[0]['comparator_devices'])} in the comparator")
     print("\n".join(table(results)))
