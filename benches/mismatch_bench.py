@@ -154,8 +154,8 @@ def main():
         seed_started = time.time()
         result = run_seed(header, netlist, folder / f"seed{seed}", seed, sigma, vdd, zq)
         results.append(result)
-        print(f"seed {seed} done in {time.time() - seed_started:.0f} s: offset after trim "
-              f"{1e3 * result['offset_after']:.3f} mV at level {result['level']['level']}", flush=True)
+        print(f"seed {seed} done in {time.time() - seed_started:.0f} s: " + table([result])[-1].strip(),
+              flush=True)
 
     leg = largest_leg(results[0]["devices"])
     sizes = sorted({d.fins for d in leg}, reverse=True)

@@ -118,10 +118,10 @@ make check    # lint, the project's own tests, then signoff run signoff/tx16.tom
 | `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_lane |
 | `rtl/` | tx_ctrl (registers, bring-up sequencer, code_search, prbs_gen) and tx_ser32 in SystemVerilog |
 | `tb/` | cocotb testbenches of tx_ctrl and tx_ser32, their cases, and the reset test |
-| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, replica model and bring-up, measurements |
+| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, replica model and bring-up, mismatch draws and the logic's trim searches, measurements |
 | `benches/` | signoff's command benches and the cell decks |
 | `signoff/` | tx16.toml (cells, benches, faults and the project's own rows), the locked tx16.limits.toml, and pending |
-| `doc/` | design review, design failures, model, leg_dec's code map, step study, plots |
+| `doc/` | design review, design failures, model, leg_dec's code map, mismatch bench, step study, plots |
 | `tests/` | pytest tests of the measurements, model, channel, driver arithmetic, benches and cell generator; planted faults in tests/faults/ |
 
 ## Open items
