@@ -271,15 +271,16 @@ POINT = "Doing analysis\nplot=op3\nv(txp) = 3.512345e-01\nv(txn) = 3.487655e-01\
 
 
 def test_parse_point_reads_both_pads():
-    assert mismatch.parse_point(POINT, "op3") == (0.3512345, 0.3487655)
+    assert mismatch.parse_point(POINT, "op2") == ((0.3512345, 0.3487655), "op3")
 
 
 @pytest.mark.parametrize("text, plot", [
-    (POINT, "op4"),
+    (POINT, "op3"),
+    (POINT.replace("plot=op3", "plot=const"), "op2"),
     (POINT.replace("v(txn) = 3.487655e-01\n", ""), "op3"),
     (POINT.replace("3.487655e-01", "nan"), "op3"),
     (POINT.replace("3.487655e-01", "3.48x"), "op3"),
-    ("", "op1"),
+    ("", None),
 ])
 def test_parse_point_refuses_a_stale_or_garbled_op(text, plot):
     with pytest.raises(RuntimeError):

@@ -2,8 +2,11 @@
 
 import hashlib
 import math
+import queue
 import re
 import subprocess
+import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,6 +31,9 @@ OFFSET_DECISIONS = 9
 CODE_OHM = driver.CODE_OHM
 DATA_OHM = driver.DATA_OHM
 MUX_CURSORS = ("main", "pre", "post")
+
+# A DC point takes 4 to 5 s at tt with source stepping alone.
+POINT_PATIENCE_S = 60.0
 
 
 # SPICE text
@@ -467,11 +473,11 @@ def dc_top(vdd, zq_pu, zq_pd):
     return lines
 
 
-def parse_point(text, plot):
-    """(v(txp), v(txn)) from the output of one op, which must have made the given plot."""
+def parse_point(text, stale=None):
+    """(v(txp), v(txn)) and the plot of one op, which must be a new op plot, not stale."""
     made = re.search(r"^plot=(\S+)", text, re.M)
-    if not made or made.group(1) != plot:
-        raise RuntimeError(f"the op made plot {made.group(1) if made else 'none'}, not {plot}")
+    if not made or not re.fullmatch(r"op\d*", made.group(1)) or made.group(1) == stale:
+        raise RuntimeError(f"the op made no new plot ({made.group(1) if made else 'none'})")
     found = []
     for name in ("txp", "txn"):
         match = re.search(rf"^v\({name}\)\s*=\s*(\S+)", text, re.M)
@@ -484,7 +490,11 @@ def parse_point(text, plot):
         if not math.isfinite(value):
             raise RuntimeError(f"v({name}) = {match.group(1)} is not finite")
         found.append(value)
-    return tuple(found)
+    return tuple(found), made.group(1)
+
+
+class PointTimeout(RuntimeError):
+    pass
 
 
 class DriverSession:
@@ -495,27 +505,45 @@ class DriverSession:
     once. A point whose op fails, or that makes no new plot, is refused.
     """
 
-    def __init__(self, deck, folder, vdd, zq_pu, zq_pd):
+    def __init__(self, deck, folder, vdd, zq_pu, zq_pd, patience=POINT_PATIENCE_S):
         self.folder = Path(folder)
         self.vdd = vdd
         self.zq = (zq_pu, zq_pd)
+        self.patience = patience
         self.solved = {}
         self.plots = 0
-        self.current = source_values(vdd, zq_pu, zq_pd, 0, "data", 0)
+        self.fallbacks = 0
+        self.deck = Path(deck).resolve()
         self.log = open(self.folder / (Path(deck).stem + ".log"), "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(Path(deck).resolve())], cwd=self.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True, bufsize=1)
-        self._exchange("echo loaded")
+        self._start()
 
-    def _exchange(self, commands):
+    def _start(self):
+        self.last_plot = None
+        self.current = source_values(self.vdd, *self.zq, 0, "data", 0)
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, args=(self.process.stdout, self.lines), daemon=True).start()
+        self._exchange("echo loaded", patience=None)
+
+    @staticmethod
+    def _read(stream, lines):
+        for line in stream:
+            lines.put(line)
+        lines.put(None)
+
+    def _exchange(self, commands, patience=None):
         marker = f"@@end{self.plots}"
         self.process.stdin.write(commands + f"\necho {marker}\n")
         self.process.stdin.flush()
+        deadline = None if patience is None else time.monotonic() + patience
         lines = []
         while True:
-            line = self.process.stdout.readline()
-            if not line:
+            try:
+                line = self.lines.get(timeout=None if deadline is None else max(deadline - time.monotonic(), 0.01))
+            except queue.Empty:
+                raise PointTimeout(f"no answer in {patience:g} s") from None
+            if line is None:
                 raise RuntimeError(f"ngspice ended during a DC point (see {self.log.name})")
             self.log.write(line)
             if line.strip() == marker:
@@ -538,12 +566,46 @@ class DriverSession:
             return self.solved[key]
         wanted = source_values(self.vdd, *self.zq, level, mode, main)
         changes = [f"alter {name} dc={value:.6g}" for name, value in wanted.items() if value != self.current[name]]
-        self.plots += 1
-        text = self._exchange("\n".join(changes + ["op", "echo plot=$curplot", "print v(txp) v(txn)"]))
         self.current = wanted
-        found = parse_point(text, f"op{self.plots}")
-        self.solved[key] = tuple(found)
-        return self.solved[key]
+        self.plots += 1
+        try:
+            text = self._exchange("\n".join(changes + ["op", "echo plot=$curplot", "print v(txp) v(txn)"]),
+                                  patience=self.patience)
+            found, self.last_plot = parse_point(text, self.last_plot)
+        except PointTimeout as error:
+            # ngspice's last fallback, a transient operating point, can run for
+            # minutes before it fails, so the session is restarted instead.
+            self._stop()
+            self._start()
+            found = self._alone(wanted, error)
+        except RuntimeError as error:
+            found = self._alone(wanted, error)
+        self.solved[key] = found
+        return found
+
+    def _alone(self, wanted, error):
+        """The point in a deck of its own, with gmin stepping and the transient operating point as well.
+
+        Source stepping alone failed on one point of about 130 at tt (seed 18),
+        so a failed point is solved once more with every fallback that ngspice
+        has (17 s for the data mode at tt).
+        """
+        self.fallbacks += 1
+        name = f"alone{self.fallbacks}"
+        text = self.deck.read_text().replace(".option noopiter gminsteps=0\n", "")
+        if not text.rstrip().endswith(".end"):
+            raise RuntimeError(f"{self.deck.name} does not end with .end")
+        text = text.rstrip()[:-4]
+        lines = [f"alter {source} dc={value:.6g}" for source, value in wanted.items()]
+        text += "\n".join([".control", *lines, "op", "echo plot=$curplot", "print v(txp) v(txn)", ".endc", ".end"])
+        (self.folder / f"{name}.sp").write_text(text + "\n")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        failed = re.search(r"^.*(\berror\b|aborted|iteration limit).*$", result.stdout, re.M | re.I)
+        if result.returncode != 0 or failed:
+            raise RuntimeError(f"{error}, and alone it failed again (see {name}.log)") from None
+        print(f"{self.deck.parent.name}: a DC point failed in the session ({error}) and was solved alone in {name}")
+        return parse_point(result.stdout)[0]
 
     def data_offset(self, level):
         """Differential offset in the data mode at a level code, and txp - txn at static high and low."""
@@ -551,6 +613,10 @@ class DriverSession:
         low = self.point(level, "data", 0)
         high_difference, low_difference = high[0] - high[1], low[0] - low[1]
         return differential_offset(high_difference, low_difference), high_difference, low_difference
+
+    def _stop(self):
+        self.process.kill()
+        self.process.wait()
 
     def close(self):
         if self.process.poll() is None:
