@@ -513,6 +513,18 @@ Source stepping against followers of the control voltage
   followers by the supply node and reading the control voltage against it
   made the first point converge, but did not help the later ones.
 
+A point that source stepping could not solve
+  The first tt run stopped at seed 18, after seven seeds. Source stepping
+  alone found no operating point for the data mode at static high and
+  level 0, and ngspice's last fallback, a transient operating point, ran
+  for minutes before it failed (timestep too small), which ended the bench.
+  A point now gets 60 s in the session. One that fails or runs longer is
+  solved again in a deck of its own with ngspice's whole chain (Newton, gmin
+  stepping, source stepping), which found that point in about 10 s, and
+  the session is restarted. The run printed its table of seeds only at the
+  end, so the seven seeds' comparator figures were lost with it, and each
+  seed's row is now printed as the seed finishes.
+
 A bench far over its time
   A seed costs about 257 CPU s at tt: 13 DC points of the driver (about
   60 s) and 30 comparator decisions of about 6 s each, for the trim, the

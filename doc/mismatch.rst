@@ -64,7 +64,9 @@ and the first strobe of a search follows ``decide()``'s own prior strobe.
 The driver's DC points of one seed are solved in one ngspice session. Each
 point starts from nothing with source stepping alone, because Newton from
 the neighbouring point fails at every code change (doc/failures.rst), and
-points that the straight and swapped searches share are solved once.
+points that the straight and swapped searches share are solved once. A
+point that fails in the session, or takes more than 60 s, is solved again
+in a deck of its own with ngspice's whole chain of fallbacks.
 
 Figures
 -------
