@@ -523,7 +523,11 @@ A point that source stepping could not solve
   stepping, source stepping), which found that point in about 10 s, and
   the session is restarted. The run printed its table of seeds only at the
   end, so the seven seeds' comparator figures were lost with it, and each
-  seed's row is now printed as the seed finishes.
+  seed's row is now printed as the seed finishes. At ss_m40 source stepping
+  alone failed on 7 of the 15 points of seed 11, five of them only after
+  ngspice's transient operating point had run for 60 s or more, and the
+  seed took 651 s. There the whole chain in a deck of its own (about 9 s a
+  point) beats the session.
 
 A bench far over its time
   A seed costs about 257 CPU s at tt: 13 DC points of the driver (about
