@@ -529,6 +529,17 @@ A point that source stepping could not solve
   seed took 651 s. There the whole chain in a deck of its own (about 9 s a
   point) beats the session.
 
+A level search that starts inside the comparator's memory
+  At ss_m40 seed 12 the first strobe of a level search (level 0, where the
+  pads and the comparator's residue nearly cancel) decided as its prior
+  strobe did, whichever way the prior went, and ``decide()`` refused it,
+  which ended the bench. The first strobe of each search is the only one
+  that goes through ``decide()``'s forced prior. The logic never strobes
+  from a forced prior: its first strobe of a search follows the last strobe
+  of the step before. The fix, not yet made, is to chain the previous
+  inputs across the searches of a seed as well, so that only the seed's
+  very first strobe uses the forced prior.
+
 A bench far over its time
   A seed costs about 257 CPU s at tt: 13 DC points of the driver (about
   60 s) and 30 comparator decisions of about 6 s each, for the trim, the
