@@ -647,3 +647,64 @@ Replica A steps back at its carries at ss_105
   keep every step of both nodes at least 0.39 of the mean step. The model's
   crossings now take a step back of less than half the mean step as flat and
   use the first crossing, and the cell's own fix is still open.
+
+Mismatch
+--------
+
+A DC sweep through the level codes
+  The first mismatch deck walked the driver's states in one DC sweep, each
+  code and lane source following a control voltage, so that every point
+  would start from the one before. Newton from the neighbouring solution
+  failed at every level code change (40, then 300 iterations), because one
+  flipped decoder bit swings a chain of gates from rail to rail and the OSDI
+  devices have no voltage limiting. Each failure fell back to source
+  stepping and then to a transient operating point, about 240 iterations a
+  point, and a sweep through 63 codes took 300 s. Finer steps of the
+  control voltage stopped at the first half-way input. The bench now keeps
+  one ngspice session a seed and solves each point it needs from nothing
+  with source stepping alone (``noopiter gminsteps=0``), about 190
+  iterations and 4 to 5 s at tt, and keeps every point so that the
+  straight and swapped searches share the codes they both visit.
+
+Source stepping against followers of the control voltage
+  In that sweep the code sources were behavioural sources of the control
+  voltage. Source stepping ramps the independent sources, the control
+  voltage among them, so the decoders saw their codes move and their inputs
+  stand above a ramping supply, and the first point failed. Scaling the
+  followers by the supply node and reading the control voltage against it
+  made the first point converge, but did not help the later ones.
+
+A point that source stepping could not solve
+  The first tt run stopped at seed 18, after seven seeds. Source stepping
+  alone found no operating point for the data mode at static high and
+  level 0, and ngspice's last fallback, a transient operating point, ran
+  for minutes before it failed (timestep too small), which ended the bench.
+  A point now gets 60 s in the session. One that fails or runs longer is
+  solved again in a deck of its own with ngspice's whole chain (Newton, gmin
+  stepping, source stepping), which found that point in about 10 s, and
+  the session is restarted. The run printed its table of seeds only at the
+  end, so the seven seeds' comparator figures were lost with it, and each
+  seed's row is now printed as the seed finishes. At ss_m40 source stepping
+  alone failed on 7 of the 15 points of seed 11, five of them only after
+  ngspice's transient operating point had run for 60 s or more, and the
+  seed took 651 s. There the whole chain in a deck of its own (about 9 s a
+  point) beats the session.
+
+A level search that starts inside the comparator's memory
+  At ss_m40 seed 12 the first strobe of a level search (level 0, where the
+  pads and the comparator's residue nearly cancel) decided as its prior
+  strobe did, whichever way the prior went, and ``decide()`` refused it,
+  which ended the bench. The first strobe of each search is the only one
+  that goes through ``decide()``'s forced prior. The logic never strobes
+  from a forced prior: its first strobe of a search follows the last strobe
+  of the step before. The fix, not yet made, is to chain the previous
+  inputs across the searches of a seed as well, so that only the seed's
+  very first strobe uses the forced prior.
+
+A bench far over its time
+  A seed costs about 257 CPU s at tt: 13 DC points of the driver (about
+  60 s) and 30 comparator decisions of about 6 s each, for the trim, the
+  level searches and the comparator offset before and after its trim. Ten
+  seeds take about 43 minutes a corner against the 6 minutes aimed at. A
+  decision is a 5 ns transient of two strobes, one that decided the other
+  way and the one that counts.
