@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists lane step-study training-plot zq-rounding crossed bathtub-plot training-trace check test signoff clean lint logic
+.PHONY: all setup netlists mismatch lane step-study training-plot zq-rounding crossed bathtub-plot training-trace check test signoff clean lint logic
 
 all: setup netlists
 
@@ -81,6 +81,13 @@ zq-rounding: setup netlists
 	  cp -r build/signoff/tx16.sim.replica/spec/replica/$$corner build/replica/$$corner || exit 1; \
 	done
 	$(PYTHON) benches/replica_bench.py --plot $(REPLICA_CORNERS:%=build/replica/%) --output doc/img/zq_rounding.png
+
+# Mismatch bench at one corner (CORNER=tt by default), ten seeds, outside CI
+# because it takes 40 to 110 minutes a corner; the log goes to build/mismatch/
+CORNER ?= tt
+mismatch: setup netlists
+	@mkdir -p build/mismatch
+	signoff sim corners/tx16_mismatch.toml mismatch --corner $(CORNER) 2>&1 | tee build/mismatch/$(CORNER).log
 
 # Logic lint, one top at a time
 lint:

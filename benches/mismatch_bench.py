@@ -30,9 +30,11 @@ def largest_leg(devices):
 class Comparator:
     """Transistor decisions of one seed's cmp_mux and strongarm.
 
-    Each search strobes after the strobe before it, as the logic does, so a
-    decision follows its neighbour's inputs rather than a forced prior. The
-    first strobe of a search goes through decide()'s own prior.
+    Every strobe follows the strobe before it, across searches too, as the
+    logic's do, so a decision follows its neighbour's inputs rather than a
+    forced prior. Only the seed's first strobe goes through decide()'s own
+    prior, because a forced prior of 150 mV can hold an input that sits
+    within the latch's memory of its threshold.
     """
 
     def __init__(self, header, netlist, folder, vdd):
@@ -40,9 +42,6 @@ class Comparator:
         self.middle = vdd / 2
         self.previous = None
         self.decisions = 0
-
-    def restart(self):
-        self.previous = None
 
     def decide(self, txp, txn, trim, swap, select):
         inputs = {"vmid": self.middle, "zq": self.middle, "pdn": self.middle, "txp": txp, "txn": txn}
@@ -54,7 +53,6 @@ class Comparator:
 
     def offset(self, trim, span, decisions):
         """Offset in txp - txn at a trim code: out = 1 when txp - txn + offset > 0."""
-        self.restart()
         threshold = mismatch.offset_between(
             lambda difference: self.decide(self.middle + difference / 2, self.middle - difference / 2, trim, 0,
                                            mismatch.SELECT_PADS), span, decisions)
@@ -73,18 +71,12 @@ def run_seed(header, netlist, folder, seed, sigma, vdd, zq):
 
         # comparator trim, both inputs on vmid
         comparator_before = judge.offset(comparator.TRIM_MID, BEFORE_SPAN, BEFORE_DECISIONS)
-        judge.restart()
         trim = mismatch.comparator_trim(
             lambda code: judge.decide(judge.middle, judge.middle, code, 0, mismatch.SELECT_VMID), strobes=1)
         comparator_after = judge.offset(trim["trim"], AFTER_SPAN, AFTER_DECISIONS)
 
         # level trim, txp against txn in the mid-level mode
-        searched = {"swapped": None}
-
         def strobe(level, swapped):
-            if searched["swapped"] is not swapped:
-                judge.restart()
-                searched["swapped"] = swapped
             txp, txn = session.point(level, "midlevel", 0)
             return judge.decide(txp, txn, trim["trim"], swapped, mismatch.SELECT_PADS)
 
