@@ -314,6 +314,11 @@ characterisations. The comparator that they gave:
      - 1.715
      - 59
 
+The typical lane (``signoff sim signoff/tx16.toml lane --corner tt``,
+transistors, 127 PRBS7 bits compared) took zq_pu 57, zq_pd 61 and level 0
+from both of its bring-ups on this model, the same codes as the driver bench,
+and carried its bits with no error (eye 127.84 mV and 0.892 UI).
+
 Planted fault
 -------------
 
