@@ -34,9 +34,17 @@ Plan review
        ``cmp_offset_ss_m40_-37.5mV`` (offsets of 5, 12.5 and 37.5 mV of either
        sign at ff_m40, tt and ss_m40, 18 cases) must land every code within
        one code of an offset-free rerun of the same part (logic bench, rows
-       logic_failures and logic_tests). The comparator there is the model's.
-       Open: the transistor StrongARM and its mismatch bench, offset before
-       and after trim over the seeds.
+       logic_failures and logic_tests). The comparator there is now built
+       from the transistor comparator bench of each corner (offset, trim
+       step, decision time), with the case's offset in place of the
+       measured one. The transistor StrongARM (16 slvt fins, a second
+       16-fin pair on two resistor DACs) reaches -48.9 to +47.4 mV of trim
+       at the slow corners in steps of 1.53 to 1.73 mV over the corners
+       (comparator bench, rows cmp_trim_*, doc/comparator.rst). The
+       mismatch bench (make mismatch, outside CI for its cost) trimmed the
+       comparator of seed 11 from -13.50 to -1.63 mV at tt and from -12.50
+       to -1.38 mV at ss_m40. Open: ten seeds at every corner in CI
+       (offset_trimmed, offset_seeds, mismatch_cost on the open-items list).
    * - R2
      - high
      - At SS the pull-up code ran off the top of its range, and at FF a
@@ -49,8 +57,11 @@ Plan review
        found by its own sweep and their distance from the ends (rows
        zq_pu_margin and zq_pd_margin). The loop runs in the cocotb cases
        healthy_tt, healthy_ss_m40, healthy_ss_105, healthy_ff_m40 and
-       healthy_ff_105 on each corner's replica model, with that corner's
-       reference. The easy pairings are not run.
+       healthy_ff_105 on each corner's calibration model, with that
+       corner's reference. The replica bench prints the code margins of
+       the replica search at every corner (rows replica_zq_pu_margin and
+       replica_zq_pd_margin, at least 19 codes at ff_m40). The easy
+       pairings are not run.
    * - R3
      - high
      - A level trim borrowed from one side's pull-up code wrapped or
@@ -62,7 +73,10 @@ Plan review
        failed and level clamped bits set, and the eight driver_offset cases
        (3 mV of driver offset and 5 mV of comparator offset, both signs, at
        ff_m40 and ss_m40) must stay within one code of an offset-free rerun.
-       Open: the mismatch bench's offset after trim.
+       The mismatch bench runs the level trim with the logic's rules on the
+       transistor comparator's decisions and the driver with mismatch
+       (make mismatch): the worst offset after trim is 0.337 mV over seeds
+       11 to 17 at tt. Open: ten seeds at every corner in CI (offset_trimmed).
    * - R4
      - medium
      - The impedance budget left out the pull-down chain and truncation, so
@@ -79,11 +93,14 @@ Plan review
        within half a code of the driver's own crossing at every corner
        except the ss_105 pull-down (0.56 code), and the search on the exact
        replica B keeps 18 at ff_m40 where the shifted one keeps 19 (replica
-       bench, cells of commit 3ee2989, doc/calibration.rst). Still open:
-       tx_ctrl's bring-up runs on the model's replica until the calibration
-       model reads the replica's curves, and the driver bench does not yet
-       measure the impedance at the codes that the logic finds (rows
-       zout_high and zout_low).
+       bench, cells of commit 3ee2989, doc/calibration.rst). tx_ctrl's
+       bring-up now runs on the corner model built from the replica's
+       curves and the comparator bench, and the driver bench measures the
+       impedance at the codes it finds, FFE off: 49.3 to 50.4 ohm at the
+       high level and 49.3 to 50.3 ohm at the low level over the five
+       corners (rows zout_high and zout_low, doc/calibration_model.rst),
+       with the pull-up error stack within 1.5% and the pull-down within
+       1.5% against 5.8% and 7.2%.
    * - R5
      - medium
      - A failed step kept the reset codes, which meet 50 ohm at no extreme
@@ -100,7 +117,10 @@ Plan review
        no time-out, its straight and swapped searches at opposite ends and
        their mean applied. That mean equals the reset code, so there the
        failed bits and the clear TIMEOUT tell the rule apart, not the code.
-       Open: the driver bench's impedance at those codes.
+       The driver bench's impedance is measured at the codes of a healthy
+       bring-up only, because its row holds the calibrated part; a clipped
+       search applies its end code, whose impedance the driver bench's own
+       sweep prints (zq_pu_margin, zq_pd_margin).
    * - R6
      - medium
      - Three of four CK2G placements sent each nibble out of order, and a
@@ -242,6 +262,11 @@ against PyBERT's numeric functions on the same channel.
      - Driver bench in each of the four modes with main at both values
        (rows mode_off_legs, mode_off_legs_checked with 224 gates, and
        mode_leg_states). leg_dec bench row leg_dec_errors over every mode.
+       The calibration modes drive the replicas of zq_replica, whose
+       current in modes 00 and 01 is under 0.4 uA with every code bit set
+       (row replica_idle_current), and the tx_cal bench strobes the
+       comparator through the whole calibration level in modes 10 and 11
+       (row tx_cal_decisions).
    * - L4
      - medium
      - Within a leg the pull-up gate led the pull-down gate by 4 to 8 ps.
@@ -438,11 +463,20 @@ specification and the plan alone, by reading and arithmetic.
        the sigma of its unit fins, 5.7 times the spread of 32 slices.
      - The mismatch sigma uses the device's whole fin count, m or weight
        included.
-     - Open. It needs the mismatch bench, which is not built.
+     - The mismatch bench walks the netlist hierarchy and draws every
+       flattened device with the fins that its instance evaluates, so the
+       32-unit trim leg's 256-fin switch draws 1.56 mV where a 1-fin device
+       draws 25 mV; tests/test_mismatch.py checks the spread for 1 and 4
+       fins within 5% and that two instances of one cell draw apart.
    * - A4
      - low
      - The pull-down impedance stack added to exactly 10.0%, because it
        counted the pull-up's replica-scale term.
      - The stack is 7.2%.
-     - Open. Rows zout_high and zout_low need the impedance at the codes
-       that the logic finds (R4).
+     - Driver bench zout_low at every corner, 49.3 to 50.3 ohm, with the
+       pull-down error stack (replica scale and bias point, replica to
+       replica, the pull-up's reference, residue and quantisation, its own
+       residue, quantisation and level trim) within 1.5% against 7.2%
+       (doc/calibration_model.rst). The planted fault
+       replica_b_main_weight (replica B sized for 10 units) drops zout_low
+       to 41.3 ohm at ff_m40.
