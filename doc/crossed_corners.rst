@@ -70,10 +70,10 @@ folder is copied beside it. The script then writes
 ``doc/crossed_corners_table.rst`` from those logs. ``make crossed REUSE=1``
 keeps the runs that already printed their figures.
 
-The benches are retime, mux4, leg_dec, driver, leg_skew, model, replica and
-tx_cal. The channel bench is left out because no corner changes the channel,
-the logic bench because it simulates no transistor corner, and the lanes
-because they are whole-lane runs, not block benches. The mismatch bench was
+The benches are retime, mux4, leg_dec, driver, leg_skew, model, comparator,
+replica and tx_cal. The channel bench is left out because no corner changes
+the channel, the logic bench because it simulates no transistor corner, and
+the lanes because they are whole-lane runs, not block benches. The mismatch bench was
 not on the main line when these runs were made, so it has not run here.
 
 Reading the table
@@ -102,14 +102,44 @@ Results
 -------
 
 The runs below were made on this branch, one bench at a time on each of two
-cores. The replica, tx_cal and leg_dec runs, and the second leg_skew and
-retime runs at ss_hv_m40, came after its merge of main at commit c293542. The
-others came before it, on main's commit c2d8b48. That merge added the
-calibration cells and changed none of the cells that the earlier benches use.
-Each block bench was run once at every crossing, and every row that signoff
-judged there was met. One run failed and a few rows were not measured:
+cores. The replica and leg_dec runs, and the second leg_skew and retime runs
+at ss_hv_m40, came after its merge of main at commit c293542, and the
+comparator and tx_cal runs in the table after its merge of main at commit
+83acc90. The others came before both, on main's commit c2d8b48. The merges
+added and changed the calibration cells (strongarm, cmp_mux, zq_replica) and
+changed none of the cells that the earlier benches use. Each block bench was
+run once at every crossing, and every row that signoff judged there was met.
+The tx_cal bench failed and a few rows were not measured:
 
-* tx_cal at ff_rchigh_m40 printed no figure. Its transient aborted at
+* tx_cal fails at every crossing at commit 83acc90 with ``AttributeError:
+  module 'txmodel.comparator' has no attribute 'MAX_STEP'``. The comparator
+  merge renamed that constant to MAX_STEPS, and ``benches/tx_cal_bench.py``
+  still reads the old name, so the bench cannot run at any corner, tt
+  included (``tests/test_tx_cal_bench.py`` fails two of its three tests on
+  the same error). The figures below are from the runs at commit c293542,
+  before that merge, with the earlier strongarm and cmp_mux. They are kept in
+  ``build/crossed/runs/tx_cal/before_cmp_merge``.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - ss_hv_m40
+       - ff_lv_105
+       - ss_rclow_105
+       - ff_rchigh_m40
+     * - tx_cal_decision_errors (row tx_cal_decisions, at most 0)
+       - 0 (met on the schematic)
+       - 0 (met on the schematic)
+       - 0 (met on the schematic)
+       - no figure
+     * - tx_cal_delay_ps
+       - 81.624
+       - 67.859
+       - 97.519
+       - no figure
+
+* tx_cal at ff_rchigh_m40 (commit c293542) printed no figure. Its transient aborted at
   8.005 ns of 9 ns with "Timestep too small" at node zqpu0, after singular
   matrix warnings at xcal.xrep.gb4 while the initial conditions were applied.
   The same bench at the locked ff_m40
@@ -133,7 +163,10 @@ The figures nearest their limits are the leg skew at ff_rchigh_m40 (1.63 ps
 against 2 ps, where the locked ff_m40 gave 1.81 ps in CI), the smallest zq
 code margin (32 codes in the replica bench at ff_lv_105 against 10), and the
 swing at ff_lv_105 (0.667 Vppd against 0.40 Vppd, a row that binds only at the
-slow corners). The leg skew with doubled wire loads, a reported row, reaches
+slow corners). In the comparator the upper trim reach is 47.1 mV at
+ss_rclow_105 (at least 45 mV), the largest trim step 1.76 mV at ff_rchigh_m40
+(at most 2 mV), and out settles 3.8 ps before done at ff_rchigh_m40. The leg
+skew with doubled wire loads, a reported row, reaches
 2.25 ps at ss_rclow_105. The model eye at the LMS codes lies between 128.9 mV
 (ss_rclow_105) and 144.1 mV (ss_hv_m40).
 
