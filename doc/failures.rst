@@ -556,6 +556,14 @@ tx_cal stalls at ff_rchigh_m40
   numerical. The bench has no retry at a smaller step, as the driver runs
   have, and nothing has been changed yet.
 
+tx_cal bench after the comparator merge
+  At commit 83acc90 the tx_cal bench stops at every corner with
+  AttributeError, because it reads comparator.MAX_STEP, which the comparator
+  merge replaced with the list MAX_STEPS (2, 1 and 0.5 ps) that the
+  comparator runs retry through. tests/test_tx_cal_bench.py fails on the same
+  error. Taking the same list through driver._run_retrying, as the comparator
+  does, would mend it and the stall above together. Not changed yet.
+
 Comparator
 ----------
 
