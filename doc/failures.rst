@@ -562,7 +562,7 @@ tx_cal bench after the comparator merge
   merge replaced with the list MAX_STEPS (2, 1 and 0.5 ps) that the
   comparator runs retry through. tests/test_tx_cal_bench.py fails on the same
   error. Taking the same list through driver._run_retrying, as the comparator
-  does, would mend it and the stall above together. Not changed yet.
+  does, should mend it and the stall above together. Not changed yet.
 
 Comparator
 ----------
