@@ -27,7 +27,7 @@ ORDER = ("leg_skew", "driver", "model", "retime", "mismatch", "comparator", "tx_
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) .*\bat (\w+)$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: ")
-EXIT = re.compile(r"^exit = (-?\d+|not recorded)$")
+EXIT = re.compile(r"^exit = (-?\d+)$")
 
 
 # Benches and corners
