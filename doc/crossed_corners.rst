@@ -101,63 +101,23 @@ whatever the exit code.
 Results
 -------
 
-The runs below were made on this branch, one bench at a time on each of two
-cores. The replica and leg_dec runs, and the second leg_skew and retime runs
-at ss_hv_m40, came after its merge of main at commit c293542, and the
-comparator and tx_cal runs in the table after its merge of main at commit
-83acc90. The others came before both, on main's commit c2d8b48. The merges
-added and changed the calibration cells (strongarm, cmp_mux, zq_replica) and
-changed none of the cells that the earlier benches use. Each block bench was
-run once at every crossing, and every row that signoff judged there was met.
-The tx_cal bench failed and a few rows were not measured:
+The runs in the table were made on this branch, one bench at a time on each
+of two cores. retime, mux4, driver, leg_skew and model ran on main's commit
+c2d8b48, leg_dec after the merge of main at c293542, comparator after the
+merge of 83acc90, and tx_cal and replica at ff_rchigh_m40 after the merge of
+00a3b51. The leg_skew and retime runs at ss_hv_m40 were made again after
+c293542 because the first runs' exit codes were not kept, and they printed
+the same figures. The merges added and changed the calibration cells
+(strongarm, cmp_mux, zq_replica) and the calibration benches, and changed
+none of the cells that the other benches use.
 
-* tx_cal fails at every crossing at commit 83acc90 with ``AttributeError:
-  module 'txmodel.comparator' has no attribute 'MAX_STEP'``. The comparator
-  merge renamed that constant to MAX_STEPS, and ``benches/tx_cal_bench.py``
-  still reads the old name, so the bench cannot run at any corner, tt
-  included (``tests/test_tx_cal_bench.py`` fails two of its three tests on
-  the same error). The figures below are from the runs at commit c293542,
-  before that merge, with the earlier strongarm and cmp_mux. They are kept in
-  ``build/crossed/runs/tx_cal/before_cmp_merge``.
+Every block bench ran at every crossing, and every row that signoff judged
+there was met. The rows that were not measured are these:
 
-  .. list-table::
-     :header-rows: 1
-
-     * - figure
-       - ss_hv_m40
-       - ff_lv_105
-       - ss_rclow_105
-       - ff_rchigh_m40
-     * - tx_cal_decision_errors (row tx_cal_decisions, at most 0)
-       - 0 (met on the schematic)
-       - 0 (met on the schematic)
-       - 0 (met on the schematic)
-       - no figure
-     * - tx_cal_delay_ps
-       - 81.624
-       - 67.859
-       - 97.519
-       - no figure
-
-* tx_cal at ff_rchigh_m40 (commit c293542) printed no figure. Its transient aborted at
-  8.005 ns of 9 ns with "Timestep too small" at node zqpu0, after singular
-  matrix warnings at xcal.xrep.gb4 while the initial conditions were applied.
-  The same bench at the locked ff_m40
-  (``signoff sim signoff/tx16.toml tx_cal --corner ff_m40``) ran and met its
-  row with 0 decision errors and a 51.4 ps delay. The stored deck of the
-  failed run, run again by hand in ngspice with its largest step at 1 ps in
-  place of 2 ps, reached 9 ns with no warning, so the stall is numerical and
-  not a circuit that fails to decide. The circuit and the bench are left as
-  they are.
-* replica_curves at ff_rchigh_m40 was not measured although the bench printed
-  curve_node_error_mv = 0.002213. signoff took a value that small for one
-  printed without its unit prefix. The row's limit is 0.1 mV, and the bench
-  would have to list the figure in its ``as_printed`` key for signoff to take
-  it.
-* zout_high and zout_low are not measured at any crossing, because the
-  driver bench does not print them yet at any corner.
-* The de-emphasis rows other than deemph_zero are not measured at the two
-  fast crossings, where the driver bench skips its post-code sweep.
+* zout_high and zout_low at every crossing, because the driver bench does
+  not print them yet at any corner.
+* The de-emphasis rows other than deemph_zero at the two fast crossings,
+  where the driver bench skips its post-code sweep.
 
 The figures nearest their limits are the leg skew at ff_rchigh_m40 (1.63 ps
 against 2 ps, where the locked ff_m40 gave 1.81 ps in CI), the smallest zq
@@ -166,12 +126,29 @@ swing at ff_lv_105 (0.667 Vppd against 0.40 Vppd, a row that binds only at the
 slow corners). In the comparator the upper trim reach is 47.1 mV at
 ss_rclow_105 (at least 45 mV), the largest trim step 1.76 mV at ff_rchigh_m40
 (at most 2 mV), and out settles 3.8 ps before done at ff_rchigh_m40. The leg
-skew with doubled wire loads, a reported row, reaches
-2.25 ps at ss_rclow_105. The model eye at the LMS codes lies between 128.9 mV
+skew with doubled wire loads, a reported row, reaches 2.25 ps at
+ss_rclow_105. The model eye at the LMS codes lies between 128.9 mV
 (ss_rclow_105) and 144.1 mV (ss_hv_m40).
 
-The leg_skew and retime runs at ss_hv_m40 were made twice, because the first
-runs' exit codes were not kept. Both benches printed the same figures the
-second time.
+Failures on the way
+-------------------
+
+Three runs failed or went unmeasured before the benches were mended on the
+main line. They are listed here because each was found at a crossing.
+
+* tx_cal at ff_rchigh_m40 (commit c293542) printed no figure. Its transient
+  aborted at 8.005 ns of 9 ns with "Timestep too small" at node zqpu0, while
+  the same bench ran at the locked ff_m40 and its stored deck ran to 9 ns at a
+  1 ps largest step. From commit 00a3b51 the bench runs again at a shorter
+  step when it stalls, and it met its row there with 0 decision errors
+  (57.0 ps delay, 74 CPU s).
+* tx_cal at every crossing (commit 83acc90) stopped with AttributeError,
+  because the comparator merge had renamed ``comparator.MAX_STEP``. The same
+  commit 00a3b51 mended it.
+* replica_curves at ff_rchigh_m40 (commit c293542) was not measured although
+  the bench printed curve_node_error_mv = 0.002213, because signoff took a
+  value that small for one printed without its unit prefix. From commit
+  00a3b51 the bench lists the figure in ``as_printed``, and the row is met
+  with 0.0022 mV.
 
 .. include:: crossed_corners_table.rst

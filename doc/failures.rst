@@ -552,17 +552,16 @@ tx_cal stalls at ff_rchigh_m40
   of 9 ns with time step too small at node zqpu0 (zq_pu bit 0 behind its
   source resistor), after singular matrix warnings at xcal.xrep.gb4 at the
   start. The same bench runs at ff_m40, and the stored deck runs to 9 ns
-  when its largest step is 1 ps in place of 2 ps. The stall is therefore
-  numerical. The bench has no retry at a smaller step, as the driver runs
-  have, and nothing has been changed yet.
+  when its largest step is 1 ps in place of 2 ps, so the stall is
+  numerical. The bench now runs again at a shorter step when it stalls, and
+  at ff_rchigh_m40 it meets its row.
 
 tx_cal bench after the comparator merge
-  At commit 83acc90 the tx_cal bench stops at every corner with
-  AttributeError, because it reads comparator.MAX_STEP, which the comparator
-  merge replaced with the list MAX_STEPS (2, 1 and 0.5 ps) that the
-  comparator runs retry through. tests/test_tx_cal_bench.py fails on the same
-  error. Taking the same list through driver._run_retrying, as the comparator
-  does, should mend it and the stall above together. Not changed yet.
+  At commit 83acc90 the tx_cal bench stopped at every corner with
+  AttributeError, because it read comparator.MAX_STEP, which the comparator
+  merge had replaced with the list MAX_STEPS (2, 1 and 0.5 ps).
+  tests/test_tx_cal_bench.py failed on the same error. The bench now takes
+  that list through the same retry as the comparator runs.
 
 Comparator
 ----------
