@@ -103,9 +103,9 @@ Results
 
 The runs in the table were made on this branch, one bench at a time on each
 of two cores. retime, mux4, driver, leg_skew and model ran on main's commit
-c2d8b48, leg_dec after the merge of main at c293542, comparator after the
-merge of 83acc90, and tx_cal and replica at ff_rchigh_m40 after the merge of
-00a3b51. The leg_skew and retime runs at ss_hv_m40 were made again after
+c2d8b48, leg_dec and replica after the merge of main at c293542, comparator
+after the merge of 83acc90, and tx_cal at every crossing and replica again at
+ff_rchigh_m40 after the merge of 00a3b51. The leg_skew and retime runs at ss_hv_m40 were made again after
 c293542 because the first runs' exit codes were not kept, and they printed
 the same figures. The merges added and changed the calibration cells
 (strongarm, cmp_mux, zq_replica) and the calibration benches, and changed
