@@ -102,14 +102,17 @@ Results
 -------
 
 The runs in the table were made on this branch, one bench at a time on each
-of two cores. retime, mux4, driver, leg_skew and model ran on main's commit
-c2d8b48, leg_dec and replica after the merge of main at c293542, comparator
-after the merge of 83acc90, and tx_cal at every crossing and replica again at
-ff_rchigh_m40 after the merge of 00a3b51. The leg_skew and retime runs at ss_hv_m40 were made again after
-c293542 because the first runs' exit codes were not kept, and they printed
-the same figures. The merges added and changed the calibration cells
-(strongarm, cmp_mux, zq_replica) and the calibration benches, and changed
-none of the cells that the other benches use.
+of two cores. retime, mux4 and leg_skew ran on main's commit c2d8b48, leg_dec
+and replica after the merge of main at c293542, comparator after the merge of
+83acc90, tx_cal at every crossing and replica again at ff_rchigh_m40 after
+the merge of 00a3b51, and driver and model after the merge of 2c9e445, which
+shortened the driver's data run. driver and model had also run at c2d8b48
+and printed the same figures then, apart from CPU time. The leg_skew and
+retime runs at ss_hv_m40 were made again after c293542 because the first
+runs' exit codes were not kept, and they too printed the same figures. The
+merges added and changed the calibration cells (strongarm, cmp_mux,
+zq_replica) and the calibration benches, and changed none of the cells that
+the other benches use.
 
 Every block bench ran at every crossing, and every row that signoff judged
 there was met. The rows that were not measured are these:
