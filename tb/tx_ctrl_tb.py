@@ -1,5 +1,6 @@
-"""tx_ctrl testbench: bring-up around the replica model, registers and the data word."""
+"""tx_ctrl testbench: bring-up around the calibration model, registers and the data word."""
 
+import math
 import random
 
 import cocotb
@@ -22,7 +23,7 @@ REGISTER = {"zq_pu": "ZQ_PU", "zq_pd": "ZQ_PD", "level": "LEVEL", "cmp_trim": "C
 
 async def bringup(dut, case, comparator_settings=None, overrides=None):
     replicas = harness.corner_replicas(case["corner"], **case["replicas"])
-    comparator = calibration.Comparator(**(comparator_settings or case["comparator"]))
+    comparator = harness.corner_comparator(case["corner"], **(comparator_settings or case["comparator"]))
     model = harness.ModelComparator(dut, replicas, comparator).start()
     try:
         for name, value in (overrides or {}).items():
@@ -52,7 +53,8 @@ def expected(zq_pu, zq_pd, replicas, comparator):
     codes = calibration.expected_codes(replicas, zq_pu, zq_pd)
     steps = dict(codes.pop("step_v"), cmp_trim=comparator.trim_step)
     codes["cmp_trim"] = calibration.TRIM_MID - comparator.offset / comparator.trim_step
-    tolerance = {name: 1.0 + 3 * comparator.noise / step for name, step in steps.items()}
+    # A node that no code moves (the zq pin open) has no step and clips, so its tolerance is unused
+    tolerance = {name: 1.0 + 3 * comparator.noise / step if step > 0 else math.inf for name, step in steps.items()}
     return codes, tolerance
 
 
@@ -192,7 +194,8 @@ HEALTHY = cases.CALIBRATION[0]
 async def start_healthy(dut):
     await harness.start(dut)
     replicas = harness.corner_replicas(HEALTHY["corner"])
-    model = harness.ModelComparator(dut, replicas, calibration.Comparator(**HEALTHY["comparator"])).start()
+    comparator = harness.corner_comparator(HEALTHY["corner"], **HEALTHY["comparator"])
+    model = harness.ModelComparator(dut, replicas, comparator).start()
     return model
 
 

@@ -64,7 +64,8 @@ The training plot is the model's LMS at tt on the driver characterisation that t
 
 ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst).
 
-The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against a replica model made of that corner's measured branch curves, with a model comparator of no offset and 0.2 mV rms of noise (seed 1), and takes the codes that the logic applies; the FFE taps come from LMS on the model and are written through the registers. tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers. The bring-up that chooses the codes still runs on the model's comparator and replica.
+The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells (doc/comparator.rst). Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration_model.rst). The zq and level codes in the table above come from the earlier model, made of the branch curves alone. tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers.
+
 
 ## Ports of tx_lane
 
@@ -156,12 +157,12 @@ A lane bench spends a quarter to a third of its CPU time before its transient. A
 | `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_cal, tx_lane |
 | `rtl/` | tx_ctrl (registers, bring-up sequencer, code_search, prbs_gen) and tx_ser32 in SystemVerilog |
 | `tb/` | cocotb testbenches of tx_ctrl and tx_ser32, their cases, and the reset test |
-| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, comparator decisions and characterisation, replica model and bring-up, measurements |
+| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, comparator decisions and characterisation, calibration model and bring-up, impedance after calibration, measurements |
 | `benches/` | signoff's command benches and the cell decks |
 | `signoff/` | tx16.toml (cells, benches, faults and the project's own rows), the locked tx16.limits.toml, and pending |
-| `doc/` | design review, design failures, model, leg_dec's code map, comparator, step study, plots |
+| `doc/` | design review, design failures, model, calibration model, leg_dec's code map, comparator, step study, plots |
 | `tests/` | pytest tests of the measurements, model, channel, driver arithmetic, benches and cell generator; planted faults in tests/faults/ |
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow and the IBIS-AMI model are not built yet. The comparator, its input mux and the impedance replicas are drawn and sit in tx_lane, but the bring-up that chooses the lane's codes still runs on the model's comparator and replica. CI takes more CPU time than its budget (ci_cost), more so with the FFE-off lanes. The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow and the IBIS-AMI model are not built yet. CI takes more CPU time than its budget (ci_cost), more so with the calibration benches and the FFE-off lanes. The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
