@@ -129,7 +129,8 @@ def read_log(path, bench, corner):
             name, verdict, value, corner = match.groups()
             verdicts[name] = {"verdict": verdict, "value": value, "corner": corner}
         elif (match := FIGURES.match(line)) and match.group(1, 2) == (bench, corner):
-            pairs = match.group(3).split(", ")
+            # signoff shortens a long figure line to its first figures and "and N more"
+            pairs = re.sub(r" and \d+ more$", "", match.group(3)).split(", ")
             named = [re.fullmatch(r"(\w+)=(\S+)", pair) for pair in pairs]
             if not any(named):
                 message = match.group(3)

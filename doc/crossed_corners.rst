@@ -107,7 +107,11 @@ and replica after the merge of main at c293542, comparator after the merge of
 83acc90, tx_cal at every crossing and replica again at ff_rchigh_m40 after
 the merge of 00a3b51, and driver and model after the merge of 2c9e445, which
 shortened the driver's data run. driver and model had also run at c2d8b48
-and printed the same figures then, apart from CPU time. The leg_skew and
+and printed the same figures then, apart from CPU time. The driver ran once
+more at ss_rclow_105 and ff_rchigh_m40 after the merge of aa5bc1f, whose
+driver bench measures the impedance at the codes of a bring-up on the
+corner's calibration model. There was no time left for the other two
+crossings. The leg_skew and
 retime runs at ss_hv_m40 were made again after c293542 because the first
 runs' exit codes were not kept, and they too printed the same figures. The
 merges added and changed the calibration cells (strongarm, cmp_mux,
@@ -117,8 +121,9 @@ the other benches use.
 Every block bench ran at every crossing, and every row that signoff judged
 there was met. The rows that were not measured are these:
 
-* zout_high and zout_low at every crossing, because the driver bench does
-  not print them yet at any corner.
+* zout_high and zout_low at ss_hv_m40 and ff_lv_105, where the driver bench
+  ran before it measured them. At ss_rclow_105 they are 49.19 and 49.34 ohm
+  and at ff_rchigh_m40 50.52 and 50.56 ohm, all met.
 * The de-emphasis rows other than deemph_zero at the two fast crossings,
   where the driver bench skips its post-code sweep.
 

@@ -72,6 +72,13 @@ def test_exit_lines(tmp_path):
     assert crossed_run.cell({"status": "failed", "figures": {}, "verdicts": {}}, PRE_ROW, "x") == "run failed"
 
 
+def test_shortened_figure_line(tmp_path):
+    log = tmp_path / "short.log"
+    log.write_text(LOG.read_text().replace(", cpu_s=328.48", ", cpu_s=328.48 and 7 more"))
+    run = crossed_run.read_log(log, "leg_skew", "ss_hv_m40")
+    assert run["figures"]["cpu_s"] == pytest.approx(328.48)
+
+
 def test_garbled_and_missing_logs(tmp_path):
     garbled = tmp_path / "garbled.log"
     garbled.write_text(LOG.read_text().replace("zq_pd_used=85", "zq_pd_used 85"))
