@@ -27,7 +27,7 @@ ORDER = ("leg_skew", "driver", "model", "retime", "mismatch", "comparator", "tx_
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) .*\bat (\w+)$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: ")
-EXIT = re.compile(r"^exit = (-?\d+|not recorded)$")
+EXIT = re.compile(r"^exit = (-?\d+)$")
 
 
 # Benches and corners
@@ -129,7 +129,8 @@ def read_log(path, bench, corner):
             name, verdict, value, corner = match.groups()
             verdicts[name] = {"verdict": verdict, "value": value, "corner": corner}
         elif (match := FIGURES.match(line)) and match.group(1, 2) == (bench, corner):
-            pairs = match.group(3).split(", ")
+            # signoff shortens a long figure line to its first figures and "and N more"
+            pairs = re.sub(r" and \d+ more$", "", match.group(3)).split(", ")
             named = [re.fullmatch(r"(\w+)=(\S+)", pair) for pair in pairs]
             if not any(named):
                 message = match.group(3)

@@ -70,10 +70,10 @@ folder is copied beside it. The script then writes
 ``doc/crossed_corners_table.rst`` from those logs. ``make crossed REUSE=1``
 keeps the runs that already printed their figures.
 
-The benches are retime, mux4, leg_dec, driver, leg_skew, model, replica and
-tx_cal. The channel bench is left out because no corner changes the channel,
-the logic bench because it simulates no transistor corner, and the lanes
-because they are whole-lane runs, not block benches. The mismatch bench was
+The benches are retime, mux4, leg_dec, driver, leg_skew, model, comparator,
+replica and tx_cal. The channel bench is left out because no corner changes
+the channel, the logic bench because it simulates no transistor corner, and
+the lanes because they are whole-lane runs, not block benches. The mismatch bench was
 not on the main line when these runs were made, so it has not run here.
 
 Reading the table
@@ -101,44 +101,62 @@ whatever the exit code.
 Results
 -------
 
-The runs below were made on this branch, one bench at a time on each of two
-cores. The replica, tx_cal and leg_dec runs, and the second leg_skew and
-retime runs at ss_hv_m40, came after its merge of main at commit c293542. The
-others came before it, on main's commit c2d8b48. That merge added the
-calibration cells and changed none of the cells that the earlier benches use.
-Each block bench was run once at every crossing, and every row that signoff
-judged there was met. One run failed and a few rows were not measured:
+The runs in the table were made on this branch, one bench at a time on each
+of two cores. retime, mux4 and leg_skew ran on main's commit c2d8b48, leg_dec
+and replica after the merge of main at c293542, comparator after the merge of
+83acc90, tx_cal at every crossing and replica again at ff_rchigh_m40 after
+the merge of 00a3b51, and driver and model after the merge of 2c9e445, which
+shortened the driver's data run. driver and model had also run at c2d8b48
+and printed the same figures then, apart from CPU time. The driver ran once
+more at ss_rclow_105 and ff_rchigh_m40 after the merge of aa5bc1f, whose
+driver bench measures the impedance at the codes of a bring-up on the
+corner's calibration model. There was no time left for the other two
+crossings. The leg_skew and
+retime runs at ss_hv_m40 were made again after c293542 because the first
+runs' exit codes were not kept, and they too printed the same figures. The
+merges added and changed the calibration cells (strongarm, cmp_mux,
+zq_replica) and the calibration benches, and changed none of the cells that
+the other benches use.
 
-* tx_cal at ff_rchigh_m40 printed no figure. Its transient aborted at
-  8.005 ns of 9 ns with "Timestep too small" at node zqpu0, after singular
-  matrix warnings at xcal.xrep.gb4 while the initial conditions were applied.
-  The same bench at the locked ff_m40
-  (``signoff sim signoff/tx16.toml tx_cal --corner ff_m40``) ran and met its
-  row with 0 decision errors and a 51.4 ps delay. The stored deck of the
-  failed run, run again by hand in ngspice with its largest step at 1 ps in
-  place of 2 ps, reached 9 ns with no warning, so the stall is numerical and
-  not a circuit that fails to decide. The circuit and the bench are left as
-  they are.
-* replica_curves at ff_rchigh_m40 was not measured although the bench printed
-  curve_node_error_mv = 0.002213. signoff took a value that small for one
-  printed without its unit prefix. The row's limit is 0.1 mV, and the bench
-  would have to list the figure in its ``as_printed`` key for signoff to take
-  it.
-* zout_high and zout_low are not measured at any crossing, because the
-  driver bench does not print them yet at any corner.
-* The de-emphasis rows other than deemph_zero are not measured at the two
-  fast crossings, where the driver bench skips its post-code sweep.
+Every block bench ran at every crossing, and every row that signoff judged
+there was met. The rows that were not measured are these:
+
+* zout_high and zout_low at ss_hv_m40 and ff_lv_105, where the driver bench
+  ran before it measured them. At ss_rclow_105 they are 49.19 and 49.34 ohm
+  and at ff_rchigh_m40 50.52 and 50.56 ohm, all met.
+* The de-emphasis rows other than deemph_zero at the two fast crossings,
+  where the driver bench skips its post-code sweep.
 
 The figures nearest their limits are the leg skew at ff_rchigh_m40 (1.63 ps
 against 2 ps, where the locked ff_m40 gave 1.81 ps in CI), the smallest zq
 code margin (32 codes in the replica bench at ff_lv_105 against 10), and the
 swing at ff_lv_105 (0.667 Vppd against 0.40 Vppd, a row that binds only at the
-slow corners). The leg skew with doubled wire loads, a reported row, reaches
-2.25 ps at ss_rclow_105. The model eye at the LMS codes lies between 128.9 mV
+slow corners). In the comparator the upper trim reach is 47.1 mV at
+ss_rclow_105 (at least 45 mV), the largest trim step 1.76 mV at ff_rchigh_m40
+(at most 2 mV), and out settles 3.8 ps before done at ff_rchigh_m40. The leg
+skew with doubled wire loads, a reported row, reaches 2.25 ps at
+ss_rclow_105. The model eye at the LMS codes lies between 128.9 mV
 (ss_rclow_105) and 144.1 mV (ss_hv_m40).
 
-The leg_skew and retime runs at ss_hv_m40 were made twice, because the first
-runs' exit codes were not kept. Both benches printed the same figures the
-second time.
+Failures on the way
+-------------------
+
+Three runs failed or went unmeasured before the benches were mended on the
+main line. They are listed here because each was found at a crossing.
+
+* tx_cal at ff_rchigh_m40 (commit c293542) printed no figure. Its transient
+  aborted at 8.005 ns of 9 ns with "Timestep too small" at node zqpu0, while
+  the same bench ran at the locked ff_m40 and its stored deck ran to 9 ns at a
+  1 ps largest step. From commit 00a3b51 the bench runs again at a shorter
+  step when it stalls, and it met its row there with 0 decision errors
+  (57.0 ps delay, 74 CPU s).
+* tx_cal at every crossing (commit 83acc90) stopped with AttributeError,
+  because the comparator merge had renamed ``comparator.MAX_STEP``. The same
+  commit 00a3b51 mended it.
+* replica_curves at ff_rchigh_m40 (commit c293542) was not measured although
+  the bench printed curve_node_error_mv = 0.002213, because signoff took a
+  value that small for one printed without its unit prefix. From commit
+  00a3b51 the bench lists the figure in ``as_printed``, and the row is met
+  with 0.0022 mV.
 
 .. include:: crossed_corners_table.rst
