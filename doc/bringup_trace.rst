@@ -2,20 +2,22 @@ Bring-up trace
 ==============
 
 The trace below shows tx_ctrl bringing the slice up at ss_105, one point per
-clk cycle. It is the RTL in Icarus under cocotb (``tb/trace_tb.py``), with
-the comparator and the replicas of ``txmodel.calibration`` answering every
-strobe. Those are the model's stand-ins as they are on the main line, built
-from the branch curves of the transistor driver, and not a transistor
-comparator or replica. The branch curves come from the driver sweeps of
-``signoff sim signoff/tx16.toml model --corner ss_105``.
+clk cycle. It is the RTL in Icarus under cocotb (``tb/trace_tb.py``) against
+the corner's calibration model, which answers every strobe. That model is the
+one that the logic bench built at ss_105 in the CI run on a clean clone of
+commit 46d2afc: the driver's branch curves, the zq_replica curves and the
+comparator cells' offset, trim step and decision time, all from transistor
+runs at that corner.
 
 .. image:: img/training_trace_ss_105.png
 
-We gave the model comparator 5 mV of offset and 0.2 mV rms of noise (seed 1),
-so that the comparator trim has some work to do. The shaded spans are the
-searches of each code, green with the comparator inputs straight and orange
-with them swapped. Each search starts from its midpoint and halves its step
-on every decision, and every decision is the majority of five strobes.
+We replaced the comparator's measured offset (+0.05 mV) with 5 mV, so that
+the comparator trim has some work to do, and the model adds 0.2 mV rms of
+noise (seed 1) as a stand-in, because ngspice's transient is noiseless. The
+shaded spans are the searches of each code, green with the comparator inputs
+straight and orange with them swapped. Each search starts from its midpoint
+and halves its step on every decision, and every decision is the majority
+of five strobes.
 
 .. list-table::
    :header-rows: 1
@@ -29,32 +31,33 @@ on every decision, and every decision is the majority of five strobes.
      -
      - 28
    * - zq_pu
-     - 107
+     - 108
      - 104
      - 106
    * - zq_pd
      - 99
+     - 102
      - 101
-     - 100
    * - level
-     - 3
-     - -4
+     - 4
+     - -5
      - 0
 
-The whole bring-up took 2,112 cycles and 230 strobes, and STATUS read 0x01
-(done, no step failed). The trim leaves -1 mV of the 5 mV offset (cmp_trim
-28 at 1.5 mV a step), which the level search turns into 7 codes between its
-straight and swapped results. The mean cancels it, as intended. The zq codes
-106 and 100 are those that the lane took from tx_ctrl at ss_105.
+The whole bring-up took 1,856 cycles and 230 strobes, and STATUS read 0x01
+(done, no step failed). The trim leaves about -1.1 mV of the 5 mV offset
+(cmp_trim 28 at 1.53 mV a step), which the searches turn into 4 zq_pu codes,
+3 zq_pd codes and 9 level codes between their straight and swapped results.
+The means cancel it, as intended. The lane of the same CI run, whose
+bring-up had the measured offset, applied zq_pu 106 and zq_pd 100 at ss_105.
 
 Note that for one clk cycle at the start of each search, the code port being
 searched shows the search engine's last trial of the step before: zq_pu reads
-29 at cycle 273, zq_pd 105 at cycle 891 and level +5 at cycle 1,509, each
+29 at cycle 243, zq_pd 105 at cycle 791 and level +7 at cycle 1,339, each
 before its search loads its first trial. The comparator is strobed only after
 64 cycles of settling, so no decision sees it, but the transistor legs would
-follow that code for 2 ns.
+follow that code for 2 ns (signoff/pending, code_glitch).
 
-To draw another corner, run a model or driver bench there and give its run
-folder to ``make training-trace RUN=...``. The JSON beside the picture holds
+To draw another corner, run the logic bench and give its models folder and the
+corner to ``make training-trace MODELS=... CORNER=...``. The JSON beside the picture holds
 every change of the recorded ports, so the plot can be redrawn with
 ``benches/training_trace_plot.py`` alone.

@@ -110,8 +110,8 @@ shortened the driver's data run. driver and model had also run at c2d8b48
 and printed the same figures then, apart from CPU time. The driver ran once
 more at ss_rclow_105 and ff_rchigh_m40 after the merge of aa5bc1f, whose
 driver bench measures the impedance at the codes of a bring-up on the
-corner's calibration model. There was no time left for the other two
-crossings. The leg_skew and
+corner's calibration model, and at ss_hv_m40 and ff_lv_105 after the merge
+of 46d2afc. The leg_skew and
 retime runs at ss_hv_m40 were made again after c293542 because the first
 runs' exit codes were not kept, and they too printed the same figures. The
 merges added and changed the calibration cells (strongarm, cmp_mux,
@@ -121,11 +121,15 @@ the other benches use.
 Every block bench ran at every crossing, and every row that signoff judged
 there was met. The rows that were not measured are these:
 
-* zout_high and zout_low at ss_hv_m40 and ff_lv_105, where the driver bench
-  ran before it measured them. At ss_rclow_105 they are 49.19 and 49.34 ohm
-  and at ff_rchigh_m40 50.52 and 50.56 ohm, all met.
 * The de-emphasis rows other than deemph_zero at the two fast crossings,
   where the driver bench skips its post-code sweep.
+
+The impedance after calibration is met at every crossing: zout_high and
+zout_low are 49.41 and 49.43 ohm at ss_hv_m40, 50.33 and 50.12 ohm at
+ff_lv_105, 49.19 and 49.34 ohm at ss_rclow_105, and 50.52 and 50.56 ohm at
+ff_rchigh_m40. The mismatch bench, the lanes and the logic bench were not
+run at the crossings (the lanes and the logic bench by design, the mismatch
+bench for its cost).
 
 The figures nearest their limits are the leg skew at ff_rchigh_m40 (1.63 ps
 against 2 ps, where the locked ff_m40 gave 1.81 ps in CI), the smallest zq

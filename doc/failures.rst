@@ -494,6 +494,24 @@ Start-up counted as a glitch
   while the supply was still ramping. Glitches are now counted over the
   compared bits only.
 
+FFE-off eye closed by the idle start
+  The first FFE-off lane at ss_m40 gave a far-end eye of -28.0 mV over 127
+  bits where the model gives -9.6 mV. Its worst bit was the third compared
+  one, a lone one 18 mV on the wrong side against 6 mV in the model, and the
+  first 16 compared bits scattered about the model twice as widely as the
+  rest (6.6 against 3.6 mV rms). Run from a long idle of zeros, the model
+  gives -24.5 mV over the same bits, so with the FFE off the channel's tail
+  after the idle start still reaches the compared bits after two lead-in
+  words. At three words the model's eye from idle equals its steady-state
+  eye, and lane_ffe_off now sends three. The ss_m40 lane then gave -19.3 mV,
+  and the same lone one (now the 122nd compared bit) came out 9.4 mV on the
+  wrong side against 6.1 mV in the model. A shorter window was tried as well
+  and dropped. Over 79 bits the model's steady-state FFE-off eye runs from
+  -9.0 to +21.7 mV depending on where the window starts, because a short
+  window can miss the pattern that closes the eye. With the taps on, the
+  same idle start costs the model 2.9 mV of its 130.4 mV eye at ss_m40 after
+  two lead-in words, on the safe side.
+
 Calibration replicas
 --------------------
 
@@ -609,24 +627,6 @@ Trim nodes and vmid at the start
   false bound on the code-0 threshold, so a prior strobe now comes before
   every change of trim code.
 
-FFE-off eye closed by the idle start
-  The first FFE-off lane at ss_m40 gave a far-end eye of -28.0 mV over 127
-  bits where the model gives -9.6 mV. Its worst bit was the third compared
-  one, a lone one 18 mV on the wrong side against 6 mV in the model, and the
-  first 16 compared bits scattered about the model twice as widely as the
-  rest (6.6 against 3.6 mV rms). Run from a long idle of zeros, the model
-  gives -24.5 mV over the same bits, so with the FFE off the channel's tail
-  after the idle start still reaches the compared bits after two lead-in
-  words. At three words the model's eye from idle equals its steady-state
-  eye, and lane_ffe_off now sends three. The ss_m40 lane then gave -19.3 mV,
-  and the same lone one (now the 122nd compared bit) came out 9.4 mV on the
-  wrong side against 6.1 mV in the model. A shorter window was tried as well
-  and dropped. Over 79 bits the model's steady-state FFE-off eye runs from
-  -9.0 to +21.7 mV depending on where the window starts, because a short
-  window can miss the pattern that closes the eye. With the taps on, the
-  same idle start costs the model 2.9 mV of its 130.4 mV eye at ss_m40 after
-  two lead-in words, on the safe side.
-
 Calibration
 -----------
 
@@ -653,7 +653,10 @@ Replica A steps back at its carries at ss_105
   than the unit leg, and together they outweigh it. The other four corners
   keep every step of both nodes at least 0.39 of the mean step. The model's
   crossings now take a step back of less than half the mean step as flat and
-  use the first crossing, and the cell's own fix is still open.
+  use the first crossing. The cell itself was mended at commit 3ee2989
+  (below a unit the replica's switch now shrinks with the weight, see
+  Calibration replicas), and the replica bench finds no step back at any
+  corner since.
 
 Mismatch
 --------
@@ -704,9 +707,9 @@ A level search that starts inside the comparator's memory
   which ended the bench. The first strobe of each search is the only one
   that goes through ``decide()``'s forced prior. The logic never strobes
   from a forced prior: its first strobe of a search follows the last strobe
-  of the step before. The fix, not yet made, is to chain the previous
-  inputs across the searches of a seed as well, so that only the seed's
-  very first strobe uses the forced prior.
+  of the step before. The bench now chains the previous inputs across the
+  searches of a seed as well, so that only the seed's very first strobe
+  uses the forced prior.
 
 A bench far over its time
   A seed costs about 257 CPU s at tt: 13 DC points of the driver (about
@@ -715,3 +718,15 @@ A bench far over its time
   seeds take about 43 minutes a corner against the 6 minutes aimed at. A
   decision is a 5 ns transient of two strobes, one that decided the other
   way and the one that counts.
+
+DC points that no fallback solves
+  The ten-seed runs at tt and ss_m40 (commit cf6a622) each stopped on a
+  driver DC point with mismatch. At tt seed 18 a point that source stepping
+  could not solve in the session was run alone with ngspice's whole chain of
+  fallbacks, which ran for 13 CPU minutes with no answer and no time limit,
+  and the run was stopped by hand. At ss_m40 seed 15 a point failed alone as
+  well, the transient operating point ending with timestep too small. The
+  bench needs a time limit on the lone run and a way to reach a static point
+  that cannot stall, for example a short transient from ramped supplies as
+  the driver bench uses; until then it fails such a seed, and the two rows
+  stay open.

@@ -59,7 +59,8 @@ The searches are a Python copy of ``code_search`` and ``tx_ctrl``, tested
 against cases worked from the RTL. Each decision of the logic is the
 majority of five strobes, but ngspice is noiseless, so one strobe stands
 for the five. Each strobe follows the strobe before it, as in the logic,
-and the first strobe of a search follows ``decide()``'s own prior strobe.
+across the searches too, and only the first strobe of a seed follows
+``decide()``'s own prior strobe.
 
 The driver's DC points of one seed are solved in one ngspice session. Each
 point starts from nothing with source stepping alone, because Newton from
@@ -90,3 +91,120 @@ Figures
      - seeds run, and the CPU time of the bench with its ngspice runs
 
 The log also holds a table of every seed and names the worst seed.
+
+Results
+-------
+
+The bench was run outside CI with ``make mismatch CORNER=tt`` and
+``make mismatch CORNER=ss_m40`` on commit cf6a622 (transistors, schematic
+netlists), both beside a CI run on the same machine. Neither run reached its
+ten seeds, because a driver DC point with mismatch could not be solved (see
+below), so the rows offset_trimmed and offset_seeds stay open. The seeds that
+finished give, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, seed
+     - offset before
+     - comparator before
+     - cmp_trim
+     - comparator after
+     - level A / B, applied
+     - offset after
+   * - tt, 11
+     - 0.038
+     - -13.50
+     - 39
+     - -1.63
+     - 3 / -4, 0
+     - 0.038
+   * - tt, 12
+     - 0.054
+     - 19.50
+     - 20
+     - -0.38
+     - 0 / -3, -1
+     - -0.061
+   * - tt, 13
+     - 0.001
+     - 12.50
+     - 24
+     - -1.38
+     - 3 / -3, 0
+     - 0.001
+   * - tt, 14
+     - -0.055
+     - -0.50
+     - 32
+     - -0.88
+     - 2 / -1, 1
+     - 0.062
+   * - tt, 15
+     - 0.020
+     - 15.50
+     - 23
+     - 0.38
+     - -1 / -6, -3
+     - -0.337
+   * - tt, 16
+     - 0.023
+     - 16.50
+     - 21
+     - -0.88
+     - 1 / -2, 0
+     - 0.023
+   * - tt, 17
+     - 0.018
+     - -14.50
+     - 40
+     - 0.12
+     - -1 / 3, 1
+     - 0.136
+   * - ss_m40, 11
+     - 0.079
+     - -12.50
+     - 39
+     - -1.38
+     - 3 / -5, -1
+     - -0.019
+   * - ss_m40, 12
+     - 0.036
+     - 18.50
+     - 21
+     - 0.88
+     - -2 / -1, -1
+     - -0.061
+   * - ss_m40, 13
+     - -0.002
+     - 9.50
+     - 26
+     - -1.13
+     - 3 / -2, 1
+     - 0.096
+   * - ss_m40, 14
+     - -0.020
+     - -2.50
+     - 33
+     - -1.13
+     - 3 / -3, 0
+     - -0.020
+
+Every comparator trim and level trim ended with its status clear. The
+driver's own offset is tens of microvolts, because a unit switch's draw
+moves only a small share of its leg's resistance, and the level trim leaves
+it within one or two level codes. The comparator's offset before its trim
+(-14.5 to +19.5 mV over eleven draws) is larger than the plan's 9 mV sigma
+would suggest, because the trim pair is a second 16-fin pair beside the
+input pair, and the trim leaves at most 1.63 mV, about one trim step, which
+the straight and swapped level searches then cancel (they land at most 7
+codes apart against the 12 allowed).
+
+The tt run stopped in seed 18, where a DC point that source stepping could
+not solve was run alone with ngspice's whole chain of fallbacks and was
+still running after 13 CPU minutes, when it was stopped by hand. The ss_m40
+run stopped in seed 15, where a point failed alone as well (transient
+operating point, timestep too small). A seed costs 255 to 482 CPU s at tt
+and 546 to 957 s at ss_m40, most of it in 30 comparator transients, so the
+bench stays outside CI until its decisions are batched and its DC points
+are solved in a way that cannot stall (signoff/pending, mismatch_cost).

@@ -14,38 +14,44 @@ The three cursors come from one set of quarter-rate lanes. Window j of a mux4 is
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3107193 (2026-12-21, 8 cores, nothing else running). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
+The figures below come from one run of `.ci/run` on a clean clone of commit 46d2afc (2026-12-21, 8 cores, with three long simulations outside CI running beside it for most of the run, so its CPU times are high). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
 
 | figure | limit | tt | ss_m40 | ss_105 | ff_m40 | ff_105 | from |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors (127 bits) | 0 | 0 | 0 | 0 | 0 | 0 | transistors, whole lane |
-| far-end eye height (mV) | 60 min, slow | 130.0 | 123.0 | 122.4 | 136.7 | 138.4 | transistors, whole lane |
-| far-end eye width (UI) | 0.5 min, slow | 0.906 | 0.887 | 0.885 | 0.909 | 0.913 | transistors, whole lane |
-| energy (pJ/bit) | 0.75 max, tt | 0.411 | 0.365 | 0.374 | 0.457 | 0.470 | transistors, whole lane |
-| FFE codes pre / post |  | 2 / 31 | 2 / 37 | 2 / 40 | 1 / 25 | 1 / 26 | LMS on the model, written through tx_ctrl |
-| zq codes pu / pd |  | 56 / 59 | 87 / 90 | 106 / 100 | 18 / 24 | 27 / 31 | tx_ctrl bring-up on the replica model |
-| level code |  | 0 | -1 | -1 | 0 | -1 | tx_ctrl bring-up on the replica model |
+| far-end eye height (mV) | 60 min, slow | 127.8 | 122.9 | 122.4 | 138.2 | 136.3 | transistors, whole lane |
+| far-end eye width (UI) | 0.5 min, slow | 0.892 | 0.887 | 0.885 | 0.911 | 0.903 | transistors, whole lane |
+| energy (pJ/bit) | 0.75 max, tt | 0.418 | 0.368 | 0.377 | 0.463 | 0.476 | transistors, whole lane |
+| FFE codes pre / post |  | 2 / 32 | 2 / 37 | 2 / 40 | 1 / 25 | 1 / 27 | LMS on the model, written through tx_ctrl |
+| zq codes pu / pd, level, cmp_trim |  | 57 / 61, 0, 31 | 87 / 90, -1, 31 | 106 / 100, -1, 31 | 19 / 26, -1, 31 | 27 / 32, 0, 31 | tx_ctrl bring-up on the corner's calibration model |
+| impedance after calibration, high / low (ohm) | 45 to 55 | 49.72 / 49.57 | 49.30 / 49.38 | 49.28 / 49.48 | 50.39 / 50.25 | 50.44 / 50.24 | transistors, driver bench, at tx_ctrl's codes |
+| impedance error, model / measured, worst side high (%) |  | -0.57 / -0.56 | -1.41 / -1.39 | -1.46 / -1.44 | +0.77 / +0.78 | +0.86 / +0.88 | model stack and transistors |
 | zq codes pu / pd, driver's own sweep | 10 from each end | 56 / 59 | 84 / 88 | 103 / 98 | 20 / 27 | 28 / 33 | transistors, driver bench |
 | untrimmed impedance high / low (ohm) |  | 72.2 / 73.4 | 83.6 / 84.6 | 91.4 / 88.9 | 57.9 / 60.5 | 61.2 / 62.9 | transistors, driver bench |
 | swing, FFE off (Vppd) | 0.40 min, slow | 0.702 | 0.668 | 0.669 | 0.737 | 0.737 | transistors, driver bench |
 | largest de-emphasis (dB) | 9 min, tt and slow | 41.8 | 18.2 | 14.9 | - | - | transistors, driver bench |
 | largest de-emphasis step (dB) | 1 max | 0.55 | 0.46 | 0.44 | - | - | transistors, driver bench |
+| comparator offset at trim 32, straight (mV) |  | +0.06 | +0.05 | +0.05 | +0.08 | +0.07 | transistors, comparator bench, no mismatch |
+| comparator trim step (mV) and range (mV) | 1.2 to 2.0, 45 each way | 1.62, -51.8 / +50.2 | 1.53, -48.9 / +47.4 | 1.53, -48.9 / +47.4 | 1.73, -55.5 / +53.8 | 1.71, -54.9 / +53.2 | transistors, comparator bench |
+| comparator decision at 1 mV (ps), lost at 500 MHz | 1000 max, 0 | 77, 0 | 108, 0 | 112, 0 | 53, 0 | 59, 0 | transistors, comparator bench |
+| replica pull-down against driver (%) | 3 max | 0.21 | 0.17 | 0.16 | 0.32 | 0.24 | transistors, replica bench |
+| replica search code less driver's crossing, pu / pd (codes) |  | -0.39 / -0.30 | -0.12 / -0.11 | -0.25 / -0.56 | +0.15 / +0.44 | -0.05 / -0.36 | transistors and the search model, replica bench |
 | leg skew, codes 0 / 0 and 6 / 47 (ps) | 2 max | 1.09 | 1.02 | 1.21 | 1.81 | 1.12 | transistors, leg_skew bench |
 | leg skew at the lane's own codes (ps) | 2 max | 1.11 | 0.97 | 1.18 | 1.62 | 1.19 | transistors, lane bench |
 | leg skew, doubled wire loads (ps) |  | 1.50 | 2.06 | 3.67 | 1.78 | 1.39 | transistors, leg_skew bench |
-| spread of main, pre and post switch gates in the lane (ps) |  | 0.13 | 0.26 | 0.72 | 0.06 | 0.06 | transistors, whole lane |
+| spread of main, pre and post switch gates in the lane (ps) |  | 0.20 | 0.26 | 0.72 | 0.06 | 0.06 | transistors, whole lane |
 | model eye height, LMS / best codes (mV) |  | 137.0 / 141.3 | 131.0 / 134.3 | 130.9 / 134.2 | 146.2 / 147.7 | 144.3 / 147.4 | model |
-| model eye against the lane (%) | 20 max, slow | 5.3 | 6.0 | 6.5 | 5.2 | 5.3 | model and transistors |
+| model eye against the lane (%) | 20 max, slow | 4.6 | 6.0 | 6.5 | 5.2 | 5.1 | model and transistors |
 | model eye width at 1e-12 (UI) |  | 0.808 | 0.805 | 0.805 | 0.808 | 0.810 | model estimate |
 | eye lost to +-3 ps phase skew (mV) |  | 34.3 | 33.9 | 33.7 | 40.0 | 36.8 | model |
 | rank-1 worst setup or hold margin (ps) | 0 min | 112.4 | 103.7 | 99.6 | 111.3 | 112.6 | transistors, retime bench |
-| CPU seconds a simulated bit |  | 3.50 | 3.44 | 3.29 | 3.62 | 3.54 | ngspice, whole lane |
+| CPU seconds a simulated bit |  | 6.60 | 6.67 | 6.30 | 6.88 | 6.88 | ngspice, whole lane, on a loaded machine |
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
-The eye above is the tt lane of the same run (transistors, 127 PRBS7 bits, codes pre 2 and post 31 from LMS, zq 56 / 59 from tx_ctrl). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.90% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The largest de-emphasis is read at the highest post code whose settled level is still above zero, so it runs far past the 9 dB that its row asks for; the fast corners skip the de-emphasis sweep, whose rows hold at tt and the slow corners. The leg skew is the largest difference between the switching time of any gate of any leg, both halves, and either gate of its side's main leg; the leg_skew bench measures it at FFE codes (0, 0) and (6, 47) with the cursors driven by mux4 output stages, and the lane bench at the corner's own codes.
+The eye above is the tt lane of the CI run above (transistors, 127 PRBS7 bits, codes pre 2 and post 32 from LMS, zq 57 / 61 from tx_ctrl on the calibration model). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.90% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The largest de-emphasis is read at the highest post code whose settled level is still above zero, so it runs far past the 9 dB that its row asks for; the fast corners skip the de-emphasis sweep, whose rows hold at tt and the slow corners. The leg skew is the largest difference between the switching time of any gate of any leg, both halves, and either gate of its side's main leg; the leg_skew bench measures it at FFE codes (0, 0) and (6, 47) with the cursors driven by mux4 output stages, and the lane bench at the corner's own codes.
 
-With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane with taps of 0 and the zq and level codes of tx_ctrl's bring-up, at the slow corners only, because its two rows name only those. It sends three lead-in words where the other lanes send two, because after two words the channel's tail from the idle start still closes the first compared bits further with the FFE off (doc/failures.rst). It compares all 127 bits (185 simulated), since a shorter window can miss the pattern that closes the FFE-off eye. The figures below come from `signoff sim` runs of the bench at commit e199993 (transistors, whole lane).
+With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane with taps of 0 and the zq and level codes of tx_ctrl's bring-up, at the slow corners only, because its two rows name only those. It sends three lead-in words where the other lanes send two, because after two words the channel's tail from the idle start still closes the first compared bits further with the FFE off (doc/failures.rst). It compares all 127 bits (185 simulated), since a shorter window can miss the pattern that closes the FFE-off eye. The figures below come from the same CI run (transistors, whole lane).
 
 | figure, FFE off | ss_m40 | ss_105 |
 |---|---|---|
@@ -53,18 +59,25 @@ With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane wit
 | far-end eye height (mV) | -19.3 | -24.7 |
 | far-end eye width (UI) | 0 | 0 |
 | energy (pJ/bit) | 0.315 | 0.325 |
-| zq codes pu / pd, level code | 87 / 90, -1 | 106 / 100, -1 |
-| CPU s before the transient and in it | 43 and 1,100 | 52 and 1,041 |
+| CPU s a simulated bit | 6.56 | 6.35 |
 
-The model's FFE-off eye is -9.6 mV at ss_m40 over the same bits (-10.9 to -9.9 mV over the corners, model bench), so the transistors close the FFE-off eye 10 to 15 mV further, where with the taps on the model stays within 6.5%. The CPU times come from a machine shared with other runs, where a lane costs more a bit than in CI (5.6 to 5.9 CPU s a simulated bit).
+The model's FFE-off eye is -9.6 mV at ss_m40 over the same bits (-10.9 to -9.9 mV over the corners, model bench), so the transistors close the FFE-off eye 10 to 15 mV further, where with the taps on the model stays within 6.5%. The FFE buys about 142 to 147 mV of eye at the slow corners.
+
+![Bathtub at ss_105](doc/img/bathtub_ss_105.png)
+
+The bathtub is the model's at ss_105 with the LMS taps (pre 2, post 39), from the model bench's driver characterisation at that corner (doc/model.rst), with 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. Its width at 1e-12 is an estimate of the model, 0.805 UI.
 
 ![LMS training at tt](doc/img/training.png)
 
 The training plot is the model's LMS at tt on the driver characterisation that the lane bench made at tx_ctrl's zq codes (commit 68148a2's cells). LMS chooses pre 1 or 2 where the exhaustive search of all 336 code pairs finds pre 0, a few mV better in the model at every corner (table above, and doc/model.rst on why the two differ).
 
+![Bring-up at ss_105](doc/img/training_trace_ss_105.png)
+
+The bring-up trace is tx_ctrl in Icarus against the ss_105 calibration model that the logic bench of the same CI run built from transistor runs, with the comparator's offset set to 5 mV so that its trim has work to do (doc/bringup_trace.rst).
+
 ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst).
 
-The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells (doc/comparator.rst). Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration_model.rst). The zq and level codes in the table above come from the earlier model, made of the branch curves alone. tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers.
+The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells (doc/comparator.rst). Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration_model.rst). tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers.
 
 
 ## Ports of tx_lane
@@ -151,18 +164,19 @@ A lane bench spends a quarter to a third of its CPU time before its transient. A
 
 | path | contents |
 |---|---|
-| `xschem/cells/` | leaf cells: ser2, retime_ff, mux4, clkbuf, predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux |
-| `xschem/cellgen.py` | generator of the predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm and cmp_mux sheets, which it draws |
+| `xschem/cells/` | leaf cells: ser2, retime_ff, mux4, clkbuf, predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux, zq_replica |
+| `xschem/cellgen.py` | generator of the predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux and zq_replica sheets, which it draws |
 | `xschem/devices/` | the project's symbols for nmos_rvt, pmos_rvt, nmos_slvt and pmos_slvt |
 | `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_cal, tx_lane |
 | `rtl/` | tx_ctrl (registers, bring-up sequencer, code_search, prbs_gen) and tx_ser32 in SystemVerilog |
-| `tb/` | cocotb testbenches of tx_ctrl and tx_ser32, their cases, and the reset test |
-| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, comparator decisions and characterisation, calibration model and bring-up, impedance after calibration, measurements |
-| `benches/` | signoff's command benches and the cell decks |
+| `tb/` | cocotb testbenches of tx_ctrl and tx_ser32, their cases, the bring-up trace and the reset test |
+| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, comparator decisions and characterisation, replica curves, calibration model and bring-up, impedance after calibration, mismatch draws and the logic's trim searches, measurements |
+| `benches/` | signoff's command benches, the cell decks, the crossed-corner runner and the plot scripts |
 | `signoff/` | tx16.toml (cells, benches, faults and the project's own rows), the locked tx16.limits.toml, and pending |
-| `doc/` | design review, design failures, model, calibration model, leg_dec's code map, comparator, step study, plots |
+| `corners/` | configurations run outside CI: the crossed corners and the mismatch bench |
+| `doc/` | design review, design failures, model, comparator, impedance calibration, calibration model, mismatch bench, crossed corners, bring-up trace, leg_dec's code map, step study, plots |
 | `tests/` | pytest tests of the measurements, model, channel, driver arithmetic, benches and cell generator; planted faults in tests/faults/ |
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow and the IBIS-AMI model are not built yet. CI takes more CPU time than its budget (ci_cost), more so with the calibration benches and the FFE-off lanes. The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The mismatch bench is built but runs outside CI, because ten seeds take 40 to 110 minutes a corner, so its two rows (offset_trimmed, offset_seeds) stay open with their best figures. The flow, the IBIS-AMI model and the doubled-wire-load lane are not built yet. CI takes more CPU time than its budget (ci_cost). The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
