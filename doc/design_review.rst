@@ -445,18 +445,20 @@ specification and the plan alone, by reading and arithmetic.
        benches and the model.
      - At most 4 CPU s a bit, with the static devices removed as well. If
        that falls short, the FFE-off lanes run fewer bits and say so.
-     - The lanes meet 4 CPU s a bit (L13). CI on a clean clone of commit
-       3107193 (8 cores, six lanes) took 29.9 minutes and 11,062 CPU s,
-       of commit e51a724 30.2 minutes and 11,131 CPU s, and of commit
-       751ff6d 31.1 minutes and 11,521 CPU s, against 30 minutes and 9,000
-       CPU s. Both budgets are open (ci_cost on the open-items list), the
-       wall time by up to a minute and the CPU time by a fifth to a
-       quarter. The FFE-off lanes (bench lane_ffe_off, ss_m40 and ss_105)
+     - The lanes met 4 CPU s a bit (L13) until the calibration level
+       joined them. CI on a clean clone of commit 3107193 (8 cores, six
+       lanes) took 29.9 minutes and 11,062 CPU s, and of commit 751ff6d
+       31.1 minutes and 11,521 CPU s. With the calibration cells, the
+       calibration model in the driver, logic and lane benches, the two
+       FFE-off lanes and the replica fault, CI on a clean clone of commit
+       46d2afc took 89.0 minutes and 28,283 CPU s, beside three long runs outside
+       it, with the lanes at 6.3 to 6.9 CPU s a bit. Both budgets are open
+       (ci_cost). The FFE-off lanes (bench lane_ffe_off, ss_m40 and ss_105)
        take their codes from the first bring-up and skip the driver
-       characterisation, LMS and the second bring-up (43 against 289 CPU s
-       before the transient at ss_m40). They keep all 127 compared bits, because over a
-       shorter window the FFE-off eye depends on which patterns it holds,
-       and send three lead-in words (185 bits simulated).
+       characterisation, LMS and the second bring-up. They keep all 127
+       compared bits, because over a shorter window the FFE-off eye depends
+       on which patterns it holds, and send three lead-in words (185 bits
+       simulated).
    * - A3
      - low
      - A leg written as one instance with m = 32 gets one mismatch draw at

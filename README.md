@@ -14,7 +14,7 @@ The three cursors come from one set of quarter-rate lanes. Window j of a mux4 is
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 46d2afc (2026-12-21, 8 cores, with three long simulations outside CI running beside it for most of the run, so its CPU times are high). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
+The figures below come from one run of `.ci/run` on a clean clone of commit 46d2afc (2026-12-21, 8 cores, with long simulations outside CI running beside it for most of the run, so its CPU times are high; SIGNOFF OPEN, every failing row on `signoff/pending`, the three planted faults caught). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
 
 | figure | limit | tt | ss_m40 | ss_105 | ff_m40 | ff_105 | from |
 |---|---|---|---|---|---|---|---|
@@ -156,9 +156,9 @@ make crossed  # block benches once at the crossed corners, outside CI (doc/cross
 
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
-`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 3107193 with an empty HOME it ended with SIGNOFF OPEN after 29.9 minutes on 8 cores with nothing else running and took 11,062 CPU s; later runs on clean clones of commit e51a724 (documents, tests and one table of leg weights moved into the driver model) and of commit 751ff6d (the lane's sampling phase searched over data, same lane figures) took 30.2 minutes and 11,131 CPU s, and 31.1 minutes and 11,521 CPU s, with the lanes at 3.7 to 4.0 CPU s a bit in the last. The wall time sits at the 30 minutes of the goal, met once and missed twice by up to 68 s. The CPU time, of which the six lanes are about half, misses the goal of 9,000 CPU s by a fifth (a machine of 2 cores would need at least 1.5 hours), which stays open in `signoff/pending` (ci_cost).
+`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 46d2afc with an empty HOME it ended with SIGNOFF OPEN after 89.0 minutes on 8 cores and took 28,283 CPU s, with three long simulations outside CI (two mismatch runs and two crossed-corner driver runs, one after the other) beside it for most of its first hour, so that the 8 cores were shared by 10 to 11 runs. Earlier runs of the same check, before the calibration cells, took 29.9 to 31.1 minutes and 11,062 to 11,521 CPU s on an otherwise idle machine (commits 3107193 to 751ff6d), with the lanes at 3.3 to 4.0 CPU s a simulated bit against 6.3 to 6.9 in this run. The calibration adds to every bench that builds a corner model (driver, logic and every lane: a replica run and a comparator characterisation, 175 CPU s before each lane's transient), the comparator, replica and tx_cal benches, the two FFE-off lanes, the calibration level's 261 devices in every lane (11% more CPU a bit), and the replica fault, which reruns the driver bench at every corner. Both budgets, 30 minutes and 9,000 CPU s, are missed by far and stay open in `signoff/pending` (ci_cost).
 
-A lane bench spends a quarter to a third of its CPU time before its transient. At ss_m40 that part took 288 CPU s, timed step by step by hand with the bench's own functions at commit 6dc578f: branch sweeps 27 s, the two bring-ups 12 s, the data run for the rise time 101 s, the leg-skew run for the cursor delays 77 s, the leg-skew run at the lane's own codes 70 s, and the model's LMS and eye about 1 s. The three driver transients each feed a figure that the lane reports, so none is dropped. The data run now stops once the rise is read, which gives the same time points and the same rise with 29% fewer Newton iterations (114 against 84 CPU s on average over two pairs of runs by hand). The FFE-off lanes take their codes from the first bring-up and skip the rest, which cut their CPU time before the transient from 289 to 43 s at ss_m40. The calibration level in tx_lane adds 261 devices to the lane's 2,844 and 11% to its CPU time a bit at the same count of iterations (a tt trial of 65 simulated bits run by hand, 4.35 against 4.83 CPU s a bit). CI has not been run on these changes. CPU times on this machine move by up to a fifth between identical runs with other jobs on it.
+A lane bench spends a third of its CPU time or more before its transient (493 to 674 CPU s in the run above): the driver's branch sweeps and data run, the calibration model's replica and comparator runs, two bring-ups in Icarus, the leg-skew run for the cursor delays and the leg-skew run at the lane's own codes. The data run stops once the rise is read, which gives the same time points and the same rise with 29% fewer Newton iterations. The FFE-off lanes take their codes from the first bring-up and skip the rest.
 
 ## Files
 
