@@ -1,6 +1,5 @@
 """Transistor decisions of cmp_mux and strongarm, and the comparator's figures."""
 import math
-import os
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -229,7 +228,7 @@ def simulate(header, netlist, folder, strobes, setup=SETTLE, high=CLOCK_HIGH, na
     if not strobes:
         raise ValueError("no strobes to run")
     strobes = [s.check() for s in strobes]
-    folder = _prepare(folder)
+    folder = driver._prepare(folder)
     vdd = driver.read_vdd(header)
     deck = folder / f"{name}.sp"
 
@@ -245,16 +244,6 @@ def run_strobes(header, netlist, folder, strobes, setup=SETTLE, high=CLOCK_HIGH,
     """One ngspice run of strobes in turn; a list of read_strobes results."""
     table, rises, vdd = simulate(header, netlist, folder, strobes, setup, high, name)
     return read_strobes(table, rises, high, vdd)
-
-
-def _prepare(folder):
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    init = folder / ".spiceinit"
-    if not init.exists() and not os.environ.get("SPICE_USERINIT_DIR"):
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-        init.write_text(f"set num_threads=1\nosdi {osdi}\n")
-    return folder
 
 
 # One decision
