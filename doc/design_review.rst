@@ -97,8 +97,9 @@ Plan review
        bring-up now runs on the corner model built from the replica's
        curves and the comparator bench, and the driver bench measures the
        impedance at the codes it finds, FFE off: 49.3 to 50.4 ohm at the
-       high level and 49.3 to 50.3 ohm at the low level over the five
-       corners (rows zout_high and zout_low, doc/calibration_model.rst),
+       high level and 49.4 to 50.3 ohm at the low level over the five
+       corners (rows zout_high and zout_low, CI on a clean clone of commit
+       46d2afc, doc/calibration_model.rst),
        with the pull-up error stack within 1.5% and the pull-down within
        1.5% against 5.8% and 7.2%.
    * - R5
@@ -117,10 +118,9 @@ Plan review
        no time-out, its straight and swapped searches at opposite ends and
        their mean applied. That mean equals the reset code, so there the
        failed bits and the clear TIMEOUT tell the rule apart, not the code.
-       The driver bench's impedance is measured at the codes of a healthy
-       bring-up only, because its row holds the calibrated part; a clipped
-       search applies its end code, whose impedance the driver bench's own
-       sweep prints (zq_pu_margin, zq_pd_margin).
+       Not covered: the driver bench measures the impedance only at the
+       codes of a healthy bring-up, and no run measures it at the clamped
+       codes that these cases apply.
    * - R6
      - medium
      - Three of four CK2G placements sent each nibble out of order, and a
@@ -475,7 +475,7 @@ specification and the plan alone, by reading and arithmetic.
      - The pull-down impedance stack added to exactly 10.0%, because it
        counted the pull-up's replica-scale term.
      - The stack is 7.2%.
-     - Driver bench zout_low at every corner, 49.3 to 50.3 ohm, with the
+     - Driver bench zout_low at every corner, 49.4 to 50.3 ohm, with the
        pull-down error stack (replica scale and bias point, replica to
        replica, the pull-up's reference, residue and quantisation, its own
        residue, quantisation and level trim) within 1.5% against 7.2%
