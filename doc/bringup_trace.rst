@@ -50,12 +50,12 @@ The whole bring-up took 1,856 cycles and 230 strobes, and STATUS read 0x01
 The means cancel it, as intended. The lane of the same CI run, whose
 bring-up had the measured offset, applied zq_pu 106 and zq_pd 100 at ss_105.
 
-Note that for one clk cycle at the start of each search, the code port being
-searched shows the search engine's last trial of the step before: zq_pu reads
-29 at cycle 243, zq_pd 105 at cycle 791 and level +7 at cycle 1,339, each
-before its search loads its first trial. The comparator is strobed only after
-64 cycles of settling, so no decision sees it, but the transistor legs would
-follow that code for 2 ns (signoff/pending, code_glitch).
+Each searched port goes from its applied code straight to the search's first
+trial (cmp_trim 32, zq_pu and zq_pd 64, level 0) on the edge that launches the
+search. An earlier tx_ctrl showed the last trial of the search before for one
+cycle there (zq_pu 29 at cycle 243 in this trace), and the legs would have
+followed it for 2 ns. The logic bench's ``search_first_trial`` test checks the
+launch of every search.
 
 To draw another corner, run the logic bench and give its models folder and the
 corner to ``make training-trace MODELS=... CORNER=...``. The JSON beside the picture holds

@@ -730,3 +730,22 @@ DC points that no fallback solves
   that cannot stall, for example a short transient from ramped supplies as
   the driver bench uses; until then it fails such a seed, and the two rows
   stay open.
+
+Last trial of the previous search on the code port
+  The bring-up trace at ss_105 showed each searched port holding the final
+  trial of the search before it for one clk cycle when a search started
+  (zq_pu 29 after the comparator trim, cmp_trim 0 after reset), because the
+  ports register the engine's trial on the same edge that the engine loads
+  its first one. No strobe saw it, since every search settles 64 cycles
+  first, but the legs followed it. tx_ctrl now drives the first trial on
+  the launch edge, and the ``search_first_trial`` test fails on the old
+  RTL with the codes above.
+
+A time-out that no comparator reaches
+  No case of the logic bench reached the 4096-cycle step time-out, because
+  a comparator that answers within 16 cycles finishes a step in about 1,810
+  cycles and one that never answers ends the step through the 16-cycle
+  window first. The ``step_timeout`` test now sets the step counter four
+  cycles short of its end in the middle of the pull-up step and checks that
+  the step ends with its TIMEOUT bit and the reset code while the next step
+  calibrates. With the expiry taken out of the RTL the test fails.

@@ -319,10 +319,16 @@ module tx_ctrl #(
   logic [5:0] applied_trim;
   logic [5:0] level_from_trial;
 
+  // The engine loads its first trial on the edge that takes launch, so the
+  // ports take it from first_bit then. Otherwise they would show the last
+  // search's final trial for one cycle, and the legs would follow it.
+  logic [6:0] port_trial;
+
+  assign port_trial       = launch ? first_bit : trial;
   assign applied_pu       = override[0] ? zq_pu_ovr : found_pu;
   assign applied_pd       = override[1] ? zq_pd_ovr : found_pd;
   assign applied_trim     = override[3] ? trim_ovr  : found_trim;
-  assign level_from_trial = {~trial[5], trial[4:0]};
+  assign level_from_trial = {~port_trial[5], port_trial[4:0]};
 
   // Level -32 has no legs behind it, so an override of -32 is applied as -31.
   assign applied_level = !override[2]             ? found_level :
@@ -343,10 +349,10 @@ module tx_ctrl #(
     end else begin
       pre      <= (pre_code == 3'd7) ? 3'd6 : pre_code;
       post     <= (post_code > 6'd47) ? 6'd47 : post_code;
-      zq_pu    <= (step == STEP_PULL_UP)   ? trial : applied_pu;
-      zq_pd    <= (step == STEP_PULL_DOWN) ? trial : applied_pd;
+      zq_pu    <= (step == STEP_PULL_UP)   ? port_trial : applied_pu;
+      zq_pd    <= (step == STEP_PULL_DOWN) ? port_trial : applied_pd;
       level    <= (step == STEP_LEVEL)     ? level_from_trial : applied_level;
-      cmp_trim <= (step == STEP_TRIM)      ? trial[5:0] : applied_trim;
+      cmp_trim <= (step == STEP_TRIM)      ? port_trial[5:0] : applied_trim;
       cmp_swap <= swapped;
       case (step)
         STEP_PULL_UP: begin

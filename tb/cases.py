@@ -53,7 +53,7 @@ CALIBRATION += [
 
 CONTROL_TESTS = [
     "reset_codes", "register_reset_values", "register_read_write", "register_read_only",
-    "register_read_latency", "ffe_code_clamp", "code_overrides", "restart",
+    "register_read_latency", "ffe_code_clamp", "code_overrides", "restart", "search_first_trial", "step_timeout",
     "prbs7_words", "prbs31_words", "user_words",
 ]
 

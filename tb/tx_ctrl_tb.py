@@ -390,6 +390,85 @@ async def restart(dut):
     check(problems)
 
 
+# Searched ports
+
+STEP_TRIM, STEP_PULL_UP, STEP_PULL_DOWN, STEP_LEVEL = 1, 2, 3, 4
+FIRST_TRIAL = {STEP_TRIM: ("cmp_trim", TRIM_RESET), STEP_PULL_UP: ("zq_pu", 64),
+               STEP_PULL_DOWN: ("zq_pd", 64), STEP_LEVEL: ("level", 0)}
+
+
+async def watch_launches(dut, cycles):
+    """(step, value of the step's port on the next edge) for every search launched within cycles."""
+    seen = []
+    pending = None
+    for _ in range(cycles):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if pending is not None:
+            name = FIRST_TRIAL[pending][0]
+            value = getattr(dut, name).value
+            seen.append((pending, harness.signed6(value) if name == "level" else int(value)))
+            pending = None
+        if int(dut.launch.value):
+            pending = int(dut.step.value)
+        if int(dut.tx_en.value):
+            break
+    return seen
+
+
+@cocotb.test(name="search_first_trial")
+async def search_first_trial(dut):
+    """The searched port goes straight from its applied code to the search's first trial."""
+    model = await start_healthy(dut)
+    seen = await watch_launches(dut, harness.BRINGUP_CYCLES)
+    model.stop()
+    problems = [f"step {step}: {FIRST_TRIAL[step][0]} shows {value} on the launch, not {FIRST_TRIAL[step][1]}"
+                for step, value in seen if value != FIRST_TRIAL[step][1]]
+    launched = [step for step, _ in seen]
+    if launched != [STEP_TRIM, STEP_PULL_UP, STEP_PULL_UP, STEP_PULL_DOWN, STEP_PULL_DOWN, STEP_LEVEL, STEP_LEVEL]:
+        problems.append(f"searches launched in steps {launched}")
+    check(problems)
+
+
+STEP_TIMEOUT = 4096
+TIMEOUT_DEPTH = 200
+
+
+@cocotb.test(name="step_timeout")
+async def step_timeout(dut):
+    """No comparator that answers within 16 cycles can keep a step for 4096
+    cycles, so the step counter is set close to its end in the middle of the
+    pull-up step. The step must end there with its timeout bit, keep the reset
+    code, and hand over to the pull-down step, which calibrates as usual."""
+    model = await start_healthy(dut)
+    while int(dut.step.value) != STEP_PULL_UP:
+        await RisingEdge(dut.clk)
+    await ClockCycles(dut.clk, TIMEOUT_DEPTH)
+    problems = []
+    if int(dut.step.value) != STEP_PULL_UP or int(dut.step_cycles.value) >= STEP_TIMEOUT - 8:
+        problems.append(f"step {int(dut.step.value)} with {int(dut.step_cycles.value)} cycles before the jump")
+    await FallingEdge(dut.clk)
+    dut.step_cycles.value = STEP_TIMEOUT - 4
+    await ClockCycles(dut.clk, 6)
+    await ReadOnly()
+    if int(dut.step.value) != STEP_PULL_DOWN:
+        problems.append(f"step {int(dut.step.value)} six cycles after the jump, not the pull-down step")
+    await harness.wait_bringup(dut)
+    found = await harness.results(dut)
+    model.stop()
+    if found["TIMEOUT"] != 0x02:
+        problems.append(f"TIMEOUT reads {found['TIMEOUT']:#04x}, not the pull-up step's bit alone")
+    if found["ZQ_PU"] != ZQ_RESET:
+        problems.append(f"zq_pu is {found['ZQ_PU']}, not its reset code {ZQ_RESET}")
+    if found["STATUS"] & (harness.STATUS_PU_FAILED | harness.STATUS_PD_FAILED):
+        problems.append(f"STATUS {found['STATUS']:#04x} flags a failed search")
+    replicas = harness.corner_replicas(HEALTHY["corner"])
+    comparator = harness.corner_comparator(HEALTHY["corner"], **HEALTHY["comparator"])
+    codes, tolerance = expected(found["ZQ_PU"], found["ZQ_PD"], replicas, comparator)
+    problems += step_problems(found, "zq_pd", codes["zq_pd"], tolerance["zq_pd"])
+    check(problems + model.violations[:5])
+
+
 # Data word
 
 async def capture_words(dut, count):
