@@ -14,6 +14,7 @@ DRIVER_DECK = ROOT / "spice" / "tx_driver.sp"
 BUFFER = "BUFx6f_ASAP7_75t_R"
 
 ZQ_TOP = 127
+ZQ_RESET = 64
 POST_TOP = 47
 TARGET_OHM = 50.0
 LOAD_OHM = 100.0
