@@ -108,12 +108,10 @@ def main():
         ("zout_untrimmed_low_ohm", found["z_untrimmed_low"]),
         ("zq_pu_margin_codes", driver.code_margin(zq_pu)),
         ("zq_pd_margin_codes", driver.code_margin(zq_pd)),
-    ]
-    # A step that clips applies the end code, and one with no decision keeps 64
-    for name, code in (("reset", driver.ZQ_RESET), ("top", driver.ZQ_TOP)):
-        _, _, z_high, z_low = driver.levels(branches, code, code)
-        figures += [(f"zout_{name}_high_ohm", z_high), (f"zout_{name}_low_ohm", z_low)]
-    figures += [
+        ("zout_reset_high_ohm", found["z_reset_high"]),
+        ("zout_reset_low_ohm", found["z_reset_low"]),
+        ("zout_top_high_ohm", found["z_top_high"]),
+        ("zout_top_low_ohm", found["z_top_low"]),
         ("swing_vppd", data["swing_vppd"]),
         ("rise_ps", data["rise_ps"]),
         ("data_delay_ps", data["data_delay_ps"]),

@@ -140,6 +140,11 @@ def test_linear_legs_give_the_hand_computed_codes():
     assert (found["zq_pu"], found["zq_pd"]) == (32, 48)
     assert found["z_untrimmed_high"] == pytest.approx(4000.0 / 64, rel=1e-6)
     assert found["z_untrimmed_low"] == pytest.approx(4400.0 / 64, rel=1e-6)
+    # code 64 adds 32 units and code 127 adds 63.5
+    assert found["z_reset_high"] == pytest.approx(4000.0 / 96, rel=1e-6)
+    assert found["z_reset_low"] == pytest.approx(4400.0 / 96, rel=1e-6)
+    assert found["z_top_high"] == pytest.approx(4000.0 / 127.5, rel=1e-6)
+    assert found["z_top_low"] == pytest.approx(4400.0 / 127.5, rel=1e-6)
     assert found["z_high"] == pytest.approx(50.0, rel=1e-6)
     assert found["z_low"] == pytest.approx(50.0, rel=1e-6)
     assert found["v_high"] == pytest.approx(0.525, abs=1e-6)
@@ -395,6 +400,7 @@ def test_bench_prints_its_figures_and_skips_the_sweep_at_a_fast_corner(tmp_path,
     assert "deemph_max_db" not in printed
     assert "zout_high_ohm = 47.5" in printed and "zout_low_ohm = 48" in printed
     assert "zout_high_p_ohm = 51" in printed and "cal_zq_pd_code = 45" in printed
+    assert "zout_top_high_ohm = 31.37" in printed and "zout_reset_low_ohm = 45.83" in printed
     assert "a stand-in, because ngspice's transient is noiseless" in printed
     assert "residue after trim +0.500 mV straight and +0.500 mV swapped" in printed
 

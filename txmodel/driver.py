@@ -361,7 +361,10 @@ def figures_at(branches, vdd, zq_pu, zq_pd, load=LOAD_OHM):
         if isinstance(code, bool) or int(code) != code or not 0 <= code <= ZQ_TOP:
             raise ValueError(f"{name} code {code!r} outside 0..{ZQ_TOP}")
     zq_pu, zq_pd = int(zq_pu), int(zq_pd)
+    # A search that clips applies an end code, and a step with no decision keeps the reset code
     untrimmed = levels(branches, 0, 0, load=load)
+    reset = levels(branches, ZQ_RESET, ZQ_RESET, load=load)
+    top = levels(branches, ZQ_TOP, ZQ_TOP, load=load)
     v_high, v_low, z_high, z_low = levels(branches, zq_pu, zq_pd, load=load)
     current = (v_high - v_low) / load
     g_total = 0.5 * (current / (vdd - v_high) + current / v_low)
@@ -370,6 +373,10 @@ def figures_at(branches, vdd, zq_pu, zq_pd, load=LOAD_OHM):
         "zq_pd": zq_pd,
         "z_untrimmed_high": untrimmed[2],
         "z_untrimmed_low": untrimmed[3],
+        "z_reset_high": reset[2],
+        "z_reset_low": reset[3],
+        "z_top_high": top[2],
+        "z_top_low": top[3],
         "z_high": z_high,
         "z_low": z_low,
         "g_pre": [leg_conductance(branches, f"pre{k}", v_high, v_low, vdd) for k in range(3)],
