@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txmodel import bringup, calibration, driver, output_impedance  # noqa: E402
+from txmodel import bringup, calibration, driver, output_impedance, shared, store  # noqa: E402
 from txmodel.measure import report  # noqa: E402
 
 # The de-emphasis rows hold at tt and the slow corners only, and the sweep is
@@ -18,7 +18,7 @@ DEEMPHASIS_PROCESSES = ("tt", "ss")
 def calibrated(header, netlist, folder, branches, vdd):
     """Bring-up on the corner model, then the impedance of both sides on transistors at the codes applied."""
     rref_factor = driver.read_param(header, "rref_factor")
-    corner_model = calibration.measure(header, netlist, folder, branches=branches)
+    corner_model = calibration.measure(header, netlist, branches=branches)
     settings = corner_model.comparator_settings()
     applied = bringup.run_bringup(corner_model, {"vdd": vdd, "rref_factor": rref_factor}, folder=folder / "bringup")
     measured = output_impedance.measure(header, netlist, folder / "zout", applied["zq_pu"], applied["zq_pd"],
@@ -62,7 +62,7 @@ def main():
 
     # zq codes and impedance from the branch sweep
     vdd = driver.read_vdd(header)
-    branches = driver.measure_branches(header, netlist, folder)
+    branches = shared.branches(header, netlist)
     found = driver.solve(branches, vdd)
     zq_pu, zq_pd = found["zq_pu"], found["zq_pd"]
 
@@ -88,7 +88,7 @@ def main():
     zout_low, side_low = output_impedance.worst({side: measured[side]["low"] for side in driver.SIDES})
     figures_cmp = corner_model.comparator
     swapped = figures_cmp.get("offset_swapped_v", figures_cmp["offset_v"])
-    print(f"comparator at {corner or 'this corner'} (transistors, characterised here): offset "
+    print(f"comparator at {corner or 'this corner'} (transistors, comparator runs of this corner): offset "
           f"{1e3 * figures_cmp['offset_v']:+.2f} mV straight and {1e3 * swapped:+.2f} mV swapped at trim 32, "
           f"trim step {1e3 * figures_cmp['trim_step_v']:.3f} mV, "
           f"decision {1e12 * figures_cmp['decision_s']:.0f} ps; residue after trim {1e3 * residues[0]:+.3f} mV "
@@ -136,6 +136,7 @@ def main():
     for (side, level), stack in stacks.items():
         figures.append((f"zout_{level}_{side}_model_error_pct", stack["total"]))
     figures.append(("cpu_s", time.process_time() - started + children.children_user + children.children_system))
+    figures.append(("reused_cpu_s", store.reused_cpu_s()))
     print("\n".join(report(figures)))
 
 

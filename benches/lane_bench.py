@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txmodel import channel, driver, leg_skew, measure, model, prbs, stimulus, timing  # noqa: E402
+from txmodel import channel, driver, leg_skew, measure, model, prbs, stimulus, store, timing  # noqa: E402
 
 UI = 62.5e-12
 STEP = 0.5e-12
@@ -145,18 +145,16 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
         pre, post, zq_pu, zq_pd = (int(value) for value in trial.split(","))
         return {"pre": pre, "post": post, "zq_pu": zq_pu, "zq_pd": zq_pd, "level": 0, "mode": 0}, None, None
 
-    from txmodel import bringup, calibration
+    from txmodel import bringup, calibration, shared
 
     header, netlist = env["header"], env["netlist"]
-    corner_model = calibration.measure(header, netlist, folder)
-    branches = corner_model.branches
+    corner_model = calibration.measure(header, netlist)
     params = {"vdd": float(env["vdd"]), "rref_factor": corner_param("rref_factor")}
     first = bringup.run_bringup(corner_model, params, folder=folder / "bringup_first")
 
     if ffe == "off":
         return untapped_codes(first), None, first
-    found = driver.characterise(header, netlist, folder / "driver", transient=True,
-                                branches=branches, zq=(first["zq_pu"], first["zq_pd"]))
+    found = shared.driver_figures(header, netlist, transient=True, zq=(first["zq_pu"], first["zq_pd"]))
     (folder / "driver.json").write_text(json.dumps(found, indent=1))
     _, pulse = model.pulse_response(found, channel.diff_abcd, ui=UI, dt=STEP)
     chosen = model.lms_codes(pulse, found, UI)
@@ -536,6 +534,7 @@ def main():
         "step_ps": f"{args.step * 1e12:.4g}",
         "time_steps": f"{points}",
         "preparation_cpu_s": f"{preparation:.1f}",
+        "reused_cpu_s": f"{store.reused_cpu_s():.1f}",
         "cpu_s": f"{cpu:.1f}",
         "cpu_s_per_bit": f"{cpu / (tstop / UI):.3f}",
         "bits_simulated": f"{int(tstop / UI)}",

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
 import cases  # noqa: E402
-from txmodel import bringup, calibration, driver  # noqa: E402
+from txmodel import bringup, calibration, driver, store  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "tx16.limits.toml"
 RESET_FIGURE = re.compile(r"^reset_unknown_outputs = (\d+)$", re.M)
@@ -69,7 +69,7 @@ def measure(folder, typical_header, netlist):
         work.mkdir(parents=True, exist_ok=True)
         header = work / "header.spice"
         header.write_text(typical if corner["name"] == "tt" else corner_header(typical, corner))
-        calibration.measure(header, netlist, work).save(stored, corner["name"])
+        calibration.measure(header, netlist).save(stored, corner["name"])
         settings[corner["name"]] = {"vdd": driver.read_vdd(header),
                                     "rref_factor": corner["params"]["rref_factor"], "load_ohm": load_ohm}
     (stored / "corners.json").write_text(json.dumps(settings, indent=1))
@@ -85,7 +85,7 @@ def model_lines(stored):
             raise RuntimeError(f"no model of corner {name} in {stored}")
         figures = calibration.CornerModel.load(stored, name).comparator
         swapped = figures.get("offset_swapped_v", figures["offset_v"])
-        lines.append(f"comparator at {name} (transistors, characterised here): offset {1e3 * figures['offset_v']:+.2f} mV "
+        lines.append(f"comparator at {name} (transistors, comparator runs of that corner): offset {1e3 * figures['offset_v']:+.2f} mV "
                      f"straight and {1e3 * swapped:+.2f} mV swapped at trim 32, "
                      f"trim step {1e3 * figures['trim_step_v']:.3f} mV, decision {1e12 * figures['decision_s']:.0f} ps")
     lines.append(f"comparator noise in every case: {1e3 * cases.NOISE_V:.1f} mV rms, a stand-in with a fixed seed, "
@@ -162,6 +162,7 @@ def main():
     print(f"tests = {len(results)}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"model_cpu_s = {measured:.1f}")
+    print(f"reused_cpu_s = {store.reused_cpu_s():.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -25,8 +25,8 @@ def corner_driver():
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
     except KeyError as missing:
         raise RuntimeError(f"{missing} is not set: give --driver or run this bench through signoff") from None
-    from txmodel import driver
-    found = driver.characterise(header, netlist, Path(folder) / "driver", transient=True)
+    from txmodel import shared
+    found = shared.driver_figures(header, netlist, transient=True)
     (Path(folder) / "driver.json").write_text(json.dumps(found, indent=1))
     return found, "driver bench run of this corner"
 
@@ -133,6 +133,9 @@ def main():
     if args.plot:
         plot_training(chosen, figures, found, source, Path(args.plot))
 
+    if not args.driver:
+        from txmodel import store
+        figures["reused_cpu_s"] = store.reused_cpu_s()
     for name, value in figures.items():
         if isinstance(value, int):
             print(f"{name} = {value}")

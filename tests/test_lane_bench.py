@@ -136,7 +136,7 @@ class FakeLogic:
     """Stands in for the corner's calibration model, characterise, the link model and the bring-ups."""
 
     def __init__(self, monkeypatch, tmp_path, second=None, applied_ffe=None):
-        from txmodel import bringup, calibration
+        from txmodel import bringup, calibration, shared
         self.calls = []
         self.first = {"zq_pu": 57, "zq_pd": 61, "level": -2, "cmp_trim": 30, "status": 1, "timeout": 0}
         self.second = second
@@ -145,7 +145,7 @@ class FakeLogic:
         self.corner_model = SimpleNamespace(branches="branches")
         monkeypatch.setattr(calibration, "measure", lambda *args: self.corner_model)
         monkeypatch.setattr(bringup, "run_bringup", self.bringup)
-        monkeypatch.setattr(lane_bench.driver, "characterise", self.characterise)
+        monkeypatch.setattr(shared, "driver_figures", self.characterise)
         monkeypatch.setattr(lane_bench.model, "pulse_response", lambda *args, **kw: (None, "pulse"))
         monkeypatch.setattr(lane_bench.model, "lms_codes", lambda *args, **kw: {"pre": 3, "post": 29})
         monkeypatch.setattr(lane_bench.model, "tap_weights", lambda pre, post, found: (pre, post))
@@ -164,8 +164,8 @@ class FakeLogic:
         answer["pre"], answer["post"] = self.applied_ffe or (pre, post)
         return answer
 
-    def characterise(self, header, netlist, folder, transient=True, ffe=None, branches=None, zq=None):
-        self.calls.append(("characterise", branches, zq))
+    def characterise(self, header, netlist, transient=True, ffe=None, zq=None):
+        self.calls.append(("characterise", transient, zq))
         return {"zq_pu": zq[0], "zq_pd": zq[1]}
 
 
@@ -174,7 +174,7 @@ def test_lane_codes_come_from_the_logic_and_lms(monkeypatch, tmp_path):
     codes, model_eye, calibration = lane_bench.choose_codes(ENV, tmp_path, "on")
     assert codes == {"pre": 3, "post": 29, "zq_pu": 57, "zq_pd": 61, "level": -2, "mode": 0}
     assert logic.calls[0] == ("bringup", {"vdd": 0.7, "rref_factor": 0.99}, 0, 0)
-    assert logic.calls[1] == ("characterise", "branches", (57, 61))
+    assert logic.calls[1] == ("characterise", True, (57, 61))
     assert logic.calls[2][2:] == (3, 29)
     assert logic.calls[3] == ("skew", 3, 29, 57, 61, -2)
     assert calibration["cmp_trim"] == 30

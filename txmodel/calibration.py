@@ -386,18 +386,18 @@ class CornerModel:
                    comparator)
 
 
-def measure(header, netlist, folder, branches=None):
+def measure(header, netlist, branches=None):
     """The corner model from the driver, replica and comparator runs at the header's corner.
 
-    Branch curves already measured at this corner can be passed in.
+    Each run is read from the store when another bench has already made it
+    at this corner. Branch curves already measured can be passed in.
     """
-    from txmodel import comparator, replica
+    from txmodel import shared
 
-    folder = Path(folder)
     if branches is None:
-        branches = driver.measure_branches(header, netlist, folder / "driver")
-    curves = replica_curves(replica.curves(header, netlist, folder / "replica"))
-    figures = comparator.characterise(header, netlist, folder / "comparator")
+        branches = shared.branches(header, netlist)
+    curves = replica_curves(shared.replica_curves(header, netlist))
+    figures = shared.comparator_figures(header, netlist)
     return CornerModel(branches, curves, figures)
 
 
