@@ -125,7 +125,21 @@ def test_second_call_reuses(corner):
     assert first == second == {"volts": [0.0, 0.35, 0.7]}
     assert len(calls) == 1
     assert [record["action"] for record in store.RECORDS] == ["built", "reused"]
-    assert store.reused_cpu_s() == store.RECORDS[0]["cpu_s"]
+    assert store.reused_cpu_s() == 0
+
+
+def test_an_entry_read_twice_counts_once(corner, monkeypatch):
+    clock = iter(range(0, 1000, 10))
+    monkeypatch.setattr(store, "cpu_seconds", lambda: next(clock))
+    fetch(corner, deck_writer(corner))
+    store.RECORDS.clear()
+    fetch(corner, deck_writer(corner))
+    fetch(corner, deck_writer(corner))
+    fetch(corner, deck_writer(corner), {"code": 4})
+    fetch(corner, deck_writer(corner), {"code": 4})
+    assert [record["action"] for record in store.RECORDS] == ["reused", "reused", "built", "reused"]
+    assert [record["cpu_s"] for record in store.RECORDS] == [10, 10, 10, 10]
+    assert store.reused_cpu_s() == 10
 
 
 def test_a_failed_build_leaves_no_entry(corner):

@@ -320,5 +320,12 @@ def fetch(name, build, header, netlists, roots, arguments=None, modules=()):
 
 
 def reused_cpu_s():
-    """CPU of the builds that this process read instead of running, as their entries give it."""
-    return sum(record["cpu_s"] for record in RECORDS if record["action"] == "reused")
+    """CPU of the builds that this process read instead of running, as their entries give it.
+
+    An entry read twice counts once, and one that this process built counts
+    in its own CPU time instead.
+    """
+    built = {(record["name"], record["key"]) for record in RECORDS if record["action"] == "built"}
+    reused = {(record["name"], record["key"]): record["cpu_s"] for record in RECORDS
+              if record["action"] == "reused"}
+    return sum(cpu_s for run, cpu_s in reused.items() if run not in built)
