@@ -730,3 +730,10 @@ DC points that no fallback solves
   that cannot stall, for example a short transient from ramped supplies as
   the driver bench uses; until then it fails such a seed, and the two rows
   stay open.
+
+A stored run counted twice in reused_cpu_s
+  The first typical lane run on the stored runs (build/store) read the
+  driver's branch curves twice, once for the calibration model and once for
+  the driver characterisation, and its reused_cpu_s added the 30.1 CPU s of
+  that one entry twice. reused_cpu_s now counts an entry once, and not at
+  all when the same process built it.
