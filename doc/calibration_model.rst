@@ -404,6 +404,15 @@ codes, which was not run here. The lane's preparation took 315.5 CPU s,
 against 500.6 s in the CI run of commit 46d2afc. Every figure of the four
 benches equals that CI run's to the printed digit, apart from the CPU times.
 
+With the store as it is now (commit b8e6829, whose keys differ from the
+runs above because the store's source changed), the driver bench at tt made
+the three runs again, and the logic bench then read that corner's model
+(reused_cpu_s 154.6) and made the other four (786.2 CPU s). Its comparator
+lines and its 55 cases equal those of the CI run of commit 46d2afc. Its
+rewritten headers give the same keys as signoff's headers of the same
+corners, so in a signoff run the driver benches and the logic bench make
+each corner's model only once between them.
+
 Planted fault
 -------------
 
