@@ -409,8 +409,9 @@ runs above because the store's source changed), the driver bench at tt made
 the three runs again, and the logic bench then read that corner's model
 (reused_cpu_s 154.6) and made the other four (786.2 CPU s). Its comparator
 lines and its 55 cases equal those of the CI run of commit 46d2afc. Its
-rewritten headers give the same keys as signoff's headers of the same
-corners, so in a signoff run the driver benches and the logic bench make
+rewritten headers differ from signoff's headers of the same corners only in
+comment lines (compared at all five corners in the CI run's folders), so
+they give the same keys, and in a signoff run the driver benches and the logic bench make
 each corner's model only once between them.
 
 Planted fault
