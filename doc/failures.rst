@@ -749,3 +749,10 @@ A time-out that no comparator reaches
   cycles short of its end in the middle of the pull-up step and checks that
   the step ends with its TIMEOUT bit and the reset code while the next step
   calibrates. With the expiry taken out of the RTL the test fails.
+
+A stored run counted twice in reused_cpu_s
+  The first typical lane run on the stored runs (build/store) read the
+  driver's branch curves twice, once for the calibration model and once for
+  the driver characterisation, and its reused_cpu_s added the 30.1 CPU s of
+  that one entry twice. reused_cpu_s now counts an entry once, and not at
+  all when the same process built it.
