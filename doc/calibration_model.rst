@@ -359,8 +359,8 @@ on:
   everything those call, read from the bench's netlist and from
   ``spice/tx_driver.sp``;
 * the run's arguments (the zq and FFE codes of a driver characterisation);
-* the source of ``store.py``, ``shared.py`` and the modules that run it, and
-  ngspice's version.
+* the source of every module of txmodel, because a run calls helpers that
+  it does not name, and ngspice's version.
 
 A cell that the run does not reach is not in the key, so the logic bench,
 whose netlist holds more cells than the comparator bench's, finds the same

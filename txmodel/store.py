@@ -158,7 +158,9 @@ def simulator_version():
 
 
 def source_digests(modules):
-    digests = {__name__: hashlib.sha256(Path(__file__).read_bytes()).hexdigest()}
+    # Every module of the package counts, because the work calls helpers that it does not name
+    digests = {f"txmodel.{path.stem}": hashlib.sha256(path.read_bytes()).hexdigest()
+               for path in sorted(Path(__file__).parent.glob("*.py"))}
     for module in modules:
         path = Path(module.__file__)
         digests[module.__name__] = hashlib.sha256(path.read_bytes()).hexdigest()
