@@ -2,12 +2,13 @@
 """Mismatch bench: offset of the driver before and after the level trim, over fixed seeds."""
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txmodel import comparator, driver, mismatch  # noqa: E402
+from txmodel import comparator, driver, mismatch, strobe_loop  # noqa: E402
 from txmodel.measure import report  # noqa: E402
 
 SEEDS = (11, 12, 13, 14, 15, 16, 17, 18, 19, 20)
@@ -28,28 +29,51 @@ def largest_leg(devices):
 
 
 class Comparator:
-    """Transistor decisions of one seed's cmp_mux and strongarm.
+    """Transistor decisions of one seed's cmp_mux and strongarm, all in one running transient.
 
     Every strobe follows the strobe before it, across searches too, as the
-    logic's do, so a decision follows its neighbour's inputs rather than a
-    forced prior. Only the seed's first strobe goes through decide()'s own
-    prior, because a forced prior of 150 mV can hold an input that sits
-    within the latch's memory of its threshold.
+    logic's do. A run that stalls (time step too small) is run again from
+    the start at the next shorter step, replaying the strobes so far, which
+    must decide as they did.
     """
 
-    def __init__(self, header, netlist, folder, vdd):
+    def __init__(self, header, netlist, folder, vdd, loop=strobe_loop.StrobeLoop):
         self.header, self.netlist, self.folder = header, netlist, folder
         self.middle = vdd / 2
-        self.previous = None
+        self.loop_type = loop
+        self.loop = None
+        self.history = []
+        self.steps = list(comparator.MAX_STEPS)
         self.decisions = 0
+        self.restarts = 0
 
     def decide(self, txp, txn, trim, swap, select):
         inputs = {"vmid": self.middle, "zq": self.middle, "pdn": self.middle, "txp": txp, "txn": txn}
-        decision = comparator.decide(self.header, self.netlist, self.folder, inputs, trim, int(swap), select,
-                                     mode0=1 if select == mismatch.SELECT_PADS else 0, previous=self.previous)
-        self.previous = inputs
+        strobe = comparator.Strobe(inputs, int(trim), int(swap), int(select),
+                                   1 if select == mismatch.SELECT_PADS else 0)
+        while True:
+            try:
+                if self.loop is None:
+                    self._start(strobe)
+                decision = self.loop.decide(strobe)
+                break
+            except RuntimeError as error:
+                if "too small" not in str(error).lower() or len(self.steps) == 1:
+                    raise
+                self.close()
+                self.loop = None
+                self.steps.pop(0)
+                self.restarts += 1
+        self.history.append((strobe, decision))
         self.decisions += 1
         return decision
+
+    def _start(self, strobe):
+        first = self.history[0][0] if self.history else strobe
+        self.loop = self.loop_type(self.header, self.netlist, self.folder, first, max_step=self.steps[0])
+        for earlier, decided in self.history:
+            if self.loop.decide(earlier) != decided:
+                raise RuntimeError(f"a strobe replayed at a {1e12 * self.steps[0]:g} ps step decided otherwise")
 
     def offset(self, trim, span, decisions):
         """Offset in txp - txn at a trim code: out = 1 when txp - txn + offset > 0."""
@@ -58,16 +82,27 @@ class Comparator:
                                            mismatch.SELECT_PADS), span, decisions)
         return -threshold
 
+    def close(self):
+        if self.loop is not None:
+            self.loop.close()
 
-def run_seed(header, netlist, folder, seed, sigma, vdd, zq):
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def run_seed(header, netlist, folder, seed, sigma, vdd, zq, guesses):
     folder = driver._prepare(folder)
+    started = children_cpu()
     devices = mismatch.driver_deck(header, netlist, folder / "driver.sp", seed, sigma, *zq)
     copy, comparator_devices = mismatch.cell_copy(Path(netlist).read_text(), COMPARATOR_CELLS, seed, sigma)
     (folder / "cells.spice").write_text(copy)
     judge = Comparator(header, folder / "cells.spice", folder, vdd)
+    points = mismatch.DriverPoints(folder / "driver.sp", folder, vdd, *zq, guesses=guesses)
 
-    with mismatch.DriverSession(folder / "driver.sp", folder, vdd, *zq) as session:
-        before, high_before, low_before = session.data_offset(0)
+    try:
+        before, high_before, low_before = points.data_offset(0)
 
         # comparator trim, both inputs on vmid
         comparator_before = judge.offset(comparator.TRIM_MID, BEFORE_SPAN, BEFORE_DECISIONS)
@@ -77,12 +112,14 @@ def run_seed(header, netlist, folder, seed, sigma, vdd, zq):
 
         # level trim, txp against txn in the mid-level mode
         def strobe(level, swapped):
-            txp, txn = session.point(level, "midlevel", 0)
+            txp, txn = points.point(level, "midlevel", 0)
             return judge.decide(txp, txn, trim["trim"], swapped, mismatch.SELECT_PADS)
 
         level = mismatch.level_trim(strobe, strobes=1)
-        after, high_after, low_after = session.data_offset(level["level"])
-        points = len(session.solved)
+        after, high_after, low_after = points.data_offset(level["level"])
+    finally:
+        judge.close()
+    cpu = children_cpu() - started
 
     return {
         "seed": seed,
@@ -96,15 +133,20 @@ def run_seed(header, netlist, folder, seed, sigma, vdd, zq):
         "level": level,
         "devices": devices,
         "comparator_devices": comparator_devices,
-        "points": points,
+        "points": len(points.solved),
+        "guessed": points.methods["guess"],
         "decisions": judge.decisions,
+        "restarts": judge.restarts,
+        "cpu_points": points.cpu_s,
+        "cpu_decisions": cpu - points.cpu_s,
     }
 
 
 def table(results):
     lines = ["seed  offset before  cmp before  trim  cmp after  level A  level B  level  status   offset after"
-             "  DC points  decisions",
-             "          (mV)         (mV)               (mV)                                            (mV)"]
+             "  DC points  guessed  decisions  DC CPU  decision CPU",
+             "          (mV)         (mV)               (mV)                                            (mV)"
+             "                                 (s)           (s)"]
     for r in results:
         level = r["level"]
         status = "clamped" if level["clamped"] else "failed" if level["failed"] else "ok"
@@ -113,7 +155,8 @@ def table(results):
         lines.append(f"{r['seed']:4d}  {1e3 * r['offset_before']:13.3f}  {1e3 * r['comparator_before']:10.2f}  "
                      f"{r['trim']['trim']:4d}  {1e3 * r['comparator_after']:9.2f}  {level['straight']:7d}  "
                      f"{level['swapped']:7d}  {level['level']:5d}  {status:7s}  {1e3 * r['offset_after']:12.3f}"
-                     f"  {r['points']:9d}  {r['decisions']:9d}")
+                     f"  {r['points']:9d}  {r['guessed']:7d}  {r['decisions']:9d}  {r['cpu_points']:6.1f}"
+                     f"  {r['cpu_decisions']:12.1f}")
     return lines
 
 
@@ -141,13 +184,13 @@ def main():
     print("offset = (V(high) + V(low)) / 2, with V = txp - txn in the data mode at static high and static low, "
           "FFE off, 100 ohm and 150 fF")
 
-    results = []
+    results, guesses = [], {}
     for seed in args.seeds:
-        seed_started = time.time()
-        result = run_seed(header, netlist, folder / f"seed{seed}", seed, sigma, vdd, zq)
+        result = run_seed(header, netlist, folder / f"seed{seed}", seed, sigma, vdd, zq, guesses)
         results.append(result)
-        print(f"seed {seed} done in {time.time() - seed_started:.0f} s: " + table([result])[-1].strip(),
-              flush=True)
+        print(f"seed {seed}: " + table([result])[-1].strip(), flush=True)
+        if result["restarts"]:
+            print(f"seed {seed}: the strobe loop stalled and was run again {result['restarts']} times at a shorter step")
 
     leg = largest_leg(results[0]["devices"])
     sizes = sorted({d.fins for d in leg}, reverse=True)
@@ -178,6 +221,10 @@ def main():
         ("zq_pd_used", zq[1]),
         ("seeds", len(results)),
         ("cpu_s", time.process_time() - started + children.children_user + children.children_system),
+        ("cpu_dc_points_s", sum(r["cpu_points"] for r in results)),
+        ("cpu_decisions_s", sum(r["cpu_decisions"] for r in results)),
+        ("dc_points", sum(r["points"] for r in results)),
+        ("decisions", sum(r["decisions"] for r in results)),
     ]
     print("\n".join(report(figures)))
 

@@ -2,11 +2,9 @@
 
 import hashlib
 import math
-import queue
 import re
+import resource
 import subprocess
-import threading
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -31,10 +29,6 @@ OFFSET_DECISIONS = 9
 CODE_OHM = driver.CODE_OHM
 DATA_OHM = driver.DATA_OHM
 MUX_CURSORS = ("main", "pre", "post")
-
-# A DC point takes 4 to 5 s at tt with source stepping alone.
-POINT_PATIENCE_S = 60.0
-
 
 # SPICE text
 
@@ -493,71 +487,61 @@ def parse_point(text, stale=None):
     return tuple(found), made.group(1)
 
 
-class PointTimeout(RuntimeError):
-    pass
+# Every op ends in ngspice's transient operating point when the methods
+# before it fail, and that returns whatever the short run reached as if it
+# had converged, so its note fails the point. Its run is kept short.
+POINT_METHODS = {
+    "guess": ".option gminsteps=0\n",
+    "stepping": ".option noopiter gminsteps=0\n",
+    "chain": ".option gminsteps=10\n",
+}
+OPTRAN = {"guess": "optran 1 0 0 4p 200p 0", "stepping": "optran 0 0 1 4p 200p 0", "chain": "optran 1 1 1 4p 200p 0"}
+POINT_FAILED = re.compile(r"^.*(\berror\b|aborted|iteration limit|no such file|not found|unknown|transient op"
+                          r"|failed).*$", re.M | re.I)
 
 
-class DriverSession:
-    """One ngspice process that holds the driver deck of one seed and answers DC points.
+def read_nodes(text):
+    """Node voltages of a 'print all' after an op, by node name, for a later .nodeset."""
+    nodes = {}
+    for name, value in re.findall(r"^(\S+) = (\S+)$", text, re.M):
+        if "#" in name or name.endswith(("_src", "_drive")) or name.startswith(("v(", "i(")):
+            continue
+        try:
+            nodes[name] = float(value)
+        except ValueError:
+            raise RuntimeError(f"node {name} = {value} is not a number") from None
+    if not nodes:
+        raise RuntimeError("the op printed no node voltages")
+    return nodes
 
-    Each new point alters the sources that change and runs op. Points are
-    kept, so a state that the straight and swapped searches share is solved
-    once. A point whose op fails, or that makes no new plot, is refused.
+
+class DriverPoints:
+    """DC points of one seed's driver deck, each in an ngspice run of its own.
+
+    A point starts from a solution of the same state from an earlier seed
+    when there is one (guesses, shared over the seeds of a corner): the
+    digital nodes sit at the same rails and the analog ones within a few
+    mV, so Newton takes some 0.5 s. Without one, or when Newton fails, it
+    is solved from nothing by source stepping alone, and then by Newton,
+    gmin stepping and source stepping in turn. A point that no method
+    solves fails. Points are kept, so a state that the straight and swapped
+    searches share is solved once.
     """
 
-    def __init__(self, deck, folder, vdd, zq_pu, zq_pd, patience=POINT_PATIENCE_S):
+    def __init__(self, deck, folder, vdd, zq_pu, zq_pd, guesses=None):
         self.folder = Path(folder)
         self.vdd = vdd
         self.zq = (zq_pu, zq_pd)
-        self.patience = patience
-        self.solved = {}
-        self.plots = 0
-        self.fallbacks = 0
         self.deck = Path(deck).resolve()
-        self.log = open(self.folder / (Path(deck).stem + ".log"), "w")
-        self._start()
-
-    def _start(self):
-        self.last_plot = None
-        self.current = source_values(self.vdd, *self.zq, 0, "data", 0)
-        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.lines = queue.Queue()
-        threading.Thread(target=self._read, args=(self.process.stdout, self.lines), daemon=True).start()
-        self._exchange("echo loaded", patience=None)
-
-    @staticmethod
-    def _read(stream, lines):
-        for line in stream:
-            lines.put(line)
-        lines.put(None)
-
-    def _exchange(self, commands, patience=None):
-        marker = f"@@end{self.plots}"
-        self.process.stdin.write(commands + f"\necho {marker}\n")
-        self.process.stdin.flush()
-        deadline = None if patience is None else time.monotonic() + patience
-        lines = []
-        while True:
-            try:
-                line = self.lines.get(timeout=None if deadline is None else max(deadline - time.monotonic(), 0.01))
-            except queue.Empty:
-                raise PointTimeout(f"no answer in {patience:g} s") from None
-            if line is None:
-                raise RuntimeError(f"ngspice ended during a DC point (see {self.log.name})")
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            lines.append(line)
-        self.log.flush()
-        text = "".join(lines)
-        # Source stepping warns of singular matrices on its way and still ends
-        # well, so only an error or an aborted analysis fails a point.
-        failed = re.search(r"^.*(\berror\b|aborted|iteration limit|no such file|not found|unknown).*$", text,
-                           re.M | re.I)
-        if failed:
-            raise RuntimeError(f"ngspice DC point failed: {failed.group(0).strip()} (see {self.log.name})")
-        return text
+        text = self.deck.read_text().rstrip()
+        if not text.endswith(".end") or POINT_METHODS["stepping"] not in text:
+            raise RuntimeError(f"{self.deck.name} is not a driver DC deck")
+        self.body = text[:-4].replace(POINT_METHODS["stepping"], "")
+        self.guesses = {} if guesses is None else guesses
+        self.solved = {}
+        self.methods = {name: 0 for name in POINT_METHODS}
+        self.runs = 0
+        self.cpu_s = 0.0
 
     def point(self, level=0, mode="data", main=0):
         """(v(txp), v(txn)) at a level code, mode and static main bit."""
@@ -565,47 +549,36 @@ class DriverSession:
         if key in self.solved:
             return self.solved[key]
         wanted = source_values(self.vdd, *self.zq, level, mode, main)
-        changes = [f"alter {name} dc={value:.6g}" for name, value in wanted.items() if value != self.current[name]]
-        self.current = wanted
-        self.plots += 1
-        try:
-            text = self._exchange("\n".join(changes + ["op", "echo plot=$curplot", "print v(txp) v(txn)"]),
-                                  patience=self.patience)
-            found, self.last_plot = parse_point(text, self.last_plot)
-        except PointTimeout as error:
-            # ngspice's last fallback, a transient operating point, can run for
-            # minutes before it fails, so the session is restarted instead.
-            self._stop()
-            self._start()
-            found = self._alone(wanted, error)
-        except RuntimeError as error:
-            found = self._alone(wanted, error)
-        self.solved[key] = found
-        return found
+        methods = (["guess"] if key in self.guesses else []) + ["stepping", "chain"]
+        failures = []
+        for method in methods:
+            try:
+                found, nodes = self._run(method, wanted, self.guesses.get(key))
+            except RuntimeError as error:
+                failures.append(f"{method}: {error}")
+                continue
+            self.methods[method] += 1
+            self.guesses.setdefault(key, nodes)
+            self.solved[key] = found
+            return found
+        raise RuntimeError(f"no method solved the DC point at level {level}, {mode}, main {main} "
+                           f"({'; '.join(failures)})")
 
-    def _alone(self, wanted, error):
-        """The point in a deck of its own, with gmin stepping and the transient operating point as well.
-
-        Source stepping alone failed on one point of about 130 at tt (seed 18),
-        so a failed point is solved once more with every fallback that ngspice
-        has (17 s for the data mode at tt).
-        """
-        self.fallbacks += 1
-        name = f"alone{self.fallbacks}"
-        text = self.deck.read_text().replace(".option noopiter gminsteps=0\n", "")
-        if not text.rstrip().endswith(".end"):
-            raise RuntimeError(f"{self.deck.name} does not end with .end")
-        text = text.rstrip()[:-4]
-        lines = [f"alter {source} dc={value:.6g}" for source, value in wanted.items()]
-        text += "\n".join([".control", *lines, "op", "echo plot=$curplot", "print v(txp) v(txn)", ".endc", ".end"])
-        (self.folder / f"{name}.sp").write_text(text + "\n")
+    def _run(self, method, wanted, guess):
+        self.runs += 1
+        name = f"point{self.runs}"
+        lines = [self.body.rstrip(), "", POINT_METHODS[method].strip()]
+        if method == "guess":
+            lines += [f".nodeset v({node})={value:.9g}" for node, value in guess.items()]
+        lines += [".control", OPTRAN[method], *[f"alter {source} dc={value:.6g}" for source, value in wanted.items()],
+                  "op", "echo plot=$curplot", "print v(txp) v(txn)", "print all", ".endc", ".end"]
+        (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        failed = re.search(r"^.*(\berror\b|aborted|iteration limit).*$", result.stdout, re.M | re.I)
-        if result.returncode != 0 or failed:
-            raise RuntimeError(f"{error}, and alone it failed again (see {name}.log)") from None
-        print(f"{self.deck.parent.name}: a DC point failed in the session ({error}) and was solved alone in {name}")
-        return parse_point(result.stdout)[0]
+        return solved_point(result.returncode, result.stdout + result.stderr, name)
 
     def data_offset(self, level):
         """Differential offset in the data mode at a level code, and txp - txn at static high and low."""
@@ -614,26 +587,15 @@ class DriverSession:
         high_difference, low_difference = high[0] - high[1], low[0] - low[1]
         return differential_offset(high_difference, low_difference), high_difference, low_difference
 
-    def _stop(self):
-        self.process.kill()
-        self.process.wait()
 
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=30)
-            except (OSError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *_):
-        self.close()
+def solved_point(returncode, text, name="point"):
+    """(v(txp), v(txn)) and every node voltage of one point's ngspice run, refused when it did not converge."""
+    failed = POINT_FAILED.search(text)
+    if returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit {returncode}"
+        raise RuntimeError(f"{reason} (see {name}.log)")
+    found, _ = parse_point(text)
+    return found, read_nodes(text)
 
 
 def driver_deck(header, netlist, path, seed, sigma_1fin, zq_pu, zq_pd):
