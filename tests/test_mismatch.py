@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txmodel import mismatch
+from txmodel import comparator, mismatch
 
 SIGMA = 0.025
 
@@ -298,42 +298,45 @@ def test_source_values_follow_the_level_and_mode():
 
 # bench plumbing
 
-def fake_decide(offset):
-    """decide() of a comparator whose out is 1 when its selected inputs plus offset are above zero."""
-    calls = []
+def fake_loop(offset):
+    """Strobe loop of a comparator whose out is 1 when its selected inputs plus offset are above zero."""
+    strobes = []
 
-    def decide(header, netlist, folder, inputs, trim, swap, select, mode0=0, previous=None):
-        calls.append(previous)
-        positive, negative = (inputs["txp"], inputs["txn"]) if select == mismatch.SELECT_PADS else \
-            (inputs["vmid"], inputs["vmid"])
-        if swap:
-            positive, negative = negative, positive
-        return positive - negative + offset + (trim - 32) * 1.5e-3 > 0
+    class Loop:
+        def __init__(self, header, netlist, folder, first, max_step):
+            strobes.append(first)
 
-    return decide, calls
+        def decide(self, strobe):
+            strobes.append(strobe)
+            positive, negative = comparator.selected(strobe)
+            return positive - negative + offset + (strobe.trim - 32) * 1.5e-3 > 0
+
+        def close(self):
+            pass
+
+    return Loop, strobes
 
 
 @pytest.mark.parametrize("offset", [0.0135, -0.0135])
-def test_bench_comparator_offset_keeps_its_sign(monkeypatch, offset):
+def test_bench_comparator_offset_keeps_its_sign(offset):
     from benches import mismatch_bench
-    decide, calls = fake_decide(offset)
-    monkeypatch.setattr(mismatch_bench.comparator, "decide", decide)
-    judge = mismatch_bench.Comparator("header", "netlist", "folder", 0.7)
+    loop, strobes = fake_loop(offset)
+    judge = mismatch_bench.Comparator("header", "netlist", "folder", 0.7, loop=loop)
     found = judge.offset(32, mismatch_bench.BEFORE_SPAN, mismatch_bench.BEFORE_DECISIONS)
     assert found == pytest.approx(offset, abs=0.5e-3)
-    assert calls[0] is None and all(previous is not None for previous in calls[1:])
-    assert judge.decisions == mismatch_bench.BEFORE_DECISIONS
+    assert strobes[0] == strobes[1] and all(s.mode0 == 1 for s in strobes)
+    assert judge.decisions == mismatch_bench.BEFORE_DECISIONS == len(strobes) - 1
 
 
-def test_bench_trim_cancels_a_known_offset(monkeypatch):
+def test_bench_trim_cancels_a_known_offset():
     from benches import mismatch_bench
-    decide, _ = fake_decide(0.014)
-    monkeypatch.setattr(mismatch_bench.comparator, "decide", decide)
-    judge = mismatch_bench.Comparator("header", "netlist", "folder", 0.7)
+    loop, strobes = fake_loop(0.014)
+    judge = mismatch_bench.Comparator("header", "netlist", "folder", 0.7, loop=loop)
     trim = mismatch.comparator_trim(
         lambda code: judge.decide(judge.middle, judge.middle, code, 0, mismatch.SELECT_VMID), strobes=1)
     # 14 mV against 1.5 mV steps crosses at code 22.7, and the search keeps the code below
     assert trim["trim"] == 22
+    assert all(s.select == mismatch.SELECT_VMID and s.mode0 == 0 for s in strobes)
     residue = judge.offset(trim["trim"], mismatch_bench.AFTER_SPAN, mismatch_bench.AFTER_DECISIONS)
     assert residue == pytest.approx(0.014 - 10 * 1.5e-3, abs=0.25e-3)
 
