@@ -14,8 +14,9 @@ from txmodel.measure import report  # noqa: E402
 SEEDS = (11, 12, 13, 14, 15, 16, 17, 18, 19, 20)
 COMPARATOR_CELLS = ("strongarm", "cmp_mux")
 
-# Comparator offset by bisection of txp - txn about VDD / 2: 1 mV steps over
-# +-64 mV before the trim, and 0.25 mV steps over +-4 mV after it.
+# Comparator offset by bisection of txp - txn about VDD / 2, for study runs
+# (--offsets): 1 mV steps over +-64 mV before the trim, and 0.25 mV steps
+# over +-4 mV after it.
 BEFORE_SPAN, BEFORE_DECISIONS = 0.064, 7
 AFTER_SPAN, AFTER_DECISIONS = 0.004, 5
 
@@ -92,7 +93,7 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def run_seed(header, netlist, folder, seed, sigma, vdd, zq, guesses):
+def run_seed(header, netlist, folder, seed, sigma, vdd, zq, guesses, offsets=False):
     folder = driver._prepare(folder)
     started = children_cpu()
     devices = mismatch.driver_deck(header, netlist, folder / "driver.sp", seed, sigma, *zq)
@@ -105,10 +106,10 @@ def run_seed(header, netlist, folder, seed, sigma, vdd, zq, guesses):
         before, high_before, low_before = points.data_offset(0)
 
         # comparator trim, both inputs on vmid
-        comparator_before = judge.offset(comparator.TRIM_MID, BEFORE_SPAN, BEFORE_DECISIONS)
+        comparator_before = judge.offset(comparator.TRIM_MID, BEFORE_SPAN, BEFORE_DECISIONS) if offsets else None
         trim = mismatch.comparator_trim(
             lambda code: judge.decide(judge.middle, judge.middle, code, 0, mismatch.SELECT_VMID), strobes=1)
-        comparator_after = judge.offset(trim["trim"], AFTER_SPAN, AFTER_DECISIONS)
+        comparator_after = judge.offset(trim["trim"], AFTER_SPAN, AFTER_DECISIONS) if offsets else None
 
         # level trim, txp against txn in the mid-level mode
         def strobe(level, swapped):
@@ -142,6 +143,10 @@ def run_seed(header, netlist, folder, seed, sigma, vdd, zq, guesses):
     }
 
 
+def millivolts(value, width):
+    return f"{'-':>{width}s}" if value is None else f"{1e3 * value:{width}.2f}"
+
+
 def table(results):
     lines = ["seed  offset before  cmp before  trim  cmp after  level A  level B  level  status   offset after"
              "  DC points  guessed  decisions  DC CPU  decision CPU",
@@ -152,8 +157,8 @@ def table(results):
         status = "clamped" if level["clamped"] else "failed" if level["failed"] else "ok"
         if r["trim"]["failed"]:
             status += ", trim failed"
-        lines.append(f"{r['seed']:4d}  {1e3 * r['offset_before']:13.3f}  {1e3 * r['comparator_before']:10.2f}  "
-                     f"{r['trim']['trim']:4d}  {1e3 * r['comparator_after']:9.2f}  {level['straight']:7d}  "
+        lines.append(f"{r['seed']:4d}  {1e3 * r['offset_before']:13.3f}  {millivolts(r['comparator_before'], 10)}  "
+                     f"{r['trim']['trim']:4d}  {millivolts(r['comparator_after'], 9)}  {level['straight']:7d}  "
                      f"{level['swapped']:7d}  {level['level']:5d}  {status:7s}  {1e3 * r['offset_after']:12.3f}"
                      f"  {r['points']:9d}  {r['guessed']:7d}  {r['decisions']:9d}  {r['cpu_points']:6.1f}"
                      f"  {r['cpu_decisions']:12.1f}")
@@ -163,6 +168,8 @@ def table(results):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, nargs="+", default=SEEDS, help="seeds to run, for study runs only")
+    parser.add_argument("--offsets", action="store_true", help="bisect the comparator's offset before and after "
+                        "its trim, for study runs only")
     args = parser.parse_args()
 
     header = os.environ["SIGNOFF_HEADER"]
@@ -186,7 +193,7 @@ def main():
 
     results, guesses = [], {}
     for seed in args.seeds:
-        result = run_seed(header, netlist, folder / f"seed{seed}", seed, sigma, vdd, zq, guesses)
+        result = run_seed(header, netlist, folder / f"seed{seed}", seed, sigma, vdd, zq, guesses, args.offsets)
         results.append(result)
         print(f"seed {seed}: " + table([result])[-1].strip(), flush=True)
         if result["restarts"]:
@@ -202,16 +209,19 @@ def main():
 
     worst_before = mismatch.worst({r["seed"]: r["offset_before"] for r in results})
     worst_after = mismatch.worst({r["seed"]: r["offset_after"] for r in results})
-    worst_cmp_before = mismatch.worst({r["seed"]: r["comparator_before"] for r in results})
-    worst_cmp_after = mismatch.worst({r["seed"]: r["comparator_after"] for r in results})
+    # The comparator's offset in codes comes from the searches themselves: its
+    # trim code, and half the gap between the straight and swapped level
+    # searches, which the comparator's residue pushes apart.
+    worst_trim = mismatch.worst({r["seed"]: r["trim"]["trim"] - comparator.TRIM_MID for r in results})
+    worst_residue = mismatch.worst({r["seed"]: (r["level"]["straight"] - r["level"]["swapped"]) / 2 for r in results})
     print(f"worst seed before trim {worst_before[0]}, after trim {worst_after[0]}")
     children = os.times()
 
     figures = [
         ("offset_before_mv", 1e3 * abs(worst_before[1])),
         ("offset_after_mv", 1e3 * abs(worst_after[1])),
-        ("comparator_offset_before_mv", 1e3 * abs(worst_cmp_before[1])),
-        ("comparator_offset_after_mv", 1e3 * abs(worst_cmp_after[1])),
+        ("comparator_trim_codes", abs(worst_trim[1])),
+        ("comparator_residue_level_codes", abs(worst_residue[1])),
         ("worst_seed", worst_after[0]),
         ("level_failed_seeds", sum(r["level"]["failed"] for r in results)),
         ("trim_failed_seeds", sum(r["trim"]["failed"] for r in results)),
@@ -226,6 +236,10 @@ def main():
         ("dc_points", sum(r["points"] for r in results)),
         ("decisions", sum(r["decisions"] for r in results)),
     ]
+    if args.offsets:
+        figures += [(f"comparator_offset_{when}_mv", 1e3 * abs(mismatch.worst({r["seed"]: r[f"comparator_{when}"]
+                                                                                for r in results})[1]))
+                    for when in ("before", "after")]
     print("\n".join(report(figures)))
 
 

@@ -730,3 +730,41 @@ DC points that no fallback solves
   that cannot stall, for example a short transient from ramped supplies as
   the driver bench uses; until then it fails such a seed, and the two rows
   stay open.
+
+A transient operating point taken for a solution
+  When Newton, gmin stepping and source stepping all fail, ngspice runs a
+  transient operating point by default, and reports whatever that run
+  reached as the solution when it does not stall. From the data state of
+  tt seed 11, a transient operating point of 200 ps gave 0.17336 V on txp
+  against 0.17500 V from source stepping, and ngspice printed it like any
+  other operating point. The old session looked only for errors, so such a
+  point would have passed. Every DC point now fails a method whose log
+  holds the transient operating point's note, and that run is kept to 50
+  steps so that it cannot stall.
+
+Newton from a neighbouring code with a nodeset
+  A ``.nodeset`` of every node from the solution at level 0 did not help
+  Newton at level 1 or -16 (mid-level mode, tt seed 11): Newton failed,
+  and dynamic gmin stepping took 7 s and 69 s (at -16 true gmin stepping
+  failed as well and source stepping found the point). A nodeset from the
+  same state of another seed converges in about 0.5 s, because the
+  digital nodes are the same, so the bench keeps the solutions of a corner
+  by state and uses them for the later seeds.
+
+The first strobe of the loop
+  In the first study of the strobe loop (tt seed 11, trim 39, vmid on both
+  inputs) the first strobe, 0.65 ns after the start, decided 1 and the next
+  two 0. The trim nodes start from the ideal levels of ``.ic`` and had not
+  settled. The first strobe now waits 1.5 ns, as for a change of sixteen
+  trim codes.
+
+Strobe timing moves the comparator's threshold
+  At tt seed 11, trim code 39, the loop's bisection put the threshold at
+  0.83 mV with 0.15 ns of reset between strobes and at 0.48 mV with 1 ns,
+  and the earlier 5 ns runs of their own, each with a prior strobe, at
+  1.63 mV (within 0.125 mV). At code 32 the loop found 12.75 mV against
+  13.5 mV. The searches keep their rules, and the level trim's straight and
+  swapped searches cancel the comparator's residue, but the comparator's
+  reported offsets and its trim code can differ by about one trim step
+  from the runs before the loop. The loop uses 0.2 ns of reset, and the
+  logic's 1 ns was not run for ten seeds.

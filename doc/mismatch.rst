@@ -58,16 +58,56 @@ driver bench. Then, for each seed:
 The searches are a Python copy of ``code_search`` and ``tx_ctrl``, tested
 against cases worked from the RTL. Each decision of the logic is the
 majority of five strobes, but ngspice is noiseless, so one strobe stands
-for the five. Each strobe follows the strobe before it, as in the logic,
-across the searches too, and only the first strobe of a seed follows
-``decide()``'s own prior strobe.
+for the five.
 
-The driver's DC points of one seed are solved in one ngspice session. Each
-point starts from nothing with source stepping alone, because Newton from
-the neighbouring point fails at every code change (doc/failures.rst), and
-points that the straight and swapped searches share are solved once. A
-point that fails in the session, or takes more than 60 s, is solved again
-in a deck of its own with ngspice's whole chain of fallbacks.
+Decisions in one transient
+--------------------------
+
+All comparator decisions of a seed are strobes of one ngspice transient
+(``txmodel/strobe_loop.py``), which the bench steers from Python through
+ngspice's pipe. The deck holds cmp_mux and strongarm with the seed's draws,
+fed by DC sources through the usual source resistances. For each decision
+the bench alters the sources that change, runs on with clk low until the
+inputs have settled, raises clk, runs until done rises (``stop when``
+conditions on time and on done), reads out, checks that out still holds
+30 ps later, and lowers clk. Each strobe follows the one before it, as in
+the logic, so no prior strobe is needed and a decision costs some 0.3 ns
+of simulated time instead of a 5 ns run of its own.
+
+The altered sources step, so each control net carries 20 fF behind its
+1 kohm and the clock 400 fF behind its 50 ohm, which gives edges of some
+20 to 50 ps. The pads settle within 0.2 ns (50 ohm and 150 fF). The trim
+DAC's nodes settle with a time constant of some 0.25 ns, so a change of
+trim code waits until a twentieth of a code is left, 0.75 ns for one code
+and 1.44 ns for sixteen. vmid does not move in a seed.
+
+Every wait is a count: 20 looks of 30 ps for done, then the strobe fails.
+A run that stalls (timestep too small) is started again at the next
+shorter largest step (2, 1 and 0.5 ps), and the strobes so far are
+replayed and must decide as before. A strobe whose done does not rise,
+whose out moves after done, or whose answer cannot be read fails the
+bench.
+
+DC points
+---------
+
+Each DC point of the driver is an ngspice run of its own. The first seed
+of a corner solves each state from nothing with source stepping alone
+(about 190 iterations, 3 to 4 s at tt), because Newton from a
+neighbouring code fails at every code change (doc/failures.rst). Every
+solution is kept by state (level code, mode, static main bit), and a
+later seed that needs the same state starts Newton from it with a
+``.nodeset`` of all 1,164 nodes. The digital nodes sit at the same rails
+for every seed and the analog ones move by millivolts, so Newton converges
+in well under a second. A state the straight and swapped searches share
+is solved once a seed.
+
+When Newton fails, the point falls back to source stepping alone, and
+then to Newton, gmin stepping and source stepping in turn. A point that
+none of them solves fails the bench. ngspice ends each of these chains in
+a transient operating point, which reports a run that had not settled as
+a solution, so its run is kept to 50 steps of 4 ps and its note fails the
+method.
 
 Figures
 -------

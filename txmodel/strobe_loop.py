@@ -217,12 +217,16 @@ class StrobeLoop:
     def close(self):
         if self.process.poll() is None:
             try:
-                self.process.stdin.write("quit\n")
+                self.process.stdin.write("rusage traniter tranpoints trancuriters\nquit\n")
                 self.process.stdin.flush()
                 self.process.wait(timeout=60)
             except (OSError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
+        while not self.lines.empty():
+            line = self.lines.get()
+            if line is not None:
+                self.log.write(line)
         self.log.close()
 
     def __enter__(self):
