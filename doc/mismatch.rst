@@ -40,20 +40,24 @@ driver bench. Then, for each seed:
    the FFE off, at static high and static low, into 100 ohm with 150 fF on
    each pad. The offset is half the sum of the two differential levels,
    ``(V(high) + V(low)) / 2`` with ``V = txp - txn``.
-2. The comparator's offset is found at trim code 32 by bisection of
-   ``txp - txn`` about VDD / 2 (seven decisions over +-64 mV).
-3. The comparator trim runs with the logic's rules, both inputs on vmid,
+2. The comparator trim runs with the logic's rules, both inputs on vmid,
    6-bit SAR from code 32, straight.
-4. The comparator's offset is found again at the trim code (five decisions
-   over +-4 mV).
-5. The level trim runs with the logic's rules, once straight and once
+3. The level trim runs with the logic's rules, once straight and once
    swapped, comparing txp with txn in the mid-level mode (mode 01, main
    low). At every level code that a search visits, the driver's pads are
    solved at DC with the seed's mismatch and passed to the comparator.
    The applied level is the rounded mean ``(A + B + 1) / 2`` rounded down,
    and the step fails when A and B differ by more than 12 codes or a search
    ends at the end of its range pointing outwards.
-6. The offset is measured again at the applied level code, as in step 1.
+4. The offset is measured again at the applied level code, as in step 1.
+
+The comparator's own offset is read from these searches: its trim code
+less 32, and half the gap ``(A - B) / 2`` between the level searches, which
+the comparator's residue after its trim pushes apart. For study runs,
+``--offsets`` adds two bisections of ``txp - txn`` about VDD / 2, at code
+32 (seven decisions over +-64 mV) and at the trim code (five decisions over
++-4 mV), which were part of every seed before and cost 12 of its 30
+decisions.
 
 The searches are a Python copy of ``code_search`` and ``tx_ctrl``, tested
 against cases worked from the RTL. Each decision of the logic is the
@@ -121,14 +125,22 @@ Figures
      - largest magnitude of the offset before the level trim over the seeds
    * - offset_after_mv
      - largest magnitude of the offset at the applied level code (limit 10 mV)
+   * - comparator_trim_codes
+     - largest magnitude of the comparator's trim code less 32
+   * - comparator_residue_level_codes
+     - largest magnitude of ``(A - B) / 2`` of the level searches
    * - comparator_offset_before_mv, comparator_offset_after_mv
-     - largest magnitude of the comparator's offset at code 32 and at its trim code
+     - with ``--offsets`` only, largest magnitude of the comparator's offset at code 32 and at its trim code
    * - level_failed_seeds, trim_failed_seeds
      - seeds whose level trim or comparator trim set its failure flag
    * - largest_leg_sigma_mv
      - sigma of the most fins in the 32-unit trim leg
    * - seeds, cpu_s
      - seeds run, and the CPU time of the bench with its ngspice runs
+   * - cpu_dc_points_s, cpu_decisions_s
+     - CPU time of the seeds' DC points and of their strobe loops
+   * - dc_points, decisions
+     - DC points solved and comparator decisions made over the seeds
 
 The log also holds a table of every seed and names the worst seed.
 
