@@ -93,14 +93,14 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def run_seed(header, netlist, folder, seed, sigma, vdd, zq, guesses, offsets=False):
+def run_seed(header, netlist, folder, seed, sigma, vdd, zq, guesses, tally, offsets=False):
     folder = driver._prepare(folder)
     started = children_cpu()
     devices = mismatch.driver_deck(header, netlist, folder / "driver.sp", seed, sigma, *zq)
     copy, comparator_devices = mismatch.cell_copy(Path(netlist).read_text(), COMPARATOR_CELLS, seed, sigma)
     (folder / "cells.spice").write_text(copy)
     judge = Comparator(header, folder / "cells.spice", folder, vdd)
-    points = mismatch.DriverPoints(folder / "driver.sp", folder, vdd, *zq, guesses=guesses)
+    points = mismatch.DriverPoints(folder / "driver.sp", folder, vdd, *zq, guesses=guesses, tally=tally)
 
     try:
         before, high_before, low_before = points.data_offset(0)
@@ -191,9 +191,9 @@ def main():
     print("offset = (V(high) + V(low)) / 2, with V = txp - txn in the data mode at static high and static low, "
           "FFE off, 100 ohm and 150 fF")
 
-    results, guesses = [], {}
+    results, guesses, tally = [], {}, {"stepping": [0, 0]}
     for seed in args.seeds:
-        result = run_seed(header, netlist, folder / f"seed{seed}", seed, sigma, vdd, zq, guesses, args.offsets)
+        result = run_seed(header, netlist, folder / f"seed{seed}", seed, sigma, vdd, zq, guesses, tally, args.offsets)
         results.append(result)
         print(f"seed {seed}: " + table([result])[-1].strip(), flush=True)
         if result["restarts"]:

@@ -164,3 +164,11 @@ def test_solved_point_reads_the_pads_and_nodes():
     text = "plot=op1\nv(txp) = 1.7e-01\nv(txn) = 5.2e-01\ntxp = 1.7e-01\ntxn = 5.2e-01\nxd.a#int = 1\nv1#branch = 2\n"
     found, nodes = mismatch.solved_point(0, text)
     assert found == (0.17, 0.52) and nodes == {"txp": 0.17, "txn": 0.52}
+
+
+@pytest.mark.parametrize("solved, failed, first", [(0, 0, "stepping"), (9, 1, "stepping"), (9, 4, "stepping"),
+                                                   (4, 2, "chain"), (0, 2, "chain"), (1, 1, "stepping")])
+def test_the_chain_goes_first_where_source_stepping_fails_often(tmp_path, solved, failed, first):
+    (tmp_path / "deck.sp").write_text(SOLVABLE)
+    points = mismatch.DriverPoints(tmp_path / "deck.sp", tmp_path, 0.7, 56, 59, tally={"stepping": [solved, failed]})
+    assert points._from_nothing()[0] == first

@@ -523,12 +523,14 @@ class DriverPoints:
     digital nodes sit at the same rails and the analog ones within a few
     mV, so Newton takes some 0.5 s. Without one, or when Newton fails, it
     is solved from nothing by source stepping alone, and then by Newton,
-    gmin stepping and source stepping in turn. A point that no method
+    gmin stepping and source stepping in turn (in the other order once
+    source stepping has failed on a third of a corner's points, as it does
+    at ss_m40). A point that no method
     solves fails. Points are kept, so a state that the straight and swapped
     searches share is solved once.
     """
 
-    def __init__(self, deck, folder, vdd, zq_pu, zq_pd, guesses=None):
+    def __init__(self, deck, folder, vdd, zq_pu, zq_pd, guesses=None, tally=None):
         self.folder = Path(folder)
         self.vdd = vdd
         self.zq = (zq_pu, zq_pd)
@@ -538,6 +540,7 @@ class DriverPoints:
             raise RuntimeError(f"{self.deck.name} is not a driver DC deck")
         self.body = text[:-4].replace(POINT_METHODS["stepping"], "")
         self.guesses = {} if guesses is None else guesses
+        self.tally = {"stepping": [0, 0]} if tally is None else tally
         self.solved = {}
         self.methods = {name: 0 for name in POINT_METHODS}
         self.runs = 0
@@ -549,20 +552,35 @@ class DriverPoints:
         if key in self.solved:
             return self.solved[key]
         wanted = source_values(self.vdd, *self.zq, level, mode, main)
-        methods = (["guess"] if key in self.guesses else []) + ["stepping", "chain"]
+        methods = (["guess"] if key in self.guesses else []) + self._from_nothing()
         failures = []
         for method in methods:
             try:
                 found, nodes = self._run(method, wanted, self.guesses.get(key))
             except RuntimeError as error:
                 failures.append(f"{method}: {error}")
+                if method == "stepping":
+                    self.tally["stepping"][1] += 1
                 continue
+            if method == "stepping":
+                self.tally["stepping"][0] += 1
             self.methods[method] += 1
             self.guesses.setdefault(key, nodes)
             self.solved[key] = found
             return found
         raise RuntimeError(f"no method solved the DC point at level {level}, {mode}, main {main} "
                            f"({'; '.join(failures)})")
+
+    def _from_nothing(self):
+        """Source stepping first, unless it has failed on a third of its points at this corner.
+
+        A failed source stepping costs 25 to 40 s at ss_m40, against 7 to 13 s
+        when it works and 9 to 12 s for the whole chain.
+        """
+        solved, failed = self.tally["stepping"]
+        if failed >= 2 and 3 * failed >= solved + failed:
+            return ["chain", "stepping"]
+        return ["stepping", "chain"]
 
     def _run(self, method, wanted, guess):
         self.runs += 1
