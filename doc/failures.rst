@@ -768,3 +768,13 @@ Strobe timing moves the comparator's threshold
   reported offsets and its trim code can differ by about one trim step
   from the runs before the loop. The loop uses 0.2 ns of reset, and the
   logic's 1 ns was not run for ten seeds.
+
+Source stepping that fails slowly at ss_m40
+  With the strobe loop in place, the first seed at ss_m40 (commit ff99b3c)
+  spent 298 CPU s on 15 DC points. Source stepping alone failed on 5 of
+  its first 9 states, each failure after 25 to 40 s, and the whole chain
+  (Newton, gmin stepping, source stepping) then solved each in 9 to 12 s.
+  At tt it failed on one point in ten seeds. The bench now counts the
+  failures of source stepping at a corner, and once they reach a third of
+  its tries (at least two) it runs the whole chain first. That run was
+  stopped in seed 12 and started again on the new commit.

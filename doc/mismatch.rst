@@ -113,6 +113,46 @@ a transient operating point, which reports a run that had not settled as
 a solution, so its run is kept to 50 steps of 4 ps and its note fails the
 method.
 
+Cost
+----
+
+A seed used to cost 255 to 482 CPU s at tt: 30 comparator decisions of 6
+to 8 CPU s each, every one a 5 ns run of its own with a prior strobe at a
+2 ps largest step, and 13 to 15 driver DC points of about 5 s solved from
+nothing. The bench now takes three measures, measured at tt on ten seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - measure
+     - decisions a seed (CPU s)
+     - DC points a seed (CPU s)
+     - ten seeds (CPU s)
+   * - none (commit cf6a622, seven seeds)
+     - about 200
+     - 60 to 75
+     - 255 to 482 a seed
+   * - strobe loop, DC points from earlier seeds (commit 9385742)
+     - 28.9 to 48.1, mean 36.1
+     - 9.1 to 78.7, mean 26.4
+     - 681
+   * - and no offset bisections (commit ff99b3c)
+     - 20.0 to 29.3, mean 25.2
+     - 9.7 to 70.5, mean 26.4
+     - 578
+
+The strobe loop runs a decision in some 0.3 ns of simulated time, or
+0.75 to 1.5 ns after a change of trim code, at about 4 ms a time point
+(2.6 Newton iterations). The seven trim decisions of a seed take some
+7 ns of its 12 ns, because the trim DAC must settle. A DC point that
+starts from an earlier seed's solution costs about 0.9 CPU s, so a seed
+whose states are all known costs 10 to 14 s. A state that no earlier seed
+visited costs 3 to 5 s by source stepping, and 30 s or more when source
+stepping fails and gmin stepping takes over (tt seed 15: 70 s for four
+new states). The rest of a corner, about 60 s, is the driver's branch
+sweep for the zq codes. A largest step of 5 ps stalled the loop on vmid
+after 2 ns, so the loop stays at 2 ps.
+
 Figures
 -------
 
@@ -147,7 +187,152 @@ The log also holds a table of every seed and names the worst seed.
 Results
 -------
 
-The bench was run outside CI with ``make mismatch CORNER=tt`` and
+The runs below are ``signoff sim signoff/tx16.toml mismatch --corner
+CORNER`` on transistors (schematic netlists), ten seeds (11 to 20) each,
+one corner at a time, beside other engineers' runs on the same machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, commit
+     - offset before (mV)
+     - offset after (mV)
+     - worst seed
+     - trim codes, residue (level codes)
+     - cpu_s (DC points, decisions)
+   * - tt, 9385742
+     - 0.053
+     - 0.335
+     - 15
+     - 12, 4.5
+     - 681 (264, 361)
+   * - tt, ff99b3c
+     - 0.053
+     - 0.335
+     - 15
+     - 12, 4.5
+     - 578 (264, 252)
+   * - ss_m40, 62cb19a
+     - 0.080
+     - 0.484
+     - 15
+     - 13, 5
+     - 849 (517, 268)
+
+The tt run of commit 9385742 still bisected the comparator's offset
+(largest 19.5 mV at code 32 and 2.13 mV at the trim code, seed 12 and seed
+20). Every comparator trim and level trim ended with its status clear, and
+both rows offset_trimmed and offset_seeds are met at tt. The seeds of the
+run of commit ff99b3c at tt give, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - offset before
+     - cmp_trim
+     - level A / B, applied
+     - offset after
+     - DC points (guessed)
+     - CPU s, DC points and decisions
+   * - 11
+     - 0.038
+     - 39
+     - 1 / -2, 0
+     - 0.038
+     - 13 (0)
+     - 63.5, 28.8
+   * - 12
+     - 0.036
+     - 20
+     - 2 / -4, -1
+     - -0.061
+     - 15 (11)
+     - 25.3, 29.3
+   * - 13
+     - -0.012
+     - 24
+     - 4 / -3, 1
+     - 0.092
+     - 15 (11)
+     - 31.5, 24.6
+   * - 14
+     - -0.053
+     - 32
+     - 3 / -3, 0
+     - -0.053
+     - 13 (13)
+     - 10.8, 27.9
+   * - 15
+     - 0.016
+     - 23
+     - 0 / -7, -3
+     - -0.335
+     - 15 (11)
+     - 70.5, 20.0
+   * - 16
+     - 0.022
+     - 21
+     - 0 / -2, -1
+     - -0.095
+     - 15 (15)
+     - 12.6, 20.1
+   * - 17
+     - 0.017
+     - 39
+     - -2 / 3, 1
+     - 0.135
+     - 15 (15)
+     - 14.1, 26.0
+   * - 18
+     - -0.029
+     - 26
+     - 2 / -1, 1
+     - 0.089
+     - 15 (15)
+     - 12.2, 26.9
+   * - 19
+     - 0.020
+     - 38
+     - 0 / 2, 1
+     - 0.137
+     - 11 (11)
+     - 9.7, 21.8
+   * - 20
+     - 0.003
+     - 21
+     - 5 / -4, 1
+     - 0.120
+     - 15 (15)
+     - 13.9, 26.9
+
+Seed 13's offset before the trim reads -0.012 mV here and 0.001 mV in the
+run before the loop. Its DC points started from seed 11's solutions, and
+ngspice stops Newton within its tolerance of about 0.1% of a node's
+voltage, so the offset, a difference of two 0.35 V levels, carries some
+10 uV of solver error. Seed 17's level searches met at 0 / 3 in the run of
+commit 9385742 and at -2 / 3 in the run of ff99b3c. Without the
+bisections the level searches follow other strobes, and a decision that
+lands within a fraction of a millivolt of the threshold depends on the
+strobes before it.
+
+At ss_m40 (commit 62cb19a) the first seed took 257 CPU s in its 15 DC
+points, because source stepping failed on 2 of its first 4 states, after
+which the whole chain went first and took 12 to 18 s a point. The later
+seeds took 9.5 to 58 s in DC points, as they met 0 to 4 new states, and 22
+to 30 s in decisions. All ten seeds finished, every trim ended with its
+status clear, and the worst offset after the trim is -0.484 mV (seed 15,
+level searches at -3 and -7, applied -5).
+
+Both corners meet offset_trimmed and offset_seeds, but neither meets the
+aim of 300 CPU s a corner, and ss_m40 is over the 600 s ceiling. What is
+left is mostly the first seed's DC points and the trim DAC's settling in
+the loop.
+
+Runs before the strobe loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the strobe loop the bench was run outside CI with ``make mismatch CORNER=tt`` and
 ``make mismatch CORNER=ss_m40`` on commit cf6a622 (transistors, schematic
 netlists), both beside a CI run on the same machine. Neither run reached its
 ten seeds, because a driver DC point with mismatch could not be solved (see
@@ -256,7 +441,6 @@ The tt run stopped in seed 18, where a DC point that source stepping could
 not solve was run alone with ngspice's whole chain of fallbacks and was
 still running after 13 CPU minutes, when it was stopped by hand. The ss_m40
 run stopped in seed 15, where a point failed alone as well (transient
-operating point, timestep too small). A seed costs 255 to 482 CPU s at tt
-and 546 to 957 s at ss_m40, most of it in 30 comparator transients, so the
-bench stays outside CI until its decisions are batched and its DC points
-are solved in a way that cannot stall (signoff/pending, mismatch_cost).
+operating point, timestep too small). A seed cost 255 to 482 CPU s at tt
+and 546 to 957 s at ss_m40, most of it in 30 comparator transients of 6
+to 8 CPU s each.
