@@ -24,7 +24,7 @@ comment above it), and appends a fixed ``delvtrand`` to each device line of
 the copy. Each device's draw comes from the seed and the device's path
 alone (``xd.xsw_zpu6_p.np1``), so the same seed always gives the same
 draws, another seed gives others, and two instances of one cell never
-share one. The comparator is instantiated once in ``decide()``, so its
+share one. The comparator is instantiated once in the strobe loop, so its
 cells are drawn in a copy of the cell netlist instead, with paths such as
 ``strongarm.nin1``. ``tests/test_mismatch.py`` checks these properties, the
 1 / sqrt(fins) spread, and that ngspice gives each copy its own current.
@@ -107,8 +107,11 @@ in well under a second. A state the straight and swapped searches share
 is solved once a seed.
 
 When Newton fails, the point falls back to source stepping alone, and
-then to Newton, gmin stepping and source stepping in turn. A point that
-none of them solves fails the bench. ngspice ends each of these chains in
+then to Newton, gmin stepping and source stepping in turn. At a corner
+where source stepping has failed on a third of its tries (at least two),
+the whole chain goes first, because a failed source stepping costs 25 to
+40 s at ss_m40 and the chain 9 to 18 s. A point that none of them solves
+fails the bench. ngspice ends each of these chains in
 a transient operating point, which reports a run that had not settled as
 a solution, so its run is kept to 50 steps of 4 ps and its note fails the
 method.
