@@ -221,6 +221,12 @@ one corner at a time, beside other engineers' runs on the same machine.
      - 15
      - 13, 5
      - 849 (517, 268)
+   * - ss_105, 62cb19a
+     - 0.074
+     - 0.352
+     - 15
+     - 13, 6
+     - 737 (440, 245)
 
 The tt run of commit 9385742 still bisected the comparator's offset
 (largest 19.5 mV at code 32 and 2.13 mV at the trim code, seed 12 and seed
@@ -327,8 +333,15 @@ to 30 s in decisions. All ten seeds finished, every trim ended with its
 status clear, and the worst offset after the trim is -0.484 mV (seed 15,
 level searches at -3 and -7, applied -5).
 
-Both corners meet offset_trimmed and offset_seeds, but neither meets the
-aim of 300 CPU s a corner, and ss_m40 is over the 600 s ceiling. What is
+At ss_105 seed 15 the straight and swapped level searches ended at 2 and
+-10, exactly 12 codes apart, the most that the step allows, so the
+comparator's residue after its trim (6 level codes there) leaves that seed
+no margin before the level trim's failure flag. Its offset after the trim
+is -0.352 mV.
+
+Every corner run meets offset_trimmed and offset_seeds, but none meets
+the aim of 300 CPU s a corner, and ss_m40 and ss_105 are over the 600 s
+ceiling. What is
 left is mostly the first seed's DC points and the trim DAC's settling in
 the loop.
 
