@@ -778,3 +778,14 @@ Source stepping that fails slowly at ss_m40
   failures of source stepping at a corner, and once they reach a third of
   its tries (at least two) it runs the whole chain first. That run was
   stopped in seed 12 and started again on the new commit.
+
+A warning of gmin stepping taken for a failed point
+  The ff_m40 run of commit 62cb19a stopped in its first seed at the
+  mid-level state of level 0: source stepping alone failed, and the whole
+  chain was refused on its warning that dynamic gmin stepping had failed.
+  ngspice only warns when one method of the chain fails and goes on to the
+  next (true gmin stepping, then source stepping), which had solved such
+  points at tt, so the bench read a warning on the way as the point's
+  failure. A point now fails on an error, an aborted analysis, a time step
+  too small, or the transient operating point's note, which ngspice prints
+  only when every other method has failed.

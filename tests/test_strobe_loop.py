@@ -172,3 +172,9 @@ def test_the_chain_goes_first_where_source_stepping_fails_often(tmp_path, solved
     (tmp_path / "deck.sp").write_text(SOLVABLE)
     points = mismatch.DriverPoints(tmp_path / "deck.sp", tmp_path, 0.7, 56, 59, tally={"stepping": [solved, failed]})
     assert points._from_nothing()[0] == first
+
+
+def test_a_warning_on_the_way_does_not_fail_a_point():
+    text = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n" \
+           "plot=op1\nv(txp) = 1.7e-01\nv(txn) = 5.2e-01\ntxp = 1.7e-01\n"
+    assert mismatch.solved_point(0, text)[0] == (0.17, 0.52)

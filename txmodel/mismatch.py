@@ -496,8 +496,10 @@ POINT_METHODS = {
     "chain": ".option gminsteps=10\n",
 }
 OPTRAN = {"guess": "optran 1 0 0 4p 200p 0", "stepping": "optran 0 0 1 4p 200p 0", "chain": "optran 1 1 1 4p 200p 0"}
+# Each method that fails on the way (gmin stepping failed, and so on) only
+# warns, and ngspice moves on to the next, so a warning alone fails nothing.
 POINT_FAILED = re.compile(r"^.*(\berror\b|aborted|iteration limit|no such file|not found|unknown|transient op"
-                          r"|failed).*$", re.M | re.I)
+                          r"|too small).*$", re.M | re.I)
 
 
 def read_nodes(text):
