@@ -789,3 +789,15 @@ A warning of gmin stepping taken for a failed point
   failure. A point now fails on an error, an aborted analysis, a time step
   too small, or the transient operating point's note, which ngspice prints
   only when every other method has failed.
+
+A DC point that no method solves at ff_m40
+  On commit e2eb7d6 the ff_m40 run stopped in seed 11 at the mid-level
+  state of level 0 (main low), the first strobe of the level searches.
+  Source stepping alone failed, and so did the whole chain (dynamic gmin
+  stepping, true gmin stepping, source stepping), each ending in the
+  transient operating point that the bench refuses. The data-mode states
+  of the same seed were solved, one of them only by gmin stepping. The
+  bench fails such a point as it should, and the corner has no figures
+  until a method that reaches this state is added, for example a short
+  transient from ramped supplies, or Newton from a solved neighbouring
+  state after a transient that moves the mode bits.

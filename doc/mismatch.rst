@@ -227,6 +227,18 @@ one corner at a time, beside other engineers' runs on the same machine.
      - 15
      - 13, 6
      - 737 (440, 245)
+   * - ff_105, 62cb19a
+     - 0.077
+     - 0.282
+     - 15
+     - 13, 5.5
+     - 443 (175, 219)
+   * - ff_m40, 62cb19a and e2eb7d6
+     - failed in seed 11
+     - none
+     - none
+     - none
+     - none
 
 The tt run of commit 9385742 still bisected the comparator's offset
 (largest 19.5 mV at code 32 and 2.13 mV at the trim code, seed 12 and seed
@@ -339,9 +351,16 @@ comparator's residue after its trim (6 level codes there) leaves that seed
 no margin before the level trim's failure flag. Its offset after the trim
 is -0.352 mV.
 
-Every corner run meets offset_trimmed and offset_seeds, but none meets
-the aim of 300 CPU s a corner, and ss_m40 and ss_105 are over the 600 s
-ceiling. What is
+The ff_m40 run of commit 62cb19a stopped in its first seed on a DC point
+that the bench refused on a warning of gmin stepping (doc/failures.rst).
+Run again on commit e2eb7d6, it failed at the same point for good: at the
+mid-level state of level 0 (seed 11), source stepping alone, then
+dynamic gmin stepping, true gmin stepping and source stepping all
+failed, and the bench stopped, so ff_m40 has no figures.
+
+Every corner that finished meets offset_trimmed and offset_seeds, but none
+meets the aim of 300 CPU s a corner. ff_105 (443 s) and tt (578 s) are
+within the 600 s ceiling, and ss_m40 and ss_105 are over it. What is
 left is mostly the first seed's DC points and the trim DAC's settling in
 the loop.
 
