@@ -756,3 +756,74 @@ A stored run counted twice in reused_cpu_s
   the driver characterisation, and its reused_cpu_s added the 30.1 CPU s of
   that one entry twice. reused_cpu_s now counts an entry once, and not at
   all when the same process built it.
+
+A transient operating point taken for a solution
+  When Newton, gmin stepping and source stepping all fail, ngspice runs a
+  transient operating point by default, and reports whatever that run
+  reached as the solution when it does not stall. From the data state of
+  tt seed 11, a transient operating point of 200 ps gave 0.17336 V on txp
+  against 0.17500 V from source stepping, and ngspice printed it like any
+  other operating point. The old session looked only for errors, so such a
+  point would have passed. Every DC point now fails a method whose log
+  holds the transient operating point's note, and that run is kept to 50
+  steps so that it cannot stall.
+
+Newton from a neighbouring code with a nodeset
+  A ``.nodeset`` of every node from the solution at level 0 did not help
+  Newton at level 1 or -16 (mid-level mode, tt seed 11): Newton failed,
+  and dynamic gmin stepping took 7 s and 69 s (at -16 true gmin stepping
+  failed as well and source stepping found the point). A nodeset from the
+  same state of another seed converges in about 0.5 s, because the
+  digital nodes are the same, so the bench keeps the solutions of a corner
+  by state and uses them for the later seeds.
+
+The first strobe of the loop
+  In the first study of the strobe loop (tt seed 11, trim 39, vmid on both
+  inputs) the first strobe, 0.65 ns after the start, decided 1 and the next
+  two 0. The trim nodes start from the ideal levels of ``.ic`` and had not
+  settled. The first strobe now waits 1.5 ns, as for a change of sixteen
+  trim codes.
+
+Strobe timing moves the comparator's threshold
+  At tt seed 11, trim code 39, the loop's bisection put the threshold at
+  0.83 mV with 0.15 ns of reset between strobes and at 0.48 mV with 1 ns,
+  and the earlier 5 ns runs of their own, each with a prior strobe, at
+  1.63 mV (within 0.125 mV). At code 32 the loop found 12.75 mV against
+  13.5 mV. The searches keep their rules, and the level trim's straight and
+  swapped searches cancel the comparator's residue, but the comparator's
+  reported offsets and its trim code can differ by about one trim step
+  from the runs before the loop. The loop uses 0.2 ns of reset, and the
+  logic's 1 ns was not run for ten seeds.
+
+Source stepping that fails slowly at ss_m40
+  With the strobe loop in place, the first seed at ss_m40 (commit ff99b3c)
+  spent 298 CPU s on 15 DC points. Source stepping alone failed on 5 of
+  its first 9 states, each failure after 25 to 40 s, and the whole chain
+  (Newton, gmin stepping, source stepping) then solved each in 9 to 12 s.
+  At tt it failed on one point in ten seeds. The bench now counts the
+  failures of source stepping at a corner, and once they reach a third of
+  its tries (at least two) it runs the whole chain first. That run was
+  stopped in seed 12 and started again on the new commit.
+
+A warning of gmin stepping taken for a failed point
+  The ff_m40 run of commit 62cb19a stopped in its first seed at the
+  mid-level state of level 0: source stepping alone failed, and the whole
+  chain was refused on its warning that dynamic gmin stepping had failed.
+  ngspice only warns when one method of the chain fails and goes on to the
+  next (true gmin stepping, then source stepping), which had solved such
+  points at tt, so the bench read a warning on the way as the point's
+  failure. A point now fails on an error, an aborted analysis, a time step
+  too small, or the transient operating point's note, which ngspice prints
+  only when every other method has failed.
+
+A DC point that no method solves at ff_m40
+  On commit e2eb7d6 the ff_m40 run stopped in seed 11 at the mid-level
+  state of level 0 (main low), the first strobe of the level searches.
+  Source stepping alone failed, and so did the whole chain (dynamic gmin
+  stepping, true gmin stepping, source stepping), each ending in the
+  transient operating point that the bench refuses. The data-mode states
+  of the same seed were solved, one of them only by gmin stepping. The
+  bench fails such a point as it should, and the corner has no figures
+  until a method that reaches this state is added, for example a short
+  transient from ramped supplies, or Newton from a solved neighbouring
+  state after a transient that moves the mode bits.
