@@ -150,7 +150,44 @@ def test_a_point_that_no_method_solves_fails(tmp_path, monkeypatch):
     points = mismatch.DriverPoints(tmp_path / "deck.sp", tmp_path, 0.7, 56, 59)
     with pytest.raises(RuntimeError, match="no method solved"):
         points.point(0, "data", 0)
-    assert points.runs == 2
+    assert points.runs == 3
+
+
+def test_a_point_that_stepping_misses_is_solved_from_a_settled_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(mismatch, "source_values", lambda *args: {"v1": 1.0})
+    (tmp_path / "deck.sp").write_text(SOLVABLE)
+    points = mismatch.DriverPoints(tmp_path / "deck.sp", tmp_path, 0.7, 56, 59)
+    solve = points._run
+
+    def stepping_fails(method, wanted, guess):
+        if method != "guess":
+            raise RuntimeError("source stepping failed")
+        return solve(method, wanted, guess)
+
+    monkeypatch.setattr(points, "_run", stepping_fails)
+    assert points.point(0, "data", 0) == pytest.approx((0.75, 0.5))
+    assert points.methods["settle"] == 1 and points.runs == 2
+    assert "optran 0 0 0 2p 2n 0" in (tmp_path / "point1_settle.sp").read_text()
+    assert ".nodeset v(txp)=0.75" in (tmp_path / "point2.sp").read_text()
+
+
+SETTLED = "Note: Transient op started\nNote: Transient op finished successfully\nplot=op1\n" \
+          "v(txp) = 1.7e-01\nv(txn) = 5.2e-01\ntxp = 1.7e-01\ntxn = 5.2e-01\n"
+
+
+def test_a_settled_run_gives_its_nodes():
+    assert mismatch.settled_nodes(0, SETTLED) == {"txp": 0.17, "txn": 0.52}
+
+
+@pytest.mark.parametrize("code, text", [
+    (0, SETTLED.replace("finished successfully", "started")),
+    (0, SETTLED + "Error: Transient op failed, timestep too small\n"),
+    (1, SETTLED),
+    (0, SETTLED.replace("plot=op1\n", "")),
+])
+def test_an_unfinished_or_garbled_settling_run_is_refused(code, text):
+    with pytest.raises(RuntimeError):
+        mismatch.settled_nodes(code, text)
 
 
 def test_a_transient_operating_point_is_refused():

@@ -494,8 +494,12 @@ POINT_METHODS = {
     "guess": ".option gminsteps=0\n",
     "stepping": ".option noopiter gminsteps=0\n",
     "chain": ".option gminsteps=10\n",
+    "settle": ".option noopiter gminsteps=0\n",
 }
-OPTRAN = {"guess": "optran 1 0 0 4p 200p 0", "stepping": "optran 0 0 1 4p 200p 0", "chain": "optran 1 1 1 4p 200p 0"}
+OPTRAN = {"guess": "optran 1 0 0 4p 200p 0", "stepping": "optran 0 0 1 4p 200p 0", "chain": "optran 1 1 1 4p 200p 0",
+          "settle": "optran 0 0 0 2p 2n 0"}
+# A settling run only gives Newton its start, so its transient operating point is expected
+SETTLED = re.compile(r"^Note: Transient op finished successfully", re.M)
 # Each method that fails on the way (gmin stepping failed, and so on) only
 # warns, and ngspice moves on to the next, so a warning alone fails nothing.
 POINT_FAILED = re.compile(r"^.*(\berror\b|aborted|iteration limit|no such file|not found|unknown|transient op"
@@ -570,8 +574,39 @@ class DriverPoints:
             self.guesses.setdefault(key, nodes)
             self.solved[key] = found
             return found
+        # Last, a 2 ns transient operating point from nothing, and Newton from where it ends
+        try:
+            found, nodes = self._run("guess", wanted, self._settle(wanted))
+        except RuntimeError as error:
+            failures.append(f"settle: {error}")
+        else:
+            self.methods["settle"] += 1
+            self.guesses.setdefault(key, nodes)
+            self.solved[key] = found
+            return found
         raise RuntimeError(f"no method solved the DC point at level {level}, {mode}, main {main} "
                            f"({'; '.join(failures)})")
+
+    def _settle(self, wanted):
+        """Node voltages at the end of a 2 ns transient operating point, for a later Newton start.
+
+        At ff_m40 a mid-level point of the first seed has gate nodes that
+        only the shunt conductance holds, and every stepping method fails
+        there, but Newton converges in a few iterations from the settled run.
+        """
+        self.runs += 1
+        name = f"point{self.runs}_settle"
+        lines = [self.body.rstrip(), "", POINT_METHODS["settle"].strip(), ".control", OPTRAN["settle"],
+                 *[f"alter {source} dc={value:.6g}" for source, value in wanted.items()],
+                 "op", "echo plot=$curplot", "print v(txp) v(txn)", "print all", ".endc", ".end"]
+        (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        text = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        return settled_nodes(result.returncode, text, name)
 
     def _from_nothing(self):
         """Source stepping first, unless it has failed on a third of its points at this corner.
@@ -606,6 +641,17 @@ class DriverPoints:
         low = self.point(level, "data", 0)
         high_difference, low_difference = high[0] - high[1], low[0] - low[1]
         return differential_offset(high_difference, low_difference), high_difference, low_difference
+
+
+def settled_nodes(returncode, text, name="point"):
+    """Every node voltage at the end of a settling run, refused unless its transient operating point finished."""
+    if returncode != 0 or not SETTLED.search(text):
+        raise RuntimeError(f"the settling run did not finish (see {name}.log)")
+    failed = re.search(r"^.*(\berror\b|aborted|too small).*$", text, re.M | re.I)
+    if failed:
+        raise RuntimeError(f"{failed.group(0).strip()} (see {name}.log)")
+    parse_point(text)
+    return read_nodes(text)
 
 
 def solved_point(returncode, text, name="point"):
