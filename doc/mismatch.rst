@@ -33,8 +33,9 @@ What runs for each seed
 -----------------------
 
 The bench runs ten fixed seeds (11 to 20) at each corner. The zq codes
-come first, from the driver's own branch sweep without mismatch, as in the
-driver bench. Then, for each seed:
+come first, from the driver's own branch sweep without mismatch, which the
+bench reads from the driver bench's run of the same corner (the shared runs
+of doc/calibration_model.rst). Then, for each seed:
 
 1. The driver and its cursor muxes are solved at DC in the data mode with
    the FFE off, at static high and static low, into 100 ohm with 150 fF on
@@ -152,8 +153,9 @@ starts from an earlier seed's solution costs about 0.9 CPU s, so a seed
 whose states are all known costs 10 to 14 s. A state that no earlier seed
 visited costs 3 to 5 s by source stepping, and 30 s or more when source
 stepping fails and gmin stepping takes over (tt seed 15: 70 s for four
-new states). The rest of a corner, about 60 s, is the driver's branch
-sweep for the zq codes. A largest step of 5 ps stalled the loop on vmid
+new states). The rest of a corner, about 60 s, was the driver's branch
+sweep for the zq codes, which the bench now reads from the driver bench's
+shared run. A largest step of 5 ps stalled the loop on vmid
 after 2 ns, so the loop stays at 2 ps.
 
 Figures
