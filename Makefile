@@ -82,12 +82,12 @@ zq-rounding: setup netlists
 	done
 	$(PYTHON) benches/replica_bench.py --plot $(REPLICA_CORNERS:%=build/replica/%) --output doc/img/zq_rounding.png
 
-# Mismatch bench at one corner (CORNER=tt by default), ten seeds, outside CI
-# because it takes 40 to 110 minutes a corner; the log goes to build/mismatch/
+# Mismatch bench at one corner (CORNER=tt by default), ten seeds, as CI runs
+# it; the log goes to build/mismatch/
 CORNER ?= tt
 mismatch: setup netlists
 	@mkdir -p build/mismatch
-	signoff sim corners/tx16_mismatch.toml mismatch --corner $(CORNER) 2>&1 | tee build/mismatch/$(CORNER).log
+	signoff sim $(CONFIG) mismatch --corner $(CORNER) 2>&1 | tee build/mismatch/$(CORNER).log
 
 # Logic lint, one top at a time
 lint:
