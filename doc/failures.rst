@@ -823,7 +823,11 @@ A DC point that no method solves at ff_m40
   stepping, true gmin stepping, source stepping), each ending in the
   transient operating point that the bench refuses. The data-mode states
   of the same seed were solved, one of them only by gmin stepping. The
-  bench fails such a point as it should, and the corner has no figures
-  until a method that reaches this state is added, for example a short
-  transient from ramped supplies, or Newton from a solved neighbouring
-  state after a transient that moves the mode bits.
+  bench fails such a point as it should. The log warns of a singular
+  matrix at post-leg gate nodes that in the mid-level mode only the shunt
+  conductance holds. The bench now ends its chain with a settling run, a
+  2 ns transient operating point from nothing (2 ps steps, 52 CPU s; 1 ns
+  at 4 ps ended with a time step too small), whose node voltages start a
+  Newton run that must converge on its own. Newton converged in 0.6 s to
+  within 0.3 uV of the settled pads, and the ff_m40 run of commit b066da4
+  finished its ten seeds with three settling runs in seed 11.

@@ -241,6 +241,12 @@ one corner at a time, beside other engineers' runs on the same machine.
      - none
      - none
      - none
+   * - ff_m40, b066da4
+     - 0.050
+     - 0.290
+     - 15
+     - 11, 3.5
+     - 1,098 (699, 355)
 
 The tt run of commit 9385742 still bisected the comparator's offset
 (largest 19.5 mV at code 32 and 2.13 mV at the trim code, seed 12 and seed
@@ -358,13 +364,23 @@ that the bench refused on a warning of gmin stepping (doc/failures.rst).
 Run again on commit e2eb7d6, it failed at the same point for good: at the
 mid-level state of level 0 (seed 11), source stepping alone, then
 dynamic gmin stepping, true gmin stepping and source stepping all
-failed, and the bench stopped, so ff_m40 has no figures.
+failed, and the bench stopped.
 
-Every corner that finished meets offset_trimmed and offset_seeds, but none
-meets the aim of 300 CPU s a corner. ff_105 (443 s) and tt (578 s) are
-within the 600 s ceiling, and ss_m40 and ss_105 are over it. What is
-left is mostly the first seed's DC points and the trim DAC's settling in
-the loop.
+A point that every stepping method misses now gets a settling run: a 2 ns
+transient operating point from nothing, whose node voltages start a Newton
+run that must converge without any fallback. With it the ff_m40 run of
+commit b066da4 finished its ten seeds. Seed 11 needed three settling runs
+and spent 550 CPU s in DC points, and the later seeds 9 to 31 s each. The
+strobe loop stalled once in nine of the ten seeds at 2 ps and finished at
+the next shorter step. Every trim ended with its status clear, and the
+worst offset after the trim is -0.290 mV (seed 15).
+
+Every corner meets offset_trimmed and offset_seeds, and none meets the aim
+of 300 CPU s a corner: ff_105 443 s and tt 578 s, ss_105 737 s, ss_m40 849
+s and ff_m40 1,098 s, each with some 60 s of branch sweep that the bench
+now reads from the driver bench's run. What is left is mostly the DC
+points of states that no earlier seed solved and the trim DAC's settling
+in the loop.
 
 Runs before the strobe loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
