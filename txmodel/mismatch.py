@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from txmodel import driver
+from txmodel.store import logical_lines
 
 # Search rules of code_search and tx_ctrl
 STROBES = 5
@@ -31,22 +32,6 @@ DATA_OHM = driver.DATA_OHM
 MUX_CURSORS = ("main", "pre", "post")
 
 # SPICE text
-
-def logical_lines(text):
-    """Lines of a netlist with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def tokens(line):
     """Fields of an element line, with a braced value kept whole."""
@@ -594,19 +579,8 @@ class DriverPoints:
         only the shunt conductance holds, and every stepping method fails
         there, but Newton converges in a few iterations from the settled run.
         """
-        self.runs += 1
-        name = f"point{self.runs}_settle"
-        lines = [self.body.rstrip(), "", POINT_METHODS["settle"].strip(), ".control", OPTRAN["settle"],
-                 *[f"alter {source} dc={value:.6g}" for source, value in wanted.items()],
-                 "op", "echo plot=$curplot", "print v(txp) v(txn)", "print all", ".endc", ".end"]
-        (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_s += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-        text = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(text)
-        return settled_nodes(result.returncode, text, name)
+        name, returncode, text = self._simulate("settle", wanted)
+        return settled_nodes(returncode, text, name)
 
     def _from_nothing(self):
         """Source stepping first, unless it has failed on a third of its points at this corner.
@@ -620,8 +594,13 @@ class DriverPoints:
         return ["stepping", "chain"]
 
     def _run(self, method, wanted, guess):
+        name, returncode, text = self._simulate(method, wanted, guess)
+        return solved_point(returncode, text, name)
+
+    def _simulate(self, method, wanted, guess=None):
+        """One op of the deck by one method in a run of its own: its name, exit code and log."""
         self.runs += 1
-        name = f"point{self.runs}"
+        name = f"point{self.runs}" + ("_settle" if method == "settle" else "")
         lines = [self.body.rstrip(), "", POINT_METHODS[method].strip()]
         if method == "guess":
             lines += [f".nodeset v({node})={value:.9g}" for node, value in guess.items()]
@@ -632,8 +611,9 @@ class DriverPoints:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_s += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        return solved_point(result.returncode, result.stdout + result.stderr, name)
+        text = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        return name, result.returncode, text
 
     def data_offset(self, level):
         """Differential offset in the data mode at a level code, and txp - txn at static high and low."""
