@@ -41,10 +41,14 @@ Plan review
        16-fin pair on two resistor DACs) reaches -48.9 to +47.4 mV of trim
        at the slow corners in steps of 1.53 to 1.73 mV over the corners
        (comparator bench, rows cmp_trim_*, doc/comparator.rst). The
-       mismatch bench (make mismatch, outside CI for its cost) trimmed the
-       comparator of seed 11 from -13.50 to -1.63 mV at tt and from -12.50
-       to -1.38 mV at ss_m40. Open: ten seeds at every corner in CI
-       (offset_trimmed, offset_seeds, mismatch_cost on the open-items list).
+       mismatch bench runs in CI at every corner with ten seeds (11 to 20):
+       each seed's comparator, with a draw for every device, is trimmed by
+       the logic's search on its own transistor decisions, and no trim set
+       its failure flag. The trim codes reach 11 to 13 codes from
+       mid-range, and what the trim leaves pushes the straight and swapped
+       level searches 3.5 to 6 level codes either side of their mean (CI
+       on a clean clone of commit 2e85ffc, rows offset_trimmed and
+       offset_seeds, doc/mismatch.rst).
    * - R2
      - high
      - At SS the pull-up code ran off the top of its range, and at FF a
@@ -74,9 +78,13 @@ Plan review
        (3 mV of driver offset and 5 mV of comparator offset, both signs, at
        ff_m40 and ss_m40) must stay within one code of an offset-free rerun.
        The mismatch bench runs the level trim with the logic's rules on the
-       transistor comparator's decisions and the driver with mismatch
-       (make mismatch): the worst offset after trim is 0.337 mV over seeds
-       11 to 17 at tt. Open: ten seeds at every corner in CI (offset_trimmed).
+       transistor comparator's decisions and the driver with mismatch, ten
+       seeds at every corner in CI: the worst offset after the trim is
+       0.28 to 0.48 mV over the corners against 10 mV, and no level trim set
+       its failure flag (CI on a clean clone of commit 2e85ffc, rows
+       offset_trimmed and offset_seeds). At ss_105 seed 15 the two level
+       searches ended exactly 12 codes apart, the most that the step
+       allows (doc/mismatch.rst).
    * - R4
      - medium
      - The impedance budget left out the pull-down chain and truncation, so
@@ -118,9 +126,16 @@ Plan review
        no time-out, its straight and swapped searches at opposite ends and
        their mean applied. That mean equals the reset code, so there the
        failed bits and the clear TIMEOUT tell the rule apart, not the code.
-       Not covered: the driver bench measures the impedance only at the
-       codes of a healthy bring-up, and no run measures it at the clamped
-       codes that these cases apply.
+       ``step_timeout`` sets the step counter close to its 4096-cycle end
+       in the pull-up step and checks that the step ends with its TIMEOUT
+       bit and the reset code while the next step calibrates. The driver
+       bench prints the impedance that these cases leave, FFE off, from
+       its branch curves at every corner: at the clipped ends, code 0
+       gives 57.9 to 91.4 ohm and code 127 gives 28.9 to 45.2 ohm at the
+       high level, and the reset code 64 gives 38.5 to 60.4 ohm, so no
+       single code lands inside 45 to 55 ohm at both ff_m40 and ss_105
+       (stretch rows zout_untrimmed_*, zout_top_* and zout_reset_*, CI on
+       a clean clone of commit 2e85ffc).
    * - R6
      - medium
      - Three of four CK2G placements sent each nibble out of order, and a
@@ -452,8 +467,13 @@ specification and the plan alone, by reading and arithmetic.
        calibration model in the driver, logic and lane benches, the two
        FFE-off lanes and the replica fault, CI on a clean clone of commit
        46d2afc took 89.0 minutes and 28,283 CPU s, beside three long runs outside
-       it, with the lanes at 6.3 to 6.9 CPU s a bit. Both budgets are open
-       (ci_cost). The FFE-off lanes (bench lane_ffe_off, ss_m40 and ss_105)
+       it, with the lanes at 6.3 to 6.9 CPU s a bit. Each transistor run of
+       the calibration model and each driver characterisation is now made
+       once a corner and read by every bench that needs it, and the
+       mismatch bench joined CI at every corner (3,435 CPU s). CI on a clean
+       clone of commit 2e85ffc took 62.7 minutes and 23,227 CPU s with
+       nothing else running, the lanes at 5.1 to 5.7 CPU s a bit with eight
+       runs on the 8 cores. Both budgets are open (ci_cost). The FFE-off lanes (bench lane_ffe_off, ss_m40 and ss_105)
        take their codes from the first bring-up and skip the driver
        characterisation, LMS and the second bring-up. They keep all 127
        compared bits, because over a shorter window the FFE-off eye depends
@@ -469,7 +489,9 @@ specification and the plan alone, by reading and arithmetic.
        flattened device with the fins that its instance evaluates, so the
        32-unit trim leg's 256-fin switch draws 1.56 mV where a 1-fin device
        draws 25 mV; tests/test_mismatch.py checks the spread for 1 and 4
-       fins within 5% and that two instances of one cell draw apart.
+       fins within 5% and that two instances of one cell draw apart. The
+       bench prints the largest leg's sigma (1.5625 mV) at every corner in
+       CI (commit 2e85ffc).
    * - A4
      - low
      - The pull-down impedance stack added to exactly 10.0%, because it

@@ -192,6 +192,48 @@ The log also holds a table of every seed and names the worst seed.
 Results
 -------
 
+CI on a clean clone of commit 2e85ffc ran the bench at every corner with
+the ten seeds, on transistors (schematic netlists), eight runs at a time on
+the 8 cores. Every comparator trim and level trim ended with its status
+clear, and seed 15 is the worst after the trim at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset before (mV)
+     - offset after (mV)
+     - trim codes, residue (level codes)
+     - cpu_s (DC points, decisions)
+   * - tt
+     - 0.053
+     - 0.335
+     - 12, 4.5
+     - 476 (238, 224)
+   * - ss_m40
+     - 0.080
+     - 0.484
+     - 13, 5
+     - 706 (460, 231)
+   * - ss_105
+     - 0.074
+     - 0.352
+     - 13, 6
+     - 640 (397, 228)
+   * - ff_m40
+     - 0.050
+     - 0.290
+     - 11, 3.5
+     - 1,233 (796, 423)
+   * - ff_105
+     - 0.077
+     - 0.282
+     - 13, 5.5
+     - 380 (161, 204)
+
+The runs below came first, one corner at a time while the bench was made
+cheaper, and their figures agree with CI's where the code is the same.
+
 The runs below are ``signoff sim signoff/tx16.toml mismatch --corner
 CORNER`` on transistors (schematic netlists), ten seeds (11 to 20) each,
 one corner at a time, beside other engineers' runs on the same machine.

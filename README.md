@@ -14,7 +14,7 @@ The three cursors come from one set of quarter-rate lanes. Window j of a mux4 is
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 46d2afc (2026-12-21, 8 cores, with long simulations outside CI running beside it for most of the run, so its CPU times are high; SIGNOFF OPEN, every failing row on `signoff/pending`, the three planted faults caught). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
+The figures below come from one run of `.ci/run` on a clean clone of commit 2e85ffc (2026-12-21, 8 cores, nothing else running; SIGNOFF OPEN, every failing row on `signoff/pending`, the three planted faults caught). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
 
 | figure | limit | tt | ss_m40 | ss_105 | ff_m40 | ff_105 | from |
 |---|---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 46d2
 | impedance after calibration, high / low (ohm) | 45 to 55 | 49.72 / 49.57 | 49.30 / 49.38 | 49.28 / 49.48 | 50.39 / 50.25 | 50.44 / 50.24 | transistors, driver bench, at tx_ctrl's codes |
 | impedance error, model / measured, worst side high (%) |  | -0.57 / -0.56 | -1.41 / -1.39 | -1.46 / -1.44 | +0.77 / +0.78 | +0.86 / +0.88 | model stack and transistors |
 | zq codes pu / pd, driver's own sweep | 10 from each end | 56 / 59 | 84 / 88 | 103 / 98 | 20 / 27 | 28 / 33 | transistors, driver bench |
-| untrimmed impedance high / low (ohm) |  | 72.2 / 73.4 | 83.6 / 84.6 | 91.4 / 88.9 | 57.9 / 60.5 | 61.2 / 62.9 | transistors, driver bench |
+| impedance at zq code 0, high / low (ohm) |  | 72.2 / 73.4 | 83.6 / 84.6 | 91.4 / 88.9 | 57.9 / 60.5 | 61.2 / 62.9 | transistors, driver bench |
 | swing, FFE off (Vppd) | 0.40 min, slow | 0.702 | 0.668 | 0.669 | 0.737 | 0.737 | transistors, driver bench |
 | largest de-emphasis (dB) | 9 min, tt and slow | 41.8 | 18.2 | 14.9 | - | - | transistors, driver bench |
 | largest de-emphasis step (dB) | 1 max | 0.55 | 0.46 | 0.44 | - | - | transistors, driver bench |
@@ -45,7 +45,12 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 46d2
 | model eye width at 1e-12 (UI) |  | 0.808 | 0.805 | 0.805 | 0.808 | 0.810 | model estimate |
 | eye lost to +-3 ps phase skew (mV) |  | 34.3 | 33.9 | 33.7 | 40.0 | 36.8 | model |
 | rank-1 worst setup or hold margin (ps) | 0 min | 112.4 | 103.7 | 99.6 | 111.3 | 112.6 | transistors, retime bench |
-| CPU seconds a simulated bit |  | 6.60 | 6.67 | 6.30 | 6.88 | 6.88 | ngspice, whole lane, on a loaded machine |
+| differential offset after the level trim, worst of 10 seeds (mV) | 10 max | 0.335 | 0.484 | 0.352 | 0.290 | 0.282 | transistors with mismatch, mismatch bench |
+| differential offset before the level trim, worst of 10 seeds (mV) |  | 0.053 | 0.080 | 0.074 | 0.050 | 0.077 | transistors with mismatch, mismatch bench |
+| impedance at zq code 64 and 127, high level (ohm) |  | 47.9, 35.9 | 55.4, 41.5 | 60.4, 45.2 | 38.5, 28.9 | 40.6, 30.5 | transistors, driver bench branch curves |
+| CPU seconds a simulated bit |  | 5.36 | 5.33 | 5.11 | 5.73 | 5.26 | ngspice, whole lane, 8 runs on 8 cores |
+
+The mismatch bench draws a threshold offset of 25 mV / sqrt(fins) for every device of the driver, its cursor muxes and the comparator, with ten fixed seeds (11 to 20) at each corner, and runs the comparator trim and the level trim with the logic's rules on the transistor comparator's decisions. Each decision is one strobe standing for the logic's majority of five, because ngspice is noiseless. No trim of any seed set its failure flag (doc/mismatch.rst).
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
@@ -59,7 +64,7 @@ With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane wit
 | far-end eye height (mV) | -19.3 | -24.7 |
 | far-end eye width (UI) | 0 | 0 |
 | energy (pJ/bit) | 0.315 | 0.325 |
-| CPU s a simulated bit | 6.56 | 6.35 |
+| CPU s a simulated bit | 5.20 | 4.95 |
 
 The model's FFE-off eye is -9.6 mV at ss_m40 over the same bits (-10.9 to -9.9 mV over the corners, model bench), so the transistors close the FFE-off eye 10 to 15 mV further, where with the taps on the model stays within 6.5%. The FFE buys about 142 to 147 mV of eye at the slow corners.
 
@@ -150,15 +155,16 @@ The project needs ngspice, xschem, Icarus Verilog, Verilator, Python 3 with venv
 make lane     # venv, netlists, then the typical lane with its figures and eye plot (build/lane/)
 make check    # lint, the project's own tests, then signoff run signoff/tx16.toml whole
 make crossed  # block benches once at the crossed corners, outside CI (doc/crossed_corners.rst)
+make mismatch CORNER=tt  # the mismatch bench at one corner, ten seeds, as CI runs it
 ```
 
 `make lane` prints the transient's progress (simulated time against the stop time) every 30 seconds, then the lane's figures, the rows that are still open, and where the run folder and the eye plot (build/lane/eye_tt.png) are. It ends with status 0 when the lane ran and carried its 127 bits without an error, whatever the open rows. On this machine the typical lane takes about 17 minutes of wall time alone (step study at commit 268e231).
 
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
-`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 46d2afc with an empty HOME it ended with SIGNOFF OPEN after 89.0 minutes on 8 cores and took 28,283 CPU s, with three long simulations outside CI (two mismatch runs and two crossed-corner driver runs, one after the other) beside it for most of its first hour, so that the 8 cores were shared by 10 to 11 runs. Earlier runs of the same check, before the calibration cells, took 29.9 to 31.1 minutes and 11,062 to 11,521 CPU s on an otherwise idle machine (commits 3107193 to 751ff6d), with the lanes at 3.3 to 4.0 CPU s a simulated bit against 6.3 to 6.9 in this run. The calibration adds to every bench that builds a corner model (driver, logic and every lane: a replica run and a comparator characterisation, 175 CPU s before each lane's transient), the comparator, replica and tx_cal benches, the two FFE-off lanes, the calibration level's 261 devices in every lane (11% more CPU a bit), and the replica fault, which reruns the driver bench at every corner. Both budgets, 30 minutes and 9,000 CPU s, are missed by far and stay open in `signoff/pending` (ci_cost).
+`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 2e85ffc with an empty HOME it ended with SIGNOFF OPEN after 62.7 minutes on 8 cores and took 23,227 CPU s, with nothing else running. The benches' own figures account for most of it: the five lanes 4,749 CPU s, the mismatch bench 3,435 (379 to 1,233 a corner), the FFE-off lanes 1,880, the driver bench 1,732, the leg_skew bench 1,393, lane_single 872 and the three planted faults 982 s of wall time on two jobs each. Earlier runs of the same check, before the calibration cells, took 29.9 to 31.1 minutes and 11,062 to 11,521 CPU s (commits 3107193 to 751ff6d), and the run of commit 46d2afc, before the runs were shared and with the mismatch bench outside CI, 89.0 minutes and 28,283 CPU s beside other long runs. Each transistor run of the calibration model (the driver's branch curves, the replica curves, the comparator's characterisation) and each driver characterisation is now made once a corner and read by every bench that needs it (doc/calibration_model.rst). Both budgets, 30 minutes and 9,000 CPU s, are still missed and stay open in `signoff/pending` (ci_cost).
 
-A lane bench spends a third of its CPU time or more before its transient (493 to 674 CPU s in the run above): the driver's branch sweeps and data run, the calibration model's replica and comparator runs, two bring-ups in Icarus, the leg-skew run for the cursor delays and the leg-skew run at the lane's own codes. The data run stops once the rise is read, which gives the same time points and the same rise with 29% fewer Newton iterations. The FFE-off lanes take their codes from the first bring-up and skip the rest.
+A lane bench spends a quarter to a half of its CPU time before its transient (229 to 501 CPU s in the run above, depending on how much of the calibration model another bench had already made): the driver's branch sweeps and data run, the calibration model's replica and comparator runs, two bring-ups in Icarus, the leg-skew run for the cursor delays and the leg-skew run at the lane's own codes. The data run stops once the rise is read, which gives the same time points and the same rise with 29% fewer Newton iterations. The FFE-off lanes take their codes from the first bring-up and skip the rest.
 
 ## Files
 
@@ -173,10 +179,10 @@ A lane bench spends a third of its CPU time or more before its transient (493 to
 | `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, comparator decisions and characterisation, replica curves, calibration model and bring-up, impedance after calibration, mismatch draws and the logic's trim searches, measurements |
 | `benches/` | signoff's command benches, the cell decks, the crossed-corner runner and the plot scripts |
 | `signoff/` | tx16.toml (cells, benches, faults and the project's own rows), the locked tx16.limits.toml, and pending |
-| `corners/` | configurations run outside CI: the crossed corners and the mismatch bench |
+| `corners/` | the crossed corners, run outside CI |
 | `doc/` | design review, design failures, model, comparator, impedance calibration, calibration model, mismatch bench, crossed corners, bring-up trace, leg_dec's code map, step study, plots |
 | `tests/` | pytest tests of the measurements, model, channel, driver arithmetic, benches and cell generator; planted faults in tests/faults/ |
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The mismatch bench is built but runs outside CI, because ten seeds take 40 to 110 minutes a corner, so its two rows (offset_trimmed, offset_seeds) stay open with their best figures. The flow, the IBIS-AMI model and the doubled-wire-load lane are not built yet. CI takes more CPU time than its budget (ci_cost). The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow, the IBIS-AMI model and the doubled-wire-load lane are not built yet. CI takes more CPU time than its budget (ci_cost). The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
