@@ -232,7 +232,9 @@ clear, and seed 15 is the worst after the trim at every corner.
      - 380 (161, 204)
 
 The runs below came first, one corner at a time while the bench was made
-cheaper, and their figures agree with CI's where the code is the same.
+cheaper. Their offsets equal CI's at every corner, and their CPU times
+differ with the machine's load and with the branch sweep, which CI reads
+from the driver bench.
 
 The runs below are ``signoff sim signoff/tx16.toml mismatch --corner
 CORNER`` on transistors (schematic netlists), ten seeds (11 to 20) each,
