@@ -285,7 +285,10 @@ The logic bench (``signoff sim signoff/tx16.toml logic``) built the model of
 every corner and ran its 55 tests with no failure, the R1 offset cases within
 one code of their offset-free runs among them. The corner models took 1,010
 of its 1,094 CPU seconds, most of it in the five comparator
-characterisations. The comparator that they gave:
+characterisations. In CI on a clean clone of commit 2e85ffc it ran 57 tests,
+``search_first_trial`` and ``step_timeout`` among them, with no failure, and
+read every corner's model from the runs that the other benches had made
+(80 CPU s of its own). The comparator that they gave:
 
 .. list-table::
    :header-rows: 1
