@@ -449,10 +449,18 @@ async def step_timeout(dut):
         problems.append(f"step {int(dut.step.value)} with {int(dut.step_cycles.value)} cycles before the jump")
     await FallingEdge(dut.clk)
     dut.step_cycles.value = STEP_TIMEOUT - 4
-    await ClockCycles(dut.clk, 6)
-    await ReadOnly()
+    last = None
+    for _ in range(6):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if int(dut.step.value) != STEP_PULL_UP:
+            break
+        last = int(dut.step_cycles.value)
     if int(dut.step.value) != STEP_PULL_DOWN:
         problems.append(f"step {int(dut.step.value)} six cycles after the jump, not the pull-down step")
+    # the step must end on the edge after its counter reads STEP_TIMEOUT - 1, not a cycle early or late
+    if last != STEP_TIMEOUT - 1:
+        problems.append(f"the pull-up step ended with its counter at {last}, not {STEP_TIMEOUT - 1}")
     await harness.wait_bringup(dut)
     found = await harness.results(dut)
     model.stop()
