@@ -86,6 +86,16 @@ DAC's nodes settle with a time constant of some 0.25 ns, so a change of
 trim code waits until a twentieth of a code is left, 0.75 ns for one code
 and 1.44 ns for sixteen. vmid does not move in a seed.
 
+Note that the loop resets the comparator for only 0.2 ns between strobes
+of one code, where the logic leaves clk low for several of its 2 ns
+cycles. The threshold moves with that time: at tt seed 11, trim 39, the
+loop's bisection put it at 0.83 mV with 0.15 ns of reset and at 0.48 mV
+with 1 ns. So a decision within about 0.4 mV of the threshold can go the
+other way in the logic, which moves a trim or level code by one. Ten
+seeds with the logic's own reset time were not run. A code of the level
+trim moves the offset by about 0.2 mV in the data mode, against the 10 mV
+limit.
+
 Every wait is a count: 20 looks of 30 ps for done, then the strobe fails.
 A run that stalls (timestep too small) is started again at the next
 shorter largest step (2, 1 and 0.5 ps), and the strobes so far are

@@ -516,9 +516,10 @@ class DriverPoints:
     is solved from nothing by source stepping alone, and then by Newton,
     gmin stepping and source stepping in turn (in the other order once
     source stepping has failed on a third of a corner's points, as it does
-    at ss_m40). A point that no method
-    solves fails. Points are kept, so a state that the straight and swapped
-    searches share is solved once.
+    at ss_m40). Last, a settling run (a 2 ns transient operating point)
+    gives Newton its start. A point that no method solves fails. Points are
+    kept, so a state that the straight and swapped searches share is solved
+    once.
     """
 
     def __init__(self, deck, folder, vdd, zq_pu, zq_pd, guesses=None, tally=None):
