@@ -48,7 +48,12 @@ Plan review
        mid-range, and what the trim leaves pushes the straight and swapped
        level searches 3.5 to 6 level codes either side of their mean (CI
        on a clean clone of commit 2e85ffc, rows offset_trimmed and
-       offset_seeds, doc/mismatch.rst).
+       offset_seeds, doc/mismatch.rst). Rows mismatch_trim_failures and
+       mismatch_level_failures (0 seeds at most) gate the failure flags
+       themselves, because the mean of a failed level step can still land
+       close to zero and pass offset_trimmed. A comparator whose offset
+       left the trim range, or a residue that pushed the two level
+       searches more than 12 codes apart, fails them.
    * - R2
      - high
      - At SS the pull-up code ran off the top of its range, and at FF a
