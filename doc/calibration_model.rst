@@ -341,7 +341,8 @@ makes it in a folder of the store, and every other bench reads the result:
      - benches that take it
    * - ``driver_branches`` (``driver.measure_branches``)
      - tx_driver
-     - driver, lane, lane_single, lane_ffe_off, logic, leg_skew, model
+     - driver, lane, lane_single, lane_ffe_off, logic, leg_skew, model,
+       mismatch
    * - ``replica_curves`` (``replica.curves``)
      - zq_replica
      - driver, lanes, logic, replica, tx_cal
