@@ -162,7 +162,7 @@ make mismatch CORNER=tt  # the mismatch bench at one corner, ten seeds, as CI ru
 
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
-`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 2e85ffc with an empty HOME it ended with SIGNOFF OPEN after 62.7 minutes on 8 cores and took 23,227 CPU s, with nothing else running. The benches' own figures account for most of it: the five lanes 4,749 CPU s, the mismatch bench 3,435 (379 to 1,233 a corner), the FFE-off lanes 1,880, the driver bench 1,732, the leg_skew bench 1,393, lane_single 872 and the three planted faults 982 s of wall time on two jobs each. Earlier runs of the same check, before the calibration cells, took 29.9 to 31.1 minutes and 11,062 to 11,521 CPU s (commits 3107193 to 751ff6d), and the run of commit 46d2afc, before the runs were shared and with the mismatch bench outside CI, 89.0 minutes and 28,283 CPU s beside other long runs. Each transistor run of the calibration model (the driver's branch curves, the replica curves, the comparator's characterisation) and each driver characterisation is now made once a corner and read by every bench that needs it (doc/calibration_model.rst). Both budgets, 30 minutes and 9,000 CPU s, are still missed and stay open in `signoff/pending` (ci_cost).
+`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 2e85ffc with an empty HOME it ended with SIGNOFF OPEN after 62.7 minutes on 8 cores and took 23,227 CPU s, with nothing else running. The benches' own figures account for most of it: the five lanes 4,749 CPU s, the mismatch bench 3,435 (379 to 1,233 a corner), the FFE-off lanes 1,880, the driver bench 1,732, the leg_skew bench 1,393, lane_single 872 and the three planted faults 982 s of wall time on two jobs each. Earlier runs of the same check, before the calibration cells, took 29.9 to 31.1 minutes and 11,062 to 11,521 CPU s (commits 3107193 to 751ff6d), and the run of commit 46d2afc, before the runs were shared and with the mismatch bench outside CI, 89.0 minutes and 28,283 CPU s beside other long runs. Each transistor run of the calibration model (the driver's branch curves, the replica curves, the comparator's characterisation) and each driver characterisation is now made once a corner and read by every bench that needs it (doc/calibration_model.rst). A later run on a clean clone of commit 258fe88, which adds two rows on the mismatch bench's failure flags, took 59.5 minutes and 21,892 CPU s with every figure above unchanged. Both budgets, 30 minutes and 9,000 CPU s, are still missed and stay open in `signoff/pending` (ci_cost).
 
 A lane bench spends a quarter to a half of its CPU time before its transient (229 to 501 CPU s in the run above, depending on how much of the calibration model another bench had already made): the driver's branch sweeps and data run, the calibration model's replica and comparator runs, two bring-ups in Icarus, the leg-skew run for the cursor delays and the leg-skew run at the lane's own codes. The data run stops once the rise is read, which gives the same time points and the same rise with 29% fewer Newton iterations. The FFE-off lanes take their codes from the first bring-up and skip the rest.
 
