@@ -509,3 +509,151 @@ specification and the plan alone, by reading and arithmetic.
        (doc/calibration_model.rst). The planted fault
        replica_b_main_weight (replica B sized for 10 units) drops zout_low
        to 41.3 ohm at ff_m40.
+
+Review of the calibrated slice
+------------------------------
+
+The slice with its calibration cells, mismatch bench and logic was reviewed
+by reading its netlists, decks, RTL, model and tests, by short runs of single
+cells at tt and by a clean-clone CI run. The changes to the plan that came out
+of it were reviewed once more from the specification and the plan alone (U1
+to U5). Rows marked *open* describe work that is not built yet; their fix is
+the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 27 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - T1
+     - high
+     - Benches read transistor runs that another bench or an earlier corner
+       made, through a keyed store under build/store, so a fault run or a
+       rerun of one bench depends on the store's keys being complete.
+     - Each bench makes the runs it needs in its own run folder, and runs
+       that several rows need are made once inside one bench.
+     - *Open.* The store is still in place (txmodel/store.py,
+       txmodel/shared.py). The benches added with the doubled-wire-load lane,
+       the flow and the IBIS-AMI model share nothing new through it: the
+       doubled-wire-load lane makes its own single-wire reference.
+   * - T2
+     - high
+     - CI on a clean clone takes about 60 minutes and 22,000 CPU s on 8
+       cores, over three hours on 2 cores, past CI's two-hour limit.
+     - Profile the lane by device group and cut it, shorten the
+       preparation runs, one preparation for the lanes of a corner, faults
+       aimed at short benches, within 9,000 CPU s and 30 minutes.
+     - *Open* (ci_cost in signoff/pending, with the CPU s of the last CI
+       run).
+   * - T3
+     - medium
+     - The comparator trim keeps the code below its crossing and leaves up
+       to a whole step (-1.48 mV at ss_m40), which starts the straight and
+       swapped level searches about 9 codes apart against the 12-code rule.
+     - Half a step of offset in the trim DAC, of the sign that undoes the
+       search's truncation.
+     - *Open.* Comparator bench residue row, mismatch bench gap between
+       the level searches.
+   * - T4
+     - medium
+     - The level trim is never shown correcting an offset on transistors,
+       because threshold mismatch leaves the driver 0.05 to 0.08 mV.
+     - Mismatch bench cases with a driver offset planted in the bench's
+       own deck, both signs, that the trim must bring under 0.5 mV.
+     - *Open.* Planted-offset rows of the mismatch bench.
+   * - T5
+     - low
+     - Kickback on pdn leaves +1.39 mV after the swap average, which the
+       calibration model does not see (about 1.5 pull-down codes).
+     - Decoupling on zq, pdn and the VDD/2 divider, and the residue of each
+       select in the calibration model.
+     - *Open.* tx_cal or comparator bench residue on each select.
+   * - T6
+     - medium
+     - The Icarus reset test masks 7 of the 14 outputs during reset, so a
+       copy of the RTL without the asynchronous reset of mode, cmp_sel and
+       cmp_swap still reports 0 unknown outputs.
+     - Every output checked on every clock edge during and after reset.
+     - *Open.* Reset test, and that slip as a patch on a copy that must
+       fail it.
+   * - T7
+     - low
+     - An override written during a step changes the search already
+       running (ZQ_PU_OVR = 10 with OVERRIDE = 1 written 150 cycles into
+       the pull-down step gave PD_A 48 and PD_B 1).
+     - Overrides held from a step's launch, or a write while busy restarts
+       the bring-up.
+     - *Open.* cocotb case writing an override in the middle of each step.
+   * - T8
+     - medium
+     - Every leaf cell is a grid of devices joined by net labels alone, and
+       eight are written by xschem/cellgen.py.
+     - Leaf cells drawn with their wires, the larger logic cells from a
+       few drawn gate cells, no generator.
+     - *Open.* Device lists of the netlists compared before and after.
+   * - T9
+     - low
+     - The six nets from the mux4 outputs to the curbufs carry no wire
+       load.
+     - Wire loads on those nets.
+     - *Open.* Deck review.
+   * - T10
+     - low
+     - Leg skew is never simulated with mismatch, and ff_m40 sits at 1.81
+       ps against 2 ps.
+     - Leg skew at ff_m40 over ten mismatch seeds, reported.
+     - *Open.* A make target over ten seeds, recorded in doc/.
+   * - T11
+     - low
+     - Two of the three circuit faults rerun the driver bench, about ten
+       minutes a corner at eight corners.
+     - Each fault fails a row of the shortest bench that can see it.
+     - *Open.* The faults' cost in the CI run.
+   * - T12
+     - low
+     - tests/test_output_impedance.py skips when ngspice is missing, and
+       the logic bench's comparator holds cmp_done for two cycles where the
+       StrongARM drops it after one.
+     - The test fails without ngspice, and the logic bench's comparator
+       holds done as the transistors do, with a case at the shortest hold.
+     - *Open.* The project's tests.
+   * - U1
+     - high
+     - At the plan's targets eleven lanes and the other benches need
+       11,000 to 13,000 CPU s, and a doubled-wire lane that shares nothing
+       must rerun its single-wire reference.
+     - One preparation for every lane of a corner in one bench, and a
+       budget by bench that adds to 9,000 CPU s.
+     - *Open.* The doubled-wire-load lane runs its reference beside it from
+       one preparation. CPU s by bench against the budget in the README.
+   * - U2
+     - medium
+     - 1% more resistance in the 10-unit main pull-up is under one level
+       step, so a level trim that does nothing would pass.
+     - Plant about 1.5 units of conductance (about 12 level codes) and hold
+       the offset before trim at 1 mV or more.
+     - *Open.* Mismatch bench planted cases before and after trim.
+   * - U3
+     - medium
+     - A leg-skew row read from the lane's own switch gates would let the
+       lane's step decide a 2 ps row.
+     - The gating leg-skew figure stays in a fine-step transient.
+     - Rows leg_skew and leg_skew_chosen, both from the leg-skew transient
+       at a 1 ps step; the doubled-wire-load lane's leg-skew shift comes
+       from the same transient.
+   * - U4
+     - low
+     - A search that keeps the nearer code can't be built, because the
+       comparator gives a sign and a noiseless transient no dither.
+     - Only the half-step DAC offset.
+     - *Open.* Comparator bench residue row.
+   * - U5
+     - low
+     - Decoupling on every node that cmp_mux selects would load the pads
+       beyond their 150 fF.
+     - Decoupling on zq, pdn and the VDD/2 divider only.
+     - *Open.* Deck review.
