@@ -180,6 +180,7 @@ A lane bench spends a quarter to a half of its CPU time before its transient (22
 | `benches/` | signoff's command benches, the cell decks, the crossed-corner runner and the plot scripts |
 | `signoff/` | tx16.toml (cells, benches, faults and the project's own rows), the locked tx16.limits.toml, and pending |
 | `corners/` | the crossed corners, run outside CI |
+| `doc/datasheet.rst` | datasheet of the slice: ports, registers, operating conditions, results at every corner, energy, calibration ranges and plots |
 | `doc/` | design review, design failures, model, comparator, impedance calibration, calibration model, mismatch bench, crossed corners, bring-up trace, leg_dec's code map, step study, plots |
 | `tests/` | pytest tests of the measurements, model, channel, driver arithmetic, benches and cell generator; planted faults in tests/faults/ |
 
