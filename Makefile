@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists mismatch lane step-study training-plot zq-rounding crossed bathtub-plot training-trace check test signoff clean lint logic
+.PHONY: all setup netlists ami mismatch lane step-study training-plot zq-rounding crossed bathtub-plot training-trace check test signoff clean lint logic
 
 all: setup netlists
 
@@ -31,9 +31,16 @@ build/xschem/%.spice: xschem/cells/%.sch xschem/cells/%.sym $(wildcard xschem/de
 	sed '1,/^\.ends/d' build/xschem/wrap/top_$*.spice > $@
 	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
 
+# IBIS-AMI model of the FFE, built from source for the lane's AMI eye
+ami: build/ami/tx16_ffe.so
+
+build/ami/tx16_ffe.so: ami/tx16_ffe.cpp
+	@mkdir -p build/ami
+	g++ -O2 -fPIC -shared -Wall -Wextra -o $@ $<
+
 # Typical lane with its figures and eye plot. Other rows that signoff prints
 # as missed are listed but leave the status to the lane's own bit count.
-lane: setup netlists
+lane: setup netlists ami
 	$(PYTHON) benches/lane_make.py --corner tt --copy build/lane
 
 # The typical lane at 1 ps and at the lane's own step (or STEP, in seconds),
@@ -98,14 +105,14 @@ lint:
 logic: setup netlists
 	signoff sim $(CONFIG) logic
 
-test: setup netlists
+test: setup netlists ami
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists ami
 	signoff run $(CONFIG)
 
 # The project's own tests, the list of open items, then signoff whole
-check: lint test
+check: lint test ami
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txmodel import bringup, calibration, driver, output_impedance, shared, store  # noqa: E402
+from txmodel import ami, bringup, calibration, driver, ibis, output_impedance, shared, store  # noqa: E402
 from txmodel.measure import report  # noqa: E402
 
 # The de-emphasis rows hold at tt and the slow corners only, and the sweep is
@@ -99,6 +99,12 @@ def main():
           f"level {applied['level']}, cmp_trim {applied['cmp_trim']}, status {applied['status']:#04x}, "
           f"timeout {applied['timeout']:#04x}; worst sides: {side_high} high, {side_low} low")
     print("\n".join(stack_lines(stacks, measured)))
+
+    # IBIS model at the data run's codes, read back through pyibis-ami
+    model_file = ibis.write(folder, corner or "hand", ibis.read_temperature(header), vdd, branches, zq_pu, zq_pd,
+                            data["edge"])
+    check = ami.buffer_check(model_file, found["v_high"], found["v_low"], found["z_high"], found["z_low"])
+    print(f"IBIS model written to {model_file}")
     children = os.times()
 
     figures = [
@@ -139,6 +145,12 @@ def main():
     ]
     for (side, level), stack in stacks.items():
         figures.append((f"zout_{level}_{side}_model_error_pct", stack["total"]))
+    figures += [
+        ("ibis_z_high_ohm", check["z_high"]),
+        ("ibis_z_low_ohm", check["z_low"]),
+        ("ibis_z_error_pct", check["z_error_pct"]),
+        ("ibis_vt_level_error_mv", 1e3 * check["level_error_v"]),
+    ]
     figures.append(("cpu_s", time.process_time() - started + children.children_user + children.children_system))
     figures.append(("reused_cpu_s", store.reused_cpu_s()))
     print("\n".join(report(figures)))

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from txmodel import channel, driver, leg_skew, measure, model, prbs, stimulus, store, timing  # noqa: E402
+from txmodel import ami, channel, driver, leg_skew, measure, model, prbs, stimulus, store, timing  # noqa: E402
 
 UI = 62.5e-12
 STEP = 0.5e-12
@@ -550,6 +550,9 @@ def main():
         figures["model_eye_height_mv"] = f"{model_eye['eye_height'] * 1e3:.2f}"
         error = abs(model_eye["eye_height"] - aligned["eye_height"]) / abs(aligned["eye_height"]) * 100
         figures["model_eye_error_pct"] = f"{error:.2f}"
+        if args.pattern == "prbs7":
+            figures.update(ami.lane_figures(env["header"], env["netlist"], folder, env["corner"], codes, bits,
+                                            compared, aligned["eye_height"]))
     if args.pattern == "prbs7":
         # Clock-to-switch delays are told modulo one UI, since every UI has a CK4G edge.
         phases = timing.switch_phases(t, clocks, gates, vdd / 2, UI)

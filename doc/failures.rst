@@ -288,6 +288,35 @@ Lost sample at window edges
   at every window edge (1e-6 of the level). Edge positions are rounded to
   1e-9 of a step.
 
+IBIS-AMI model
+--------------
+
+Pull-up table read with the wrong sign
+  pyibis-ami's ``ground_referenced`` turns a pull-up table into pin voltages
+  and flips its current too, so the first chain solved the loaded levels
+  from a pull-up that sank current and found no shared current range. The
+  chain now re-references the pull-up rows itself and keeps IBIS's current
+  into the pin.
+
+Library rewritten while loaded
+  The IBIS writer copied the AMI library over a copy that the same process
+  had already loaded, which rewrote the mapped file, and the next load
+  crashed with a segmentation fault (a test that wrote one folder twice).
+  The writer now copies to a ``.part`` file and renames it over the target.
+
+Band of the AMI chain
+  The chain first evaluated the link up to 100 GHz, which the test buffer's
+  edge allowed, but the ss_105 data run's edge (7.8 ps rise) still passed
+  3e-5 of its DC value there, and the chain refused it. The band is now
+  250 GHz, where that edge through the link is below 1e-6 of it.
+
+Short impulse response
+  With a 64 UI impulse response the chain's eye on the test buffer was 6%
+  off a sum of the link model's 40 UI pulse, and within 0.2% of a 100 UI
+  one, because the lane's bits start from idle and the channel's tail
+  after the idle-to-data step lasts longer than 40 UI. The impulse
+  response is now 128 UI long.
+
 Channel
 -------
 

@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import runpy
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -362,8 +363,11 @@ CALIBRATED = {"zq_pu": 40, "zq_pd": 45, "level": -1, "cmp_trim": 31, "status": 1
 
 
 def fake_bench(tmp_path, monkeypatch, midlevel_neg, measured=None, process="ff"):
+    from test_ibis import ramp_edge
+
+    subprocess.run(["make", "-s", "ami"], cwd=ROOT, check=True)
     header = tmp_path / "header.spice"
-    header.write_text(".param vdd=0.7\n.param rref_factor=1.01\n")
+    header.write_text(".temp -40\n.param vdd=0.7\n.param rref_factor=1.01\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -375,10 +379,11 @@ def fake_bench(tmp_path, monkeypatch, midlevel_neg, measured=None, process="ff")
     found = driver.solve(linear_branches(4000.0, 4400.0), VDD)
     figures = {"code_unsettled_states": 0, "unsettled": [], "mode_off_leg_violations": 0, "mode_off_legs_checked": 224,
                "mode_leg_state_errors": 0, "midlevel_move_pos_mv": 3.3, "midlevel_move_neg_mv": midlevel_neg}
-    monkeypatch.setattr(shared, "branches", lambda *args: None)
+    monkeypatch.setattr(shared, "branches", lambda *args: linear_branches(4000.0, 4400.0))
     monkeypatch.setattr(driver, "solve", lambda *args: found)
+    edge = ramp_edge(found["v_low"], found["v_high"], offset=1.5e-3)
     monkeypatch.setattr(driver, "data_transient", lambda *args: {
-        "swing_vppd": 0.7, "rise_ps": 9.0, "data_delay_ps": 100.0, "deemph_min_db": 0.0})
+        "swing_vppd": 0.7, "rise_ps": 9.0, "data_delay_ps": 100.0, "deemph_min_db": 0.0, "edge": edge})
     monkeypatch.setattr(driver, "code_run", lambda *args: (None, None))
     monkeypatch.setattr(driver, "code_figures", lambda *args: figures)
     branches = linear_branches(4000.0, 4400.0)
@@ -401,6 +406,13 @@ def test_bench_prints_its_figures_and_skips_the_sweep_at_a_fast_corner(tmp_path,
     assert "zout_high_ohm = 47.5" in printed and "zout_low_ohm = 48" in printed
     assert "zout_high_p_ohm = 51" in printed and "cal_zq_pd_code = 45" in printed
     assert "zout_top_high_ohm = 31.37" in printed and "zout_reset_low_ohm = 45.83" in printed
+    values = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    found = driver.solve(linear_branches(4000.0, 4400.0), VDD)
+    assert float(values["ibis_z_high_ohm"]) == pytest.approx(found["z_high"], rel=1e-4)
+    assert float(values["ibis_z_low_ohm"]) == pytest.approx(found["z_low"], rel=1e-4)
+    assert float(values["ibis_z_error_pct"]) < 1e-2
+    assert float(values["ibis_vt_level_error_mv"]) == pytest.approx(1.5, rel=1e-3)
+    assert (tmp_path / "tx16_ff_m40.ibs").is_file()
     assert "a stand-in, because ngspice's transient is noiseless" in printed
     assert "residue after trim +0.500 mV straight and +0.500 mV swapped" in printed
 
@@ -857,3 +869,30 @@ def test_cursor_delays_put_main_at_zero_and_refuse_a_missing_group():
 def test_post_holds_follow_the_highest_bit_that_flips(code, bit):
     assert driver.post_hold(code) == driver.POST_HOLDS_PS[bit]
     assert driver.post_hold(0) == driver.FIRST_HOLD_PS
+
+
+# pad waveforms kept for the IBIS file
+
+def edge_run(stop_ps=900.0):
+    """txp rising and txn falling linearly over 10 ps, crossing at 300 ps, on a 0.7 ps grid."""
+    times = np.arange(0.0, stop_ps, 0.7)
+    rising = 0.2 + 0.3 * np.clip((times - 295.0) / 10.0, 0, 1)
+    return times, rising, 0.7 - rising
+
+
+def test_edge_points_window_the_first_crossing():
+    edge = driver.edge_points(*edge_run(), ones_at=250.0)
+    assert edge["crossing_ps"] == pytest.approx(driver.EDGE_LEAD_UI * driver.UI_PS)
+    assert edge["time_ps"][0] == 0.0 and edge["time_ps"][1] == pytest.approx(1.0)
+    assert edge["time_ps"][-1] == pytest.approx((driver.EDGE_LEAD_UI + driver.EDGE_SPAN_UI) * driver.UI_PS)
+    # Point 66 lies at 300 - 62.5 + 66 = 303.5 ps, 85% up the edge.
+    assert edge["txp"][66] == pytest.approx(0.2 + 0.3 * 0.85)
+    assert edge["txn"][66] == pytest.approx(0.5 - 0.3 * 0.85)
+
+
+def test_edge_points_refuse_a_run_that_stops_inside_the_window():
+    with pytest.raises(ValueError, match="edge window"):
+        driver.edge_points(*edge_run(500.0), ones_at=250.0)
+    times, rising, falling = edge_run()
+    with pytest.raises(ValueError, match="crossing"):
+        driver.edge_points(times, falling, rising, ones_at=250.0)

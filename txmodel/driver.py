@@ -68,6 +68,10 @@ SAMPLE_UI = 0.625
 # stops 10 UI after the first one is sent, which leaves 211 ps for the
 # pad's delay (112 ps at ss_m40).
 RISE_STOP_UI = 10
+# Pad waveforms kept for the IBIS V-t tables, around the first one's crossing, ps
+EDGE_LEAD_UI = 1
+EDGE_SPAN_UI = 5
+EDGE_GRID_PS = 1.0
 
 # code run: static cursors, codes stepped state by state, ps
 CODE_START_PS = 150.0
@@ -672,8 +676,35 @@ def rise_figure(times, txp, txn, ones_at):
     return rise_time(times, txp, rise_at)
 
 
+def edge_points(times, txp, txn, ones_at):
+    """Both pads on a 1 ps grid from EDGE_LEAD_UI before the first one's differential crossing to EDGE_SPAN_UI after it.
+
+    txp rises and txn falls in the window, which the IBIS writer takes as
+    its rising and falling waveforms. time_ps counts from the window's start,
+    and crossing_ps is the crossing in it.
+    """
+    times = finite("time", times)
+    txp = finite("v(txp)", txp)
+    txn = finite("v(txn)", txn)
+    if not times.shape == txp.shape == txn.shape or times.size < 8:
+        raise ValueError("the pad table is too short or ragged")
+    crossing = edge_time(times, txp - txn, 0.0, rising=True, after=ones_at)
+    start = crossing - EDGE_LEAD_UI * UI_PS
+    stop = crossing + EDGE_SPAN_UI * UI_PS
+    if start < times[0] or stop > times[-1]:
+        raise ValueError(f"the run covers {times[0]:.1f} to {times[-1]:.1f} ps, not the edge window "
+                         f"{start:.1f} to {stop:.1f} ps")
+    grid = start + EDGE_GRID_PS * np.arange(int(round((stop - start) / EDGE_GRID_PS)) + 1)
+    return {
+        "time_ps": [float(value) for value in grid - start],
+        "txp": [float(value) for value in np.interp(grid, times, txp)],
+        "txn": [float(value) for value in np.interp(grid, times, txn)],
+        "crossing_ps": float(crossing - start),
+    }
+
+
 def rise_transient(header, netlist, folder, zq_pu, zq_pd):
-    """rise_ps of the data run, from the same run stopped RISE_STOP_UI after the first one is sent.
+    """rise_ps of the data run and its edge_points, from the same run stopped RISE_STOP_UI after the first one is sent.
 
     A transient does not look ahead, so the shorter run gives the points of
     the whole one up to its stop, and the same rise.
@@ -684,17 +715,22 @@ def rise_transient(header, netlist, folder, zq_pu, zq_pd):
     stop = ones_at + RISE_STOP_UI * UI_PS
     table = _run_retrying(folder / "rise.sp", folder, "rise.dat", DATA_STEPS_PS,
                           lambda step: data_deck(header, netlist, vdd, zq_pu, zq_pd, step, stop, "rise.dat"))
-    return rise_figure(table["time"] * 1e12, table["v(txp)"], table["v(txn)"], ones_at)
+    times = table["time"] * 1e12
+    rise = rise_figure(times, table["v(txp)"], table["v(txn)"], ones_at)
+    return rise, edge_points(times, table["v(txp)"], table["v(txn)"], ones_at)
 
 
 def data_transient(header, netlist, folder, zq_pu, zq_pd):
-    """Swing, rise time and first-bit level of the data run at the given zq codes."""
+    """Swing, rise time and first-bit level of the data run at the given zq codes, and its edge_points as edge."""
     folder = _prepare(folder)
     vdd = read_vdd(header)
     table = _run_retrying(folder / "data.sp", folder, "data.dat", DATA_STEPS_PS,
                           lambda step: data_deck(header, netlist, vdd, zq_pu, zq_pd, step))
     ones_at, zeros_at, _ = data_timeline()
-    return data_figures(table["time"] * 1e12, table["v(txp)"], table["v(txn)"], ones_at, zeros_at)
+    times = table["time"] * 1e12
+    figures = data_figures(times, table["v(txp)"], table["v(txn)"], ones_at, zeros_at)
+    figures["edge"] = edge_points(times, table["v(txp)"], table["v(txn)"], ones_at)
+    return figures
 
 
 # Code run: static cursors, one state after another
@@ -1125,9 +1161,10 @@ def characterise(header, netlist, folder, transient=True, ffe=None, branches=Non
     I-V curves of the transistor driver combined by KCL. One transient holds
     both pads with slow ramps and reads the current of every branch from its
     resistor, and the loaded levels into 100 ohm are solved from those curves.
-    When transient is set, rise_ps comes from the data run at the chosen zq
-    codes, and cursor_delay_ps from a leg-skew run at the FFE codes ffe (pre,
-    post), whose pre and post legs switch on the same clock edges as main.
+    When transient is set, rise_ps and the pad waveforms of edge come from
+    the data run at the chosen zq codes, and cursor_delay_ps from a leg-skew
+    run at the FFE codes ffe (pre, post), whose pre and post legs switch on
+    the same clock edges as main.
     Branch curves already measured at this corner can be passed in, and zq
     (pu, pd) replaces the driver's own choice of codes.
     """
@@ -1138,10 +1175,11 @@ def characterise(header, netlist, folder, transient=True, ffe=None, branches=Non
         branches = measure_branches(header, netlist, folder)
     result = solve(branches, vdd) if zq is None else figures_at(branches, vdd, *zq)
     result["rise_ps"] = None
+    result["edge"] = None
     result["cursor_delay_ps"] = None
     result["corner"] = os.environ.get("SIGNOFF_CORNER", "hand")
     if transient:
-        result["rise_ps"] = rise_transient(header, netlist, folder, result["zq_pu"], result["zq_pd"])
+        result["rise_ps"], result["edge"] = rise_transient(header, netlist, folder, result["zq_pu"], result["zq_pd"])
         pre, post = leg_skew.CHOSEN_FFE if ffe is None else ffe
         skew = leg_skew.measure_codes(header, netlist, Path(folder), pre, post, result["zq_pu"], result["zq_pd"])
         result["cursor_delay_ps"] = cursor_delays(skew["cursor_delay_ps"])
