@@ -126,6 +126,46 @@ against its own KCL impedances at the same codes, and ``ibis_vt_level_error_mv``
 the largest distance of a V-t table's first or last point from the level that
 the I-V tables give.
 
+Results
+-------
+
+The lane figures below come from ``signoff sim signoff/tx16.toml lane --corner
+CORNER`` at commit 97ad3e6, one corner after the other on one core. The lane eye
+is the transistor lane's, the model eye the link model's estimate, and the AMI
+eye the chain's, which is a model figure too.
+
+====================================== ========= =========
+figure                                 ss_m40    ss_105
+====================================== ========= =========
+zq codes pu / pd, FFE codes pre / post 87 / 90,  106 / 100,
+                                       2 / 37    2 / 40
+transistor lane eye height (mV)        123.05    122.39
+link model eye height (mV)             130.40    130.33
+AMI eye height (mV)                    124.07    123.71
+AMI eye against the lane (%)           0.83      1.08
+CPU s of the AMI hook                  0.2       0.1
+====================================== ========= =========
+
+The AMI eye lies closer to the transistors than the link model's, which folds
+four periods of PRBS7 with the groups' switching delays where the chain folds
+the lane's own 127 bits. We have not split the 6 mV between the two any
+further.
+
+The driver benches that wrote the files of the same two corners (``signoff
+sim signoff/tx16.toml driver --corner CORNER``, from the tree of commit
+97ad3e6, which differed from it by a docstring) read them back as follows. The
+hook writes and reads the file in about 0.14 CPU s.
+
+====================================== =========== ===========
+figure                                 ss_m40      ss_105
+====================================== =========== ===========
+zq codes pu / pd, driver's own sweep   84 / 88     103 / 98
+``ibis_z_high_ohm``                    50.0669     49.9704
+``ibis_z_low_ohm``                     49.9042     49.9910
+``ibis_z_error_pct``                   0.0017      0.00025
+``ibis_vt_level_error_mv``             0.0063      0.0134
+====================================== =========== ===========
+
 What the chain leaves out
 -------------------------
 

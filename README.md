@@ -85,6 +85,10 @@ ngspice's devices are silent in a transient, so 127 error-free bits prove no low
 The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells (doc/comparator.rst). Each of these runs is made once a corner and read by every bench that needs it, from build/store (doc/calibration_model.rst). Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration_model.rst). tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers.
 
 
+## IBIS-AMI model
+
+The transmitter's IBIS-AMI model is an IBIS 5.1 file for each corner with the AMI model of the FFE. The IBIS part holds the driver's I-V tables (side p's branch curves at the zq codes, combined by KCL) and its V-t tables (the pads of the transistor data run, into 50 ohm from each pad to the common mode, with the 150 fF pad as C_comp). The AMI part is ami/tx16_ffe.cpp with its parameter file ami/tx16_ffe.ami, whose AMI_Init and AMI_GetWave apply the three taps, and `make ami` builds build/ami/tx16_ffe.so from source with g++ (make check, test, signoff and lane depend on it). The driver bench and the lane bench each write the set into their own run folder from their own runs. The lane bench then runs it through pyibis-ami 10.1.0, which parses the .ibs with its IBIS parser and loads and runs the library with its AMIModel, on the lane's channel and 127 compared bits with the LMS taps, and prints the AMI eye beside the transistor lane's (doc/ami.rst). pyibis-ami's parser skips the V-t tables, so those are read by our own reader. In lane runs at commit 97ad3e6 the AMI eye was 124.07 mV at ss_m40 and 123.71 mV at ss_105, 0.83% and 1.08% above the transistor lane's 123.05 and 122.39 mV, where the link model's eye was 130.40 and 130.33 mV. The AMI eye is a model figure and took 0.1 to 0.2 CPU s a corner.
+
 ## Ports of tx_lane
 
 tx_lane (spice/tx_lane.sp) holds the serialiser, the driver and the calibration level. Its pins are listed below in port order, and every transistor runs from vdd.
@@ -174,15 +178,16 @@ A lane bench spends a quarter to a half of its CPU time before its transient (22
 | `xschem/cellgen.py` | generator of the predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux and zq_replica sheets, which it draws |
 | `xschem/devices/` | the project's symbols for nmos_rvt, pmos_rvt, nmos_slvt and pmos_slvt |
 | `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_cal, tx_lane |
+| `ami/` | the AMI model of the FFE (C++) and its .ami parameter file |
 | `rtl/` | tx_ctrl (registers, bring-up sequencer, code_search, prbs_gen) and tx_ser32 in SystemVerilog |
 | `tb/` | cocotb testbenches of tx_ctrl and tx_ser32, their cases, the bring-up trace and the reset test |
-| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, comparator decisions and characterisation, replica curves, calibration model and bring-up, impedance after calibration, mismatch draws and the logic's trim searches, measurements |
+| `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, comparator decisions and characterisation, replica curves, calibration model and bring-up, impedance after calibration, mismatch draws and the logic's trim searches, measurements, the IBIS writer and the IBIS-AMI chain |
 | `benches/` | signoff's command benches, the cell decks, the crossed-corner runner and the plot scripts |
 | `signoff/` | tx16.toml (cells, benches, faults and the project's own rows), the locked tx16.limits.toml, and pending |
 | `corners/` | the crossed corners, run outside CI |
-| `doc/` | design review, design failures, model, comparator, impedance calibration, calibration model, mismatch bench, crossed corners, bring-up trace, leg_dec's code map, step study, plots |
+| `doc/` | design review, design failures, model, comparator, impedance calibration, calibration model, mismatch bench, crossed corners, bring-up trace, leg_dec's code map, step study, IBIS-AMI model, plots |
 | `tests/` | pytest tests of the measurements, model, channel, driver arithmetic, benches and cell generator; planted faults in tests/faults/ |
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow, the IBIS-AMI model and the doubled-wire-load lane are not built yet. CI takes more CPU time than its budget (ci_cost). The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow and the doubled-wire-load lane are not built yet. CI takes more CPU time than its budget (ci_cost). The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
