@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists mismatch lane step-study training-plot zq-rounding crossed bathtub-plot training-trace check test signoff clean lint logic
+.PHONY: all setup netlists mismatch lane step-study training-plot zq-rounding crossed bathtub-plot training-trace check test signoff clean lint logic flow flow-plot
 
 all: setup netlists
 
@@ -93,10 +93,23 @@ mismatch: setup netlists
 lint:
 	verilator --lint-only -Wall --top-module tx_ctrl rtl/tx_ctrl.sv rtl/code_search.sv rtl/prbs_gen.sv
 	verilator --lint-only -Wall --top-module tx_ser32 rtl/tx_ser32.sv
+	verilator --lint-only -Wall --top-module tx_logic rtl/tx_logic.sv rtl/tx_ctrl.sv rtl/code_search.sv rtl/prbs_gen.sv rtl/tx_ser32.sv
 
 # Logic bench: the cocotb cases on every corner's branch curves, and the reset test
 logic: setup netlists
 	signoff sim $(CONFIG) logic
+
+# Flow bench alone: tx_logic through the ORFS asap7 flow, timed at the slow and fast corners
+flow: setup
+	signoff sim $(CONFIG) flow
+
+# Routed layout (doc/img/flow_layout.png) from a flow bench run, for example
+# RUN=build/signoff/tx16.sim.flow/spec/flow/tt after make flow
+flow-plot:
+	@test -n "$(RUN)" || { echo "give RUN=path/to/flow/run"; exit 1; }
+	@test -f $(RUN)/results/asap7/tx_logic/base/6_final.gds || { echo "$(RUN) holds no final GDS"; exit 1; }
+	klayout -zz -r benches/flow_layout_plot.py -rd gds=$(RUN)/results/asap7/tx_logic/base/6_final.gds \
+	  -rd out=doc/img/flow_layout.png -rd title="tx_logic, ORFS asap7 flow, run at $$(cat $(RUN)/commit.txt)"
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
