@@ -109,7 +109,7 @@ flow-plot:
 	@test -n "$(RUN)" || { echo "give RUN=path/to/flow/run"; exit 1; }
 	@test -f $(RUN)/results/asap7/tx_logic/base/6_final.gds || { echo "$(RUN) holds no final GDS"; exit 1; }
 	klayout -zz -r benches/flow_layout_plot.py -rd gds=$(RUN)/results/asap7/tx_logic/base/6_final.gds \
-	  -rd out=doc/img/flow_layout.png -rd title="tx_logic, ORFS asap7 flow, run at $$(cat $(RUN)/commit.txt)"
+	  -rd out=doc/img/flow_layout.png -rd title="tx_logic routed by the ORFS asap7 flow, flow bench run at commit $$(cat $(RUN)/commit.txt)"
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -201,6 +202,9 @@ def main():
     start = time.monotonic()
     (work / "commit.txt").write_text(commit() + "\n")
     if not args.reuse:
+        # Clear a folder used before, or make would skip the steps it already holds.
+        for folder in ("logs", "objects", "reports", "results", "timing"):
+            shutil.rmtree(work / folder, ignore_errors=True)
         flow_make(work, log=work / "flow.log")
     flow_cpu = cpu_seconds()
     flow_wall = time.monotonic() - start

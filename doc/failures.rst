@@ -831,3 +831,28 @@ A DC point that no method solves at ff_m40
   Newton run that must converge on its own. Newton converged in 0.6 s to
   within 0.3 uV of the settled pads, and the ff_m40 run of commit b066da4
   finished its ten seeds with three settling runs in seed 11.
+
+Logic flow
+----------
+
+Hold buffers on every input
+  The first trial of the flow gave the register inputs and rst_n a hold
+  budget of 0. After the clock tree the registers see CK500 about 70 ps
+  late at the fast corner, so the flow inserted 382 hold buffers, most of
+  them in chains on the inputs (ten on rst_n alone), and detailed routing
+  took 560 CPU s. The inputs now have a hold budget of 100 ps, since the
+  host's registers hang on a tree like ours, and rst_n is timed from CK500
+  falling, where its synchroniser releases it. The next trial inserted 30
+  hold buffers.
+
+Detailed routing over its share of the budget
+  The flow's share of CI is about 400 CPU s a run. Trial runs before
+  commit 93077cd took 736 CPU s with about 2,300 cells, and 523 CPU s with
+  the hold budgets fixed and the core at 35% (1,950 cells, 2 cores).
+  Detailed routing is most of it, and its first two passes took 120 to 150
+  CPU s each in every trial. One tie cell for the whole block in place of
+  one beside each flip-flop made the run longer (644 CPU s), as did routing
+  on M2 to M5 alone, whose first pass took 136 CPU s. Every flip-flop of the
+  logic has an asynchronous reset and maps to DFFASRHQNx1 with its unused
+  pin tied high, so 341 of the cells are tie cells. The cost stays open in
+  signoff/pending.

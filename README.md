@@ -85,6 +85,29 @@ ngspice's devices are silent in a transient, so 127 error-free bits prove no low
 The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells (doc/comparator.rst). Each of these runs is made once a corner and read by every bench that needs it, from build/store (doc/calibration_model.rst). Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration_model.rst). tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers.
 
 
+## Logic flow
+
+tx_logic (rtl/tx_logic.sv) holds tx_ctrl and tx_ser32 with d32 between them, and the flow bench runs it through the stock ORFS flow for asap7. Its inputs lie in flow/: config.mk, the SDC (tx_logic.sdc, in ps and fF) and the script that times each corner. Synthesis maps to the slow library, and the flow repairs the slow and fast corners together with a hold margin of 10 ps. The SDC gives CK500 a period of 2 ns and CK2G 500 ps, both rising at time zero, two CK2G cycles of setup for the word load, 20 ps of setup and 5 ps of hold uncertainty, and a derate of 5% early and late on cells and nets. After the flow the bench reads the final database with its extracted parasitics into OpenROAD once for each corner, slow and then fast, each alone. It reports the worst setup and hold slack over the path groups, the derate that the timer holds and the detailed router's last violation count.
+
+The figures below come from `signoff sim signoff/tx16.toml flow` on commit 93077cd (2 cores, with other jobs running on the machine).
+
+| figure | limit | value |
+|---|---|---|
+| router violations | 0 | 0 |
+| setup slack, slow / fast (ns) | 0 min | 0.0728 / 0.1627 |
+| hold slack, slow / fast (ns) | 0 min | 0.0178 / 0.0232 |
+| derate read back (%) | 5 min | 5.00 |
+| cells, tie cells included | | 2,292 |
+| design area (um2), utilisation | | 309, 40% |
+| CPU s, flow and timing | | 546 (540 in the flow) |
+| wall time (s) | | 350 |
+
+The worst setup path at the slow corner is tx_ser32's word marker from CK2G falling to the next rising edge, half a cycle. The worst hold paths are a register input at the slow corner and the comparator's synchroniser in tx_ctrl at the fast one.
+
+![Routed tx_logic](doc/img/flow_layout.png)
+
+The plot shows M1 to M7 of the final GDS of the same run (`make flow-plot RUN=build/signoff/tx16.sim.flow/spec/flow/tt`). The planted layout fault (tests/faults/derate_late_only.patch) gives the derate for late paths only. Applied by hand to a copy of commit 93077cd, its run read back a derate of 0% and missed flow_derate, with every other flow row still met, in 518 CPU s and 333 s of wall time.
+
 ## Ports of tx_lane
 
 tx_lane (spice/tx_lane.sp) holds the serialiser, the driver and the calibration level. Its pins are listed below in port order, and every transistor runs from vdd.
@@ -160,6 +183,8 @@ make mismatch CORNER=tt  # the mismatch bench at one corner, ten seeds, as CI ru
 
 `make lane` prints the transient's progress (simulated time against the stop time) every 30 seconds, then the lane's figures, the rows that are still open, and where the run folder and the eye plot (build/lane/eye_tt.png) are. It ends with status 0 when the lane ran and carried its 127 bits without an error, whatever the open rows. On this machine the typical lane takes about 17 minutes of wall time alone (step study at commit 268e231).
 
+`make flow` runs the flow bench alone (about 6 minutes on 2 cores) and leaves its run in build/signoff/tx16.sim.flow/spec/flow/tt, and `make flow-plot RUN=...` redraws doc/img/flow_layout.png from a run's final GDS in KLayout.
+
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
 `.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 2e85ffc with an empty HOME it ended with SIGNOFF OPEN after 62.7 minutes on 8 cores and took 23,227 CPU s, with nothing else running. The benches' own figures account for most of it: the five lanes 4,749 CPU s, the mismatch bench 3,435 (379 to 1,233 a corner), the FFE-off lanes 1,880, the driver bench 1,732, the leg_skew bench 1,393, lane_single 872 and the three planted faults 982 s of wall time on two jobs each. Earlier runs of the same check, before the calibration cells, took 29.9 to 31.1 minutes and 11,062 to 11,521 CPU s (commits 3107193 to 751ff6d), and the run of commit 46d2afc, before the runs were shared and with the mismatch bench outside CI, 89.0 minutes and 28,283 CPU s beside other long runs. Each transistor run of the calibration model (the driver's branch curves, the replica curves, the comparator's characterisation) and each driver characterisation is now made once a corner and read by every bench that needs it (doc/calibration_model.rst). A later run on a clean clone of commit 258fe88, which adds two rows on the mismatch bench's failure flags, took 59.5 minutes and 21,892 CPU s with every figure above unchanged. Both budgets, 30 minutes and 9,000 CPU s, are still missed and stay open in `signoff/pending` (ci_cost).
@@ -174,7 +199,8 @@ A lane bench spends a quarter to a half of its CPU time before its transient (22
 | `xschem/cellgen.py` | generator of the predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux and zq_replica sheets, which it draws |
 | `xschem/devices/` | the project's symbols for nmos_rvt, pmos_rvt, nmos_slvt and pmos_slvt |
 | `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_cal, tx_lane |
-| `rtl/` | tx_ctrl (registers, bring-up sequencer, code_search, prbs_gen) and tx_ser32 in SystemVerilog |
+| `rtl/` | tx_ctrl (registers, bring-up sequencer, code_search, prbs_gen), tx_ser32 and the flow's top tx_logic in SystemVerilog |
+| `flow/` | the ORFS configuration, SDC and corner timing script of tx_logic |
 | `tb/` | cocotb testbenches of tx_ctrl and tx_ser32, their cases, the bring-up trace and the reset test |
 | `txmodel/` | channel (RLGC in scikit-rf and its SPICE ladder), link model, driver characterisation, leg skew, comparator decisions and characterisation, replica curves, calibration model and bring-up, impedance after calibration, mismatch draws and the logic's trim searches, measurements |
 | `benches/` | signoff's command benches, the cell decks, the crossed-corner runner and the plot scripts |
@@ -185,4 +211,4 @@ A lane bench spends a quarter to a half of its CPU time before its transient (22
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow, the IBIS-AMI model and the doubled-wire-load lane are not built yet. CI takes more CPU time than its budget (ci_cost). The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The IBIS-AMI model and the doubled-wire-load lane are not built yet. The flow bench takes more CPU time than its share of CI (flow_cost). CI takes more CPU time than its budget (ci_cost). The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
