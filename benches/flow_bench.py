@@ -21,6 +21,10 @@ SECTIONS = ["units", "setup", "hold", "derate", "area", "cells", "checks", "end"
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
+# One thread: the same run took 481 CPU s on one and 546 on two, with equal figures,
+# and CPU time is the tighter of CI's budgets.
+THREADS = 1
+
 
 # Report parsing
 
@@ -153,7 +157,7 @@ def flow_make(work, *targets, log=None):
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise RuntimeError("FLOW_HOME does not hold the ORFS flow")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               f"NUM_CORES={os.environ.get('NUM_CORES', '2')}", *targets]
+               f"NUM_CORES={THREADS}", *targets]
     if log is None:
         return subprocess.run(command, capture_output=True, text=True, check=True).stdout
     with open(log, "w") as output:

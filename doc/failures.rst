@@ -847,8 +847,9 @@ Hold buffers on every input
 
 Detailed routing over its share of the budget
   The flow's share of CI is about 400 CPU s a run. Trial runs before
-  commit 93077cd took 736 CPU s with about 2,300 cells, and 523 CPU s with
-  the hold budgets fixed and the core at 35% (1,950 cells, 2 cores).
+  commit 93077cd took 736 CPU s with 2,639 cells (tie cells included), and
+  523 CPU s with the hold budgets fixed and the core at 35% (2,292 cells,
+  2 cores).
   Detailed routing is most of it, and its first two passes took 120 to 150
   CPU s each in every trial. One tie cell for the whole block in place of
   one beside each flip-flop made the run longer (644 CPU s), as did routing
