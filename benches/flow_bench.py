@@ -21,8 +21,8 @@ SECTIONS = ["units", "setup", "hold", "derate", "area", "cells", "checks", "end"
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
-# One thread: the same run took 481 CPU s on one and 546 on two, with equal figures,
-# and CPU time is the tighter of CI's budgets.
+# One thread: the flow of commit 0aa8881 took 481 CPU s on one and that of 93077cd 546
+# on two, with equal figures, and CPU time is the tighter of CI's budgets.
 THREADS = 1
 
 

@@ -37,6 +37,7 @@ title_line.style = pya.Annotation.StyleLine
 title_line.outline = pya.Annotation.OutlineDiag
 view.insert_annotation(title_line)
 
-target = pya.DBox(die.left, die.bottom, die.right, die.top + headroom)
+side = die.width() * 0.02
+target = pya.DBox(die.left - side, die.bottom, die.right + side, die.top + headroom)
 height = round(WIDTH * target.height() / target.width())
 view.save_image_with_options(out, WIDTH, height, 0, 1, 0, target, False)

@@ -849,11 +849,13 @@ Detailed routing over its share of the budget
   The flow's share of CI is about 400 CPU s a run. Trial runs before
   commit 93077cd took 736 CPU s with 2,639 cells (tie cells included), and
   523 CPU s with the hold budgets fixed and the core at 35% (2,292 cells,
-  2 cores).
-  Detailed routing is most of it, and its first two passes took 120 to 150
-  CPU s each in every trial. One tie cell for the whole block in place of
-  one beside each flip-flop made the run longer (644 CPU s), as did routing
-  on M2 to M5 alone, whose first pass took 136 CPU s. Every flip-flop of the
-  logic has an asynchronous reset and maps to DFFASRHQNx1 with its unused
-  pin tied high, so 341 of the cells are tie cells. The cost stays open in
-  signoff/pending.
+  2 threads). Detailed routing is most of it, and its first two passes
+  took 120 to 150 CPU s each in every trial. One tie cell for the whole
+  block in place of one beside each flip-flop made the run longer (644 CPU
+  s), and routing on M2 to M5 alone did not help either (136 CPU s for the
+  first pass, against 123). Every flip-flop of the logic has an
+  asynchronous reset and maps to DFFASRHQNx1 with its unused pin tied
+  high, so 341 of the cells are tie cells. On one thread the run of commit
+  0aa8881 took 481 CPU s where commit 93077cd took 546 on two, with equal
+  figures, so the bench now runs the flow on one thread. The cost stays
+  open in signoff/pending.

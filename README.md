@@ -89,7 +89,7 @@ The lane's zq and level codes come from tx_ctrl itself. At each corner the lane 
 
 tx_logic (rtl/tx_logic.sv) holds tx_ctrl and tx_ser32 with d32 between them, and the flow bench runs it through the stock ORFS flow for asap7. Its inputs lie in flow/: config.mk, the SDC (tx_logic.sdc, in ps and fF) and the script that times each corner. Synthesis maps to the slow library, and the flow repairs the slow and fast corners together with a hold margin of 10 ps. The SDC gives CK500 a period of 2 ns and CK2G 500 ps, both rising at time zero, two CK2G cycles of setup for the word load, 20 ps of setup and 5 ps of hold uncertainty, and a derate of 5% early and late on cells and nets. After the flow the bench reads the final database with its extracted parasitics into OpenROAD once for each corner, slow and then fast, each alone. It reports the worst setup and hold slack over the path groups, the derate that the timer holds and the detailed router's last violation count.
 
-The figures below come from `signoff sim signoff/tx16.toml flow` on commit 93077cd (2 cores, with other jobs running on the machine).
+The figures below come from `signoff sim signoff/tx16.toml flow` on commit faa68bc, which runs the flow on one thread, with other jobs running on the machine.
 
 | figure | limit | value |
 |---|---|---|
@@ -99,14 +99,14 @@ The figures below come from `signoff sim signoff/tx16.toml flow` on commit 93077
 | derate read back (%) | 5 min | 5.00 |
 | cells, tie cells included | | 2,292 |
 | design area (um2), utilisation | | 309, 40% |
-| CPU s, flow and timing | | 546 (540 in the flow) |
-| wall time (s) | | 350 |
+| CPU s, flow and timing | | 486 (480 in the flow) |
+| wall time (s) | | 485 |
 
 The worst setup path at the slow corner is tx_ser32's word marker from CK2G falling to the next rising edge, half a cycle. The worst hold paths are a register input at the slow corner and the comparator's synchroniser in tx_ctrl at the fast one.
 
 ![Routed tx_logic](doc/img/flow_layout.png)
 
-The plot shows M1 to M7 of the final GDS of the same run (`make flow-plot RUN=build/signoff/tx16.sim.flow/spec/flow/tt`). The planted layout fault (tests/faults/derate_late_only.patch) gives the derate for late paths only. Applied by hand to a copy of commit 93077cd, its run read back a derate of 0% and missed flow_derate, with every other flow row still met, in 518 CPU s and 333 s of wall time.
+The plot shows M1 to M7 of the final GDS of the same run (`make flow-plot RUN=build/signoff/tx16.sim.flow/spec/flow/tt`). The planted layout fault (tests/faults/derate_late_only.patch) gives the derate for late paths only. Applied by hand to a copy of commit faa68bc, its run read back a derate of 0% and missed flow_derate, with every other flow row still met, in 526 CPU s and 525 s of wall time.
 
 ## Ports of tx_lane
 
@@ -183,7 +183,7 @@ make mismatch CORNER=tt  # the mismatch bench at one corner, ten seeds, as CI ru
 
 `make lane` prints the transient's progress (simulated time against the stop time) every 30 seconds, then the lane's figures, the rows that are still open, and where the run folder and the eye plot (build/lane/eye_tt.png) are. It ends with status 0 when the lane ran and carried its 127 bits without an error, whatever the open rows. On this machine the typical lane takes about 17 minutes of wall time alone (step study at commit 268e231).
 
-`make flow` runs the flow bench alone (about 6 minutes on 2 cores) and leaves its run in build/signoff/tx16.sim.flow/spec/flow/tt, and `make flow-plot RUN=...` redraws doc/img/flow_layout.png from a run's final GDS in KLayout.
+`make flow` runs the flow bench alone (about 8 minutes on one thread) and leaves its run in build/signoff/tx16.sim.flow/spec/flow/tt, and `make flow-plot RUN=...` redraws doc/img/flow_layout.png from a run's final GDS in KLayout.
 
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
