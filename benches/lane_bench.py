@@ -6,6 +6,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import struct
 import subprocess
 import sys
@@ -66,6 +67,27 @@ PROGRESS_SECONDS = 10
 PROGRESS_FILE = "progress.txt"
 RAW_FILE = "lane.raw"
 RAW_HEAD = 65536
+
+# Wire load of every local net, and the cells that the doubled-wire lane loads with twice it
+WIRE = 0.15e-15
+DOUBLED_CELLS = ("mux", "pre")
+
+# Supply probes of tx_lane's blocks, by block. The blocks' energies must add
+# up to the supply's within SPLIT_TOLERANCE_PCT.
+BLOCKS = {
+    "clkbuf": "xser.vclkbuf",
+    "ser2": "xser.vser2",
+    "retime": "xser.vretime",
+    "mux4": "xser.vmux4",
+    "decode": "xdrv.vdecode",
+    "curbuf": "xdrv.vcurbuf",
+    "predrv": "xdrv.vpredrv",
+    "leg": "xdrv.vleg",
+    "replica": "xcal.vreplica",
+    "reference": "xcal.vreference",
+    "comparator": "xcal.vcomparator",
+}
+SPLIT_TOLERANCE_PCT = 1.0
 
 
 class BenchError(RuntimeError):
@@ -290,6 +312,17 @@ def timeline(end):
     return ck2g_rise, ck2g_rise + (end + FLIGHT_UI) * UI
 
 
+def wire_loads(wire, doubled=False):
+    """Wire loads of tx_lane's mux4, curbuf and predrv cells, with mux4 and predrv at twice wire if doubled."""
+    if not 0 < wire < 1e-14:
+        raise BenchError(f"a wire load of {wire} F is outside (0, 10 fF)")
+    return {cell: f"{wire * (2 if doubled and cell in DOUBLED_CELLS else 1):.4g}" for cell in ("mux", "drv", "pre")}
+
+
+def block_probes():
+    return [f"i(v.xlane.{path})" for path in BLOCKS.values()]
+
+
 def deck(env, pins, words, wire, tstop, channel_file, gates, step):
     vdd = float(env["vdd"])
     ck2g_rise, _ = timeline(0)
@@ -340,12 +373,13 @@ def deck(env, pins, words, wire, tstop, channel_file, gates, step):
     for pin, bit in pins.items():
         lines += [f"v{pin} {pin}_src 0 pwl(0 0 {RAMP:.4g} {vdd * bit:.4g})", f"r{pin} {pin}_src {pin} 1k"]
 
-    saved = ["v(farp)", "v(farn)", "i(vslice)", *(f"v(ck4g{phase})" for phase in range(4)), *gates.values()]
+    saved = ["v(farp)", "v(farn)", "i(vslice)", *(f"v(ck4g{phase})" for phase in range(4)), *gates.values(),
+             *block_probes()]
     lines += [
         "",
         "xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2g ck4g0 ck4g1 ck4g2 ck4g3",
         "+ " + " ".join(pins) + " cmp_out cmp_done txp txn zq vdd 0 tx_lane"
-        + f" wmux={wire['mux']} wdrv={wire['drv']}",
+        + f" wmux={wire['mux']} wdrv={wire['drv']} wpre={wire['pre']}",
         "",
         "* reference resistor on zq, and the logic's synchroniser inputs on the comparator",
         f"rref zq 0 {{{REFERENCE_OHM}*rref_factor}}",
@@ -432,79 +466,149 @@ def report(folder, line):
     part.replace(folder / PROGRESS_FILE)
 
 
-def run_ngspice(folder, text, corner, tstop):
-    (folder / "lane.sp").write_text(text)
-    (folder / RAW_FILE).unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+class Transient:
+    """One ngspice run of a lane deck in a folder of its own, started without waiting for it."""
+
+    def __init__(self, name, folder, text, tstop):
+        self.name, self.folder, self.text, self.tstop = name, Path(folder), text, tstop
+        self.process = None
+        self.cpu = None
+
+    def start(self, init):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if init.is_file() and init.resolve() != (self.folder / ".spiceinit").resolve():
+            shutil.copy(init, self.folder / ".spiceinit")
+        (self.folder / "lane.sp").write_text(self.text)
+        (self.folder / RAW_FILE).unlink(missing_ok=True)
+        with open(self.folder / "lane.log", "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=self.folder, stdout=log,
+                                            stderr=subprocess.STDOUT)
+
+    def poll(self, block=False):
+        """True once ngspice has exited. Each run is reaped on its own, so that its CPU time is its own."""
+        if self.cpu is not None:
+            return True
+        if self.process is None:
+            return False
+        pid, status, usage = os.wait4(self.process.pid, 0 if block else os.WNOHANG)
+        if pid == 0:
+            return False
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu = usage.ru_utime + usage.ru_stime
+        return True
+
+    def stop(self):
+        if self.process is not None and self.cpu is None:
+            self.process.kill()
+            self.poll(block=True)
+
+    def progress(self, corner, minutes):
+        label = f"{corner} {self.name}" if self.name else corner
+        return progress_line(label, raw_time(self.folder / RAW_FILE), self.tstop, minutes)
+
+    def result(self):
+        """Time points and CPU seconds of a finished run; a failed or short run fails."""
+        log = (self.folder / "lane.log").read_text(errors="replace")
+        if self.process.returncode != 0 or "lane_done" not in log or re.search(r"(?m)^(Error|.*simulation\(s\) aborted)", log):
+            raise BenchError(f"ngspice failed in {self.folder}/lane.log")
+        points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
+        if not points:
+            raise BenchError(f"ngspice printed no transient time points in {self.folder}/lane.log")
+        reached = raw_time(self.folder / RAW_FILE)
+        if reached is None or reached < self.tstop * (1 - 1e-9):
+            raise BenchError(f"the transient in {self.folder} stopped at {reached} s of {self.tstop:.6g} s")
+        return int(points.group(1)), self.cpu
+
+
+def run_transients(runs, folder, corner):
+    """Run the lanes side by side, one ngspice process each. The first to fail stops the others."""
     started = time.monotonic()
-    with open(folder / "lane.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        try:
-            while True:
-                try:
-                    process.wait(PROGRESS_SECONDS)
-                    break
-                except subprocess.TimeoutExpired:
-                    minutes = (time.monotonic() - started) / 60
-                    report(folder, progress_line(corner, raw_time(folder / RAW_FILE), tstop, minutes))
-        finally:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results = {}
+    try:
+        for run in runs:
+            run.start(folder / ".spiceinit")
+        while len(results) < len(runs):
+            for run in runs:
+                if run.name not in results and run.poll():
+                    results[run.name] = run.result()
+            if len(results) < len(runs):
+                time.sleep(PROGRESS_SECONDS)
+                minutes = (time.monotonic() - started) / 60
+                report(folder, " | ".join(run.progress(corner, minutes) for run in runs if run.name not in results))
+    finally:
+        for run in runs:
+            run.stop()
     report(folder, f"lane {corner}: transient finished after {(time.monotonic() - started) / 60:.0f} min, measuring")
-
-    log = (folder / "lane.log").read_text(errors="replace")
-    if process.returncode != 0 or "lane_done" not in log or re.search(r"(?m)^(Error|.*simulation\(s\) aborted)", log):
-        raise BenchError(f"ngspice failed in {folder}/lane.log")
-    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
-    if not points:
-        raise BenchError("ngspice printed no transient time points")
-    reached = raw_time(folder / RAW_FILE)
-    if reached is None or reached < tstop * (1 - 1e-9):
-        raise BenchError(f"the transient stopped at {reached} s of {tstop:.6g} s")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return int(points.group(1)), cpu
+    return [results[run.name] for run in runs]
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--pattern", default="prbs7", choices=["prbs7", "single"])
-    parser.add_argument("--ffe", default="on", choices=["on", "off"])
-    parser.add_argument("--wire", type=float, default=0.15e-15)
-    parser.add_argument("--step", type=float, default=LANE_STEP, help="largest transient step (s)")
-    parser.add_argument("--words", type=int, default=None, help="PRBS7 words to send after the lead-in, one bit fewer compared than sent")
-    parser.add_argument("--lead", type=int, default=LEAD_WORDS, help="PRBS7 words sent before the compared bits")
-    parser.add_argument("--codes", default=None, help="pre,post,zq_pu,zq_pd for trial runs without the driver and model")
-    args = parser.parse_args()
-    if not 0 < args.step <= 10e-12:
-        raise BenchError(f"a step of {args.step} s is outside (0, 10 ps]")
-    env = environment()
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
+def window_integral(t, values, start, stop):
+    """Trapezoidal integral of values(t) from start to stop, both ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.shape != values.shape or t.size < 2:
+        raise ValueError("time and values must be 1-D arrays of equal length, 2 points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))) or np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise strictly and every value must be finite")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.4e} to {stop:.4e} s is outside the data or empty")
+    inside = (t > start) & (t < stop)
+    window_t = np.concatenate(([start], t[inside], [stop]))
+    window_v = np.concatenate(([np.interp(start, t, values)], values[inside], [np.interp(stop, t, values)]))
+    return float(np.sum(0.5 * (window_v[1:] + window_v[:-1]) * np.diff(window_t)))
 
-    report(folder, f"lane {env['corner']}: driver and model first")
-    started = cpu_seconds()
-    codes, model_eye, calibration = choose_codes(env, folder, args.ffe, args.codes,
-                                                 skew=args.pattern == "prbs7")
-    preparation = cpu_seconds() - started
-    if calibration is not None:
-        codes["cmp_trim"] = calibration["cmp_trim"]
-    pins = code_pins(codes)
 
-    # Transistor lane
-    bits, search, compared = sent_bits(args.pattern, args.words, args.lead)
-    words = stimulus.d8_words(bits)
-    channel_file = folder / "channel.sp"
-    channel.write_spice(channel_file)
-    ck2g_rise, tstop = timeline(sum(compared))
-    wire = {"mux": f"{args.wire:.4g}", "drv": f"{args.wire:.4g}"}
-    gates = probes(codes["pre"], codes["post"])
-    text = deck(env, pins, words, wire, tstop, channel_file, gates, args.step)
-    points, cpu = run_ngspice(folder, text, env["corner"], tstop)
+def block_energies(t, currents, vdd, start, stop, bits):
+    """Energy a bit of each block (J) from its probe's current, which flows from vdd into the block.
 
-    t, (far, supply, *rest) = measure.read_wrdata(folder / "far.txt", 6 + len(gates))
-    clocks, gates = rest[:4], dict(zip(gates, rest[4:]))
+    A block that draws next to nothing can come out a little below zero,
+    because charge coupled in from its neighbours need not balance over the
+    window, so no sign is refused here. The sum is checked against the supply.
+    """
+    if not bits >= 1:
+        raise ValueError(f"bit count must be 1 or more, got {bits}")
+    return {name: vdd * window_integral(t, current, start, stop) / bits for name, current in currents.items()}
+
+
+def split_difference_pct(total, blocks):
+    """The blocks' sum less the supply's energy, in percent of the supply's."""
+    if not blocks:
+        raise ValueError("no block energies")
+    if not math.isfinite(total) or total <= 0:
+        raise ValueError(f"the supply's energy is {total}")
+    return (sum(blocks.values()) - total) / total * 100
+
+
+def circular_shift(reference, changed, period):
+    """changed less reference on a circle of one period, from -period/2 to period/2."""
+    return (changed - reference + period / 2) % period - period / 2
+
+
+def shifts(reference, doubled):
+    """Doubled-wire figures less the reference lane's, as {figure name: value} in the printed units."""
+    found = {
+        "eye_height_shift_mv": (doubled["eye_height"] - reference["eye_height"]) * 1e3,
+        "eye_width_shift_ui": doubled["eye_width"] - reference["eye_width"],
+        "energy_shift_pj_per_bit": (doubled["energy"] - reference["energy"]) * 1e12,
+    }
+    if set(reference["phases"]) != set(doubled["phases"]):
+        raise BenchError(f"the lanes probe other gates: {sorted(reference['phases'])} and {sorted(doubled['phases'])}")
+    for name in reference["phases"]:
+        moved = circular_shift(reference["phases"][name], doubled["phases"][name], UI)
+        found[f"{name}_switch_phase_shift_ps"] = moved * 1e12
+    if "switch_skew" in reference:
+        found["switch_skew_shift_ps"] = (doubled["switch_skew"] - reference["switch_skew"]) * 1e12
+    return found
+
+
+def measure_lane(folder, vdd, plan, gates, pattern):
+    """Bits, eye, energy by block and switch phases of a finished lane, from its far.txt."""
+    bits, search, compared, ck2g_rise, tstop = plan
+    columns = 6 + len(gates) + len(BLOCKS)
+    t, (far, supply, *rest) = measure.read_wrdata(folder / "far.txt", columns)
+    clocks = rest[:4]
+    waves = dict(zip(gates, rest[4:4 + len(gates)]))
+    currents = dict(zip(BLOCKS, rest[4 + len(gates):]))
     grid, far_uniform = measure.resample(t, far, STEP)
 
     # Bits: find the sampling phase, then the latency against what was sent
@@ -517,28 +621,129 @@ def main():
     reference = bits[first:first + count]
     t_first, aligned = centred_eye(grid, far_uniform, window_start + phase - UI / 2 + (latency + first) * UI,
                                    reference)
-    energy = measure.energy_per_bit(t, supply, vdd, t_first, t_first + count * UI, count)
+    stop = t_first + count * UI
+    energy = measure.energy_per_bit(t, supply, vdd, t_first, stop, count)
+    blocks = block_energies(t, currents, vdd, t_first, stop, count)
+    difference = split_difference_pct(energy, blocks)
+    if abs(difference) > SPLIT_TOLERANCE_PCT:
+        raise BenchError(f"the blocks' energies in {folder} add up to {difference:+.2f}% off the supply's")
 
+    found = {"bit_errors": bit_errors, "bits_compared": count, "latency": latency,
+             "eye_height": aligned["eye_height"], "eye_width": aligned["eye_width"], "energy": energy,
+             "blocks": blocks, "split_difference_pct": difference, "phases": {},
+             "eye": (grid, far_uniform, t_first, count, aligned)}
+    if pattern == "prbs7":
+        # Clock-to-switch delays are told modulo one UI, since every UI has a CK4G edge.
+        found["phases"] = timing.switch_phases(t, clocks, waves, vdd / 2, UI)
+        if len(found["phases"]) > 1:
+            found["switch_skew"] = timing.circular_spread(found["phases"].values(), UI)
+        if "post" in waves:
+            found["post_gate_glitches"] = timing.glitches(t, waves["post"], 0.3 * vdd, 0.7 * vdd, UI / 2,
+                                                          t_first, t[-1] - UI)
+    return found
+
+
+def lane_figures(found, points, cpu, tstop):
+    """Printed figures of one measured lane."""
     figures = {
-        "bit_errors": f"{bit_errors}",
-        "bits_compared": f"{count}",
-        "latency_ui": f"{latency}",
+        "bit_errors": f"{found['bit_errors']}",
+        "bits_compared": f"{found['bits_compared']}",
+        "latency_ui": f"{found['latency']}",
+        "eye_height_mv": f"{found['eye_height'] * 1e3:.2f}",
+        "eye_width_ui": f"{found['eye_width']:.3f}",
+        "energy_pj_per_bit": f"{found['energy'] * 1e12:.4f}",
+    }
+    for name, value in found["blocks"].items():
+        figures[f"energy_{name}_pj_per_bit"] = f"{value * 1e12:.5f}"
+    figures["energy_split_difference_pct"] = f"{found['split_difference_pct']:.4f}"
+    for name, value in found["phases"].items():
+        figures[f"{name}_switch_phase_ps"] = f"{value * 1e12:.2f}"
+    if "switch_skew" in found:
+        figures["switch_skew_ps"] = f"{found['switch_skew'] * 1e12:.2f}"
+    if "post_gate_glitches" in found:
+        figures["post_gate_glitches"] = f"{found['post_gate_glitches']}"
+    figures.update({
+        "time_steps": f"{points}",
+        "cpu_s": f"{cpu:.1f}",
+        "cpu_s_per_bit": f"{cpu / (tstop / UI):.3f}",
+        "bits_simulated": f"{int(tstop / UI)}",
+    })
+    return figures
+
+
+def write_figures(path, figures):
+    Path(path).write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pattern", default="prbs7", choices=["prbs7", "single"])
+    parser.add_argument("--ffe", default="on", choices=["on", "off"])
+    parser.add_argument("--wire", type=float, default=WIRE)
+    parser.add_argument("--wire2x", action="store_true",
+                        help="a reference lane and one with the mux4 and predrv wire loads doubled, side by side")
+    parser.add_argument("--step", type=float, default=LANE_STEP, help="largest transient step (s)")
+    parser.add_argument("--words", type=int, default=None, help="PRBS7 words to send after the lead-in, one bit fewer compared than sent")
+    parser.add_argument("--lead", type=int, default=LEAD_WORDS, help="PRBS7 words sent before the compared bits")
+    parser.add_argument("--codes", default=None, help="pre,post,zq_pu,zq_pd for trial runs without the driver and model")
+    args = parser.parse_args()
+    if not 0 < args.step <= 10e-12:
+        raise BenchError(f"a step of {args.step} s is outside (0, 10 ps]")
+    if args.wire2x and (args.pattern, args.ffe) != ("prbs7", "on"):
+        raise BenchError("the doubled-wire lane runs PRBS7 with the FFE on")
+    env = environment()
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+
+    report(folder, f"lane {env['corner']}: driver and model first")
+    started = cpu_seconds()
+    codes, model_eye, calibration = choose_codes(env, folder, args.ffe, args.codes,
+                                                 skew=args.pattern == "prbs7")
+    doubled_skew = None
+    if args.wire2x and calibration is not None:
+        doubled_skew = leg_skew.measure_codes(env["header"], env["netlist"], folder / "skew", codes["pre"],
+                                              codes["post"], codes["zq_pu"], codes["zq_pd"], codes["level"],
+                                              wire=2 * args.wire)
+    preparation = cpu_seconds() - started
+    if calibration is not None:
+        codes["cmp_trim"] = calibration["cmp_trim"]
+    pins = code_pins(codes)
+
+    # Transistor lanes, the same codes and stimulus in each
+    bits, search, compared = sent_bits(args.pattern, args.words, args.lead)
+    words = stimulus.d8_words(bits)
+    channel_file = folder / "channel.sp"
+    channel.write_spice(channel_file)
+    ck2g_rise, tstop = timeline(sum(compared))
+    gates = probes(codes["pre"], codes["post"])
+    if args.wire2x:
+        lanes = {"reference": (folder / "reference", wire_loads(args.wire)),
+                 "doubled": (folder / "doubled", wire_loads(args.wire, doubled=True))}
+    else:
+        lanes = {"": (folder, wire_loads(args.wire))}
+    runs = [Transient(name, where, deck(env, pins, words, wire, tstop, channel_file, gates, args.step), tstop)
+            for name, (where, wire) in lanes.items()]
+    results = dict(zip(lanes, run_transients(runs, folder, env["corner"])))
+
+    plan = (bits, search, compared, ck2g_rise, tstop)
+    measured = {}
+    for name, (where, _) in lanes.items():
+        measured[name] = measure_lane(where, vdd, plan, gates, args.pattern)
+        write_figures(where / "figures.txt", lane_figures(measured[name], *results[name], tstop))
+    main_lane = "doubled" if args.wire2x else ""
+    found = measured[main_lane]
+
+    figures = lane_figures(found, *results[main_lane], tstop)
+    figures.update({
         "pre_code": f"{codes['pre']}",
         "post_code": f"{codes['post']}",
         "zq_pu_code": f"{codes['zq_pu']}",
         "zq_pd_code": f"{codes['zq_pd']}",
         "level_code": f"{codes['level']}",
-        "eye_height_mv": f"{aligned['eye_height'] * 1e3:.2f}",
-        "eye_width_ui": f"{aligned['eye_width']:.3f}",
-        "energy_pj_per_bit": f"{energy * 1e12:.4f}",
         "step_ps": f"{args.step * 1e12:.4g}",
-        "time_steps": f"{points}",
         "preparation_cpu_s": f"{preparation:.1f}",
         "reused_cpu_s": f"{store.reused_cpu_s():.1f}",
-        "cpu_s": f"{cpu:.1f}",
-        "cpu_s_per_bit": f"{cpu / (tstop / UI):.3f}",
-        "bits_simulated": f"{int(tstop / UI)}",
-    }
+    })
     if calibration is not None:
         figures["cal_status"] = f"{calibration['status']}"
         figures["cal_timeout"] = f"{calibration['timeout']}"
@@ -548,28 +753,43 @@ def main():
             print(f"leg skew at the chosen codes: worst gate {calibration['leg_skew_gate']}")
     if model_eye is not None:
         figures["model_eye_height_mv"] = f"{model_eye['eye_height'] * 1e3:.2f}"
-        error = abs(model_eye["eye_height"] - aligned["eye_height"]) / abs(aligned["eye_height"]) * 100
+        error = abs(model_eye["eye_height"] - found["eye_height"]) / abs(found["eye_height"]) * 100
         figures["model_eye_error_pct"] = f"{error:.2f}"
-    if args.pattern == "prbs7":
-        # Clock-to-switch delays are told modulo one UI, since every UI has a CK4G edge.
-        phases = timing.switch_phases(t, clocks, gates, vdd / 2, UI)
-        for name, value in phases.items():
-            figures[f"{name}_switch_phase_ps"] = f"{value * 1e12:.2f}"
-        if len(phases) > 1:
-            figures["switch_skew_ps"] = f"{timing.circular_spread(phases.values(), UI) * 1e12:.2f}"
-        if "post" in gates:
-            steady = timing.glitches(t, gates["post"], 0.3 * vdd, 0.7 * vdd, UI / 2, t_first, t[-1] - UI)
-            figures["post_gate_glitches"] = f"{steady}"
-        plot_eye(folder / "lane_eye.png", grid, far_uniform, t_first, count, aligned, env["corner"])
 
-    # Every figure is printed only once the run and its plot are done, so a
+    if args.wire2x:
+        reference = measured["reference"]
+        if reference["bit_errors"] or reference["bits_compared"] != found["bits_compared"]:
+            raise BenchError(f"the reference lane has {reference['bit_errors']} errors in "
+                             f"{reference['bits_compared']} bits, so the shifts mean nothing")
+        figures.update({
+            "reference_bit_errors": f"{reference['bit_errors']}",
+            "reference_bits_compared": f"{reference['bits_compared']}",
+            "reference_eye_height_mv": f"{reference['eye_height'] * 1e3:.2f}",
+            "reference_eye_width_ui": f"{reference['eye_width']:.3f}",
+            "reference_energy_pj_per_bit": f"{reference['energy'] * 1e12:.4f}",
+            "reference_cpu_s": f"{results['reference'][1]:.1f}",
+        })
+        for name, value in shifts(reference, found).items():
+            figures[name] = f"{value:.4f}" if name.startswith(("energy", "eye_width")) else f"{value:.2f}"
+        if doubled_skew is not None:
+            single = calibration["leg_skew_ps"]
+            figures["reference_leg_skew_chosen_ps"] = f"{single:.3f}"
+            figures["leg_skew_chosen_ps"] = f"{doubled_skew['skew_ps']:.3f}"
+            figures["leg_skew_shift_ps"] = f"{doubled_skew['skew_ps'] - single:.3f}"
+            print(f"leg skew with doubled wire loads: worst gate {doubled_skew['worst']}")
+
+    if args.pattern == "prbs7":
+        title = "doubled mux4 and predrv wire loads" if args.wire2x else None
+        plot_eye(folder / "lane_eye.png", *found["eye"], env["corner"], title)
+
+    # Every figure is printed only once the runs and the plot are done, so a
     # run that stops early leaves none for make to take.
     for name, value in figures.items():
         print(f"{name} = {value}")
-    report(folder, f"lane {env['corner']}: done, {bit_errors} errors in {count} bits")
+    report(folder, f"lane {env['corner']}: done, {found['bit_errors']} errors in {found['bits_compared']} bits")
 
 
-def plot_eye(path, t, v, t_first, count, found, corner):
+def plot_eye(path, t, v, t_first, count, found, corner, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -583,7 +803,8 @@ def plot_eye(path, t, v, t_first, count, found, corner):
         axes.plot((t[keep] - low) / UI, v[keep] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.set_xlabel("UI")
     axes.set_ylabel("far-end differential (mV)")
-    axes.set_title(f"benches/lane_bench.py at {corner}: {count} PRBS7 bits, transistors", fontsize=9)
+    label = f"\n{title}" if title else ""
+    axes.set_title(f"benches/lane_bench.py at {corner}: {count} PRBS7 bits, transistors{label}", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -1,5 +1,7 @@
+import os
 import re
 import struct
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -279,7 +281,7 @@ def deck_text(step=2e-12):
     words = lane_bench.stimulus.d8_words(bits)
     _, tstop = lane_bench.timeline(bits.size)
     gates = lane_bench.probes(CODES["pre"], CODES["post"])
-    wire = {"mux": "1.5e-16", "drv": "1.5e-16"}
+    wire = {"mux": "3e-16", "drv": "1.5e-16", "pre": "3e-16"}
     return lane_bench.deck(ENV, lane_bench.code_pins(CODES), words, wire, tstop, Path("/h/channel.sp"), gates, step), tstop
 
 
@@ -552,3 +554,264 @@ def test_the_sampling_phase_is_searched_over_data_not_the_start():
     assert min(off, 1.0 - off) < 0.02
     assert phase == pytest.approx(ui / 2, abs=0.02 * ui)
     assert start / ui == pytest.approx(0.3, abs=0.02)
+
+
+# Wire loads and supply probes
+
+def test_the_doubled_lane_doubles_mux4_and_predrv_alone():
+    assert lane_bench.wire_loads(0.15e-15) == {"mux": "1.5e-16", "drv": "1.5e-16", "pre": "1.5e-16"}
+    assert lane_bench.wire_loads(0.15e-15, doubled=True) == {"mux": "3e-16", "drv": "1.5e-16", "pre": "3e-16"}
+    for wire in (0, -1e-16, 1e-12, float("nan")):
+        with pytest.raises(lane_bench.BenchError):
+            lane_bench.wire_loads(wire)
+
+
+def test_deck_passes_each_wire_load_and_writes_every_block_probe():
+    text, _ = deck_text()
+    assert re.search(r"(?m) tx_lane wmux=3e-16 wdrv=1\.5e-16 wpre=3e-16$", joined(text))
+    saved = re.search(r"(?m)^\.save (.*)$", text)[1].split()
+    written = re.search(r"(?m)^wrdata far\.txt (.*)$", text)[1].split()
+    probes = [f"i(v.xlane.{path})" for path in lane_bench.BLOCKS.values()]
+    assert written[-len(probes):] == probes
+    assert set(probes) <= set(saved)
+
+
+def instances(name):
+    """(instance, positional nodes, subckt, parameters) of every X line in a hand-written level."""
+    found = []
+    for line in joined((ROOT / "spice" / f"{name}.sp").read_text()).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            found.append((words[0], nodes[:-1], nodes[-1], [word for word in words if "=" in word]))
+    return found
+
+
+def test_wire_parameters_reach_their_own_cells_alone():
+    for instance, _, cell, parameters in instances("tx_serialiser"):
+        assert ("wire={wmux}" in parameters) == (cell == "mux4"), instance
+    for instance, _, cell, parameters in instances("tx_driver"):
+        assert ("wire={wdrv}" in parameters) == (cell == "curbuf"), instance
+        assert ("wire={wpre}" in parameters) == (cell == "predrv"), instance
+    lane = joined((ROOT / "spice" / "tx_lane.sp").read_text())
+    assert re.search(r"(?m)^xser .* tx_serialiser wmux=\{wmux\}$", lane)
+    assert re.search(r"(?m)^xdrv .* tx_driver wdrv=\{wdrv\} wpre=\{wpre\}$", lane)
+    for level in ("tx_lane", "tx_driver"):
+        header = re.search(rf"(?m)^\.subckt {level} .*$", joined((ROOT / "spice" / f"{level}.sp").read_text()))[0]
+        assert "wpre=0.15f" in header and "wdrv=0.15f" in header
+
+
+def test_every_block_takes_its_supply_through_its_probe():
+    rails = {}
+    for level in ("tx_serialiser", "tx_driver", "tx_cal"):
+        text = joined((ROOT / "spice" / f"{level}.sp").read_text())
+        for source, rail in re.findall(r"(?m)^(v\w+) vdd (vdd_\w+) 0$", text):
+            rails[rail] = source
+        for instance, nodes, _, _ in instances(level):
+            assert nodes[-2:][1] == "vss" and nodes[-2] in rails, instance
+        assert not re.search(r"(?m)^r\w+ vdd ", text)
+    prefixes = {"xser": "tx_serialiser", "xdrv": "tx_driver", "xcal": "tx_cal"}
+    assert sorted(path.split(".")[1] for path in lane_bench.BLOCKS.values()) == sorted(rails.values())
+    assert {path.split(".")[0] for path in lane_bench.BLOCKS.values()} == set(prefixes)
+
+
+# Energy by block
+
+def test_window_integral_of_a_ramp_and_a_step():
+    t = np.linspace(0.0, 10e-12, 11)
+    assert lane_bench.window_integral(t, t * 1e9, 2e-12, 6e-12) == pytest.approx(0.5 * 1e9 * (36 - 4) * 1e-24)
+    step = np.where(t < 5e-12, 1e-3, 3e-3)
+    assert lane_bench.window_integral(t, step, 0.0, 10e-12) == pytest.approx(2e-3 * 10e-12, rel=0.06)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-12, 5e-12), (2e-12, 11e-12), (5e-12, 5e-12)])
+def test_window_integral_outside_the_data_fails(start, stop):
+    t = np.linspace(0.0, 10e-12, 11)
+    with pytest.raises(ValueError):
+        lane_bench.window_integral(t, np.ones_like(t), start, stop)
+
+
+def test_window_integral_of_a_garbled_trace_fails():
+    t = np.linspace(0.0, 10e-12, 11)
+    with pytest.raises(ValueError):
+        lane_bench.window_integral(t, np.full_like(t, np.nan), 1e-12, 2e-12)
+    with pytest.raises(ValueError):
+        lane_bench.window_integral(t, np.ones(5), 1e-12, 2e-12)
+
+
+def test_block_energies_add_up_to_the_supply():
+    t = np.linspace(0.0, 100e-12, 101)
+    currents = {"leg": np.full_like(t, 3e-3), "predrv": np.full_like(t, 1e-3)}
+    blocks = lane_bench.block_energies(t, currents, 0.7, 10e-12, 90e-12, 4)
+    assert blocks["leg"] == pytest.approx(0.7 * 3e-3 * 20e-12)
+    assert blocks["predrv"] == pytest.approx(0.7 * 1e-3 * 20e-12)
+    total = lane_bench.measure.energy_per_bit(t, np.full_like(t, -4e-3), 0.7, 10e-12, 90e-12, 4)
+    assert lane_bench.split_difference_pct(total, blocks) == pytest.approx(0.0, abs=1e-9)
+    assert lane_bench.split_difference_pct(total * 0.98, blocks) == pytest.approx(100 * (1 / 0.98 - 1))
+    assert lane_bench.split_difference_pct(total * 1.02, blocks) == pytest.approx(100 * (1 / 1.02 - 1))
+
+
+@pytest.mark.parametrize("total, blocks", [(1e-13, {}), (0.0, {"leg": 1e-13}), (float("nan"), {"leg": 1e-13})])
+def test_split_without_blocks_or_supply_fails(total, blocks):
+    with pytest.raises(ValueError):
+        lane_bench.split_difference_pct(total, blocks)
+
+
+# A measured lane from a written far.txt
+
+SUPPLY_A = 2e-3
+SHARES = {name: (index + 1) for index, name in enumerate(lane_bench.BLOCKS)}
+
+
+def write_far(path, latency=12, flip=None, probe_sign=1.0, drop=0, garble=False):
+    """far.txt of a perfect lane: +-0.1 V NRZ with 10 ps edges, sent bit k in far-end slot k + latency
+    after the decisions start, a constant supply current split between the blocks by SHARES, clocks and no gates."""
+    bits, search, compared = lane_bench.sent_bits("prbs7", words=2)
+    ck2g_rise, tstop = lane_bench.timeline(sum(compared))
+    far_bits = bits.copy()
+    if flip is not None:
+        far_bits[flip] ^= 1
+    t = np.arange(0.0, tstop + 0.1e-12, 0.5e-12)
+    t[-1] = min(t[-1], tstop)
+    first = ck2g_rise + 8 * UI + latency * UI
+    edge = 10e-12
+    corners = np.ravel([(first + k * UI + edge / 2, first + (k + 1) * UI - edge / 2) for k in range(bits.size)])
+    far = np.interp(t, corners, np.repeat(np.where(far_bits == 1, 0.1, -0.1), 2))
+    clocks = [np.where(((t - 100e-12 - phase * UI) % (4 * UI)) < 2 * UI, 0.7, 0.0) for phase in range(4)]
+    weight = sum(SHARES.values())
+    probes = [probe_sign * np.full_like(t, SUPPLY_A * SHARES[name] / weight) for name in lane_bench.BLOCKS]
+    columns = [far, np.full_like(t, -SUPPLY_A), *clocks, *probes][:len(probes) + 6 - drop]
+    rows = [" ".join(f"{t[i]:.6e} {column[i]:.6e}" for column in columns) for i in range(t.size)]
+    if garble:
+        rows[len(rows) // 2] = rows[len(rows) // 2].replace("e", "x", 1)
+    path.write_text("\n".join(rows) + "\n")
+    return (bits, search, compared, ck2g_rise, tstop)
+
+
+def test_a_perfect_lane_has_no_errors_and_splits_its_energy_by_block(tmp_path):
+    plan = write_far(tmp_path / "far.txt")
+    found = lane_bench.measure_lane(tmp_path, 0.7, plan, {}, "prbs7")
+    assert (found["bit_errors"], found["bits_compared"], found["latency"]) == (0, 15, 12)
+    assert found["eye_height"] == pytest.approx(0.2, abs=2e-3)
+    assert found["energy"] == pytest.approx(0.7 * SUPPLY_A * UI, rel=1e-6)
+    weight = sum(SHARES.values())
+    for name, share in SHARES.items():
+        assert found["blocks"][name] == pytest.approx(0.7 * SUPPLY_A * UI * share / weight, rel=1e-6)
+    assert found["split_difference_pct"] == pytest.approx(0.0, abs=1e-6)
+    figures = lane_bench.lane_figures(found, 1000, 50.0, plan[-1])
+    assert figures["energy_pj_per_bit"] == f"{0.7 * SUPPLY_A * UI * 1e12:.4f}"
+    assert figures["energy_leg_pj_per_bit"] == f"{0.7 * SUPPLY_A * UI * SHARES['leg'] / weight * 1e12:.5f}"
+
+
+def test_a_flipped_bit_counts_as_an_error(tmp_path):
+    _, _, compared = lane_bench.sent_bits("prbs7", words=2)
+    plan = write_far(tmp_path / "far.txt", flip=compared[0] + 3)
+    assert lane_bench.measure_lane(tmp_path, 0.7, plan, {}, "prbs7")["bit_errors"] == 1
+
+
+def test_a_probe_of_the_wrong_sign_fails_the_split(tmp_path):
+    plan = write_far(tmp_path / "far.txt", probe_sign=-1.0)
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.measure_lane(tmp_path, 0.7, plan, {}, "prbs7")
+
+
+@pytest.mark.parametrize("drop, garble", [(1, False), (0, True)])
+def test_a_missing_probe_column_or_a_garbled_far_txt_fails(tmp_path, drop, garble):
+    plan = write_far(tmp_path / "far.txt", drop=drop, garble=garble)
+    with pytest.raises(ValueError):
+        lane_bench.measure_lane(tmp_path, 0.7, plan, {}, "prbs7")
+
+
+def test_a_missing_far_txt_fails(tmp_path):
+    plan = write_far(tmp_path / "elsewhere.txt")
+    with pytest.raises(ValueError):
+        lane_bench.measure_lane(tmp_path, 0.7, plan, {}, "prbs7")
+
+
+# Shifts of the doubled-wire lane
+
+def lane_result(height, width, energy, phases, skew=None):
+    found = {"eye_height": height, "eye_width": width, "energy": energy, "phases": phases}
+    if skew is not None:
+        found["switch_skew"] = skew
+    return found
+
+
+def test_shifts_are_doubled_less_reference_in_both_orders():
+    slow = lane_result(0.090, 0.85, 0.43e-12, {"main": 20e-12, "post": 61e-12}, skew=3e-12)
+    fast = lane_result(0.100, 0.88, 0.41e-12, {"main": 18e-12, "post": 1e-12}, skew=2e-12)
+    moved = lane_bench.shifts(fast, slow)
+    assert moved["eye_height_shift_mv"] == pytest.approx(-10.0)
+    assert moved["eye_width_shift_ui"] == pytest.approx(-0.03)
+    assert moved["energy_shift_pj_per_bit"] == pytest.approx(0.02)
+    assert moved["main_switch_phase_shift_ps"] == pytest.approx(2.0)
+    assert moved["post_switch_phase_shift_ps"] == pytest.approx(-2.5)
+    assert moved["switch_skew_shift_ps"] == pytest.approx(1.0)
+    back = lane_bench.shifts(slow, fast)
+    assert {name: -value for name, value in back.items()} == pytest.approx(moved)
+
+
+def test_phase_shift_wraps_on_the_ui():
+    assert lane_bench.circular_shift(62e-12, 1e-12, UI) == pytest.approx(1.5e-12)
+    assert lane_bench.circular_shift(1e-12, 62e-12, UI) == pytest.approx(-1.5e-12)
+    assert lane_bench.circular_shift(10e-12, 13e-12, UI) == pytest.approx(3e-12)
+
+
+def test_lanes_that_probe_other_gates_fail():
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.shifts(lane_result(0.1, 0.9, 1e-13, {"main": 1e-12, "pre": 2e-12}),
+                          lane_result(0.1, 0.9, 1e-13, {"main": 1e-12}))
+
+
+# Side-by-side transients
+
+FAKE_NGSPICE = """#!{python}
+import re, struct, sys, time
+from pathlib import Path
+stop = float(re.search(r"tran \\S+ (\\S+)", Path("lane.sp").read_text())[1])
+name = Path.cwd().name
+if name == "bad":
+    print("Error: no such vector")
+    sys.exit(1)
+if name == "slow":
+    time.sleep(60)
+reached = stop / 2 if name == "short" else stop
+head = "Title: x\\nNo. Variables: 2\\nVariables:\\n\\t0\\ttime\\ttime\\n\\t1\\tv(a)\\tvoltage\\nBinary:\\n"
+rows = b"".join(struct.pack("<2d", value, 0.0) for value in (0.0, reached / 2, reached))
+Path("lane.raw").write_bytes(head.encode() + rows)
+print("Total analysis time (seconds) = 1\\ntransient timepoints = 3\\nlane_done")
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(lane_bench, "PROGRESS_SECONDS", 0.05)
+    return tmp_path
+
+
+def transients(folder, *names, stop=1e-9):
+    return [lane_bench.Transient(name, folder / name, f".tran 1e-12 {stop}\n", stop) for name in names]
+
+
+def test_side_by_side_runs_give_each_its_points_and_cpu(fake_ngspice):
+    runs = transients(fake_ngspice, "reference", "doubled")
+    results = lane_bench.run_transients(runs, fake_ngspice, "tt")
+    assert [points for points, _ in results] == [3, 3]
+    assert all(cpu >= 0 for _, cpu in results)
+    assert "finished" in (fake_ngspice / lane_bench.PROGRESS_FILE).read_text()
+
+
+@pytest.mark.parametrize("failing", ["bad", "short"])
+def test_a_failed_or_short_run_stops_the_other_and_fails(fake_ngspice, failing):
+    runs = transients(fake_ngspice, failing, "slow")
+    started = lane_bench.time.monotonic()
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.run_transients(runs, fake_ngspice, "tt")
+    assert lane_bench.time.monotonic() - started < 30
+    assert runs[1].process.returncode is not None

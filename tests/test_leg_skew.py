@@ -184,3 +184,12 @@ def test_switching_gates_at_known_codes():
     assert "gp_lvl0_p" in gates and "gn_lvl0_n" in gates and "gn_lvl0_p" not in gates
 
 
+
+
+def test_doubled_wire_loads_the_muxes_and_predrv_cells_alone():
+    text, _ = leg_skew.skew_deck("/h/header.spice", "/h/cells.spice", 0.7, 2, 32, 57, 61, -1, 2 * leg_skew.WIRE, "d.dat")
+    muxes = [line for line in text.splitlines() if line.startswith("xmux_")]
+    assert len(muxes) == 6 and all(line.endswith(" mux4 wire=3e-16") for line in muxes)
+    driver = next(line for line in text.splitlines() if line.startswith("xd "))
+    assert driver.endswith(" tx_driver wpre=3e-16")
+    assert "wdrv" not in text

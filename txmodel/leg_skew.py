@@ -222,7 +222,7 @@ def skew_deck(header, netlist, vdd, pre, post, zq_pu, zq_pd, level, wire, data):
     for net, bit in codes.items():
         lines += [f"v{net} {net}_drive 0 {_pwl_ramp(vdd * bit)}", f"r{net} {net}_drive {net} {{{CODE_OHM:g}*rfactor}}"]
     lines += ["", "* driver into the pad load",
-              "xd " + " ".join(CURSORS) + " " + " ".join(codes) + f" txp txn vdd 0 tx_driver wdrv={wire:.6g}",
+              "xd " + " ".join(CURSORS) + " " + " ".join(codes) + f" txp txn vdd 0 tx_driver wpre={wire:.6g}",
               f"rload txp txn {driver.LOAD_OHM:g}", f"cpadp txp 0 {driver.PAD_CAP}", f"cpadn txn 0 {driver.PAD_CAP}"]
 
     gates = switching_gates(pre, post, zq_pu, zq_pd, level)
@@ -245,7 +245,11 @@ def run_deck(deck, folder, data, stop_ps):
 
 
 def measure_codes(header, netlist, folder, pre, post, zq_pu, zq_pd, level=LEVEL, wire=WIRE):
-    """Largest gate offset, its gate and the cursor delays at one code set."""
+    """Largest gate offset, its gate and the cursor delays at one code set.
+
+    wire loads the mux4 and predrv cells alone, and the cursor buffers keep
+    their 0.15 fF.
+    """
     vdd = driver.read_vdd(header)
     folder = Path(folder).resolve()
     tag = f"skew_{pre}_{post}_{'wire2x' if wire > 1.5 * WIRE else 'wire'}"
