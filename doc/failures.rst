@@ -512,6 +512,16 @@ FFE-off eye closed by the idle start
   same idle start costs the model 2.9 mV of its 130.4 mV eye at ss_m40 after
   two lead-in words, on the safe side.
 
+Doubled wire loads beyond mux4 and predrv
+  The leg_skew bench's doubled-wire run (row leg_skew_wire2x) set the
+  driver's wdrv to 0.3 fF, and wdrv reached the six cursor buffers as well
+  as the predrv cells, so the curbuf nets were doubled too. Its 1.39 to
+  3.67 ps over the corners (commit 2e85ffc) therefore doubled more than the
+  specification asks. tx_driver now takes the predrv load as its own
+  parameter (wpre) and keeps wdrv for the cursor buffers, both 0.15 fF by
+  default, and the leg-skew deck doubles mux4 and wpre alone. No bench that
+  leaves the two at their defaults changes.
+
 Calibration replicas
 --------------------
 
