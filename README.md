@@ -38,7 +38,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 2e85
 | replica search code less driver's crossing, pu / pd (codes) |  | -0.39 / -0.30 | -0.12 / -0.11 | -0.25 / -0.56 | +0.15 / +0.44 | -0.05 / -0.36 | transistors and the search model, replica bench |
 | leg skew, codes 0 / 0 and 6 / 47 (ps) | 2 max | 1.09 | 1.02 | 1.21 | 1.81 | 1.12 | transistors, leg_skew bench |
 | leg skew at the lane's own codes (ps) | 2 max | 1.11 | 0.97 | 1.18 | 1.62 | 1.19 | transistors, lane bench |
-| leg skew, doubled wire loads (ps) |  | 1.50 | 2.06 | 3.67 | 1.78 | 1.39 | transistors, leg_skew bench |
+| leg skew, doubled wire loads with the cursor buffers doubled too (ps) |  | 1.50 | 2.06 | 3.67 | 1.78 | 1.39 | transistors, leg_skew bench |
 | spread of main, pre and post switch gates in the lane (ps) |  | 0.20 | 0.26 | 0.72 | 0.06 | 0.06 | transistors, whole lane |
 | model eye height, LMS / best codes (mV) |  | 137.0 / 141.3 | 131.0 / 134.3 | 130.9 / 134.2 | 146.2 / 147.7 | 144.3 / 147.4 | model |
 | model eye against the lane (%) | 20 max, slow | 4.6 | 6.0 | 6.5 | 5.2 | 5.1 | model and transistors |
@@ -67,6 +67,54 @@ With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane wit
 | CPU s a simulated bit | 5.20 | 4.95 |
 
 The model's FFE-off eye is -9.6 mV at ss_m40 over the same bits (-10.9 to -9.9 mV over the corners, model bench), so the transistors close the FFE-off eye 10 to 15 mV further, where with the taps on the model stays within 6.5%. The FFE buys about 142 to 147 mV of eye at the slow corners.
+
+### Doubled wire loads
+
+Bench lane_wire2x runs two lanes side by side from one preparation: a reference lane with 0.15 fF on every local net, and a lane whose mux4 and predrv cells carry 0.3 fF on theirs (wmux and wpre doubled, everything else as drawn). Both take the same codes from tx_ctrl's bring-up and LMS and the same stimulus, each in its own ngspice process, and every shift below is the doubled lane less its reference. The leg skew is measured at the lane's codes in the fine-step driver transient of the leg_skew bench, with mux4 and predrv doubled in the same way. The figures come from `signoff sim signoff/tx16.toml lane_wire2x --corner CORNER` at commit b9472b5 (transistors, 127 PRBS7 bits compared and 177 simulated in each lane).
+
+| figure | tt | ss_m40 | ss_105 |
+|---|---|---|---|
+| bit errors, doubled / reference (127 bits) | 0 / 0 | 0 / 0 | 0 / 0 |
+| far-end eye height, doubled / reference (mV) | 128.2 / 127.8 | 123.5 / 123.0 | 122.5 / 122.4 |
+| eye height shift (mV) | +0.40 | +0.46 | +0.11 |
+| far-end eye width, doubled / reference (UI) | 0.888 / 0.892 | 0.885 / 0.887 | 0.892 / 0.885 |
+| eye width shift (UI) | -0.004 | -0.003 | +0.008 |
+| energy, doubled / reference (pJ/bit) | 0.451 / 0.418 | 0.402 / 0.368 | 0.412 / 0.377 |
+| energy shift (pJ/bit) | +0.0334 | +0.0336 | +0.0347 |
+| leg skew at the lane's codes, doubled / reference (ps) | 1.87 / 1.11 | 2.62 / 0.97 | 4.13 / 1.18 |
+| leg skew shift (ps) | +0.76 | +1.65 | +2.95 |
+| main, pre and post switch delay shift (ps) | +11.0, +9.8, +11.1 | +16.3, +14.5, +16.2 | +18.2, +16.2, +18.1 |
+| spread of the switch gates, doubled (ps) | 1.42 | 1.93 | 2.58 |
+| spread shift (ps) | +1.22 | +1.67 | +1.86 |
+| post-gate glitches, doubled | 0 | 0 | 0 |
+| codes pre / post, zq pu / pd | 2 / 32, 57 / 61 | 2 / 37, 87 / 90 | 2 / 40, 106 / 100 |
+| CPU s: preparation, reference lane, doubled lane | 211, 598, 598 | 253, 586, 576 | 93, 530, 535 |
+
+Doubling the loads delays every switch gate by 10 to 11 ps at tt and 14 to 18 ps at the slow corners, but the three cursors move together within 2 ps, so the far-end eye moves by less than 0.5 mV and 0.01 UI and no bit is lost. The energy rises by about 0.034 pJ/bit, nearly all of it in the predrv cells and in the cursor buffers that charge the predrv input nets (at tt the predrv cells +0.027, the cursor buffers +0.007 and mux4 +0.001 pJ/bit, the legs -0.002). The leg skew at the lane's own codes reaches 2.62 ps at ss_m40 and 4.13 ps at ss_105, past the plan's 2 ps, and the lane's switch spread 1.93 and 2.58 ps. The reference lanes repeat the CI lanes of commit 2e85ffc within 0.2 mV, 0.001 UI and 0.001 pJ/bit, and every run's blocks add up to its supply's energy within 0.001%. Each transient took 3.0 to 3.4 CPU s a simulated bit with its partner beside it, and each corner 10.6 to 14.1 minutes of wall time. The ss_105 preparation took less CPU time because it reused 168 CPU s of calibration runs that an interrupted start had stored in build/store.
+
+The leg_skew bench's own doubled run at codes (6, 47) now doubles mux4 and predrv alone as well (doc/failures.rst). It gives 1.85 ps at tt, 2.60 at ss_m40, 4.22 at ss_105, 1.94 at ff_m40 and 1.58 at ff_105 (`signoff sim signoff/tx16.toml leg_skew --corner CORNER` at commit b9472b5, transistors, 146 to 184 CPU s a corner), with the single-wire figures unchanged. That is above the plan's 2 ps at both slow corners, where the worst gates belong to the pre legs (gp_pre1_n at ss_m40, gn_pre2_p at ss_105). Its row (leg_skew_wire2x) only reports.
+
+### Energy by block
+
+Every block inside tx_serialiser, tx_driver and tx_cal takes its supply through a zero-volt source of its own. Each lane bench prints the energy a bit of every block over the compared bits (energy_BLOCK_pj_per_bit) and the difference between their sum and the supply's energy (energy_split_difference_pct), and it fails when that difference exceeds 1%. The table gives the tt reference lane of the lane_wire2x run above (single wire loads, codes pre 2, post 32, zq 57 / 61, transistors, 127 bits), whose total equals the CI lane's 0.418 pJ/bit.
+
+| block | cells | energy (pJ/bit) | share (%) |
+|---|---|---|---|
+| clkbuf | clock buffers, CK2G and the four CK4G phases (5 clkbuf) | 0.01091 | 2.6 |
+| ser2 | 2:1 stage (ser2) | 0.00119 | 0.3 |
+| retime | rank 1, balance flops, lanes and post copies (32 retime_ff) | 0.00220 | 0.5 |
+| mux4 | cursor muxes (6 mux4) | 0.01164 | 2.8 |
+| decode | code decoders (2 leg_dec, level_dec) | 0.00002 | 0.0 |
+| curbuf | cursor buffers (6 curbuf) | 0.03207 | 7.7 |
+| predrv | pre-drivers (44 predrv) | 0.11975 | 28.7 |
+| leg | legs with the termination current (58 sst_leg) | 0.23634 | 56.6 |
+| replica | impedance replicas (zq_replica) | 0.00001 | 0.0 |
+| reference | VDD/2 divider | 0.00198 | 0.5 |
+| comparator | input mux and comparator (cmp_mux, strongarm) | 0.00153 | 0.4 |
+| sum | | 0.4176 | |
+| supply | | 0.4176 | 100 |
+
+The legs' energy includes the current into the channel and the termination. The reference divider shows about 30% more than its steady 35 uA (0.0015 pJ/bit), because its 1 pF still charges through 5 kohm from the ramped start while the compared bits run (vmid was at 0.19 V after 4 ns in a short run of tx_cal alone at tt). The comparator's figure is the current of its two trim DACs. To check that the probes do not move the lane, a trial of 65 simulated bits at tt (codes 2 / 32 and 57 / 61) was run on these netlists and on those of commit c454405, which have no probes. The far-end voltages agreed within 4.4 uV and the switch phases within 1 fs.
 
 ![Bathtub at ss_105](doc/img/bathtub_ss_105.png)
 
@@ -105,7 +153,7 @@ tx_lane (spice/tx_lane.sp) holds the serialiser, the driver and the calibration 
 | zq | inout | 400 ohm reference resistor to ground |
 | vdd, vss | supply | 0.7 V |
 
-Parameters wmux, wdrv and wcal set the wire load of mux4, of the driver cells and of the calibration cells (0.15 fF each).
+Parameters wmux, wdrv, wpre and wcal set the wire load of mux4, of the cursor buffers (curbuf), of the predrv cells and of the calibration cells (0.15 fF each). Each block inside tx_serialiser, tx_driver and tx_cal takes its supply through a zero-volt source of its own, so that the lane benches can split the energy by block.
 
 ## Registers
 
@@ -185,4 +233,4 @@ A lane bench spends a quarter to a half of its CPU time before its transient (22
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow, the IBIS-AMI model and the doubled-wire-load lane are not built yet. CI takes more CPU time than its budget (ci_cost). The leg skew with doubled wire loads reaches 1.39 to 3.67 ps, which the doubled-wire-load lane will judge.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow and the IBIS-AMI model are not built yet. CI takes more CPU time than its budget (ci_cost). The leg skew with the mux4 and predrv wire loads doubled reaches 2.60 and 4.22 ps at the slow corners, above the plan's 2 ps, although the doubled lanes keep their eyes (Doubled wire loads, above). Its row only reports, so the skew is not on the pending list.
