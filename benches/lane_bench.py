@@ -72,20 +72,20 @@ RAW_HEAD = 65536
 WIRE = 0.15e-15
 DOUBLED_CELLS = ("mux", "pre")
 
-# Supply probes of tx_lane's blocks, by block. The blocks' energies must add
-# up to the supply's within SPLIT_TOLERANCE_PCT.
+# Supply sense resistors of tx_lane's blocks, by block. The blocks' energies
+# must add up to the supply's within SPLIT_TOLERANCE_PCT.
 BLOCKS = {
-    "clkbuf": "xser.vclkbuf",
-    "ser2": "xser.vser2",
-    "retime": "xser.vretime",
-    "mux4": "xser.vmux4",
-    "decode": "xdrv.vdecode",
-    "curbuf": "xdrv.vcurbuf",
-    "predrv": "xdrv.vpredrv",
-    "leg": "xdrv.vleg",
-    "replica": "xcal.vreplica",
-    "reference": "xcal.vreference",
-    "comparator": "xcal.vcomparator",
+    "clkbuf": "xser.rclkbuf",
+    "ser2": "xser.rser2",
+    "retime": "xser.rretime",
+    "mux4": "xser.rmux4",
+    "decode": "xdrv.rdecode",
+    "curbuf": "xdrv.rcurbuf",
+    "predrv": "xdrv.rpredrv",
+    "leg": "xdrv.rleg",
+    "replica": "xcal.rreplica",
+    "reference": "xcal.rreference",
+    "comparator": "xcal.rcomparator",
 }
 SPLIT_TOLERANCE_PCT = 1.0
 
@@ -320,7 +320,7 @@ def wire_loads(wire, doubled=False):
 
 
 def block_probes():
-    return [f"i(v.xlane.{path})" for path in BLOCKS.values()]
+    return [f"@r.xlane.{path}[i]" for path in BLOCKS.values()]
 
 
 def deck(env, pins, words, wire, tstop, channel_file, gates, step):
@@ -559,7 +559,7 @@ def window_integral(t, values, start, stop):
 
 
 def block_energies(t, currents, vdd, start, stop, bits):
-    """Energy a bit of each block (J) from its probe's current, which flows from vdd into the block.
+    """Energy a bit of each block (J) from its sense resistor's current, which flows from vdd into the block.
 
     A block that draws next to nothing can come out a little below zero,
     because charge coupled in from its neighbours need not balance over the

@@ -525,13 +525,15 @@ Doubled wire loads beyond mux4 and predrv
 Leg skew with doubled wire loads
   With the mux4 and predrv wire loads doubled and nothing else, the leg
   skew at codes (6, 47) is 2.60 ps at ss_m40 and 4.22 ps at ss_105, against
-  the plan's 2 ps (1.85 at tt, 1.94 at ff_m40, 1.58 at ff_105; leg_skew
-  bench at commit b9472b5). At the lane's own codes it is 2.62 ps at ss_m40
-  and 4.13 ps at ss_105 (lane_wire2x). The worst gates belong to the 2- and 4-unit pre legs
+  the plan's 2 ps. The other corners stay below it (1.85 ps at tt, 1.94 at
+  ff_m40 and 1.58 at ff_105, leg_skew bench at commit b9472b5). At the
+  lane's own codes it is 2.62 ps at ss_m40 and 4.13 ps at ss_105
+  (lane_wire2x). The worst gates belong to the 2- and 4-unit pre legs
   (gp_pre1_n at ss_m40, gn_pre2_p at ss_105), and in the doubled ss_105
-  lane the pre leg's switch delay grows 2 ps less than main's. The cause is not traced yet, and the doubled lane still carries its
-  127 bits without an error with the eye within 0.5 mV of its reference
-  (see the README), so the skew stays open.
+  lane the pre leg's switch delay grows 2 ps less than main's. The cause is
+  not traced yet. The doubled lanes still carry their 127 bits without an
+  error, with the eye within 0.5 mV of the reference (README), so the skew
+  stays open.
 
 Calibration replicas
 --------------------

@@ -9,10 +9,10 @@
 * decoupling against the comparator's kickback.
 .param rmid=10k cmid=1p
 
-* supply probes
-vreplica vdd vdd_replica 0
-vreference vdd vdd_reference 0
-vcomparator vdd vdd_comparator 0
+* supply sense resistors, as in tx_driver
+rreplica vdd vdd_replica 1m
+rreference vdd vdd_reference 1m
+rcomparator vdd vdd_comparator 1m
 
 * replicas
 xrep zqpu0 zqpu1 zqpu2 zqpu3 zqpu4 zqpu5 zqpu6 zqpd0 zqpd1 zqpd2 zqpd3 zqpd4 zqpd5 zqpd6 mode0 mode1 zq pdn

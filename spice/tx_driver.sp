@@ -17,13 +17,15 @@
 * decoupling of csel a unit of its leg.
 .param csel=2f
 
-* Each block's supply pin takes vdd through a zero-volt source of its own, so
-* that a bench can split the supply current. Gate tie-offs stay on vdd.
+* Each block's supply pin takes vdd through a 1 mohm sense resistor of its own,
+* so that a bench can split the supply current. Zero-volt sources in their place
+* kept the driver's DC decks from converging (output impedance, mismatch points).
+* The resistors drop a few uV and do not scale with rfactor. Gate tie-offs stay on vdd.
 * wdrv is the wire load of the cursor buffers, wpre that of the predrv cells.
-vdecode vdd vdd_decode 0
-vcurbuf vdd vdd_curbuf 0
-vpredrv vdd vdd_predrv 0
-vleg vdd vdd_leg 0
+rdecode vdd vdd_decode 1m
+rcurbuf vdd vdd_curbuf 1m
+rpredrv vdd vdd_predrv 1m
+rleg vdd vdd_leg 1m
 
 * decode, one leg_dec for each side and one level_dec for both
 xdec_p pre0 pre1 pre2 post0 post1 post2 post3 post4 post5 zqpu0 zqpu1 zqpu2 zqpu3 zqpu4 zqpu5 zqpu6 zqpd0

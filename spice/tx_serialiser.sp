@@ -3,11 +3,11 @@
 .subckt tx_serialiser d0 d1 d2 d3 d4 d5 d6 d7 ck2g ck4g0 ck4g1 ck4g2 ck4g3
 + main_p pre_p post_p main_n pre_n post_n vdd vss wmux=0.15f
 
-* supply probes, one for each block
-vclkbuf vdd vdd_clkbuf 0
-vser2 vdd vdd_ser2 0
-vretime vdd vdd_retime 0
-vmux4 vdd vdd_mux4 0
+* supply sense resistors, one for each block, as in tx_driver
+rclkbuf vdd vdd_clkbuf 1m
+rser2 vdd vdd_ser2 1m
+rretime vdd vdd_retime 1m
+rmux4 vdd vdd_mux4 1m
 
 * clock buffers
 xbuf2g ck2g c2g vdd_clkbuf vss clkbuf wire=0.15f size=0.25

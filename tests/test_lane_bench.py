@@ -571,7 +571,7 @@ def test_deck_passes_each_wire_load_and_writes_every_block_probe():
     assert re.search(r"(?m) tx_lane wmux=3e-16 wdrv=1\.5e-16 wpre=3e-16$", joined(text))
     saved = re.search(r"(?m)^\.save (.*)$", text)[1].split()
     written = re.search(r"(?m)^wrdata far\.txt (.*)$", text)[1].split()
-    probes = [f"i(v.xlane.{path})" for path in lane_bench.BLOCKS.values()]
+    probes = [f"@r.xlane.{path}[i]" for path in lane_bench.BLOCKS.values()]
     assert written[-len(probes):] == probes
     assert set(probes) <= set(saved)
 
@@ -605,11 +605,11 @@ def test_every_block_takes_its_supply_through_its_probe():
     rails = {}
     for level in ("tx_serialiser", "tx_driver", "tx_cal"):
         text = joined((ROOT / "spice" / f"{level}.sp").read_text())
-        for source, rail in re.findall(r"(?m)^(v\w+) vdd (vdd_\w+) 0$", text):
+        for source, rail in re.findall(r"(?m)^(r\w+) vdd (vdd_\w+) 1m$", text):
             rails[rail] = source
         for instance, nodes, _, _ in instances(level):
             assert nodes[-2:][1] == "vss" and nodes[-2] in rails, instance
-        assert not re.search(r"(?m)^r\w+ vdd ", text)
+        assert not re.search(r"(?m)^r\w+ vdd (?!vdd_\w+ 1m$)", text)
     prefixes = {"xser": "tx_serialiser", "xdrv": "tx_driver", "xcal": "tx_cal"}
     assert sorted(path.split(".")[1] for path in lane_bench.BLOCKS.values()) == sorted(rails.values())
     assert {path.split(".")[0] for path in lane_bench.BLOCKS.values()} == set(prefixes)
