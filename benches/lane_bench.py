@@ -72,22 +72,25 @@ RAW_HEAD = 65536
 WIRE = 0.15e-15
 DOUBLED_CELLS = ("mux", "pre")
 
-# Supply sense resistors of tx_lane's blocks, by block. The blocks' energies
-# must add up to the supply's within SPLIT_TOLERANCE_PCT.
+# Supply probes of tx_lane's blocks, by block, which probed_levels makes from
+# the levels' sense resistors. The blocks' energies must add up to the
+# supply's within SPLIT_TOLERANCE_PCT.
 BLOCKS = {
-    "clkbuf": "xser.rclkbuf",
-    "ser2": "xser.rser2",
-    "retime": "xser.rretime",
-    "mux4": "xser.rmux4",
-    "decode": "xdrv.rdecode",
-    "curbuf": "xdrv.rcurbuf",
-    "predrv": "xdrv.rpredrv",
-    "leg": "xdrv.rleg",
-    "replica": "xcal.rreplica",
-    "reference": "xcal.rreference",
-    "comparator": "xcal.rcomparator",
+    "clkbuf": "xser.vclkbuf",
+    "ser2": "xser.vser2",
+    "retime": "xser.vretime",
+    "mux4": "xser.vmux4",
+    "decode": "xdrv.vdecode",
+    "curbuf": "xdrv.vcurbuf",
+    "predrv": "xdrv.vpredrv",
+    "leg": "xdrv.vleg",
+    "replica": "xcal.vreplica",
+    "reference": "xcal.vreference",
+    "comparator": "xcal.vcomparator",
 }
 SPLIT_TOLERANCE_PCT = 1.0
+SENSE = re.compile(r"(?m)^r(\w+) vdd vdd_\1 1m$")
+LEVELS = ("tx_serialiser", "tx_driver", "tx_cal", "tx_lane")
 
 
 class BenchError(RuntimeError):
@@ -320,20 +323,38 @@ def wire_loads(wire, doubled=False):
 
 
 def block_probes():
-    return [f"@r.xlane.{path}[i]" for path in BLOCKS.values()]
+    return [f"i(v.xlane.{path})" for path in BLOCKS.values()]
 
 
-def deck(env, pins, words, wire, tstop, channel_file, gates, step):
+def probed_levels(folder):
+    """Copies of the hand-written levels whose supply sense resistors are zero-volt sources.
+
+    The resistors' currents come from a difference of two node voltages that
+    are only converged to a few uV, which gave a split 90% off in a trial,
+    while a source's current is solved for. The levels keep the resistors
+    themselves because the sources stop the driver's DC decks from converging.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found = set()
+    for name in LEVELS:
+        text = (ROOT / "spice" / f"{name}.sp").read_text()
+        found |= set(SENSE.findall(text))
+        (folder / f"{name}.sp").write_text(SENSE.sub(lambda match: f"v{match[1]} vdd vdd_{match[1]} 0", text))
+    expected = {path.split(".")[1][1:] for path in BLOCKS.values()}
+    if found != expected:
+        raise BenchError(f"the levels hold sense resistors for {sorted(found)}, not {sorted(expected)}")
+    return folder
+
+
+def deck(env, pins, words, wire, tstop, channel_file, gates, step, levels=ROOT / "spice"):
     vdd = float(env["vdd"])
     ck2g_rise, _ = timeline(0)
     lines = [
         f"* whole lane at {env['corner']}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT}/spice/tx_serialiser.sp",
-        f".include {ROOT}/spice/tx_driver.sp",
-        f".include {ROOT}/spice/tx_cal.sp",
-        f".include {ROOT}/spice/tx_lane.sp",
+        *(f".include {levels}/{name}.sp" for name in LEVELS),
         f".include {channel_file}",
         "",
         "* The OSDI devices have inner nodes with no DC path, so every node gets 1 Gohm to ground.",
@@ -559,7 +580,7 @@ def window_integral(t, values, start, stop):
 
 
 def block_energies(t, currents, vdd, start, stop, bits):
-    """Energy a bit of each block (J) from its sense resistor's current, which flows from vdd into the block.
+    """Energy a bit of each block (J) from its probe's current, which flows from vdd into the block.
 
     A block that draws next to nothing can come out a little below zero,
     because charge coupled in from its neighbours need not balance over the
@@ -721,7 +742,8 @@ def main():
                  "doubled": (folder / "doubled", wire_loads(args.wire, doubled=True))}
     else:
         lanes = {"": (folder, wire_loads(args.wire))}
-    runs = [Transient(name, where, deck(env, pins, words, wire, tstop, channel_file, gates, args.step), tstop)
+    levels = probed_levels(folder / "spice")
+    runs = [Transient(name, where, deck(env, pins, words, wire, tstop, channel_file, gates, args.step, levels), tstop)
             for name, (where, wire) in lanes.items()]
     results = dict(zip(lanes, run_transients(runs, folder, env["corner"])))
 

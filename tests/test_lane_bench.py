@@ -571,7 +571,7 @@ def test_deck_passes_each_wire_load_and_writes_every_block_probe():
     assert re.search(r"(?m) tx_lane wmux=3e-16 wdrv=1\.5e-16 wpre=3e-16$", joined(text))
     saved = re.search(r"(?m)^\.save (.*)$", text)[1].split()
     written = re.search(r"(?m)^wrdata far\.txt (.*)$", text)[1].split()
-    probes = [f"@r.xlane.{path}[i]" for path in lane_bench.BLOCKS.values()]
+    probes = [f"i(v.xlane.{path})" for path in lane_bench.BLOCKS.values()]
     assert written[-len(probes):] == probes
     assert set(probes) <= set(saved)
 
@@ -611,7 +611,7 @@ def test_every_block_takes_its_supply_through_its_probe():
             assert nodes[-2:][1] == "vss" and nodes[-2] in rails, instance
         assert not re.search(r"(?m)^r\w+ vdd (?!vdd_\w+ 1m$)", text)
     prefixes = {"xser": "tx_serialiser", "xdrv": "tx_driver", "xcal": "tx_cal"}
-    assert sorted(path.split(".")[1] for path in lane_bench.BLOCKS.values()) == sorted(rails.values())
+    assert sorted(path.split(".")[1][1:] for path in lane_bench.BLOCKS.values()) == sorted(rail[1:] for rail in rails.values())
     assert {path.split(".")[0] for path in lane_bench.BLOCKS.values()} == set(prefixes)
 
 
@@ -815,3 +815,26 @@ def test_a_failed_or_short_run_stops_the_other_and_fails(fake_ngspice, failing):
         lane_bench.run_transients(runs, fake_ngspice, "tt")
     assert lane_bench.time.monotonic() - started < 30
     assert runs[1].process.returncode is not None
+
+
+def test_probed_levels_swap_every_sense_resistor_for_a_zero_volt_source(tmp_path):
+    folder = lane_bench.probed_levels(tmp_path / "spice")
+    for name in lane_bench.LEVELS:
+        original = (ROOT / "spice" / f"{name}.sp").read_text()
+        probed = (folder / f"{name}.sp").read_text()
+        assert not lane_bench.SENSE.search(probed)
+        assert probed == lane_bench.SENSE.sub(lambda match: f"v{match[1]} vdd vdd_{match[1]} 0", original)
+    sources = set()
+    for name in ("tx_serialiser", "tx_driver", "tx_cal"):
+        sources |= set(re.findall(r"(?m)^(v\w+) vdd vdd_\w+ 0$", (folder / f"{name}.sp").read_text()))
+    assert sources == {path.split(".")[1] for path in lane_bench.BLOCKS.values()}
+    text, _ = deck_text()
+    probed_deck = lane_bench.deck(ENV, lane_bench.code_pins(CODES), [0] * 4, {"mux": "1", "drv": "1", "pre": "1"}, 1e-9,
+                                  Path("/h/channel.sp"), {}, 2e-12, folder)
+    assert f".include {folder}/tx_driver.sp" in probed_deck
+
+
+def test_levels_with_a_sense_resistor_missing_fail(tmp_path, monkeypatch):
+    monkeypatch.setitem(lane_bench.BLOCKS, "spare", "xdrv.vspare")
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.probed_levels(tmp_path / "spice")
