@@ -535,6 +535,23 @@ Leg skew with doubled wire loads
   error, with the eye within 0.5 mV of the reference (README), so the skew
   stays open.
 
+Zero-volt supply probes in the driver
+  The lane's energy by block was first measured through zero-volt sources
+  on each block's supply pin. In the lanes they moved nothing, but in the
+  driver bench's output-impedance deck, a DC operating point of two
+  drivers, gmin stepping and source stepping then failed and the run was
+  still going after 15 minutes where it had taken 8 s, and a mismatch point
+  stalled the same way. Moving the sources to the end of tx_driver did not
+  help. The levels now link each block's rail to vdd by a 1 mohm sense
+  resistor, with which the same output-impedance deck converges in 7.7 s
+  with its levels within 3 uV and the mismatch point in 3.4 s. The
+  resistors' own currents are no use for the split, because they come from
+  a difference of two node voltages that are converged to a few uV, and a
+  trial lane read a split 92% off its supply. The lane bench therefore runs
+  copies of the levels in which each sense resistor is a zero-volt source
+  again (lane_bench.probed_levels), since a lane starts with uic and
+  solves no operating point.
+
 Calibration replicas
 --------------------
 
