@@ -114,7 +114,7 @@ Every block inside tx_serialiser, tx_driver and tx_cal takes its supply through 
 | sum | | 0.4176 | |
 | supply | | 0.4176 | 100 |
 
-The legs' energy includes the current into the channel and the termination. The reference divider shows about 30% more than its steady 35 uA (0.0015 pJ/bit), because its 1 pF still charges through 5 kohm from the ramped start while the compared bits run (vmid was at 0.19 V after 4 ns in a short run of tx_cal alone at tt). The comparator's figure is the current of its two trim DACs. To check that the probes do not move the lane, a trial of 65 simulated bits at tt (codes 2 / 32 and 57 / 61) was run on these netlists and on those of commit c454405, which have no probes. The far-end voltages agreed within 4.4 uV and the switch phases within 1 fs.
+The legs' energy includes the current into the channel and the termination. The reference divider shows about 30% more than its steady 35 uA (0.0015 pJ/bit), because its 1 pF still charges through 5 kohm from the ramped start while the compared bits run (vmid was at 0.19 V after 4 ns in a short run of tx_cal alone at tt). The comparator's figure is the current of its two trim DACs. To check that the probes do not move the lane, a trial of 65 simulated bits at tt (codes 2 / 32 and 57 / 61) was run with the zero-volt sources (commit 335eb26) and on the netlists of commit c454405, which have none. The far-end voltages agreed within 4.4 uV and the switch phases within 1 fs.
 
 ![Bathtub at ss_105](doc/img/bathtub_ss_105.png)
 
