@@ -91,6 +91,7 @@ BLOCKS = {
 SPLIT_TOLERANCE_PCT = 1.0
 SENSE = re.compile(r"(?m)^r(\w+) vdd vdd_\1 1m$")
 LEVELS = ("tx_serialiser", "tx_driver", "tx_cal", "tx_lane")
+DRIVER_RAILS = (("xdec_", "decode"), ("xlevel", "decode"), ("xbuf_", "curbuf"), ("xpd_", "predrv"), ("xsw_", "leg"))
 
 
 class BenchError(RuntimeError):
@@ -326,6 +327,26 @@ def block_probes():
     return [f"i(v.xlane.{path})" for path in BLOCKS.values()]
 
 
+def driver_rails(text):
+    """tx_driver with the supply pin of each block's instances on a rail of its own, fed by a zero-volt source."""
+    lines = re.sub(r"\n\+ ?", " ", text).splitlines()
+    found = []
+    for line in lines:
+        words = line.split()
+        rail = next((rail for prefix, rail in DRIVER_RAILS if words and words[0].startswith(prefix)), None)
+        if rail:
+            nodes = [word for word in words if "=" not in word]
+            position = len(nodes) - 3
+            if nodes[position] != "vdd" or nodes[position + 1] != "vss":
+                raise BenchError(f"{words[0]} has no vdd and vss before its cell")
+            words[position] = f"vdd_{rail}"
+            line = " ".join(words)
+        found.append(line)
+        if words and words[0] == ".param" and "csel" in line:
+            found += [""] + [f"v{rail} vdd vdd_{rail} 0" for rail in dict.fromkeys(rail for _, rail in DRIVER_RAILS)]
+    return "\n".join(found) + "\n"
+
+
 def probed_levels(folder):
     """Copies of the hand-written levels whose supply sense resistors are zero-volt sources.
 
@@ -339,6 +360,9 @@ def probed_levels(folder):
     found = set()
     for name in LEVELS:
         text = (ROOT / "spice" / f"{name}.sp").read_text()
+        if name == "tx_driver":
+            text = driver_rails(text)
+            found |= {rail for _, rail in DRIVER_RAILS}
         found |= set(SENSE.findall(text))
         (folder / f"{name}.sp").write_text(SENSE.sub(lambda match: f"v{match[1]} vdd vdd_{match[1]} 0", text))
     expected = {path.split(".")[1][1:] for path in BLOCKS.values()}

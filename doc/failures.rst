@@ -542,15 +542,18 @@ Zero-volt supply probes in the driver
   drivers, gmin stepping and source stepping then failed and the run was
   still going after 15 minutes where it had taken 8 s, and a mismatch point
   stalled the same way. Moving the sources to the end of tx_driver did not
-  help. The levels now link each block's rail to vdd by a 1 mohm sense
-  resistor, with which the same output-impedance deck converges in 7.7 s
-  with its levels within 3 uV and the mismatch point in 3.4 s. The
-  resistors' own currents are no use for the split, because they come from
-  a difference of two node voltages that are converged to a few uV, and a
-  trial lane read a split 92% off its supply. The lane bench therefore runs
-  copies of the levels in which each sense resistor is a zero-volt source
-  again (lane_bench.probed_levels), since a lane starts with uic and
-  solves no operating point.
+  help. 1 mohm sense resistors in place of the sources let the loaded
+  output-impedance deck and the mismatch point converge, but the forced
+  output-impedance deck still fell into a transient operating point, and
+  the resistors' own currents were no use for the split, because they come
+  from a difference of two node voltages converged to a few uV (a trial
+  lane read a split 92% off its supply). tx_driver now keeps every supply
+  pin on vdd, and tx_serialiser and tx_cal, which no DC deck holds, keep
+  sense resistors. The lane bench runs copies of the levels in which every
+  sense resistor is a zero-volt source and every block of tx_driver has a
+  rail and a source of its own (lane_bench.probed_levels), since a lane
+  starts with uic and solves no operating point. The forced deck converges
+  in 8 s again.
 
 Calibration replicas
 --------------------

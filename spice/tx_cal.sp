@@ -9,7 +9,7 @@
 * decoupling against the comparator's kickback.
 .param rmid=10k cmid=1p
 
-* supply sense resistors, as in tx_driver
+* supply sense resistors, as in tx_serialiser
 rreplica vdd vdd_replica 1m
 rreference vdd vdd_reference 1m
 rcomparator vdd vdd_comparator 1m

@@ -3,7 +3,8 @@
 .subckt tx_serialiser d0 d1 d2 d3 d4 d5 d6 d7 ck2g ck4g0 ck4g1 ck4g2 ck4g3
 + main_p pre_p post_p main_n pre_n post_n vdd vss wmux=0.15f
 
-* supply sense resistors, one for each block, as in tx_driver
+* Supply sense resistors, one for each block. The lane bench makes them zero-volt
+* sources in its own copy to split the energy by block.
 rclkbuf vdd vdd_clkbuf 1m
 rser2 vdd vdd_ser2 1m
 rretime vdd vdd_retime 1m

@@ -601,18 +601,29 @@ def test_wire_parameters_reach_their_own_cells_alone():
         assert "wpre=0.15f" in header and "wdrv=0.15f" in header
 
 
-def test_every_block_takes_its_supply_through_its_probe():
+def test_every_block_takes_its_supply_through_its_probe(tmp_path):
+    folder = lane_bench.probed_levels(tmp_path / "spice")
     rails = {}
     for level in ("tx_serialiser", "tx_driver", "tx_cal"):
-        text = joined((ROOT / "spice" / f"{level}.sp").read_text())
-        for source, rail in re.findall(r"(?m)^(r\w+) vdd (vdd_\w+) 1m$", text):
+        text = joined((folder / f"{level}.sp").read_text())
+        for source, rail in re.findall(r"(?m)^(v\w+) vdd (vdd_\w+) 0$", text):
             rails[rail] = source
-        for instance, nodes, _, _ in instances(level):
-            assert nodes[-2:][1] == "vss" and nodes[-2] in rails, instance
-        assert not re.search(r"(?m)^r\w+ vdd (?!vdd_\w+ 1m$)", text)
-    prefixes = {"xser": "tx_serialiser", "xdrv": "tx_driver", "xcal": "tx_cal"}
-    assert sorted(path.split(".")[1][1:] for path in lane_bench.BLOCKS.values()) == sorted(rail[1:] for rail in rails.values())
-    assert {path.split(".")[0] for path in lane_bench.BLOCKS.values()} == set(prefixes)
+        for line in text.splitlines():
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0].startswith("x"):
+                assert words[-2] == "vss" and words[-3] in rails, words[0]
+        assert not re.search(r"(?m)^r\w+ vdd ", text)
+    assert sorted(path.split(".")[1] for path in lane_bench.BLOCKS.values()) == sorted(rails.values())
+
+
+def test_the_driver_keeps_its_supply_pins_on_vdd_and_its_gate_ties():
+    text = (ROOT / "spice" / "tx_driver.sp").read_text()
+    assert "vdd_" not in text
+    probed = lane_bench.driver_rails(text)
+    assert re.search(r"(?m)^xsw_zpd0_p vdd gn_zpd0_p txp vdd_leg vss sst_leg ", probed)
+    assert re.search(r"(?m)^xpd_zq0_p main_p_leg vss vss vdd zq_en_pu0_p .* vdd_predrv vss predrv ", probed)
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.driver_rails(text.replace("gn_main_p vdd vss predrv", "gn_main_p vss vdd predrv"))
 
 
 # Energy by block
@@ -821,6 +832,8 @@ def test_probed_levels_swap_every_sense_resistor_for_a_zero_volt_source(tmp_path
     folder = lane_bench.probed_levels(tmp_path / "spice")
     for name in lane_bench.LEVELS:
         original = (ROOT / "spice" / f"{name}.sp").read_text()
+        if name == "tx_driver":
+            original = lane_bench.driver_rails(original)
         probed = (folder / f"{name}.sp").read_text()
         assert not lane_bench.SENSE.search(probed)
         assert probed == lane_bench.SENSE.sub(lambda match: f"v{match[1]} vdd vdd_{match[1]} 0", original)
