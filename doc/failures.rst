@@ -541,6 +541,49 @@ FFE-off eye closed by the idle start
   same idle start costs the model 2.9 mV of its 130.4 mV eye at ss_m40 after
   two lead-in words, on the safe side.
 
+Doubled wire loads beyond mux4 and predrv
+  The leg_skew bench's doubled-wire run (row leg_skew_wire2x) set the
+  driver's wdrv to 0.3 fF, and wdrv reached the six cursor buffers as well
+  as the predrv cells, so the curbuf nets were doubled too. Its 1.39 to
+  3.67 ps over the corners (commit 2e85ffc) therefore doubled more than the
+  specification asks. tx_driver now takes the predrv load as its own
+  parameter (wpre) and keeps wdrv for the cursor buffers, both 0.15 fF by
+  default, and the leg-skew deck doubles mux4 and wpre alone. No bench that
+  leaves the two at their defaults changes.
+
+Leg skew with doubled wire loads
+  With the mux4 and predrv wire loads doubled and nothing else, the leg
+  skew at codes (6, 47) is 2.60 ps at ss_m40 and 4.22 ps at ss_105, against
+  the plan's 2 ps. The other corners stay below it (1.85 ps at tt, 1.94 at
+  ff_m40 and 1.58 at ff_105, leg_skew bench at commit b9472b5). At the
+  lane's own codes it is 2.62 ps at ss_m40 and 4.13 ps at ss_105
+  (lane_wire2x). The worst gates belong to the 2- and 4-unit pre legs
+  (gp_pre1_n at ss_m40, gn_pre2_p at ss_105), and in the doubled ss_105
+  lane the pre leg's switch delay grows 2 ps less than main's. The cause is
+  not traced yet. The doubled lanes still carry their 127 bits without an
+  error, with the eye within 0.5 mV of the reference (README), so the skew
+  stays open.
+
+Zero-volt supply probes in the driver
+  The lane's energy by block was first measured through zero-volt sources
+  on each block's supply pin. In the lanes they moved nothing, but in the
+  driver bench's output-impedance deck, a DC operating point of two
+  drivers, gmin stepping and source stepping then failed and the run was
+  still going after 15 minutes where it had taken 8 s, and a mismatch point
+  stalled the same way. Moving the sources to the end of tx_driver did not
+  help. 1 mohm sense resistors in place of the sources let the loaded
+  output-impedance deck and the mismatch point converge, but the forced
+  output-impedance deck still fell into a transient operating point, and
+  the resistors' own currents were no use for the split, because they come
+  from a difference of two node voltages converged to a few uV (a trial
+  lane read a split 92% off its supply). tx_driver now keeps every supply
+  pin on vdd, and tx_serialiser and tx_cal, which no DC deck holds, keep
+  sense resistors. The lane bench runs copies of the levels in which every
+  sense resistor is a zero-volt source and every block of tx_driver has a
+  rail and a source of its own (lane_bench.probed_levels), since a lane
+  starts with uic and solves no operating point. The forced deck converges
+  in 8 s again.
+
 Calibration replicas
 --------------------
 
