@@ -72,9 +72,12 @@ RAW_HEAD = 65536
 WIRE = 0.15e-15
 DOUBLED_CELLS = ("mux", "pre")
 
-# Supply probes of tx_lane's blocks, by block, which probed_levels makes from
-# the levels' sense resistors. The blocks' energies must add up to the
-# supply's within SPLIT_TOLERANCE_PCT.
+# Supply probes of tx_lane's blocks. The lane bench runs its own copy of the
+# levels in which each block's instances take their supply from a rail of
+# their own, fed from vdd by a zero-volt source. The levels themselves keep
+# every supply pin on vdd, because the extra nodes kept the driver's DC decks
+# from converging. The blocks' energies must add up to the supply's within
+# SPLIT_TOLERANCE_PCT.
 BLOCKS = {
     "clkbuf": "xser.vclkbuf",
     "ser2": "xser.vser2",
@@ -89,9 +92,16 @@ BLOCKS = {
     "comparator": "xcal.vcomparator",
 }
 SPLIT_TOLERANCE_PCT = 1.0
-SENSE = re.compile(r"(?m)^r(\w+) vdd vdd_\1 1m$")
 LEVELS = ("tx_serialiser", "tx_driver", "tx_cal", "tx_lane")
-DRIVER_RAILS = (("xdec_", "decode"), ("xlevel", "decode"), ("xbuf_", "curbuf"), ("xpd_", "predrv"), ("xsw_", "leg"))
+
+# Instance name patterns of each level and the rail they take
+RAILS = {
+    "tx_serialiser": ((r"xbuf", "clkbuf"), (r"xser2$", "ser2"), (r"x(r1|bal|l|pp|pn)[pn]?\d", "retime"),
+                      (r"x(main|pre|post)_[pn]$", "mux4")),
+    "tx_driver": ((r"xdec_", "decode"), (r"xlevel$", "decode"), (r"xbuf_", "curbuf"), (r"xpd_", "predrv"),
+                  (r"xsw_", "leg")),
+    "tx_cal": ((r"xrep$", "replica"), (r"rmid_top$", "reference"), (r"x(mux|cmp)$", "comparator")),
+}
 
 
 class BenchError(RuntimeError):
@@ -327,47 +337,58 @@ def block_probes():
     return [f"i(v.xlane.{path})" for path in BLOCKS.values()]
 
 
-def driver_rails(text):
-    """tx_driver with the supply pin of each block's instances on a rail of its own, fed by a zero-volt source."""
+def supply_rails(text, rails):
+    """A level with the supply pin of each listed instance on a rail of its own, fed by a zero-volt source.
+
+    A subcircuit instance's supply is the node before vss, ahead of its cell
+    name, and a resistor's is whichever of its two nodes is vdd.
+    """
     lines = re.sub(r"\n\+ ?", " ", text).splitlines()
     found = []
+    used = []
     for line in lines:
         words = line.split()
-        rail = next((rail for prefix, rail in DRIVER_RAILS if words and words[0].startswith(prefix)), None)
+        rail = next((rail for pattern, rail in rails if words and re.match(pattern, words[0])), None)
         if rail:
-            nodes = [word for word in words if "=" not in word]
-            position = len(nodes) - 3
-            if nodes[position] != "vdd" or nodes[position + 1] != "vss":
-                raise BenchError(f"{words[0]} has no vdd and vss before its cell")
+            if words[0].startswith("x"):
+                nodes = [word for word in words if "=" not in word]
+                position = len(nodes) - 3
+                if nodes[position] != "vdd" or nodes[position + 1] != "vss":
+                    raise BenchError(f"{words[0]} has no vdd and vss before its cell")
+            elif "vdd" in words[1:3]:
+                position = words.index("vdd", 1, 3)
+            else:
+                raise BenchError(f"{words[0]} does not reach vdd")
             words[position] = f"vdd_{rail}"
             line = " ".join(words)
+            used.append(rail)
         found.append(line)
-        if words and words[0] == ".param" and "csel" in line:
-            found += [""] + [f"v{rail} vdd vdd_{rail} 0" for rail in dict.fromkeys(rail for _, rail in DRIVER_RAILS)]
-    return "\n".join(found) + "\n"
+    missing = {rail for _, rail in rails} - set(used)
+    if missing:
+        raise BenchError(f"no instance takes the rails {sorted(missing)}")
+    header = next((index for index, line in enumerate(found) if line.startswith(".subckt ")), None)
+    if header is None:
+        raise BenchError("the level holds no .subckt line")
+    sources = [f"v{rail} vdd vdd_{rail} 0" for rail in dict.fromkeys(used)]
+    return "\n".join(found[:header + 1] + ["", "* supply probes", *sources] + found[header + 1:]) + "\n"
 
 
 def probed_levels(folder):
-    """Copies of the hand-written levels whose supply sense resistors are zero-volt sources.
-
-    The resistors' currents come from a difference of two node voltages that
-    are only converged to a few uV, which gave a split 90% off in a trial,
-    while a source's current is solved for. The levels keep the resistors
-    themselves because the sources stop the driver's DC decks from converging.
-    """
+    """Copies of the hand-written levels whose blocks take their supply through probes."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     found = set()
     for name in LEVELS:
         text = (ROOT / "spice" / f"{name}.sp").read_text()
-        if name == "tx_driver":
-            text = driver_rails(text)
-            found |= {rail for _, rail in DRIVER_RAILS}
-        found |= set(SENSE.findall(text))
-        (folder / f"{name}.sp").write_text(SENSE.sub(lambda match: f"v{match[1]} vdd vdd_{match[1]} 0", text))
+        if "vdd_" in text:
+            raise BenchError(f"{name} already has supply rails")
+        if name in RAILS:
+            text = supply_rails(text, RAILS[name])
+            found |= {rail for _, rail in RAILS[name]}
+        (folder / f"{name}.sp").write_text(text)
     expected = {path.split(".")[1][1:] for path in BLOCKS.values()}
     if found != expected:
-        raise BenchError(f"the levels hold sense resistors for {sorted(found)}, not {sorted(expected)}")
+        raise BenchError(f"the levels give rails for {sorted(found)}, not {sorted(expected)}")
     return folder
 
 

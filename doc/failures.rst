@@ -566,23 +566,16 @@ Leg skew with doubled wire loads
 
 Zero-volt supply probes in the driver
   The lane's energy by block was first measured through zero-volt sources
-  on each block's supply pin. In the lanes they moved nothing, but in the
-  driver bench's output-impedance deck, a DC operating point of two
-  drivers, gmin stepping and source stepping then failed and the run was
-  still going after 15 minutes where it had taken 8 s, and a mismatch point
-  stalled the same way. Moving the sources to the end of tx_driver did not
-  help. 1 mohm sense resistors in place of the sources let the loaded
-  output-impedance deck and the mismatch point converge, but the forced
-  output-impedance deck still fell into a transient operating point, and
-  the resistors' own currents were no use for the split, because they come
-  from a difference of two node voltages converged to a few uV (a trial
-  lane read a split 92% off its supply). tx_driver now keeps every supply
-  pin on vdd, and tx_serialiser and tx_cal, which no DC deck holds, keep
-  sense resistors. The lane bench runs copies of the levels in which every
-  sense resistor is a zero-volt source and every block of tx_driver has a
-  rail and a source of its own (lane_bench.probed_levels), since a lane
-  starts with uic and solves no operating point. The forced deck converges
-  in 8 s again.
+  on each block's supply pin inside the levels. The lanes did not move, but
+  the driver bench's output-impedance deck (a DC operating point of two
+  drivers) and a mismatch DC point no longer converged: gmin and source
+  stepping failed and the run went on for 15 minutes where it had taken
+  8 s. 1 mohm sense resistors converged in the loaded deck but not in the
+  forced one, and their currents, a difference of two node voltages
+  converged to a few uV, gave a split 92% off the supply. The levels now
+  keep every supply pin on vdd, and the lane bench runs a copy in which
+  each block takes a rail and a zero-volt source of its own; a lane starts
+  with uic and solves no operating point.
 
 Calibration replicas
 --------------------

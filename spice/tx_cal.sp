@@ -9,23 +9,18 @@
 * decoupling against the comparator's kickback.
 .param rmid=10k cmid=1p
 
-* supply sense resistors, as in tx_serialiser
-rreplica vdd vdd_replica 1m
-rreference vdd vdd_reference 1m
-rcomparator vdd vdd_comparator 1m
-
 * replicas
 xrep zqpu0 zqpu1 zqpu2 zqpu3 zqpu4 zqpu5 zqpu6 zqpd0 zqpd1 zqpd2 zqpd3 zqpd4 zqpd5 zqpd6 mode0 mode1 zq pdn
-+ vdd_replica vss zq_replica wire={wcal}
++ vdd vss zq_replica wire={wcal}
 
 * reference
-rmid_top vdd_reference vmid {rmid*rfactor}
+rmid_top vdd vmid {rmid*rfactor}
 rmid_bottom vmid vss {rmid*rfactor}
 cmid vmid vss {cmid*cfactor}
 
 * input select and comparator
-xmux vmid zq pdn txp txn cmp_sel0 cmp_sel1 cmp_swap mode0 inp inn vdd_comparator vss cmp_mux wire={wcal}
-xcmp inp inn cmp_clk cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_out cmp_done vdd_comparator vss
+xmux vmid zq pdn txp txn cmp_sel0 cmp_sel1 cmp_swap mode0 inp inn vdd vss cmp_mux wire={wcal}
+xcmp inp inn cmp_clk cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_out cmp_done vdd vss
 + strongarm wire={wcal}
 
 * wire loads

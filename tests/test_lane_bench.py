@@ -616,14 +616,27 @@ def test_every_block_takes_its_supply_through_its_probe(tmp_path):
     assert sorted(path.split(".")[1] for path in lane_bench.BLOCKS.values()) == sorted(rails.values())
 
 
-def test_the_driver_keeps_its_supply_pins_on_vdd_and_its_gate_ties():
+def test_the_levels_keep_their_supply_pins_on_vdd_and_the_copy_moves_them():
+    for level in ("tx_serialiser", "tx_driver", "tx_cal"):
+        assert "vdd_" not in (ROOT / "spice" / f"{level}.sp").read_text(), level
     text = (ROOT / "spice" / "tx_driver.sp").read_text()
-    assert "vdd_" not in text
-    probed = lane_bench.driver_rails(text)
+    probed = lane_bench.supply_rails(text, lane_bench.RAILS["tx_driver"])
     assert re.search(r"(?m)^xsw_zpd0_p vdd gn_zpd0_p txp vdd_leg vss sst_leg ", probed)
     assert re.search(r"(?m)^xpd_zq0_p main_p_leg vss vss vdd zq_en_pu0_p .* vdd_predrv vss predrv ", probed)
     with pytest.raises(lane_bench.BenchError):
-        lane_bench.driver_rails(text.replace("gn_main_p vdd vss predrv", "gn_main_p vss vdd predrv"))
+        lane_bench.supply_rails(text.replace("gn_main_p vdd vss predrv", "gn_main_p vss vdd predrv"),
+                                lane_bench.RAILS["tx_driver"])
+    cal = lane_bench.supply_rails((ROOT / "spice" / "tx_cal.sp").read_text(), lane_bench.RAILS["tx_cal"])
+    assert re.search(r"(?m)^rmid_top vdd_reference vmid ", cal)
+    assert re.search(r"(?m)^rmid_bottom vmid vss ", cal)
+
+
+def test_a_rail_that_no_instance_takes_fails():
+    text = (ROOT / "spice" / "tx_cal.sp").read_text()
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.supply_rails(text, lane_bench.RAILS["tx_cal"] + ((r"xspare$", "spare"),))
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.supply_rails(text.replace(".subckt tx_cal", "* tx_cal"), lane_bench.RAILS["tx_cal"])
 
 
 # Energy by block
@@ -828,26 +841,29 @@ def test_a_failed_or_short_run_stops_the_other_and_fails(fake_ngspice, failing):
     assert runs[1].process.returncode is not None
 
 
-def test_probed_levels_swap_every_sense_resistor_for_a_zero_volt_source(tmp_path):
+def test_probed_levels_give_every_block_its_probe_and_change_nothing_else(tmp_path):
     folder = lane_bench.probed_levels(tmp_path / "spice")
     for name in lane_bench.LEVELS:
         original = (ROOT / "spice" / f"{name}.sp").read_text()
-        if name == "tx_driver":
-            original = lane_bench.driver_rails(original)
         probed = (folder / f"{name}.sp").read_text()
-        assert not lane_bench.SENSE.search(probed)
-        assert probed == lane_bench.SENSE.sub(lambda match: f"v{match[1]} vdd vdd_{match[1]} 0", original)
+        if name not in lane_bench.RAILS:
+            assert probed == original
+            continue
+        original = re.sub(r"\n\+ ?", " ", original)
+        kept = [line for line in probed.splitlines() if not re.match(r"v\w+ vdd vdd_\w+ 0$", line)
+                and line != "* supply probes"]
+        assert [re.sub(r"\bvdd_\w+", "vdd", line) for line in kept if line] == [
+            line for line in original.splitlines() if line], name
     sources = set()
     for name in ("tx_serialiser", "tx_driver", "tx_cal"):
         sources |= set(re.findall(r"(?m)^(v\w+) vdd vdd_\w+ 0$", (folder / f"{name}.sp").read_text()))
     assert sources == {path.split(".")[1] for path in lane_bench.BLOCKS.values()}
-    text, _ = deck_text()
     probed_deck = lane_bench.deck(ENV, lane_bench.code_pins(CODES), [0] * 4, {"mux": "1", "drv": "1", "pre": "1"}, 1e-9,
                                   Path("/h/channel.sp"), {}, 2e-12, folder)
     assert f".include {folder}/tx_driver.sp" in probed_deck
 
 
-def test_levels_with_a_sense_resistor_missing_fail(tmp_path, monkeypatch):
+def test_levels_with_a_probe_missing_fail(tmp_path, monkeypatch):
     monkeypatch.setitem(lane_bench.BLOCKS, "spare", "xdrv.vspare")
     with pytest.raises(lane_bench.BenchError):
         lane_bench.probed_levels(tmp_path / "spice")

@@ -96,7 +96,7 @@ The leg_skew bench's own doubled run at codes (6, 47) now doubles mux4 and predr
 
 ### Energy by block
 
-Every block inside tx_serialiser and tx_cal takes its supply through a 1 mohm sense resistor of its own, and the lane benches run copies of the levels in which each resistor is a zero-volt source and each block of tx_driver has its own rail and source (lane_bench.probed_levels). tx_driver itself keeps every supply pin on vdd, because extra rail nodes, behind sources or behind resistors, stop the driver's DC decks from converging, and the resistors' currents are too coarse for the split (doc/failures.rst). The lane_wire2x runs in this README were made at commit b9472b5, whose levels held the zero-volt sources themselves, and the copies that the lane bench runs now are the same netlists apart from comments and line breaks. A trial of 65 simulated bits at tt (codes 2 / 32 and 57 / 61) at commit 5b6259e printed every figure of both lanes as at commit b9472b5, CPU time apart. Each lane bench prints the energy a bit of every block over the compared bits (energy_BLOCK_pj_per_bit) and the difference between their sum and the supply's energy (energy_split_difference_pct), and it fails when that difference exceeds 1%. The table gives the tt reference lane of the lane_wire2x run above (single wire loads, codes pre 2, post 32, zq 57 / 61, transistors, 127 bits), whose total equals the CI lane's 0.418 pJ/bit.
+The lane benches run their own copy of the hand-written levels in which the instances of each block take their supply from a rail of their own, fed from vdd by a zero-volt source (lane_bench.probed_levels). The levels themselves keep every supply pin on vdd, because extra rail nodes stop the driver's DC decks from converging (doc/failures.rst). Each lane bench prints the energy a bit of every block over the compared bits (energy_BLOCK_pj_per_bit) and the difference between their sum and the supply's energy (energy_split_difference_pct), and it fails when that difference exceeds 1%. The table gives the tt reference lane of the lane_wire2x run above (single wire loads, codes pre 2, post 32, zq 57 / 61, transistors, 127 bits), whose total equals the CI lane's 0.418 pJ/bit. That run held the zero-volt sources in the levels themselves, which give the same netlist as the copies.
 
 | block | cells | energy (pJ/bit) | share (%) |
 |---|---|---|---|
@@ -180,7 +180,7 @@ tx_lane (spice/tx_lane.sp) holds the serialiser, the driver and the calibration 
 | zq | inout | 400 ohm reference resistor to ground |
 | vdd, vss | supply | 0.7 V |
 
-Parameters wmux, wdrv, wpre and wcal set the wire load of mux4, of the cursor buffers (curbuf), of the predrv cells and of the calibration cells (0.15 fF each). Each block inside tx_serialiser and tx_cal takes its supply through a 1 mohm sense resistor of its own. The lane benches replace these by zero-volt sources, and give each block of tx_driver a rail and a source of its own, to split the energy by block.
+Parameters wmux, wdrv, wpre and wcal set the wire load of mux4, of the cursor buffers (curbuf), of the predrv cells and of the calibration cells (0.15 fF each).
 
 ## Registers
 
