@@ -605,6 +605,16 @@ def edge_time(times, values, level, rising=True, after=0.0):
     raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
 
 
+def pad_table(times, txp, txn):
+    """Time and both pads as float arrays of one length, refused when short, ragged or not finite."""
+    times = finite("time", times)
+    txp = finite("v(txp)", txp)
+    txn = finite("v(txn)", txn)
+    if not times.shape == txp.shape == txn.shape or times.size < 8:
+        raise ValueError("the pad table is too short or ragged")
+    return times, txp, txn
+
+
 def data_figures(times, txp, txn, ones_at, zeros_at):
     """Swing, rise time and the first-bit level of the data run, times in ps.
 
@@ -616,11 +626,7 @@ def data_figures(times, txp, txn, ones_at, zeros_at):
     The rise is txp's 20-80% time between the level half a UI before the
     crossing and the seventh one.
     """
-    times = finite("time", times)
-    txp = finite("v(txp)", txp)
-    txn = finite("v(txn)", txn)
-    if not times.shape == txp.shape == txn.shape or times.size < 8:
-        raise ValueError("the data run table is too short or ragged")
+    times, txp, txn = pad_table(times, txp, txn)
     diff = txp - txn
     rise_at = edge_time(times, diff, 0.0, rising=True, after=ones_at)
     fall_at = edge_time(times, diff, 0.0, rising=False, after=max(zeros_at, rise_at + (RUN_BITS - 0.5) * UI_PS))
@@ -661,11 +667,7 @@ def rise_time(times, txp, rise_at):
 
 def rise_figure(times, txp, txn, ones_at):
     """The rise time of data_figures from a data run that may end after the seventh one is read."""
-    times = finite("time", times)
-    txp = finite("v(txp)", txp)
-    txn = finite("v(txn)", txn)
-    if not times.shape == txp.shape == txn.shape or times.size < 8:
-        raise ValueError("the data run table is too short or ragged")
+    times, txp, txn = pad_table(times, txp, txn)
     rise_at = edge_time(times, txp - txn, 0.0, rising=True, after=ones_at)
     latest = (RISE_STOP_UI - RUN_BITS + 1 - SAMPLE_UI) * UI_PS
     if rise_at - ones_at > latest:
@@ -683,11 +685,7 @@ def edge_points(times, txp, txn, ones_at):
     its rising and falling waveforms. time_ps counts from the window's start,
     and crossing_ps is the crossing in it.
     """
-    times = finite("time", times)
-    txp = finite("v(txp)", txp)
-    txn = finite("v(txn)", txn)
-    if not times.shape == txp.shape == txn.shape or times.size < 8:
-        raise ValueError("the pad table is too short or ragged")
+    times, txp, txn = pad_table(times, txp, txn)
     crossing = edge_time(times, txp - txn, 0.0, rising=True, after=ones_at)
     start = crossing - EDGE_LEAD_UI * UI_PS
     stop = crossing + EDGE_SPAN_UI * UI_PS
