@@ -57,7 +57,6 @@ DATA_EDGE = 20e-12
 # phase and eye window, and 4.5 UI to spare for the slow corners. A lane that
 # needs more shows as too few bits at the far end, never as a pass.
 FLIGHT_UI = 30
-CENTRING_PASSES = 4
 
 # The first bits reach the far end about 15 UI after the decisions start
 # (pipeline and channel), so the sampling phase is searched from 16 UI on.
@@ -240,23 +239,6 @@ def sampling_phase(t, v, window_start, tstop):
     shift = opened["best_phase"] - UI / 2
     opened = measure.eye(t, v, UI, search_start + shift, search_start + shift + span)
     return window_start + shift, opened["best_phase"]
-
-
-def centred_eye(t, v, t_first, reference):
-    """Eye of the compared bits, folded so that their own best phase sits in the middle of the UI.
-
-    The sampling phase comes from other bits than the compared ones, and a
-    fold a fraction of a UI off cuts the eye at its crossing. Returns the
-    start of the fold and the eye.
-    """
-    count = len(reference)
-    for _ in range(CENTRING_PASSES):
-        aligned = measure.eye(t, v, UI, t_first, t_first + count * UI, bits=reference)
-        shift = aligned["best_phase"] - UI / 2
-        if abs(shift) < UI / 64:
-            break
-        t_first += shift
-    return t_first, measure.eye(t, v, UI, t_first, t_first + count * UI, bits=reference)
 
 
 def cpu_seconds():
@@ -685,8 +667,8 @@ def measure_lane(folder, vdd, plan, gates, pattern):
 
     first, count = compared
     reference = bits[first:first + count]
-    t_first, aligned = centred_eye(grid, far_uniform, window_start + phase - UI / 2 + (latency + first) * UI,
-                                   reference)
+    t_first, aligned = measure.centred_eye(grid, far_uniform, UI,
+                                           window_start + phase - UI / 2 + (latency + first) * UI, reference)
     stop = t_first + count * UI
     energy = measure.energy_per_bit(t, supply, vdd, t_first, stop, count)
     blocks = block_energies(t, currents, vdd, t_first, stop, count)

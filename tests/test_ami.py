@@ -5,7 +5,7 @@ import pytest
 from pyibisami.ami.model import AMIModel
 
 from test_driver import VDD, linear_branches
-from txmodel import ami, channel, driver, ibis, model, prbs, shared
+from txmodel import ami, channel, driver, ibis, measure, model, prbs, shared
 
 ZQ = (64, 64)
 DT = 12.5e-12
@@ -148,7 +148,7 @@ def test_chain_eye_through_getwave_matches_init_and_the_model(tmp_path, ami_libr
     steps = model.samples_per_ui(model.UI, model.STEP)
     t = model.STEP * np.arange(wave.size)
     t_first = (ami.IDLE_UI + 16) * steps * model.STEP + int(np.argmax(pulse)) * model.STEP - model.UI / 2
-    expected = ami.centred_eye(t, wave, t_first, bits[16:143])["eye_height"]
+    expected = measure.centred_eye(t, wave, ami.UI, t_first, bits[16:143])[1]["eye_height"]
     assert height == pytest.approx(expected, rel=1e-2)
     assert ami.run(path, (0.0, 1.0, 0.0), bits, (16, 127))["eye"]["eye_height"] < 0.5 * height
 

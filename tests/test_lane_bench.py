@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from benches import lane_bench, lane_make, step_study
+from txmodel import measure
 from txmodel.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -526,7 +527,7 @@ def test_the_eye_is_refolded_on_its_own_best_phase(off):
     level = np.interp(t, corners, np.repeat(np.where(bits == 1, 0.1, -0.1), 2))
     start = (2 + off) * ui
     late = lane_bench.measure.eye(t, level, ui, start, start + 30 * ui, bits=bits[2:32])
-    t_first, found = lane_bench.centred_eye(t, level, start, bits[2:32])
+    t_first, found = measure.centred_eye(t, level, lane_bench.UI, start, bits[2:32])
     assert late["eye_width"] < 0.7
     assert found["eye_width"] == pytest.approx(1.0, abs=0.02)
     assert (t_first - start) / ui == pytest.approx(-off, abs=0.02)

@@ -27,7 +27,6 @@ GAIN_FLOOR = 1e-6
 IDLE_UI = 40
 TAIL_UI = 40
 BITS_PER_CALL = 32
-CENTRING_PASSES = 4
 
 
 @dataclass(frozen=True)
@@ -301,18 +300,6 @@ def stimulus(bits, ui=UI, dt=STEP, idle_ui=IDLE_UI, tail_ui=TAIL_UI):
     return np.repeat(STIMULUS * (2.0 * padded - 1.0), steps)
 
 
-def centred_eye(t, v, t_first, reference, ui=UI):
-    """Eye of the reference bits, its fold moved until their best phase sits mid-UI (as the lane does)."""
-    count = len(reference)
-    for _ in range(CENTRING_PASSES):
-        aligned = measure.eye(t, v, ui, t_first, t_first + count * ui, bits=reference)
-        shift = aligned["best_phase"] - ui / 2
-        if abs(shift) < ui / 64:
-            break
-        t_first += shift
-    return measure.eye(t, v, ui, t_first, t_first + count * ui, bits=reference)
-
-
 def run(path, taps, bits, compared, ui=UI, dt=STEP, bits_per_call=BITS_PER_CALL):
     """Far-end eye of the bits through the parsed buffer, the channel and the AMI model's GetWave.
 
@@ -343,8 +330,8 @@ def run(path, taps, bits, compared, ui=UI, dt=STEP, bits_per_call=BITS_PER_CALL)
     reference = np.asarray(bits)[first:first + count]
     return {
         "buffer": buffer,
-        "eye": centred_eye(t, far, t_first, reference, ui),
-        "init_eye": centred_eye(t, far_init, t_first, reference, ui),
+        "eye": measure.centred_eye(t, far, ui, t_first, reference)[1],
+        "init_eye": measure.centred_eye(t, far_init, ui, t_first, reference)[1],
     }
 
 

@@ -207,6 +207,22 @@ def eye(t, v, ui, t_start, t_stop, bits=None, threshold=0.0, steps=128):
     }
 
 
+
+def centred_eye(t, v, ui, t_first, reference, passes=4):
+    """Eye of the reference bits, its fold moved until their own best phase sits mid-UI.
+
+    A fold a fraction of a UI off cuts the eye at its crossing. Returns the
+    start of the fold and the eye.
+    """
+    count = len(reference)
+    for _ in range(passes):
+        aligned = eye(t, v, ui, t_first, t_first + count * ui, bits=reference)
+        shift = aligned["best_phase"] - ui / 2
+        if abs(shift) < ui / 64:
+            break
+        t_first += shift
+    return t_first, eye(t, v, ui, t_first, t_first + count * ui, bits=reference)
+
 def energy_per_bit(t, i_supply, vdd, t_start, t_stop, bits):
     """Supply energy per bit over [t_start, t_stop] (J).
 
