@@ -307,8 +307,19 @@ Library rewritten while loaded
 Band of the AMI chain
   The chain first evaluated the link up to 100 GHz, which the test buffer's
   edge allowed, but the ss_105 data run's edge (7.8 ps rise) still passed
-  3e-5 of its DC value there, and the chain refused it. The band is now
-  250 GHz, where that edge through the link is below 1e-6 of it.
+  3e-5 of its DC value there, and the chain refused it. The band was then
+  set to 250 GHz, where that edge through the link is below 1e-6 of it.
+  In the CI run of commit be21a2f the ff_m40 edge (7.5 ps rise, with more
+  content above 200 GHz than the slow corners' edges) still passed 1.01e-6
+  of it at 250 GHz, so the chain refused it and the ff_m40 lane bench
+  ended without its figures. A fixed band is a guess about the edge, so
+  the band is now the Nyquist frequency of the V-t tables' time step (500
+  GHz at their 1 ps), above which the tables carry nothing, and the check
+  covers the top fifth of the band, since the link's gain there is not
+  monotonic. The ff_m40 edge falls to 2e-8 of its DC value from 400 GHz
+  up, and the AMI eyes of the other corners' tables of that run did not
+  change (computed again from their run folders). A test sends an edge of
+  1 ps sigma, which a 250 GHz band refused.
 
 Short impulse response
   With a 64 UI impulse response the chain's eye on the test buffer was 6%
@@ -923,4 +934,4 @@ Detailed routing over its share of the budget
   high, so 341 of the cells are tie cells. On one thread the run of commit
   0aa8881 took 481 CPU s where commit 93077cd took 546 on two, with equal
   figures, so the bench now runs the flow on one thread. The cost stays
-  open in signoff/pending.
+  open in signoff/pending under ci_cost.

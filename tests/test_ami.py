@@ -1,3 +1,4 @@
+import dataclasses
 import json
 
 import numpy as np
@@ -100,20 +101,20 @@ def test_stimulus_levels_and_length():
 SIGMA = 8e-12
 
 
-def gaussian_file(folder, library, branches=None):
+def gaussian_file(folder, library, branches=None, sigma=SIGMA):
     """An IBIS file of linear legs whose V-t tables are the model's Gaussian edge through the fixture's pole."""
     branches = branches or linear_branches()
     v_high, v_low, z_high, z_low = driver.levels(branches, *ZQ)
     resistance = z_high + z_low
     tau = resistance * 100 / (resistance + 100) * 150e-15 / 2
     t = np.arange(376.0)
-    step = model._pad_step((t - 62.5) * 1e-12, SIGMA, tau)
+    step = model._pad_step((t - 62.5) * 1e-12, sigma, tau)
     common, half = (v_high + v_low) / 2, (v_high - v_low) / 2
     edge = {"time_ps": t.tolist(), "txp": (common - half + 2 * half * step).tolist(),
             "txn": (common + half - 2 * half * step).tolist()}
     path = ibis.write(folder, "tt", 25.0, VDD, branches, *ZQ, edge, library=library)
     found = {"z_high": z_high, "z_low": z_low, "v_high": v_high, "v_low": v_low,
-             "rise_ps": model._rise_20_80(SIGMA, tau) * 1e12, "g_pre": [1e-3, 2e-3, 4e-3],
+             "rise_ps": model._rise_20_80(sigma, tau) * 1e12, "g_pre": [1e-3, 2e-3, 4e-3],
              "g_post": [1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 16e-3], "g_total": 0.2, "zq_pu": ZQ[0], "zq_pd": ZQ[1],
              "corner": "tt", "cursor_delay_ps": {"pre": 0.0, "main": 0.0, "post": 0.0}, "edge": edge}
     return path, found
@@ -131,6 +132,32 @@ def test_analog_channel_gives_the_model_pulse(tmp_path, ami_library):
     window = slice(-5 * steps, 30 * steps)
     shapes = chain[a + window.start:a + window.stop], pulse[b + window.start:b + window.stop]
     assert np.max(np.abs(shapes[0] - shapes[1])) < 1e-3 * pulse.max()
+
+
+def test_band_is_the_nyquist_of_the_tables_time_step(tmp_path, ami_library):
+    path, _ = gaussian_file(tmp_path, ami_library)
+    buffer = ami.read_buffer(path)
+    assert ami.table_band_hz(buffer) == pytest.approx(500e9)
+    coarse = dataclasses.replace(buffer, times=2 * buffer.times)
+    assert ami.table_band_hz(coarse) == pytest.approx(250e9)
+    with pytest.raises(ValueError, match="do not rise"):
+        ami.table_band_hz(dataclasses.replace(buffer, times=buffer.times[::-1]))
+
+
+def test_fast_edge_is_kept_to_the_band_and_checked_over_its_top(tmp_path, ami_library):
+    # An edge of sigma 1 ps still passes the link at 250 GHz, as the ff_m40
+    # pads' edge did, and has gone by the tables' 500 GHz.
+    path, _ = gaussian_file(tmp_path, ami_library, sigma=1e-12)
+    _, impulse = ami.analog_impulse(ami.read_buffer(path))
+    assert np.all(np.isfinite(impulse)) and impulse.max() > 0
+
+    # A channel without loss (the identity) leaves the pads' poles alone, so
+    # the edge still passes at the top of the band and the chain must refuse.
+    def lossless(f):
+        return np.broadcast_to(np.eye(2, dtype=complex), (np.size(f), 2, 2)).copy()
+
+    with pytest.raises(ValueError, match="still passes"):
+        ami.analog_impulse(ami.read_buffer(path), abcd=lossless)
 
 
 def test_chain_eye_through_getwave_matches_init_and_the_model(tmp_path, ami_library):

@@ -22,8 +22,10 @@ INIT_DONE = "tx16_ffe: taps applied"
 STIMULUS = 0.5
 RECORD = 2 ** 16
 IMPULSE_UI = 128
-BAND_HZ = 250e9
+# The edge through the link must fall below this share of its DC value over
+# the top fifth of the V-t tables' band, or the band cuts the edge short.
 GAIN_FLOOR = 1e-6
+TAIL_FRACTION = 0.8
 IDLE_UI = 40
 TAIL_UI = 40
 BITS_PER_CALL = 32
@@ -232,6 +234,14 @@ def link_gain(f, buffer, abcd=channel.diff_abcd):
     return gain
 
 
+def table_band_hz(buffer):
+    """Nyquist frequency of the V-t tables' time step: the tables carry nothing above it."""
+    steps = np.diff(buffer.times)
+    if steps.size == 0 or not np.all(steps > 0):
+        raise ValueError("the V-t tables' times do not rise")
+    return 0.5 / float(np.min(steps))
+
+
 def analog_impulse(buffer, ui=UI, dt=STEP, length_ui=IMPULSE_UI, abcd=channel.diff_abcd):
     """Impulse response (1/s) of the analog channel from the stimulus to the far end.
 
@@ -240,15 +250,17 @@ def analog_impulse(buffer, ui=UI, dt=STEP, length_ui=IMPULSE_UI, abcd=channel.di
     """
     amplitude, _ = thevenin(buffer)
     f, edge = source_edge(buffer, dt)
-    band = f <= BAND_HZ
+    top = min(table_band_hz(buffer), f[-1])
+    band = f <= top
     probe = f[band].copy()
     probe[0] = f[1] * 1e-3
     gain = np.zeros(f.size, dtype=complex)
     gain[band] = link_gain(probe, buffer, abcd)
     gain[0] = gain[0].real
     spectrum = edge * gain
-    if abs(spectrum[band][-1]) > GAIN_FLOOR * abs(spectrum[0]):
-        raise ValueError(f"the edge still passes the link at {BAND_HZ:.3g} Hz")
+    tail = band & (f >= TAIL_FRACTION * top)
+    if np.max(np.abs(spectrum[tail])) > GAIN_FLOOR * abs(spectrum[0]):
+        raise ValueError(f"the edge still passes the link between {TAIL_FRACTION * top:.3g} and {top:.3g} Hz")
     response = np.fft.irfft(spectrum, RECORD) * 2 * amplitude / dt
     samples = int(round(length_ui * ui / dt))
     return dt * np.arange(samples), response[:samples]
