@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +19,8 @@ from txmodel import channel, model  # noqa: E402
 
 RATE_FLOOR = 1e-18
 RUN_FOLDER = re.compile(r"build/signoff/(?P<config>[\w-]+)\.sim\.(?P<bench>\w+)/spec/(?P=bench)/(?P<corner>\w+)/")
+# A whole signoff run's folder, in this checkout or in another one (a CI clone)
+WHOLE_RUN = re.compile(r"^(?P<checkout>.*?)/?build/signoff/(?P<config>[\w-]+)/spec/(?P<bench>\w+)/(?P<corner>\w+)/")
 
 
 def run_name(path):
@@ -25,13 +28,33 @@ def run_name(path):
     path = Path(path).resolve()
     shown = str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
     match = RUN_FOLDER.search(shown)
+    if match:
+        for folder in ("signoff", "corners"):
+            config = Path(folder) / f"{match['config']}.toml"
+            if (ROOT / config).is_file():
+                return f"signoff sim {config} {match['bench']} --corner {match['corner']}"
+        return shown
+    match = WHOLE_RUN.match(str(path))
     if not match:
         return shown
+    checkout = Path(match["checkout"] or "/")
     for folder in ("signoff", "corners"):
         config = Path(folder) / f"{match['config']}.toml"
-        if (ROOT / config).is_file():
-            return f"signoff sim {config} {match['bench']} --corner {match['corner']}"
+        if (checkout / config).is_file():
+            commit = checkout_commit(checkout)
+            at = f" at commit {commit}" if commit else ""
+            return f"signoff run {config}{at}, bench {match['bench']} at {match['corner']}"
     return shown
+
+
+def checkout_commit(folder):
+    """The short HEAD commit of the checkout at folder, or None where git gives none."""
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return found or None
 
 
 def scan(found):

@@ -34,11 +34,9 @@ def corner_driver():
 def read_driver(path):
     path = Path(path)
     found = json.loads(path.read_text())
-    try:
-        shown = path.resolve().relative_to(ROOT)
-    except ValueError:
-        shown = path
-    return found, str(shown)
+    import bathtub_plot  # imports this module, so it is loaded here
+
+    return found, bathtub_plot.run_name(path)
 
 
 def measure(found):

@@ -99,10 +99,13 @@ lane's channel and bits.
    take it out with a factor 1 + j w tau.
 3. The analog channel is the source resistance, C_comp on each near pad, the
    channel of ``txmodel.channel`` (the one the lane's ladder is written from),
-   150 fF on each far pad and 100 ohm, in differential ABCD terms. Its impulse
-   response is 128 UI long on a 0.5 ps grid, scaled so that a stimulus step of
-   1 V (-0.5 to +0.5) swings the source between minus and plus its
-   open-circuit level.
+   150 fF on each far pad and 100 ohm, in differential ABCD terms. It is
+   evaluated up to the Nyquist frequency of the V-t tables' time step (500
+   GHz for their 1 ps), above which the tables carry nothing, and the chain
+   refuses an edge that still passes more than 1e-6 of its DC value through
+   the link anywhere in the top fifth of that band. Its impulse response is
+   128 UI long on a 0.5 ps grid, scaled so that a stimulus step of 1 V (-0.5
+   to +0.5) swings the source between minus and plus its open-circuit level.
 4. pyibis-ami's ``AMIModel`` loads the library, and ``AMI_Init`` gets the
    impulse response with the taps of the lane's LMS codes
    (``model.tap_weights``).
@@ -129,32 +132,33 @@ the I-V tables give.
 Results
 -------
 
-The lane figures below come from ``signoff sim signoff/tx16.toml lane --corner
-CORNER`` at commit 97ad3e6, one corner after the other on one core. The lane eye
-is the transistor lane's, the model eye the link model's estimate, and the AMI
-eye the chain's, which is a model figure too.
+The lane figures below come from the lane bench in the CI run on a clean
+clone of commit 276b5fd (README). The lane eye is the transistor lane's, the
+model eye the link model's estimate, and the AMI eye the chain's, which is a
+model figure too.
 
-====================================== ========= =========
-figure                                 ss_m40    ss_105
-====================================== ========= =========
-zq codes pu / pd, FFE codes pre / post 87 / 90,  106 / 100,
-                                       2 / 37    2 / 40
-transistor lane eye height (mV)        123.05    122.39
-link model eye height (mV)             130.40    130.33
-AMI eye height (mV)                    124.07    123.71
-AMI eye against the lane (%)           0.83      1.08
-CPU s of the AMI hook                  0.2       0.1
-====================================== ========= =========
+====================================== ========= ========= ========= ========= =========
+figure                                 tt        ss_m40    ss_105    ff_m40    ff_105
+====================================== ========= ========= ========= ========= =========
+zq codes pu / pd                       57 / 61   87 / 90   106 / 100 19 / 26   27 / 32
+FFE codes pre / post                   2 / 32    2 / 37    2 / 40    1 / 25    1 / 27
+transistor lane eye height (mV)        127.84    123.05    122.39    138.17    136.29
+link model eye height (mV)             133.77    130.40    130.33    145.30    143.17
+AMI eye height (mV)                    127.84    124.07    123.71    137.86    136.49
+AMI eye against the lane (%)           0.00      0.83      1.08      0.22      0.15
+CPU s of the AMI hook                  0.1       0.2       0.1       0.2       0.1
+====================================== ========= ========= ========= ========= =========
+
+At tt the AMI eye and the lane's agree to the 0.01 mV printed; the two come
+from independent runs (the chain from the .ibs and the taps alone).
 
 The AMI eye lies closer to the transistors than the link model's, which folds
 four periods of PRBS7 with the groups' switching delays where the chain folds
 the lane's own 127 bits. We have not split the 6 mV between the two any
 further.
 
-The driver benches that wrote the files of the same two corners (``signoff
-sim signoff/tx16.toml driver --corner CORNER``, from the tree of commit
-97ad3e6, which differed from it by a docstring) read them back as follows. The
-hook writes and reads the file in about 0.14 CPU s.
+The driver benches of the same CI run read their own files back as follows
+at the slow corners. The hook writes and reads the file in about 0.14 CPU s.
 
 ====================================== =========== ===========
 figure                                 ss_m40      ss_105

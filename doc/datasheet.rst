@@ -13,8 +13,8 @@ calibrates the driver's pull-up and pull-down impedance against a 400 ohm
 reference and trims the level offset, both through one StrongARM comparator.
 
 Unless a caption says otherwise, every figure comes from one run of
-``.ci/run`` on a clean clone of commit 2e85ffc (the CI run), and a later run
-of commit 258fe88 gave the same figures. "Transistors" means the schematic
+``.ci/run`` on a clean clone of commit 276b5fd on 2026-12-22 (the CI run).
+"Transistors" means the schematic
 netlists in ngspice with the ASAP7 BSIM-CMG models, because no layout of the
 analog part exists. A lane compares 127 PRBS7 bits at the far-end pad out of
 177 simulated. ngspice's devices are silent in a transient, so 127 error-free
@@ -32,6 +32,7 @@ bits prove no low error rate, and the error rates here are model estimates.
    offset after level trim (mV),10 max,0.335,0.484,0.290,"transistors with mismatch, mismatch bench"
    "largest de-emphasis, largest step (dB)","9 min, 1 max",41.8 / 0.55,14.9 / 0.46,not run,"transistors, driver bench"
    model eye against the lane (%),"20 max, SS",4.6,6.5,5.2,model and transistors
+   IBIS-AMI eye against the lane (%),"20 max, SS",0.00,1.08,0.22,"IBIS-AMI model, and transistors"
 
 Block diagram
 -------------
@@ -90,8 +91,9 @@ Its pins are listed in port order, and all its transistors run from vdd.
    zq,inout,400 ohm 1% reference resistor to ground
    "vdd, vss",supply,0.7 V
 
-The parameters wmux, wdrv and wcal set the wire load of mux4, of the driver
-cells and of the calibration cells (0.15 fF a net). The logic is tx_ctrl,
+The parameters wmux, wpre, wdrv and wcal set the wire load of mux4, of the
+predrv cells, of the other driver cells and of the calibration cells (0.15 fF
+a net). The logic is tx_ctrl,
 with the registers, the bring-up sequencer and the PRBS generator on CK500,
 and tx_ser32, the only logic in the 2 GHz domain.
 
@@ -203,7 +205,7 @@ the specification's. A blank limit means the figure is reported only.
    :header: figure, limit, tt, ss_m40, ss_105, ff_m40, ff_105, from
 
    PRBS7 bit errors (127 bits),0,0,0,0,0,0,"transistors, whole lane"
-   far-end eye height (mV),"60 min, SS",127.8,122.9,122.4,138.2,136.3,"transistors, whole lane"
+   far-end eye height (mV),"60 min, SS",127.8,123.1,122.4,138.2,136.3,"transistors, whole lane"
    far-end eye width (UI),"0.5 min, SS",0.892,0.887,0.885,0.911,0.903,"transistors, whole lane"
    energy (pJ/bit),"0.75 max, tt",0.418,0.368,0.377,0.463,0.476,"transistors, whole lane"
    FFE codes pre / post,,2 / 32,2 / 37,2 / 40,1 / 25,1 / 27,"LMS on the model, written through tx_ctrl"
@@ -220,6 +222,8 @@ the specification's. A blank limit means the figure is reported only.
    rank-1 worst setup or hold margin (ps),0 min,112.4,103.7,99.6,111.3,112.6,"transistors, retime bench"
    "model eye height, LMS / best codes (mV)",,137.0 / 141.3,131.0 / 134.3,130.9 / 134.2,146.2 / 147.7,144.3 / 147.4,model
    model eye against the lane (%),"20 max, SS",4.6,6.0,6.5,5.2,5.1,model and transistors
+   IBIS-AMI eye height (mV),,127.84,124.07,123.71,137.86,136.49,"IBIS-AMI model in pyibis-ami"
+   IBIS-AMI eye against the lane (%),"20 max, SS",0.00,0.83,1.08,0.22,0.15,"IBIS-AMI model, and transistors"
    model eye width at 1e-12 (UI),,0.808,0.805,0.805,0.808,0.810,model estimate
    eye lost to +-3 ps phase skew (mV),,34.3,33.9,33.7,40.0,36.8,model
 
@@ -233,26 +237,34 @@ of noise and 0.3 ps rms of random jitter at the far end.
 Energy by block
 ---------------
 
-The energy is measured on the slice's whole supply in the tt lane, at the
-LMS codes, and includes the clock buffers, the termination current and
-tx_cal. The lane does not yet split it by block, and the plan's estimate
-beside it is not a measurement.
+The lane bench feeds the instances of each block from a rail of their own
+through a zero-volt source, in its own copy of the levels, and splits the
+supply's energy over the compared bits by block. The blocks add up to the
+supply within 0.001% in every lane of the CI run (the bench fails past 1%).
+The table gives the tt lane (codes pre 2, post 32, zq 57 / 61) beside the
+plan's estimate, which is not a measurement, and the lane with the wire loads
+of mux4 and predrv doubled.
 
-.. csv-table:: Energy at tt (pJ/bit)
-   :header: block, measured (transistors), plan's estimate
+.. csv-table:: Energy at tt (pJ/bit, CI run, transistors, whole lane)
+   :header: block, cells, measured, share (%), doubled wire loads, plan's estimate
 
-   clock buffers (clkbuf for CK4G and CK2G),not measured yet,0.08
-   ser2 and retime,not measured yet,"0.04 for ser2, the retime ranks counted with mux4"
-   mux4,not measured yet,0.09 with the three retime ranks
-   "predrivers, with curbufs and decoders",not measured yet,0.15
-   legs and termination,not measured yet,0.25
-   tx_cal,not measured yet,none
-   total,"0.418 (CI run, whole lane)",0.61
+   clock buffers,"5 clkbuf (CK2G, four CK4G phases)",0.0109,2.6,0.0109,0.08
+   ser2,ser2,0.0012,0.3,0.0012,0.04
+   retime,"32 retime_ff (rank 1, balance flops, lanes, post copies)",0.0022,0.5,0.0022,"with mux4"
+   mux4,6 mux4,0.0116,2.8,0.0126,0.09 with the three retime ranks
+   cursor buffers,6 curbuf,0.0321,7.7,0.0389,"0.15 for curbufs, predrivers and decoders"
+   predrivers,44 predrv,0.1198,28.7,0.1471,
+   decoders,"2 leg_dec, level_dec",0.00002,0.0,0.00002,
+   legs and termination,58 sst_leg,0.2363,56.6,0.2346,0.25
+   tx_cal,"zq_replica, VDD/2 divider, cmp_mux, strongarm",0.0035,0.8,0.0035,none
+   total,,0.4176,100,0.4510,0.61
 
-The plan's 0.25 pJ/bit for legs and termination assumes 3.5 mA with the FFE
-off and about 5 mA averaged with 6 dB of de-emphasis. tx_cal's static current
-is mostly its VDD/2 divider (35 uA) and the comparator's two trim DACs (about
-35 uA together), which we put at about 0.003 pJ/bit by hand.
+The legs' energy includes the current into the channel and the termination.
+The predrivers and their cursor buffers take 36% of the lane's energy, and
+they carry nearly all of the 0.033 pJ/bit that doubled wire loads add. The
+VDD/2 divider shows about 30% more than its steady 35 uA, because its 1 pF is
+still charging from the ramped start while the compared bits run. The other
+corners split alike (legs 0.212 to 0.256, predrivers 0.105 to 0.141 pJ/bit).
 
 FFE off and doubled wire loads
 ------------------------------
@@ -274,21 +286,32 @@ The model gives -9.6 mV at ss_m40 over the same bits, so the transistors
 close the FFE-off eye 10 to 15 mV further. The FFE buys about 142 to 147 mV
 of eye at the slow corners.
 
-The lane with the wire loads of mux4 and predrv doubled (lane_wire2x) is not
-built yet, so only the leg skew has a doubled figure, from the leg_skew bench
-at codes (6, 47). Its single figure covers (0, 0) and (6, 47).
+On ASAP7 the analog part has no layout, so the layout's cost is stood in
+for by doubling the wire load of every net of mux4 and predrv (0.3 fF in
+place of 0.15 fF). Bench lane_wire2x runs a reference lane and the doubled
+lane side by side from one preparation, with the same codes and stimulus,
+and each shift is the doubled lane less its reference. The leg skew comes
+from the leg_skew bench's fine-step transient at the lane's codes with the
+same loads doubled (CI run, transistors, 127 bits compared in each lane).
 
 .. csv-table:: Single and doubled wire loads (CI run, transistors)
    :header: figure, "tt, single", "tt, doubled", "ss_m40, single", "ss_m40, doubled", "ss_105, single", "ss_105, doubled"
 
-   far-end eye height (mV),127.8,not measured yet,122.9,not measured yet,122.4,not measured yet
-   far-end eye width (UI),0.892,not measured yet,0.887,not measured yet,0.885,not measured yet
-   energy (pJ/bit),0.418,not measured yet,0.368,not measured yet,0.377,not measured yet
-   "leg skew, leg_skew bench (ps)",1.09,1.50,1.02,2.06,1.21,3.67
-   spread of switch gates in the lane (ps),0.20,not measured yet,0.26,not measured yet,0.72,not measured yet
+   bit errors (127 bits),0,0,0,0,0,0
+   far-end eye height (mV),127.84,128.24,123.05,123.51,122.39,122.50
+   far-end eye width (UI),0.892,0.888,0.887,0.885,0.885,0.892
+   energy (pJ/bit),0.4176,0.4510,0.3683,0.4018,0.3771,0.4119
+   leg skew at the lane's codes (ps),1.11,1.87,0.97,2.62,1.18,4.13
+   "switch delay, main gate, shift (ps)",,+11.0,,+16.3,,+18.2
+   spread of main / pre / post switch gates (ps),0.20,1.42,0.26,1.93,0.72,2.58
+   post-gate glitches,0,0,0,0,0,0
 
-With doubled loads the leg skew passes 2 ps at both slow corners. That row is
-reported only, and the doubled-wire-load lane will show what it costs in eye.
+Doubling the loads delays every switch gate by 10 to 18 ps, but the three
+cursors move together within 2.6 ps, so the far-end eye moves by less than
+0.5 mV and 0.01 UI, and no bit is lost. The energy rises by 0.033 to 0.035
+pJ/bit. The leg skew passes the design's 2 ps at both slow corners (2.62 and
+4.13 ps, the worst gates in the pre legs). That row only reports, and its
+cause is not traced yet (doc/failures.rst, Leg skew with doubled wire loads).
 
 Calibration ranges
 ------------------
@@ -328,7 +351,7 @@ No decision was lost at 500 MHz. The last row is from the mismatch bench.
 The level code is 6-bit two's complement, searched between -31 and +31.
 Each step adds 0.125 unit to txp's pull-up and txn's pull-down (the reverse
 for a negative code), about 0.17 mV of differential offset by the plan's
-estimate. The step in mV is not measured yet. tx_ctrl applied level 0 at tt
+estimate. No bench measures the step in mV. tx_ctrl applied level 0 at tt
 and ff_105 and -1 at the other corners.
 
 Models
@@ -342,9 +365,50 @@ leaves out compression near the rails, the common mode, supply noise,
 crosstalk, clock jitter and the level trim. Its eye height is within 4.6 to
 6.5% of the lane's at all five corners.
 
-The IBIS-AMI transmitter model will be a C++ model of the FFE with IBIS
-tables from the driver bench, loaded by pyibis-ami. It is not built yet, so
-its eye against the lane (20% at most at the slow corner) is not measured yet.
+The IBIS-AMI transmitter model is an IBIS 5.1 file for each corner and a
+C++ AMI model of the FFE (ami/tx16_ffe.cpp, built by ``make ami``), whose
+AMI_Init and AMI_GetWave apply the three taps. The IBIS part holds the
+driver's I-V tables at the corner's zq codes and its V-t tables from the
+driver bench's data run, into 50 ohm from each pad, with the 150 fF pad as
+C_comp. The driver bench and the lane bench each write the set into their
+run folder, and the lane bench loads and runs it through pyibis-ami 10.1.0
+on the lane's channel and bits with the LMS taps (doc/ami.rst).
+
+.. csv-table:: IBIS-AMI eye against the transistor lane (CI run)
+   :header: figure, tt, ss_m40, ss_105, ff_m40, ff_105
+
+   AMI eye height (mV),127.84,124.07,123.71,137.86,136.49
+   transistor lane (mV),127.84,123.05,122.39,138.17,136.29
+   difference (%),0.00,0.83,1.08,0.22,0.15
+   link model (mV),133.77,130.40,130.33,145.30,143.17
+
+The specification holds the AMI eye within 20% of the lane's at the slow
+corners. The AMI eye is a model figure, and like the link model it leaves
+out the common mode, supply noise and jitter.
+
+Logic flow
+----------
+
+tx_ctrl and tx_ser32, wrapped as tx_logic, run through the kit's stock
+OpenROAD flow for asap7 (flow/config.mk, flow/tx_logic.sdc). CK500 has a
+period of 2 ns and CK2G 500 ps, with a derate of 5% early and late on cells
+and nets and a hold margin of 10 ps. The flow bench times the final database
+with its parasitics at the slow and the fast Liberty corner (CI run).
+
+.. csv-table:: tx_logic after the flow (CI run, OpenROAD, one thread)
+   :header: figure, limit, value
+
+   router violations,0,0
+   "setup slack, slow / fast (ns)",0 min,0.0728 / 0.1627
+   "hold slack, slow / fast (ns)",0 min,0.0178 / 0.0232
+   derate read back (%),5 min,5.00
+   "cells, tie cells included",,"2,292"
+   "area (um2), utilisation",,"309, 40%"
+   CPU s,,517
+
+The worst setup path is tx_ser32's word marker from CK2G falling to the next
+rising edge, and the worst hold paths are a register input at the slow
+corner and tx_ctrl's comparator synchroniser at the fast one.
 
 Plots
 -----
@@ -355,26 +419,29 @@ Plots
 
 .. figure:: img/eye_tt.png
 
-   Far-end eye at tt (transistors, whole lane, 127 bits compared), drawn in the CI run of commit 46d2afc, which gave the same tt eye and codes as the CI run.
+   Far-end eye at tt (transistors, whole lane, 127 bits compared, codes pre 2, post 32, zq 57 / 61), drawn by the lane bench in the CI run.
 
 .. figure:: img/bathtub_ss_105.png
 
-   Bathtub at ss_105 (model estimate, 1 mV rms noise, 0.3 ps rms jitter), from a model bench run on the cells of commit c2d8b48 with LMS codes pre 2 and post 39.
+   Bathtub at ss_105 (model estimate, 1 mV rms noise, 0.3 ps rms jitter), on the model bench's driver characterisation at ss_105 in the CI run, with LMS codes pre 2 and post 39.
 
 .. figure:: img/training.png
 
-   LMS training at tt (model) on the lane bench's driver characterisation of commit 68148a2's cells, which chose pre 2 and post 31.
+   LMS training at tt (model) on the tt lane bench's driver characterisation in the CI run, which chose pre 2 and post 32.
 
 .. figure:: img/training_trace_ss_105.png
 
-   tx_ctrl bring-up at ss_105 (RTL in Icarus) on the calibration model that the CI run of commit 46d2afc built from transistor runs, with the comparator offset set to 5 mV.
+   tx_ctrl bring-up at ss_105 (RTL in Icarus) on the calibration model that the logic bench of the CI run built from transistor runs, with the comparator offset set to 5 mV.
 
 .. figure:: img/flow_layout.png
 
-   Routed layout of the logic from the kit's stock OpenROAD flow, which is not built yet, so the layout and its slack are not available yet.
+   tx_logic routed by the kit's stock OpenROAD flow for asap7, M1 to M7 of the final GDS of the CI run's flow bench (309 um2, 2,292 cells).
 
 Open items
 ----------
 
-The rows not yet met and the parts not yet built are listed in
-``signoff/pending``.
+Every row of the specification is met in the CI run. What stays open is
+listed in ``signoff/pending``: CI's own cost, 46.9 minutes and 18,665 CPU s
+on 8 cores, against 30 minutes and 9,000 CPU s. The leg skew with doubled wire loads (2.62 and 4.13 ps at
+the slow corners, against the design's 2 ps) is a stretch row that only
+reports.

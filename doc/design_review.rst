@@ -172,8 +172,13 @@ Plan review
        reported). The first lane showed 2.8 to 13 ps. On the unit-slice
        driver it shows tt 0.13, ss_m40 0.26, ss_105 0.72, ff_m40 0.06 and ff_105 0.06 ps (transistors,
        whole lane, CI on a clean clone of commit 3107193). The 2 ps limit is held on every leg by the
-       leg_skew and leg_skew_chosen rows. Open: the doubled-wire-load lane
-       is not built.
+       leg_skew and leg_skew_chosen rows. The doubled-wire-load lane
+       (lane_wire2x, mux4 and predrv loads doubled) moves the three switch
+       gates by 9.8 to 11.1 ps at tt and 14.5 to 18.2 ps at the slow
+       corners, and their spread to 1.42, 1.93 and 2.58 ps at tt, ss_m40
+       and ss_105, with 0 errors and the eye within 0.5 mV of its
+       reference (CI on a clean clone of commit 276b5fd, rows
+       wire2x_*_switch_shift and wire2x_switch_skew_shift, reported).
    * - R9
      - low
      - The post mux's lane changed as its window closed, which left a few ps
@@ -181,7 +186,8 @@ Plan review
      - Post-cursor copies P(j), clocked one phase after lane j.
      - The P(j) flops are in tx_serialiser. The lane bench counts glitches
        at a post leg's switch gate at every corner (row
-       post_gate_glitches). Open: the run with doubled wire loads.
+       post_gate_glitches). The doubled-wire-load lanes count 0 glitches
+       at tt, ss_m40 and ss_105 (CI on a clean clone of commit 276b5fd).
 
 Second review
 -------------
@@ -453,11 +459,13 @@ specification and the plan alone, by reading and arithmetic.
        the unit predrv and the unit switch and takes its weight in the
        resistor, so each of its nets carries a unit's load.
      - leg_skew bench with zq bit 0 and level 1 set, so that the 0.5-unit
-       trim legs and the 0.125-unit level leg count. Row leg_skew_wire2x is
-       reported only, as a stretch row, until the doubled-wire-load lane
-       exists, at codes (6, 47). It gives
-       tt 1.50, ss_m40 2.06, ss_105 3.67, ff_m40 1.78 and ff_105 1.39 ps (CI on a clean clone of commit 3107193), so the doubled
-       wire breaks the 2 ps at the slow corners.
+       trim legs and the 0.125-unit level leg count. Row leg_skew_wire2x,
+       with the mux4 and predrv wire loads doubled at codes (6, 47), only
+       reports. It gives tt 1.85, ss_m40 2.60, ss_105 4.22, ff_m40 1.94
+       and ff_105 1.58 ps, and the doubled-wire-load lane's own codes give
+       1.87, 2.62 and 4.13 ps at tt, ss_m40 and ss_105 (CI on a clean clone
+       of commit 276b5fd), so the doubled wire breaks the 2 ps at the slow
+       corners. Open: the cause is not traced (doc/failures.rst).
    * - A2
      - medium
      - With the 2 ps step alone a lane costs 5.5 CPU s a bit, so eleven
@@ -538,8 +546,10 @@ the plan's.
        that several rows need are made once inside one bench.
      - *Open.* The store is still in place (txmodel/store.py,
        txmodel/shared.py). The benches added with the doubled-wire-load lane,
-       the flow and the IBIS-AMI model share nothing new through it: the
-       doubled-wire-load lane makes its own single-wire reference.
+       the flow and the IBIS-AMI model store no new kind of run: the
+       doubled-wire-load lane makes its own single-wire reference, and it
+       reads the calibration runs from the store as the lane does
+       (51 to 163 CPU s a corner in the CI run of commit 276b5fd).
    * - T2
      - high
      - CI on a clean clone takes about 60 minutes and 22,000 CPU s on 8

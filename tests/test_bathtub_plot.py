@@ -52,3 +52,30 @@ def test_missing_and_garbled_drivers_fail(tmp_path):
     del nameless["corner"]
     (tmp_path / "nameless.json").write_text(json.dumps(nameless))
     assert run("--driver", str(tmp_path / "nameless.json")).returncode != 0
+
+
+def test_run_name_from_a_whole_run_in_another_checkout(tmp_path):
+    checkout = tmp_path / "clone"
+    (checkout / "signoff").mkdir(parents=True)
+    (checkout / "signoff" / "tx16.toml").write_text("# configuration\n")
+    run = checkout / "build/signoff/tx16/spec/lane/tt"
+    run.mkdir(parents=True)
+    (run / "driver.json").write_text("{}")
+    git = ["git", "-C", str(checkout), "-c", "user.name=t", "-c", "user.email=t@t"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    subprocess.run(git + ["add", "signoff"], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "c"], check=True)
+    head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], check=True, capture_output=True,
+                          text=True).stdout.strip()
+    assert bathtub_plot.run_name(run / "driver.json") == \
+        f"signoff run signoff/tx16.toml at commit {head}, bench lane at tt"
+
+    # Without git the run is still named, without a commit; without a configuration, by its path
+    bare = tmp_path / "bare"
+    (bare / "signoff").mkdir(parents=True)
+    (bare / "signoff" / "tx16.toml").write_text("# configuration\n")
+    folder = bare / "build/signoff/tx16/spec/model/ss_105"
+    folder.mkdir(parents=True)
+    assert bathtub_plot.run_name(folder / "driver.json") == "signoff run signoff/tx16.toml, bench model at ss_105"
+    (bare / "signoff" / "tx16.toml").unlink()
+    assert bathtub_plot.run_name(folder / "driver.json") == str((folder / "driver.json").resolve())

@@ -14,12 +14,12 @@ The three cursors come from one set of quarter-rate lanes. Window j of a mux4 is
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2e85ffc (2026-12-21, 8 cores, nothing else running; SIGNOFF OPEN, every failing row on `signoff/pending`, the three planted faults caught). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
+The figures below come from one run of `.ci/run` on a clean clone of commit 276b5fd (2026-12-22, 8 cores, nothing else running), called the CI run below. Its last line was SIGNOFF PASS: 71 of 71 rows met and the four planted faults caught. CI's own time and CPU budgets are not met and stay open in `signoff/pending` (ci_cost, below). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
 
 | figure | limit | tt | ss_m40 | ss_105 | ff_m40 | ff_105 | from |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors (127 bits) | 0 | 0 | 0 | 0 | 0 | 0 | transistors, whole lane |
-| far-end eye height (mV) | 60 min, slow | 127.8 | 122.9 | 122.4 | 138.2 | 136.3 | transistors, whole lane |
+| far-end eye height (mV) | 60 min, slow | 127.8 | 123.1 | 122.4 | 138.2 | 136.3 | transistors, whole lane |
 | far-end eye width (UI) | 0.5 min, slow | 0.892 | 0.887 | 0.885 | 0.911 | 0.903 | transistors, whole lane |
 | energy (pJ/bit) | 0.75 max, tt | 0.418 | 0.368 | 0.377 | 0.463 | 0.476 | transistors, whole lane |
 | FFE codes pre / post |  | 2 / 32 | 2 / 37 | 2 / 40 | 1 / 25 | 1 / 27 | LMS on the model, written through tx_ctrl |
@@ -38,23 +38,24 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 2e85
 | replica search code less driver's crossing, pu / pd (codes) |  | -0.39 / -0.30 | -0.12 / -0.11 | -0.25 / -0.56 | +0.15 / +0.44 | -0.05 / -0.36 | transistors and the search model, replica bench |
 | leg skew, codes 0 / 0 and 6 / 47 (ps) | 2 max | 1.09 | 1.02 | 1.21 | 1.81 | 1.12 | transistors, leg_skew bench |
 | leg skew at the lane's own codes (ps) | 2 max | 1.11 | 0.97 | 1.18 | 1.62 | 1.19 | transistors, lane bench |
-| leg skew, doubled wire loads with the cursor buffers doubled too (ps) |  | 1.50 | 2.06 | 3.67 | 1.78 | 1.39 | transistors, leg_skew bench |
+| leg skew at codes 6 / 47, mux4 and predrv wire loads doubled (ps) |  | 1.85 | 2.60 | 4.22 | 1.94 | 1.58 | transistors, leg_skew bench |
 | spread of main, pre and post switch gates in the lane (ps) |  | 0.20 | 0.26 | 0.72 | 0.06 | 0.06 | transistors, whole lane |
 | model eye height, LMS / best codes (mV) |  | 137.0 / 141.3 | 131.0 / 134.3 | 130.9 / 134.2 | 146.2 / 147.7 | 144.3 / 147.4 | model |
 | model eye against the lane (%) | 20 max, slow | 4.6 | 6.0 | 6.5 | 5.2 | 5.1 | model and transistors |
+| IBIS-AMI eye height (mV), against the lane (%) | 20 max, slow | 127.84, 0.00 | 124.07, 0.83 | 123.71, 1.08 | 137.86, 0.22 | 136.49, 0.15 | IBIS-AMI model in pyibis-ami, and transistors |
 | model eye width at 1e-12 (UI) |  | 0.808 | 0.805 | 0.805 | 0.808 | 0.810 | model estimate |
 | eye lost to +-3 ps phase skew (mV) |  | 34.3 | 33.9 | 33.7 | 40.0 | 36.8 | model |
 | rank-1 worst setup or hold margin (ps) | 0 min | 112.4 | 103.7 | 99.6 | 111.3 | 112.6 | transistors, retime bench |
 | differential offset after the level trim, worst of 10 seeds (mV) | 10 max | 0.335 | 0.484 | 0.352 | 0.290 | 0.282 | transistors with mismatch, mismatch bench |
 | differential offset before the level trim, worst of 10 seeds (mV) |  | 0.053 | 0.080 | 0.074 | 0.050 | 0.077 | transistors with mismatch, mismatch bench |
 | impedance at zq code 64 and 127, high level (ohm) |  | 47.9, 35.9 | 55.4, 41.5 | 60.4, 45.2 | 38.5, 28.9 | 40.6, 30.5 | transistors, driver bench branch curves |
-| CPU seconds a simulated bit |  | 5.36 | 5.33 | 5.11 | 5.73 | 5.26 | ngspice, whole lane, 8 runs on 8 cores |
+| CPU seconds a simulated bit |  | 3.34 | 3.31 | 3.20 | 3.49 | 3.42 | ngspice, whole lane, with the other benches on 8 cores |
 
 The mismatch bench draws a threshold offset of 25 mV / sqrt(fins) for every device of the driver, its cursor muxes and the comparator, with ten fixed seeds (11 to 20) at each corner, and runs the comparator trim and the level trim with the logic's rules on the transistor comparator's decisions. Each decision is one strobe standing for the logic's majority of five, because ngspice is noiseless. No trim of any seed set its failure flag (doc/mismatch.rst).
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
-The eye above is the tt lane of the CI run above (transistors, 127 PRBS7 bits, codes pre 2 and post 32 from LMS, zq 57 / 61 from tx_ctrl on the calibration model). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.90% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The largest de-emphasis is read at the highest post code whose settled level is still above zero, so it runs far past the 9 dB that its row asks for; the fast corners skip the de-emphasis sweep, whose rows hold at tt and the slow corners. The leg skew is the largest difference between the switching time of any gate of any leg, both halves, and either gate of its side's main leg; the leg_skew bench measures it at FFE codes (0, 0) and (6, 47) with the cursors driven by mux4 output stages, and the lane bench at the corner's own codes.
+The eye above is the tt lane of the CI run (transistors, 127 PRBS7 bits, codes pre 2 and post 32 from LMS, zq 57 / 61 from tx_ctrl on the calibration model). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.90% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The largest de-emphasis is read at the highest post code whose settled level is still above zero, so it runs far past the 9 dB that its row asks for; the fast corners skip the de-emphasis sweep, whose rows hold at tt and the slow corners. The leg skew is the largest difference between the switching time of any gate of any leg, both halves, and either gate of its side's main leg; the leg_skew bench measures it at FFE codes (0, 0) and (6, 47) with the cursors driven by mux4 output stages, and the lane bench at the corner's own codes.
 
 With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane with taps of 0 and the zq and level codes of tx_ctrl's bring-up, at the slow corners only, because its two rows name only those. It sends three lead-in words where the other lanes send two, because after two words the channel's tail from the idle start still closes the first compared bits further with the FFE off (doc/failures.rst). It compares all 127 bits (185 simulated), since a shorter window can miss the pattern that closes the FFE-off eye. The figures below come from the same CI run (transistors, whole lane).
 
@@ -64,16 +65,16 @@ With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane wit
 | far-end eye height (mV) | -19.3 | -24.7 |
 | far-end eye width (UI) | 0 | 0 |
 | energy (pJ/bit) | 0.315 | 0.325 |
-| CPU s a simulated bit | 5.20 | 4.95 |
+| CPU s a simulated bit | 3.313 | 3.305 |
 
 The model's FFE-off eye is -9.6 mV at ss_m40 over the same bits (-10.9 to -9.9 mV over the corners, model bench), so the transistors close the FFE-off eye 10 to 15 mV further, where with the taps on the model stays within 6.5%. The FFE buys about 142 to 147 mV of eye at the slow corners.
 
 ### Doubled wire loads
 
-Bench lane_wire2x runs two lanes side by side from one preparation: a reference lane with 0.15 fF on every local net, and a lane whose mux4 and predrv cells carry 0.3 fF on theirs (wmux and wpre doubled, everything else as drawn). Both take the same codes from tx_ctrl's bring-up and LMS and the same stimulus, each in its own ngspice process, and every shift below is the doubled lane less its reference. The leg skew is measured at the lane's codes in the fine-step driver transient of the leg_skew bench, with mux4 and predrv doubled in the same way. The figures come from `signoff sim signoff/tx16.toml lane_wire2x --corner CORNER` at commit b9472b5 (transistors, 127 PRBS7 bits compared and 177 simulated in each lane).
+Bench lane_wire2x runs two lanes side by side from one preparation: a reference lane with 0.15 fF on every local net, and a lane whose mux4 and predrv cells carry 0.3 fF on theirs (wmux and wpre doubled, everything else as drawn). Both take the same codes from tx_ctrl's bring-up and LMS and the same stimulus, each in its own ngspice process, and every shift below is the doubled lane less its reference. The leg skew is measured at the lane's codes in the fine-step driver transient of the leg_skew bench, with mux4 and predrv doubled in the same way. The figures come from the CI run (transistors, 127 PRBS7 bits compared and 177 simulated in each lane).
 
 | figure | tt | ss_m40 | ss_105 |
-|---|---|---|---|
+|---|---|---|---|---|
 | bit errors, doubled / reference (127 bits) | 0 / 0 | 0 / 0 | 0 / 0 |
 | far-end eye height, doubled / reference (mV) | 128.2 / 127.8 | 123.5 / 123.0 | 122.5 / 122.4 |
 | eye height shift (mV) | +0.40 | +0.46 | +0.11 |
@@ -88,41 +89,41 @@ Bench lane_wire2x runs two lanes side by side from one preparation: a reference 
 | spread shift (ps) | +1.22 | +1.67 | +1.86 |
 | post-gate glitches, doubled | 0 | 0 | 0 |
 | codes pre / post, zq pu / pd | 2 / 32, 57 / 61 | 2 / 37, 87 / 90 | 2 / 40, 106 / 100 |
-| CPU s: preparation, reference lane, doubled lane | 211, 598, 598 | 253, 586, 576 | 93, 530, 535 |
+| CPU s: preparation, reference lane, doubled lane | 214 (and 51 of stored runs), 578, 575 | 94 (and 160), 615, 610 | 87 (and 163), 600, 605 |
 
-Doubling the loads delays every switch gate by 10 to 11 ps at tt and 14 to 18 ps at the slow corners, but the three cursors move together within 2 ps, so the far-end eye moves by less than 0.5 mV and 0.01 UI and no bit is lost. The energy rises by about 0.034 pJ/bit, nearly all of it in the predrv cells and in the cursor buffers that charge the predrv input nets (at tt the predrv cells +0.027, the cursor buffers +0.007 and mux4 +0.001 pJ/bit, the legs -0.002). The leg skew at the lane's own codes reaches 2.62 ps at ss_m40 and 4.13 ps at ss_105, past the plan's 2 ps, and the lane's switch spread 1.93 and 2.58 ps. The reference lanes repeat the CI lanes of commit 2e85ffc within 0.2 mV, 0.001 UI and 0.001 pJ/bit, and every run's blocks add up to its supply's energy within 0.001%. Each transient took 3.0 to 3.4 CPU s a simulated bit with its partner beside it, and each corner 10.6 to 14.1 minutes of wall time. The ss_105 preparation took less CPU time because it reused 168 CPU s of calibration runs that an interrupted start had stored in build/store.
+Doubling the loads delays every switch gate by 10 to 11 ps at tt and 14 to 18 ps at the slow corners, but the three cursors move together within 2 ps, so the far-end eye moves by less than 0.5 mV and 0.01 UI and no bit is lost. The energy rises by about 0.034 pJ/bit, nearly all of it in the predrv cells and in the cursor buffers that charge the predrv input nets (at tt the predrv cells +0.027, the cursor buffers +0.007 and mux4 +0.001 pJ/bit, the legs -0.002). The leg skew at the lane's own codes reaches 2.62 ps at ss_m40 and 4.13 ps at ss_105, past the plan's 2 ps, and the lane's switch spread 1.93 and 2.58 ps. The reference lanes give the same figures as the lane bench at their corners to the last digit printed, and every run's blocks add up to its supply's energy within 0.001%. Each transient took 3.2 to 3.5 CPU s a simulated bit with its partner and the other benches beside it. The preparation read 51 to 163 CPU s of calibration runs that other benches had stored in build/store.
 
-The leg_skew bench's own doubled run at codes (6, 47) now doubles mux4 and predrv alone as well (doc/failures.rst). It gives 1.85 ps at tt, 2.60 at ss_m40, 4.22 at ss_105, 1.94 at ff_m40 and 1.58 at ff_105 (`signoff sim signoff/tx16.toml leg_skew --corner CORNER` at commit b9472b5, transistors, 146 to 184 CPU s a corner), with the single-wire figures unchanged. That is above the plan's 2 ps at both slow corners, where the worst gates belong to the pre legs (gp_pre1_n at ss_m40, gn_pre2_p at ss_105). Its row (leg_skew_wire2x) only reports.
+The leg_skew bench's own doubled run at codes (6, 47) now doubles mux4 and predrv alone as well (doc/failures.rst). It gives 1.85 ps at tt, 2.60 at ss_m40, 4.22 at ss_105, 1.94 at ff_m40 and 1.58 at ff_105 (CI run, transistors, 124 to 145 CPU s a corner), with the single-wire figures unchanged. That is above the plan's 2 ps at both slow corners, where the worst gates belong to the pre legs (gp_pre1_n at ss_m40, gn_pre2_p at ss_105). Its row (leg_skew_wire2x) only reports.
 
 ### Energy by block
 
-The lane benches run their own copy of the hand-written levels in which the instances of each block take their supply from a rail of their own, fed from vdd by a zero-volt source (lane_bench.probed_levels). The levels themselves keep every supply pin on vdd, because extra rail nodes stop the driver's DC decks from converging (doc/failures.rst). Each lane bench prints the energy a bit of every block over the compared bits (energy_BLOCK_pj_per_bit) and the difference between their sum and the supply's energy (energy_split_difference_pct), and it fails when that difference exceeds 1%. The table gives the tt reference lane of the lane_wire2x run above (single wire loads, codes pre 2, post 32, zq 57 / 61, transistors, 127 bits), whose total equals the CI lane's 0.418 pJ/bit. That run held the zero-volt sources in the levels themselves, which give the same netlist as the copies.
+The lane benches run their own copy of the hand-written levels in which the instances of each block take their supply from a rail of their own, fed from vdd by a zero-volt source (lane_bench.probed_levels). The levels themselves keep every supply pin on vdd, because extra rail nodes stop the driver's DC decks from converging (doc/failures.rst). Each lane bench prints the energy a bit of every block over the compared bits (energy_BLOCK_pj_per_bit) and the difference between their sum and the supply's energy (energy_split_difference_pct), and it fails when that difference exceeds 1%. The table gives the tt lane of the CI run (codes pre 2, post 32, zq 57 / 61, transistors, 127 bits compared) beside the doubled lane of lane_wire2x at tt.
 
-| block | cells | energy (pJ/bit) | share (%) |
-|---|---|---|---|
-| clkbuf | clock buffers, CK2G and the four CK4G phases (5 clkbuf) | 0.01091 | 2.6 |
-| ser2 | 2:1 stage (ser2) | 0.00119 | 0.3 |
-| retime | rank 1, balance flops, lanes and post copies (32 retime_ff) | 0.00220 | 0.5 |
-| mux4 | cursor muxes (6 mux4) | 0.01164 | 2.8 |
-| decode | code decoders (2 leg_dec, level_dec) | 0.00002 | 0.0 |
-| curbuf | cursor buffers (6 curbuf) | 0.03207 | 7.7 |
-| predrv | pre-drivers (44 predrv) | 0.11975 | 28.7 |
-| leg | legs with the termination current (58 sst_leg) | 0.23634 | 56.6 |
-| replica | impedance replicas (zq_replica) | 0.00001 | 0.0 |
-| reference | VDD/2 divider | 0.00198 | 0.5 |
-| comparator | input mux and comparator (cmp_mux, strongarm) | 0.00153 | 0.4 |
-| sum | | 0.4176 | |
-| supply | | 0.4176 | 100 |
+| block | cells | energy (pJ/bit) | share (%) | doubled wire loads (pJ/bit) |
+|---|---|---|---|---|
+| clkbuf | clock buffers, CK2G and the four CK4G phases (5 clkbuf) | 0.01091 | 2.6 | 0.01094 |
+| ser2 | 2:1 stage (ser2) | 0.00119 | 0.3 | 0.00119 |
+| retime | rank 1, balance flops, lanes and post copies (32 retime_ff) | 0.00220 | 0.5 | 0.00220 |
+| mux4 | cursor muxes (6 mux4) | 0.01164 | 2.8 | 0.01258 |
+| decode | code decoders (2 leg_dec, level_dec) | 0.00002 | 0.0 | 0.00002 |
+| curbuf | cursor buffers (6 curbuf) | 0.03207 | 7.7 | 0.03890 |
+| predrv | pre-drivers (44 predrv) | 0.11975 | 28.7 | 0.14707 |
+| leg | legs with the termination current (58 sst_leg) | 0.23634 | 56.6 | 0.23461 |
+| replica | impedance replicas (zq_replica) | 0.00001 | 0.0 | 0.00001 |
+| reference | VDD/2 divider | 0.00198 | 0.5 | 0.00198 |
+| comparator | input mux and comparator (cmp_mux, strongarm) | 0.00153 | 0.4 | 0.00153 |
+| sum | | 0.4176 | | 0.4510 |
+| supply | | 0.4176 | 100 | 0.4510 |
 
 The legs' energy includes the current into the channel and the termination. The reference divider shows about 30% more than its steady 35 uA (0.0015 pJ/bit), because its 1 pF still charges through 5 kohm from the ramped start while the compared bits run (vmid was at 0.19 V after 4 ns in a short run of tx_cal alone at tt). The comparator's figure is the current of its two trim DACs. To check that the probes do not move the lane, a trial of 65 simulated bits at tt (codes 2 / 32 and 57 / 61) was run with the zero-volt sources (commit 335eb26) and on the netlists of commit c454405, which have none. The far-end voltages agreed within 4.4 uV and the switch phases within 1 fs.
 
 ![Bathtub at ss_105](doc/img/bathtub_ss_105.png)
 
-The bathtub is the model's at ss_105 with the LMS taps (pre 2, post 39), from the model bench's driver characterisation at that corner (doc/model.rst), with 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. Its width at 1e-12 is an estimate of the model, 0.805 UI.
+The bathtub is the model's at ss_105 with the LMS taps (pre 2, post 39), from the model bench's driver characterisation at that corner in the CI run (doc/model.rst), with 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. Its width at 1e-12 is an estimate of the model, 0.805 UI.
 
 ![LMS training at tt](doc/img/training.png)
 
-The training plot is the model's LMS at tt on the driver characterisation that the lane bench made at tx_ctrl's zq codes (commit 68148a2's cells). LMS chooses pre 1 or 2 where the exhaustive search of all 336 code pairs finds pre 0, a few mV better in the model at every corner (table above, and doc/model.rst on why the two differ).
+The training plot is the model's LMS at tt on the driver characterisation that the tt lane bench of the CI run made at tx_ctrl's zq codes, where it chose pre 2 and post 32. LMS chooses pre 1 or 2 where the exhaustive search of all 336 code pairs finds pre 0, a few mV better in the model at every corner (table above, and doc/model.rst on why the two differ).
 
 ![Bring-up at ss_105](doc/img/training_trace_ss_105.png)
 
@@ -135,13 +136,13 @@ The lane's zq and level codes come from tx_ctrl itself. At each corner the lane 
 
 ## IBIS-AMI model
 
-The transmitter's IBIS-AMI model is an IBIS 5.1 file for each corner with the AMI model of the FFE. The IBIS part holds the driver's I-V tables (side p's branch curves at the zq codes, combined by KCL) and its V-t tables (the pads of the transistor data run, into 50 ohm from each pad to the common mode, with the 150 fF pad as C_comp). The AMI part is ami/tx16_ffe.cpp with its parameter file ami/tx16_ffe.ami, whose AMI_Init and AMI_GetWave apply the three taps, and `make ami` builds build/ami/tx16_ffe.so from source with g++ (make check, test, signoff and lane depend on it). The driver bench and the lane bench each write the set into their own run folder from their own runs. The lane bench then runs it through pyibis-ami 10.1.0, which parses the .ibs with its IBIS parser and loads and runs the library with its AMIModel, on the lane's channel and 127 compared bits with the LMS taps, and prints the AMI eye beside the transistor lane's (doc/ami.rst). pyibis-ami's parser skips the V-t tables, so those are read by our own reader. In lane runs at commit 97ad3e6 the AMI eye was 124.07 mV at ss_m40 and 123.71 mV at ss_105, 0.83% and 1.08% above the transistor lane's 123.05 and 122.39 mV, where the link model's eye was 130.40 and 130.33 mV. The AMI eye is a model figure and took 0.1 to 0.2 CPU s a corner.
+The transmitter's IBIS-AMI model is an IBIS 5.1 file for each corner with the AMI model of the FFE. The IBIS part holds the driver's I-V tables (side p's branch curves at the zq codes, combined by KCL) and its V-t tables (the pads of the transistor data run, into 50 ohm from each pad to the common mode, with the 150 fF pad as C_comp). The AMI part is ami/tx16_ffe.cpp with its parameter file ami/tx16_ffe.ami, whose AMI_Init and AMI_GetWave apply the three taps, and `make ami` builds build/ami/tx16_ffe.so from source with g++ (make check, test, signoff and lane depend on it). The driver bench and the lane bench each write the set into their own run folder from their own runs. The lane bench then runs it through pyibis-ami 10.1.0, which parses the .ibs with its IBIS parser and loads and runs the library with its AMIModel, on the lane's channel and 127 compared bits with the LMS taps, and prints the AMI eye beside the transistor lane's (doc/ami.rst). pyibis-ami's parser skips the V-t tables, so those are read by our own reader. The chain takes the link up to the Nyquist frequency of the V-t tables' 1 ps step, 500 GHz (doc/failures.rst). In the CI run the AMI eye was 124.07 mV at ss_m40 and 123.71 mV at ss_105, 0.83% and 1.08% above the transistor lane's 123.05 and 122.39 mV (row ami_eye, 20% at most), where the link model's eye was 130.40 and 130.33 mV. At tt, ff_m40 and ff_105 it was 127.84, 137.86 and 136.49 mV against the lane's 127.84, 138.17 and 136.29 mV. The AMI eye is a model figure and took 0.1 to 0.2 CPU s a corner.
 
 ## Logic flow
 
 tx_logic (rtl/tx_logic.sv) holds tx_ctrl and tx_ser32 with d32 between them, and the flow bench runs it through the stock ORFS flow for asap7. Its inputs lie in flow/: config.mk, the SDC (tx_logic.sdc, in ps and fF) and the script that times each corner. Synthesis maps to the slow library, and the flow repairs the slow and fast corners together with a hold margin of 10 ps. The SDC gives CK500 a period of 2 ns and CK2G 500 ps, both rising at time zero, two CK2G cycles of setup for the word load, 20 ps of setup and 5 ps of hold uncertainty, and a derate of 5% early and late on cells and nets. After the flow the bench reads the final database with its extracted parasitics into OpenROAD once for each corner, slow and then fast, each alone. It reports the worst setup and hold slack over the path groups, the derate that the timer holds and the detailed router's last violation count.
 
-The figures below come from `signoff sim signoff/tx16.toml flow` on commit faa68bc, which runs the flow on one thread, with other jobs running on the machine.
+The figures below come from the flow bench of the CI run, which runs the flow on one thread beside the other benches.
 
 | figure | limit | value |
 |---|---|---|
@@ -151,14 +152,14 @@ The figures below come from `signoff sim signoff/tx16.toml flow` on commit faa68
 | derate read back (%) | 5 min | 5.00 |
 | cells, tie cells included | | 2,292 |
 | design area (um2), utilisation | | 309, 40% |
-| CPU s, flow and timing | | 486 (480 in the flow) |
-| wall time (s) | | 485 |
+| CPU s, flow and timing | | 517 (511 in the flow) |
+| wall time (s) | | 537 |
 
 The worst setup path at the slow corner is tx_ser32's word marker from CK2G falling to the next rising edge, half a cycle. The worst hold paths are a register input at the slow corner and the comparator's synchroniser in tx_ctrl at the fast one.
 
 ![Routed tx_logic](doc/img/flow_layout.png)
 
-The plot shows M1 to M7 of the final GDS of the same run (`make flow-plot RUN=build/signoff/tx16.sim.flow/spec/flow/tt`). The planted layout fault (tests/faults/derate_late_only.patch) gives the derate for late paths only. Applied by hand to a copy of commit faa68bc, its run read back a derate of 0% and missed flow_derate, with every other flow row still met, in 526 CPU s and 525 s of wall time.
+The plot shows M1 to M7 of the final GDS of the CI run's flow (`make flow-plot RUN=build/signoff/tx16/spec/flow/tt`). The planted layout fault (tests/faults/derate_late_only.patch) gives the derate for late paths only. In the CI run signoff applied it to a copy, whose flow read back a derate of 0% and so failed flow_derate, as the fault must; that run took 520 CPU s.
 
 ## Ports of tx_lane
 
@@ -187,7 +188,7 @@ Parameters wmux, wdrv, wpre and wcal set the wire load of mux4, of the cursor bu
 tx_ctrl runs at 500 MHz (CK500) and holds 8-bit registers at reg_addr. A write takes effect on the clk edge where reg_we is high, and reg_rdata holds the register at reg_addr one clk cycle after the address. Unlisted addresses and unused bits read 0.
 
 | addr | name | access | contents (reset value) |
-|---|---|---|---|
+|---|---|---|---|---|
 | 0x00 | CTRL | rw | [0] restart, write 1 reruns bring-up, reads 0; [1] prbs_en (1); [2] prbs31, 0 = PRBS7 (0) |
 | 0x01 | PRE | rw | [2:0] pre-cursor code (0); 7 is applied as 6 |
 | 0x02 | POST | rw | [5:0] post-cursor code (0); 48..63 applied as 47 |
@@ -239,9 +240,23 @@ make mismatch CORNER=tt  # the mismatch bench at one corner, ten seeds, as CI ru
 
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
-`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 2e85ffc with an empty HOME it ended with SIGNOFF OPEN after 62.7 minutes on 8 cores and took 23,227 CPU s, with nothing else running. The benches' own figures account for most of it: the five lanes 4,749 CPU s, the mismatch bench 3,435 (379 to 1,233 a corner), the FFE-off lanes 1,880, the driver bench 1,732, the leg_skew bench 1,393, lane_single 872 and the three planted faults 982 s of wall time on two jobs each. Earlier runs of the same check, before the calibration cells, took 29.9 to 31.1 minutes and 11,062 to 11,521 CPU s (commits 3107193 to 751ff6d), and the run of commit 46d2afc, before the runs were shared and with the mismatch bench outside CI, 89.0 minutes and 28,283 CPU s beside other long runs. Each transistor run of the calibration model (the driver's branch curves, the replica curves, the comparator's characterisation) and each driver characterisation is now made once a corner and read by every bench that needs it (doc/calibration_model.rst). A later run on a clean clone of commit 258fe88, which adds two rows on the mismatch bench's failure flags, took 59.5 minutes and 21,892 CPU s with every figure above unchanged. Both budgets, 30 minutes and 9,000 CPU s, are still missed and stay open in `signoff/pending` (ci_cost).
+`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 276b5fd with an empty HOME and nothing else running, it ended with SIGNOFF PASS after 46.9 minutes on 8 cores and took 18,665 CPU s (user and system), against CI's budgets of 30 minutes and 9,000 CPU s. Both are missed, by 16.9 minutes and 9,665 CPU s, and stay open in `signoff/pending` (ci_cost). The table gives the CPU s that each bench printed in that run beside the plan's budget for it. A run that the store kept counts once, in the bench that made it, and the lane benches count their preparation and every transient.
 
-A lane bench spends a quarter to a half of its CPU time before its transient (229 to 501 CPU s in the run above, depending on how much of the calibration model another bench had already made): the driver's branch sweeps and data run, the calibration model's replica and comparator runs, two bring-ups in Icarus, the leg-skew run for the cursor delays and the leg-skew run at the lane's own codes. The data run stops once the rise is read, which gives the same time points and the same rise with 29% fewer Newton iterations. The FFE-off lanes take their codes from the first bring-up and skip the rest.
+| bench | CPU s, CI run | budget |
+|---|---|---|
+| lanes: lane (5 corners), lane_single, lane_ffe_off (2), lane_wire2x (3, two transients each) | 9,797 (4,013, 573, 1,233, 3,978) | 4,400 |
+| mismatch | 1,963 (214 to 711 a corner) | 1,000 |
+| driver | 1,042 | 750 |
+| leg_skew | 686 | 500 |
+| logic | 38 (and 421 of stored calibration runs) | 250 |
+| model | 0 (reads stored runs) | 200 |
+| circuit and logic faults | 1,828 (the driver bench at three and five corners, and the logic bench) | 300 |
+| comparator, replica, tx_cal, channel; retime, mux4 and leg_dec decks | 162; the decks print no CPU time | 450 |
+| flow and its layout fault | 1,068 (548 and 520) | 800 |
+| AMI (in the lane benches) | 0.8 | 100 |
+| setup, netlists, the project's tests (852, 68 s), the decks and signoff itself | 2,083, the rest of the total | 200 for build and tests |
+
+Each transient of the lanes took 3.2 to 3.5 CPU s a simulated bit, against the plan's 2. A lane bench spends 3 to 287 CPU s before its transient, depending on how much of it the store already held: the driver's branch sweeps and data run, the calibration model's replica and comparator runs, two bring-ups in Icarus, the leg-skew run for the cursor delays and the leg-skew run at the lane's own codes. The FFE-off lanes take their codes from the first bring-up and skip the rest.
 
 ## Files
 
@@ -265,4 +280,4 @@ A lane bench spends a quarter to a half of its CPU time before its transient (22
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The flow bench and its layout fault take more CPU time than their share of CI (flow_cost), and CI takes more CPU time than its budget (ci_cost).
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. CI takes more time and CPU time than its budgets (ci_cost), and the flow bench with its layout fault takes about 1,040 CPU s against its 800. The leg skew with doubled wire loads passes the plan's 2 ps at the slow corners, a stretch row that only reports.
