@@ -102,7 +102,7 @@ def plot_training(chosen, figures, found, source, path):
     axes.set_title(
         f"LMS training (model) at {found['corner']}: pre {figures['pre_code']}, post {figures['post_code']}, "
         f"eye {figures['eye_height_mv']:.1f} mV\n"
-        f"benches/model_bench.py, {commit_label()}, driver data: {source}", fontsize=8)
+        f"benches/model_bench.py, {commit_label()}\ndriver data: {source}", fontsize=8)
     axes.text(0.98, 0.35,
               f"dotted: weights of the chosen codes\n"
               f"sampling phase {figures['lms_phase_ps']:+.0f} ps from the pulse peak\n"
