@@ -121,8 +121,7 @@ The same stimulus through ``AMI_Init``'s impulse response gives
 On a test buffer whose V-t tables are the link model's own Gaussian edge, the
 chain's pulse equals ``model.pulse_response`` to 0.1% of its peak.
 
-The lane bench prints ``ami_eye_height_mv``, ``ami_eye_error_pct`` (|AMI - lane|
-/ lane x 100) and ``ami_cpu_s`` after the model eye, at every corner where the
+The lane bench prints ``ami_eye_height_mv``, ``ami_eye_error_pct`` (``|AMI - lane| / lane x 100``) and ``ami_cpu_s`` after the model eye, at every corner where the
 FFE is on. The driver bench prints ``ibis_z_high_ohm`` and ``ibis_z_low_ohm``,
 the impedances of its file read back through pyibis-ami, ``ibis_z_error_pct``
 against its own KCL impedances at the same codes, and ``ibis_vt_level_error_mv``,

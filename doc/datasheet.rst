@@ -309,7 +309,7 @@ same loads doubled (CI run, transistors, 127 bits compared in each lane).
 Doubling the loads delays every switch gate by 10 to 18 ps, but the three
 cursors move together within 2.6 ps, so the far-end eye moves by less than
 0.5 mV and 0.01 UI, and no bit is lost. The energy rises by 0.033 to 0.035
-pJ/bit. The leg skew passes the design's 2 ps at both slow corners (2.62 and
+pJ/bit. The leg skew exceeds the design's 2 ps at both slow corners (2.62 and
 4.13 ps, the worst gates in the pre legs). That row only reports, and its
 cause is not traced yet (doc/failures.rst, Leg skew with doubled wire loads).
 

@@ -280,4 +280,4 @@ Each transient of the lanes took 3.2 to 3.5 CPU s a simulated bit, against the p
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. CI takes more time and CPU time than its budgets (ci_cost), and the flow bench with its layout fault takes about 1,040 CPU s against its 800. The leg skew with doubled wire loads passes the plan's 2 ps at the slow corners, a stretch row that only reports.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. CI takes more time and CPU time than its budgets (ci_cost), and the flow bench with its layout fault took 1,068 CPU s against its 800 (table above). The leg skew with doubled wire loads exceeds the plan's 2 ps at the slow corners, a stretch row that only reports.
