@@ -440,7 +440,9 @@ Plots
 Open items
 ----------
 
-Every row of the specification is met in the CI run. What stays open is
+Every row of the specification is met in the CI run, and a release run
+(``signoff run --release``) of commit 7b55924 ended with SIGNOFF PASS with
+the same figures. What stays open is
 listed in ``signoff/pending``: CI's own cost, 46.9 minutes and 18,665 CPU s
 on 8 cores, against 30 minutes and 9,000 CPU s. The leg skew with doubled wire loads (2.62 and 4.13 ps at
 the slow corners, against the design's 2 ps) is a stretch row that only

@@ -256,6 +256,8 @@ make mismatch CORNER=tt  # the mismatch bench at one corner, ten seeds, as CI ru
 | AMI (in the lane benches) | 0.8 | 100 |
 | setup, netlists, the project's tests (852, 68 s), the decks and signoff itself | 2,083, the rest of the total | 200 for build and tests |
 
+`signoff run signoff/tx16.toml --release`, which runs every check with the release bars, was run once on a clean clone of commit 7b55924 (docs and plot scripts changed since 276b5fd) and ended with SIGNOFF PASS: 71 of 71 rows and 4 of 4 faults, every figure equal to the CI run's to the printed digit, in 47.5 minutes and 19,352 CPU s. ci_cost is the project's own item, which signoff does not judge.
+
 Each transient of the lanes took 3.2 to 3.5 CPU s a simulated bit, against the plan's 2. A lane bench spends 3 to 287 CPU s before its transient, depending on how much of it the store already held: the driver's branch sweeps and data run, the calibration model's replica and comparator runs, two bring-ups in Icarus, the leg-skew run for the cursor delays and the leg-skew run at the lane's own codes. The FFE-off lanes take their codes from the first bring-up and skip the rest.
 
 ## Files
