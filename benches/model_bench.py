@@ -4,13 +4,14 @@ import argparse
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from run_label import commit_label, run_name  # noqa: E402
 from txmodel import channel, model  # noqa: E402
 
 UI = 62.5e-12
@@ -34,9 +35,7 @@ def corner_driver():
 def read_driver(path):
     path = Path(path)
     found = json.loads(path.read_text())
-    import bathtub_plot  # imports this module, so it is loaded here
-
-    return found, bathtub_plot.run_name(path)
+    return found, run_name(path)
 
 
 def measure(found):
@@ -74,17 +73,6 @@ def measure(found):
     if bad:
         raise ValueError(f"figures not finite: {', '.join(bad)}")
     return figures, chosen
-
-
-def commit_label():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no git commit"
-    return f"commit {head}" + (" with local changes" if changed else "")
 
 
 def plot_training(chosen, figures, found, source, path):

@@ -9,8 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import bathtub_plot  # noqa: E402
-import model_bench  # noqa: E402
+import run_label  # noqa: E402
 from txmodel import bringup, calibration  # noqa: E402
 
 
@@ -65,9 +64,9 @@ def main():
     output = Path(args.output) if args.output else ROOT / "doc" / "img" / f"training_trace_{found['corner']}.json"
     record = {
         "generator": "benches/training_trace.py",
-        "commit": model_bench.commit_label(),
+        "commit": run_label.commit_label(),
         "corner": found["corner"],
-        "models": bathtub_plot.run_name(found["models"] / "corners.json"),
+        "models": run_label.run_name(found["models"] / "corners.json"),
         "model": "calibration model of the logic bench run: driver branch curves, zq_replica curves and the "
                  "comparator cells' figures (transistors), comparator offset replaced and noise a stand-in",
         "comparator": model_bench_settings(found["model"], comparator),

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bathtub_plot  # noqa: E402
 import model_bench  # noqa: E402
+import run_label  # noqa: E402
 from txmodel import channel, model  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "bathtub_plot.py"
@@ -37,10 +38,10 @@ def test_widths_are_the_models(tmp_path):
 
 def test_run_name_from_a_signoff_folder():
     path = ROOT / "build/signoff/tx16.sim.model/spec/model/ss_105/driver.json"
-    assert bathtub_plot.run_name(path) == "signoff sim signoff/tx16.toml model --corner ss_105"
+    assert run_label.run_name(path) == "signoff sim signoff/tx16.toml model --corner ss_105"
     crossed = ROOT / "build/signoff/tx16_crossed.sim.model/spec/model/ff_lv_105/driver.json"
-    assert bathtub_plot.run_name(crossed) == "signoff sim corners/tx16_crossed.toml model --corner ff_lv_105"
-    assert bathtub_plot.run_name(EXAMPLE) == "tests/cases/driver_example.json"
+    assert run_label.run_name(crossed) == "signoff sim corners/tx16_crossed.toml model --corner ff_lv_105"
+    assert run_label.run_name(EXAMPLE) == "tests/cases/driver_example.json"
 
 
 def test_missing_and_garbled_drivers_fail(tmp_path):
@@ -67,7 +68,7 @@ def test_run_name_from_a_whole_run_in_another_checkout(tmp_path):
     subprocess.run(git + ["commit", "-q", "-m", "c"], check=True)
     head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], check=True, capture_output=True,
                           text=True).stdout.strip()
-    assert bathtub_plot.run_name(run / "driver.json") == \
+    assert run_label.run_name(run / "driver.json") == \
         f"signoff run signoff/tx16.toml at commit {head}, bench lane at tt"
 
     # Without git the run is still named, without a commit; without a configuration, by its path
@@ -76,6 +77,6 @@ def test_run_name_from_a_whole_run_in_another_checkout(tmp_path):
     (bare / "signoff" / "tx16.toml").write_text("# configuration\n")
     folder = bare / "build/signoff/tx16/spec/model/ss_105"
     folder.mkdir(parents=True)
-    assert bathtub_plot.run_name(folder / "driver.json") == "signoff run signoff/tx16.toml, bench model at ss_105"
+    assert run_label.run_name(folder / "driver.json") == "signoff run signoff/tx16.toml, bench model at ss_105"
     (bare / "signoff" / "tx16.toml").unlink()
-    assert bathtub_plot.run_name(folder / "driver.json") == str((folder / "driver.json").resolve())
+    assert run_label.run_name(folder / "driver.json") == str((folder / "driver.json").resolve())
