@@ -5,7 +5,7 @@ The trace below shows tx_ctrl bringing the slice up at ss_105, one point per
 clk cycle. It is the RTL in Icarus under cocotb (``tb/trace_tb.py``) against
 the corner's calibration model, which answers every strobe. That model is the
 one that the logic bench built at ss_105 in the CI run on a clean clone of
-commit 46d2afc: the driver's branch curves, the zq_replica curves and the
+commit 276b5fd: the driver's branch curves, the zq_replica curves and the
 comparator cells' offset, trim step and decision time, all from transistor
 runs at that corner.
 

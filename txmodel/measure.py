@@ -207,7 +207,6 @@ def eye(t, v, ui, t_start, t_stop, bits=None, threshold=0.0, steps=128):
     }
 
 
-
 def centred_eye(t, v, ui, t_first, reference, passes=4):
     """Eye of the reference bits, its fold moved until their own best phase sits mid-UI.
 
@@ -222,6 +221,7 @@ def centred_eye(t, v, ui, t_first, reference, passes=4):
             break
         t_first += shift
     return t_first, eye(t, v, ui, t_first, t_first + count * ui, bits=reference)
+
 
 def energy_per_bit(t, i_supply, vdd, t_start, t_stop, bits):
     """Supply energy per bit over [t_start, t_stop] (J).
