@@ -186,8 +186,9 @@ Plan review
      - Post-cursor copies P(j), clocked one phase after lane j.
      - The P(j) flops are in tx_serialiser. The lane bench counts glitches
        at a post leg's switch gate at every corner (row
-       post_gate_glitches). The doubled-wire-load lanes count 0 glitches
-       at tt, ss_m40 and ss_105 (CI on a clean clone of commit 276b5fd).
+       post_gate_glitches). The doubled-wire-load lanes print 0 glitches
+       at tt, ss_m40 and ss_105 (CI on a clean clone of commit 276b5fd);
+       no row gates that figure of lane_wire2x.
 
 Second review
 -------------
