@@ -112,11 +112,38 @@ xload_zq_en_pd4_b zq_en_pd4_b vdd vss predrv_input n=8 p=32
 xload_zq_en_pd5_b zq_en_pd5_b vdd vss predrv_input n=16 p=64
 xload_zq_en_pd6_b zq_en_pd6_b vdd vss predrv_input n=32 p=128
 
+* select decoupling, csel a unit of the leg as in tx_driver
+.param csel=2f
+cdec_pre_sel0 pre_sel0 vss {csel*1*cfactor}
+cdec_pre_sel0_b pre_sel0_b vss {csel*1*cfactor}
+cdec_pre_sel1 pre_sel1 vss {csel*2*cfactor}
+cdec_pre_sel1_b pre_sel1_b vss {csel*2*cfactor}
+cdec_pre_sel2 pre_sel2 vss {csel*4*cfactor}
+cdec_pre_sel2_b pre_sel2_b vss {csel*4*cfactor}
+cdec_post_sel0 post_sel0 vss {csel*1*cfactor}
+cdec_post_sel0_b post_sel0_b vss {csel*1*cfactor}
+cdec_post_sel1 post_sel1 vss {csel*2*cfactor}
+cdec_post_sel1_b post_sel1_b vss {csel*2*cfactor}
+cdec_post_sel2 post_sel2 vss {csel*4*cfactor}
+cdec_post_sel2_b post_sel2_b vss {csel*4*cfactor}
+cdec_post_sel3 post_sel3 vss {csel*8*cfactor}
+cdec_post_sel3_b post_sel3_b vss {csel*8*cfactor}
+cdec_post_sel4 post_sel4 vss {csel*16*cfactor}
+cdec_post_sel4_b post_sel4_b vss {csel*16*cfactor}
+cdec_post_sel5 post_sel5 vss {csel*16*cfactor}
+cdec_post_sel5_b post_sel5_b vss {csel*16*cfactor}
+
 * The OSDI BSIM-CMG instances leave inner nodes without a DC path, and at
 * -40 C the operating point fails even with gmin and source stepping. A 1 Gohm
 * shunt on every node fixes that and moves no output by more than a few uV.
 * The point still ends in gmin stepping, so we skip the direct Newton try.
 .options rshunt=1e9 noopiter
+
+* The default chgtol of 10 fC is more than a decoder node ever holds, so the
+* truncation error sets no step there. Above a 4 ps step the step control then
+* stopped soon after a mode change, the step cut to 1e-23 s. With 0.1 fC it
+* converges at a 50 ps largest step.
+.options chgtol=1e-16
 
 .control
 set noaskquit
@@ -126,9 +153,13 @@ set noaskquit
 * pre code 16 times, with mode s mod 4 in slot s. The codes are shuffled so
 * that no two input bits carry the same waveform, and a swapped pair of inputs
 * shows as wrong outputs. benches/level_dec_bench.sp checks level_dec with the
-* same slots.
+* same code sets.
+*
+* The slot is 1.25 ns because the decoupled selects are slow. post_sel4_b, the
+* slowest, needs 954 ps from the code edge to come within 10% of VDD at ss_105
+* (834 ps at ss_m40), and the slot leaves it 1230 ps.
 let slots = 128
-let slot = 250p
+let slot = 1250p
 let change = 20p
 let edge = 20p
 define wrap(x, m) x - m*floor(x/m)
@@ -178,10 +209,8 @@ foreach b 0 1
   alter vmode$b pwl = [ $&points ]
 end
 
-* A largest step of 4 ps. With 10 ps the step control stops soon after a mode
-* change, the step cut to 1e-23 s.
 let stop = slots*slot
-tran $&slot $&stop 0 4p
+tran $&slot $&stop 0 50p
 linearize
 
 * expected outputs of each slot, from the code values
@@ -260,11 +289,13 @@ end
 * a slot that was never solved counts as wrong
 let errors = errors + outputs*slots - compared
 let worst_mv = 1000*worst
+let settle_ps = 1e12*(slot - change)
 echo worst deviation on $worst_name
 echo leg_dec_errors = $&errors
 echo leg_dec_codes = $&slots
 echo leg_dec_outputs_checked = $&compared
 echo leg_dec_worst_deviation_mv = $&worst_mv
+echo leg_dec_settle_ps = $&settle_ps
 quit
 .endc
 

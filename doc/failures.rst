@@ -245,6 +245,16 @@ Weak force and enable outputs
   ss_m40 and ss_105. Trim enables are now max(2, weight / 2) fins and the
   forces 16 fins, which gave 0 errors at ss_105 (worst 7.7 mV).
 
+Decoder deck without the select decoupling
+  The leg_dec deck loaded the select outputs with their predrv gates but not
+  with the 2 fF a unit that tx_driver puts on every select net, so it passed
+  a 250 ps slot that the product's selects cannot meet. With the decoupling
+  added, 384 outputs were wrong at ss_105 and 336 at ss_m40, because
+  post_sel4_b needs up to 954 ps at ss_105. The logic holds a calibration
+  code at least 30 ns before the comparator reads it, and pre and post
+  change only while the taps are trained, so the decoder stays as it is.
+  The deck now carries the decoupling and a 1.25 ns slot.
+
 Model
 -----
 
@@ -948,10 +958,16 @@ Cost of the benches
 A leg_dec deck that stops above a 4 ps step
   At 8 and 10 ps the leg_dec transient stopped after a mode change with
   "Timestep too small" at tt, ff_m40 and ff_105 (and at 8 ps at ss_m40),
-  while 4 ps from the same point converges. The cause is not found. The
-  step stays at 4 ps, and leg_dec and level_dec are checked in two decks,
-  so that the leg_dec row (and the post_sel4 fault aimed at it) simulates
-  leg_dec alone.
+  while 4 ps from the same point converges. The step stayed at 4 ps, and
+  leg_dec and level_dec are checked in two decks, so that the leg_dec row
+  (and the post_sel4 fault aimed at it) simulates leg_dec alone. When the
+  select decoupling made the leg_dec slot five times longer, a 20 ps step
+  also stopped at ff_m40 on xdec.mode0_b, and Gear, trtol, xmu, reltol,
+  rshunt and cshunt did not help. The default chgtol (10 fC) is more than
+  any decoder node holds, so the truncation error never limited the step
+  on those nodes. With chgtol at 0.1 fC the deck runs at a 50 ps step at
+  every corner. That is a workaround more than a cure, since 200 ps still
+  stops at ff_m40, and 0.3 fC stops at 20 ps.
 
 A driver code run that stalls above 5 ps
   The driver bench's code run stalls (timestep too small, on a cursor

@@ -145,22 +145,68 @@ mode.
 Sizes
 -----
 
-The outputs are sized to their loads, so that a code or mode change settles
-in a 250 ps slot at ss_105. The forces reach all 22 predrivers of a side (268
-fins each way) and have 16 fins, the FFE enables 4 fins, the trim enables one
-fin for two units of their predrv (at least 2). The select outputs have 4
-fins. The select gates of a pre or post leg carry its data edge back onto the
-select nets, and a select that moves slows its leg, so tx_driver holds every
-select net with decoupling of 2 fF a unit of its leg.
+The force and enable outputs are sized to their loads, so that a mode or trim
+code change settles within 200 ps at ss_105. The forces reach all 22
+predrivers of a side (268 fins each way) and have 16 fins, the FFE enables 4
+fins, the trim enables one fin for two units of their predrv (at least 2).
+The select outputs have 4 fins. The select gates of a pre or post leg carry
+its data edge back onto the select nets, and a select that moves slows its
+leg, so tx_driver holds every select net with decoupling of 2 fF a unit of
+its leg (32 fF on post_sel4 and post_sel5). The selects are slow for that
+reason. post_sel4_b needs up to 954 ps at ss_105 to come within 10% of VDD,
+for example after post 47 to 0, where post_sel4 falls and post_sel4_b follows
+it. We accept that because the pre and post codes never change while the
+lane carries data that matters (next section).
+
+Code changes
+------------
+
+tx_ctrl registers every code that reaches the decoders, and a code changes
+only during bring-up, while the host trains the taps, or when the host writes
+an override. How long each code is held before anything reads the driver:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - changed by
+     - held before it is read
+   * - zq_pu, zq_pd, level and mode
+     - a new trial of a calibration search, or a new step
+     - 15 clk cycles (30 ns) from the port to the next strobe, and 64
+       cycles (128 ns) after a step starts
+   * - pre, post
+     - a write to PRE or POST, one cycle later at the ports
+     - nothing in the logic waits for them
+   * - zq_pu, zq_pd, level after bring-up
+     - a write to OVERRIDE or to an override register
+     - nothing in the logic waits for them
+
+The search loads a trial, and the output register passes it to the port one
+cycle later. From there the engine counts 15 more cycles before it raises
+cmp_clk, so the slowest force or enable output (about 200 ps) settles more
+than a hundred times over. A step's first trial and its mode reach the ports
+on the same edge, and the first strobe comes 64 cycles later.
+
+The selects only matter in the data mode. In modes 01, 10 and 11 the forces
+act in every predrv's first stage, after the select, so the calibration steps
+never see a select. In the data mode a write to PRE or POST moves the legs to
+their new cursors within about 1 ns at ss_105, and whatever judges the new
+taps (the far end during training) must wait at least that long. The logic
+clamps pre 7 to 6 and post 48 to 63 to 47, so the saturated post codes never
+reach the decoder from tx_ctrl, but the decoder handles them and the
+testbench checks them.
 
 Testbench
 ---------
 
 benches/leg_dec_bench.sp holds one leg_dec, as each side has, and
 benches/level_dec_bench.sp holds level_dec. Every output is loaded by the
-predrv gates that it drives in tx_driver. The inputs are driven through
-1 kohm, and one transient in each deck applies 128 code sets of 250 ps each,
-read at the end of each set. The sets apply every zq_pu and zq_pd code, every
+predrv gates that it drives in tx_driver, and every select output also by its
+decoupling from tx_driver (csel, 2 fF a unit). The inputs are driven through
+1 kohm, and one transient in each deck applies 128 code sets, each read at
+the end of its slot. The slot is 1.25 ns in the leg_dec deck and 250 ps in
+the level_dec deck. The sets apply every zq_pu and zq_pd code, every
 post and level code twice and every pre code 16 times, with mode s mod 4 in
 set s, so each level code meets two modes. The codes are shuffled so that no
 two input bits carry the same waveform, which makes a swapped pair of inputs
@@ -173,9 +219,48 @@ The two decoders were one deck until the planted post_sel4 fault was aimed at
 the leg_dec row. Split, each deck costs about half, and the fault run only
 simulates leg_dec.
 
-The largest step is 4 ps. With 8 or 10 ps the step control stops after a
-mode change at some corners, its step cut to 1e-23 s, although a 4 ps step
-from the same time point converges.
+The leg_dec slot follows the slowest select. We ran the deck with the
+decoupling, 2 ns slots and a 4 ps largest step at ss_105 and ss_m40
+(transistors, 128 code sets each) and took, for every output and slot, the time from the start of the
+code edge until the output stays within 10% of VDD of its final level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - ss_105 (ps)
+     - ss_m40 (ps)
+   * - post_sel4_b
+     - 954
+     - 834
+   * - post_sel5_b
+     - 746
+     - 642
+   * - post_sel4
+     - 642
+     - 550
+   * - post_sel3_b
+     - 510
+     - 446
+   * - slowest force or enable (zq_en_pd3_b)
+     - 198
+     - 178
+
+The code edge starts 20 ps into the slot, so a 1.25 ns slot leaves 1230 ps,
+about 30% more than post_sel4_b needs at ss_105. The deck prints that time as
+leg_dec_settle_ps. With the decoupling in place, the 250 ps slot that the
+deck had before left 384 outputs wrong at ss_105 and 336 at ss_m40.
+
+The leg_dec deck sets chgtol to 0.1 fC. The default of 10 fC is more charge
+than any decoder node holds, so only the largest step limits the step on
+those nodes, and above a 4 ps largest step the transient stopped after a mode
+change (1e-23 s steps). With 0.1 fC it runs at a 50 ps largest step at every
+corner, so the five times longer slot costs only about 20 to 40% more CPU
+time. We ran ``signoff sim signoff/tx16.toml leg_dec`` on this deck and on
+the former one (250 ps slots, 4 ps step, no decoupling) side by side on a
+busy machine. It took 36.8 CPU s against 30.3 at ss_105 and 37.8 against
+27.0 at ff_m40. A 200 ps largest step still stopped at ff_m40. The level_dec
+deck keeps its 4 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -190,5 +275,7 @@ from the same time point converges.
      - outputs read (128 sets of 38 outputs)
    * - leg_dec_worst_deviation_mv
      - largest distance of any output from its rail
+   * - leg_dec_settle_ps
+     - time from the start of a code edge to the read (1230)
    * - level_dec_errors, level_dec_codes, level_dec_outputs_checked, level_dec_worst_deviation_mv
      - the same for level_dec (128 sets of 20 outputs)
