@@ -142,7 +142,8 @@ cdec_post_sel5_b post_sel5_b vss {csel*16*cfactor}
 * The default chgtol of 10 fC is more than a decoder node ever holds, so the
 * truncation error sets no step there. Above a 4 ps step the step control then
 * stopped soon after a mode change, the step cut to 1e-23 s. With 0.1 fC it
-* converges at a 50 ps largest step.
+* converges at a 20 ps largest step. 50 ps ran at every corner but stopped at
+* ff_m40 once the force loads changed, so we keep 20 ps.
 .options chgtol=1e-16
 
 .control
@@ -210,7 +211,7 @@ foreach b 0 1
 end
 
 let stop = slots*slot
-tran $&slot $&stop 0 50p
+tran $&slot $&stop 0 20p
 linearize
 
 * expected outputs of each slot, from the code values

@@ -965,9 +965,11 @@ A leg_dec deck that stops above a 4 ps step
   also stopped at ff_m40 on xdec.mode0_b, and Gear, trtol, xmu, reltol,
   rshunt and cshunt did not help. The default chgtol (10 fC) is more than
   any decoder node holds, so the truncation error never limited the step
-  on those nodes. With chgtol at 0.1 fC the deck runs at a 50 ps step at
-  every corner. That is a workaround more than a cure, since 200 ps still
-  stops at ff_m40, and 0.3 fC stops at 20 ps.
+  on those nodes. With chgtol at 0.1 fC the deck runs at a 20 ps step at
+  every corner, also with the lighter force loads of the leaner predriver.
+  That is a workaround more than a cure. With those loads 50 ps stopped at
+  ff_m40, 200 ps stops there with the present loads, and 0.3 fC stops at
+  20 ps.
 
 A driver code run that stalls above 5 ps
   The driver bench's code run stalls (timestep too small, on a cursor

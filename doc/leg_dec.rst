@@ -254,13 +254,16 @@ deck had before left 384 outputs wrong at ss_105 and 336 at ss_m40.
 The leg_dec deck sets chgtol to 0.1 fC. The default of 10 fC is more charge
 than any decoder node holds, so only the largest step limits the step on
 those nodes, and above a 4 ps largest step the transient stopped after a mode
-change (1e-23 s steps). With 0.1 fC it runs at a 50 ps largest step at every
-corner, so the five times longer slot costs only about 20 to 40% more CPU
-time. We ran ``signoff sim signoff/tx16.toml leg_dec`` on this deck and on
+change (1e-23 s steps). With 0.1 fC it runs at a 20 ps largest step at every
+corner, also with the lighter force loads of the leaner predriver (n=536 p=134
+on frc_pu_b, n=134 p=1072 on frc_pd). A 50 ps step ran with the present loads
+but stopped at ff_m40 with the lighter ones, and 200 ps stopped at ff_m40, so
+the margin is not large and a change of the loads needs a run at every
+corner. We ran ``signoff sim signoff/tx16.toml leg_dec`` on this deck and on
 the former one (250 ps slots, 4 ps step, no decoupling) side by side on a
-busy machine. It took 36.8 CPU s against 30.3 at ss_105 and 37.8 against
-27.0 at ff_m40. A 200 ps largest step still stopped at ff_m40. The level_dec
-deck keeps its 4 ps step.
+busy machine. It took 41.4 CPU s against 31.0 at ss_105 and 51.7 against
+36.9 at ff_m40, so the five times longer slot costs about 35 to 40% more.
+The level_dec deck keeps its 4 ps step.
 
 .. list-table::
    :header-rows: 1
