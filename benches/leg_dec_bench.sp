@@ -153,8 +153,8 @@ set noaskquit
 * 128 slots apply every zq_pu and zq_pd code, every post code twice and every
 * pre code 16 times, with mode s mod 4 in slot s. The codes are shuffled so
 * that no two input bits carry the same waveform, and a swapped pair of inputs
-* shows as wrong outputs. benches/level_dec_bench.sp checks level_dec with the
-* same code sets.
+* shows as wrong outputs. benches/level_dec_bench.sp checks level_dec in the
+* same way, in 250 ps slots.
 *
 * The slot is 1.25 ns because the decoupled selects are slow. post_sel4_b, the
 * slowest, needs 954 ps from the code edge to come within 10% of VDD at ss_105
