@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tx16.toml
 
-.PHONY: all setup netlists ami mismatch lane lane-profile step-study training-plot zq-rounding crossed bathtub-plot training-trace check test signoff clean lint logic flow flow-plot
+.PHONY: all setup netlists ami mismatch leg-skew-seeds lane lane-profile step-study training-plot zq-rounding crossed bathtub-plot training-trace check test signoff clean lint logic flow flow-plot
 
 all: setup netlists
 
@@ -99,6 +99,12 @@ CORNER ?= tt
 mismatch: setup netlists
 	@mkdir -p build/mismatch
 	signoff sim $(CONFIG) mismatch --corner $(CORNER) 2>&1 | tee build/mismatch/$(CORNER).log
+
+# leg_skew bench at ff_m40 without mismatch and over mismatch seeds 11 to 20, two
+# runs at a time, and their table in doc/leg_skew_seeds.rst. CI never runs it.
+# REUSE=1 rewrites the table from the runs in build/leg_skew_seeds.
+leg-skew-seeds: setup netlists
+	$(PYTHON) benches/leg_skew_seeds.py $(if $(REUSE),--reuse)
 
 # Logic lint, one top at a time
 lint:

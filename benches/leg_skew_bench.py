@@ -23,9 +23,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pre", type=int, help="with --post, one more code set")
     parser.add_argument("--post", type=int)
+    parser.add_argument("--seed", type=int, help="threshold mismatch of this seed on the muxes and the driver")
+    parser.add_argument("--settle", type=float, help="settle by a transient operating point of this many ps "
+                        "in place of the DC point, for study runs only")
+    parser.add_argument("--warm-up", type=int, default=leg_skew.WARM_UP_PERIODS,
+                        help="warm-up periods before the measured one, for study runs only")
     args = parser.parse_args()
     if (args.pre is None) != (args.post is None):
         parser.error("--pre and --post go together")
+    if args.seed is not None and args.seed < 0:
+        parser.error("--seed must not be negative")
     codes = CODES + (((args.pre, args.post),) if args.pre is not None else ())
 
     header = os.environ["SIGNOFF_HEADER"]
@@ -38,15 +45,20 @@ def main():
     vdd = driver.read_vdd(header)
     found = driver.solve(driver.measure_branches(header, netlist, folder / "branches"), vdd)
 
+    start = {"settle": args.settle, "warm_up": args.warm_up, "seed": args.seed}
     single = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=codes[-1],
-                              others=codes[:-1])
+                              others=codes[:-1], **start)
     doubled = leg_skew.measure(header, netlist, folder, found["zq_pu"], found["zq_pd"], chosen=DOUBLED_CODES,
-                               others=(), wire=DOUBLED_WIRE)
+                               others=(), wire=DOUBLED_WIRE, **start)
     children = os.times()
 
+    if args.seed is not None:
+        print(f"threshold mismatch of seed {args.seed} on {single['devices']} devices of the muxes and the driver")
     for name, result in (("single", single), ("doubled", doubled)):
         codes = result["worst_codes"]
         print(f"{name} wire: worst at pre {codes[0]} post {codes[1]}, gate {result['worst_gate']}")
+        for (pre, post), method in result["settled_by"].items():
+            print(f"{name} wire, pre {pre} post {post}: start settled by {method}")
 
     figures = [("zq_pu_used", single["zq_pu"]), ("zq_pd_used", single["zq_pd"]),
                ("leg_skew_ps", single["leg_skew_ps"]), ("leg_skew_wire2x_ps", doubled["leg_skew_ps"])]
@@ -56,6 +68,9 @@ def main():
         figures.append((f"leg_skew_wire2x_pre{pre}_post{post}_ps", value))
     for group in ("pre", "post"):
         figures.append((f"cursor_delay_{group}_ps", single["cursor_delay_ps"][group]))
+    figures.append(("settle_residue_mv", max(single["settle_mv"], doubled["settle_mv"])))
+    if args.seed is not None:
+        figures.append(("mismatch_seed", args.seed))
     figures.append(("cpu_s", time.process_time() - started + children.children_user + children.children_system))
     print("\n".join(report(figures)))
 
