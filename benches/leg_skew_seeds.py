@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import subprocess
 import sys
 import threading
@@ -21,6 +22,7 @@ RUNS = ROOT / "build" / "leg_skew_seeds"
 OUTPUT = ROOT / "doc" / "leg_skew_seeds.rst"
 FIGURES = ("leg_skew_ps", "leg_skew_pre0_post0_ps", "leg_skew_pre6_post47_ps", "leg_skew_wire2x_ps", "cpu_s")
 WORKERS = 2
+CODE_SETS = 3
 
 
 def limit(config=ROOT / CONFIG):
@@ -62,7 +64,7 @@ def run_all(seeds, runs=RUNS, workers=WORKERS):
                 if not pending:
                     return
                 seed = pending.pop(0)
-            print(f"leg_skew at {CORNER}, {'no mismatch' if seed is None else f'seed {seed}'}", flush=True)
+                print(f"leg_skew at {CORNER}, {'no mismatch' if seed is None else f'seed {seed}'}", flush=True)
             run_one(seed, runs)
 
     threads = [threading.Thread(target=worker) for _ in range(workers)]
@@ -97,6 +99,14 @@ def seed_figures(text, seed):
             raise ValueError(f"{name} = {found[name]} is not a number") from None
         if not math.isfinite(figures[name]) or figures[name] < 0:
             raise ValueError(f"{name} = {found[name]} is not a finite figure of at least 0")
+    worst = re.findall(r"(?m)^single wire: worst at pre (\d+) post (\d+), gate (\w+)$", text)
+    if len(worst) != 1:
+        raise ValueError("the run did not name its worst single-wire gate once")
+    figures["worst_gate"] = f"{worst[0][2]} at ({worst[0][0]}, {worst[0][1]})"
+    methods = re.findall(r"(?m)^\w+ wire, pre \d+ post \d+: start settled by (.+)$", text)
+    if len(methods) != CODE_SETS or not set(methods) <= {"source stepping", "transient"}:
+        raise ValueError(f"the run did not say how each of its {CODE_SETS} code sets was settled")
+    figures["transient_settles"] = methods.count("transient")
     return figures
 
 
@@ -131,15 +141,19 @@ def table(rows):
 def record(results, nominal, at, bound):
     """The text of doc/leg_skew_seeds.rst."""
     seed, worst = worst_seed(results)
-    rows = [("seed", "leg skew (ps)", "at (0, 0)", "at (6, 47)", "doubled wire (ps)", "CPU (s)")]
+    rows = [("seed", "leg skew (ps)", "at (0, 0)", "at (6, 47)", "worst gate", "doubled wire (ps)",
+             "transient settles", "CPU (s)")]
     for key, figures in [(None, nominal)] + sorted(results.items()):
         rows.append(("none" if key is None else str(key), f"{figures['leg_skew_ps']:.3f}",
                      f"{figures['leg_skew_pre0_post0_ps']:.3f}", f"{figures['leg_skew_pre6_post47_ps']:.3f}",
-                     f"{figures['leg_skew_wire2x_ps']:.3f}", f"{figures['cpu_s']:.0f}"))
+                     figures["worst_gate"], f"{figures['leg_skew_wire2x_ps']:.3f}",
+                     f"{figures['transient_settles']} of {CODE_SETS}", f"{figures['cpu_s']:.0f}"))
     total = nominal["cpu_s"] + sum(figures["cpu_s"] for figures in results.values())
+    over = sum(figures["leg_skew_ps"] > bound for figures in results.values())
     if worst > bound:
-        verdict = (f"Seed {seed} gives {worst:.3f} ps, which exceeds the {bound:g} ps limit of the leg_skew row. "
-                   "The leg skew at ff_m40 does not meet the specification once threshold mismatch is drawn.")
+        verdict = (f"Seed {seed} gives {worst:.3f} ps, which exceeds the {bound:g} ps limit of the leg_skew row, "
+                   f"and {over} of the {len(results)} seeds exceed it. The leg skew at {CORNER} does not meet the "
+                   "specification once threshold mismatch is drawn.")
     else:
         verdict = (f"The worst seed is {seed} at {worst:.3f} ps, {worst - nominal['leg_skew_ps']:+.3f} ps from the "
                    f"run without mismatch and {bound - worst:.3f} ps inside the {bound:g} ps limit of the leg_skew row.")
@@ -158,13 +172,15 @@ def record(results, nominal, at, bound):
         "the bench. Every run simulates three code sets from a settled start, each for one warm-up",
         "period and one measured period of 4 UI, so 24 bits a run, of which 12 are measured. The leg",
         "skew is the worse of codes (0, 0) and (6, 47), and the doubled-wire figure is reported only.",
+        "Each code set starts from its DC point, found by source stepping, or by a 2 ns transient",
+        "operating point where that fails (transient settles below), which costs about 25 CPU s more.",
         "The CPU seconds are the bench's own on a shared machine.",
         "",
         *table(rows),
         "",
         verdict,
         "",
-        f"The eleven runs took {total:.0f} CPU s.",
+        f"The {len(results) + 1} runs took {total:.0f} CPU s in all.",
     ]
     return "\n".join(text) + "\n"
 

@@ -623,9 +623,15 @@ the plan's.
      - low
      - Leg skew is never simulated with mismatch, and ff_m40 sits at 1.81
        ps against 2 ps.
-     - Leg skew at ff_m40 over ten mismatch seeds, reported.
-     - *Open* (leg_skew_seeds in signoff/pending). The seeded leg_skew
-       bench and its make target are not in the slice yet.
+     - Leg skew at ff_m40 over ten mismatch seeds, reported. The leg_skew
+       bench takes a seed (``--seed``) that gives every device of the
+       cursor muxes and of tx_driver its own threshold draw, and ``make
+       leg-skew-seeds`` runs seeds 11 to 20 and writes
+       doc/leg_skew_seeds.rst.
+     - *Open* (leg_skew_mismatch in signoff/pending). The runs at commit
+       d4a1efc give 2.01 to 4.48 ps (seed 15) against 1.86 ps without
+       mismatch, so every seed exceeds 2 ps, mostly through the cursor
+       muxes.
    * - T11
      - low
      - Two of the three circuit faults reran the driver bench,
@@ -675,11 +681,22 @@ the plan's.
    * - U3
      - medium
      - A leg-skew row read from the lane's own switch gates would let the
-       lane's step decide a 2 ps row.
-     - The gating leg-skew figure stays in a fine-step transient.
-     - Rows leg_skew and leg_skew_chosen, both from the leg-skew transient
-       at a 1 ps step; the doubled-wire-load lane's leg-skew shift comes
-       from the same transient.
+       lane's step decide a 2 ps row. The fine-step transient itself read
+       the (0, 0) figure before leg_dec's select nets had settled (ss_105:
+       1.09 ps read, 0.40 ps settled).
+     - The gating leg-skew figure stays in a fine-step transient at 1 ps.
+       Each code set starts from the DC point of its codes with the clocks
+       held (a 2 ns transient operating point where source stepping
+       fails), and every leg_dec and level_dec output must be within 1 mV
+       of its rail when the clocks start. One warm-up period and one
+       measured period follow.
+     - Rows leg_skew and leg_skew_chosen, both from this transient; the
+       doubled-wire-load lane's leg-skew shift comes from the same
+       transient. leg_skew bench at commit d4a1efc at every corner (tt
+       1.104, ss_m40 1.041, ss_105 1.132, ff_m40 1.855 and ff_105 1.110
+       ps, 93 to 171 CPU s), and the same runs with a 3 ns transient
+       settle and two warm-up periods at ff_m40 and ss_105, which move no
+       figure by more than 0.0004 ps.
    * - U4
      - low
      - A search that keeps the nearer code can't be built, because the

@@ -575,6 +575,39 @@ Leg skew with doubled wire loads
   error, with the eye within 0.5 mV of the reference (README), so the skew
   stays open.
 
+Leg skew read before the selects had settled
+  The leg-skew transient ramped the supplies and codes from zero over 50 ps
+  and read the gates from 550 ps on. leg_dec's select nets carry 2 fF of
+  decoupling a unit of their leg (32 fF on post_sel4 and post_sel5), and
+  at ss_105 they were still 28 mV from their rails at 500 ps and needed
+  about 1.5 ns to come within 0.2 mV. The (0, 0) figure at ss_105 read
+  1.09 ps where the settled driver gives 0.40 ps (leg_skew bench at commit
+  3a584be against commit d4a1efc, transistors). Each code set now starts
+  from the DC point of its codes with the clocks held, found by source
+  stepping, or by a 2 ns transient operating point where that fails (as
+  at ss_m40). We take one warm-up period and one measured period at the
+  1 ps step, and the bench fails a run in which any leg_dec or level_dec
+  output is more than 1 mV from its rail when the clocks start. A 3 ns
+  transient settle with two warm-up periods moved no figure by more than
+  0.0004 ps at ss_105 and ff_m40. The bench went from 139 to 93 CPU s at
+  ss_105.
+
+Leg skew with threshold mismatch
+  We had put the random part of the leg skew at about 0.4 ps. With every
+  device of the six cursor muxes and of tx_driver given its own threshold
+  draw (25 mV over the square root of its fins), the leg skew at ff_m40 is
+  2.01 to 4.48 ps over seeds 11 to 20, against 1.86 ps without mismatch,
+  so every seed exceeds the 2 ps row (doc/leg_skew_seeds.rst, runs at
+  commit d4a1efc, transistors). The worst gates are the pre legs and the
+  small post legs at codes (6, 47). Most of it comes from the muxes. Each
+  mux4 has a select stack of its own for every lane, so the pre and post
+  cursors' edges move against main's by a different amount in every UI.
+  For seed 15 at (6, 47), the muxes' draws alone give 3.64 ps and the
+  driver's alone 2.60 ps, against 4.48 ps with both (runs by hand of the
+  seeded deck with one part's draws left out). This is not fixed yet.
+  With mismatch, source stepping fails on most code sets, and the 2 ns
+  transient operating point settles them instead.
+
 Zero-volt supply probes in the driver
   The lane's energy by block was first measured through zero-volt sources
   on each block's supply pin inside the levels. The lanes did not move, but

@@ -13,7 +13,8 @@ CASE = (ROOT / "tests" / "cases" / "leg_skew_seed12.log").read_text()
 
 def figures(skew, cpu=90.0):
     return {"leg_skew_ps": skew, "leg_skew_pre0_post0_ps": skew - 0.5, "leg_skew_pre6_post47_ps": skew,
-            "leg_skew_wire2x_ps": skew + 0.2, "cpu_s": cpu}
+            "leg_skew_wire2x_ps": skew + 0.2, "cpu_s": cpu, "worst_gate": "gn_pre2_p at (6, 47)",
+            "transient_settles": 1}
 
 
 def test_figures_of_a_seeded_run():
@@ -21,6 +22,8 @@ def test_figures_of_a_seeded_run():
     assert found["leg_skew_ps"] == pytest.approx(1.734)
     assert found["leg_skew_pre0_post0_ps"] == pytest.approx(0.912)
     assert found["cpu_s"] == pytest.approx(88.5)
+    assert found["worst_gate"] == "gn_pre2_p at (6, 47)"
+    assert found["transient_settles"] == 1
 
 
 @pytest.mark.parametrize("seed", [11, None])
@@ -42,6 +45,10 @@ def test_the_nominal_run_prints_no_seed():
     ("leg_skew_ps = 1.734", "leg_skew_ps = nan"),
     ("leg_skew_ps = 1.734", "leg_skew_ps = 1.7.3"),
     ("leg_skew_ps = 1.734", "leg_skew_ps = -1.734"),
+    ("single wire: worst at pre 6 post 47, gate gn_pre2_p\n", ""),
+    ("single wire: worst at pre 6 post 47, gate gn_pre2_p\n", "single wire: worst at pre 6 post 47\n"),
+    ("doubled wire, pre 6 post 47: start settled by transient\n", ""),
+    ("doubled wire, pre 6 post 47: start settled by transient", "doubled wire, pre 6 post 47: start settled by luck"),
 ])
 def test_a_missing_or_garbled_figure_fails(old, new):
     assert old in CASE
@@ -93,13 +100,14 @@ def test_record_within_the_limit():
     assert "The worst seed is 20 at 1.450 ps, +0.350 ps from the run without mismatch" in text
     assert "0.550 ps inside the 2 ps limit" in text
     assert "exceeds" not in text
-    assert "took 980 CPU s" in text
+    assert "The 11 runs took 980 CPU s in all." in text
+    assert "1 of 3" in text
 
 
 def test_record_says_plainly_when_a_seed_exceeds_the_limit():
     results = {seed: figures(1.5) for seed in leg_skew_seeds.SEEDS}
     results[17] = figures(2.31)
     text = leg_skew_seeds.record(results, figures(1.8), "abc1234+changes", 2.0)
-    assert "Seed 17 gives 2.310 ps, which exceeds the 2 ps limit of the leg_skew row." in text
+    assert "Seed 17 gives 2.310 ps, which exceeds the 2 ps limit of the leg_skew row, and 1 of the 10" in text
     assert "does not meet the specification" in text
     assert "with uncommitted changes" in text

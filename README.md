@@ -232,6 +232,7 @@ make lane     # venv, netlists, then the typical lane with its figures and eye p
 make check    # lint, the project's own tests, then signoff run signoff/tx16.toml whole
 make crossed  # block benches once at the crossed corners, outside CI (doc/crossed_corners.rst)
 make mismatch CORNER=tt  # the mismatch bench at one corner, ten seeds, as CI runs it
+make leg-skew-seeds     # the leg_skew bench at ff_m40 over mismatch seeds 11 to 20, outside CI (doc/leg_skew_seeds.rst)
 ```
 
 `make lane` prints the transient's progress (simulated time against the stop time) every 30 seconds, then the lane's figures, the rows that are still open, and where the run folder and the eye plot (build/lane/eye_tt.png) are. It ends with status 0 when the lane ran and carried its 127 bits without an error, whatever the open rows. On this machine the typical lane takes about 17 minutes of wall time alone (step study at commit 268e231).
@@ -280,4 +281,4 @@ Each transient of the lanes took 2.85 to 3.13 CPU s a simulated bit, against the
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. CI takes more time and CPU time than its budgets (ci_cost), and the flow bench with its layout fault took 1,068 CPU s against its 800 (table above). The leg skew with doubled wire loads exceeds the plan's 2 ps at the slow corners, a stretch row that only reports.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. CI takes more time and CPU time than its budgets (ci_cost), and the flow bench with its layout fault took 1,068 CPU s against its 800 (table above). The leg skew with doubled wire loads exceeds the plan's 2 ps at the slow corners, a stretch row that only reports. With threshold mismatch drawn on the cursor muxes and the driver, the leg skew at ff_m40 exceeds its 2 ps at every one of ten seeds, 4.48 ps at worst (leg_skew_mismatch, doc/leg_skew_seeds.rst).
