@@ -27,8 +27,8 @@ The logic bench takes all three at every corner and closes tx_ctrl's loops
 around them in cocotb. The driver bench and the lane bench take the same
 model at their own corner and run tx_ctrl's bring-up on it in Icarus
 (``bringup.run_bringup``), and they take the codes that the logic applies.
-Each of the three runs is made once a corner and shared by these benches
-(see `Runs shared between benches`_).
+Each of these benches makes the three runs itself, in its own run folder,
+so a bench's figures come from exactly what it simulated.
 
 Replica nodes
 -------------
