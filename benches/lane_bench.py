@@ -62,6 +62,11 @@ FLIGHT_UI = 30
 # (pipeline and channel), so the sampling phase is searched from 16 UI on.
 SEARCH_DELAY_UI = 16
 
+# LMS takes the cursor delays of the leg-skew run at its own codes, and
+# each round costs one such run (about 40 CPU s at tt)
+SKEW_ROUNDS = 3
+TOGETHER = {"pre": 0.0, "main": 0.0, "post": 0.0}
+
 PROGRESS_SECONDS = 10
 PROGRESS_FILE = "progress.txt"
 RAW_FILE = "lane.raw"
@@ -171,10 +176,11 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     tx_ctrl's bring-up runs in Icarus against this corner's calibration model
     (branch, replica and comparator runs), and its zq and level codes are taken. The
     driver's figures at those codes give the pulse response, LMS chooses the
-    taps, and a second bring-up writes them through the registers and reads
-    every code back. With skew set, the leg skew is measured at the codes
-    applied. With the FFE off the first bring-up's codes are taken and
-    nothing more is run. Trial codes skip all of it.
+    taps (settled_taps), and a second bring-up writes them through the
+    registers and reads every code back. With skew set, the leg skew of the
+    run at the chosen codes is reported. With the FFE off the first
+    bring-up's codes are taken and nothing more is run. Trial codes skip all
+    of it.
     """
     if trial:
         pre, post, zq_pu, zq_pd = (int(value) for value in trial.split(","))
@@ -190,11 +196,19 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     if ffe == "off":
         return untapped_codes(first), None, first, corner_model.branches
     found = driver.characterise(header, netlist, folder / "driver", transient=True, branches=corner_model.branches,
-                                zq=(first["zq_pu"], first["zq_pd"]))
+                                zq=(first["zq_pu"], first["zq_pd"]), skew=False)
+    _, pulse = model.pulse_response(dict(found, cursor_delay_ps=TOGETHER), channel.diff_abcd, ui=UI, dt=STEP)
+
+    def lms(delays):
+        chosen = model.lms_codes(pulse, dict(found, cursor_delay_ps=delays), UI)
+        return chosen["pre"], chosen["post"]
+
+    def skew_run(pre, post):
+        return leg_skew.measure_codes(header, netlist, folder / "skew", pre, post, first["zq_pu"], first["zq_pd"],
+                                      first["level"])
+
+    (pre, post), found["cursor_delay_ps"], found_skew = settled_taps(lms, skew_run)
     (folder / "driver.json").write_text(json.dumps(found, indent=1))
-    _, pulse = model.pulse_response(found, channel.diff_abcd, ui=UI, dt=STEP)
-    chosen = model.lms_codes(pulse, found, UI)
-    pre, post = chosen["pre"], chosen["post"]
 
     applied = bringup.run_bringup(corner_model, params, pre, post, folder=folder / "bringup")
     calibrated = ("zq_pu", "zq_pd", "level", "cmp_trim", "status", "timeout")
@@ -206,12 +220,34 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     codes = {name: applied[name] for name in ("pre", "post", "zq_pu", "zq_pd", "level")}
     codes["mode"] = 0
     if skew:
-        found_skew = leg_skew.measure_codes(header, netlist, folder / "skew", pre, post, codes["zq_pu"],
-                                            codes["zq_pd"], codes["level"])
         applied["leg_skew_ps"], applied["leg_skew_gate"] = found_skew["skew_ps"], found_skew["worst"]
     model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP,
                                 delays=model.cursor_delays(found))
     return codes, model_eye, applied, corner_model.branches
+
+
+def settled_taps(lms, skew_run, rounds=SKEW_ROUNDS):
+    """FFE codes that LMS chooses at the cursor delays of the leg-skew run at those same codes, the delays and that run.
+
+    LMS first runs with the three cursors switching together. The leg-skew
+    run at its codes gives the delays that LMS runs with again, until the
+    codes hold. A cursor with no leg at the codes (pre or post code 0) keeps
+    the delay that LMS ran with, since its weight is zero there. lms maps
+    delays {pre, main, post} (ps) to (pre, post), and skew_run maps (pre,
+    post) to leg_skew.measure_codes' result.
+    """
+    delays = dict(TOGETHER)
+    codes = lms(delays)
+    for _ in range(rounds):
+        found = skew_run(*codes)
+        measured = found["cursor_delay_ps"]
+        delays = driver.cursor_delays({group: delays[group] if measured.get(group) is None else measured[group]
+                                       for group in ("pre", "post")})
+        again = lms(delays)
+        if again == codes:
+            return codes, delays, found
+        codes = again
+    raise BenchError(f"LMS did not settle on codes in {rounds} leg-skew runs: it moved on to {codes}")
 
 
 def untapped_codes(applied):

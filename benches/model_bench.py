@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -125,6 +126,14 @@ def main():
             print(f"{name} = {value}")
         else:
             print(f"{name} = {value:.{3 if name.endswith('_ui') else 2}f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def cpu_seconds():
+    """CPU time of this process and of its finished ngspice runs, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

@@ -355,7 +355,8 @@ against PyBERT's numeric functions on the same channel.
        error.
      - characterise takes each cursor group's delay from a leg_skew run at
        codes (4, 28), the model places each tap at its delay, and the lane
-       bench passes the delays to its model eye.
+       bench takes the delays from its own leg-skew run at the codes it
+       applies and passes them to its model eye.
      - tests/test_model.py test_each_tap_is_placed_at_its_own_delay and
        test_lms_follows_the_post_delay. Lane row model_eye gives
        tt 5.35, ss_m40 5.98, ss_105 6.49, ff_m40 5.20 and ff_105 5.30% between the model's eye and the

@@ -334,3 +334,42 @@ def test_a_follower_of_no_point_is_refused():
     with pytest.raises(ValueError, match="straight"):
         comparator.thresholds("header.sp", "netlist.sp", "folder", {"low": (0, 0, 0.05)},
                               followers={"swapped": (comparator.TRIM_MID, 1, "straight")})
+
+
+def test_summary_without_dac_steps_keeps_the_threshold_figures():
+    step = 1.6e-3
+    levels = {code: (code - 32) * step for code in (0, 1, 2, 4, 8, 16, 32, 63)}
+    found = {"straight": -2e-3, "swapped": 2.5e-3, "low": -2e-3 + 32 * 1.1 * step, "high": -2e-3 - 31 * 1.1 * step}
+    timing = {"lost": 0, "delay_s": 90e-12, "margin_s": 8e-12}
+    full = comparator.summary(found, levels, timing)
+    short = comparator.summary(found, {code: levels[code] for code in comparator.GUESS_CODES}, timing,
+                               dac_steps=False)
+    assert short == {name: full[name] for name in short}
+    assert set(full) - set(short) == {"trim_step_min_v", "trim_step_max_v", "trim_monotonic_violations",
+                                      "trim_gain", "dac_residual_v"}
+    assert short["offset_swapped_v"] == pytest.approx(2.5e-3) and short["offset_v"] == pytest.approx(2e-3)
+    with pytest.raises(ValueError):
+        comparator.summary(found, {code: levels[code] for code in comparator.GUESS_CODES}, timing)
+
+
+@pytest.mark.parametrize("dac_steps, codes", [(True, comparator.DAC_CODES), (False, (0, 32, 63))])
+def test_characterise_runs_the_dac_codes_that_it_needs(monkeypatch, tmp_path, dac_steps, codes):
+    ran = []
+
+    def trim_dac(header, netlist, folder, run_codes=comparator.DAC_CODES):
+        ran.extend(run_codes)
+        return {code: (code - 32) * 1.6e-3 for code in run_codes}
+
+    def thresholds(header, netlist, folder, points, step=None, followers=None):
+        found = {name: -1e-3 + (32 - trim) * 1.6e-3 for name, (trim, _, _) in points.items()}
+        found.update({name: 1e-3 for name in (followers or {})})
+        return found
+
+    monkeypatch.setattr(comparator, "trim_dac", trim_dac)
+    monkeypatch.setattr(comparator, "thresholds", thresholds)
+    monkeypatch.setattr(comparator, "lost_decisions",
+                        lambda *args: {"lost": 0, "delay_s": 9e-11, "margin_s": 8e-12})
+    figures = comparator.characterise("header.sp", "cells.sp", tmp_path, dac_steps=dac_steps)
+    assert tuple(ran) == tuple(codes)
+    assert figures["trim_step_v"] == pytest.approx(1.6e-3)
+    assert ("dac_residual_v" in figures) == dac_steps

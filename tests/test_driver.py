@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import runpy
 import subprocess
 from pathlib import Path
@@ -547,10 +548,53 @@ def test_a_slow_first_bit_reads_below_zero_db():
 def test_rise_of_a_run_cut_after_the_seventh_one_is_that_of_the_whole_run():
     times, txp, txn, ones_at, zeros_at = data_wave(0.35, 0.35, -0.35, -0.35, edge=10.0)
     whole = driver.data_figures(times, txp, txn, ones_at, zeros_at)["rise_ps"]
-    keep = times <= ones_at + driver.RISE_STOP_UI * driver.UI_PS
-    # txp goes 0.175 to 0.525 V in 10 ps, so its 20-80% time is 6 ps
-    assert driver.rise_figure(times[keep], txp[keep], txn[keep], ones_at) == pytest.approx(6.0, rel=1e-6, abs=0)
-    assert driver.rise_figure(times[keep], txp[keep], txn[keep], ones_at) == whole
+    for stop_ui in driver.RISE_STOPS_UI:
+        keep = times <= ones_at + stop_ui * driver.UI_PS
+        # txp goes 0.175 to 0.525 V in 10 ps, so its 20-80% time is 6 ps
+        rise = driver.rise_figure(times[keep], txp[keep], txn[keep], ones_at, stop_ui)
+        assert rise == pytest.approx(6.0, rel=1e-6, abs=0)
+        assert rise == whole
+
+
+class RiseRuns:
+    """Stands in for ngspice in rise_transient: the data wave of a given pad delay, cut at each deck's stop."""
+
+    def __init__(self, monkeypatch, delay):
+        self.wave = data_wave(0.35, 0.35, -0.35, -0.35, delay=delay, edge=10.0)
+        self.stops = []
+        monkeypatch.setattr(driver, "read_vdd", lambda header: VDD)
+        monkeypatch.setattr(driver, "_run_retrying", self.run)
+
+    def run(self, deck, folder, data, steps, build):
+        _, stop = build(steps[0])
+        self.stops.append(stop)
+        times, txp, txn, _, _ = self.wave
+        keep = times <= stop
+        return {"time": times[keep] * 1e-12, "v(txp)": txp[keep], "v(txn)": txn[keep]}
+
+
+def test_the_rise_run_stops_at_nine_ui_when_the_pads_cross_in_time(monkeypatch, tmp_path):
+    runs = RiseRuns(monkeypatch, delay=127.0)
+    rise, edge = driver.rise_transient("header.sp", "cells.sp", tmp_path, 51, 47)
+    ones_at, _, _ = driver.data_timeline()
+    assert runs.stops == [pytest.approx(ones_at + 9 * driver.UI_PS)]
+    assert rise == pytest.approx(6.0, rel=1e-6, abs=0)
+    assert edge["crossing_ps"] == pytest.approx(driver.EDGE_LEAD_UI * driver.UI_PS, abs=0.01)
+
+
+def test_a_late_crossing_runs_the_rise_again_to_ten_ui(monkeypatch, tmp_path):
+    runs = RiseRuns(monkeypatch, delay=180.0)
+    rise, _ = driver.rise_transient("header.sp", "cells.sp", tmp_path, 51, 47)
+    ones_at, _, _ = driver.data_timeline()
+    assert runs.stops == [pytest.approx(ones_at + 9 * driver.UI_PS), pytest.approx(ones_at + 10 * driver.UI_PS)]
+    assert rise == pytest.approx(6.0, rel=1e-6, abs=0)
+
+
+def test_a_crossing_too_late_for_either_stop_fails(monkeypatch, tmp_path):
+    runs = RiseRuns(monkeypatch, delay=215.0)
+    with pytest.raises(ValueError):
+        driver.rise_transient("header.sp", "cells.sp", tmp_path, 51, 47)
+    assert len(runs.stops) == 2
 
 
 def test_rise_of_a_run_too_short_inverted_or_garbled_fails():
@@ -625,6 +669,34 @@ def test_state_times_add_the_holds():
     states = [driver.state(hold=100.0), driver.state(hold=200.0), driver.state(hold=50.0)]
     starts, stop = driver.state_times(states, start=150.0)
     assert starts == [150.0, 250.0, 450.0] and stop == 500.0
+
+
+def test_only_a_run_with_the_deemphasis_sweep_tries_the_longer_step():
+    modes = driver.mode_states() + driver.midlevel_states(56, 59)
+    assert driver.code_steps(modes) == driver.CODE_STEPS_PS
+    assert driver.code_steps(driver.deemphasis_states(56, 59) + modes) == driver.SWEEP_CODE_STEPS_PS
+    assert driver.code_steps(driver.deemphasis_states(56, 59, top=1)) == driver.SWEEP_CODE_STEPS_PS
+    assert driver.SWEEP_CODE_STEPS_PS[1:] == driver.CODE_STEPS_PS
+    assert driver.SWEEP_CODE_STEPS_PS[0] > driver.CODE_STEPS_PS[0]
+
+
+def test_a_code_run_that_stalls_at_the_longer_step_runs_again_at_the_next(monkeypatch, tmp_path):
+    steps = []
+
+    def run_deck(deck, folder, data, stop):
+        step = float(re.search(r"tran (\S+)p", Path(deck).read_text()).group(1))
+        steps.append(step)
+        if step > 5.0:
+            raise RuntimeError("ngspice run code.sp failed: doAnalyses: TRAN:  Timestep too small")
+        return {"time": np.array([0.0, stop * 1e-12])}
+
+    monkeypatch.setattr(driver, "run_deck", run_deck)
+    monkeypatch.setattr(driver, "read_vdd", lambda header: VDD)
+    driver.code_run("header.sp", "cells.sp", tmp_path, driver.deemphasis_states(56, 59, top=2))
+    assert steps == [7.5, 5.0]
+    steps.clear()
+    driver.code_run("header.sp", "cells.sp", tmp_path, driver.mode_states())
+    assert steps == [5.0]
 
 
 def test_code_deck_steps_the_codes_at_the_state_boundaries():

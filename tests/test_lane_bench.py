@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import struct
@@ -150,15 +151,19 @@ class FakeLogic:
         monkeypatch.setattr(bringup, "run_bringup", self.bringup)
         monkeypatch.setattr(lane_bench.driver, "characterise", self.characterise)
         monkeypatch.setattr(lane_bench.model, "pulse_response", lambda *args, **kw: (None, "pulse"))
-        monkeypatch.setattr(lane_bench.model, "lms_codes", lambda *args, **kw: {"pre": 3, "post": 29})
+        monkeypatch.setattr(lane_bench.model, "lms_codes", self.lms)
         monkeypatch.setattr(lane_bench.model, "tap_weights", lambda pre, post, found: (pre, post))
         monkeypatch.setattr(lane_bench.model, "cursor_delays", lambda found: "delays")
         monkeypatch.setattr(lane_bench.model, "model_eye", lambda *args, **kw: {"eye_height": 0.1})
         monkeypatch.setattr(lane_bench.leg_skew, "measure_codes", self.skew)
 
+    def lms(self, pulse, found, ui):
+        self.calls.append(("lms", found["cursor_delay_ps"]))
+        return {"pre": 3, "post": 29}
+
     def skew(self, header, netlist, folder, pre, post, zq_pu, zq_pd, level):
         self.calls.append(("skew", pre, post, zq_pu, zq_pd, level))
-        return {"skew_ps": 1.25, "worst": "gn_post3_p"}
+        return {"skew_ps": 1.25, "worst": "gn_post3_p", "cursor_delay_ps": {"pre": -0.5, "main": 0.0, "post": 0.25}}
 
     def bringup(self, corner_model, params, pre=0, post=0, comparator=None, folder=None):
         assert corner_model is self.corner_model
@@ -167,10 +172,10 @@ class FakeLogic:
         answer["pre"], answer["post"] = self.applied_ffe or (pre, post)
         return answer
 
-    def characterise(self, header, netlist, folder, transient=True, ffe=None, branches=None, zq=None):
+    def characterise(self, header, netlist, folder, transient=True, ffe=None, branches=None, zq=None, skew=True):
         assert branches == "branches"
-        self.calls.append(("characterise", transient, zq))
-        return {"zq_pu": zq[0], "zq_pd": zq[1]}
+        self.calls.append(("characterise", transient, zq, skew))
+        return {"zq_pu": zq[0], "zq_pd": zq[1], "cursor_delay_ps": None}
 
 
 def test_lane_codes_come_from_the_logic_and_lms(monkeypatch, tmp_path):
@@ -178,11 +183,16 @@ def test_lane_codes_come_from_the_logic_and_lms(monkeypatch, tmp_path):
     codes, model_eye, calibration, branches = lane_bench.choose_codes(ENV, tmp_path, "on")
     assert codes == {"pre": 3, "post": 29, "zq_pu": 57, "zq_pd": 61, "level": -2, "mode": 0}
     assert logic.calls[0] == ("bringup", {"vdd": 0.7, "rref_factor": 0.99}, 0, 0)
-    assert logic.calls[1] == ("characterise", True, (57, 61))
-    assert logic.calls[2][2:] == (3, 29)
+    assert logic.calls[1] == ("characterise", True, (57, 61), False)
+    assert logic.calls[2] == ("lms", {"pre": 0.0, "main": 0.0, "post": 0.0})
     assert logic.calls[3] == ("skew", 3, 29, 57, 61, -2)
+    assert logic.calls[4] == ("lms", {"pre": -0.5, "main": 0.0, "post": 0.25})
+    assert logic.calls[5][2:] == (3, 29)
+    assert len(logic.calls) == 6
     assert calibration["cmp_trim"] == 30
     assert calibration["leg_skew_ps"] == 1.25
+    written = json.loads((tmp_path / "driver.json").read_text())
+    assert written["cursor_delay_ps"] == {"pre": -0.5, "main": 0.0, "post": 0.25}
 
 
 def test_lane_codes_with_the_ffe_off_take_the_first_bring_up(monkeypatch, tmp_path):
@@ -199,11 +209,76 @@ def test_an_ffe_off_lane_that_the_logic_leaves_with_taps_fails(monkeypatch, tmp_
         lane_bench.choose_codes(ENV, tmp_path, "off")
 
 
-def test_the_single_one_lane_skips_the_skew_run(monkeypatch, tmp_path):
+def test_the_single_one_lane_reports_no_skew(monkeypatch, tmp_path):
     logic = FakeLogic(monkeypatch, tmp_path)
     _, _, calibration, _ = lane_bench.choose_codes(ENV, tmp_path, "on", skew=False)
-    assert [call[0] for call in logic.calls] == ["bringup", "characterise", "bringup"]
+    assert [call[0] for call in logic.calls] == ["bringup", "characterise", "lms", "skew", "lms", "bringup"]
     assert "leg_skew_ps" not in calibration
+
+
+def skew_result(pre=None, post=None):
+    return {"skew_ps": 1.0, "worst": "gn_main_p", "cursor_delay_ps": {"pre": pre, "main": 0.0, "post": post}}
+
+
+def test_taps_that_hold_at_their_own_delays_take_one_skew_run():
+    runs, seen = [], []
+
+    def lms(delays):
+        seen.append(dict(delays))
+        return (2, 32)
+
+    def skew_run(pre, post):
+        runs.append((pre, post))
+        return skew_result(-0.2, 0.1)
+
+    codes, delays, found = lane_bench.settled_taps(lms, skew_run)
+    assert codes == (2, 32) and runs == [(2, 32)]
+    assert seen == [{"pre": 0.0, "main": 0.0, "post": 0.0}, {"pre": -0.2, "main": 0.0, "post": 0.1}]
+    assert delays == {"pre": -0.2, "main": 0.0, "post": 0.1}
+    assert found["cursor_delay_ps"]["pre"] == -0.2
+
+
+def test_taps_that_move_with_the_delays_are_measured_again():
+    runs = []
+    delays_by_codes = {(2, 32): (0.4, -0.3), (3, 30): (0.5, -0.2)}
+
+    def lms(delays):
+        return (2, 32) if delays["pre"] == 0.0 else (3, 30)
+
+    def skew_run(pre, post):
+        runs.append((pre, post))
+        return skew_result(*delays_by_codes[(pre, post)])
+
+    codes, delays, _ = lane_bench.settled_taps(lms, skew_run)
+    assert codes == (3, 30) and runs == [(2, 32), (3, 30)]
+    assert delays == {"pre": 0.5, "main": 0.0, "post": -0.2}
+
+
+def test_a_cursor_without_legs_keeps_the_delay_that_lms_ran_with():
+    def lms(delays):
+        return (0, 30)
+
+    codes, delays, _ = lane_bench.settled_taps(lms, lambda pre, post: skew_result(None, 0.3))
+    assert codes == (0, 30)
+    assert delays == {"pre": 0.0, "main": 0.0, "post": 0.3}
+
+
+def test_taps_that_never_settle_fail():
+    flip = {"count": 0}
+
+    def lms(delays):
+        flip["count"] += 1
+        return (2, 32) if flip["count"] % 2 else (2, 33)
+
+    runs = []
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.settled_taps(lms, lambda pre, post: runs.append((pre, post)) or skew_result(0.1, 0.1))
+    assert len(runs) == lane_bench.SKEW_ROUNDS
+
+
+def test_a_skew_run_without_finite_delays_fails():
+    with pytest.raises(ValueError):
+        lane_bench.settled_taps(lambda delays: (2, 32), lambda pre, post: skew_result(float("nan"), 0.1))
 
 
 def test_a_bring_up_that_finds_other_codes_fails(monkeypatch, tmp_path):

@@ -14,7 +14,7 @@ EXAMPLE = ROOT / "tests" / "cases" / "driver_example.json"
 NAMES = ("pre_code", "post_code", "eye_height_mv", "eye_width_ui", "best_pre_code", "best_post_code",
          "best_eye_height_mv", "best_eye_width_ui", "eye_height_ffe_off_mv", "eye_width_ffe_off_ui",
          "skew_eye_loss_mv", "eye_width_1e12_ui", "lms_phase_ps", "cursor_delay_pre_ps",
-         "cursor_delay_post_ps", "bits_simulated")
+         "cursor_delay_post_ps", "bits_simulated", "cpu_s")
 
 
 def run_bench(*arguments):
@@ -43,6 +43,12 @@ def test_bench_prints_every_figure_once(example):
     figures, _, _, _ = example
     assert list(figures) == list(NAMES)
     assert all(math.isfinite(value) for value in figures.values())
+
+
+def test_bench_prints_its_own_cpu_time(example):
+    figures, _, _, _ = example
+    # No ngspice run with a driver file, so only the model's own seconds count
+    assert 0 < figures["cpu_s"] < 120
 
 
 def test_bench_figures_match_the_model(example):

@@ -300,6 +300,8 @@ def _decision(after, before):
 # of some 0.25 ns and a code change inside a run would take 3 ns.
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 31, 63)
 DAC_SETTLE = 1e-9
+# The threshold searches take their first guesses from these codes alone
+GUESS_CODES = (0, TRIM_MID, TRIM_TOP)
 
 # With clk held low nothing regenerates, and the DAC runs take a 10 ps step
 # (their levels move by 5 nV against 2 ps). Only the power-up ramp stalled
@@ -538,16 +540,18 @@ def lost_summary(results, wanted):
             "margin_s": min(r["margin_s"] for r in decided)}
 
 
-def characterise(header, netlist, folder):
+def characterise(header, netlist, folder, dac_steps=True):
     """The comparator's offset, trim and timing at the corner of header, from transistors.
 
     Thresholds are in txp - txn with the inputs at VDD / 2 through the pads'
     path. offset_v is the offset that adds to the input straight (out = 1 when
     txp - txn + offset_v > 0), offset_swapped_v the same with cmp_swap set
-    (out = 1 when txn - txp + offset_swapped_v > 0).
+    (out = 1 when txn - txp + offset_swapped_v > 0). Without dac_steps the
+    DAC runs only the codes that guess the thresholds, and the figures of
+    the single steps are left out.
     """
     folder = Path(folder)
-    levels = trim_dac(header, netlist, folder)
+    levels = trim_dac(header, netlist, folder, DAC_CODES if dac_steps else GUESS_CODES)
 
     # The swapped threshold lies within a few uV of the straight one, and code
     # 63 adds its DAC step at the input gain of code 0. The straight search's
@@ -561,31 +565,36 @@ def characterise(header, netlist, folder):
     guess = found["straight"] + gain * (levels[TRIM_MID] - levels[TRIM_TOP])
     found.update(thresholds(header, netlist, folder, {"high": (TRIM_TOP, 0, guess)}, step=FINAL_STEP_V))
     timing = lost_decisions(header, netlist, folder, found["straight"])
-    return summary(found, levels, timing)
+    return summary(found, levels, timing, dac_steps)
 
 
-def summary(found, levels, timing):
+def summary(found, levels, timing, dac_steps=True):
     """characterise()'s figures from the thresholds (txp - txn, V), the DAC levels and the timing run."""
-    model, residual = dac_model(levels)
     trim_low = found["straight"] - found["low"]
     trim_high = found["straight"] - found["high"]
-
-    # Each step is the DACs' own step in input terms, at the gain that the
-    # two end codes give.
-    gain = (trim_high - trim_low) / (model[TRIM_TOP] - model[0])
-    steps = gain * np.diff(model)
-    return {
+    figures = {
         "offset_v": -found["straight"],
         "offset_swapped_v": found["swapped"],
         "trim_step_v": (trim_high - trim_low) / TRIM_TOP,
-        "trim_step_min_v": float(steps.min()),
-        "trim_step_max_v": float(steps.max()),
         "trim_low_v": trim_low,
         "trim_high_v": trim_high,
-        "trim_monotonic_violations": int(np.count_nonzero(steps <= 0)),
-        "trim_gain": gain,
-        "dac_residual_v": residual,
         "decision_s": timing["delay_s"],
         "out_margin_s": timing["margin_s"],
         "lost_decisions": timing["lost"],
     }
+    if not dac_steps:
+        return figures
+
+    # Each step is the DACs' own step in input terms, at the gain that the
+    # two end codes give.
+    model, residual = dac_model(levels)
+    gain = (trim_high - trim_low) / (model[TRIM_TOP] - model[0])
+    steps = gain * np.diff(model)
+    figures.update({
+        "trim_step_min_v": float(steps.min()),
+        "trim_step_max_v": float(steps.max()),
+        "trim_monotonic_violations": int(np.count_nonzero(steps <= 0)),
+        "trim_gain": gain,
+        "dac_residual_v": residual,
+    })
+    return figures

@@ -70,9 +70,10 @@ RISE_STEPS_PS = (1.0, 0.5)
 # bit already kick the pad through the switches (12 mV at tt).
 SAMPLE_UI = 0.625
 # The model needs only the rise, which is read by the seventh one. Its run
-# stops 10 UI after the first one is sent, which leaves 211 ps for the
-# pad's delay (112 ps at ss_m40).
-RISE_STOP_UI = 10
+# stops 9 UI after the first one is sent, which leaves 148 ps for the pad's
+# delay (127 ps at ss_105). A later crossing is run again to 10 UI, which
+# leaves 211 ps.
+RISE_STOPS_UI = (9, 10)
 # Pad waveforms kept for the IBIS V-t tables, around the first one's crossing, ps
 EDGE_LEAD_UI = 1
 EDGE_SPAN_UI = 5
@@ -90,8 +91,10 @@ FIRST_HOLD_PS = 250.0
 # A peak state moves nothing at the pads when the decoder is right, so it is
 # short. A code whose select is decoded wrong shows in its settled state, and
 # a leg that fails to follow the post cursor spoils the peak of every code
-# that selects it, which the short states still see.
-PEAK_PS = 80.0
+# that selects it, which the short states still see. Past the first, no peak
+# state moved by 0.05% over 80 ps at tt or ss_105, so 40 ps leaves the code
+# edge (15 ps) and the settling window behind it.
+PEAK_PS = 40.0
 PEAK_STEP_PS = 170.0
 # The trim enables and mode overrides fan out to many predrv gates (180 ps at
 # ss_105 for a mode change).
@@ -101,6 +104,11 @@ CODE_CHANGE_PS = 280.0
 # since the legs that it turns off need the rest to get there.
 WATCHED_PART = 0.3
 CODE_STEPS_PS = (5.0, 3.0, 2.0)
+# A run with the de-emphasis sweep is five times as long and tries 7.5 ps
+# first, which takes 27% fewer time points at tt and moves no de-emphasis
+# level by more than 2e-5 dB. The fast corners stalled at 7.5 ps (ff_m40 in
+# the start-up, ff_105 after 1 ns), and they skip the sweep.
+SWEEP_CODE_STEPS_PS = (7.5,) + CODE_STEPS_PS
 SETTLE_WINDOW_PS = 20.0
 SETTLE_RELATIVE = 1e-3
 SETTLE_ABSOLUTE = 5e-5
@@ -670,11 +678,16 @@ def rise_time(times, txp, rise_at):
             - edge_time(times, txp, low + 0.2 * (high - low), after=start))
 
 
-def rise_figure(times, txp, txn, ones_at):
+def latest_crossing(stop_ui):
+    """Latest pad crossing after the first one is sent (ps) at which a run stopped stop_ui later still reads the seventh one."""
+    return (stop_ui - RUN_BITS + 1 - SAMPLE_UI) * UI_PS
+
+
+def rise_figure(times, txp, txn, ones_at, stop_ui=RISE_STOPS_UI[-1]):
     """The rise time of data_figures from a data run that may end after the seventh one is read."""
     times, txp, txn = pad_table(times, txp, txn)
     rise_at = edge_time(times, txp - txn, 0.0, rising=True, after=ones_at)
-    latest = (RISE_STOP_UI - RUN_BITS + 1 - SAMPLE_UI) * UI_PS
+    latest = latest_crossing(stop_ui)
     if rise_at - ones_at > latest:
         raise ValueError(f"the ones cross at the pads {rise_at - ones_at:.1f} ps after they are sent, "
                          f"more than {latest:.1f} ps")
@@ -707,20 +720,24 @@ def edge_points(times, txp, txn, ones_at):
 
 
 def rise_transient(header, netlist, folder, zq_pu, zq_pd):
-    """rise_ps of the data run and its edge_points, from the same run stopped RISE_STOP_UI after the first one is sent.
+    """rise_ps of the data run and its edge_points, from the same run stopped RISE_STOPS_UI after the first one is sent.
 
     A transient does not look ahead, so the shorter run gives the points of
-    the whole one up to its stop, and the same rise.
+    the whole one up to its stop, and the same rise. The next stop is tried
+    only when the pads cross too late for the shorter one.
     """
     folder = _prepare(folder)
     vdd = read_vdd(header)
     ones_at, _, _ = data_timeline()
-    stop = ones_at + RISE_STOP_UI * UI_PS
-    table = _run_retrying(folder / "rise.sp", folder, "rise.dat", RISE_STEPS_PS,
-                          lambda step: data_deck(header, netlist, vdd, zq_pu, zq_pd, step, stop, "rise.dat"))
-    times = table["time"] * 1e12
-    rise = rise_figure(times, table["v(txp)"], table["v(txn)"], ones_at)
-    return rise, edge_points(times, table["v(txp)"], table["v(txn)"], ones_at)
+    for stop_ui in RISE_STOPS_UI:
+        stop = ones_at + stop_ui * UI_PS
+        table = _run_retrying(folder / "rise.sp", folder, "rise.dat", RISE_STEPS_PS,
+                              lambda step: data_deck(header, netlist, vdd, zq_pu, zq_pd, step, stop, "rise.dat"))
+        times, txp, txn = pad_table(table["time"] * 1e12, table["v(txp)"], table["v(txn)"])
+        if edge_time(times, txp - txn, 0.0, rising=True, after=ones_at) - ones_at <= latest_crossing(stop_ui):
+            break
+    rise = rise_figure(times, txp, txn, ones_at, stop_ui)
+    return rise, edge_points(times, txp, txn, ones_at)
 
 
 def data_transient(header, netlist, folder, zq_pu, zq_pd):
@@ -1005,12 +1022,18 @@ def mode_check(times, table, states, gates, vdd, start=CODE_START_PS):
     return violations, misses, checked
 
 
+def code_steps(states):
+    """Largest steps that the code run of these states tries in turn, ps."""
+    sweep = any(item["role"] and item["role"][0] in ("settled", "peak") for item in states)
+    return SWEEP_CODE_STEPS_PS if sweep else CODE_STEPS_PS
+
+
 def code_run(header, netlist, folder, states):
     """Run the code run of these states; returns the table with time in ps."""
     folder = _prepare(folder)
     vdd = read_vdd(header)
     gates = trim_gates()
-    table = _run_retrying(folder / "code.sp", folder, "code.dat", CODE_STEPS_PS,
+    table = _run_retrying(folder / "code.sp", folder, "code.dat", code_steps(states),
                           lambda step: code_deck(header, netlist, vdd, states, gates, step))
     table["time"] = table["time"] * 1e12
     return table, gates
@@ -1157,7 +1180,7 @@ def cursor_delays(found):
     return delays
 
 
-def characterise(header, netlist, folder, transient=True, ffe=None, branches=None, zq=None):
+def characterise(header, netlist, folder, transient=True, ffe=None, branches=None, zq=None, skew=True):
     """Driver figures at the header's corner.
 
     The DC figures (codes, impedances, levels and conductances) are the branch
@@ -1165,9 +1188,10 @@ def characterise(header, netlist, folder, transient=True, ffe=None, branches=Non
     both pads with slow ramps and reads the current of every branch from its
     resistor, and the loaded levels into 100 ohm are solved from those curves.
     When transient is set, rise_ps and the pad waveforms of edge come from
-    the data run at the chosen zq codes, and cursor_delay_ps from a leg-skew
-    run at the FFE codes ffe (pre, post), whose pre and post legs switch on
-    the same clock edges as main.
+    the data run at the chosen zq codes, and with skew set cursor_delay_ps
+    comes from a leg-skew run at the FFE codes ffe (pre, post), whose pre and
+    post legs switch on the same clock edges as main. Without skew it stays
+    None for the caller to fill in.
     Branch curves already measured at this corner can be passed in, and zq
     (pu, pd) replaces the driver's own choice of codes.
     """
@@ -1183,7 +1207,8 @@ def characterise(header, netlist, folder, transient=True, ffe=None, branches=Non
     result["corner"] = os.environ.get("SIGNOFF_CORNER", "hand")
     if transient:
         result["rise_ps"], result["edge"] = rise_transient(header, netlist, folder, result["zq_pu"], result["zq_pd"])
+    if transient and skew:
         pre, post = leg_skew.CHOSEN_FFE if ffe is None else ffe
-        skew = leg_skew.measure_codes(header, netlist, Path(folder), pre, post, result["zq_pu"], result["zq_pd"])
-        result["cursor_delay_ps"] = cursor_delays(skew["cursor_delay_ps"])
+        measured = leg_skew.measure_codes(header, netlist, Path(folder), pre, post, result["zq_pu"], result["zq_pd"])
+        result["cursor_delay_ps"] = cursor_delays(measured["cursor_delay_ps"])
     return result
