@@ -332,8 +332,10 @@ between benches or corners. A rerun of one bench, a planted fault or a
 corner therefore sees exactly what it simulated, and each bench's printed
 CPU time is its own. The driver bench and the lane benches pass in the branch
 curves that they have already measured, so each run is made once inside a
-bench. The logic bench makes the model of all five corners in its own
-folder.
+bench. The comparator runs make only the figures that the model reads: the
+DAC at codes 0, 32 and 63, which guess the threshold searches, and a timing
+run of two strobes, which give the decision time both ways. The logic bench
+makes the model of all five corners in its own folder.
 
 Planted fault
 -------------

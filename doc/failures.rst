@@ -693,7 +693,11 @@ Stalls in the comparator runs
   that stalled on a reset edge, so a run that stalls is run again at 1 ps
   and then 0.5 ps. An operating point
   of the hold latch failed even with nodesets on every node, so each run
-  starts from ramped supplies.
+  starts from ramped supplies. At ff_m40 every strobe run then stalled at
+  2 ps and every DAC run at 10 ps, so each was simulated twice (about 18 of
+  the lane preparation's 67 comparator CPU s). Once a step has stalled at a
+  corner, the later runs of the same kind in that bench start at the step
+  that ran.
 
 Trim nodes and vmid at the start
   A run that started from zero charged vmid's 1 pF through 5 kohm (5 ns)
@@ -953,13 +957,37 @@ A leg_dec deck that stops above a 4 ps step
   so that the leg_dec row (and the post_sel4 fault aimed at it) simulates
   leg_dec alone.
 
-A driver code run that stalls above 5 ps
+A driver code run that stalls above 7.5 ps
   The driver bench's code run stalls (timestep too small, on a cursor
-  input) whenever its largest step is above 5 ps, at tt within the first
-  850 ps, with Gear or the trapezoidal rule. The cause is not found, so
-  the run stays at 5 ps, about 130 to 150 CPU s a corner. The data run
-  moved to 2 ps (1 ps and 0.5 ps as fallbacks), which moves rise_ps by
-  1.5%, so the rise run that the lane and model use keeps 1 ps.
+  input) at a largest step of 10 ps, at tt 90 to 630 ps into the run with
+  Gear, the trapezoidal rule or backward Euler. Started from an operating
+  point in place of the ramped supplies it gets through the start-up, but
+  then stalls 60 ps after the first code change. The cause is not found.
+  Gear at 7.5 ps runs the whole tt, ss_m40 and ss_105 runs with the
+  de-emphasis sweep (the driver bench at tt and ss_105, the code run alone
+  at ss_m40), with a third fewer time points than at 5 ps, and no
+  de-emphasis figure moved by more than 1e-4 dB. It stalled at ff_m40 in
+  the start-up and at ff_105 after 1 ns, so only a run with the sweep,
+  which the fast corners skip, tries 7.5 ps first, and every run falls back
+  to 5 ps. The data run moved to 2 ps (1 ps and 0.5 ps as fallbacks), which
+  moves rise_ps by 1.5%, so the rise run that the lane and model use keeps
+  1 ps.
+
+Two leg-skew runs in the lane's preparation
+  The lane's preparation ran the leg-skew transient twice, at codes (4, 28)
+  for the model's cursor delays and at the lane's own codes for its skew
+  figure, each about 43 CPU s at tt. The delays now come from the run at
+  the lane's codes, and LMS runs again at those delays until its codes
+  hold. They held after one run at tt, ss_105 and ff_m40, with the codes
+  of the CI run (2 / 32, 2 / 40 and 1 / 25). The tt model eye moved from
+  133.79 to 133.67 mV, because the delays are now those of the lane's own
+  codes and level.
+
+Peak states longer than they need
+  The peak states of the code run held 80 ps, although every leg agrees
+  with main there and no peak state after the first moved by 0.05% of its
+  level at tt or ss_105. They now hold 40 ps, which cuts 1.9 ns from the
+  19.5 ns run.
 
 Comparator trials with a short evaluate phase
   Threshold trials with a 0.3 ns evaluate phase moved trim_low and

@@ -77,8 +77,8 @@ The model bench takes the delays from a leg-skew run at codes (4, 28). The
 lane bench needs them at the codes that it applies, and it runs the leg skew
 there anyway, so LMS first runs with the three groups together, the leg-skew
 run at its codes gives the delays, and LMS runs again until its codes hold.
-At tt the codes held after one run, which saves the lane's preparation one
-leg-skew run (about 40 CPU s).
+At tt, ss_105 and ff_m40 the codes held after one run, which saves the
+lane's preparation one leg-skew run (about 43 CPU s at tt).
 
 Mux windows and phase skew
 --------------------------

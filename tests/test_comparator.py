@@ -1,11 +1,12 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from txmodel import comparator
+from txmodel import calibration, comparator
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("comparator_bench", ROOT / "benches" / "comparator_bench.py")
@@ -336,25 +337,23 @@ def test_a_follower_of_no_point_is_refused():
                               followers={"swapped": (comparator.TRIM_MID, 1, "straight")})
 
 
-def test_summary_without_dac_steps_keeps_the_threshold_figures():
+def test_summary_for_the_model_keeps_the_figures_that_the_model_reads():
     step = 1.6e-3
     levels = {code: (code - 32) * step for code in (0, 1, 2, 4, 8, 16, 32, 63)}
     found = {"straight": -2e-3, "swapped": 2.5e-3, "low": -2e-3 + 32 * 1.1 * step, "high": -2e-3 - 31 * 1.1 * step}
     timing = {"lost": 0, "delay_s": 90e-12, "margin_s": 8e-12}
     full = comparator.summary(found, levels, timing)
-    short = comparator.summary(found, {code: levels[code] for code in comparator.GUESS_CODES}, timing,
-                               dac_steps=False)
+    short = comparator.summary(found, {code: levels[code] for code in comparator.GUESS_CODES}, timing, full=False)
     assert short == {name: full[name] for name in short}
-    assert set(full) - set(short) == {"trim_step_min_v", "trim_step_max_v", "trim_monotonic_violations",
-                                      "trim_gain", "dac_residual_v"}
+    assert set(short) == set(calibration.COMPARATOR_FIGURES) | {"offset_swapped_v"}
     assert short["offset_swapped_v"] == pytest.approx(2.5e-3) and short["offset_v"] == pytest.approx(2e-3)
     with pytest.raises(ValueError):
         comparator.summary(found, {code: levels[code] for code in comparator.GUESS_CODES}, timing)
 
 
-@pytest.mark.parametrize("dac_steps, codes", [(True, comparator.DAC_CODES), (False, (0, 32, 63))])
-def test_characterise_runs_the_dac_codes_that_it_needs(monkeypatch, tmp_path, dac_steps, codes):
-    ran = []
+@pytest.mark.parametrize("full, codes, strobes", [(True, comparator.DAC_CODES, 3), (False, (0, 32, 63), 2)])
+def test_characterise_runs_the_dac_codes_and_strobes_that_it_needs(monkeypatch, tmp_path, full, codes, strobes):
+    ran, timed = [], []
 
     def trim_dac(header, netlist, folder, run_codes=comparator.DAC_CODES):
         ran.extend(run_codes)
@@ -365,11 +364,67 @@ def test_characterise_runs_the_dac_codes_that_it_needs(monkeypatch, tmp_path, da
         found.update({name: 1e-3 for name in (followers or {})})
         return found
 
+    def lost_decisions(header, netlist, folder, threshold, count=comparator.LOST_STROBES):
+        timed.append(count)
+        return {"lost": 0, "delay_s": 9e-11, "margin_s": 8e-12}
+
     monkeypatch.setattr(comparator, "trim_dac", trim_dac)
     monkeypatch.setattr(comparator, "thresholds", thresholds)
-    monkeypatch.setattr(comparator, "lost_decisions",
-                        lambda *args: {"lost": 0, "delay_s": 9e-11, "margin_s": 8e-12})
-    figures = comparator.characterise("header.sp", "cells.sp", tmp_path, dac_steps=dac_steps)
-    assert tuple(ran) == tuple(codes)
+    monkeypatch.setattr(comparator, "lost_decisions", lost_decisions)
+    figures = comparator.characterise("header.sp", "cells.sp", tmp_path, full=full)
+    assert tuple(ran) == tuple(codes) and timed == [strobes]
     assert figures["trim_step_v"] == pytest.approx(1.6e-3)
-    assert ("dac_residual_v" in figures) == dac_steps
+    assert figures["decision_s"] == pytest.approx(9e-11)
+    assert ("dac_residual_v" in figures) == full and ("lost_decisions" in figures) == full
+
+
+class StallingSpice:
+    """Stands in for ngspice: a strobe run stalls at any step above the corner's largest."""
+
+    def __init__(self, monkeypatch, largest):
+        self.largest = largest
+        self.steps = []
+        monkeypatch.setattr(comparator, "_first_step", {})
+        monkeypatch.setattr(comparator.driver, "read_vdd", lambda header: 0.7)
+        monkeypatch.setattr(comparator.driver, "run_deck", self.run)
+
+    def run(self, deck, folder, data, stop):
+        step = float(re.search(r"^tran \S+ \S+ 0 (\S+)", Path(deck).read_text(), re.M).group(1))
+        self.steps.append(step)
+        if step > self.largest[Path(deck).parent.name]:
+            raise RuntimeError(f"ngspice run {deck} failed: doAnalyses: TRAN:  Timestep too small")
+        return {"time": np.array([0.0, stop * 1e-12])}
+
+
+def strobe_run(tmp_path, corner, steps=comparator.MAX_STEPS):
+    strobe = comparator.pads_strobe(0.7, 1e-3)
+    comparator.simulate(tmp_path / corner / "header.sp", "cells.sp", tmp_path / corner, [strobe], steps=steps)
+
+
+def test_a_step_that_stalled_is_not_tried_again_at_that_corner(monkeypatch, tmp_path):
+    spice = StallingSpice(monkeypatch, {"ff_m40": 1e-12, "tt": 2e-12})
+    strobe_run(tmp_path, "ff_m40")
+    strobe_run(tmp_path, "ff_m40")
+    assert spice.steps == [2e-12, 1e-12, 1e-12]
+    spice.steps.clear()
+    strobe_run(tmp_path, "tt")
+    strobe_run(tmp_path, "tt")
+    assert spice.steps == [2e-12, 2e-12]
+
+
+def test_the_dac_runs_keep_their_own_first_step(monkeypatch, tmp_path):
+    spice = StallingSpice(monkeypatch, {"ff_m40": 2e-12})
+    strobe_run(tmp_path, "ff_m40", comparator.DAC_STEPS)
+    strobe_run(tmp_path, "ff_m40")
+    strobe_run(tmp_path, "ff_m40", comparator.DAC_STEPS)
+    assert spice.steps == [10e-12, 2e-12, 2e-12, 2e-12]
+
+
+def test_a_run_that_stalls_at_every_step_fails_and_the_next_tries_them_all(monkeypatch, tmp_path):
+    spice = StallingSpice(monkeypatch, {"ff_m40": 0.1e-12})
+    with pytest.raises(RuntimeError):
+        strobe_run(tmp_path, "ff_m40")
+    assert spice.steps == list(comparator.MAX_STEPS)
+    spice.largest["ff_m40"] = 2e-12
+    strobe_run(tmp_path, "ff_m40")
+    assert spice.steps[-1] == 2e-12

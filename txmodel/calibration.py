@@ -398,7 +398,7 @@ def measure(header, netlist, folder, branches=None):
     if branches is None:
         branches = driver.measure_branches(header, netlist, folder / "branches")
     curves = replica_curves(replica.curves(header, netlist, folder / "replica"))
-    figures = comparator.characterise(header, netlist, folder / "comparator", dac_steps=False)
+    figures = comparator.characterise(header, netlist, folder / "comparator", full=False)
     return CornerModel(branches, curves, figures)
 
 

@@ -42,6 +42,12 @@ MAX_STEPS = (2e-12, 1e-12, 0.5e-12)
 # A prior strobe must beat the largest offset plus the whole trim range.
 PRIOR_OVERDRIVE_V = 0.15
 
+# At ff_m40 every strobe run stalled at 2 ps and every DAC run at 10 ps, so
+# each ran twice. Once a step has stalled at a corner, the later runs of the
+# same kind in this process start at the step that ran (position in steps,
+# by header and step list).
+_first_step = {}
+
 
 @dataclass(frozen=True)
 class Strobe:
@@ -238,12 +244,16 @@ def simulate(header, netlist, folder, strobes, setup=SETTLE, high=CLOCK_HIGH, na
     folder = driver._prepare(folder)
     vdd = driver.read_vdd(header)
     deck = folder / f"{name}.sp"
+    kind = (str(Path(header).resolve()), tuple(steps))
+    tried = []
 
     def build(step):
+        tried.append(step)
         text, stop = strobe_deck(header, netlist, vdd, strobes, setup, high, clocked, probes, step, lead)
         return text, stop * 1e12
 
-    table = driver._run_retrying(deck, folder, "strobes.dat", steps, build)
+    table = driver._run_retrying(deck, folder, "strobes.dat", steps[_first_step.get(kind, 0):], build)
+    _first_step[kind] = list(steps).index(tried[-1])
     return table, strobe_times(len(strobes), setup, high, lead=lead)[1], vdd
 
 
@@ -343,6 +353,9 @@ PRIOR_SETTLE = 0.5e-9
 # decisions after an opposite one at LOST_INPUT_V.
 LOST_STROBES = 3
 LOST_INPUT_V = 1e-3
+# The calibration model reads only the decision time, which the first two
+# strobes give in both directions
+MODEL_STROBES = 2
 
 
 def pads_strobe(vdd, difference, trim=TRIM_MID, swap=0):
@@ -540,18 +553,18 @@ def lost_summary(results, wanted):
             "margin_s": min(r["margin_s"] for r in decided)}
 
 
-def characterise(header, netlist, folder, dac_steps=True):
+def characterise(header, netlist, folder, full=True):
     """The comparator's offset, trim and timing at the corner of header, from transistors.
 
     Thresholds are in txp - txn with the inputs at VDD / 2 through the pads'
     path. offset_v is the offset that adds to the input straight (out = 1 when
     txp - txn + offset_v > 0), offset_swapped_v the same with cmp_swap set
-    (out = 1 when txn - txp + offset_swapped_v > 0). Without dac_steps the
-    DAC runs only the codes that guess the thresholds, and the figures of
-    the single steps are left out.
+    (out = 1 when txn - txp + offset_swapped_v > 0). Without full only the
+    figures that the calibration model reads are made: the DAC runs only the
+    codes that guess the thresholds, and the timing run only MODEL_STROBES.
     """
     folder = Path(folder)
-    levels = trim_dac(header, netlist, folder, DAC_CODES if dac_steps else GUESS_CODES)
+    levels = trim_dac(header, netlist, folder, DAC_CODES if full else GUESS_CODES)
 
     # The swapped threshold lies within a few uV of the straight one, and code
     # 63 adds its DAC step at the input gain of code 0. The straight search's
@@ -564,11 +577,11 @@ def characterise(header, netlist, folder, dac_steps=True):
     gain = (found["low"] - found["straight"]) / (levels[TRIM_MID] - levels[0])
     guess = found["straight"] + gain * (levels[TRIM_MID] - levels[TRIM_TOP])
     found.update(thresholds(header, netlist, folder, {"high": (TRIM_TOP, 0, guess)}, step=FINAL_STEP_V))
-    timing = lost_decisions(header, netlist, folder, found["straight"])
-    return summary(found, levels, timing, dac_steps)
+    timing = lost_decisions(header, netlist, folder, found["straight"], count=LOST_STROBES if full else MODEL_STROBES)
+    return summary(found, levels, timing, full)
 
 
-def summary(found, levels, timing, dac_steps=True):
+def summary(found, levels, timing, full=True):
     """characterise()'s figures from the thresholds (txp - txn, V), the DAC levels and the timing run."""
     trim_low = found["straight"] - found["low"]
     trim_high = found["straight"] - found["high"]
@@ -579,10 +592,8 @@ def summary(found, levels, timing, dac_steps=True):
         "trim_low_v": trim_low,
         "trim_high_v": trim_high,
         "decision_s": timing["delay_s"],
-        "out_margin_s": timing["margin_s"],
-        "lost_decisions": timing["lost"],
     }
-    if not dac_steps:
+    if not full:
         return figures
 
     # Each step is the DACs' own step in input terms, at the gain that the
@@ -596,5 +607,7 @@ def summary(found, levels, timing, dac_steps=True):
         "trim_monotonic_violations": int(np.count_nonzero(steps <= 0)),
         "trim_gain": gain,
         "dac_residual_v": residual,
+        "out_margin_s": timing["margin_s"],
+        "lost_decisions": timing["lost"],
     })
     return figures

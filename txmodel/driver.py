@@ -679,7 +679,7 @@ def rise_time(times, txp, rise_at):
 
 
 def latest_crossing(stop_ui):
-    """Latest pad crossing after the first one is sent (ps) at which a run stopped stop_ui later still reads the seventh one."""
+    """Latest crossing after the first one is sent (ps) that a run stopped stop_ui later reads to the seventh one."""
     return (stop_ui - RUN_BITS + 1 - SAMPLE_UI) * UI_PS
 
 
