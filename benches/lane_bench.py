@@ -63,7 +63,7 @@ FLIGHT_UI = 30
 SEARCH_DELAY_UI = 16
 
 # LMS takes the cursor delays of the leg-skew run at its own codes, and
-# each round costs one such run (about 40 CPU s at tt)
+# each round costs one such run (about 43 CPU s at tt)
 SKEW_ROUNDS = 3
 TOGETHER = {"pre": 0.0, "main": 0.0, "post": 0.0}
 
