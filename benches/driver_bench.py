@@ -70,13 +70,10 @@ def main():
     data = driver.data_transient(header, netlist, folder, zq_pu, zq_pd)
 
     # code run: post codes, modes and mid-level
-    states = []
     sweep = process is None or process in DEEMPHASIS_PROCESSES
-    if sweep:
-        states += driver.deemphasis_states(zq_pu, zq_pd)
-    else:
+    if not sweep:
         print(f"de-emphasis sweep skipped at {corner}: its rows hold at typical and slow process")
-    states += driver.mode_states() + driver.midlevel_states(zq_pu, zq_pd)
+    states = driver.code_states(zq_pu, zq_pd, sweep)
     table, gates = driver.code_run(header, netlist, folder, states)
     code = driver.code_figures(table, gates, states, vdd)
     if code["unsettled"]:

@@ -973,6 +973,16 @@ A driver code run that stalls above 7.5 ps
   moves rise_ps by 1.5%, so the rise run that the lane and model use keeps
   1 ps.
 
+A code run that stalled near its end at ff_m40
+  Without the de-emphasis sweep the code run at ff_m40 stalls at 5 ps 20 ps
+  after the level change to +8, at 4.1 of its 4.25 ns, and only the run at
+  3 ps that follows gets through, so the stalled attempt cost 38 CPU s.
+  Without the sweep the mid-level states now come first, and the attempt
+  stalls at 0.75 ns (7 CPU s). ff_105 runs the new order at 5 ps, and its
+  mid-level moves agree with the old order within 0.2 uV. The data run
+  stalls at 2 ps at ff_m40 as well and runs again at 1 ps, about 20 CPU s
+  lost, which is left as it is.
+
 Two leg-skew runs in the lane's preparation
   The lane's preparation ran the leg-skew transient twice, at codes (4, 28)
   for the model's cursor delays and at the lane's own codes for its skew

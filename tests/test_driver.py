@@ -363,8 +363,10 @@ def test_bench_report_refuses_a_nan_figure():
 CALIBRATED = {"zq_pu": 40, "zq_pd": 45, "level": -1, "cmp_trim": 31, "status": 1, "timeout": 0}
 
 
-def fake_bench(tmp_path, monkeypatch, midlevel_neg, measured=None, process="ff"):
+def fake_bench(tmp_path, monkeypatch, midlevel_neg, measured=None, process="ff", ran=None):
     from test_ibis import ramp_edge
+
+    ran = [] if ran is None else ran
 
     subprocess.run(["make", "-s", "ami"], cwd=ROOT, check=True)
     header = tmp_path / "header.spice"
@@ -385,7 +387,7 @@ def fake_bench(tmp_path, monkeypatch, midlevel_neg, measured=None, process="ff")
     edge = ramp_edge(found["v_low"], found["v_high"], offset=1.5e-3)
     monkeypatch.setattr(driver, "data_transient", lambda *args: {
         "swing_vppd": 0.7, "rise_ps": 9.0, "data_delay_ps": 100.0, "deemph_min_db": 0.0, "edge": edge})
-    monkeypatch.setattr(driver, "code_run", lambda *args: (None, None))
+    monkeypatch.setattr(driver, "code_run", lambda header, netlist, folder, states: ran.append(states) or (None, None))
     monkeypatch.setattr(driver, "code_figures", lambda *args: figures)
     branches = linear_branches(4000.0, 4400.0)
     comparator = {"offset_v": 2e-3, "trim_step_v": 1.5e-3, "trim_low_v": -48e-3, "trim_high_v": 46.5e-3,
@@ -399,9 +401,11 @@ def fake_bench(tmp_path, monkeypatch, midlevel_neg, measured=None, process="ff")
 
 
 def test_bench_prints_its_figures_and_skips_the_sweep_at_a_fast_corner(tmp_path, monkeypatch, capsys):
-    fake_bench(tmp_path, monkeypatch, -3.3)
+    ran = []
+    fake_bench(tmp_path, monkeypatch, -3.3, ran=ran)
     printed = capsys.readouterr().out
     assert "de-emphasis sweep skipped at ff_m40" in printed
+    assert [item["role"][0] for item in ran[0]] == ["midlevel"] * 4 + ["mode"] * 16
     assert "midlevel_move_neg_mv = -3.3" in printed and "zq_pu_code = 32" in printed
     assert "deemph_max_db" not in printed
     assert "zout_high_ohm = 47.5" in printed and "zout_low_ohm = 48" in printed
@@ -669,6 +673,15 @@ def test_state_times_add_the_holds():
     states = [driver.state(hold=100.0), driver.state(hold=200.0), driver.state(hold=50.0)]
     starts, stop = driver.state_times(states, start=150.0)
     assert starts == [150.0, 250.0, 450.0] and stop == 500.0
+
+
+def test_code_states_put_the_midlevel_first_only_without_the_sweep():
+    swept = [item["role"][0] for item in driver.code_states(56, 59)]
+    assert swept == ["settled"] * 48 + ["peak"] * 48 + ["mode"] * 16 + ["midlevel"] * 4
+    fast = driver.code_states(20, 27, sweep=False)
+    assert [item["role"][0] for item in fast] == ["midlevel"] * 4 + ["mode"] * 16
+    assert [item["role"] for item in fast[:4]] == [item["role"] for item in driver.midlevel_states(20, 27)]
+    assert all(item["zq"] == (20, 27) for item in fast[:4])
 
 
 def test_only_a_run_with_the_deemphasis_sweep_tries_the_longer_step():

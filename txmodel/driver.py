@@ -823,6 +823,19 @@ def midlevel_states(zq_pu, zq_pd, step=MIDLEVEL_STEP):
                   role=("midlevel", level, main)) for level, main, hold in sequence]
 
 
+def code_states(zq_pu, zq_pd, sweep=True):
+    """States of the driver bench's code run: the de-emphasis sweep, the modes and the mid-level.
+
+    Without the sweep the mid-level states go first. At ff_m40 a 5 ps run
+    stalls 20 ps after the level change to +MIDLEVEL_STEP, and with those
+    states first the stalled attempt costs 7 CPU s in place of 38 before
+    the run at 3 ps.
+    """
+    if sweep:
+        return deemphasis_states(zq_pu, zq_pd) + mode_states() + midlevel_states(zq_pu, zq_pd)
+    return midlevel_states(zq_pu, zq_pd) + mode_states()
+
+
 def state_times(states, start=CODE_START_PS):
     """Start of each state and the stop time, ps."""
     starts = [start]
