@@ -695,7 +695,7 @@ Stalls in the comparator runs
   of the hold latch failed even with nodesets on every node, so each run
   starts from ramped supplies. At ff_m40 every strobe run then stalled at
   2 ps and every DAC run at 10 ps, so each was simulated twice (about 18 of
-  the lane preparation's 67 comparator CPU s). Once a step has stalled at a
+  the lane preparation's 76 comparator CPU s). Once a step has stalled at a
   corner, the later runs of the same kind in that bench start at the step
   that ran.
 
