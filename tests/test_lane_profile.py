@@ -33,8 +33,18 @@ def test_a_group_that_matches_nothing_fails():
 def test_a_recorded_ramp_keeps_its_ends_and_corners_only():
     t = np.arange(11) * 1e-12
     v = np.clip((t - 3e-12) / 4e-12, 0, 1) * 0.7
-    kept = [float(word) for word in lane_profile.pwl_text(t, v).replace(",", "").split()[::2]]
+    kept = [float(word) for word in lane_profile.pwl_text(t, v).split(", ")[::2]]
     assert kept == pytest.approx([0, 3e-12, 7e-12, 10e-12])
+
+
+def test_a_long_record_is_cut_into_continuation_lines_with_rising_times():
+    t = np.concatenate((np.arange(40) * 1e-12, [39e-12 + 1e-22]))
+    v = np.where(np.arange(41) % 2 == 0, 0.0, 0.7)
+    lines = lane_profile.pwl_text(t, v).split("\n")
+    assert len(lines) == 4 and all(line.startswith("+ ") for line in lines[1:])
+    assert all(line.endswith(",") for line in lines[:-1])
+    times = [float(word) for word in " ".join(lines).replace("+", "").replace(",", " ").split()[::2]]
+    assert len(times) == 40 and all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_saving_is_the_group_cost_per_bit_in_either_order():
