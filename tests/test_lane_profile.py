@@ -1,3 +1,6 @@
+import os
+import sys
+
 import numpy as np
 import pytest
 
@@ -19,7 +22,7 @@ def test_a_group_is_replaced_by_its_recorded_nets():
     text, taken = lane_profile.without_group(LEVEL, r"xpd_", ["gp_one", "gn_one"], lambda net: "0, 0, 1e-9, 0.7")
     assert taken == 1
     assert "xpd_one" not in text and "xsw_one" in text
-    assert "breplay_gp_one gp_one vss v=pwl(time, 0, 0, 1e-9, 0.7)" in text
+    assert "rreplay_gp_one gp_one vss 1\nbreplay_gp_one vss gp_one i=pwl(time, 0, 0, 1e-9, 0.7)" in text
     assert text.index("breplay_gn_one") < text.index(".ends")
 
 
@@ -63,3 +66,45 @@ def test_a_garbled_record_fails(tmp_path):
     path.write_text("0 0.1 0\n1e-12 0.2 1e-12\n")
     with pytest.raises(lane_profile.ProfileError):
         lane_profile.read_record(path, ["v(a)", "v(b)"])
+
+
+FAKE_NGSPICE = """#!{python}
+import sys
+from pathlib import Path
+name = Path.cwd().name
+if name == "used":
+    sys.exit("ngspice was run for a deck that had a result")
+if name == "aborted":
+    print("doAnalyses: TRAN:  Timestep too small; time = 1.5513e-10")
+    print("run simulation(s) aborted")
+print("Transient iterations = 7770\\nTransient timepoints = 1852")
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_a_run_gives_its_steps_and_iterations_and_an_aborted_run_fails(fake_ngspice):
+    found = lane_profile.run(fake_ngspice / "fine", "* deck\n")
+    assert (found["steps"], found["iterations"]) == (1852, 7770)
+    with pytest.raises(lane_profile.ProfileError):
+        lane_profile.run(fake_ngspice / "aborted", "* deck\n")
+
+
+def test_reuse_keeps_a_run_of_the_same_deck_only(fake_ngspice):
+    folder = fake_ngspice / "used"
+    folder.mkdir()
+    (folder / "lane.sp").write_text("* deck\n")
+    (folder / "result.json").write_text('{"cpu_s": 80.0, "steps": 1852, "iterations": 7770}')
+    assert lane_profile.run(folder, "* deck\n", reuse=True)["cpu_s"] == 80.0
+    with pytest.raises(lane_profile.ProfileError):
+        lane_profile.run(folder, "* other deck\n", reuse=True)
+    assert not (folder / "result.json").exists()
