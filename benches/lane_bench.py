@@ -28,10 +28,17 @@ STEP = 0.5e-12
 # ngspice stopped with a time step too small at 1.06 ns.
 LANE_STEP = 1.75e-12
 
-# Stream lengths in 8-bit words. The lane's power-up state leaves the far end
-# 9 UI before the first word's bits, so two lead-in words keep it 25 UI away
-# from the compared bits, where the channel's tail is below 1 mV a UI.
-LEAD_WORDS = 2
+# Looser tolerances and clocks and d8 from B-sources, which set no
+# breakpoints, cut the lane's Newton iterations by a fifth and kept its eye
+# and switch phases within the step study's bounds (doc/step_study.rst).
+LANE_OPTIONS = "abstol=1e-9,vntol=1e-5,reltol=2e-3"
+SMOOTH_SOURCES = True
+
+# Stream lengths in 8-bit words. The far end leaves its idle 0 V when the
+# lane's power-up state reaches it, at least 9 UI before the first word's
+# bits. In the model the compared bits' eye after that idle start is the same
+# with one lead-in word as with two (benches/lead_in_study.py), so one is sent.
+LEAD_WORDS = 1
 PRBS_WORDS = 16
 COMPARED = 127
 PREAMBLE_WORDS = 8
@@ -375,7 +382,31 @@ def probed_levels(folder):
     return folder
 
 
-def deck(env, pins, words, wire, tstop, channel_file, gates, step, levels=ROOT / "spice"):
+def pulse_corners(start, width, period, stop, vdd):
+    """Corners of a bench clock up to stop: rising from start over CLOCK_EDGE, high for width, once a period."""
+    points = [(0.0, 0.0)]
+    time = start
+    while time < stop:
+        points += [(time, 0.0), (time + CLOCK_EDGE, vdd), (time + CLOCK_EDGE + width, vdd),
+                   (time + 2 * CLOCK_EDGE + width, 0.0)]
+        time += period
+    return points
+
+
+def behavioural(name, node, points):
+    """A B-source that follows points in time. Unlike a V-source it sets no breakpoints at its corners.
+
+    pwl() carries its last segment's slope on beyond its last point, so a
+    point 1 s later holds the last value.
+    """
+    points = [*points, (points[-1][0] + 1.0, points[-1][1])]
+    pairs = [f"{time:.9g}, {value:.6g}" for time, value in points]
+    rows = [", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return f"{name} {node} 0 v=pwl(time, " + ",\n+ ".join(rows) + ")"
+
+
+def deck(env, pins, words, wire, tstop, channel_file, gates, step, levels=ROOT / "spice", options=LANE_OPTIONS,
+         smooth=SMOOTH_SOURCES):
     vdd = float(env["vdd"])
     ck2g_rise, _ = timeline(0)
     lines = [
@@ -387,6 +418,7 @@ def deck(env, pins, words, wire, tstop, channel_file, gates, step, levels=ROOT /
         "",
         "* The OSDI devices have inner nodes with no DC path, so every node gets 1 Gohm to ground.",
         ".option rshunt=1e9",
+        *([f".option {' '.join(options.split(','))}"] if options else []),
         "",
         "* Supplies and static inputs ramp up from 0 V: an operating point of the",
         "* whole lane does not converge in useful time, and the clocks flush every",
@@ -399,21 +431,31 @@ def deck(env, pins, words, wire, tstop, channel_file, gates, step, levels=ROOT /
     period = 4 * UI
     for phase in range(4):
         start = T_CLOCK + phase * UI - CLOCK_EDGE / 2
+        source = f"vck{phase} ck{phase}_src 0 pulse(0 {{vdd}} {start:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {period / 2 - CLOCK_EDGE:.6g} {period:.6g})"
+        if smooth:
+            source = behavioural(f"bck{phase}", f"ck{phase}_src", pulse_corners(start, period / 2 - CLOCK_EDGE, period, tstop, vdd))
         lines += [
-            f"vck{phase} ck{phase}_src 0 pulse(0 {{vdd}} {start:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {period / 2 - CLOCK_EDGE:.6g} {period:.6g})",
+            source,
             f"rck{phase} ck{phase}_src ck{phase}_in 50",
             f"xbck{phase} ck{phase}_in vddb 0 ck4g{phase} BUFx6f_ASAP7_75t_R",
         ]
+    source = f"vck2g ck2g_src 0 pulse(0 {{vdd}} {ck2g_rise - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {4 * UI - CLOCK_EDGE:.6g} {8 * UI:.6g})"
+    if smooth:
+        source = behavioural("bck2g", "ck2g_src", pulse_corners(ck2g_rise - CLOCK_EDGE / 2, 4 * UI - CLOCK_EDGE, 8 * UI, tstop, vdd))
     lines += [
-        f"vck2g ck2g_src 0 pulse(0 {{vdd}} {ck2g_rise - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {4 * UI - CLOCK_EDGE:.6g} {8 * UI:.6g})",
+        source,
         "rck2g ck2g_src ck2g_in 50",
         "xbck2g ck2g_in vddb 0 ck2g BUFx6f_ASAP7_75t_R",
         "",
         "* d8 from the logic, launched on CK2G rising",
     ]
     for bit, text in enumerate(stimulus.d8_pwl(words, ck2g_rise + D8_LAUNCH, 8 * UI, DATA_EDGE, vdd)):
+        source = f"vd{bit} d{bit}_src 0 pwl({text})"
+        if smooth:
+            values = [float(word) for word in text.split()]
+            source = behavioural(f"bd{bit}", f"d{bit}_src", list(zip(values[::2], values[1::2])))
         lines += [
-            f"vd{bit} d{bit}_src 0 pwl({text})",
+            source,
             f"rd{bit} d{bit}_src d{bit}_in 50",
             f"xbd{bit} d{bit}_in vddb 0 d{bit} BUFx2_ASAP7_75t_R",
         ]
@@ -454,7 +496,7 @@ def deck(env, pins, words, wire, tstop, channel_file, gates, step, levels=ROOT /
         ".control",
         "set filetype=binary",
         f"run {RAW_FILE}",
-        "rusage totiter traniter tranpoints totaltime",
+        "rusage everything",
         f"load {RAW_FILE}",
         "wrdata far.txt v(farp)-v(farn) " + " ".join(saved[2:]),
         "echo lane_done",
@@ -566,7 +608,30 @@ class Transient:
         reached = raw_time(self.folder / RAW_FILE)
         if reached is None or reached < self.tstop * (1 - 1e-9):
             raise BenchError(f"the transient in {self.folder} stopped at {reached} s of {self.tstop:.6g} s")
-        return int(points.group(1)), self.cpu
+        return int(points.group(1)), self.cpu, solver_statistics(log)
+
+
+# ngspice's own counts and times of a transient, from rusage everything
+STATISTICS = {
+    "newton_iterations": "Transient iterations",
+    "rejected_steps": "Rejected timepoints",
+    "load_s": "Transient load time",
+    "factor_s": "Transient factor time",
+    "solve_s": "Transient solve time",
+    "analysis_s": "Transient analysis time",
+}
+
+
+def solver_statistics(log):
+    """Newton iterations, rejected steps and the transient's load, factor, solve and whole times."""
+    found = {}
+    for name, label in STATISTICS.items():
+        match = re.search(rf"(?m)^{label}\s*=\s*(\S+)\s*$", log)
+        try:
+            found[name] = float(match[1])
+        except (TypeError, ValueError):
+            raise BenchError(f"ngspice printed no number for {label}") from None
+    return found
 
 
 def run_transients(runs, folder, corner):
@@ -692,7 +757,7 @@ def measure_lane(folder, vdd, plan, gates, pattern):
     return found
 
 
-def lane_figures(found, points, cpu, tstop):
+def lane_figures(found, points, cpu, statistics, tstop):
     """Printed figures of one measured lane."""
     figures = {
         "bit_errors": f"{found['bit_errors']}",
@@ -713,6 +778,10 @@ def lane_figures(found, points, cpu, tstop):
         figures["post_gate_glitches"] = f"{found['post_gate_glitches']}"
     figures.update({
         "time_steps": f"{points}",
+        "newton_iterations": f"{statistics['newton_iterations']:.0f}",
+        "rejected_steps": f"{statistics['rejected_steps']:.0f}",
+        "load_share_pct": f"{100 * statistics['load_s'] / statistics['analysis_s']:.1f}",
+        "factor_solve_share_pct": f"{100 * (statistics['factor_s'] + statistics['solve_s']) / statistics['analysis_s']:.1f}",
         "cpu_s": f"{cpu:.1f}",
         "cpu_s_per_bit": f"{cpu / (tstop / UI):.3f}",
         "bits_simulated": f"{int(tstop / UI)}",
@@ -732,12 +801,18 @@ def main():
     parser.add_argument("--wire2x", action="store_true",
                         help="a reference lane and one with the mux4 and predrv wire loads doubled, side by side")
     parser.add_argument("--step", type=float, default=LANE_STEP, help="largest transient step (s)")
+    parser.add_argument("--sources", choices=["smooth", "pulse"], default="smooth" if SMOOTH_SOURCES else "pulse",
+                        help="clocks and d8 from B-sources, which set no breakpoints, or from pulse and PWL sources")
+    parser.add_argument("--spice-options", default=LANE_OPTIONS,
+                        help="simulator options of the lane deck, with commas between them (abstol=1e-9,vntol=1e-5), or none")
     parser.add_argument("--words", type=int, default=None, help="PRBS7 words to send after the lead-in, one bit fewer compared than sent")
     parser.add_argument("--lead", type=int, default=LEAD_WORDS, help="PRBS7 words sent before the compared bits")
     parser.add_argument("--codes", default=None, help="pre,post,zq_pu,zq_pd for trial runs without the driver and model")
     parser.add_argument("--single-at", default="", help="corners, with commas between them, at which the "
                         "single-one lane runs beside the PRBS7 lane from the same preparation")
     args = parser.parse_args()
+    if args.spice_options == "none":
+        args.spice_options = ""
     if not 0 < args.step <= 10e-12:
         raise BenchError(f"a step of {args.step} s is outside (0, 10 ps]")
     if args.wire2x and (args.pattern, args.ffe) != ("prbs7", "on"):
@@ -780,7 +855,8 @@ def main():
         bits, search, compared = sent_bits(pattern, args.words if pattern == "prbs7" else None, args.lead)
         ck2g_rise, tstop = timeline(sum(compared))
         plans[name] = (bits, search, compared, ck2g_rise, tstop)
-        text = deck(env, pins, stimulus.d8_words(bits), wire, tstop, channel_file, gates, args.step, levels)
+        text = deck(env, pins, stimulus.d8_words(bits), wire, tstop, channel_file, gates, args.step, levels,
+                    args.spice_options, args.sources == "smooth")
         runs.append(Transient(name, where, text, tstop))
     results = dict(zip(lanes, run_transients(runs, folder, env["corner"])))
 
@@ -800,6 +876,7 @@ def main():
         "zq_pd_code": f"{codes['zq_pd']}",
         "level_code": f"{codes['level']}",
         "step_ps": f"{args.step * 1e12:.4g}",
+        "spice_options": (args.spice_options or "none") + ",smooth_sources" * (args.sources == "smooth"),
         "preparation_cpu_s": f"{preparation:.1f}",
     })
     if calibration is not None:

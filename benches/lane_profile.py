@@ -207,34 +207,64 @@ def profile(source, out, stop_ui, jobs=2, reuse=False):
 
 
 def table(rows, stop_ui, devices):
+    """The profile table: each group's devices, the CPU s a bit without it, and the saving as its share of the lane."""
     base = rows["baseline"]
-    lines = [("group", "devices", "CPU s a bit", "share (%)", "steps out", "iterations out")]
-    lines.append(("whole trial lane", f"{sum(devices.values())}", f"{base['cpu_s'] / stop_ui:.3f}", "100",
-                  f"{base['steps']}", f"{base['iterations']}"))
+    whole = devices["whole"]
+    lines = [("group", "devices", "of the lane (%)", "CPU s a bit out", "saving a bit", "share (%)", "steps",
+              "iterations")]
+    lines.append(("whole lane", f"{whole}", "100", f"{base['cpu_s'] / stop_ui:.3f}", "", "100", f"{base['steps']}",
+                  f"{base['iterations']}"))
     for name, row in rows.items():
         if name == "baseline":
             continue
         saving = base["cpu_s"] - row["cpu_s"]
-        lines.append((name, f"{devices.get(name, 0)}", f"{saving / stop_ui:.3f}", f"{100 * saving / base['cpu_s']:.1f}",
-                      f"{row['steps']}", f"{row['iterations']}"))
+        lines.append((name, f"{devices[name]}", f"{100 * devices[name] / whole:.1f}", f"{row['cpu_s'] / stop_ui:.3f}",
+                      f"{saving / stop_ui:.3f}", f"{100 * saving / base['cpu_s']:.1f}", f"{row['steps']}",
+                      f"{row['iterations']}"))
     widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
     rule = "  ".join("=" * width for width in widths)
     body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
     return "\n".join([rule, body[0], rule, *body[1:], rule]) + "\n"
 
 
-def device_counts(cells):
-    """BSIM-CMG devices of each group, from the cells' netlist."""
-    text = (cells).read_text()
-    per_cell = {}
-    for match in re.finditer(r"(?ms)^\.subckt (\S+).*?^\.ends", text):
-        per_cell[match[1]] = len(re.findall(r"(?m)^N", match[0]))
-    return {
-        "ser2": per_cell["ser2"], "retime": 32 * per_cell["retime_ff"], "mux4": 6 * per_cell["mux4"],
-        "clkbuf": 5 * per_cell["clkbuf"], "curbuf": 6 * per_cell["curbuf"], "predrv": 44 * per_cell["predrv"],
-        "leg": 58 * per_cell["sst_leg"], "decoder": 2 * per_cell["leg_dec"] + per_cell["level_dec"],
-        "tx_cal": per_cell["zq_replica"] + per_cell["cmp_mux"] + per_cell["strongarm"], "channel": 0,
-    }
+def subcircuits(texts):
+    """Body lines of every .subckt in the texts, by name."""
+    found = {}
+    for text in texts:
+        for match in re.finditer(r"(?ms)^\.subckt (\S+).*?^\.ends", "\n".join(joined(text))):
+            found[match[1]] = match[0].splitlines()[1:-1]
+    return found
+
+
+def devices(lines, cells):
+    """BSIM-CMG devices (N lines) in lines, through every subcircuit instance."""
+    count = 0
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "Nn":
+            count += 1
+        elif words[0][0] in "Xx":
+            _, cell = instance_nodes(line)
+            if cell not in cells:
+                raise ProfileError(f"{words[0]} is a {cell}, which no netlist defines")
+            count += devices(cells[cell], cells)
+    return count
+
+
+def device_counts(deck, levels, cells):
+    """Devices of the whole deck and of each group, counted through the netlists."""
+    known = subcircuits([cells, *levels.values()])
+    top = [line for line in joined(deck) if line.split() and line.split()[0][0] in "Xx"]
+    counts = {"whole": devices(top, known)}
+    for name, level, pattern, _ in GROUPS:
+        if level != "lane" and level not in known:
+            raise ProfileError(f"no netlist defines {level}")
+        text = deck if level == "lane" else "\n".join(known[level])
+        chosen = [line for line in joined(text) if line.split() and re.match(pattern, line.split()[0])]
+        counts[name] = devices(chosen, known)
+    return counts
 
 
 def main():
@@ -255,6 +285,10 @@ def main():
         subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     if not (source / "figures.txt").is_file():
         raise ProfileError(f"the trial lane left no figures in {source}")
+    deck = (source / "lane.sp").read_text()
+    levels = {name: (source / "spice" / f"{name}.sp").read_text() for name in ("tx_serialiser", "tx_driver", "tx_cal", "tx_lane")}
+    channel = (source / "channel.sp").read_text()
+    counts = device_counts(deck, levels | {"channel": channel}, (source / "cells.spice").read_text())
     rows = profile(source, out, args.stop_ui, args.jobs, args.reuse)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     text = "\n".join([
@@ -263,12 +297,18 @@ def main():
         "Lane cost by device group",
         "-------------------------",
         "",
-        f"The trial lane (lane_bench.py {TRIAL}, tt, commit {commit}) ran for {args.stop_ui} UI",
-        "from power-up in one ngspice process, then once with each group taken out and its output nets",
-        "driven by the waveforms recorded in the whole run. The saving of a group is its cost. Its input",
-        "loads go with it, so the groups upstream of it get a little cheaper too.",
+        f"We ran the trial lane (lane_bench.py {TRIAL}, transistors, tt) for {args.stop_ui} UI from",
+        f"power-up in one ngspice process at commit {commit}, then the same deck once for each group",
+        "with the group taken out and its output nets driven by the waveforms recorded in the whole run",
+        "(behavioural currents into 1 ohm, which set no breakpoints). The channel is replaced by two",
+        "1 ohm through connections into the same far-end load. A group's saving is its cost, and its",
+        "share is that saving over the whole run's CPU time. Its input loads go with it, so the groups",
+        "that drive it get a little cheaper too. Steps and iterations are those of the run without the",
+        "group. The runs went one at a time beside other benches on a shared machine, where the same",
+        "run has given CPU times a tenth apart, so a saving below about a tenth of the lane is within",
+        "that spread and can even come out negative.",
         "",
-        table(rows, args.stop_ui, device_counts(source / "cells.spice")),
+        table(rows, args.stop_ui, counts),
     ])
     (ROOT / args.output).write_text(text)
     print(text)

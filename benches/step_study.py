@@ -26,22 +26,30 @@ ROWS = (
     ("bits_simulated", "bits simulated"),
     ("cpu_s_per_bit", "CPU s a simulated bit"),
 )
+SOLVER = ("newton_iterations", "rejected_steps", "load_share_pct")
 
 
-def figures_of(out):
-    """The lane's figures of one run, with the commit and wall time that make noted beside them."""
+def figures_of(out, solver=False):
+    """The lane's figures of one run, with the commit and wall time that make noted beside them.
+
+    With solver set, ngspice's iterations, rejected steps and load share and
+    the run's simulator options are read as well.
+    """
     folder = Path(out) / "spec" / "lane" / "tt"
     log, run = folder / "command.log", folder / RUN_FILE
     if not log.is_file() or not run.is_file():
         raise ValueError(f"{folder} lacks command.log or {RUN_FILE}")
     found = read_figures(log.read_text(errors="replace"))
-    missing = [name for name, _ in ROWS if name not in found]
+    wanted = [name for name, _ in ROWS] + list(SOLVER) * solver
+    missing = [name for name in wanted + ["spice_options"] * solver if name not in found]
     if missing:
         raise ValueError(f"{log} lacks {', '.join(missing)}")
     try:
-        figures = {name: float(found[name]) for name, _ in ROWS}
+        figures = {name: float(found[name]) for name in wanted}
     except ValueError as error:
         raise ValueError(f"{log}: {error}") from None
+    if solver:
+        figures["spice_options"] = found["spice_options"]
     noted = dict(line.split(" = ", 1) for line in run.read_text().splitlines() if " = " in line)
     if not re.fullmatch(r"[0-9a-f]{7,40}(\+changes)?", noted.get("commit", "")) or not noted.get("wall_s", "").isdigit():
         raise ValueError(f"{run} gives no commit or wall time")
@@ -106,16 +114,57 @@ def record(reference, candidate):
         verdict,
         "",
         ".. include:: lane_profile.rst",
+        "",
+        ".. include:: lane_levers.rst",
     ]
     return "\n".join(text) + "\n", within
+
+
+def lever_label(options):
+    """The lane's options as printed (abstol=1e-9,smooth_sources), in words for the table."""
+    words = [{"smooth_sources": "B-source clocks and d8"}.get(word, word) for word in options.split(",") if word != "none"]
+    return ", ".join(words) or "none"
+
+
+def lever_table(reference, runs):
+    """Each run against the 1 ps reference, and its steps, iterations and CPU time against the first run."""
+    base = runs[0]
+    lines = [("lever", "eye height (%)", "eye width (%)", "worst phase (ps)", "steps", "iterations", "rejected",
+              "CPU s a bit", "iterations (%)", "CPU s (%)", "bounds")]
+    for run in runs:
+        moved, within = changes(reference, run)
+        phase = max(moved[f"{gate}_switch_phase_ps"] for gate in GATES)
+        fewer = 100 * (run["newton_iterations"] - base["newton_iterations"]) / base["newton_iterations"]
+        saving = 100 * (run["cpu_s_per_bit"] - base["cpu_s_per_bit"]) / base["cpu_s_per_bit"]
+        lines.append((lever_label(run["spice_options"]), f"{moved['eye_height_mv']:.2f}", f"{moved['eye_width_ui']:.2f}",
+                      f"{phase:.2f}", f"{run['time_steps']:.0f}", f"{run['newton_iterations']:.0f}",
+                      f"{run['rejected_steps']:.0f}", f"{run['cpu_s_per_bit']:.3f}", f"{fewer:+.1f}", f"{saving:+.1f}",
+                      "held" if within else "broken"))
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return "\n".join([rule, body[0], rule, *body[1:], rule]) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("reference", help="signoff output folder of the 1 ps run")
     parser.add_argument("candidate", help="signoff output folder of the run at the lane's own step")
-    parser.add_argument("--output", required=True)
+    parser.add_argument("--output", default=None)
+    parser.add_argument("--levers", nargs="*", default=None,
+                        help="folders of runs with simulator options, each set against the reference and the candidate")
     args = parser.parse_args()
+    if args.levers is not None:
+        reference = figures_of(args.reference)
+        runs = [figures_of(folder, solver=True) for folder in [args.candidate, *args.levers]]
+        text = lever_table(reference, runs)
+        print(text)
+        for folder, run in zip([args.candidate, *args.levers], runs):
+            print(f"{folder}: {run['spice_options']}, commit {run['commit']}, {run['bits_compared']:.0f} bits compared, "
+                  f"{run['bits_simulated']:.0f} simulated")
+        return 0
+    if not args.output:
+        parser.error("--output is needed for the step study record")
     text, within = record(figures_of(args.reference), figures_of(args.candidate))
     Path(args.output).write_text(text)
     print(text)

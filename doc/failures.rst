@@ -465,6 +465,28 @@ Cost of the lane
   with two step-study lanes beside it), so the CPU time of a run depends on
   the machine's load.
 
+Stand-ins of the lane profile
+  The lane profile had never run to its end. Its first group run stopped
+  at parsing, because the recorded waveforms went into behavioural sources
+  as pwl(time, t, v t, v ...) with no comma between two pairs. As PWL
+  voltage sources they parsed, but every recorded point became a
+  breakpoint, and the run without ser2 had reached 1.0 of 2.5 ns in the
+  time the whole trial lane took for all of it. As behavioural voltage
+  sources with commas, the run without curbuf stopped at 155 ps with a time
+  step too small (the first CK4G1 edge). The stand-ins are now behavioural
+  currents into 1 ohm, which set no breakpoints and add no branch current
+  to the matrix, and the run without curbuf goes through.
+
+Behavioural sources run on past their last point
+  The first trial of the lane with its clocks and d8 from behavioural
+  sources (lane_bench.py --smooth-sources) gave 5 bit errors in 31 bits and
+  a closed eye. ngspice's pwl() in a B-source carries its last segment's
+  slope on past its last point, so every d8 input kept ramping after its
+  last edge (to 79 V at the end of the run) and each clock after its last
+  falling edge. Every such source now ends with a point 1 s after its last
+  corner at the same value, and the sources then follow the pulse and PWL
+  sources that they replace within 0.1 mV.
+
 Cursor skew at the switches
   The first lane put the switch gates of the selected pre and post legs up
   to 13 ps away from the main leg's (tt 13.2 ps, ss_105 10.1 ps, ff_m40

@@ -344,6 +344,18 @@ def test_deck_puts_the_reference_on_zq_and_loads_the_comparator_outputs():
     assert re.search(r"(?m)^\.include \S+/spice/tx_cal\.sp$", text)
 
 
+def test_deck_takes_the_lane_options_on_an_option_line_of_its_own():
+    bits, _, _ = lane_bench.sent_bits("prbs7", words=2)
+    gates = lane_bench.probes(CODES["pre"], CODES["post"])
+    wire = {"mux": "1.5e-16", "drv": "1.5e-16", "pre": "1.5e-16"}
+    text = lane_bench.deck(ENV, lane_bench.code_pins(CODES), lane_bench.stimulus.d8_words(bits), wire, 1e-9,
+                           Path("/h/channel.sp"), gates, 2e-12, options="abstol=1e-9,vntol=1e-5")
+    assert re.search(r"(?m)^\.option abstol=1e-9 vntol=1e-5$", text)
+    plain = lane_bench.deck(ENV, lane_bench.code_pins(CODES), lane_bench.stimulus.d8_words(bits), wire, 1e-9,
+                            Path("/h/channel.sp"), gates, 2e-12, options="")
+    assert re.findall(r"(?m)^\.option .*$", plain) == [".option rshunt=1e9"]
+
+
 def test_deck_runs_to_the_stop_at_the_step_and_saves_what_it_writes():
     text, tstop = deck_text(step=2e-12)
     tran = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+) uic$", text)
@@ -724,7 +736,9 @@ def test_a_perfect_lane_has_no_errors_and_splits_its_energy_by_block(tmp_path):
     for name, share in SHARES.items():
         assert found["blocks"][name] == pytest.approx(0.7 * SUPPLY_A * UI * share / weight, rel=1e-6)
     assert found["split_difference_pct"] == pytest.approx(0.0, abs=1e-6)
-    figures = lane_bench.lane_figures(found, 1000, 50.0, plan[-1])
+    figures = lane_bench.lane_figures(found, 1000, 50.0, STATISTICS, plan[-1])
+    assert (figures["newton_iterations"], figures["rejected_steps"]) == ("4100", "35")
+    assert (figures["load_share_pct"], figures["factor_solve_share_pct"]) == ("80.0", "5.0")
     assert figures["energy_pj_per_bit"] == f"{0.7 * SUPPLY_A * UI * 1e12:.4f}"
     assert figures["energy_leg_pj_per_bit"] == f"{0.7 * SUPPLY_A * UI * SHARES['leg'] / weight * 1e12:.5f}"
 
@@ -791,6 +805,33 @@ def test_lanes_that_probe_other_gates_fail():
 
 # Side-by-side transients
 
+RUSAGE = """Total iterations = 4120
+Transient iterations = 4100
+Transient timepoints = 1000
+Accepted timepoints = 1000
+Rejected timepoints = 35
+Transient analysis time = 40
+Transient load time = 32
+Transient sync time = 0
+Transient factor time = 1.5
+Transient solve time = 0.5
+Transient trunc time = 3
+"""
+STATISTICS = {"newton_iterations": 4100, "rejected_steps": 35, "load_s": 32, "factor_s": 1.5, "solve_s": 0.5,
+              "analysis_s": 40}
+
+
+def test_solver_statistics_are_read_from_rusage():
+    assert lane_bench.solver_statistics(RUSAGE) == STATISTICS
+
+
+@pytest.mark.parametrize("garbled", ["Rejected timepoints = 35\n", "Transient load time = 32\n"])
+def test_missing_or_garbled_solver_statistics_fail(garbled):
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.solver_statistics(RUSAGE.replace(garbled, ""))
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.solver_statistics(RUSAGE.replace(garbled, garbled.replace(" = ", " = x")))
+
 FAKE_NGSPICE = """#!{python}
 import re, struct, sys, time
 from pathlib import Path
@@ -805,7 +846,7 @@ reached = stop / 2 if name == "short" else stop
 head = "Title: x\\nNo. Variables: 2\\nVariables:\\n\\t0\\ttime\\ttime\\n\\t1\\tv(a)\\tvoltage\\nBinary:\\n"
 rows = b"".join(struct.pack("<2d", value, 0.0) for value in (0.0, reached / 2, reached))
 Path("lane.raw").write_bytes(head.encode() + rows)
-print("Total analysis time (seconds) = 1\\ntransient timepoints = 3\\nlane_done")
+print("Total analysis time (seconds) = 1\\nTransient timepoints = 3\\n{statistics}lane_done")
 """
 
 
@@ -814,7 +855,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     tools = tmp_path / "tools"
     tools.mkdir()
     script = tools / "ngspice"
-    script.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable, statistics=RUSAGE.replace("\n", "\\n")))
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setattr(lane_bench, "PROGRESS_SECONDS", 0.05)
@@ -828,8 +869,9 @@ def transients(folder, *names, stop=1e-9):
 def test_side_by_side_runs_give_each_its_points_and_cpu(fake_ngspice):
     runs = transients(fake_ngspice, "reference", "doubled")
     results = lane_bench.run_transients(runs, fake_ngspice, "tt")
-    assert [points for points, _ in results] == [3, 3]
-    assert all(cpu >= 0 for _, cpu in results)
+    assert [points for points, _, _ in results] == [3, 3]
+    assert all(cpu >= 0 for _, cpu, _ in results)
+    assert all(statistics == STATISTICS for _, _, statistics in results)
     assert "finished" in (fake_ngspice / lane_bench.PROGRESS_FILE).read_text()
 
 
@@ -869,3 +911,71 @@ def test_levels_with_a_probe_missing_fail(tmp_path, monkeypatch):
     monkeypatch.setitem(lane_bench.BLOCKS, "spare", "xdrv.vspare")
     with pytest.raises(lane_bench.BenchError):
         lane_bench.probed_levels(tmp_path / "spice")
+
+
+# Simulator options against the 1 ps reference
+
+def lever_run(options, iterations, cpu, **changed):
+    return moved_run(step_ps=1.75, time_steps=1000.0, newton_iterations=iterations, rejected_steps=12.0,
+                     load_share_pct=81.0, cpu_s_per_bit=cpu, spice_options=options) | changed
+
+
+def lever_row(text, label):
+    return next(line[len(label):].split() for line in text.splitlines() if line.startswith(label + " "))
+
+
+@pytest.mark.parametrize("worst", ["main_switch_phase_ps", "post_switch_phase_ps"])
+def test_lever_table_gives_each_run_its_moves_iterations_and_saving(worst):
+    runs = [lever_run("none", 4000.0, 4.0), lever_run("abstol=1e-9", 3000.0, 3.0, **{worst: FIGURES[worst] + 0.2}),
+            lever_run("reltol=5e-3,smooth_sources", 2000.0, 2.0, eye_height_mv=98.5)]
+    text = step_study.lever_table(FIGURES, runs)
+    assert lever_row(text, "none") == ["0.00", "0.00", "0.00", "1000", "4000", "12", "4.000", "+0.0", "+0.0", "held"]
+    assert lever_row(text, "abstol=1e-9")[2:] == ["0.20", "1000", "3000", "12", "3.000", "-25.0", "-25.0", "held"]
+    assert lever_row(text, "reltol=5e-3, B-source clocks and d8") == [
+        "1.50", "0.00", "0.00", "1000", "2000", "12", "2.000", "-50.0", "-50.0", "broken"]
+
+
+def test_lever_run_without_solver_figures_fails(tmp_path):
+    text = "".join(f"{name} = {value:g}\n" for name, value in FIGURES.items())
+    step_study.figures_of(write_run(tmp_path / "a", text))
+    with pytest.raises(ValueError):
+        step_study.figures_of(tmp_path / "a", solver=True)
+    solver = "newton_iterations = 4000\nrejected_steps = 3\nload_share_pct = 80\nspice_options = vntol=1e-5\n"
+    found = step_study.figures_of(write_run(tmp_path / "b", text + solver), solver=True)
+    assert (found["newton_iterations"], found["spice_options"]) == (4000.0, "vntol=1e-5")
+
+
+# Sources without breakpoints
+
+def test_clock_corners_follow_the_pulse_source_they_replace():
+    points = lane_bench.pulse_corners(100e-12, 110e-12, 250e-12, 700e-12, 0.7)
+    times = [time for time, _ in points]
+    assert points[:5] == [(0.0, 0.0), (100e-12, 0.0), (115e-12, 0.7), (225e-12, 0.7), (240e-12, 0.0)]
+    assert times[5] == pytest.approx(350e-12) and times[-4] == pytest.approx(600e-12)
+    assert all(later > earlier for earlier, later in zip(times[1:], times[2:]))
+
+
+def test_a_behavioural_source_lists_its_points_and_holds_a_constant():
+    text = lane_bench.behavioural("bck0", "ck0_src", [(0.0, 0.0), (1e-10, 0.7), (2e-10, 0.0)])
+    assert text == "bck0 ck0_src 0 v=pwl(time, 0, 0, 1e-10, 0.7, 2e-10, 0, 1, 0)"
+    assert lane_bench.behavioural("bd7", "d7_src", [(0.0, 0.7)]) == "bd7 d7_src 0 v=pwl(time, 0, 0.7, 1, 0.7)"
+    long = lane_bench.behavioural("bd0", "d0_src", [(k * 1e-11, 0.7 * (k % 2)) for k in range(20)])
+    assert long.count("\n+ ") == 2 and long.endswith("1.9e-10, 0.7, 1, 0.7)") and all(line.endswith(",") for line in long.splitlines()[:-1])
+
+
+def test_deck_with_smooth_sources_keeps_no_pulse_or_pwl_on_clocks_and_data():
+    bits, _, _ = lane_bench.sent_bits("prbs7", words=2)
+    gates = lane_bench.probes(CODES["pre"], CODES["post"])
+    wire = {"mux": "1.5e-16", "drv": "1.5e-16", "pre": "1.5e-16"}
+    text = joined(lane_bench.deck(ENV, lane_bench.code_pins(CODES), lane_bench.stimulus.d8_words(bits), wire, 2e-9,
+                                  Path("/h/channel.sp"), gates, 2e-12, smooth=True))
+    for name in ("ck0", "ck1", "ck2", "ck3", "ck2g", *(f"d{bit}" for bit in range(8))):
+        assert re.search(rf"(?m)^b{name} {name}_src 0 v=pwl\(time, ", text)
+        assert not re.search(rf"(?m)^v{name} ", text)
+
+
+def test_default_deck_takes_the_lane_options_and_smooth_sources():
+    text, _ = deck_text()
+    assert re.search(r"(?m)^\.option abstol=1e-9 vntol=1e-5 reltol=2e-3$", text)
+    assert re.search(r"(?m)^bck0 ck0_src 0 v=pwl\(time, ", text) and not re.search(r"(?m)^vck0 ", text)
+    assert lane_bench.LEAD_WORDS == 1

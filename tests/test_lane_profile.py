@@ -54,11 +54,11 @@ def test_saving_is_the_group_cost_per_bit_in_either_order():
     rows = {"baseline": {"cpu_s": 100.0, "steps": 10, "iterations": 40},
             "predrv": {"cpu_s": 60.0, "steps": 9, "iterations": 35},
             "ser2": {"cpu_s": 90.0, "steps": 10, "iterations": 40}}
-    text = lane_profile.table(rows, 20, {"predrv": 1100, "ser2": 244})
-    predrv = next(line for line in text.splitlines() if line.startswith("predrv"))
-    ser2 = next(line for line in text.splitlines() if line.startswith("ser2"))
-    assert predrv.split()[1:4] == ["1100", "2.000", "40.0"]
-    assert ser2.split()[1:4] == ["244", "0.500", "10.0"]
+    text = lane_profile.table(rows, 20, {"whole": 3000, "predrv": 1200, "ser2": 240})
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line[0].isalpha()}
+    assert lines["whole"][2:7] == ["3000", "100", "5.000", "100", "10"]
+    assert lines["predrv"][1:6] == ["1200", "40.0", "3.000", "2.000", "40.0"]
+    assert lines["ser2"][1:6] == ["240", "8.0", "4.500", "0.500", "10.0"]
 
 
 def test_a_garbled_record_fails(tmp_path):
@@ -108,3 +108,29 @@ def test_reuse_keeps_a_run_of_the_same_deck_only(fake_ngspice):
     with pytest.raises(lane_profile.ProfileError):
         lane_profile.run(folder, "* other deck\n", reuse=True)
     assert not (folder / "result.json").exists()
+
+
+CELLS = """.subckt inv a y vdd vss
+Np y a vdd vdd pmos_rvt l=20n nfin=2
+Nn y a vss vss nmos_rvt l=20n nfin=1
+.ends inv
+.subckt buf a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss inv
+.ends buf
+"""
+
+
+def test_devices_are_counted_through_every_level():
+    deck = "* lane\nxlane a b vdd 0 level\nxbuf c d vdd 0 buf\n"
+    level = ".subckt level a out vdd vss\nxpd_one a m vdd vss buf\nxsw_one m out vdd vss inv\n.ends level\n"
+    others = {name: f".subckt {name} a vdd vss\n.ends {name}\n" for name in ("tx_serialiser", "tx_lane")}
+    counts = lane_profile.device_counts(deck, {"tx_driver": level.replace("level", "tx_driver"), "level": level} | others,
+                                        CELLS)
+    assert counts["whole"] == 10
+    assert (counts["predrv"], counts["leg"]) == (4, 2)
+
+
+def test_an_instance_of_an_unknown_cell_fails():
+    with pytest.raises(lane_profile.ProfileError):
+        lane_profile.devices(["xone a b vdd vss nokit_cell"], lane_profile.subcircuits([CELLS]))

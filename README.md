@@ -57,7 +57,7 @@ The mismatch bench draws a threshold offset of 25 mV / sqrt(fins) for every devi
 
 The eye above is the tt lane of the CI run (transistors, 127 PRBS7 bits, codes pre 2 and post 32 from LMS, zq 57 / 61 from tx_ctrl on the calibration model). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.90% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The largest de-emphasis is read at the highest post code whose settled level is still above zero, so it runs far past the 9 dB that its row asks for; the fast corners skip the de-emphasis sweep, whose rows hold at tt and the slow corners. The leg skew is the largest difference between the switching time of any gate of any leg, both halves, and either gate of its side's main leg; the leg_skew bench measures it at FFE codes (0, 0) and (6, 47) with the cursors driven by mux4 output stages, and the lane bench at the corner's own codes.
 
-With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane with taps of 0 and the zq and level codes of tx_ctrl's bring-up, at the slow corners only, because its two rows name only those. It sends three lead-in words where the other lanes send two, because after two words the channel's tail from the idle start still closes the first compared bits further with the FFE off (doc/failures.rst). It compares all 127 bits (185 simulated), since a shorter window can miss the pattern that closes the FFE-off eye. The figures below come from the same CI run (transistors, whole lane).
+With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane with taps of 0 and the zq and level codes of tx_ctrl's bring-up, at the slow corners only, because its two rows name only those. It sends three lead-in words where the other lanes send one, because after two words the channel's tail from the idle start still closes the first compared bits further with the FFE off (doc/failures.rst). It compares all 127 bits (185 simulated), since a shorter window can miss the pattern that closes the FFE-off eye. The figures below come from the same CI run (transistors, whole lane).
 
 | figure, FFE off | ss_m40 | ss_105 |
 |---|---|---|
