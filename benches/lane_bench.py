@@ -36,8 +36,9 @@ SMOOTH_SOURCES = True
 
 # Stream lengths in 8-bit words. The far end leaves its idle 0 V when the
 # lane's power-up state reaches it, at least 9 UI before the first word's
-# bits. In the model the compared bits' eye after that idle start is the same
-# with one lead-in word as with two (benches/lead_in_study.py), so one is sent.
+# bits. In the model the compared bits' eye height after that idle start is
+# the same with one lead-in word as with two at every corner's LMS codes
+# (benches/lead_in_study.py, doc/lane_levers.rst), so one is sent.
 LEAD_WORDS = 1
 PRBS_WORDS = 16
 COMPARED = 127

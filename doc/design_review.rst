@@ -561,8 +561,9 @@ the plan's.
        once, a 2 ps data run in the driver bench, the comparator's
        characterisation in shorter runs, and the logic bench measuring
        only what its model reads. The lane's profile by device group
-       (``make lane-profile``) and a leaner predriver are not in the slice
-       yet, so the lane still costs about 3.2 to 3.5 CPU s a simulated bit.
+       (``make lane-profile``) and its levers are in doc/step_study.rst. A
+       leaner predriver is not in the slice yet, and the lane cost about 3.2
+       to 3.5 CPU s a simulated bit in the CI run named in the README.
      - *Open* (ci_cost in signoff/pending, with the CPU s of each bench
        from the CI run named in the README).
    * - T3

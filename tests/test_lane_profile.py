@@ -134,3 +134,11 @@ def test_devices_are_counted_through_every_level():
 def test_an_instance_of_an_unknown_cell_fails():
     with pytest.raises(lane_profile.ProfileError):
         lane_profile.devices(["xone a b vdd vss nokit_cell"], lane_profile.subcircuits([CELLS]))
+
+
+def test_the_trial_commit_comes_from_its_note_and_a_missing_note_fails(tmp_path):
+    (tmp_path / "commit.txt").write_text("commit = 3a584be\n")
+    assert lane_profile.trial_commit(tmp_path) == "3a584be"
+    (tmp_path / "commit.txt").write_text("commit = unknown\n")
+    with pytest.raises(lane_profile.ProfileError):
+        lane_profile.trial_commit(tmp_path)

@@ -129,7 +129,7 @@ The training plot is the model's LMS at tt on the driver characterisation that t
 
 The bring-up trace is tx_ctrl in Icarus against the ss_105 calibration model that the logic bench of the same CI run built from transistor runs, with the comparator's offset set to 5 mV so that its trim has work to do (doc/bringup_trace.rst).
 
-ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst).
+ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst). Its clocks and d8 come from behavioural sources, which set no breakpoints, and it runs with abstol 1e-9, vntol 1e-5 and reltol 2e-3. Together they take a fifth of the lane's time steps and Newton iterations away and stay within the same bounds, and the lanes send one lead-in word, where the model's eye of the compared bits is the same as with two (doc/step_study.rst).
 
 The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells (doc/comparator.rst). Each of these runs is made once a corner and read by every bench that needs it, from build/store (doc/calibration_model.rst). Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration_model.rst). tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers.
 
