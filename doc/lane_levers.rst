@@ -19,13 +19,17 @@ several steps. The four CK4G sources put two such corners into every UI, and
 816 of the accepted steps (22%) were shorter than 1 ps, most of them within
 6 ps of a CK4G source corner.
 
-The profile above splits the cost by group. The savings follow the device
-counts more closely than the activity. The predrivers (1,100 devices) carry a
-third of the lane, and the decoders and tx_cal, which hold static codes
-during data, carry about a third between them, as much as the whole
-serialiser. Two rows do not measure their group. Without the legs the run
-needed twice the iterations, so its saving came out at -116%, and the
-clkbuf, curbuf and channel rows are within the spread of the CPU time.
+The profile above splits the cost by group, with the new defaults below. The
+predrivers (1,100 of the 3,185 devices) carry about 40% of the lane, and the
+decoders and tx_cal, which hold static codes during data, carry about a third
+between them (20% and 12%). The legs carry about a tenth. The other rows are
+within the spread of the runs. Retime and mux4 came out near zero although
+they hold 16% and 7.5% of the devices. Their stand-ins follow outputs that
+switch every UI, and we have not found whether the stand-ins' own cost or the
+spread hides their saving. An earlier profile with pulse clocks and default
+tolerances (trial at commit 3a584be) could not use its leg row, because the
+run without the legs needed twice the iterations. With the new defaults that
+run needs as many iterations as the whole lane.
 
 Lead-in
 -------

@@ -142,3 +142,17 @@ def test_the_trial_commit_comes_from_its_note_and_a_missing_note_fails(tmp_path)
     (tmp_path / "commit.txt").write_text("commit = unknown\n")
     with pytest.raises(lane_profile.ProfileError):
         lane_profile.trial_commit(tmp_path)
+
+
+def test_rounds_give_the_mean_cpu_time_and_their_spread_in_either_order():
+    first = {"baseline": {"cpu_s": 100.0, "steps": 10, "iterations": 40, "commit": "abc1234"},
+             "predrv": {"cpu_s": 66.0, "steps": 9, "iterations": 35, "commit": "abc1234"}}
+    second = {"baseline": {"cpu_s": 120.0, "steps": 10, "iterations": 40, "commit": "def5678"},
+              "predrv": {"cpu_s": 54.0, "steps": 9, "iterations": 35, "commit": "abc1234"}}
+    for results in ([first, second], [second, first]):
+        rows = lane_profile.mean_rows(results)
+        assert rows["baseline"]["cpu_s"] == pytest.approx(110.0)
+        assert rows["baseline"]["spread_pct"] == pytest.approx(100 * 20 / 110)
+        assert rows["predrv"]["cpu_s"] == pytest.approx(60.0)
+        assert rows["predrv"]["spread_pct"] == pytest.approx(20.0)
+        assert rows["baseline"]["commits"] == ["abc1234", "def5678"]

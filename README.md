@@ -238,7 +238,7 @@ make mismatch CORNER=tt  # the mismatch bench at one corner, ten seeds, as CI ru
 
 `make flow` runs the flow bench alone (about 8 minutes on one thread) and leaves its run in build/signoff/tx16.sim.flow/spec/flow/tt, and `make flow-plot RUN=...` redraws doc/img/flow_layout.png from a run's final GDS in KLayout.
 
-`make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
+`make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make lane-profile` runs a short trial lane at tt with each device group taken out in turn and writes the lane's cost by group (doc/lane_profile.rst, part of doc/step_study.rst). `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
 `.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 3d022bc with an empty HOME and nothing else running, it ended with SIGNOFF PASS (72 of 72 items, faults 4 of 4) after 39.6 minutes on 8 cores and took 16,000 CPU s (user 15,871 and system 128), against CI's budgets of 30 minutes and 9,000 CPU s. Both are missed, by 9.6 minutes and 7,000 CPU s, and stay open in `signoff/pending` (ci_cost). The table gives the CPU s that each bench printed in that run beside the plan's budget for it. Every bench makes its own runs, and a lane bench counts its preparation and every transient.
 
