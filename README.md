@@ -57,7 +57,7 @@ The mismatch bench draws a threshold offset of 25 mV / sqrt(fins) for every devi
 
 The eye above is the tt lane of the CI run (transistors, 127 PRBS7 bits, codes pre 2 and post 32 from LMS, zq 57 / 61 from tx_ctrl on the calibration model). The channel model loses 15.15 dB at 8 GHz between the pads, and its ngspice ladder matches an FFT of its S21 within 1.90% of the pulse peak (channel bench, tt). The model's error-rate width assumes 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. The largest de-emphasis is read at the highest post code whose settled level is still above zero, so it runs far past the 9 dB that its row asks for; the fast corners skip the de-emphasis sweep, whose rows hold at tt and the slow corners. The leg skew is the largest difference between the switching time of any gate of any leg, both halves, and either gate of its side's main leg; the leg_skew bench measures it at FFE codes (0, 0) and (6, 47) with the cursors driven by mux4 output stages, and the lane bench at the corner's own codes.
 
-With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane with taps of 0 and the zq and level codes of tx_ctrl's bring-up, at the slow corners only, because its two rows name only those. It sends three lead-in words where the other lanes send two, because after two words the channel's tail from the idle start still closes the first compared bits further with the FFE off (doc/failures.rst). It compares all 127 bits (185 simulated), since a shorter window can miss the pattern that closes the FFE-off eye. The figures below come from the same CI run (transistors, whole lane).
+With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane with taps of 0 and the zq and level codes of tx_ctrl's bring-up, at the slow corners only, because its two rows name only those. It sends three lead-in words where the other lanes send one, because after two words the channel's tail from the idle start still closes the first compared bits further with the FFE off (doc/failures.rst). It compares all 127 bits (185 simulated), since a shorter window can miss the pattern that closes the FFE-off eye. The figures below come from the same CI run (transistors, whole lane).
 
 | figure, FFE off | ss_m40 | ss_105 |
 |---|---|---|
@@ -129,7 +129,7 @@ The training plot is the model's LMS at tt on the driver characterisation that t
 
 The bring-up trace is tx_ctrl in Icarus against the ss_105 calibration model that the logic bench of the same CI run built from transistor runs, with the comparator's offset set to 5 mV so that its trim has work to do (doc/bringup_trace.rst).
 
-ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst).
+ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst). Its clocks and d8 come from behavioural sources, which set no breakpoints, and it runs with abstol 1e-9, vntol 1e-5 and reltol 2e-3. Together they take a fifth of the lane's time steps and Newton iterations away and stay within the same bounds, and the lanes send one lead-in word, where the model's eye of the compared bits is the same as with two (doc/step_study.rst).
 
 The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells (doc/comparator.rst). Each of these runs is made once a corner and read by every bench that needs it, from build/store (doc/calibration_model.rst). Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration_model.rst). tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers.
 
@@ -239,7 +239,7 @@ make leg-skew-seeds     # the leg_skew bench at ff_m40 over mismatch seeds 11 to
 
 `make flow` runs the flow bench alone (about 8 minutes on one thread) and leaves its run in build/signoff/tx16.sim.flow/spec/flow/tt, and `make flow-plot RUN=...` redraws doc/img/flow_layout.png from a run's final GDS in KLayout.
 
-`make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
+`make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make lane-profile` runs a short trial lane at tt with each device group taken out in turn and writes the lane's cost by group (doc/lane_profile.rst, part of doc/step_study.rst). `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
 `.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 3d022bc with an empty HOME and nothing else running, it ended with SIGNOFF PASS (72 of 72 items, faults 4 of 4) after 39.6 minutes on 8 cores and took 16,000 CPU s (user 15,871 and system 128), against CI's budgets of 30 minutes and 9,000 CPU s. Both are missed, by 9.6 minutes and 7,000 CPU s, and stay open in `signoff/pending` (ci_cost). The table gives the CPU s that each bench printed in that run beside the plan's budget for it. Every bench makes its own runs, and a lane bench counts its preparation and every transient.
 
