@@ -95,8 +95,8 @@ xload_ffe_en_pu ffe_en_pu vdd vss predrv_input n=128 p=32
 xload_ffe_en_pd_b ffe_en_pd_b vdd vss predrv_input n=32 p=128
 xload_big_en_pu big_en_pu vdd vss predrv_input n=128 p=32
 xload_big_en_pd_b big_en_pd_b vdd vss predrv_input n=32 p=128
-xload_frc_pu_b frc_pu_b vdd vss predrv_input n=536 p=268
-xload_frc_pd frc_pd vdd vss predrv_input n=268 p=536
+xload_frc_pu_b frc_pu_b vdd vss predrv_input n=536 p=134
+xload_frc_pd frc_pd vdd vss predrv_input n=134 p=1072
 xload_zq_en_pu0 zq_en_pu0 vdd vss predrv_input n=4 p=1
 xload_zq_en_pu1 zq_en_pu1 vdd vss predrv_input n=4 p=1
 xload_zq_en_pu2 zq_en_pu2 vdd vss predrv_input n=8 p=2
