@@ -40,7 +40,7 @@ PARENTS = {"tx_serialiser": "tx_lane", "tx_driver": "tx_lane", "tx_lane": "lane"
 KINK = 0.5e-3
 
 # Inputs in port order of the cells whose outputs are found from the netlist
-INPUTS = {"leg_dec": 25, "level_dec": 8, "curbuf": 1, "predrv": 8}
+INPUTS = {"leg_dec": 25, "level_dec": 8, "curbuf": 1, "predrv": 8, "predrv_main": 5}
 
 
 class ProfileError(RuntimeError):
@@ -205,7 +205,7 @@ def device_counts(cells):
         per_cell[match[1]] = len(re.findall(r"(?m)^N", match[0]))
     return {
         "ser2": per_cell["ser2"], "retime": 32 * per_cell["retime_ff"], "mux4": 6 * per_cell["mux4"],
-        "clkbuf": 5 * per_cell["clkbuf"], "curbuf": 6 * per_cell["curbuf"], "predrv": 44 * per_cell["predrv"],
+        "clkbuf": 5 * per_cell["clkbuf"], "curbuf": 6 * per_cell["curbuf"], "predrv": 18 * per_cell["predrv"] + 26 * per_cell["predrv_main"],
         "leg": 58 * per_cell["sst_leg"], "decoder": 2 * per_cell["leg_dec"] + per_cell["level_dec"],
         "tx_cal": per_cell["zq_replica"] + per_cell["cmp_mux"] + per_cell["strongarm"], "channel": 0,
     }

@@ -285,8 +285,9 @@ against PyBERT's numeric functions on the same channel.
      - high
      - The force input of predrv overrode its enable, so a forced mode
        turned on every trim leg whatever its code bit.
-     - The forces act in the predrv's first stage and the enables in its
-       switch drivers, so a mode override acts only on an enabled half.
+     - Each switch gate of a predriver takes its enable in series with the
+       data and the force (an OAI21 for gp, an AOI21 for gn), so a mode
+       override acts only on an enabled half.
      - Driver bench in each of the four modes with main at both values
        (rows mode_off_legs, mode_off_legs_checked with 224 gates, and
        mode_leg_states). leg_dec bench row leg_dec_errors over every mode.
@@ -561,8 +562,11 @@ the plan's.
        once, a 2 ps data run in the driver bench, the comparator's
        characterisation in shorter runs, and the logic bench measuring
        only what its model reads. The lane's profile by device group
-       (``make lane-profile``) and a leaner predriver are not in the slice
-       yet, so the lane still costs about 3.2 to 3.5 CPU s a simulated bit.
+       (``make lane-profile``) is not in the slice yet. The leaner
+       predriver (predrv and predrv_main, 2,941 devices in the lane against
+       3,125) is, but its tt lane took 3.70 CPU s a simulated bit in a
+       signoff sim run beside other work (177 bits), so the saving is not
+       measured yet.
      - *Open* (ci_cost in signoff/pending, with the CPU s of each bench
        from the CI run named in the README).
    * - T3

@@ -7,18 +7,21 @@ LEVEL = """* level
 .subckt level a b out vdd vss
 xpd_one a b vss vss vdd vss vdd vss gp_one gn_one vdd vss predrv wire=0.15f w=1
 xsw_one gp_one gn_one out vdd vss sst_leg w=1
+xpd_two a vdd vss vdd vss gp_two gn_two vdd vss predrv_main wire=0.15f w=2
+xsw_two gp_two gn_two out vdd vss sst_leg w=2
 .ends level
 """
 
 
 def test_outputs_of_a_cell_follow_its_inputs():
-    assert lane_profile.group_outputs(LEVEL, r"xpd_", None) == ["gp_one", "gn_one"]
+    assert lane_profile.group_outputs(LEVEL, r"xpd_", None) == ["gp_one", "gn_one", "gp_two", "gn_two"]
 
 
 def test_a_group_is_replaced_by_its_recorded_nets():
-    text, taken = lane_profile.without_group(LEVEL, r"xpd_", ["gp_one", "gn_one"], lambda net: "0, 0, 1e-9, 0.7")
-    assert taken == 1
-    assert "xpd_one" not in text and "xsw_one" in text
+    text, taken = lane_profile.without_group(LEVEL, r"xpd_", ["gp_one", "gn_one", "gp_two", "gn_two"],
+                                             lambda net: "0, 0, 1e-9, 0.7")
+    assert taken == 2
+    assert "xpd_one" not in text and "xpd_two" not in text and "xsw_one" in text
     assert "breplay_gp_one gp_one vss v=pwl(time, 0, 0, 1e-9, 0.7)" in text
     assert text.index("breplay_gn_one") < text.index(".ends")
 

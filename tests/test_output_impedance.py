@@ -212,3 +212,73 @@ def test_a_replica_far_off_is_taken_at_the_end_of_the_range():
     stacks = stack_of(strong, applied={"zq_pu": 0, "zq_pd": 48, "level": 0})
     assert "zq_pu replica" in stacks[("p", "high")]["clipped"]
     assert math.isfinite(stacks[("p", "high")]["total"])
+
+
+# Start of the forced sweep
+
+OPERATING_POINT = """delta = 0.000000e+00
+vdd = 7.000000e-01
+xd_one.gp_main_p = 1.905410e-07
+xd_one.xpd_main_p.x = 6.999996e-01
+n.xd_one.xpd_main_p.nxbd#di = 1.2e-15
+vsupply#branch = -3.5e-03
+"""
+
+
+def test_the_operating_point_keeps_the_driver_nets_alone(tmp_path):
+    path = tmp_path / "loaded_op.txt"
+    path.write_text(OPERATING_POINT)
+    assert output_impedance.read_operating_point(path) == {"xd_one.gp_main_p": 1.905410e-07,
+                                                           "xd_one.xpd_main_p.x": 6.999996e-01}
+
+
+@pytest.mark.parametrize("text", ["", OPERATING_POINT + "xd_one.gn_main_p 0.7\n",
+                                  OPERATING_POINT.replace("6.999996e-01", "nan"),
+                                  OPERATING_POINT.replace("6.999996e-01", "high"),
+                                  "delta = 0.000000e+00\nvdd = 7.000000e-01\n"])
+def test_garbled_operating_points_are_refused(tmp_path, text):
+    path = tmp_path / "loaded_op.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        output_impedance.read_operating_point(path)
+    with pytest.raises(ValueError):
+        output_impedance.read_operating_point(tmp_path / "missing.txt")
+
+
+def test_the_start_goes_into_the_forced_deck_alone(tmp_path):
+    levels = {"one": (0.53, 0.17), "zero": (0.17, 0.53)}
+    start = {"xd_one.gp_main_p": 1.9e-07}
+    forced = output_impedance.deck(tmp_path / "h.sp", tmp_path / "c.sp", 0.7, 60, 48, 0, levels, start=start)
+    assert ".nodeset v(xd_one.gp_main_p)=1.9e-07" in forced.splitlines()
+    loaded = output_impedance.deck(tmp_path / "h.sp", tmp_path / "c.sp", 0.7, 60, 48, 0)
+    assert ".nodeset" not in loaded and f"print all > {output_impedance.OPERATING_POINT}" in loaded
+
+
+LEVELS = {"one": (0.53, 0.17), "zero": (0.16, 0.55)}
+IMPEDANCE = {"p": 47.0, "n": 52.0}
+
+
+def forced_table(shift=0.0):
+    """Pad currents of two Thevenin sides through the 100 ohm load's operating point."""
+    delta = np.array([-4e-3, 0.0, 4e-3])
+    table = {"v(delta)": delta}
+    for state, (txp, txn) in LEVELS.items():
+        load = (txp - txn) / driver.LOAD_OHM
+        table[f"i(vforcep_{state})"] = load - delta / IMPEDANCE["p"]
+        table[f"i(vforcen_{state})"] = -load - delta / IMPEDANCE["n"] + shift
+    return table
+
+
+def test_sides_at_the_loaded_point_give_their_impedance():
+    found = output_impedance.side_impedances(LEVELS, forced_table())
+    assert found["p"]["high"] == pytest.approx(47.0, rel=1e-9)
+    assert found["p"]["low"] == pytest.approx(47.0, rel=1e-9)
+    assert found["n"]["high"] == pytest.approx(52.0, rel=1e-9)
+    assert found["p"]["v_high"] == 0.53 and found["p"]["v_low"] == 0.16
+    assert found["n"]["v_high"] == 0.55 and found["n"]["v_low"] == 0.17
+
+
+@pytest.mark.parametrize("shift", [1e-5, -1e-5])
+def test_a_sweep_away_from_the_loaded_point_is_refused(shift):
+    with pytest.raises(ValueError):
+        output_impedance.side_impedances(LEVELS, forced_table(shift))

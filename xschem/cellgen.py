@@ -278,13 +278,17 @@ def predrv_main():
               wire_scale="w", extra_params=[("w", "1")])
     f = {key: f"{{{value}*w}}" for key, value in PREDRV_FINS.items()}
 
-    s.group("Input: x_b = not main",
-            "predrv's selected tri-state inverter with its select tied on: main sees the same 3 fins a unit, "
-            "and x_b the same stack, so that these legs switch with the pre and post legs")
+    s.group("Input: x_b = not main, held high by frc",
+            "predrv's selected tri-state inverter: main sees the same 3 fins a unit, and x_b the same stack, "
+            "so that these legs switch with the pre and post legs. frc_b takes the place of the tied select, "
+            "so that x stays low in the forced modes. Without that the data edges kicked a disabled trim switch "
+            "gate by up to 0.2 V through the 12 fins of x that sit on it. The 1-fin pull-up acts only in a "
+            "static mode")
     s.mos("p", "main_t", "main", "vdd", f["select"], "mp")
     s.mos("p", "x_b", "vss", "main_t", f["select"], "msp")
-    s.mos("n", "x_b", "vdd", "main_s", f["select"], "msn")
+    s.mos("n", "x_b", "frc_b", "main_s", f["select"], "msn")
     s.mos("n", "main_s", "main", "vss", f["select"], "mn")
+    s.mos("p", "x_b", "frc_b", "vdd", f["hold"], "mfp")
 
     s.group("x_b dummy load",
             "2 fins a unit, source and drain on vss. It stands in for the unselected tri-state inverter and for "
@@ -373,7 +377,8 @@ def leg_dec():
     s.group("Mode decode", "inverters 4 fins: each feeds about 20 fins of the mode outputs")
     _mode_decode(s, 4)
 
-    s.group("Force outputs", "16 fins: each reaches all 22 predrvs of the side, 268 fins of gate each way")
+    s.group("Force outputs", "16 fins: each reaches all 22 predrvs of the side, frc_pd 134 n and 1072 p fins of gate, "
+            "frc_pu_b 776 n and 214 p")
     s.nor("frc_pu_b", ["mode1", "mode0"], 16)
     s.nand("frc_pd", ["mode1_b", "mode0_b"], 16)
 
