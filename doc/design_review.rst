@@ -564,9 +564,9 @@ the plan's.
        only what its model reads. The lane's profile by device group
        (``make lane-profile``) is not in the slice yet. The leaner
        predriver (predrv and predrv_main, 2,941 devices in the lane against
-       3,125) is, but its tt lane took 3.70 CPU s a simulated bit in a
-       signoff sim run beside other work (177 bits), so the saving is not
-       measured yet.
+       3,125) is, and its tt lane took 3.10 CPU s a simulated bit in a
+       signoff sim run beside other work (177 bits), so the lane still costs
+       about 3.1 to 3.5 CPU s a simulated bit until CI measures it alone.
      - *Open* (ci_cost in signoff/pending, with the CPU s of each bench
        from the CI run named in the README).
    * - T3

@@ -1000,10 +1000,11 @@ Disabled trim switches kicked by the data in the forced modes
   force nets, and leg skew at ff_m40 rose to 8.1 ps. predrv_main now holds
   x_b high in every mode but data (frc_b in place of its tied select, and
   a 1-fin pull-up), which leaves no violation at tt and brings the lane to
-  2,941 devices. The frc_pu_b net now carries the data edge of
-  predrv_main, as the select nets do in predrv. In hand runs of the
-  leg_skew bench the skew at ss_105 rose from 1.20 to 2.14 ps (at ff_m40
-  1.63 ps), past its 2 ps limit, and the tt lane gives 1.81 ps at its own
-  codes (1.11 ps in the CI run of the 25-device predriver). Stronger or
-  reordered devices on x_b moved the ss_105 figure the wrong way (2 to 6
-  ps), so this is still open.
+  2,941 devices. The frc_pu_b net then carried the data edge of
+  predrv_main, as the select nets do in predrv, and the legs on main fell
+  2 ps behind the pre legs at ss_105 (leg skew 2.14 ps, past its 2 ps
+  limit). Stronger or reordered devices on x_b moved it the wrong way (2
+  to 6 ps). With the x_b dummy of predrv_main cut from 2 fins to 1, hand
+  runs of the leg_skew bench give 1.28 ps at tt, 1.43 at ss_m40, 1.84 at
+  ss_105, 1.26 at ff_m40 and 1.15 at ff_105. The tt lane gives 1.36 ps at
+  its own codes (1.11 ps in the CI run of the 25-device predriver).

@@ -30,7 +30,7 @@ whose two tri-state inverters pick main or the leg's alternative cursor (the
 inverted pre or post cursor of the other side) with ``sel``. The 13 legs that
 always follow main (main, the trim legs and the level legs) use predrv_main.
 It keeps the main tri-state inverter, so main sees the same 3 fins a unit,
-and a 2-fin gate dummy on x_b stands in for the unselected inverter. Both
+and a 1-fin gate dummy on x_b stands in for the unselected inverter. Both
 cells therefore put about the same delay from main to the switch gates,
 which keeps the legs of a side switching together. In predrv_main, frc_b
 takes the place of the select, and a 1-fin pull-up holds x_b high in the

@@ -213,7 +213,7 @@ PREDRV_FINS = {
     "gn_force": 4,
     "gp_enable": 4,
     "hold": 1,
-    "x_b_dummy": 2,
+    "x_b_dummy": 1,
 }
 
 
@@ -291,9 +291,10 @@ def predrv_main():
     s.mos("p", "x_b", "frc_b", "vdd", f["hold"], "mfp")
 
     s.group("x_b dummy load",
-            "2 fins a unit, source and drain on vss. It stands in for the unselected tri-state inverter and for "
-            "the select nets' kickback, which hold predrv's x_b back by 0.5 ps at ff_m40 and tracks them over the "
-            "corners, where a capacitor would not")
+            "1 fin a unit, source and drain on vss. It stands in for the unselected tri-state inverter and for "
+            "the select nets' kickback, and tracks them over the corners, where a capacitor would not. With 2 "
+            "fins, beside the hold device and the kickback of frc_b, these legs fell 2 ps behind the pre legs "
+            "at ss_105")
     s.mos("n", "vss", "x_b", "vss", f["x_b_dummy"], "xbd")
 
     _predrv_outputs(s, f)

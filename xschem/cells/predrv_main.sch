@@ -42,8 +42,8 @@ C {lab_pin.sym} 900 90 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 900 150 0 1 {name=l19 lab=x_b}
 C {lab_pin.sym} 900 120 0 1 {name=l20 lab=vdd}
 T {x_b dummy load} 0 340 0 0 0.35 0.35 {}
-T {2 fins a unit, source and drain on vss. It stands in for the unselected tri-state inverter and for the select nets' kickback, which hold predrv's x_b back by 0.5 ps at ff_m40 and tracks them over the corners, where a capacitor would not} 0 380 0 0 0.2 0.2 {}
-C {nmos_rvt.sym} 0 440 0 0 {name=xbd nfin=\{2*w\}}
+T {1 fin a unit, source and drain on vss. It stands in for the unselected tri-state inverter and for the select nets' kickback, and tracks them over the corners, where a capacitor would not. With 2 fins, beside the hold device and the kickback of frc_b, these legs fell 2 ps behind the pre legs at ss_105} 0 380 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 0 440 0 0 {name=xbd nfin=\{1*w\}}
 C {lab_pin.sym} -20 440 0 0 {name=l21 lab=x_b}
 C {lab_pin.sym} 20 410 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 20 470 0 1 {name=l23 lab=vss}
