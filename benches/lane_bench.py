@@ -215,7 +215,11 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
         return leg_skew.measure_codes(header, netlist, folder / "skew", pre, post, first["zq_pu"], first["zq_pd"],
                                       first["level"])
 
-    (pre, post), found["cursor_delay_ps"], found_skew = settled_taps(lms, skew_run)
+    def eye(codes, delays):
+        return model.model_eye(pulse, model.tap_weights(*codes, found), UI, STEP,
+                               delays=model.cursor_delays(dict(found, cursor_delay_ps=delays)))["eye_height"]
+
+    (pre, post), found["cursor_delay_ps"], found_skew = settled_taps(lms, skew_run, eye)
     (folder / "driver.json").write_text(json.dumps(found, indent=1))
 
     applied = bringup.run_bringup(corner_model, params, pre, post, folder=folder / "bringup")
@@ -234,26 +238,37 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     return codes, model_eye, applied, corner_model.branches
 
 
-def settled_taps(lms, skew_run, rounds=SKEW_ROUNDS):
+def settled_taps(lms, skew_run, eye, rounds=SKEW_ROUNDS):
     """FFE codes that LMS chooses at the cursor delays of the leg-skew run at those same codes, the delays and that run.
 
     LMS first runs with the three cursors switching together. The leg-skew
     run at its codes gives the delays that LMS runs with again, until the
     codes hold. A cursor with no leg at the codes (pre or post code 0) keeps
     the delay that LMS ran with, since its weight is zero there. lms maps
-    delays {pre, main, post} (ps) to (pre, post), and skew_run maps (pre,
-    post) to leg_skew.measure_codes' result.
+    delays {pre, main, post} (ps) to (pre, post), skew_run maps (pre, post)
+    to leg_skew.measure_codes' result, and eye maps codes and delays to the
+    model's eye height.
     """
     delays = dict(TOGETHER)
     codes = lms(delays)
+    measured_at = {}
     for _ in range(rounds):
         found = skew_run(*codes)
         measured = found["cursor_delay_ps"]
         delays = driver.cursor_delays({group: delays[group] if measured.get(group) is None else measured[group]
                                        for group in ("pre", "post")})
+        measured_at[codes] = (delays, found)
         again = lms(delays)
         if again == codes:
             return codes, delays, found
+
+        # LMS can swing between neighbouring codes whose delays each point to
+        # the other. Both are measured by then, so we keep the better eye.
+        if again in measured_at:
+            order = list(measured_at)
+            cycle = order[order.index(again):]
+            best = max(cycle, key=lambda chosen: eye(chosen, measured_at[chosen][0]))
+            return (best, *measured_at[best])
         codes = again
     raise BenchError(f"LMS did not settle on codes in {rounds} leg-skew runs: it moved on to {codes}")
 

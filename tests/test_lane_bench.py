@@ -216,6 +216,10 @@ def test_the_single_one_lane_reports_no_skew(monkeypatch, tmp_path):
     assert "leg_skew_ps" not in calibration
 
 
+def no_eye(codes, delays):
+    raise AssertionError("codes that settle need no eye")
+
+
 def skew_result(pre=None, post=None):
     return {"skew_ps": 1.0, "worst": "gn_main_p", "cursor_delay_ps": {"pre": pre, "main": 0.0, "post": post}}
 
@@ -231,7 +235,7 @@ def test_taps_that_hold_at_their_own_delays_take_one_skew_run():
         runs.append((pre, post))
         return skew_result(-0.2, 0.1)
 
-    codes, delays, found = lane_bench.settled_taps(lms, skew_run)
+    codes, delays, found = lane_bench.settled_taps(lms, skew_run, no_eye)
     assert codes == (2, 32) and runs == [(2, 32)]
     assert seen == [{"pre": 0.0, "main": 0.0, "post": 0.0}, {"pre": -0.2, "main": 0.0, "post": 0.1}]
     assert delays == {"pre": -0.2, "main": 0.0, "post": 0.1}
@@ -249,7 +253,7 @@ def test_taps_that_move_with_the_delays_are_measured_again():
         runs.append((pre, post))
         return skew_result(*delays_by_codes[(pre, post)])
 
-    codes, delays, _ = lane_bench.settled_taps(lms, skew_run)
+    codes, delays, _ = lane_bench.settled_taps(lms, skew_run, no_eye)
     assert codes == (3, 30) and runs == [(2, 32), (3, 30)]
     assert delays == {"pre": 0.5, "main": 0.0, "post": -0.2}
 
@@ -258,27 +262,51 @@ def test_a_cursor_without_legs_keeps_the_delay_that_lms_ran_with():
     def lms(delays):
         return (0, 30)
 
-    codes, delays, _ = lane_bench.settled_taps(lms, lambda pre, post: skew_result(None, 0.3))
+    codes, delays, _ = lane_bench.settled_taps(lms, lambda pre, post: skew_result(None, 0.3), no_eye)
     assert codes == (0, 30)
     assert delays == {"pre": 0.0, "main": 0.0, "post": 0.3}
 
 
 def test_taps_that_never_settle_fail():
-    flip = {"count": 0}
+    calls = {"count": 0}
 
     def lms(delays):
-        flip["count"] += 1
-        return (2, 32) if flip["count"] % 2 else (2, 33)
+        calls["count"] += 1
+        return (2, 30 + calls["count"])
 
     runs = []
     with pytest.raises(lane_bench.BenchError):
-        lane_bench.settled_taps(lms, lambda pre, post: runs.append((pre, post)) or skew_result(0.1, 0.1))
+        lane_bench.settled_taps(lms, lambda pre, post: runs.append((pre, post)) or skew_result(0.1, 0.1), no_eye)
     assert len(runs) == lane_bench.SKEW_ROUNDS
+
+
+@pytest.mark.parametrize("better", [(2, 37), (3, 36)])
+def test_taps_that_swing_between_two_codes_keep_the_better_eye(better):
+    delays_by_codes = {(2, 37): (-0.3, 0.2), (3, 36): (-0.1, 0.4)}
+    runs, judged = [], []
+
+    def lms(delays):
+        return (3, 36) if delays["pre"] in (0.0, -0.3) else (2, 37)
+
+    def skew_run(pre, post):
+        runs.append((pre, post))
+        return skew_result(*delays_by_codes[(pre, post)])
+
+    def eye(codes, delays):
+        judged.append((codes, delays["pre"]))
+        return 0.130 if codes == better else 0.125
+
+    codes, delays, found = lane_bench.settled_taps(lms, skew_run, eye)
+    assert runs == [(3, 36), (2, 37)]
+    assert sorted(judged) == [((2, 37), -0.3), ((3, 36), -0.1)]
+    assert codes == better
+    assert (delays["pre"], delays["post"]) == delays_by_codes[better]
+    assert found["cursor_delay_ps"]["pre"] == delays_by_codes[better][0]
 
 
 def test_a_skew_run_without_finite_delays_fails():
     with pytest.raises(ValueError):
-        lane_bench.settled_taps(lambda delays: (2, 32), lambda pre, post: skew_result(float("nan"), 0.1))
+        lane_bench.settled_taps(lambda delays: (2, 32), lambda pre, post: skew_result(float("nan"), 0.1), no_eye)
 
 
 def test_a_bring_up_that_finds_other_codes_fails(monkeypatch, tmp_path):
