@@ -216,8 +216,7 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
                                       first["level"])
 
     def eye(codes, delays):
-        return model.model_eye(pulse, model.tap_weights(*codes, found), UI, STEP,
-                               delays=model.cursor_delays(dict(found, cursor_delay_ps=delays)))["eye_height"]
+        return eye_at(pulse, found, codes, delays)
 
     (pre, post), found["cursor_delay_ps"], found_skew = settled_taps(lms, skew_run, eye)
     (folder / "driver.json").write_text(json.dumps(found, indent=1))
@@ -236,6 +235,13 @@ def choose_codes(env, folder, ffe, trial=None, skew=True):
     model_eye = model.model_eye(pulse, model.tap_weights(pre, post, found), UI, STEP,
                                 delays=model.cursor_delays(found))
     return codes, model_eye, applied, corner_model.branches
+
+
+def eye_at(pulse, found, codes, delays):
+    """The model's eye height (V) at FFE codes (pre, post) with the cursor delays {pre, main, post} (ps)."""
+    timed = dict(found, cursor_delay_ps=delays)
+    return model.model_eye(pulse, model.tap_weights(*codes, timed), UI, STEP,
+                           delays=model.cursor_delays(timed))["eye_height"]
 
 
 def settled_taps(lms, skew_run, eye, rounds=SKEW_ROUNDS):

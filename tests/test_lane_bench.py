@@ -1082,3 +1082,31 @@ def test_default_deck_takes_the_lane_options_and_smooth_sources():
     assert re.search(r"(?m)^\.option abstol=1e-9 vntol=1e-5 reltol=2e-3$", text)
     assert re.search(r"(?m)^bck0 ck0_src 0 v=pwl\(time, ", text) and not re.search(r"(?m)^vck0 ", text)
     assert lane_bench.LEAD_WORDS == 1
+
+
+def untimed_driver():
+    unit = 0.02 / 80
+    return {"z_high": 50.0, "z_low": 50.0, "v_high": 0.525, "v_low": 0.175, "rise_ps": 12.0,
+            "g_pre": [unit, 2 * unit, 4 * unit], "g_post": [unit, 2 * unit, 4 * unit, 8 * unit, 16 * unit, 16 * unit],
+            "g_total": 80 * unit, "zq_pu": 64, "zq_pd": 64, "corner": "tt", "cursor_delay_ps": None}
+
+
+def test_the_eye_of_codes_is_judged_at_the_delays_given():
+    from txmodel import channel, model
+
+    found = untimed_driver()
+    _, pulse = model.pulse_response(dict(found, cursor_delay_ps=lane_bench.TOGETHER), channel.diff_abcd,
+                                    ui=lane_bench.UI, dt=lane_bench.STEP)
+    together = lane_bench.eye_at(pulse, found, (2, 32), dict(lane_bench.TOGETHER))
+    timed = dict(found, cursor_delay_ps=dict(lane_bench.TOGETHER))
+    direct = model.model_eye(pulse, model.tap_weights(2, 32, timed), lane_bench.UI, lane_bench.STEP,
+                             delays=model.cursor_delays(timed))["eye_height"]
+    assert together == pytest.approx(direct, rel=1e-12)
+    assert 0.05 < together < 0.3
+
+    late_post = lane_bench.eye_at(pulse, found, (2, 32), {"pre": 0.0, "main": 0.0, "post": 15.0})
+    assert abs(late_post - together) > 0.002
+    assert found["cursor_delay_ps"] is None
+
+    with pytest.raises((ValueError, KeyError, TypeError)):
+        lane_bench.eye_at(pulse, found, (2, 32), {"pre": 0.0, "main": 0.0})
