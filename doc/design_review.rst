@@ -634,9 +634,9 @@ the plan's.
        leg-skew-seeds`` runs seeds 11 to 20 and writes
        doc/leg_skew_seeds.rst.
      - *Open* (leg_skew_mismatch in signoff/pending). The runs at commit
-       7ce9e21 give 2.18 to 3.86 ps (seed 20) against 1.26 ps without
+       d4a1efc give 2.01 to 4.48 ps (seed 15) against 1.86 ps without
        mismatch, so every seed exceeds 2 ps, mostly through the cursor
-       muxes (2.01 to 4.48 ps with the earlier predriver, commit d4a1efc).
+       muxes.
    * - T11
      - low
      - Two of the three circuit faults reran the driver bench,

@@ -636,9 +636,7 @@ Leg skew with threshold mismatch
   cursors' edges move against main's by a different amount in every UI.
   For seed 15 at (6, 47), the muxes' draws alone give 3.64 ps and the
   driver's alone 2.60 ps, against 4.48 ps with both (runs by hand of the
-  seeded deck with one part's draws left out). With the leaner predriver
-  (commit 7ce9e21) the seeds give 2.18 to 3.86 ps against 1.26 ps without
-  mismatch, still over 2 ps at every seed. This is not fixed yet.
+  seeded deck with one part's draws left out). This is not fixed yet.
   With mismatch, source stepping fails on most code sets, and the 2 ns
   transient operating point settles them instead.
 

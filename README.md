@@ -281,4 +281,4 @@ Each transient of the lanes took 2.85 to 3.13 CPU s a simulated bit, against the
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. CI takes more time and CPU time than its budgets (ci_cost), and the flow bench with its layout fault took 1,068 CPU s against its 800 (table above). The leg skew with doubled wire loads exceeds the plan's 2 ps at the slow corners, a stretch row that only reports. With threshold mismatch drawn on the cursor muxes and the driver, the leg skew at ff_m40 exceeds its 2 ps at every one of ten seeds, 3.86 ps at worst (leg_skew_mismatch, doc/leg_skew_seeds.rst).
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. CI takes more time and CPU time than its budgets (ci_cost), and the flow bench with its layout fault took 1,068 CPU s against its 800 (table above). The leg skew with doubled wire loads exceeds the plan's 2 ps at the slow corners, a stretch row that only reports. With threshold mismatch drawn on the cursor muxes and the driver, the leg skew at ff_m40 exceeds its 2 ps at every one of ten seeds, 4.48 ps at worst (leg_skew_mismatch, doc/leg_skew_seeds.rst).
