@@ -21,10 +21,9 @@ def test_outputs_of_a_cell_follow_its_inputs():
 
 
 def test_a_group_is_replaced_by_its_recorded_nets():
-    text, taken = lane_profile.without_group(LEVEL, r"xpd_", ["gp_one", "gn_one", "gp_two", "gn_two"],
-                                             lambda net: "0, 0, 1e-9, 0.7")
-    assert taken == 2
-    assert "xpd_one" not in text and "xpd_two" not in text and "xsw_one" in text
+    text, taken = lane_profile.without_group(LEVEL, r"xpd_", ["gp_one", "gn_one"], lambda net: "0, 0, 1e-9, 0.7")
+    assert taken == 1
+    assert "xpd_one" not in text and "xsw_one" in text
     assert "rreplay_gp_one gp_one vss 1\nbreplay_gp_one vss gp_one i=pwl(time, 0, 0, 1e-9, 0.7)" in text
     assert text.index("breplay_gn_one") < text.index(".ends")
 

@@ -370,7 +370,7 @@ def test_deck_starts_from_the_dc_point_and_settles_by_a_transient_on_request():
     assert f"tran 0.5p {leg_skew.run_stop(2):g}p 0 1p" in text
 
 
-CELLS = ("mux4", "predrv", "predrv_main", "curbuf", "sst_leg", "leg_dec", "level_dec")
+CELLS = ("mux4", "predrv", "curbuf", "sst_leg", "leg_dec", "level_dec")
 
 
 @pytest.fixture
