@@ -46,7 +46,7 @@ PARENTS = {"tx_serialiser": "tx_lane", "tx_driver": "tx_lane", "tx_lane": "lane"
 KINK = 0.5e-3
 
 # Inputs in port order of the cells whose outputs are found from the netlist
-INPUTS = {"leg_dec": 25, "level_dec": 8, "curbuf": 1, "predrv": 8, "predrv_main": 5}
+INPUTS = {"leg_dec": 25, "level_dec": 8, "curbuf": 1, "predrv": 8}
 
 
 class ProfileError(RuntimeError):

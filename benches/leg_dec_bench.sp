@@ -92,11 +92,11 @@ xload_post_sel3_b post_sel3_b vdd vss predrv_input n=24 p=24
 xload_post_sel4_b post_sel4_b vdd vss predrv_input n=48 p=48
 xload_post_sel5_b post_sel5_b vdd vss predrv_input n=48 p=48
 xload_ffe_en_pu ffe_en_pu vdd vss predrv_input n=128 p=32
-xload_ffe_en_pd_b ffe_en_pd_b vdd vss predrv_input n=32 p=160
+xload_ffe_en_pd_b ffe_en_pd_b vdd vss predrv_input n=32 p=128
 xload_big_en_pu big_en_pu vdd vss predrv_input n=128 p=32
-xload_big_en_pd_b big_en_pd_b vdd vss predrv_input n=32 p=160
-xload_frc_pu_b frc_pu_b vdd vss predrv_input n=776 p=214
-xload_frc_pd frc_pd vdd vss predrv_input n=134 p=1072
+xload_big_en_pd_b big_en_pd_b vdd vss predrv_input n=32 p=128
+xload_frc_pu_b frc_pu_b vdd vss predrv_input n=536 p=268
+xload_frc_pd frc_pd vdd vss predrv_input n=268 p=536
 xload_zq_en_pu0 zq_en_pu0 vdd vss predrv_input n=4 p=1
 xload_zq_en_pu1 zq_en_pu1 vdd vss predrv_input n=4 p=1
 xload_zq_en_pu2 zq_en_pu2 vdd vss predrv_input n=8 p=2
@@ -104,13 +104,13 @@ xload_zq_en_pu3 zq_en_pu3 vdd vss predrv_input n=16 p=4
 xload_zq_en_pu4 zq_en_pu4 vdd vss predrv_input n=32 p=8
 xload_zq_en_pu5 zq_en_pu5 vdd vss predrv_input n=64 p=16
 xload_zq_en_pu6 zq_en_pu6 vdd vss predrv_input n=128 p=32
-xload_zq_en_pd0_b zq_en_pd0_b vdd vss predrv_input n=1 p=5
-xload_zq_en_pd1_b zq_en_pd1_b vdd vss predrv_input n=1 p=5
-xload_zq_en_pd2_b zq_en_pd2_b vdd vss predrv_input n=2 p=10
-xload_zq_en_pd3_b zq_en_pd3_b vdd vss predrv_input n=4 p=20
-xload_zq_en_pd4_b zq_en_pd4_b vdd vss predrv_input n=8 p=40
-xload_zq_en_pd5_b zq_en_pd5_b vdd vss predrv_input n=16 p=80
-xload_zq_en_pd6_b zq_en_pd6_b vdd vss predrv_input n=32 p=160
+xload_zq_en_pd0_b zq_en_pd0_b vdd vss predrv_input n=1 p=4
+xload_zq_en_pd1_b zq_en_pd1_b vdd vss predrv_input n=1 p=4
+xload_zq_en_pd2_b zq_en_pd2_b vdd vss predrv_input n=2 p=8
+xload_zq_en_pd3_b zq_en_pd3_b vdd vss predrv_input n=4 p=16
+xload_zq_en_pd4_b zq_en_pd4_b vdd vss predrv_input n=8 p=32
+xload_zq_en_pd5_b zq_en_pd5_b vdd vss predrv_input n=16 p=64
+xload_zq_en_pd6_b zq_en_pd6_b vdd vss predrv_input n=32 p=128
 
 * select decoupling, csel a unit of the leg as in tx_driver
 .param csel=2f

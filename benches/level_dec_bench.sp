@@ -41,21 +41,21 @@ xload_lv_en_pu1_p lv_en_pu1_p vdd vss predrv_input n=4 p=1
 xload_lv_en_pu2_p lv_en_pu2_p vdd vss predrv_input n=4 p=1
 xload_lv_en_pu3_p lv_en_pu3_p vdd vss predrv_input n=4 p=1
 xload_lv_en_pu4_p lv_en_pu4_p vdd vss predrv_input n=8 p=2
-xload_lv_en_pd0_b_p lv_en_pd0_b_p vdd vss predrv_input n=1 p=5
-xload_lv_en_pd1_b_p lv_en_pd1_b_p vdd vss predrv_input n=1 p=5
-xload_lv_en_pd2_b_p lv_en_pd2_b_p vdd vss predrv_input n=1 p=5
-xload_lv_en_pd3_b_p lv_en_pd3_b_p vdd vss predrv_input n=1 p=5
-xload_lv_en_pd4_b_p lv_en_pd4_b_p vdd vss predrv_input n=2 p=10
+xload_lv_en_pd0_b_p lv_en_pd0_b_p vdd vss predrv_input n=1 p=4
+xload_lv_en_pd1_b_p lv_en_pd1_b_p vdd vss predrv_input n=1 p=4
+xload_lv_en_pd2_b_p lv_en_pd2_b_p vdd vss predrv_input n=1 p=4
+xload_lv_en_pd3_b_p lv_en_pd3_b_p vdd vss predrv_input n=1 p=4
+xload_lv_en_pd4_b_p lv_en_pd4_b_p vdd vss predrv_input n=2 p=8
 xload_lv_en_pu0_n lv_en_pu0_n vdd vss predrv_input n=4 p=1
 xload_lv_en_pu1_n lv_en_pu1_n vdd vss predrv_input n=4 p=1
 xload_lv_en_pu2_n lv_en_pu2_n vdd vss predrv_input n=4 p=1
 xload_lv_en_pu3_n lv_en_pu3_n vdd vss predrv_input n=4 p=1
 xload_lv_en_pu4_n lv_en_pu4_n vdd vss predrv_input n=8 p=2
-xload_lv_en_pd0_b_n lv_en_pd0_b_n vdd vss predrv_input n=1 p=5
-xload_lv_en_pd1_b_n lv_en_pd1_b_n vdd vss predrv_input n=1 p=5
-xload_lv_en_pd2_b_n lv_en_pd2_b_n vdd vss predrv_input n=1 p=5
-xload_lv_en_pd3_b_n lv_en_pd3_b_n vdd vss predrv_input n=1 p=5
-xload_lv_en_pd4_b_n lv_en_pd4_b_n vdd vss predrv_input n=2 p=10
+xload_lv_en_pd0_b_n lv_en_pd0_b_n vdd vss predrv_input n=1 p=4
+xload_lv_en_pd1_b_n lv_en_pd1_b_n vdd vss predrv_input n=1 p=4
+xload_lv_en_pd2_b_n lv_en_pd2_b_n vdd vss predrv_input n=1 p=4
+xload_lv_en_pd3_b_n lv_en_pd3_b_n vdd vss predrv_input n=1 p=4
+xload_lv_en_pd4_b_n lv_en_pd4_b_n vdd vss predrv_input n=2 p=8
 
 * The OSDI BSIM-CMG instances leave inner nodes without a DC path, and at
 * -40 C the operating point fails even with gmin and source stepping. A 1 Gohm

@@ -92,8 +92,8 @@ Its pins are listed in port order, and all its transistors run from vdd.
    "vdd, vss",supply,0.7 V
 
 The parameters wmux, wpre, wdrv and wcal set the wire load of mux4, of the
-predriver cells (predrv and predrv_main), of the other driver cells and of the
-calibration cells (0.15 fF a net). The logic is tx_ctrl,
+predrv cells, of the other driver cells and of the calibration cells (0.15 fF
+a net). The logic is tx_ctrl,
 with the registers, the bring-up sequencer and the PRBS generator on CK500,
 and tx_ser32, the only logic in the 2 GHz domain.
 

@@ -285,9 +285,8 @@ against PyBERT's numeric functions on the same channel.
      - high
      - The force input of predrv overrode its enable, so a forced mode
        turned on every trim leg whatever its code bit.
-     - Each switch gate of a predriver takes its enable in series with the
-       data and the force (an OAI21 for gp, an AOI21 for gn), so a mode
-       override acts only on an enabled half.
+     - The forces act in the predrv's first stage and the enables in its
+       switch drivers, so a mode override acts only on an enabled half.
      - Driver bench in each of the four modes with main at both values
        (rows mode_off_legs, mode_off_legs_checked with 224 gates, and
        mode_leg_states). leg_dec bench row leg_dec_errors over every mode.
@@ -563,11 +562,9 @@ the plan's.
        once, a 2 ps data run in the driver bench, the comparator's
        characterisation in shorter runs, and the logic bench measuring
        only what its model reads. The lane's profile by device group
-       (``make lane-profile``) and its levers are in doc/step_study.rst.
-       The leaner predriver (predrv and predrv_main, 2,941 devices in the
-       lane against 3,125), one lead-in word, clocks and data from
-       behavioural sources and looser tolerances cut the lane, which still
-       costs more than 2 CPU s a simulated bit.
+       (``make lane-profile``) and its levers are in doc/step_study.rst. A
+       leaner predriver is not in the slice yet, and the lane cost about 3.2
+       to 3.5 CPU s a simulated bit in the CI run named in the README.
      - *Open* (ci_cost in signoff/pending, with the CPU s of each bench
        from the CI run named in the README).
    * - T3

@@ -1107,44 +1107,14 @@ Comparator trials with a short evaluate phase
   had too little time to recover from the rising edge's kick before the
   next trial. The trials keep 0.6 ns, which leaves a 17 uV shift.
 
-A leaner predriver and its forced-pad impedance deck
-  The predriver now merges the force and the enable of each switch into one
-  complex gate, and the 26 legs that always follow main use predrv_main,
-  which needs no 2:1 select. That cut the lane from 3,125 to 2,915 devices. A
-  single inverter in place of the tri-state select first ran 5.7 ps ahead
-  of the muxed legs, so predrv_main keeps the selected stack with its
-  select tied on and a 2-fin gate dummy on x_b.
-
-  The driver bench's zout_forced deck then failed its operating point at
-  tt. Gmin stepping, source stepping and the transient operating point all
-  gave up. ngspice named pre0 as the trouble, and still did with pre0
-  held by its source through 1 mohm, so the name says nothing here. The
-  loaded deck just before it converged, and every net of that operating
-  point sits at a rail or inside an off stack, so no net floats or fights.
-  State one alone converged, and so did either side of the driver alone.
-  From the loaded operating point the forced deck converged in a few
-  iterations, with each pad carrying the load's current to 1e-6. The
-  forced deck now starts from the loaded operating point (a nodeset on
-  every net of the two drivers), and the measurement fails when a pad's
-  current at the loaded levels is more than 0.1% off the load current.
-
-Disabled trim switches kicked by the data in the forced modes
-  With the force and the enable merged into one gate, x drives 12 fins of
-  each complex gate (4 in one stack and 8 in the other) whether or not its
-  half is enabled, and a disabled switch gate is held by a 1-fin device
-  alone. Once the forced-pad deck converged, the driver bench at tt found
-  78 of its 224 checks of disabled trim gates more than 10% of VDD off the
-  rail, up to 0.21 V on gp_zpu0_n in the pull-up replica mode and 71 mV in
-  the data mode. Moving the enable and force devices next to the output
-  removed every violation, but the gate edges then kicked the enable and
-  force nets, and leg skew at ff_m40 rose to 8.1 ps. predrv_main now holds
-  x_b high in every mode but data (frc_b in place of its tied select, and
-  a 1-fin pull-up), which leaves no violation at tt and brings the lane to
-  2,941 devices. The frc_pu_b net then carried the data edge of
-  predrv_main, as the select nets do in predrv, and the legs on main fell
-  2 ps behind the pre legs at ss_105 (leg skew 2.14 ps, past its 2 ps
-  limit). Stronger or reordered devices on x_b moved it the wrong way (2
-  to 6 ps). With the x_b dummy of predrv_main cut from 2 fins to 1, hand
-  runs of the leg_skew bench give 1.28 ps at tt, 1.43 at ss_m40, 1.84 at
-  ss_105, 1.26 at ff_m40 and 1.15 at ff_105. The tt lane gives 1.36 ps at
-  its own codes (1.11 ps in the CI run of the 25-device predriver).
+A leaner predriver that did not converge in forced mode
+  A predriver with its force and enable merged into one complex gate per
+  switch, and a select-free predrv_main for the 26 fixed-cursor legs,
+  cut the lane from 3,125 to 2,915 devices and the tt lane from about 3.5
+  to 2.95 CPU s a simulated bit (0 errors, 127.6 mV), with leg skew 1.33
+  ps at ff_m40. A single inverter in place of the tri-state select first
+  ran 5.7 ps ahead of the muxed legs, so predrv_main keeps the selected
+  stack with its select tied on and a 2-fin gate dummy on x_b. The driver
+  bench's forced-mode impedance deck then failed its operating point at
+  tt (timestep too small on node pre0), so this predriver is not in the
+  slice yet and the 25-device predriver stays.

@@ -10,49 +10,19 @@ sides, each output from its own gate. Neither has a clock, because the codes
 change only between bursts or between calibration steps.
 
 The decoders are plain static CMOS (leg_dec 178 devices, level_dec 212). Their
-sheets are drawn by ``xschem/cellgen.py`` together with predrv, predrv_main,
-curbuf and sst_leg, so a change goes into the script and the sheets are drawn
-again.
+sheets are drawn by ``xschem/cellgen.py`` together with predrv, curbuf and
+sst_leg, so a change goes into the script and the sheets are drawn again.
 
-How a predriver uses them
--------------------------
+How a predrv uses them
+----------------------
 
-Every leg is a predriver and an sst_leg of one unit, scaled by the leg's
-weight. Each predriver buffers its cursor into x and drives each switch from
-one complex gate. The pull-up gate is an OAI21, gp = not ((x or frc) and
-en_pu), and the pull-down gate an AOI21, gn = not ((x and frc_b) or en_pd_b).
-A half conducts when its enable is on and either the data or the force asks
-for it. Because the enable sits in series in both gates, a mode override can
-never turn on a half whose enable is off.
-
-There are two predriver cells. The 9 pre and post legs of a side use predrv,
-whose two tri-state inverters pick main or the leg's alternative cursor (the
-inverted pre or post cursor of the other side) with ``sel``. The 13 legs that
-always follow main (main, the trim legs and the level legs) use predrv_main.
-It keeps the main tri-state inverter, so main sees the same 3 fins a unit,
-and a 1-fin gate dummy on x_b stands in for the unselected inverter. Both
-cells therefore put about the same delay from main to the switch gates,
-which keeps the legs of a side switching together. In predrv_main, frc_b
-takes the place of the select, and a 1-fin pull-up holds x_b high in the
-forced modes. x then stays low, so the data edges can no longer kick a
-disabled trim switch through the 12 fins of x that sit on its gate (up to
-0.2 V at tt before this hold was added).
-
-.. list-table::
-   :header-rows: 1
-
-   * - predriver input
-     - driven by
-   * - sel, sel_b (predrv only)
-     - pre_sel or post_sel of the leg and its complement
-   * - en_pu
-     - ffe_en_pu, big_en_pu, zq_en_pu or lv_en_pu of the leg
-   * - en_pd_b
-     - ffe_en_pd_b, big_en_pd_b, zq_en_pd_b or lv_en_pd_b of the leg
-   * - frc
-     - frc_pd of the side
-   * - frc_b
-     - frc_pu_b of the side
+Every leg is a predrv and an sst_leg of one unit, scaled by the leg's weight.
+Its pull-up half conducts when ``en_pu`` is high and the data (or
+``frc_pu``) is high. Its pull-down half conducts when ``en_pd_b`` is low and
+the data is low (or ``frc_pd`` is high). The forces act in the predrv's first
+stage and the enables in its switch drivers, so a mode override can never turn
+on a half whose enable is off. ``sel`` picks the leg's alternative cursor (the
+inverted pre or post cursor of the other side) in place of main.
 
 Outputs of leg_dec
 ------------------
@@ -96,10 +66,10 @@ pull-up replica and 11 the pull-down replica.
      - pull-down enable of the two 16-unit post legs
    * - frc_pu_b
      - mode is 00
-     - frc_b of every predriver of the side
+     - pull-up force of every predrv of the side
    * - frc_pd
      - mode is not 00
-     - frc of every predriver of the side
+     - pull-down force of every predrv of the side
    * - zq_en_pu0 to zq_en_pu6
      - zqpu_k and mode is not 11
      - pull-up enable of trim predrv k
@@ -113,11 +83,6 @@ both set, and code 7 applies 6 units. A post code of 48 or more (post5 and
 post4 both set) turns every post leg on, which applies 47 units. Code 40
 (101000), for example, turns on post_sel3, post_sel4 and post_sel5 for 8 + 16
 + 16 = 40 units, and code 50 (110010) gives all six legs.
-
-The force outputs keep the names that they had with an earlier predriver,
-where frc_pu_b forced the pull-up and frc_pd the pull-down. Now both halves
-take both of them, so note that frc_pd is the predriver's frc and frc_pu_b its
-complement frc_b, asserted together in every mode but 00.
 
 One trim predrv drives the pull-up trim leg and the pull-down trim leg of the
 same weight, so its pull-up enable comes from zq_pu and its pull-down enable
@@ -156,8 +121,8 @@ Modes
 -----
 
 In the data mode (00) no force is set and every enabled half follows its
-cursor. A mode other than 00 sets both forces on every predriver of the side,
-and the enables then decide which halves conduct:
+cursor. A mode other than 00 sets both forces on every predrv of the side, and
+the enables then decide which halves conduct:
 
 .. list-table::
    :header-rows: 1
@@ -182,10 +147,8 @@ Sizes
 
 The force and enable outputs are sized to their loads, so that a mode or trim
 code change settles within 200 ps at ss_105. The forces reach all 22
-predrivers of a side and have 16 fins. frc_pd drives 134 n-fins and 1072
-p-fins of gate, most of it in the 8-fin p device of every pull-up gate, and
-frc_pu_b drives 776 n-fins and 214 p-fins. The FFE enables have 4 fins, the
-trim enables one fin for two units of their predriver (at least 2).
+predrivers of a side (268 fins each way) and have 16 fins, the FFE enables 4
+fins, the trim enables one fin for two units of their predrv (at least 2).
 The select outputs have 4 fins. The select gates of a pre or post leg carry
 its data edge back onto the select nets, and a select that moves slows its
 leg, so tx_driver holds every select net with decoupling of 2 fF a unit of

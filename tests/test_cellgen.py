@@ -9,7 +9,7 @@ cellgen = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(cellgen)
 
 
-@pytest.mark.parametrize("build", [cellgen.predrv, cellgen.predrv_main, cellgen.curbuf, cellgen.sst_leg, cellgen.leg_dec, cellgen.level_dec,
+@pytest.mark.parametrize("build", [cellgen.predrv, cellgen.curbuf, cellgen.sst_leg, cellgen.leg_dec, cellgen.level_dec,
                                    cellgen.strongarm, cellgen.cmp_mux, cellgen.zq_replica])
 def test_committed_sheets_are_the_drawn_ones(build):
     sheet = build()
@@ -32,7 +32,7 @@ def capped_nets(text):
     return {lines[k + 1].split("lab=")[1].rstrip("}") for k, line in enumerate(lines) if line.startswith("C {capa.sym}")}
 
 
-@pytest.mark.parametrize("build", [cellgen.predrv, cellgen.predrv_main, cellgen.curbuf, cellgen.leg_dec, cellgen.level_dec,
+@pytest.mark.parametrize("build", [cellgen.predrv, cellgen.curbuf, cellgen.leg_dec, cellgen.level_dec,
                                    cellgen.strongarm, cellgen.cmp_mux, cellgen.zq_replica])
 def test_every_local_net_has_a_wire_load(build):
     sheet = build()

@@ -709,7 +709,7 @@ def test_wire_parameters_reach_their_own_cells_alone():
         assert ("wire={wmux}" in parameters) == (cell == "mux4"), instance
     for instance, _, cell, parameters in instances("tx_driver"):
         assert ("wire={wdrv}" in parameters) == (cell == "curbuf"), instance
-        assert ("wire={wpre}" in parameters) == (cell in ("predrv", "predrv_main")), instance
+        assert ("wire={wpre}" in parameters) == (cell == "predrv"), instance
     lane = joined((ROOT / "spice" / "tx_lane.sp").read_text())
     assert re.search(r"(?m)^xser .* tx_serialiser wmux=\{wmux\}$", lane)
     assert re.search(r"(?m)^xdrv .* tx_driver wdrv=\{wdrv\} wpre=\{wpre\}$", lane)
@@ -739,7 +739,7 @@ def test_the_levels_keep_their_supply_pins_on_vdd_and_the_copy_moves_them():
     text = (ROOT / "spice" / "tx_driver.sp").read_text()
     probed = lane_bench.supply_rails(text, lane_bench.RAILS["tx_driver"])
     assert re.search(r"(?m)^xsw_zpd0_p vdd gn_zpd0_p txp vdd_leg vss sst_leg ", probed)
-    assert re.search(r"(?m)^xpd_zq0_p main_p_leg zq_en_pu0_p .* vdd_predrv vss predrv_main ", probed)
+    assert re.search(r"(?m)^xpd_zq0_p main_p_leg vss vss vdd zq_en_pu0_p .* vdd_predrv vss predrv ", probed)
     with pytest.raises(lane_bench.BenchError):
         lane_bench.supply_rails(text.replace("gn_main_p vdd vss predrv", "gn_main_p vss vdd predrv"),
                                 lane_bench.RAILS["tx_driver"])

@@ -10,14 +10,12 @@ LEVEL = """* level
 .subckt level a b out vdd vss
 xpd_one a b vss vss vdd vss vdd vss gp_one gn_one vdd vss predrv wire=0.15f w=1
 xsw_one gp_one gn_one out vdd vss sst_leg w=1
-xpd_two a vdd vss vdd vss gp_two gn_two vdd vss predrv_main wire=0.15f w=2
-xsw_two gp_two gn_two out vdd vss sst_leg w=2
 .ends level
 """
 
 
 def test_outputs_of_a_cell_follow_its_inputs():
-    assert lane_profile.group_outputs(LEVEL, r"xpd_", None) == ["gp_one", "gn_one", "gp_two", "gn_two"]
+    assert lane_profile.group_outputs(LEVEL, r"xpd_", None) == ["gp_one", "gn_one"]
 
 
 def test_a_group_is_replaced_by_its_recorded_nets():

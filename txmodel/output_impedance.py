@@ -21,9 +21,6 @@ BUDGET_PCT = {
             "quantisation": 0.4, "level trim": 1.2},
 }
 ANALYSIS_DONE = "impedance_analysis_done"
-OPERATING_POINT = "loaded_op.txt"
-# The levels are printed to 7 digits, so the load current at them is good to about 1e-6
-LOAD_MATCH = 1e-3
 
 
 # Worst side
@@ -61,16 +58,14 @@ def _pads(state):
     return f"txp_{state}", f"txn_{state}"
 
 
-def deck(header, netlist, vdd, zq_pu, zq_pd, level, levels=None, force=FORCE_V, driver_deck=driver.DRIVER_DECK,
-         start=None):
+def deck(header, netlist, vdd, zq_pu, zq_pd, level, levels=None, force=FORCE_V, driver_deck=driver.DRIVER_DECK):
     """DC deck of tx_driver in both data states, FFE off, at the given codes.
 
     One instance holds main high (state one, txp high) and one holds it low.
     Without levels the pads drive the 100 ohm differential load, and the
     operating point gives their levels. With levels ({state: (txp, txn)}) the
     pads are forced by sources stacked on one sweep source, which steps them
-    by -force, 0 and +force around those levels. start ({net: volts}) gives
-    the nets that the sweep starts from.
+    by -force, 0 and +force around those levels.
     """
     lines = ["* tx_driver output impedance at fixed codes",
              f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
@@ -103,14 +98,9 @@ def deck(header, netlist, vdd, zq_pu, zq_pd, level, levels=None, force=FORCE_V, 
             high, low = levels[state]
             lines += [f"vforcep_{state} {txp} delta dc {high:.9g}", f"vforcen_{state} {txn} delta dc {low:.9g}"]
 
-    if start:
-        lines += ["", "* start from the loaded operating point"]
-        lines += [f".nodeset v({net})={volts:.9g}" for net, volts in sorted(start.items())]
-
     lines += ["", ".control"]
     if levels is None:
-        lines += ["op", "print " + " ".join(f"v({pad})" for state in STATES for pad in _pads(state)),
-                  f"print all > {OPERATING_POINT}"]
+        lines += ["op", "print " + " ".join(f"v({pad})" for state in STATES for pad in _pads(state))]
     else:
         vectors = ["v(delta)"] + [f"i(vforce{side}_{state})" for state in STATES for side in driver.SIDES]
         lines += [f"dc vdelta {-force:.6g} {force:.6g} {force:.6g}", "set wr_singlescale", "set wr_vecnames",
@@ -157,35 +147,6 @@ def read_levels(log_text):
     return levels
 
 
-def read_operating_point(path):
-    """Node voltages of the drivers (instances xd_*) from the loaded deck's print of all vectors.
-
-    Device inner nodes and branch currents carry a # in their names and are left out.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no operating point at {path}")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise ValueError(f"{path}: unread line {line!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}: {name} = {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: {name} is not finite")
-        if name.startswith("xd_") and "#" not in name:
-            found[name] = value
-    if not found:
-        raise ValueError(f"{path} holds no node of the drivers")
-    return found
-
-
 def read_forced(path, points=3):
     """Columns of the forced sweep's table by vector name, refused when short or garbled."""
     path = Path(path)
@@ -216,21 +177,11 @@ def side_impedances(levels, table):
     if delta is None:
         raise ValueError("the forced sweep holds no v(delta)")
     found = {side: {} for side in driver.SIDES}
-    centre = int(np.argmin(np.abs(delta)))
-    if abs(delta[centre]) > 1e-9:
-        raise ValueError("the forced sweep holds no point at the loaded levels")
     for state, txp_high in STATES.items():
-        txp, txn = levels[state]
         for side, pad_level in zip(driver.SIDES, levels[state]):
             name = f"i(vforce{side}_{state})"
             if name not in table:
                 raise ValueError(f"the forced sweep holds no {name}")
-            # At the loaded levels each pad must carry the load's current, or
-            # the sweep found another operating point than the loaded deck.
-            load = (txp - txn) / driver.LOAD_OHM * (1 if side == "p" else -1)
-            if abs(table[name][centre] - load) > LOAD_MATCH * abs(load):
-                raise ValueError(f"{name} is {table[name][centre]:.6g} A at the loaded levels, "
-                                 f"not the load current {load:.6g} A")
             high = txp_high == (side == "p")
             found[side]["high" if high else "low"] = slope_impedance(pad_level + delta, table[name])
             found[side]["v_high" if high else "v_low"] = pad_level
@@ -242,21 +193,15 @@ def measure(header, netlist, folder, zq_pu, zq_pd, level, force=FORCE_V, driver_
     level of each side, on transistors, FFE off, at the given codes."""
     vdd = driver.read_vdd(header)
     folder = Path(folder)
-    for name in (OPERATING_POINT, "forced.dat"):
-        if (folder / name).exists():
-            (folder / name).unlink()
     loaded = run(deck(header, netlist, vdd, zq_pu, zq_pd, level, driver_deck=driver_deck), folder, "zout_loaded")
     levels = read_levels(loaded)
     for state, (txp, txn) in levels.items():
         if not (STATES[state] == (txp > txn) and 0 < min(txp, txn) and max(txp, txn) < vdd):
             raise ValueError(f"state {state} settles at txp {txp:.4f} V and txn {txn:.4f} V")
-    start = read_operating_point(folder / OPERATING_POINT)
     data = folder / "forced.dat"
-    # The sweep starts from the loaded operating point. From every node at 0 V,
-    # Newton and all of ngspice's stepping failed here with the complex-gate
-    # predriver, although each net of that point sits at a rail or inside an off
-    # stack and the sweep converges from it in a few iterations.
-    run(deck(header, netlist, vdd, zq_pu, zq_pd, level, levels, force, driver_deck, start), folder, "zout_forced")
+    if data.exists():
+        data.unlink()
+    run(deck(header, netlist, vdd, zq_pu, zq_pd, level, levels, force, driver_deck), folder, "zout_forced")
     return side_impedances(levels, read_forced(data))
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the generated leaf cells (predrv, predrv_main, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux,
+"""Draws the generated leaf cells (predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux,
 zq_replica) as xschem sheets and symbols.
 
 Run it from anywhere; it rewrites their .sch and .sym files in xschem/cells.
@@ -199,55 +199,24 @@ def _escape(value):
     return value.replace("{", "\\{").replace("}", "\\}")
 
 
-# predrv: one unit slice of predriver, scaled by w. predrv_main is the same slice
-# for the legs that always follow main, with an inverter in place of the select.
+# predrv: one unit slice of predriver, scaled by w
 
 PREDRV_FINS = {
     "select": 3,
-    "buffer_p": 6,
-    "buffer_n": 6,
-    "gp_on": 4,
-    "gp_off": 8,
-    "gn_on": 5,
-    "gn_off": 5,
-    "gn_force": 4,
-    "gp_enable": 4,
+    "first": 2,
+    "first_stack": 4,
+    "first_stack_p": 4,
+    "switch_on": 4,
+    "switch_on_stack_p": 5,
+    "switch_off": 3,
     "hold": 1,
-    "x_b_dummy": 1,
+    "gp_dummy": 2,
 }
-
-
-def _predrv_outputs(s, f):
-    s.group("Data buffer: x = not x_b",
-            "6 fins a unit into the 22 fins of the switch drivers. Below 6 the lighter x_b let the pre legs, "
-            "whose cursor net has the sharper edges, run 0.5 ps further ahead of main at ss_105")
-    s.mos("p", "x", "x_b", "vdd", f["buffer_p"], "bp")
-    s.mos("n", "x", "x_b", "vss", f["buffer_n"], "bn")
-
-    s.group("Switch drivers: gp = not ((x or frc) and en_pu), gn = not (x and frc_b or en_pd_b)",
-            "into 8 (gp) or 7 (gn) switch fins a unit. Every edge of both gates goes through a stack of two, "
-            "and the fins set gp against gn. The turn-offs start with the channel on and more Miller charge, "
-            "so gp turns on through 4 fins and off through 8, gn on through 5 and off through 5 over a 4-fin "
-            "force device. At 5 fins there gn fell 0.4 ps late at ff_m40 and 0.45 ps early at ss_105, at 4 "
-            "within 0.3 ps of gp at both. Devices that act only in a static mode are 1 fin; a disabled half "
-            "stays off in every mode")
-    s.mos("n", "gp", "x", "gp_s", f["gp_on"], "pxn")
-    s.mos("n", "gp", "frc", "gp_s", f["hold"], "pfn")
-    s.mos("n", "gp_s", "en_pu", "vss", f["gp_enable"], "pen")
-    s.mos("p", "gp", "x", "gp_t", f["gp_off"], "pxp")
-    s.mos("p", "gp_t", "frc", "vdd", f["gp_off"], "pfp")
-    s.mos("p", "gp", "en_pu", "vdd", f["hold"], "pep")
-    s.mos("p", "gn", "x", "gn_t", f["gn_on"], "nxp")
-    s.mos("p", "gn", "frc_b", "gn_t", f["hold"], "nfp")
-    s.mos("p", "gn_t", "en_pd_b", "vdd", f["gn_on"], "nep")
-    s.mos("n", "gn", "x", "gn_s", f["gn_off"], "nxn")
-    s.mos("n", "gn_s", "frc_b", "vss", f["gn_force"], "nfn")
-    s.mos("n", "gn", "en_pd_b", "vss", f["hold"], "nen")
 
 
 def predrv():
     s = Sheet("predrv",
-              ["main", "alt", "sel", "sel_b", "en_pu", "frc", "en_pd_b", "frc_b"],
+              ["main", "alt", "sel", "sel_b", "en_pu", "frc_pu_b", "en_pd_b", "frc_pd"],
               ["gp", "gn"], wire_scale="w", extra_params=[("w", "1")])
     f = {key: f"{{{value}*w}}" for key, value in PREDRV_FINS.items()}
 
@@ -263,46 +232,41 @@ def predrv():
     s.mos("n", "x_b", "sel", "alt_s", f["select"], "asn")
     s.mos("n", "alt_s", "alt", "vss", f["select"], "an")
 
-    _predrv_outputs(s, f)
+    s.group("Forces: hu = x or frc_pu, hd = x and not frc_pd",
+            "2 fins a unit, 4 in each stack. At 4 fins the p stack slows gn's turn-off just enough to "
+            "track gp's turn-on from ss_105 to ff_m40. The enables act only in the last stage, so that "
+            "x_b sees the same load whether or not the other half is enabled")
+    s.mos("p", "hu", "x_b", "vdd", f["first"], "uxp")
+    s.mos("p", "hu", "frc_pu_b", "vdd", f["first"], "ufp")
+    s.mos("n", "hu", "x_b", "hu_s", f["first_stack"], "uxn")
+    s.mos("n", "hu_s", "frc_pu_b", "vss", f["first_stack"], "ufn")
+    s.mos("n", "hd", "x_b", "vss", f["first"], "dxn")
+    s.mos("n", "hd", "frc_pd", "vss", f["first"], "dfn")
+    s.mos("p", "hd", "x_b", "hd_t", f["first_stack_p"], "dxp")
+    s.mos("p", "hd_t", "frc_pd", "vdd", f["first_stack_p"], "dfp")
+
+    s.group("Switch drivers: gp = not (hu and en_pu), gn = not (hd or en_pd_b)",
+            "into 8 (gp) or 7 (gn) switch fins a unit. Turn-on goes through a stack of 4 fins (5 for the "
+            "slower p stack), turn-off through one device of 3, because it starts with the channel on and "
+            "more Miller charge; 1 fin holds a disabled switch off")
+    s.mos("n", "gp", "hu", "gp_s", f["switch_on"], "u2n")
+    s.mos("n", "gp_s", "en_pu", "vss", f["switch_on"], "uen")
+    s.mos("p", "gp", "hu", "vdd", f["switch_off"], "u2p")
+    s.mos("p", "gp", "en_pu", "vdd", f["hold"], "uep")
+    s.mos("p", "gn", "hd", "gn_t", f["switch_on_stack_p"], "d2p")
+    s.mos("p", "gn_t", "en_pd_b", "vdd", f["switch_on_stack_p"], "dep")
+    s.mos("n", "gn", "hd", "vss", f["switch_off"], "d2n")
+    s.mos("n", "gn", "en_pd_b", "vss", f["hold"], "den")
+
+    s.group("gp dummy load",
+            "2 fins a unit, source and drain on vdd. The extra gate load holds gp's edges back onto gn's; "
+            "a gate load tracks the switch's own over the corners, where a wire load would not")
+    s.mos("p", "vdd", "gp", "vdd", f["gp_dummy"], "gpd")
 
     s.group("Wire loads, w unit slices side by side",
             "main and alt carry the slice's share of the cursor routing; gp and gn the route to the switches")
-    s.wire_loads(["main", "alt", "main_t", "main_s", "alt_t", "alt_s", "x_b", "x", "gp_s", "gp_t",
-                  "gn_s", "gn_t", "gp", "gn"])
-    s.note("frc is asserted in every mode but data, and frc_b is its complement")
-    return s
-
-
-def predrv_main():
-    s = Sheet("predrv_main", ["main", "en_pu", "frc", "en_pd_b", "frc_b"], ["gp", "gn"],
-              wire_scale="w", extra_params=[("w", "1")])
-    f = {key: f"{{{value}*w}}" for key, value in PREDRV_FINS.items()}
-
-    s.group("Input: x_b = not main, held high by frc",
-            "predrv's selected tri-state inverter: main sees the same 3 fins a unit, and x_b the same stack, "
-            "so that these legs switch with the pre and post legs. frc_b takes the place of the tied select, "
-            "so that x stays low in the forced modes. Without that the data edges kicked a disabled trim switch "
-            "gate by up to 0.2 V through the 12 fins of x that sit on it. The 1-fin pull-up acts only in a "
-            "static mode")
-    s.mos("p", "main_t", "main", "vdd", f["select"], "mp")
-    s.mos("p", "x_b", "vss", "main_t", f["select"], "msp")
-    s.mos("n", "x_b", "frc_b", "main_s", f["select"], "msn")
-    s.mos("n", "main_s", "main", "vss", f["select"], "mn")
-    s.mos("p", "x_b", "frc_b", "vdd", f["hold"], "mfp")
-
-    s.group("x_b dummy load",
-            "1 fin a unit, source and drain on vss. It stands in for the unselected tri-state inverter and for "
-            "the select nets' kickback, and tracks them over the corners, where a capacitor would not. With 2 "
-            "fins, beside the hold device and the kickback of frc_b, these legs fell 2 ps behind the pre legs "
-            "at ss_105")
-    s.mos("n", "vss", "x_b", "vss", f["x_b_dummy"], "xbd")
-
-    _predrv_outputs(s, f)
-
-    s.group("Wire loads, w unit slices side by side",
-            "main carries the slice's share of the cursor routing; gp and gn the route to the switches")
-    s.wire_loads(["main", "main_t", "main_s", "x_b", "x", "gp_s", "gp_t", "gn_s", "gn_t", "gp", "gn"])
-    s.note("frc is asserted in every mode but data, and frc_b is its complement")
+    s.wire_loads(["main", "alt", "main_t", "main_s", "alt_t", "alt_s", "x_b", "hu", "hu_s",
+                  "hd", "hd_t", "gp_s", "gn_t", "gp", "gn"])
     return s
 
 
@@ -378,8 +342,7 @@ def leg_dec():
     s.group("Mode decode", "inverters 4 fins: each feeds about 20 fins of the mode outputs")
     _mode_decode(s, 4)
 
-    s.group("Force outputs", "16 fins: each reaches all 22 predrvs of the side, frc_pd 134 n and 1072 p fins of gate, "
-            "frc_pu_b 776 n and 214 p")
+    s.group("Force outputs", "16 fins: each reaches all 22 predrvs of the side, 268 fins of gate each way")
     s.nor("frc_pu_b", ["mode1", "mode0"], 16)
     s.nand("frc_pd", ["mode1_b", "mode0_b"], 16)
 
@@ -716,7 +679,7 @@ def zq_replica():
 
 
 def main():
-    for build in (predrv, predrv_main, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux, zq_replica):
+    for build in (predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux, zq_replica):
         sheet = build()
         (CELLS / f"{sheet.name}.sch").write_text(sheet.schematic())
         (CELLS / f"{sheet.name}.sym").write_text(sheet.symbol())

@@ -24,14 +24,14 @@ L 4 -100 90 -80 90 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=en_pu dir=in}
 T {en_pu} -75 84 0 0 0.15 0.15 {}
 L 4 -100 110 -80 110 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=frc dir=in}
-T {frc} -75 104 0 0 0.15 0.15 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=frc_pu_b dir=in}
+T {frc_pu_b} -75 104 0 0 0.15 0.15 {}
 L 4 -100 130 -80 130 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=en_pd_b dir=in}
 T {en_pd_b} -75 124 0 0 0.15 0.15 {}
 L 4 -100 150 -80 150 {}
-B 5 -102.5 147.5 -97.5 152.5 {name=frc_b dir=in}
-T {frc_b} -75 144 0 0 0.15 0.15 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=frc_pd dir=in}
+T {frc_pd} -75 144 0 0 0.15 0.15 {}
 L 4 80 10 100 10 {}
 B 5 97.5 7.5 102.5 12.5 {name=gp dir=out}
 T {gp} 75 4 0 1 0.15 0.15 {}

@@ -181,7 +181,7 @@ tx_lane (spice/tx_lane.sp) holds the serialiser, the driver and the calibration 
 | zq | inout | 400 ohm reference resistor to ground |
 | vdd, vss | supply | 0.7 V |
 
-Parameters wmux, wdrv, wpre and wcal set the wire load of mux4, of the cursor buffers (curbuf), of the predriver cells (predrv and predrv_main) and of the calibration cells (0.15 fF each).
+Parameters wmux, wdrv, wpre and wcal set the wire load of mux4, of the cursor buffers (curbuf), of the predrv cells and of the calibration cells (0.15 fF each).
 
 ## Registers
 
@@ -263,8 +263,8 @@ Each transient of the lanes took 2.85 to 3.13 CPU s a simulated bit, against the
 
 | path | contents |
 |---|---|
-| `xschem/cells/` | leaf cells: ser2, retime_ff, mux4, clkbuf, predrv, predrv_main, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux, zq_replica |
-| `xschem/cellgen.py` | generator of the predrv, predrv_main, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux and zq_replica sheets, which it draws |
+| `xschem/cells/` | leaf cells: ser2, retime_ff, mux4, clkbuf, predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux, zq_replica |
+| `xschem/cellgen.py` | generator of the predrv, curbuf, sst_leg, leg_dec, level_dec, strongarm, cmp_mux and zq_replica sheets, which it draws |
 | `xschem/devices/` | the project's symbols for nmos_rvt, pmos_rvt, nmos_slvt and pmos_slvt |
 | `spice/` | hand-written levels above the leaves: tx_serialiser, tx_driver, tx_cal, tx_lane |
 | `ami/` | the AMI model of the FFE (C++) and its .ami parameter file |
