@@ -977,35 +977,6 @@ A DC point that no method solves at ff_m40
   within 0.3 uV of the settled pads, and the ff_m40 run of commit b066da4
   finished its ten seeds with three settling runs in seed 11.
 
-A long step while the comparator still resets
-  The first trial of long steps in the strobe loop lifted the 2 ps limit
-  0.1 ns after clk fell. At tt seed 11 the loop then stalled (time step too
-  small, trouble with node vmid) at 3.82 ns, where done was still at 0.43 V
-  and the latch was still resetting. The limit is now lifted only after the
-  0.2 ns that a strobe of the same code would reset for, and it is set
-  again 0.2 ns before the edge.
-
-A short transient from the previous DC point
-  We tried to start a new state of the driver from the seed's solution of
-  a neighbouring state: a 70 ps transient at 5 ps steps from that solution
-  with the new codes, then Newton from where it ended. At ff_m40 seed 11
-  each transient took 3.5 to 5.7 CPU s, and Newton then failed on 6 of 7
-  steps (level 16 to 8, 8 to 4, data to mid-level and others) with a
-  singular matrix at a gate node that only the shunt holds. From level 0
-  to -16 it converged, but to pads 60 uV away from the stored solution,
-  because such floating gates leave more than one operating point. 100 ps
-  at 10 ps did not settle (txp - txn 1.7 mV against 9.1 mV), and Newton
-  from there ran on in the transient operating point for minutes. The bench
-  does not use it.
-
-The first reset of the loop stalls at ff_m40
-  At ff_m40 the strobe loop stalls at 2 ps about 85 ps after clk falls for
-  the first time (seeds 11 and 12, trouble with node vmid, sel0 or swap),
-  and it is run again at 1 ps, which doubles the cost of the strobes.
-  Starting the loop 0.5 ns later moved the stall by 0.5 ns, and changing
-  the trim code 0.2 ns after the fall instead of with it did not help. The
-  cause is not found.
-
 Logic flow
 ----------
 

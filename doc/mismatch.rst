@@ -33,8 +33,9 @@ What runs for each seed
 -----------------------
 
 The bench runs ten fixed seeds (11 to 20) at each corner. The zq codes
-come first, from the driver's own branch sweeps without mismatch, which
-the bench runs in its own folder (``branches``). Then, for each seed:
+come first, from the driver's own branch sweep without mismatch, which the
+bench reads from the driver bench's run of the same corner (the shared runs
+of doc/calibration_model.rst). Then, for each seed:
 
 1. The driver and its cursor muxes are solved at DC in the data mode with
    the FFE off, at static high and static low, into 100 ohm with 150 fF on
@@ -85,19 +86,6 @@ DAC's nodes settle with a time constant of some 0.25 ns, so a change of
 trim code waits until a twentieth of a code is left, 0.75 ns for one code
 and 1.44 ns for sixteen. vmid does not move in a seed.
 
-Most of these waits pass with clk low, the latch reset and only the trim
-nodes moving, so the middle of every wait longer than 0.5 ns runs without
-the 2 ps largest step. The loop's ``tran`` gives 2 ps as its print step
-and no tmax. ngspice then limits the step to the print step, and ``set
-nostepsizelimit`` lifts that limit (to 40 ns, a fiftieth of the stop time)
-until ``unset nostepsizelimit``. The first 0.2 ns after clk falls and the
-last 0.2 ns before the edge stay at 2 ps, as in a strobe of the same code,
-because a long step while the latch still resets stalls ngspice. The free
-part stops at the first step past its end, which came at most 91 ps late
-in our trials at tt, and the 2 ps part then runs to the edge, so the edge
-comes on time. A run that stalls is started again at 1 ps with the same
-free parts.
-
 Note that the loop resets the comparator for only 0.2 ns between strobes
 of one code, where the logic leaves clk low for several of its 2 ns
 cycles. The threshold moves with that time: at tt seed 11, trim 39, the
@@ -145,7 +133,7 @@ Cost
 A seed used to cost 255 to 482 CPU s at tt: 30 comparator decisions of 6
 to 8 CPU s each, every one a 5 ns run of its own with a prior strobe at a
 2 ps largest step, and 13 to 15 driver DC points of about 5 s solved from
-nothing. The measures taken since, each measured at tt on ten seeds, are:
+nothing. The bench now takes three measures, measured at tt on ten seeds:
 
 .. list-table::
    :header-rows: 1
@@ -166,14 +154,6 @@ nothing. The measures taken since, each measured at tt on ten seeds, are:
      - 20.0 to 29.3, mean 25.2
      - 9.7 to 70.5, mean 26.4
      - 578
-   * - none new, machine full (commit 3a584be)
-     - 11.1 to 17.9, mean 13.3
-     - 7.3 to 38.7, mean 15.4
-     - 320
-   * - and free trim waits, machine full (commit d8ed36d)
-     - 7.9 to 10.9, mean 9.2
-     - 6.2 to 40.0, mean 15.6
-     - 279
 
 The strobe loop runs a decision in some 0.3 ns of simulated time, or
 0.75 to 1.5 ns after a change of trim code, at about 4 ms a time point
@@ -183,16 +163,10 @@ starts from an earlier seed's solution costs about 0.9 CPU s, so a seed
 whose states are all known costs 10 to 14 s. A state that no earlier seed
 visited costs 3 to 5 s by source stepping, and 30 s or more when source
 stepping fails and gmin stepping takes over (tt seed 15: 70 s for four
-new states). The rest of a corner is the driver's two branch sweeps for
-the zq codes (about 18 s at tt) and Python. A largest step of 5 ps
-stalled the loop on vmid after 2 ns, so the loop stays at 2 ps.
-
-The last two rows were run one after the other on the full machine (load
-average 6 to 9), which alone made the DC points about a fifth dearer than
-in the first tt run of commit 3a584be (see Results). The free trim waits
-cut the loop's time points over the ten seeds at tt from 66,532 to 41,962
-and its Newton iterations from 170,234 to 121,481, and the decisions' CPU
-time by 31%. The DC points are solved as before.
+new states). The rest of a corner, about 60 s, was the driver's branch
+sweep for the zq codes, which the bench now reads from the driver bench's
+shared run. A largest step of 5 ps stalled the loop on vmid
+after 2 ns, so the loop stays at 2 ps.
 
 Figures
 -------
@@ -266,82 +240,6 @@ clear, and seed 15 is the worst after the trim at every corner.
      - 0.282
      - 13, 5.5
      - 380 (161, 204)
-
-Free trim waits
-~~~~~~~~~~~~~~~
-
-The runs below are ``signoff sim signoff/tx16.toml mismatch --corner
-CORNER`` on transistors (schematic netlists), ten seeds (11 to 20) and 180
-comparator decisions each, one run at a time. Commit 3a584be is the bench
-before the free trim waits and d8ed36d the bench with them. The first run
-of 3a584be at each corner was made while the machine was filling up (load
-average 1 when the tt run started), and the others with it full (load
-average 6 to 9).
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner, commit, machine
-     - offset before, after (mV)
-     - trim codes, residue (level codes)
-     - trim, level failures
-     - cpu_s (DC points, decisions)
-     - loop time points
-   * - tt, 3a584be, early
-     - 0.053, 0.335
-     - 12, 4.5
-     - 0, 0
-     - 258 (125, 108)
-     - 66,532
-   * - tt, 3a584be, full
-     - 0.053, 0.335
-     - 12, 4.5
-     - 0, 0
-     - 320 (154, 133)
-     - 66,532
-   * - tt, d8ed36d, full
-     - 0.053, 0.335
-     - 12, 5.5
-     - 0, 0
-     - 279 (156, 92)
-     - 41,962
-   * - ff_m40, 3a584be, early
-     - 0.050, 0.290
-     - 11, 3.5
-     - 0, 0
-     - 644 (420, 200)
-     - 117,987
-   * - ff_m40, 3a584be, full
-     - 0.050, 0.290
-     - 11, 3.5
-     - 0, 0
-     - 798 (519, 252)
-     - 117,987
-   * - ff_m40, d8ed36d, full
-     - 0.050, 0.290
-     - 11, 4
-     - 0, 0
-     - 725 (498, 192)
-     - 74,226
-
-Every seed's offset before and after the trim and its applied level code
-are the same in all these runs. Three comparator trims moved by one code,
-and with them their seed's level searches (applied level unchanged): tt
-seed 11 from 39 to 38 (searches 1 / -2 to 5 / -6), ff_m40 seed 13 from 26
-to 25 (0 / -1 to 4 / -4) and ff_m40 seed 16 from 21 to 22 (3 / -4 to
--1 / 0). Each of them is the last decision of the trim, taken within a
-small fraction of a code of the comparator's threshold, where the
-integration steps of the wait before it decide (see Strobe timing moves
-the comparator's threshold in doc/failures.rst). At ff_m40 the loop
-stalled at 2 ps and finished at 1 ps in nine seeds before and in all ten
-with the free waits (seed 18 too), and its time points count the
-finishing runs only. On the full machine the free waits cut the
-decisions' CPU time by 31% at tt and 24% at ff_m40.
-
-No corner meets the aim of 200 CPU s. At tt the DC points are now more
-than half of the bench, and at ff_m40 seed 11 alone spends 328 to 411 s
-on DC points from nothing, where source stepping and the whole chain fail
-on some states and the settling run takes over.
 
 The runs below came first, one corner at a time while the bench was made
 cheaper. Their offsets equal CI's at every corner, and their CPU times

@@ -1,4 +1,3 @@
-import re
 import subprocess
 from pathlib import Path
 
@@ -88,32 +87,6 @@ def test_trim_settle_grows_with_the_code_step():
     one, sixteen = strobe_loop.trim_settle(38, 39), strobe_loop.trim_settle(48, 32)
     assert one == pytest.approx(0.25e-9 * 2.9957, rel=1e-3)
     assert sixteen == pytest.approx(one + 0.25e-9 * 2.7726, rel=1e-3)
-
-
-def test_free_window_leaves_the_edges_at_the_largest_step():
-    assert strobe_loop.free_window(2e-9, strobe_loop.RESET) == []
-    assert strobe_loop.free_window(2e-9, strobe_loop.LONG_WAIT) == []
-    (start, stop), = strobe_loop.free_window(2e-9, 1.44e-9)
-    assert start == pytest.approx(2e-9 + strobe_loop.RESET)
-    assert stop == pytest.approx(2e-9 + 1.44e-9 - strobe_loop.FREE_MARGIN)
-
-
-def test_a_trim_wait_runs_free_and_ends_on_time(tmp_path):
-    header, netlist = stand_in(tmp_path, 0.0)
-    vdd = 0.7
-    first = comparator.pads_strobe(vdd, 0.002)
-    with strobe_loop.StrobeLoop(header, netlist, tmp_path, first) as loop:
-        loop.decide(first)
-        edge = loop.time
-        # 32 to 48 waits 1.44 ns, 1.04 ns of it free; 48 - 32 codes beat 4 mV
-        assert loop.decide(comparator.pads_strobe(vdd, -0.004, trim=48)) is True
-        settle = strobe_loop.trim_settle(32, 48)
-        points = float(re.search(r"^n = (\S+)", loop._send("let n = length(time)\nprint n"), re.M).group(1))
-    log = (tmp_path / "loop.log").read_text()
-    assert log.count("-> set nostepsizelimit") == 2 and log.count("-> unset nostepsizelimit") == 2
-    # the first strobe's edge, its done and hold, then the wait; the step is never longer than the free part
-    assert loop.time > edge + settle
-    assert points < (loop.time / comparator.MAX_STEPS[0]) * 0.75
 
 
 # a stalled loop is replayed at a shorter step

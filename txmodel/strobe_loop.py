@@ -23,13 +23,6 @@ HOLD = 30e-12
 LOOKS = 20
 STOP = 2e-6
 
-# A wait longer than LONG_WAIT runs its middle part without the largest step,
-# so the step grows as the trim nodes settle. The clk fall before it and the
-# last FREE_MARGIN before the edge keep the largest step, because a long step
-# on the latch's reset or regeneration stalls ngspice.
-LONG_WAIT = 0.5e-9
-FREE_MARGIN = 0.2e-9
-
 # Altered sources step, so each feeds its net through an RC that gives an
 # edge of some 20 to 50 ps, as the logic's gates would.
 CLOCK_CAP = "400f"
@@ -93,13 +86,6 @@ def trim_settle(before, after, reset=RESET):
     return max(reset, TRIM_TAU * math.log(abs(after - before) / TRIM_RESIDUE))
 
 
-def free_window(now, settle, reset=RESET):
-    """(start, stop) of the part of a wait that may run without the largest step, none for a short wait."""
-    if settle <= max(LONG_WAIT, reset + FREE_MARGIN):
-        return []
-    return [(now + reset, now + settle - FREE_MARGIN)]
-
-
 def read_values(text, names):
     """Values of print lines such as 'v(out)[k] = 6.99e-01', by name, all finite."""
     found = {}
@@ -160,10 +146,8 @@ class StrobeLoop:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.lines = queue.Queue()
         threading.Thread(target=self._read, daemon=True).start()
-        # The print step stands for the largest step: without a tmax, ngspice
-        # limits the step to it, or to STOP / 50 while nostepsizelimit is set.
         self._send(f"set noaskquit\nsave v(clk) v(out) v(done)\nstop when time > {START:.6e}\n"
-                   f"tran {max_step:.3e} {STOP:.6e} uic")
+                   f"tran 1p {STOP:.6e} 0 {max_step:.3e} uic")
         self.time = START
 
     def _read(self):
@@ -216,13 +200,7 @@ class StrobeLoop:
             self._send("\n".join(changes))
         self.current, self.trim = wanted, strobe.trim
 
-        end = self.time + settle
-        for start, stop in free_window(self.time, settle, self.reset):
-            self._run_until(start)
-            self._send("set nostepsizelimit")
-            self._run_until(stop)
-            self._send("unset nostepsizelimit")
-        before = self._run_until(end)
+        before = self._run_until(self.time + settle)
         self._send(f"alter vclk dc={self.vdd:.6g}")
         edge = self.time
         seen = self._run_until(edge + FIRST_LOOK, done=True)
