@@ -26,6 +26,14 @@ def read_figures(text):
     return dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text))
 
 
+def simple_table(lines):
+    """An RST simple table of rows of strings, the first row its header."""
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return "\n".join([rule, body[0], rule, *body[1:], rule]) + "\n"
+
+
 def verdict(figures):
     """(passed, reason) from the lane's own figures: no bit errors over 127 compared bits or more."""
     try:

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from lane_make import commit as commit_label  # noqa: E402
+from lane_make import commit as commit_label, simple_table  # noqa: E402
 
 CONFIG = "signoff/tx16.toml"
 UI = 62.5e-12
@@ -243,10 +243,7 @@ def table(rows, stop_ui, devices):
         lines.append((name, f"{devices[name]}", f"{100 * devices[name] / whole:.1f}", f"{row['cpu_s'] / stop_ui:.3f}",
                       f"{saving / stop_ui:.3f}", f"{100 * saving / base['cpu_s']:.1f}", f"{row['steps']}",
                       f"{row['iterations']}"))
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join([rule, body[0], rule, *body[1:], rule]) + "\n"
+    return simple_table(lines)
 
 
 def subcircuits(texts):

@@ -9,7 +9,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from lane_make import simple_table  # noqa: E402
 from txmodel import channel, measure, model, prbs  # noqa: E402
 
 UI = 62.5e-12
@@ -76,10 +78,7 @@ def table(rows):
         change = 100 * (row["idle_mv"] - row["steady_mv"]) / row["steady_mv"]
         lines.append((f"{row['lead_words']}", f"{row['steady_mv']:.2f}", f"{row['idle_mv']:.2f}", f"{change:+.2f}",
                       f"{row['steady_ui']:.3f}", f"{row['idle_ui']:.3f}"))
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join([rule, body[0], rule, *body[1:], rule]) + "\n"
+    return simple_table(lines)
 
 
 def main():

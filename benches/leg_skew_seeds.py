@@ -5,9 +5,9 @@ import math
 import re
 import subprocess
 import sys
-import threading
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,23 +55,12 @@ def run_one(seed, runs=RUNS):
 
 
 def run_all(seeds, runs=RUNS, workers=WORKERS):
-    pending = list(seeds)
-    lock = threading.Lock()
+    def one(seed):
+        print(f"leg_skew at {CORNER}, {'no mismatch' if seed is None else f'seed {seed}'}", flush=True)
+        run_one(seed, runs)
 
-    def worker():
-        while True:
-            with lock:
-                if not pending:
-                    return
-                seed = pending.pop(0)
-                print(f"leg_skew at {CORNER}, {'no mismatch' if seed is None else f'seed {seed}'}", flush=True)
-            run_one(seed, runs)
-
-    threads = [threading.Thread(target=worker) for _ in range(workers)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
+    with ThreadPoolExecutor(workers) as pool:
+        list(pool.map(one, seeds))
 
 
 # Reading the runs

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from lane_make import RUN_FILE, read_figures  # noqa: E402
+from lane_make import RUN_FILE, read_figures, simple_table  # noqa: E402
 
 UI_PS = 62.5
 EYE_PCT = 1.0
@@ -140,10 +140,7 @@ def lever_table(reference, runs):
                       f"{phase:.2f}", f"{run['time_steps']:.0f}", f"{run['newton_iterations']:.0f}",
                       f"{run['rejected_steps']:.0f}", f"{run['cpu_s_per_bit']:.3f}", f"{fewer:+.1f}", f"{saving:+.1f}",
                       "held" if within else "broken"))
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join([rule, body[0], rule, *body[1:], rule]) + "\n"
+    return simple_table(lines)
 
 
 def main():

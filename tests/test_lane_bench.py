@@ -1110,3 +1110,10 @@ def test_the_eye_of_codes_is_judged_at_the_delays_given():
 
     with pytest.raises((ValueError, KeyError, TypeError)):
         lane_bench.eye_at(pulse, found, (2, 32), {"pre": 0.0, "main": 0.0})
+
+
+def test_a_simple_table_pads_each_column_to_its_widest_cell():
+    text = lane_make.simple_table([("seed", "ps"), ("11", "3.112"), ("none", "1")])
+    assert text == "====  =====\nseed  ps\n====  =====\n11    3.112\nnone  1\n====  =====\n"
+    with pytest.raises(IndexError):
+        lane_make.simple_table([])
