@@ -1089,3 +1089,35 @@ A leaner predriver that did not converge in forced mode
   bench's forced-mode impedance deck then failed its operating point at
   tt (timestep too small on node pre0), so this predriver is not in the
   slice yet and the 25-device predriver stays.
+
+The leaner predriver in the clean-clone CI run
+  The leaner predriver came back with its forced-mode deck started from
+  the loaded operating point, and with predrv_main holding x_b low outside
+  the data mode, because a disabled trim gate was otherwise pulled 0.21 V
+  off its rail through the 12 fins of x. It met every row that was run by
+  hand at tt and ss_105. The CI run of commit 7160c9e then ran it at every
+  corner and found two disabled gates off their rail at ss_m40 and three at
+  ff_m40 (mode_off_legs), one state of the driver's code run still moving
+  at ss_105 (code_run_settled, with the 40 ps peak holds). It also took
+  more energy, not less (0.4246 against 0.418 pJ/bit in a hand run of the
+  tt lane, the predrivers 0.126 against 0.120). It was taken out again,
+  and the 25-device predriver stays until the disabled gates hold at the
+  cold corners.
+
+Trim waits without the step cap
+  Running the middle of each comparator trim wait without the 2 ps step
+  cap cut the mismatch bench's decisions by about a quarter, but moved the
+  last trim decision of three seeds by one code at tt and ff_m40. In the
+  CI run of commit 7160c9e the level searches of seed 15 at ss_m40 and of
+  seed 20 at ff_105 ended 15 codes apart against the 12-code rule. These
+  seeds already sit near that rule, because the comparator trim truncates
+  and leaves up to a whole step. The change stays out until the trim rounds.
+
+LMS that swings between two codes
+  At ss_m40 the cursor delays measured at codes (2, 37) made LMS choose
+  (3, 36), and those measured at (3, 36) chose (2, 37) again, so the lane
+  bench stopped after three leg-skew runs. The preparation now keeps the
+  code pair of such a cycle with the better model eye, each judged at its
+  own measured delays. Its first version judged the codes on the driver
+  characterisation itself, whose delays are unset, and failed in the CI
+  run of commit a146eaf. A test now calls the judge on such a driver.
