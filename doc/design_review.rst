@@ -559,14 +559,21 @@ the plan's.
      - CI on a clean clone takes about 60 minutes and 22,000 CPU s on 8
        cores, over three hours on 2 cores, past CI's two-hour limit.
      - Faults aimed at short benches (T11), the flow's pin access made
-       once, a 2 ps data run in the driver bench, the comparator's
-       characterisation in shorter runs, and the logic bench measuring
-       only what its model reads. The lane's profile by device group
-       (``make lane-profile``) and its levers are in doc/step_study.rst. A
-       leaner predriver is not in the slice yet, and the lane cost about 3.2
-       to 3.5 CPU s a simulated bit in the CI run named in the README.
-     - *Open* (ci_cost in signoff/pending, with the CPU s of each bench
-       from the CI run named in the README).
+       once, shorter driver and comparator characterisation runs, one
+       leg-skew run in a lane's preparation, trim waits of the mismatch
+       bench without the 2 ps step cap, and the logic bench measuring only
+       what its model reads. The lane's profile by device group
+       (doc/lane_profile.rst, ``make lane-profile``) puts about 41% of its
+       cost in the predrivers, 20% in the decoders and 12% in tx_cal, the
+       last two static in a lane but evaluated at every Newton iteration.
+       Clocks and data from behavioural sources that set no breakpoints,
+       looser tolerances checked against a 1 ps run (doc/lane_levers.rst)
+       and one lead-in word (169 UI for 127 bits) cut the lane. A leaner
+       predriver (2,941 devices against 3,125) failed mode_off_legs at the
+       cold corners in CI and is not in the slice (doc/failures.rst).
+     - *Open* (ci_cost in signoff/pending). The CI run of dbefc3a took
+       37.9 minutes and 14,787 CPU s, and its lane transients 2.43 to 2.80
+       CPU s a simulated bit against 2 (README, CPU s by bench).
    * - T3
      - medium
      - The comparator trim keeps the code below its crossing and leaves up
@@ -647,8 +654,9 @@ the plan's.
        where it should be 3.1 mV below). Each patch's first lines name the
        figure that it moves.
      - signoff sim of the leg_dec and tx_cal benches on patched copies
-       (about 130 and 24 CPU s), and the faults check of the CI run named
-       in the README.
+       (about 230 CPU s over five corners since the leg_dec deck carries
+       the select decoupling, and 24 CPU s), and the faults check of the
+       CI run named in the README.
    * - T12
      - low
      - tests/test_output_impedance.py skips when ngspice is missing, and

@@ -14,14 +14,14 @@ The three cursors come from one set of quarter-rate lanes. Window j of a mux4 is
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 276b5fd (2026-12-22, 8 cores, nothing else running), called the CI run below. Its last line was SIGNOFF PASS: 71 of 71 rows met and the four planted faults caught. CI's own time and CPU budgets are not met and stay open in `signoff/pending` (ci_cost, below). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (177 bits simulated in each run, including lead-in, pipeline latency and channel delay).
+The figures below come from one run of `.ci/run` on a clean clone of commit dbefc3a (2026-12-22, 8 cores, nothing else running), called the CI run below. Its last line was SIGNOFF PASS: spec 72 of 72 items and the four planted faults caught. CI's own time and CPU budgets are not met and stay open in `signoff/pending` (ci_cost, below). "Transistors" means the schematic netlists of the leaf cells in ngspice with the ASAP7 BSIM-CMG models; no layout exists yet, so no figure is from an extracted layout. The lane figures are for 127 PRBS7 bits compared at the far-end pad (169 bits simulated in each run, including one lead-in word, pipeline latency and channel delay).
 
 | figure | limit | tt | ss_m40 | ss_105 | ff_m40 | ff_105 | from |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors (127 bits) | 0 | 0 | 0 | 0 | 0 | 0 | transistors, whole lane |
-| far-end eye height (mV) | 60 min, slow | 127.8 | 123.1 | 122.4 | 138.2 | 136.3 | transistors, whole lane |
-| far-end eye width (UI) | 0.5 min, slow | 0.892 | 0.887 | 0.885 | 0.911 | 0.903 | transistors, whole lane |
-| energy (pJ/bit) | 0.75 max, tt | 0.418 | 0.368 | 0.377 | 0.463 | 0.476 | transistors, whole lane |
+| far-end eye height (mV) | 60 min, slow | 127.9 | 123.1 | 122.4 | 138.0 | 136.3 | transistors, whole lane |
+| far-end eye width (UI) | 0.5 min, slow | 0.892 | 0.887 | 0.884 | 0.909 | 0.902 | transistors, whole lane |
+| energy (pJ/bit) | 0.75 max, tt | 0.425 | 0.375 | 0.384 | 0.472 | 0.485 | transistors, whole lane |
 | FFE codes pre / post |  | 2 / 32 | 2 / 37 | 2 / 40 | 1 / 25 | 1 / 27 | LMS on the model, written through tx_ctrl |
 | zq codes pu / pd, level, cmp_trim |  | 57 / 61, 0, 31 | 87 / 90, -1, 31 | 106 / 100, -1, 31 | 19 / 26, -1, 31 | 27 / 32, 0, 31 | tx_ctrl bring-up on the corner's calibration model |
 | impedance after calibration, high / low (ohm) | 45 to 55 | 49.72 / 49.57 | 49.30 / 49.38 | 49.28 / 49.48 | 50.39 / 50.25 | 50.44 / 50.24 | transistors, driver bench, at tx_ctrl's codes |
@@ -36,20 +36,20 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 276b
 | comparator decision at 1 mV (ps), lost at 500 MHz | 1000 max, 0 | 77, 0 | 108, 0 | 112, 0 | 53, 0 | 59, 0 | transistors, comparator bench |
 | replica pull-down against driver (%) | 3 max | 0.21 | 0.17 | 0.16 | 0.32 | 0.24 | transistors, replica bench |
 | replica search code less driver's crossing, pu / pd (codes) |  | -0.39 / -0.30 | -0.12 / -0.11 | -0.25 / -0.56 | +0.15 / +0.44 | -0.05 / -0.36 | transistors and the search model, replica bench |
-| leg skew, codes 0 / 0 and 6 / 47 (ps) | 2 max | 1.09 | 1.02 | 1.21 | 1.81 | 1.12 | transistors, leg_skew bench |
-| leg skew at the lane's own codes (ps) | 2 max | 1.11 | 0.97 | 1.18 | 1.62 | 1.19 | transistors, lane bench |
-| leg skew at codes 6 / 47, mux4 and predrv wire loads doubled (ps) |  | 1.85 | 2.60 | 4.22 | 1.94 | 1.58 | transistors, leg_skew bench |
-| spread of main, pre and post switch gates in the lane (ps) |  | 0.20 | 0.26 | 0.72 | 0.06 | 0.06 | transistors, whole lane |
-| model eye height, LMS / best codes (mV) |  | 137.0 / 141.3 | 131.0 / 134.3 | 130.9 / 134.2 | 146.2 / 147.7 | 144.3 / 147.4 | model |
-| model eye against the lane (%) | 20 max, slow | 4.6 | 6.0 | 6.5 | 5.2 | 5.1 | model and transistors |
-| IBIS-AMI eye height (mV), against the lane (%) | 20 max, slow | 127.84, 0.00 | 124.07, 0.83 | 123.71, 1.08 | 137.86, 0.22 | 136.49, 0.15 | IBIS-AMI model in pyibis-ami, and transistors |
+| leg skew, codes 0 / 0 and 6 / 47 (ps) | 2 max | 1.10 | 1.04 | 1.13 | 1.85 | 1.11 | transistors, leg_skew bench |
+| leg skew at the lane's own codes (ps) | 2 max | 1.09 | 0.99 | 1.10 | 1.65 | 1.18 | transistors, lane bench's leg-skew transient |
+| leg skew at codes 6 / 47, mux4 and predrv wire loads doubled (ps) |  | 1.81 | 2.53 | 4.16 | 1.92 | 1.57 | transistors, leg_skew bench |
+| spread of main, pre and post switch gates in the lane (ps) |  | 0.14 | 0.28 | 0.67 | 0.14 | 0.07 | transistors, whole lane |
+| model eye height, LMS / best codes (mV) |  | 137.0 / 141.3 | 131.0 / 134.3 | 130.9 / 134.3 | 146.2 / 147.7 | 144.3 / 147.4 | model |
+| model eye against the lane (%) | 20 max, slow | 4.5 | 5.9 | 6.5 | 5.2 | 5.0 | model and transistors |
+| IBIS-AMI eye height (mV), against the lane (%) | 20 max, slow | 127.84, 0.04 | 123.73, 0.48 | 123.39, 0.80 | 137.54, 0.36 | 135.99, 0.22 | IBIS-AMI model in pyibis-ami, and transistors |
 | model eye width at 1e-12 (UI) |  | 0.808 | 0.805 | 0.805 | 0.808 | 0.810 | model estimate |
 | eye lost to +-3 ps phase skew (mV) |  | 34.3 | 33.9 | 33.7 | 40.0 | 36.8 | model |
 | rank-1 worst setup or hold margin (ps) | 0 min | 112.4 | 103.7 | 99.6 | 111.3 | 112.6 | transistors, retime bench |
 | differential offset after the level trim, worst of 10 seeds (mV) | 10 max | 0.335 | 0.484 | 0.352 | 0.290 | 0.282 | transistors with mismatch, mismatch bench |
 | differential offset before the level trim, worst of 10 seeds (mV) |  | 0.053 | 0.080 | 0.074 | 0.050 | 0.077 | transistors with mismatch, mismatch bench |
 | impedance at zq code 64 and 127, high level (ohm) |  | 47.9, 35.9 | 55.4, 41.5 | 60.4, 45.2 | 38.5, 28.9 | 40.6, 30.5 | transistors, driver bench branch curves |
-| CPU seconds a simulated bit |  | 3.34 | 3.31 | 3.20 | 3.49 | 3.42 | ngspice, whole lane, with the other benches on 8 cores |
+| CPU seconds a simulated bit |  | 2.71 | 2.65 | 2.52 | 2.80 | 2.66 | ngspice, whole lane, with the other benches on 8 cores |
 
 The mismatch bench draws a threshold offset of 25 mV / sqrt(fins) for every device of the driver, its cursor muxes and the comparator, with ten fixed seeds (11 to 20) at each corner, and runs the comparator trim and the level trim with the logic's rules on the transistor comparator's decisions. Each decision is one strobe standing for the logic's majority of five, because ngspice is noiseless. No trim of any seed set its failure flag (doc/mismatch.rst).
 
@@ -61,13 +61,13 @@ With the FFE off the far-end eye is closed. Bench lane_ffe_off runs the lane wit
 
 | figure, FFE off | ss_m40 | ss_105 |
 |---|---|---|
-| bit errors (127 bits) | 5 | 5 |
+| bit errors (127 bits) | 6 | 5 |
 | far-end eye height (mV) | -19.3 | -24.7 |
 | far-end eye width (UI) | 0 | 0 |
 | energy (pJ/bit) | 0.315 | 0.325 |
-| CPU s a simulated bit | 3.313 | 3.305 |
+| CPU s a simulated bit | 2.621 | 2.514 |
 
-The model's FFE-off eye is -9.6 mV at ss_m40 over the same bits (-10.9 to -9.9 mV over the corners, model bench), so the transistors close the FFE-off eye 10 to 15 mV further, where with the taps on the model stays within 6.5%. The FFE buys about 142 to 147 mV of eye at the slow corners.
+The model's FFE-off eye is -9.9 mV at ss_m40 over the same bits (-10.9 to -9.9 mV over the corners, model bench), so the transistors close the FFE-off eye 9 to 15 mV further, where with the taps on the model stays within 6.5%. The FFE buys about 142 to 147 mV of eye at the slow corners.
 
 ### Doubled wire loads
 
@@ -76,24 +76,24 @@ Bench lane_wire2x runs two lanes side by side from one preparation: a reference 
 | figure | tt | ss_m40 | ss_105 |
 |---|---|---|---|---|
 | bit errors, doubled / reference (127 bits) | 0 / 0 | 0 / 0 | 0 / 0 |
-| far-end eye height, doubled / reference (mV) | 128.2 / 127.8 | 123.5 / 123.0 | 122.5 / 122.4 |
-| eye height shift (mV) | +0.40 | +0.46 | +0.11 |
-| far-end eye width, doubled / reference (UI) | 0.888 / 0.892 | 0.885 / 0.887 | 0.892 / 0.885 |
-| eye width shift (UI) | -0.004 | -0.003 | +0.008 |
-| energy, doubled / reference (pJ/bit) | 0.451 / 0.418 | 0.402 / 0.368 | 0.412 / 0.377 |
-| energy shift (pJ/bit) | +0.0334 | +0.0336 | +0.0347 |
-| leg skew at the lane's codes, doubled / reference (ps) | 1.87 / 1.11 | 2.62 / 0.97 | 4.13 / 1.18 |
-| leg skew shift (ps) | +0.76 | +1.65 | +2.95 |
-| main, pre and post switch delay shift (ps) | +11.0, +9.8, +11.1 | +16.3, +14.5, +16.2 | +18.2, +16.2, +18.1 |
-| spread of the switch gates, doubled (ps) | 1.42 | 1.93 | 2.58 |
-| spread shift (ps) | +1.22 | +1.67 | +1.86 |
+| far-end eye height, doubled / reference (mV) | 128.3 / 127.9 | 123.4 / 123.1 | 122.3 / 122.4 |
+| eye height shift (mV) | +0.39 | +0.28 | -0.09 |
+| far-end eye width, doubled / reference (UI) | 0.888 / 0.892 | 0.886 / 0.887 | 0.892 / 0.884 |
+| eye width shift (UI) | -0.004 | -0.001 | +0.008 |
+| energy, doubled / reference (pJ/bit) | 0.460 / 0.425 | 0.410 / 0.375 | 0.420 / 0.384 |
+| energy shift (pJ/bit) | +0.0349 | +0.0350 | +0.0362 |
+| leg skew at the lane's codes, doubled / reference (ps) | 1.83 / 1.09 | 2.55 / 0.99 | 4.07 / 1.10 |
+| leg skew shift (ps) | +0.74 | +1.56 | +2.96 |
+| main, pre and post switch delay shift (ps) | +11.1, +9.8, +11.1 | +16.3, +14.5, +16.1 | +18.2, +16.1, +18.0 |
+| spread of the switch gates, doubled (ps) | 1.41 | 1.86 | 2.59 |
+| spread shift (ps) | +1.27 | +1.58 | +1.92 |
 | post-gate glitches, doubled | 0 | 0 | 0 |
 | codes pre / post, zq pu / pd | 2 / 32, 57 / 61 | 2 / 37, 87 / 90 | 2 / 40, 106 / 100 |
-| CPU s: preparation, reference lane, doubled lane | 214 (and 51 of stored runs), 578, 575 | 94 (and 160), 615, 610 | 87 (and 163), 600, 605 |
+| CPU s: preparation, reference lane, doubled lane | 142, 453, 451 | 160, 440, 432 | 143, 411, 413 |
 
-Doubling the loads delays every switch gate by 10 to 11 ps at tt and 14 to 18 ps at the slow corners, but the three cursors move together within 2 ps, so the far-end eye moves by less than 0.5 mV and 0.01 UI and no bit is lost. The energy rises by about 0.034 pJ/bit, nearly all of it in the predrv cells and in the cursor buffers that charge the predrv input nets (at tt the predrv cells +0.027, the cursor buffers +0.007 and mux4 +0.001 pJ/bit, the legs -0.002). The leg skew at the lane's own codes reaches 2.62 ps at ss_m40 and 4.13 ps at ss_105, past the plan's 2 ps, and the lane's switch spread 1.93 and 2.58 ps. The reference lanes give the same figures as the lane bench at their corners to the last digit printed, and every run's blocks add up to its supply's energy within 0.001%. Each transient took 3.2 to 3.5 CPU s a simulated bit with its partner and the other benches beside it. The preparation read 51 to 163 CPU s of calibration runs that other benches had stored in build/store.
+Doubling the loads delays every switch gate by 10 to 11 ps at tt and 14 to 18 ps at the slow corners, but the three cursors move together within 2 ps, so the far-end eye moves by less than 0.4 mV and 0.01 UI and no bit is lost. The energy rises by about 0.035 pJ/bit, nearly all of it in the predrv cells and in the cursor buffers that charge the predrv input nets (at tt the predrv cells +0.029, the cursor buffers +0.007 and mux4 +0.001 pJ/bit, the legs -0.002). The leg skew at the lane's own codes reaches 2.55 ps at ss_m40 and 4.07 ps at ss_105, past the plan's 2 ps, and the lane's switch spread 1.86 and 2.59 ps. The reference lanes give the same figures as the lane bench at their corners to the last digit printed, and every run's blocks add up to its supply's energy within 0.001%. Each transient took 2.4 to 2.7 CPU s a simulated bit with its partner and the other benches beside it, and each preparation 143 to 160 CPU s, all of it the bench's own runs.
 
-The leg_skew bench's own doubled run at codes (6, 47) now doubles mux4 and predrv alone as well (doc/failures.rst). It gives 1.85 ps at tt, 2.60 at ss_m40, 4.22 at ss_105, 1.94 at ff_m40 and 1.58 at ff_105 (CI run, transistors, 124 to 145 CPU s a corner), with the single-wire figures unchanged. That is above the plan's 2 ps at both slow corners, where the worst gates belong to the pre legs (gp_pre1_n at ss_m40, gn_pre2_p at ss_105). Its row (leg_skew_wire2x) only reports.
+The leg_skew bench's own doubled run at codes (6, 47) now doubles mux4 and predrv alone as well (doc/failures.rst). It gives 1.81 ps at tt, 2.53 at ss_m40, 4.16 at ss_105, 1.92 at ff_m40 and 1.57 at ff_105 (CI run, transistors, 106 to 156 CPU s a corner, from a settled start), with the single-wire figures unchanged. That is above the plan's 2 ps at both slow corners, where the worst gates belong to the pre legs (gp_pre1_n at ss_m40, gn_pre2_p at ss_105). Its row (leg_skew_wire2x) only reports.
 
 ### Energy by block
 
@@ -101,19 +101,19 @@ The lane benches run their own copy of the hand-written levels in which the inst
 
 | block | cells | energy (pJ/bit) | share (%) | doubled wire loads (pJ/bit) |
 |---|---|---|---|---|
-| clkbuf | clock buffers, CK2G and the four CK4G phases (5 clkbuf) | 0.01091 | 2.6 | 0.01094 |
+| clkbuf | clock buffers, CK2G and the four CK4G phases (5 clkbuf) | 0.01092 | 2.6 | 0.01094 |
 | ser2 | 2:1 stage (ser2) | 0.00119 | 0.3 | 0.00119 |
-| retime | rank 1, balance flops, lanes and post copies (32 retime_ff) | 0.00220 | 0.5 | 0.00220 |
-| mux4 | cursor muxes (6 mux4) | 0.01164 | 2.8 | 0.01258 |
+| retime | rank 1, balance flops, lanes and post copies (32 retime_ff) | 0.00215 | 0.5 | 0.00215 |
+| mux4 | cursor muxes (6 mux4) | 0.01215 | 2.9 | 0.01310 |
 | decode | code decoders (2 leg_dec, level_dec) | 0.00002 | 0.0 | 0.00002 |
-| curbuf | cursor buffers (6 curbuf) | 0.03207 | 7.7 | 0.03890 |
-| predrv | pre-drivers (44 predrv) | 0.11975 | 28.7 | 0.14707 |
-| leg | legs with the termination current (58 sst_leg) | 0.23634 | 56.6 | 0.23461 |
+| curbuf | cursor buffers (6 curbuf) | 0.03354 | 7.9 | 0.04067 |
+| predrv | pre-drivers (18 predrv, 26 predrv_main) | 0.12507 | 29.4 | 0.15358 |
+| leg | legs with the termination current (58 sst_leg) | 0.23654 | 55.6 | 0.23483 |
 | replica | impedance replicas (zq_replica) | 0.00001 | 0.0 | 0.00001 |
-| reference | VDD/2 divider | 0.00198 | 0.5 | 0.00198 |
+| reference | VDD/2 divider | 0.00203 | 0.5 | 0.00202 |
 | comparator | input mux and comparator (cmp_mux, strongarm) | 0.00153 | 0.4 | 0.00153 |
-| sum | | 0.4176 | | 0.4510 |
-| supply | | 0.4176 | 100 | 0.4510 |
+| sum | | 0.4251 | | 0.4600 |
+| supply | | 0.4251 | 100 | 0.4600 |
 
 The legs' energy includes the current into the channel and the termination. The reference divider shows about 30% more than its steady 35 uA (0.0015 pJ/bit), because its 1 pF still charges through 5 kohm from the ramped start while the compared bits run (vmid was at 0.19 V after 4 ns in a short run of tx_cal alone at tt). The comparator's figure is the current of its two trim DACs. To check that the probes do not move the lane, a trial of 65 simulated bits at tt (codes 2 / 32 and 57 / 61) was run with the zero-volt sources (commit 335eb26) and on the netlists of commit c454405, which have none. The far-end voltages agreed within 4.4 uV and the switch phases within 1 fs.
 
@@ -131,7 +131,7 @@ The bring-up trace is tx_ctrl in Icarus against the ss_105 calibration model tha
 
 ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst). Its clocks and d8 come from behavioural sources, which set no breakpoints, and it runs with abstol 1e-9, vntol 1e-5 and reltol 2e-3. Together they take a fifth of the lane's time steps and Newton iterations away and stay within the same bounds, and the lanes send one lead-in word, where the model's eye of the compared bits is the same as with two (doc/step_study.rst).
 
-The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells (doc/comparator.rst). Each of these runs is made once a corner and read by every bench that needs it, from build/store (doc/calibration_model.rst). Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration_model.rst). tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers.
+The lane's zq and level codes come from tx_ctrl itself. At each corner the lane bench runs the bring-up in Icarus against that corner's calibration model and takes the codes that the logic applies, and the FFE taps come from LMS on the model and are written through the registers. The calibration model is built from three runs at the same corner: the driver's branch curves, the currents of the zq_replica cell at every code, and the offset, trim step and decision time of the comparator cells (doc/comparator.rst). Every bench that needs the model makes these runs itself, at its own corner and in its own run folder (doc/calibration_model.rst). Its comparator noise (0.2 mV rms, fixed seed) is a stand-in, because ngspice's transient is noiseless. The driver bench runs the same bring-up and measures the impedance after calibration on transistors at the codes found (doc/calibration_model.rst). tx_lane holds the calibration level (tx_cal, with zq_replica, cmp_mux and strongarm), so the lane's energy includes its current. The lane benches tie its ports as tx_ctrl leaves them in the data mode (cmp_clk low, cmp_sel 0, no swap, the applied cmp_trim), put the 400 ohm reference on zq and load cmp_out and cmp_done with kit buffers.
 
 
 ## IBIS-AMI model
@@ -147,13 +147,13 @@ The figures below come from the flow bench of the CI run, which runs the flow on
 | figure | limit | value |
 |---|---|---|
 | router violations | 0 | 0 |
-| setup slack, slow / fast (ns) | 0 min | 0.0728 / 0.1627 |
-| hold slack, slow / fast (ns) | 0 min | 0.0178 / 0.0232 |
+| setup slack, slow / fast (ns) | 0 min | 0.0724 / 0.1625 |
+| hold slack, slow / fast (ns) | 0 min | 0.0165 / 0.0236 |
 | derate read back (%) | 5 min | 5.00 |
-| cells, tie cells included | | 2,292 |
-| design area (um2), utilisation | | 309, 40% |
-| CPU s, flow and timing | | 517 (511 in the flow) |
-| wall time (s) | | 537 |
+| cells, tie cells included | | 2,289 |
+| design area (um2), utilisation | | 308, 39% |
+| CPU s, flow and timing | | 422 (417 in the flow) |
+| wall time (s) | | 424 |
 
 The worst setup path at the slow corner is tx_ser32's word marker from CK2G falling to the next rising edge, half a cycle. The worst hold paths are a register input at the slow corner and the comparator's synchroniser in tx_ctrl at the fast one.
 
@@ -241,23 +241,23 @@ make leg-skew-seeds     # the leg_skew bench at ff_m40 over mismatch seeds 11 to
 
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make lane-profile` runs a short trial lane at tt with each device group taken out in turn and writes the lane's cost by group (doc/lane_profile.rst, part of doc/step_study.rst). `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
-`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit 3d022bc with an empty HOME and nothing else running, it ended with SIGNOFF PASS (72 of 72 items, faults 4 of 4) after 39.6 minutes on 8 cores and took 16,000 CPU s (user 15,871 and system 128), against CI's budgets of 30 minutes and 9,000 CPU s. Both are missed, by 9.6 minutes and 7,000 CPU s, and stay open in `signoff/pending` (ci_cost). The table gives the CPU s that each bench printed in that run beside the plan's budget for it. Every bench makes its own runs, and a lane bench counts its preparation and every transient.
+`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit dbefc3a with an empty HOME and nothing else running, it ended with SIGNOFF PASS (spec 72 of 72 items, faults 4 of 4 in 428 s) after 37.9 minutes on 8 cores and took 14,787 CPU s (user 14,653 and system 134), against CI's budgets of 30 minutes and 9,000 CPU s. Both are missed, by 7.9 minutes and 5,787 CPU s, and stay open in `signoff/pending` (ci_cost). The table gives the CPU s that each bench printed in that run beside the plan's budget for it. Every bench makes its own runs, and a lane bench counts its preparation and every transient that it runs side by side.
 
 | bench | CPU s, CI run | budget |
 |---|---|---|
-| lanes: lane (5 corners, with the single-one lane at tt), lane_ffe_off (2), lane_wire2x (3, two transients each) | 9,015 (4,070, 1,203, 3,742) | 4,400 |
-| mismatch | 1,749 (208 to 609 a corner) | 1,000 |
-| driver | 1,072 (130 to 259 a corner) | 750 |
-| leg_skew | 656 | 500 |
-| logic | 287 | 250 |
-| model | prints no CPU time | 200 |
-| circuit and logic faults, with the flow's layout fault | 395 s of wall time for the four; no CPU time printed | 300 and 400 of the flow's 800 |
-| comparator, replica, tx_cal; channel, retime, mux4, leg_dec and level_dec decks | 349; the decks print no CPU time | 450 |
-| flow | 390 | 400 of 800 |
-| AMI (in the lane benches) | 0.1 a lane | 100 |
-| setup, netlists, the project's tests (857), the decks, the faults, the model bench and signoff itself | about 2,480, the rest of the total | 200 for build and tests |
+| lanes: lane (5 corners, with the single-one lane at tt), lane_ffe_off (2), lane_wire2x (3, two transients each) | 7,424 (3,324, 1,049, 3,051) | 4,400 |
+| mismatch | 1,959 (232 to 680 a corner) | 1,000 |
+| driver | 1,007 (134 to 237 a corner) | 750 |
+| leg_skew | 619 | 500 |
+| logic | 295 | 250 |
+| model | 483 (92 to 106 a corner) | 200 |
+| circuit and logic faults, with the flow's layout fault | 428 s of wall time for the four; no CPU time printed | 300 and 400 of the flow's 800 |
+| comparator, replica, tx_cal; channel, retime, mux4, leg_dec and level_dec decks | 373; the decks print no CPU time | 450 |
+| flow | 422 | 400 of 800 |
+| AMI (in the lane benches) | below 1 a lane | 100 |
+| setup, netlists, the project's tests, the decks, the faults and signoff itself | about 2,206, the rest of the total | 200 for build and tests |
 
-Each transient of the lanes took 2.85 to 3.13 CPU s a simulated bit, against the plan's 2. The locked limits name three lane benches (lane, lane_ffe_off and lane_wire2x), and signoff runs each bench at each corner on its own, so CI runs 14 transients from 10 preparations: the single-one lane shares the tt lane's preparation, and each doubled-wire lane runs its single-wire reference beside it.
+Each transient of the lanes took 2.43 to 2.80 CPU s a simulated bit, against the plan's 2, and each preparation 46 to 160 CPU s. The locked limits name three lane benches (lane, lane_ffe_off and lane_wire2x), and signoff runs each bench at each corner on its own, so CI runs 14 transients from 10 preparations: the single-one lane shares the tt lane's preparation, and each doubled-wire lane runs its single-wire reference beside it. The lane's cost by device group is in doc/lane_profile.rst, and the levers tried on it in doc/lane_levers.rst.
 
 ## Files
 
@@ -281,4 +281,4 @@ Each transient of the lanes took 2.85 to 3.13 CPU s a simulated bit, against the
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. CI takes more time and CPU time than its budgets (ci_cost), and the flow bench with its layout fault took 1,068 CPU s against its 800 (table above). The leg skew with doubled wire loads exceeds the plan's 2 ps at the slow corners, a stretch row that only reports. With threshold mismatch drawn on the cursor muxes and the driver, the leg skew at ff_m40 exceeds its 2 ps at every one of ten seeds, 4.48 ps at worst (leg_skew_mismatch, doc/leg_skew_seeds.rst).
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. CI takes more time and CPU time than its budgets (ci_cost, table above). The leg skew with doubled wire loads exceeds the plan's 2 ps at the slow corners, a stretch row that only reports. With threshold mismatch drawn on the cursor muxes and the driver, the leg skew at ff_m40 exceeds its 2 ps at every one of ten seeds, 4.48 ps at worst (leg_skew_mismatch, doc/leg_skew_seeds.rst).
