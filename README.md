@@ -119,15 +119,15 @@ The legs' energy includes the current into the channel and the termination. The 
 
 ![Bathtub at ss_105](doc/img/bathtub_ss_105.png)
 
-The bathtub is the model's at ss_105 with the LMS taps (pre 2, post 39), from the model bench's driver characterisation at that corner in the CI run (doc/model.rst), with 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. Its width at 1e-12 is an estimate of the model, 0.805 UI.
+The bathtub is the model's at ss_105 with the LMS taps (pre 2, post 39), from the model bench's driver characterisation at that corner in the CI run of commit 276b5fd (doc/model.rst), with 1 mV rms of noise and 0.3 ps rms of random jitter at the far end. Its width at 1e-12 is an estimate of the model, 0.805 UI.
 
 ![LMS training at tt](doc/img/training.png)
 
-The training plot is the model's LMS at tt on the driver characterisation that the tt lane bench of the CI run made at tx_ctrl's zq codes, where it chose pre 2 and post 32. LMS chooses pre 1 or 2 where the exhaustive search of all 336 code pairs finds pre 0, a few mV better in the model at every corner (table above, and doc/model.rst on why the two differ).
+The training plot is the model's LMS at tt on the driver characterisation that the tt lane bench of the CI run of commit 276b5fd made at tx_ctrl's zq codes, where it chose pre 2 and post 32. LMS chooses pre 1 or 2 where the exhaustive search of all 336 code pairs finds pre 0, a few mV better in the model at every corner (table above, and doc/model.rst on why the two differ).
 
 ![Bring-up at ss_105](doc/img/training_trace_ss_105.png)
 
-The bring-up trace is tx_ctrl in Icarus against the ss_105 calibration model that the logic bench of the same CI run built from transistor runs, with the comparator's offset set to 5 mV so that its trim has work to do (doc/bringup_trace.rst).
+The bring-up trace is tx_ctrl in Icarus against the ss_105 calibration model that the logic bench of the CI run of commit 276b5fd built from transistor runs, with the comparator's offset set to 5 mV so that its trim has work to do (doc/bringup_trace.rst).
 
 ngspice's devices are silent in a transient, so 127 error-free bits prove no low error rate. Rates from the model are estimates with the noise and jitter stated above. The lane runs its transient from ramped supplies with `uic` at a largest step of 1.75 ps with KLU, a step that moves the tt eye by less than 1% and the switch phases by less than 0.3 ps against a 1 ps run (doc/step_study.rst). Its clocks and d8 come from behavioural sources, which set no breakpoints, and it runs with abstol 1e-9, vntol 1e-5 and reltol 2e-3. Together they take a fifth of the lane's time steps and Newton iterations away and stay within the same bounds, and the lanes send one lead-in word, where the model's eye of the compared bits is the same as with two (doc/step_study.rst).
 
@@ -159,7 +159,7 @@ The worst setup path at the slow corner is tx_ser32's word marker from CK2G fall
 
 ![Routed tx_logic](doc/img/flow_layout.png)
 
-The plot shows M1 to M7 of the final GDS of the CI run's flow (`make flow-plot RUN=build/signoff/tx16/spec/flow/tt`). The planted layout fault (tests/faults/derate_late_only.patch) gives the derate for late paths only. In the CI run signoff applied it to a copy, whose flow read back a derate of 0% and so failed flow_derate, as the fault must; that run took 520 CPU s.
+The plot shows M1 to M7 of the final GDS of the flow in the CI run of commit 276b5fd (`make flow-plot RUN=build/signoff/tx16/spec/flow/tt`). The planted layout fault (tests/faults/derate_late_only.patch) gives the derate for late paths only. In the CI run signoff applied it to a copy, whose flow read back a derate of 0% and so failed flow_derate, as the fault must; that run took 520 CPU s.
 
 ## Ports of tx_lane
 
