@@ -296,7 +296,7 @@ echo leg_dec_errors = $&errors
 echo leg_dec_codes = $&slots
 echo leg_dec_outputs_checked = $&compared
 echo leg_dec_worst_deviation_mv = $&worst_mv
-echo leg_dec_settle_ps = $&settle_ps
+echo leg_dec_settle_allowed_ps = $&settle_ps
 quit
 .endc
 

@@ -248,7 +248,7 @@ code edge until the output stays within 10% of VDD of its final level:
 
 The code edge starts 20 ps into the slot, so a 1.25 ns slot leaves 1230 ps,
 about 30% more than post_sel4_b needs at ss_105. The deck prints that time as
-leg_dec_settle_ps. With the decoupling in place, the 250 ps slot that the
+leg_dec_settle_allowed_ps. With the decoupling in place, the 250 ps slot that the
 deck had before left 384 outputs wrong at ss_105 and 336 at ss_m40.
 
 The leg_dec deck sets chgtol to 0.1 fC. The default of 10 fC is more charge
@@ -278,7 +278,7 @@ The level_dec deck keeps its 4 ps step.
      - outputs read (128 sets of 38 outputs)
    * - leg_dec_worst_deviation_mv
      - largest distance of any output from its rail
-   * - leg_dec_settle_ps
+   * - leg_dec_settle_allowed_ps
      - time from the start of a code edge to the read (1230)
    * - level_dec_errors, level_dec_codes, level_dec_outputs_checked, level_dec_worst_deviation_mv
      - the same for level_dec (128 sets of 20 outputs)
