@@ -7,7 +7,8 @@ bring-up with one StrongARM comparator. The analog side of that loop is
 tx_cal (``spice/tx_cal.sp``). It holds the impedance replicas (zq_replica),
 a VDD/2 reference, the comparator's input mux (cmp_mux) and the comparator
 (strongarm). On the bench, pin zq carries the 400 ohm 1% reference resistor
-to ground.
+to ground. The codes are held between bring-ups, so they must be found again
+after the temperature or the supply moves (datasheet, Registers).
 
 The pull-up step runs in mode 10. Replica A, an eighth of one side's pull-up,
 works against the reference at pin zq, and the comparator sees zq against

@@ -124,12 +124,13 @@ there was met. The rows that were not measured are these:
 * The de-emphasis rows other than deemph_zero at the two fast crossings,
   where the driver bench skips its post-code sweep.
 
-The impedance after calibration is met at every crossing: zout_high and
-zout_low are 49.41 and 49.43 ohm at ss_hv_m40, 50.33 and 50.12 ohm at
-ff_lv_105, 49.19 and 49.34 ohm at ss_rclow_105, and 50.52 and 50.56 ohm at
-ff_rchigh_m40. The mismatch bench, the lanes and the logic bench were not
-run at the crossings (the lanes and the logic bench by design, the mismatch
-bench for its cost).
+The impedance after a bring-up at the crossing itself is met at every
+crossing: zout_high and zout_low are 49.41 and 49.43 ohm at ss_hv_m40, 50.33
+and 50.12 ohm at ff_lv_105, 49.19 and 49.34 ohm at ss_rclow_105, and 50.52
+and 50.56 ohm at ff_rchigh_m40. Codes carried over from another condition
+are not measured here (datasheet, Registers). The mismatch bench, the
+lanes and the logic bench were not run at the crossings (the lanes and the
+logic bench by design, the mismatch bench for its cost).
 
 The figures nearest their limits are the leg skew at ff_rchigh_m40 (1.63 ps
 against 2 ps, where the locked ff_m40 gave 1.81 ps in CI), the smallest zq

@@ -8,9 +8,10 @@ mikfibertx is a 16 Gb/s NRZ transmitter slice on ASAP7 for the retimer of a
 short-reach optical module, where it drives a linear VCSEL driver over a short
 lossy stripline. It takes a 32-bit word at 500 MHz and sends it through a
 source-series-terminated driver with a baud-spaced 3-tap FFE, whose codes
-LMS chooses on the channel's pulse response. At each start the logic
+LMS chooses on the channel's pulse response. At each bring-up the logic
 calibrates the driver's pull-up and pull-down impedance against a 400 ohm
-reference and trims the level offset, both through one StrongARM comparator.
+reference and trims the level offset, both through one StrongARM comparator,
+and it holds those codes until the next bring-up (see Registers).
 
 Unless a caption says otherwise, every figure comes from one run of
 ``.ci/run`` on a clean clone of commit 276b5fd on 2026-12-22 (the CI run).
@@ -28,7 +29,7 @@ bits prove no low error rate, and the error rates here are model estimates.
    far-end eye width (UI),"0.5 min, SS",0.892,0.885,0.903,"transistors, whole lane"
    energy (pJ/bit),"0.75 max, tt",0.418,0.377,0.476,"transistors, whole lane"
    "swing, FFE off (Vppd)","0.40 min, SS",0.702,0.668,0.737,"transistors, driver bench"
-   impedance after calibration (ohm),45 to 55,49.57 to 49.72,49.28 to 49.48,50.24 to 50.44,"transistors, driver bench"
+   "impedance after a bring-up at that corner (ohm)",45 to 55,49.57 to 49.72,49.28 to 49.48,50.24 to 50.44,"transistors, driver bench"
    offset after level trim (mV),10 max,0.335,0.484,0.290,"transistors with mismatch, mismatch bench"
    "largest de-emphasis, largest step (dB)","9 min, 1 max",41.8 / 0.55,14.9 / 0.46,not run,"transistors, driver bench"
    model eye against the lane (%),"20 max, SS",4.6,6.5,5.2,model and transistors
@@ -153,6 +154,22 @@ successive approximation. Steps 2 to 4 search straight and swapped and apply
 still pointing outwards, and it then applies its clamped mean all the same.
 A step whose strobe gets no decision keeps the reset code.
 
+The codes found at bring-up are held until the next bring-up, so the
+impedance after calibration holds at the temperature and supply where
+bring-up last ran. The switch is a fifth to a quarter of each leg's
+resistance (1,090 of 4,610 ohm in a unit pull-up and 885 of 4,695 ohm in a
+unit pull-down, at tt), and its resistance moves with temperature and supply
+while the code stays put. At 0.665 V on slow silicon, for example, bring-up
+applies zq_pu 87 at -40 °C and 106 at 105 °C (CI run). Codes found on slow
+silicon at 105 °C and 0.665 V and held at -40 °C and 0.735 V fail the 45 to
+55 ohm row, with the pull-up under 45 ohm. That case was run on the schematic
+netlists outside the project's benches, and no bench repeats it, because the
+driver bench and the crossed corners measure right after a bring-up at the
+condition they measure. Bring-up must therefore be rerun after the
+temperature or the supply moves, by a write of 0x03 to CTRL (0x01 when
+tx_data is sent). tx_en stays low and d32 is 0 until it ends, so the lane
+carries no data for the length of a bring-up (below).
+
 .. csv-table:: Bring-up timing
    :header: figure, value
 
@@ -210,7 +227,7 @@ the specification's. A blank limit means the figure is reported only.
    energy (pJ/bit),"0.75 max, tt",0.418,0.368,0.377,0.463,0.476,"transistors, whole lane"
    FFE codes pre / post,,2 / 32,2 / 37,2 / 40,1 / 25,1 / 27,"LMS on the model, written through tx_ctrl"
    "swing, FFE off (Vppd)","0.40 min, SS",0.702,0.668,0.669,0.737,0.737,"transistors, driver bench"
-   "impedance after calibration, high / low (ohm)",45 to 55,49.72 / 49.57,49.30 / 49.38,49.28 / 49.48,50.39 / 50.25,50.44 / 50.24,"transistors, driver bench"
+   "impedance after a bring-up at that corner, high / low (ohm)",45 to 55,49.72 / 49.57,49.30 / 49.38,49.28 / 49.48,50.39 / 50.25,50.44 / 50.24,"transistors, driver bench"
    "impedance error, model / measured, worst side high (%)",,-0.57 / -0.56,-1.41 / -1.39,-1.46 / -1.44,+0.77 / +0.78,+0.86 / +0.88,model and transistors
    largest de-emphasis (dB),"9 min, tt and SS",41.8,18.2,14.9,not run,not run,"transistors, driver bench"
    largest de-emphasis step (dB),"1 max, tt and SS",0.55,0.46,0.44,not run,not run,"transistors, driver bench"

@@ -24,7 +24,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit dbef
 | energy (pJ/bit) | 0.75 max, tt | 0.425 | 0.375 | 0.384 | 0.472 | 0.485 | transistors, whole lane |
 | FFE codes pre / post |  | 2 / 32 | 2 / 37 | 2 / 40 | 1 / 25 | 1 / 27 | LMS on the model, written through tx_ctrl |
 | zq codes pu / pd, level, cmp_trim |  | 57 / 61, 0, 31 | 87 / 90, -1, 31 | 106 / 100, -1, 31 | 19 / 26, -1, 31 | 27 / 32, 0, 31 | tx_ctrl bring-up on the corner's calibration model |
-| impedance after calibration, high / low (ohm) | 45 to 55 | 49.72 / 49.57 | 49.30 / 49.38 | 49.28 / 49.48 | 50.39 / 50.25 | 50.44 / 50.24 | transistors, driver bench, at tx_ctrl's codes |
+| impedance after a bring-up at that corner, high / low (ohm) | 45 to 55 | 49.72 / 49.57 | 49.30 / 49.38 | 49.28 / 49.48 | 50.39 / 50.25 | 50.44 / 50.24 | transistors, driver bench, at tx_ctrl's codes |
 | impedance error, model / measured, worst side high (%) |  | -0.57 / -0.56 | -1.41 / -1.39 | -1.46 / -1.44 | +0.77 / +0.78 | +0.86 / +0.88 | model stack and transistors |
 | zq codes pu / pd, driver's own sweep | 10 from each end | 56 / 59 | 84 / 88 | 103 / 98 | 20 / 27 | 28 / 33 | transistors, driver bench |
 | impedance at zq code 0, high / low (ohm) |  | 72.2 / 73.4 | 83.6 / 84.6 | 91.4 / 88.9 | 57.9 / 60.5 | 61.2 / 62.9 | transistors, driver bench |
@@ -207,6 +207,8 @@ tx_ctrl runs at 500 MHz (CK500) and holds 8-bit registers at reg_addr. A write t
 | 0x10 to 0x15 | PU_A, PU_B, PD_A, PD_B, LVL_A, LVL_B | ro | the straight (A) and swapped (B) codes of steps 2 to 4 |
 
 Bring-up runs after reset and after every restart: comparator trim, pull-up, pull-down, level trim, then data enable (tx_en), with busy set until tx_en rises. A write to CTRL also sets prbs_en and prbs31, so a restart that keeps PRBS7 on is a write of 0x03.
+
+The codes that bring-up finds are held until the next bring-up, so the impedance row holds only at the temperature and supply where bring-up last ran. Codes found on slow silicon at 105 °C and 0.665 V and held at -40 °C and 0.735 V fail it, with the pull-up under 45 ohm (a run on the schematic netlists outside the project's benches, which measure right after a bring-up at their own corner and so never see a held code). Bring-up must therefore be rerun after the temperature or the supply moves, by a write of 0x03 to CTRL (0x01 when tx_data is sent), and tx_en stays low until it ends (datasheet, Registers).
 
 Each step searches its code by successive approximation, and each decision is the majority of 5 comparator strobes. Steps 2 to 4 search once straight and once swapped (cmp_swap) and apply the rounded mean, (A + B + 1) / 2 rounded down. A step fails when A and B differ by more than 6 codes (zq_pu, zq_pd) or 12 codes (level), or when a search ends at the end of its range with the decision still pointing outwards. A failed step applies its clamped mean code all the same and sets its STATUS bit. Level is searched between -31 and +31, and a level search that ends at either end pointing outwards also sets "level clamped". A strobe that gets no decision ends its step with its TIMEOUT bit set, and that step keeps the reset code (zq 64, level 0, cmp_trim 32). A code whose OVERRIDE bit is set is still searched and reported, but the override value is applied. A LEVEL_OVR of -32 is applied as -31.
 
