@@ -156,10 +156,10 @@ A step whose strobe gets no decision keeps the reset code.
 
 The codes found at bring-up are held until the next bring-up, so the
 impedance after calibration holds at the temperature and supply where
-bring-up last ran. The switch is a fifth to a quarter of each leg's
-resistance (1,090 of 4,610 ohm in a unit pull-up and 885 of 4,695 ohm in a
-unit pull-down, at tt), and its resistance moves with temperature and supply
-while the code stays put. At 0.665 V on slow silicon, for example, bring-up
+bring-up last ran. The switch is a fifth to a quarter of the resistance of
+every whole-unit leg (1,090 of 4,610 ohm in a unit pull-up and 885 of 4,695
+ohm in a unit pull-down, at tt), and its resistance moves with temperature
+and supply while the code stays put. At 0.665 V on slow silicon, for example, bring-up
 applies zq_pu 87 at -40 °C and 106 at 105 °C (CI run). Codes found on slow
 silicon at 105 °C and 0.665 V and held at -40 °C and 0.735 V fail the 45 to
 55 ohm row, with the pull-up under 45 ohm. That case was run on the schematic
