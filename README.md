@@ -243,7 +243,7 @@ make leg-skew-seeds     # the leg_skew bench at ff_m40 over mismatch seeds 11 to
 
 `make step-study` runs the typical lane at 1 ps and at the lane's own step and writes doc/step_study.rst. `make lane-profile` runs a short trial lane at tt with each device group taken out in turn and writes the lane's cost by group (doc/lane_profile.rst, part of doc/step_study.rst). `make logic` runs the logic bench alone, `make lint` lints tx_ctrl and tx_ser32 in Verilator, and `make training-plot DRIVER=build/.../driver.json` redraws doc/img/training.png from a driver characterisation.
 
-`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit dbefc3a with an empty HOME and nothing else running, it ended with SIGNOFF PASS (spec 72 of 72 items, faults 4 of 4 in 428 s) after 37.9 minutes on 8 cores and took 14,787 CPU s (user 14,653 and system 134), against CI's budgets of 30 minutes and 9,000 CPU s. Both are missed, by 7.9 minutes and 5,787 CPU s, and stay open in `signoff/pending` (ci_cost). The table gives the CPU s that each bench printed in that run beside the plan's budget for it. Every bench makes its own runs, and a lane bench counts its preparation and every transient that it runs side by side.
+`.ci/run` installs the Debian packages that it needs and calls `make check`. On a clean clone of commit dbefc3a with an empty HOME and nothing else running, it ended with SIGNOFF PASS (spec 72 of 72 items, faults 4 of 4 in 428 s) after 37.9 minutes on 8 cores and took 14,787 CPU s (user 14,653 and system 134), against CI's budgets of 30 minutes and 9,000 CPU s. Both are missed, by 7.9 minutes and 5,787 CPU s, and at that CPU time a 2-core machine needs at least 123 minutes, past CI's 120. A later clean-clone run of f5ea670, which changed only documents, took 43.9 minutes and 17,117 CPU s, so the cost also varies by about 16% between runs of the same slice. All of this stays open in `signoff/pending` (ci_cost). The table gives the CPU s that each bench printed in that run beside the plan's budget for it. Every bench makes its own runs, and a lane bench counts its preparation and every transient that it runs side by side.
 
 | bench | CPU s, CI run | budget |
 |---|---|---|
